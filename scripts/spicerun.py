@@ -1,0 +1,150 @@
+# ============================================================================
+# spicerun.py      run one bench deck in its own folder
+# ============================================================================
+"""Run a bench deck of benches/ in a run folder of its own.
+
+Under signoff the folder gets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand
+(no SIGNOFF_* variables) it gets a header written from the corner table below
+and the leaf circuits of circuits/.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["bias", "pfd", "pump", "lpf", "vco_core", "bank", "coil",
+          "cml_div2", "cml2cmos", "tspc_div8", "outbuf"]
+
+# By-hand corners, as in the locked limits file
+CORNERS = {
+    "tt":   dict(process="tt", vdd=1.20, temp=27,  res="typ", cap="typ", hbt="typ", dio="tt"),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
+}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def by_hand():
+    return "SIGNOFF_HEADER" not in os.environ
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_vdd():
+    return float(os.environ["SIGNOFF_VDD"]) if not by_hand() else CORNERS[corner_name()]["vdd"]
+
+
+def corner_temp():
+    return float(os.environ["SIGNOFF_TEMP"]) if not by_hand() else CORNERS[corner_name()]["temp"]
+
+
+def _hand_header(name):
+    corner = CORNERS[name]
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f"* by-hand header, corner {name}"]
+    for lib, section in (("MOSlv", f"mos_{corner['process']}"), ("MOShv", f"mos_{corner['process']}"),
+                         ("RES", f"res_{corner['res']}"), ("CAP", f"cap_{corner['cap']}"),
+                         ("HBT", f"hbt_{corner['hbt']}"), ("DIO", f"dio_{corner['dio']}")):
+        lines.append(f".lib {models}/corner{lib}.lib {section}")
+    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 method=trap",
+              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def _hand_init(folder):
+    osdi = sorted((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def prepare(folder):
+    """Fill a run folder with header.spice, cells.spice and a link to circuits/."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "cells.spice", "circuits"):
+        (folder / name).unlink(missing_ok=True)
+    if by_hand():
+        (folder / "header.spice").write_text(_hand_header(corner_name()))
+        text = [(ROOT / "circuits" / f"{leaf}.spice").read_text()
+                for leaf in LEAVES if (ROOT / "circuits" / f"{leaf}.spice").exists()]
+        (folder / "cells.spice").write_text("\n".join(text))
+        _hand_init(folder)
+    else:
+        (folder / "header.spice").symlink_to(os.environ["SIGNOFF_HEADER"])
+        (folder / "cells.spice").symlink_to(os.environ["SIGNOFF_NETLIST"])
+    (folder / "circuits").symlink_to(ROOT / "circuits")
+    return folder
+
+
+def render(template, params=None):
+    """The deck text with .param overrides appended ahead of .end."""
+    text = Path(template).read_text()
+    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
+    if not re.search(r"(?im)^\.end\s*$", text):
+        raise SpiceError(f"{template} has no .end line")
+    return re.sub(r"(?im)^\.end\s*$", extra.replace("\\", "\\\\") + ".end", text, count=1)
+
+
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open input file|^Too (few|many) parameters")
+
+
+def run(template, folder, params=None, name=None, minutes=30):
+    """Run one deck; return the log text. Any ngspice error raises."""
+    folder = prepare(folder)
+    name = name or Path(template).stem
+    deck = folder / f"{name}.sp"
+    deck.write_text(render(template, params))
+    env = dict(os.environ)
+    if by_hand():
+        env["SPICE_USERINIT_DIR"] = str(folder)
+        env.setdefault("PDK", "ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck} ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        bad = [line for line in log.split("\n") if ERRORS.search(line)][:3]
+        raise SpiceError(f"{deck}: ngspice failed (exit {done.returncode}): {'; '.join(bad)}")
+    return log
+
+
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b")
+
+
+def values(log):
+    """name = number lines of a log, as a dict."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one bench deck by hand")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--dir", required=True, help="run folder, one for each worker")
+    parser.add_argument("-p", "--param", action="append", default=[], metavar="NAME=VALUE")
+    args = parser.parse_args()
+    os.environ.setdefault("SIGNOFF_CORNER", args.corner)
+    if not by_hand():
+        sys.exit("spicerun.py by hand needs a shell without SIGNOFF_HEADER")
+    os.environ["SIGNOFF_CORNER"] = args.corner
+    params = dict(item.split("=", 1) for item in args.param)
+    log = run(args.deck, args.dir, params)
+    sys.stdout.write(log)
+
+
+if __name__ == "__main__":
+    main()
