@@ -89,6 +89,7 @@ def prepare(folder):
 def render(template, params=None):
     """The deck text with .param overrides appended ahead of .end."""
     text = Path(template).read_text()
+    text = re.sub(r"\$\{?PDK_ROOT\}?", lambda match: os.environ["PDK_ROOT"], text)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     if not re.search(r"(?im)^\.end\s*$", text):
         raise SpiceError(f"{template} has no .end line")

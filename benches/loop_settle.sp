@@ -1,0 +1,69 @@
+* loop_settle.sp  settling run, transistor PFD, pump, filter and bias
+.include header.spice
+.include cells.spice
+.include stim.spice
+.include vcofit.spice
+
+* ============================================================================
+* Parameters
+* ============================================================================
+
+.param vstart = 0.575
+.param tstop  = 3u
+.param phase0 = -0.25
+
+.csparam tstop = {tstop}
+
+* ============================================================================
+* Supplies and control inputs
+* ============================================================================
+
+vsup     vdd      0        {vdd}
+ven      ens      0        {vdd}
+ren      ens      en       1k
+vpreset  presets  0        0
+rpreset  presets  preset   1k
+vtrim0   trims0   0        0
+rtrim0   trims0   trim0    1k
+vtrim1   trims1   0        0
+rtrim1   trims1   trim1    1k
+
+* ============================================================================
+* Transistor blocks
+* ============================================================================
+
+xbias    vdd      0        en       i_cp     i_vco    i_cml    i_buf    bias
+xpfd     vdd      0        preset   ref      fb       up       upb      dn  dnb  pfd
+xpump    vdd      0        up       upb      dn       dnb      trim0    trim1    preset   i_cp   vctrl   pump
+xlpf     vctrl    0        lpf
+
+* mirror inputs of the behavioural blocks stay on the bias outputs
+xld_vco  i_vco    i_vco    0        0        sg13_lv_nmos w=5u   l=0.5u
+xld_cma  i_cml    i_cml    0        0        sg13_lv_nmos w=2u   l=0.5u
+xld_cmb  i_cml    i_cml    0        0        sg13_lv_nmos w=2u   l=0.5u
+xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u   l=0.5u
+
+* ============================================================================
+* Oscillator and divider, fitted to the VCO bench
+* ============================================================================
+* dphase is the feedback phase, in cycles, less 125 MHz times time, so the
+* node stays small and keeps its precision over the run.
+
+cphase   dphase   0        1
+bfb      fbs      0        v = {vdd}/2*(1 + tanh(40*sin(2*pi*(125e6*time + phase0 + v(dphase)))))
+rfb      fbs      fb       500
+cfb      fb       0        5f
+
+.ic v(vctrl)={vstart} v(dphase)=0
+
+.tran 20p {tstop} 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle.txt v(ref) v(fb) v(vctrl)
+echo "tstop = $&tstop"
+.endc
+
+.end

@@ -1,0 +1,84 @@
+* loop_tr.sp  closed loop on transistors, started in lock
+.include header.spice
+.include cells.spice
+.include circuits/vco.spice
+.include circuits/prescaler.spice
+.include circuits/sevtank_analog.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stim.spice
+
+* ============================================================================
+* Parameters
+* ============================================================================
+
+.param vstart = 0.575
+.param code   = 16
+.param trel   = 8n
+.param tstop  = 120n
+.param tedge  = 50p
+
+.csparam tstop = {tstop}
+.csparam trel  = {trel}
+.csparam vsup  = {vdd}
+
+* ============================================================================
+* Supplies and control inputs, as the control logic drives them
+* ============================================================================
+
+vsup     vdd      0        {vdd}
+vload    vddl     0        {vdd}
+ven      ens      0        pwl(0 0 100p {vdd})
+ren      ens      en       1k
+vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
+rrst     rsts     div_rst  1k
+vpreset  presets  0        0
+rpreset  presets  preset   1k
+vtrim0   trims0   0        0
+rtrim0   trims0   trim0    1k
+vtrim1   trims1   0        0
+rtrim1   trims1   trim1    1k
+
+vb0      bs0      0        {vdd*(code - 2*floor(code/2))}
+vb1      bs1      0        {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2      bs2      0        {vdd*(floor(code/4) - 2*floor(code/8))}
+vb3      bs3      0        {vdd*(floor(code/8) - 2*floor(code/16))}
+vb4      bs4      0        {vdd*(floor(code/16) - 2*floor(code/32))}
+rb0      bs0      b0       1k
+rb1      bs1      b1       1k
+rb2      bs2      b2       1k
+rb3      bs3      b3       1k
+rb4      bs4      b4       1k
+
+* ============================================================================
+* PLL
+* ============================================================================
+
+xpll     vdd 0 ref en en div_rst preset trim0 trim1 b0 b1 b2 b3 b4
++        clk_out vctrl q0 q1 q2 q3 sevtank_analog
+
+* spine driver and its wire
+xspine   spine    clk_out  vddl     0        sg13g2_inv_16
+cwire    clk_out  0        20f
+cspine   spine    0        100f
+
+* synchronisers of the control logic on the Johnson state
+xsync0   s0 s0n ref q0 vddl vddl 0 sg13g2_dfrbp_1
+xsync1   s1 s1n ref q1 vddl vddl 0 sg13g2_dfrbp_1
+xsync2   s2 s2n ref q2 vddl vddl 0 sg13g2_dfrbp_1
+xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
+
+.ic v(vctrl)={vstart} v(xpll.xvco.outp)=0.65 v(xpll.xvco.outn)=0.55
+
+.tran 5p {tstop} 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let pll_mw = -i(vsup)*vsup*1000
+wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw
+echo "tstop = $&tstop"
+rusage time
+.endc
+
+.end

@@ -1,0 +1,89 @@
+* pump_preset.sp  filter preset hold and pump currents
+* ============================================================================
+* pump_preset.sp  filter preset hold and pump currents
+* ============================================================================
+.include header.spice
+.include cells.spice
+
+.param tper   = 8n
+.param tedge  = 80p
+.param vhold  = 0.575
+
+vsup     vdd      0        {vdd}
+
+* ============================================================================
+* Case 1, preset with the reference running and fb stopped
+* ============================================================================
+* The filter starts at the divider's nominal value, so the run shows what
+* the PFD and pump do to vctrl while preset is asserted.
+vref     ref_src  0        pulse(0 {vdd} 2n {tedge} {tedge} {tper/2-tedge} {tper})
+rref     ref_src  ref      50
+vfb      fb_src   0        0
+rfb      fb_src   fb       50
+vpre     pre_src  0        {vdd}
+rpre     pre_src  preset   50
+
+xbias1   vdd      0        vdd      i_cp1    i_vco1   i_cml1   i_buf1   bias
+xld_vco1 i_vco1   i_vco1   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+xld_cml1 i_cml1   i_cml1   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+xld_buf1 i_buf1   i_buf1   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+
+* rst is preset, as the control logic drives it
+xpfd     vdd      0        preset   ref      fb       up       upb      dn       dnb      pfd
+xpump    vdd      0        up       upb      dn       dnb      0        0        preset   i_cp1    vctrl    pump
+xlpf     vctrl    0        lpf
+cw_vctrl vctrl    0        30f                      ; wire and varactor bias network estimate
+
+.ic v(vctrl)={0.479*vdd} v(xlpf.c1_top)={0.479*vdd}
+
+* ============================================================================
+* Case 2, static steering into a held vctrl
+* ============================================================================
+* Each pump gets its own bias block. The held source is the ammeter.
+vhi      hi_src   0        {vdd}
+vlo      lo_src   0        0
+rup_hi   hi_src   up_on    50
+rup_lo   lo_src   up_off   50
+
+xbias2   vdd      0        vdd      i_cp2    i_vco2   i_cml2   i_buf2   bias
+xld_vco2 i_vco2   i_vco2   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+xld_cml2 i_cml2   i_cml2   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+xld_buf2 i_buf2   i_buf2   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+xpump_up vdd      0        up_on    up_off   up_off   up_on    0        0        0        i_cp2    held_up  pump
+vheld_up held_up  0        {vhold}
+
+xbias3   vdd      0        vdd      i_cp3    i_vco3   i_cml3   i_buf3   bias
+xld_vco3 i_vco3   i_vco3   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+xld_cml3 i_cml3   i_cml3   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+xld_buf3 i_buf3   i_buf3   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+xpump_dn vdd      0        up_off   up_on    up_on    up_off   0        0        0        i_cp3    held_dn  pump
+vheld_dn held_dn  0        {vhold}
+
+* ============================================================================
+* Measurements
+* ============================================================================
+.control
+tran 20p 150n 0 20p
+
+meas tran v_final  find v(vctrl) at=149.9n
+meas tran v_div    avg  v(xpump.preset_mid) from=50n to=150n
+meas tran dev_max  max  v(vctrl) from=50n to=150n
+meas tran dev_min  min  v(vctrl) from=50n to=150n
+meas tran i_up     avg  i(vheld_up) from=50n to=150n
+meas tran i_dn     avg  i(vheld_dn) from=50n to=150n
+
+let expected = 0.479 * v(vdd)[0]
+let dev_hi   = abs(dev_max - v_div)
+let dev_lo   = abs(dev_min - v_div)
+let hold_mv  = 500 * (dev_hi + dev_lo + abs(dev_hi - dev_lo))
+let up_ua    = 1e6 * i_up
+let dn_ua    = -1e6 * i_dn
+echo "preset_vctrl_v = $&v_final"
+echo "preset_expected_v = $&expected"
+echo "preset_divider_v = $&v_div"
+echo "preset_hold_mv = $&hold_mv"
+echo "icp_up_ua = $&up_ua"
+echo "icp_dn_ua = $&dn_ua"
+.endc
+
+.end

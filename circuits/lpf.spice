@@ -1,0 +1,23 @@
+* ============================================================================
+* lpf.spice       second-order passive loop filter
+* ============================================================================
+
+.subckt lpf vctrl vss
+
+* ----------------------------------------------------------------------------
+* Zero, R1 and C1
+* ----------------------------------------------------------------------------
+* Sizes are for typical sheet values: 260 ohm/sq plus 35 ohm um per end for
+* rppd, 1.5 fF/um2 plus 40 aF/um of edge for cap_cmim.
+xr1      vctrl    c1_top   vss      rppd     w=1u     l=93.18u   ; 24 kohm
+xc1a     c1_top   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF, quarter of C1 = 12 pF
+xc1b     c1_top   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+xc1c     c1_top   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+xc1d     c1_top   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+
+* ----------------------------------------------------------------------------
+* Ripple pole, C2
+* ----------------------------------------------------------------------------
+xc2      vctrl    vss      cap_cmim          w=23.04u l=23.04u   ; 0.8 pF, C1/C2 = 15
+
+.ends lpf

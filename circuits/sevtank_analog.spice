@@ -1,0 +1,25 @@
+* ============================================================================
+* sevtank_analog.spice      analog top level of sevtank
+* ============================================================================
+
+.subckt sevtank_analog vdd vss ref en_bias en_vco div_rst preset trim0 trim1
++ b0 b1 b2 b3 b4 clk_out vctrl q0 q1 q2 q3
+
+* bias
+xbias  vdd vss en_bias i_cp i_vco i_cml i_buf                  bias
+
+* phase detector and pump
+xpfd   vdd vss preset ref q3 up upb dn dnb                      pfd
+xpump  vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl      pump
+xlpf   vctrl vss                                                lpf
+
+* oscillator
+xvco   vdd vss en_vco vctrl i_vco b0 b1 b2 b3 b4 outp outn      vco
+
+* feedback divider
+xdiv   vdd vss i_cml div_rst outp outn q0 q1 q2 q3              prescaler
+
+* clock output
+xbuf   vdd vss en_vco i_buf outp outn clk_out                   outbuf
+
+.ends sevtank_analog

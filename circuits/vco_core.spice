@@ -1,0 +1,76 @@
+* ============================================================================
+* vco_core.spice      complementary LC oscillator core, MOS varactors
+* ============================================================================
+
+.subckt vco_core vdd vss en vctrl i_vco outp outn
+
+* ----------------------------------------------------------------------------
+* tail bias and enable
+* ----------------------------------------------------------------------------
+
+xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $ 50 uA unit, 4u fingers as the tail
+xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
+xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=7.2u                   $ 20 k
+xfilt_c   gate_t   vss      cap_cmim w=18u    l=18u                            $ 0.5 pF, 16 MHz noise corner
+xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
+xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
+xinv_n    en_b     en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
+
+* x60 gives 3.0 mA, which holds 0.5 V of swing at the slow corner with bank
+* code 31 (0.59 V there against 0.50 V for x50)
+xtail     source   gate_t   vss      vss  sg13_lv_nmos w=240u  l=0.5u  ng=60   $ x60 mirror, 3.0 mA
+xtail_c   source   vss      cap_cmim w=25u    l=25u                            $ 0.94 pF, shorts the tail at 2f
+
+* ----------------------------------------------------------------------------
+* cross-coupled pairs
+* ----------------------------------------------------------------------------
+
+xn_p      outp     outn     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ near weak inversion for slow-corner headroom
+xn_n      outn     outp     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ near weak inversion for slow-corner headroom
+xp_p      outp     outn     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM, 0.61 to 0.77 V over corners
+xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM, 0.61 to 0.77 V over corners
+
+* ----------------------------------------------------------------------------
+* varactor gate bias
+* ----------------------------------------------------------------------------
+* Each gate bias is a reference plus the Vgs of a replica at about 1 uA, so
+* the C-V steps follow the varactor threshold over corners and temperature.
+* The two groups sit about 0.2 V apart to stretch the C-V over the window.
+
+xref_t    vdd      ref_hi   vss      rhigh    w=0.5u  l=13.6u                  $ ref_hi 0.70 V at 1.20 V
+xref_m    ref_hi   ref_lo   vss      rhigh    w=0.5u  l=5.6u                   $ ref_lo 0.48 V at 1.20 V
+xref_b    ref_lo   vss      vss      rhigh    w=0.5u  l=10.4u                  $ 15 uA, swamps the replica current
+xref_hc   ref_hi   vss      cap_cmim w=10u    l=10u
+xref_lc   ref_lo   vss      cap_cmim w=10u    l=10u
+
+xfeed_hi  vdd      bias_hi  vss      rhigh    w=0.5u  l=60u                    $ about 1 uA, keeps 0.1 V at the slow corner
+xvth_hi   bias_hi  bias_hi  ref_hi   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.34 V, puts bias_hi at 1.04 V
+xbias_hc  bias_hi  vss      cap_cmim w=10u    l=10u
+xfeed_lo  vdd      bias_lo  vss      rhigh    w=0.5u  l=60u                    $ about 1 uA
+xvth_lo   bias_lo  bias_lo  ref_lo   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.35 V, puts bias_lo at 0.83 V
+xbias_lc  bias_lo  vss      cap_cmim w=10u    l=10u
+
+* ----------------------------------------------------------------------------
+* varactors
+* ----------------------------------------------------------------------------
+
+xcc_ph    outp     gate_ph  cap_cmim w=14u    l=14u                            $ 0.29 pF, 2.5x the varactor maximum
+xcc_nh    outn     gate_nh  cap_cmim w=14u    l=14u
+xcc_pl    outp     gate_pl  cap_cmim w=14u    l=14u
+xcc_nl    outn     gate_nl  cap_cmim w=14u    l=14u
+xrg_ph    gate_ph  bias_hi  vss      rhigh    w=0.5u  l=30u                    $ 80 k, far above the tank
+xrg_nh    gate_nh  bias_hi  vss      rhigh    w=0.5u  l=30u
+xrg_pl    gate_pl  bias_lo  vss      rhigh    w=0.5u  l=30u
+xrg_nl    gate_nl  bias_lo  vss      rhigh    w=0.5u  l=30u
+xvar_ph   vctrl    gate_ph  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_nh   vctrl    gate_nh  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_pl   vctrl    gate_pl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_nl   vctrl    gate_nl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+
+* ----------------------------------------------------------------------------
+* fixed tank capacitance
+* ----------------------------------------------------------------------------
+
+xfix      outp     outn     cap_cmim w=23.3u  l=23.3u                          $ 0.81 pF, centres code 15.5 on 4.0 GHz
+
+.ends vco_core
