@@ -33,9 +33,10 @@ characterise:
 plots:
 	$(PYTHON) scripts/plots.py build/char doc/plots
 
-# full-transistor settling run (about an hour of one core; see the datasheet)
+# settling run with every block on transistors (hours of one core)
 loop-full:
-	$(PYTHON) scripts/loop_full.py --corner $(CORNER) --dir build/loop_full/$(CORNER)
+	$(PYTHON) scripts/blocks.py --loop --full --corner $(CORNER) --dir build/loop_full/$(CORNER) \
+	    | tee build/loop_full_$(CORNER).txt
 
 clean:
 	rm -rf build

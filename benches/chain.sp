@@ -29,7 +29,7 @@ vam_div  vdd      vdd_div  0
 vam_buf  vdd      vdd_buf  0
 vam_bias vdd      vdd_bias 0
 
-ven      ens      0        pwl(0 0 100p {vdd})
+ven      ens      0        {vdd}
 ren      ens      en       1k
 vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 rrst     rsts     rst      1k
@@ -73,7 +73,7 @@ cq1      q1       0        10f
 cq2      q2       0        10f
 cq3      q3       0        10f
 
-.ic v(xvco.outp)=0.65 v(xvco.outn)=0.55
+.ic v(outp)=0.65 v(outn)=0.55
 
 .tran 5p {tstop} 0 5p
 

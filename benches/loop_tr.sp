@@ -27,7 +27,7 @@
 
 vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
-ven      ens      0        pwl(0 0 100p {vdd})
+ven      ens      0        {vdd}
 ren      ens      en       1k
 vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 rrst     rsts     div_rst  1k
@@ -67,7 +67,7 @@ xsync1   s1 s1n ref q1 vddl vddl 0 sg13g2_dfrbp_1
 xsync2   s2 s2n ref q2 vddl vddl 0 sg13g2_dfrbp_1
 xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
 
-.ic v(vctrl)={vstart} v(xpll.xvco.outp)=0.65 v(xpll.xvco.outn)=0.55
+.ic v(vctrl)={vstart} v(xpll.outp)=0.65 v(xpll.outn)=0.55
 
 .tran 5p {tstop} 0 5p
 
@@ -76,7 +76,8 @@ set wr_singlescale
 set wr_vecnames
 run
 let pll_mw = -i(vsup)*vsup*1000
-wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw
+let vdiff = v(xpll.outp) - v(xpll.outn)
+wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff
 echo "tstop = $&tstop"
 rusage time
 .endc

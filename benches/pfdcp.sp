@@ -64,36 +64,35 @@ cw_vctrl vctrl_f  0        30f                      ; wire and varactor bias net
 * ----------------------------------------------------------------------------
 * Charge per cycle at both offsets
 * ----------------------------------------------------------------------------
+* The up pulse of the early group, where ref trails fb, is the reset pulse.
+* cp_gain_ua is the charge per cycle per second of offset near lock.
 .control
-tran 1p 62n 0 10p
+tran 1p 62n 0 20p
 
 * windows run from mid-cycle to mid-cycle: cycles 1 to 3, then 5 to 7
+let half    = v(vdd)[0] / 2
 meas tran charge_early integ i(vam_lpf) from=6n  to=30n
 meas tran charge_late  integ i(vam_lpf) from=38n to=62n
-meas tran up_width     trig v(up) val=0.6 rise=3 targ v(up) val=0.6 fall=3
-meas tran dn_width     trig v(dn) val=0.6 rise=3 targ v(dn) val=0.6 fall=3
+meas tran up_width     trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
 meas tran i_pfd        avg  i(vam_pfd) from=6n to=30n
 meas tran i_cp_supply  avg  i(vam_cp)  from=6n to=30n
-meas tran v_end        find v(vctrl) at=61.9n
 
+* zero of the charge per cycle, linear between the two offsets
 let probe   = tprobe
 let skew    = -probe - charge_early * 2 * probe / (charge_late - charge_early)
 let signed  = skew * 1e12
 let mag     = abs(signed)
-let slope   = (charge_late - charge_early) / (2 * probe) / 3 * 1e6
-let pfd_uw  = i_pfd * 1.0e6 * v(vdd)[0]
-let cp_uw   = i_cp_supply * 1.0e6 * v(vdd)[0]
-let up_ps   = up_width * 1e12
-let dn_ps   = dn_width * 1e12
+let gain    = (charge_late - charge_early) / (2 * probe) / 3 * 1e6
+let reset   = up_width * 1e12
+let pfd_uw  = i_pfd * 1e6 * v(vdd)[0]
+let cp_uw   = i_cp_supply * 1e6 * v(vdd)[0]
 
 echo "phase_error_ps = $&mag"
 echo "phase_error_signed_ps = $&signed"
-echo "charge_slope_ua = $&slope"
-echo "up_pulse_ps = $&up_ps"
-echo "dn_pulse_ps = $&dn_ps"
+echo "cp_gain_ua = $&gain"
+echo "reset_pulse_ps = $&reset"
 echo "pfd_power_uw = $&pfd_uw"
 echo "pump_power_uw = $&cp_uw"
-echo "vctrl_end_v = $&v_end"
 .endc
 
 .end

@@ -63,14 +63,14 @@ vheld_dn held_dn  0        {vhold}
 * Measurements
 * ============================================================================
 .control
-tran 20p 150n 0 20p
+tran 20p 80n 0 40p
 
-meas tran v_final  find v(vctrl) at=149.9n
-meas tran v_div    avg  v(xpump.preset_mid) from=50n to=150n
-meas tran dev_max  max  v(vctrl) from=50n to=150n
-meas tran dev_min  min  v(vctrl) from=50n to=150n
-meas tran i_up     avg  i(vheld_up) from=50n to=150n
-meas tran i_dn     avg  i(vheld_dn) from=50n to=150n
+meas tran v_final  find v(vctrl) at=79.9n
+meas tran v_div    avg  v(xpump.preset_mid) from=30n to=80n
+meas tran dev_max  max  v(vctrl) from=30n to=80n
+meas tran dev_min  min  v(vctrl) from=30n to=80n
+meas tran i_up     avg  i(vheld_up) from=30n to=80n
+meas tran i_dn     avg  i(vheld_dn) from=30n to=80n
 
 let expected = 0.479 * v(vdd)[0]
 let dev_hi   = abs(dev_max - v_div)
@@ -78,12 +78,14 @@ let dev_lo   = abs(dev_min - v_div)
 let hold_mv  = 500 * (dev_hi + dev_lo + abs(dev_hi - dev_lo))
 let up_ua    = 1e6 * i_up
 let dn_ua    = -1e6 * i_dn
+let mean_ua  = (up_ua + dn_ua) / 2
 echo "preset_vctrl_v = $&v_final"
 echo "preset_expected_v = $&expected"
 echo "preset_divider_v = $&v_div"
 echo "preset_hold_mv = $&hold_mv"
 echo "icp_up_ua = $&up_ua"
 echo "icp_dn_ua = $&dn_ua"
+echo "icp_ua = $&mean_ua"
 .endc
 
 .end

@@ -5,10 +5,10 @@
 * ----------------------------------------------------------------------------
 * unit cell
 * ----------------------------------------------------------------------------
-* Off, the switch nodes float at about 0 V and swing to about -0.3 V, which the
-* switch and pull-downs rectify, so they creep up some 0.1 V over tens of ns.
-* The pull-downs take most of the channel charge at turn-off, to keep the
-* nodes from kicking negative and half-opening the switch.
+* The off nodes are held near 0 V by 100 k to vss. Left floating, the
+* rectified swing lifted them by 0.1 V over about 100 ns and moved the band
+* by half a step with its code history. The pull-downs take most of the
+* channel charge at turn-off, which would otherwise kick the nodes negative.
 
 .subckt bank_unit outp outn vss bit
 
@@ -17,6 +17,8 @@ xcap_n    outn     node_n   cap_cmim w=5.3u l=5.3u                          $ 42
 xsw       node_p   bit      node_n   vss  sg13_lv_nmos w=12u l=0.13u ng=4   $ Ron 54 ohm, unit Q about 35
 xpull_p   node_p   bit      vss      vss  sg13_lv_nmos w=4u  l=0.13u ng=2   $ a third of the switch, sinks its charge
 xpull_n   node_n   bit      vss      vss  sg13_lv_nmos w=4u  l=0.13u ng=2   $ a third of the switch, sinks its charge
+xleak_p   node_p   vss      vss      rhigh w=0.5u l=36u                     $ 100 k, 6 ns settling, 4 % tank loss
+xleak_n   node_n   vss      vss      rhigh w=0.5u l=36u                     $ 100 k, 6 ns settling, 4 % tank loss
 cw_p      node_p   vss      1f                                              $ wire estimate
 cw_n      node_n   vss      1f                                              $ wire estimate
 

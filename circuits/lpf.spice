@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Zero, R1 and C1
 * ----------------------------------------------------------------------------
-* Sizes are for typical sheet values: 260 ohm/sq plus 35 ohm um per end for
-* rppd, 1.5 fF/um2 plus 40 aF/um of edge for cap_cmim.
+* Lengths are fitted to the typical models, 24.0 kohm and 12.0 pF. The
+* corners move R1 by -11 to +12 % and the capacitors by -10 to +10 %.
 xr1      vctrl    c1_top   vss      rppd     w=1u     l=93.18u   ; 24 kohm
 xc1a     c1_top   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF, quarter of C1 = 12 pF
 xc1b     c1_top   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF

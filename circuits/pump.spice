@@ -6,12 +6,11 @@
 * Unit cell, 62.5 uA up and down
 * ----------------------------------------------------------------------------
 .subckt pump_cell vdd vss gate_p casc_p gate_n casc_n up_node dn_node
-xsrc_p   drain_p  gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10 ; weak inversion, 0.12 V saturation at slow
-xcas_p   up_node  casc_p   drain_p  vdd      sg13_lv_pmos w=60u   l=0.25u ng=10 ; wide for low saturation voltage
-xsrc_n   drain_n  gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10 ; weak inversion, 0.12 V saturation at slow
-xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=20u   l=0.25u ng=10 ; wide for low saturation voltage
+xsrc_p   drain_p  gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10  ; weak inversion: saturated at 0.2 V, slow corner
+xcas_p   up_node  casc_p   drain_p  vdd      sg13_lv_pmos w=60u   l=0.25u ng=10  ; wide: low vdsat for 0.80 V at 1.14 V
+xsrc_n   drain_n  gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10  ; weak inversion: saturated at 0.2 V, slow corner
+xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=20u   l=0.25u ng=10  ; wide: low vdsat for 0.35 V
 .ends pump_cell
-
 
 .subckt pump vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl
 
@@ -20,72 +19,74 @@ xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=20u   l=0.25u ng=10 
 * ----------------------------------------------------------------------------
 * The resistor sets the source drain voltage of every current source, and the
 * reference stack copies the output stack, so reference and outputs match.
-xr_n     i_cp     gate_n   vss      rppd         w=1u    l=30.7u           ; 8 kohm: 0.2 V at 25 uA
-xrc_n    gate_n   i_cp     ref_n    vss      sg13_lv_nmos w=8u    l=0.25u ng=4  ; 4 fingers of the unit cascode: 25 uA
-xrs_n    ref_n    gate_n   vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4  ; 4 fingers of the unit source: 25 uA
+xr_n     i_cp     gate_n   vss      rppd         w=1u    l=30.7u                 ; 8 kohm: 0.2 V at 25 uA
+xrc_n    gate_n   i_cp     ref_n    vss      sg13_lv_nmos w=8u    l=0.25u ng=4   ; 4 of 10 unit fingers: 25 uA
+xrs_n    ref_n    gate_n   vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4   ; 4 of 10 unit fingers: 25 uA
 
 * ----------------------------------------------------------------------------
 * PMOS reference, fed by an NMOS copy
 * ----------------------------------------------------------------------------
-xps_n    sink_n   gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10 ; one unit cell, 62.5 uA
-xpc_n    casc_p   i_cp     sink_n   vss      sg13_lv_nmos w=20u   l=0.25u ng=10 ; one unit cell
-xr_p     gate_p   casc_p   vss      rppd         w=1u    l=12.1u           ; 3.2 kohm: 0.2 V at 62.5 uA
-xrc_p    gate_p   casc_p   ref_p    vdd      sg13_lv_pmos w=60u   l=0.25u ng=10 ; one unit cell
-xrs_p    ref_p    gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10 ; one unit cell
+* The copy runs at a whole unit (62.5 uA), because its mismatch sets the
+* up to down ratio directly.
+xps_n    sink_n   gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10  ; a whole unit, less mismatch
+xpc_n    casc_p   i_cp     sink_n   vss      sg13_lv_nmos w=20u   l=0.25u ng=10  ; a whole unit
+xr_p     gate_p   casc_p   vss      rppd         w=1u    l=12.1u                 ; 3.2 kohm: 0.2 V at 62.5 uA
+xrc_p    gate_p   casc_p   ref_p    vdd      sg13_lv_pmos w=60u   l=0.25u ng=10  ; a whole unit
+xrs_p    ref_p    gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10  ; a whole unit, less mismatch
 
 * ----------------------------------------------------------------------------
 * Trim decode
 * ----------------------------------------------------------------------------
 * Cell 4 is on except at code 10, cell 5 at codes 01 and 11, cell 6 at 11.
-xt0i_p   trim0b   trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xt0i_n   trim0b   trim0    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
-xt1i_p   trim1b   trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xt1i_n   trim1b   trim1    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
+xt0i_p   trim0b   trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xt0i_n   trim0b   trim0    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
+xt1i_p   trim1b   trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xt1i_n   trim1b   trim1    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
-xe4a_p   en4      trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe4b_p   en4      trim0b   vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe4a_n   en4      trim1    e4_mid   vss      sg13_lv_nmos w=1u    l=0.13u
-xe4b_n   e4_mid   trim0b   vss      vss      sg13_lv_nmos w=1u    l=0.13u
-xe4i_p   en4b     en4      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe4i_n   en4b     en4      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
+xe4a_p   en4      trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe4b_p   en4      trim0b   vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe4a_n   en4      trim1    e4_mid   vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe4b_n   e4_mid   trim0b   vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe4i_p   en4b     en4      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe4i_n   en4b     en4      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
-xe5i_p   en5b     trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe5i_n   en5b     trim0    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
-xe5o_p   en5      en5b     vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe5o_n   en5      en5b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
+xe5i_p   en5b     trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe5i_n   en5b     trim0    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
+xe5o_p   en5      en5b     vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe5o_n   en5      en5b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
-xe6a_p   en6b     trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe6b_p   en6b     trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe6a_n   en6b     trim1    e6_mid   vss      sg13_lv_nmos w=1u    l=0.13u
-xe6b_n   e6_mid   trim0    vss      vss      sg13_lv_nmos w=1u    l=0.13u
-xe6o_p   en6      en6b     vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xe6o_n   en6      en6b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
+xe6a_p   en6b     trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe6b_p   en6b     trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe6a_n   en6b     trim1    e6_mid   vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe6b_n   e6_mid   trim0    vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe6o_p   en6      en6b     vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe6o_n   en6      en6b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
 * ----------------------------------------------------------------------------
 * Cascode gate gating, cells 4 to 6
 * ----------------------------------------------------------------------------
 * A cell is turned off at its cascode gates, so no switch sits in the
 * output stack and the headroom is untouched.
-xg4p_n   casc_p   en4      cp4      vss      sg13_lv_nmos w=1u    l=0.13u
-xg4p_p   casc_p   en4b     cp4      vdd      sg13_lv_pmos w=1u    l=0.13u
-xg4p_o   cp4      en4      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xg4n_n   casc_n4  en4      i_cp     vss      sg13_lv_nmos w=1u    l=0.13u
-xg4n_p   casc_n4  en4b     i_cp     vdd      sg13_lv_pmos w=1u    l=0.13u
-xg4n_o   casc_n4  en4b     vss      vss      sg13_lv_nmos w=1u    l=0.13u
+xg4p_n   casc_p   en4      cp4      vss      sg13_lv_nmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg4p_p   casc_p   en4b     cp4      vdd      sg13_lv_pmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg4p_o   cp4      en4      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; parks the cascode gate, static
+xg4n_n   casc_n4  en4      i_cp     vss      sg13_lv_nmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg4n_p   casc_n4  en4b     i_cp     vdd      sg13_lv_pmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg4n_o   casc_n4  en4b     vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; parks the cascode gate, static
 
-xg5p_n   casc_p   en5      cp5      vss      sg13_lv_nmos w=1u    l=0.13u
-xg5p_p   casc_p   en5b     cp5      vdd      sg13_lv_pmos w=1u    l=0.13u
-xg5p_o   cp5      en5      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xg5n_n   casc_n5  en5      i_cp     vss      sg13_lv_nmos w=1u    l=0.13u
-xg5n_p   casc_n5  en5b     i_cp     vdd      sg13_lv_pmos w=1u    l=0.13u
-xg5n_o   casc_n5  en5b     vss      vss      sg13_lv_nmos w=1u    l=0.13u
+xg5p_n   casc_p   en5      cp5      vss      sg13_lv_nmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg5p_p   casc_p   en5b     cp5      vdd      sg13_lv_pmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg5p_o   cp5      en5      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; parks the cascode gate, static
+xg5n_n   casc_n5  en5      i_cp     vss      sg13_lv_nmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg5n_p   casc_n5  en5b     i_cp     vdd      sg13_lv_pmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg5n_o   casc_n5  en5b     vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; parks the cascode gate, static
 
-xg6p_n   casc_p   en6      cp6      vss      sg13_lv_nmos w=1u    l=0.13u
-xg6p_p   casc_p   en6b     cp6      vdd      sg13_lv_pmos w=1u    l=0.13u
-xg6p_o   cp6      en6      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
-xg6n_n   casc_n6  en6      i_cp     vss      sg13_lv_nmos w=1u    l=0.13u
-xg6n_p   casc_n6  en6b     i_cp     vdd      sg13_lv_pmos w=1u    l=0.13u
-xg6n_o   casc_n6  en6b     vss      vss      sg13_lv_nmos w=1u    l=0.13u
+xg6p_n   casc_p   en6      cp6      vss      sg13_lv_nmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg6p_p   casc_p   en6b     cp6      vdd      sg13_lv_pmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg6p_o   cp6      en6      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; parks the cascode gate, static
+xg6n_n   casc_n6  en6      i_cp     vss      sg13_lv_nmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg6n_p   casc_n6  en6b     i_cp     vdd      sg13_lv_pmos w=1u    l=0.13u        ; pass gate on a gate line, static
+xg6n_o   casc_n6  en6b     vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; parks the cascode gate, static
 
 * ----------------------------------------------------------------------------
 * Current cells
@@ -97,50 +98,50 @@ xcell4   vdd vss  gate_p   cp4      gate_n   casc_n4  up_node  dn_node  pump_cel
 xcell5   vdd vss  gate_p   cp5      gate_n   casc_n5  up_node  dn_node  pump_cell
 xcell6   vdd vss  gate_p   cp6      gate_n   casc_n6  up_node  dn_node  pump_cell
 
-xdc_gp   vdd      gate_p   cap_cmim     w=10u   l=10u  ; 150 fF against kickback
-xdc_cp   vdd      casc_p   cap_cmim     w=10u   l=10u  ; 150 fF against kickback
-xdc_gn   gate_n   vss      cap_cmim     w=10u   l=10u  ; 150 fF against kickback
-xdc_cn   i_cp     vss      cap_cmim     w=10u   l=10u  ; 150 fF against kickback
+xdc_gp   vdd      gate_p   cap_cmim     w=10u   l=10u                            ; 150 fF against kickback
+xdc_cp   vdd      casc_p   cap_cmim     w=10u   l=10u                            ; 150 fF against kickback
+xdc_gn   gate_n   vss      cap_cmim     w=10u   l=10u                            ; 150 fF against kickback
+xdc_cn   i_cp     vss      cap_cmim     w=10u   l=10u                            ; 150 fF against kickback
 
 * ----------------------------------------------------------------------------
 * Steering drive
 * ----------------------------------------------------------------------------
-xpri_p   presetb  preset   vdd      vdd      sg13_lv_pmos w=2u    l=0.13u
-xpri_n   presetb  preset   vss      vss      sg13_lv_nmos w=1u    l=0.13u
+xpri_p   presetb  preset   vdd      vdd      sg13_lv_pmos w=2u    l=0.13u        ; static preset inverter, small
+xpri_n   presetb  preset   vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; static preset inverter, small
 
 * PMOS switch gates fall fast and rise slowly, NMOS switch gates the reverse,
 * so each pair crosses with both switches partly on and the cell never starves.
 * up to vctrl: nand(up, presetb)
-xsuo_pa  up_out   up       vdd      vdd      sg13_lv_pmos w=1.5u  l=0.13u       ; weak pull-up, about 3x slower rise
-xsuo_pb  up_out   presetb  vdd      vdd      sg13_lv_pmos w=1.5u  l=0.13u
-xsuo_na  up_out   up       suo_mid  vss      sg13_lv_nmos w=4u    l=0.13u ng=2  ; strong stacked pull-down
-xsuo_nb  suo_mid  presetb  vss      vss      sg13_lv_nmos w=4u    l=0.13u ng=2
+xsuo_pa  up_out   up       vdd      vdd      sg13_lv_pmos w=1.5u  l=0.13u        ; weak pull-up, about 3x slower rise
+xsuo_pb  up_out   presetb  vdd      vdd      sg13_lv_pmos w=1.5u  l=0.13u        ; twin of xsuo_pa
+xsuo_na  up_out   up       suo_mid  vss      sg13_lv_nmos w=4u    l=0.13u ng=2   ; strong stacked pull-down
+xsuo_nb  suo_mid  presetb  vss      vss      sg13_lv_nmos w=4u    l=0.13u ng=2   ; twin of xsuo_na
 
 * up to dummy: nor(upb, preset)
-xsud_pa  sud_mid  upb      vdd      vdd      sg13_lv_pmos w=3u    l=0.13u       ; weak stacked pull-up
-xsud_pb  up_dum   preset   sud_mid  vdd      sg13_lv_pmos w=3u    l=0.13u
-xsud_na  up_dum   upb      vss      vss      sg13_lv_nmos w=2u    l=0.13u       ; strong pull-down
-xsud_nb  up_dum   preset   vss      vss      sg13_lv_nmos w=2u    l=0.13u
+xsud_pa  sud_mid  upb      vdd      vdd      sg13_lv_pmos w=3u    l=0.13u        ; weak stacked pull-up
+xsud_pb  up_dum   preset   sud_mid  vdd      sg13_lv_pmos w=3u    l=0.13u        ; twin of xsud_pa
+xsud_na  up_dum   upb      vss      vss      sg13_lv_nmos w=2u    l=0.13u        ; strong pull-down
+xsud_nb  up_dum   preset   vss      vss      sg13_lv_nmos w=2u    l=0.13u        ; twin of xsud_na
 
 * down to vctrl: nor(dnb, preset)
-xsdo_pa  sdo_mid  dnb      vdd      vdd      sg13_lv_pmos w=8u    l=0.13u ng=4  ; strong stacked pull-up
-xsdo_pb  dn_out   preset   sdo_mid  vdd      sg13_lv_pmos w=8u    l=0.13u ng=4
-xsdo_na  dn_out   dnb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u       ; weak pull-down, about 3x slower fall
-xsdo_nb  dn_out   preset   vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
+xsdo_pa  sdo_mid  dnb      vdd      vdd      sg13_lv_pmos w=8u    l=0.13u ng=4   ; strong stacked pull-up
+xsdo_pb  dn_out   preset   sdo_mid  vdd      sg13_lv_pmos w=8u    l=0.13u ng=4   ; twin of xsdo_pa
+xsdo_na  dn_out   dnb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; weak pull-down, about 3x slower fall
+xsdo_nb  dn_out   preset   vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; twin of xsdo_na
 
 * down to dummy: nand(dn, presetb)
-xsdd_pa  dn_dum   dn       vdd      vdd      sg13_lv_pmos w=4u    l=0.13u ng=2  ; strong pull-up
-xsdd_pb  dn_dum   presetb  vdd      vdd      sg13_lv_pmos w=4u    l=0.13u ng=2
-xsdd_na  dn_dum   dn       sdd_mid  vss      sg13_lv_nmos w=1u    l=0.13u       ; weak stacked pull-down
-xsdd_nb  sdd_mid  presetb  vss      vss      sg13_lv_nmos w=1u    l=0.13u
+xsdd_pa  dn_dum   dn       vdd      vdd      sg13_lv_pmos w=4u    l=0.13u ng=2   ; strong pull-up
+xsdd_pb  dn_dum   presetb  vdd      vdd      sg13_lv_pmos w=4u    l=0.13u ng=2   ; twin of xsdd_pa
+xsdd_na  dn_dum   dn       sdd_mid  vss      sg13_lv_nmos w=1u    l=0.13u        ; weak stacked pull-down
+xsdd_nb  sdd_mid  presetb  vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; twin of xsdd_na
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-xsw_uo   vctrl    up_out   up_node  vdd      sg13_lv_pmos w=20u   l=0.13u ng=4  ; 40 mV at 375 uA, slow corner
-xsw_ud   dummy    up_dum   up_node  vdd      sg13_lv_pmos w=20u   l=0.13u ng=4  ; twin of xsw_uo
-xsw_do   vctrl    dn_out   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2  ; 40 mV at 375 uA, slow corner
-xsw_dd   dummy    dn_dum   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2  ; twin of xsw_do
+xsw_uo   vctrl    up_out   up_node  vdd      sg13_lv_pmos w=20u   l=0.13u ng=4   ; about 50 mV drop at 250 uA
+xsw_ud   dummy    up_dum   up_node  vdd      sg13_lv_pmos w=20u   l=0.13u ng=4   ; twin of xsw_uo
+xsw_do   vctrl    dn_out   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2   ; about 30 mV drop at 250 uA
+xsw_dd   dummy    dn_dum   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2   ; twin of xsw_do
 
 * ----------------------------------------------------------------------------
 * Dummy branch buffer
@@ -152,38 +153,38 @@ xsw_dd   dummy    dn_dum   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2  
 * diode, so the pair drains and the mirror halves stay matched while the
 * output swings over the window. Without both, drain-induced barrier
 * lowering leaves 10 to 20 mV of offset at the window ends.
-xbt_n    tail_n   gate_n   vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  ; 50 uA tail, 8 reference fingers
-xbi_n1   pair_n1  vctrl    tail_n   vss      sg13_lv_nmos w=64u   l=1u    ng=16 ; weak inversion for headroom and gm
-xbi_n2   pair_n2  dummy    tail_n   vss      sg13_lv_nmos w=64u   l=1u    ng=16 ; twin of xbi_n1
-xbc_n1   mir_p    lift_n   pair_n1  vss      sg13_lv_nmos w=64u   l=0.5u  ng=16 ; wide, below the lift diode
-xbc_n2   dummy    lift_n   pair_n2  vss      sg13_lv_nmos w=64u   l=0.5u  ng=16 ; twin of xbc_n1
-xbd_n    lift_n   lift_n   tail_n   vss      sg13_lv_nmos w=2u     l=1u           ; about 0.15 V over the cascode vgs
-xbs_n    lift_n   gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=0.5u        ; 6 uA, one reference finger
-xbl_p1   load_p1  mir_p    vdd      vdd      sg13_lv_pmos w=24u   l=0.5u  ng=4  ; PMOS reference copy, 25 uA
-xbk_p1   mir_p    casc_p   load_p1  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4  ; PMOS reference copy
-xbl_p2   load_p2  mir_p    vdd      vdd      sg13_lv_pmos w=24u   l=0.5u  ng=4  ; twin of xbl_p1
-xbk_p2   dummy    casc_p   load_p2  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4  ; twin of xbk_p1
+xbt_n    tail_n   gate_n   vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8   ; 50 uA tail, 8 reference fingers
+xbi_n1   pair_n1  vctrl    tail_n   vss      sg13_lv_nmos w=64u   l=1u    ng=16  ; weak inversion for headroom and gm
+xbi_n2   pair_n2  dummy    tail_n   vss      sg13_lv_nmos w=64u   l=1u    ng=16  ; twin of xbi_n1
+xbc_n1   mir_p    lift_n   pair_n1  vss      sg13_lv_nmos w=64u   l=0.5u  ng=16  ; wide, below the lift diode
+xbc_n2   dummy    lift_n   pair_n2  vss      sg13_lv_nmos w=64u   l=0.5u  ng=16  ; twin of xbc_n1
+xbd_n    lift_n   lift_n   tail_n   vss      sg13_lv_nmos w=2u    l=1u           ; about 0.15 V over the cascode vgs
+xbs_n    lift_n   gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=0.5u         ; 6 uA, one reference finger
+xbl_p1   load_p1  mir_p    vdd      vdd      sg13_lv_pmos w=24u   l=0.5u  ng=4   ; PMOS reference copy, 25 uA
+xbk_p1   mir_p    casc_p   load_p1  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; PMOS reference copy
+xbl_p2   load_p2  mir_p    vdd      vdd      sg13_lv_pmos w=24u   l=0.5u  ng=4   ; twin of xbl_p1
+xbk_p2   dummy    casc_p   load_p2  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; twin of xbk_p1
 
-xbt_p    tail_p   gate_p   vdd      vdd      sg13_lv_pmos w=48u   l=0.5u  ng=8  ; 50 uA tail, 8 reference fingers
-xbi_p1   pair_p1  vctrl    tail_p   vdd      sg13_lv_pmos w=192u  l=1u    ng=32 ; weak inversion for headroom and gm
-xbi_p2   pair_p2  dummy    tail_p   vdd      sg13_lv_pmos w=192u  l=1u    ng=32 ; twin of xbi_p1
-xbc_p1   mir_n    lift_p   pair_p1  vdd      sg13_lv_pmos w=192u  l=0.5u  ng=32 ; wide, above the lift diode
-xbc_p2   dummy    lift_p   pair_p2  vdd      sg13_lv_pmos w=192u  l=0.5u  ng=32 ; twin of xbc_p1
-xbd_p    lift_p   lift_p   tail_p   vdd      sg13_lv_pmos w=4u     l=1u           ; about 0.15 V over the cascode vsg
-xbs_p    lift_p   gate_n   vss      vss      sg13_lv_nmos w=2u    l=0.5u        ; 6 uA, one reference finger
-xbl_n1   load_n1  mir_n    vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4  ; NMOS reference copy, 25 uA
-xbk_n1   mir_n    i_cp     load_n1  vss      sg13_lv_nmos w=8u    l=0.25u ng=4  ; NMOS reference copy
-xbl_n2   load_n2  mir_n    vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4  ; twin of xbl_n1
-xbk_n2   dummy    i_cp     load_n2  vss      sg13_lv_nmos w=8u    l=0.25u ng=4  ; twin of xbk_n1
+xbt_p    tail_p   gate_p   vdd      vdd      sg13_lv_pmos w=48u   l=0.5u  ng=8   ; 50 uA tail, 8 reference fingers
+xbi_p1   pair_p1  vctrl    tail_p   vdd      sg13_lv_pmos w=192u  l=1u    ng=32  ; weak inversion for headroom and gm
+xbi_p2   pair_p2  dummy    tail_p   vdd      sg13_lv_pmos w=192u  l=1u    ng=32  ; twin of xbi_p1
+xbc_p1   mir_n    lift_p   pair_p1  vdd      sg13_lv_pmos w=192u  l=0.5u  ng=32  ; wide, above the lift diode
+xbc_p2   dummy    lift_p   pair_p2  vdd      sg13_lv_pmos w=192u  l=0.5u  ng=32  ; twin of xbc_p1
+xbd_p    lift_p   lift_p   tail_p   vdd      sg13_lv_pmos w=4u    l=1u           ; about 0.15 V over the cascode vsg
+xbs_p    lift_p   gate_n   vss      vss      sg13_lv_nmos w=2u    l=0.5u         ; 6 uA, one reference finger
+xbl_n1   load_n1  mir_n    vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4   ; NMOS reference copy, 25 uA
+xbk_n1   mir_n    i_cp     load_n1  vss      sg13_lv_nmos w=8u    l=0.25u ng=4   ; NMOS reference copy
+xbl_n2   load_n2  mir_n    vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4   ; twin of xbl_n1
+xbk_n2   dummy    i_cp     load_n2  vss      sg13_lv_nmos w=8u    l=0.25u ng=4   ; twin of xbk_n1
 
-xdc_dum  dummy    vss      cap_cmim     w=36.5u l=36.5u ; 2 pF holds the dummy through steering edges
+xdc_dum  dummy    vss      cap_cmim     w=36.5u l=36.5u                          ; 2 pF: dummy holds within 3 mV over a 25 ps skew
 
 * ----------------------------------------------------------------------------
 * Preset divider
 * ----------------------------------------------------------------------------
-xdiv_p   vdd      preset_mid  vss   rppd         w=1u    l=60.31u          ; 15.66 kohm: 0.479 vdd, 7.5 kohm Thevenin
-xdiv_n   preset_mid  vss   vss      rppd         w=1u    l=55.43u          ; 14.40 kohm
-xpg_n    vctrl    preset   preset_mid  vss   sg13_lv_nmos w=2u    l=0.13u       ; 1 kohm with the PMOS, under the 7.5 kohm
-xpg_p    vctrl    presetb  preset_mid  vdd   sg13_lv_pmos w=4u    l=0.13u
+xdiv_p   vdd      preset_mid  vss   rppd         w=1u    l=60.31u                ; 15.66 kohm: 0.479 vdd, 7.5 kohm Thevenin
+xdiv_n   preset_mid  vss   vss      rppd         w=1u    l=55.43u                ; 14.40 kohm
+xpg_n    vctrl    preset   preset_mid  vss   sg13_lv_nmos w=2u    l=0.13u        ; about 1 kohm with xpg_p, small leakage
+xpg_p    vctrl    presetb  preset_mid  vdd   sg13_lv_pmos w=4u    l=0.13u        ; twin of xpg_n
 
 .ends pump

@@ -10,30 +10,30 @@
 
 xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $ 50 uA unit, 4u fingers as the tail
 xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
-xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=7.2u                   $ 20 k
-xfilt_c   gate_t   vss      cap_cmim w=18u    l=18u                            $ 0.5 pF, 16 MHz noise corner
+xfilt_r   gate_f   gate_t   vss      rppd     w=0.5u  l=9.6u                   $ 5 k
+xfilt_c   gate_t   vss      cap_cmim w=18u    l=18u                            $ 0.5 pF, with the tail gate 14 MHz
 xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
 xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
 xinv_n    en_b     en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
 
-* x60 gives 3.0 mA, which holds 0.5 V of swing at the slow corner with bank
-* code 31 (0.59 V there against 0.50 V for x50)
-xtail     source   gate_t   vss      vss  sg13_lv_nmos w=240u  l=0.5u  ng=60   $ x60 mirror, 3.0 mA
+* x60 (3.0 mA, above the 2.5 mA budget) keeps the swing above 0.5 V at the
+* slow corner with the whole bank switched in
+xtail     source   gate_t   vss      vss  sg13_lv_nmos w=240u  l=0.5u  ng=60   $ x60 mirror
 xtail_c   source   vss      cap_cmim w=25u    l=25u                            $ 0.94 pF, shorts the tail at 2f
 
 * ----------------------------------------------------------------------------
 * cross-coupled pairs
 * ----------------------------------------------------------------------------
 
-xn_p      outp     outn     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ near weak inversion for slow-corner headroom
-xn_n      outn     outp     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ near weak inversion for slow-corner headroom
-xp_p      outp     outn     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM, 0.61 to 0.77 V over corners
-xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM, 0.61 to 0.77 V over corners
+xn_p      outp     outn     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ wide, low Vgs for slow-corner headroom
+xn_n      outn     outp     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ wide, low Vgs for slow-corner headroom
+xp_p      outp     outn     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM at vdd minus its Vsg
+xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM at vdd minus its Vsg
 
 * ----------------------------------------------------------------------------
 * varactor gate bias
 * ----------------------------------------------------------------------------
-* Each gate bias is a reference plus the Vgs of a replica at about 1 uA, so
+* Each gate bias is a reference plus the Vgs of a replica at 1 to 2 uA, so
 * the C-V steps follow the varactor threshold over corners and temperature.
 * The two groups sit about 0.2 V apart to stretch the C-V over the window.
 
@@ -46,7 +46,7 @@ xref_lc   ref_lo   vss      cap_cmim w=10u    l=10u
 xfeed_hi  vdd      bias_hi  vss      rhigh    w=0.5u  l=60u                    $ about 1 uA, keeps 0.1 V at the slow corner
 xvth_hi   bias_hi  bias_hi  ref_hi   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.34 V, puts bias_hi at 1.04 V
 xbias_hc  bias_hi  vss      cap_cmim w=10u    l=10u
-xfeed_lo  vdd      bias_lo  vss      rhigh    w=0.5u  l=60u                    $ about 1 uA
+xfeed_lo  vdd      bias_lo  vss      rhigh    w=0.5u  l=60u                    $ about 2 uA
 xvth_lo   bias_lo  bias_lo  ref_lo   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.35 V, puts bias_lo at 0.83 V
 xbias_lc  bias_lo  vss      cap_cmim w=10u    l=10u
 
@@ -58,10 +58,10 @@ xcc_ph    outp     gate_ph  cap_cmim w=14u    l=14u                            $
 xcc_nh    outn     gate_nh  cap_cmim w=14u    l=14u
 xcc_pl    outp     gate_pl  cap_cmim w=14u    l=14u
 xcc_nl    outn     gate_nl  cap_cmim w=14u    l=14u
-xrg_ph    gate_ph  bias_hi  vss      rhigh    w=0.5u  l=30u                    $ 80 k, far above the tank
-xrg_nh    gate_nh  bias_hi  vss      rhigh    w=0.5u  l=30u
-xrg_pl    gate_pl  bias_lo  vss      rhigh    w=0.5u  l=30u
-xrg_nl    gate_nl  bias_lo  vss      rhigh    w=0.5u  l=30u
+xrg_ph    gate_ph  bias_hi  vss      rppd     w=0.5u  l=19u                    $ 10 k, 4 ns to follow tank CM steps
+xrg_nh    gate_nh  bias_hi  vss      rppd     w=0.5u  l=19u
+xrg_pl    gate_pl  bias_lo  vss      rppd     w=0.5u  l=19u
+xrg_nl    gate_nl  bias_lo  vss      rppd     w=0.5u  l=19u
 xvar_ph   vctrl    gate_ph  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
 xvar_nh   vctrl    gate_nh  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
 xvar_pl   vctrl    gate_pl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
@@ -71,6 +71,6 @@ xvar_nl   vctrl    gate_nl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmo
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
 
-xfix      outp     outn     cap_cmim w=23.3u  l=23.3u                          $ 0.81 pF, centres code 15.5 on 4.0 GHz
+xfix      outp     outn     cap_cmim w=23.3u  l=23.3u                          $ 0.81 pF, 4.0 GHz between codes 14 and 15
 
 .ends vco_core

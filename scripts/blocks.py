@@ -8,6 +8,7 @@ SIGNOFF_* variables; by hand, from --corner.
 """
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import json
 import os
 import sys
@@ -25,9 +26,10 @@ TARGET     = 4.0e9
 F_REF      = 125e6
 T_REF      = 1 / F_REF
 WINDOW     = (0.35, 0.575, 0.80)
-TCODE      = 10e-9
+TCODE      = 6e-9
 FINE_STEP  = 0.05
-NEAR_STEPS = 2.5
+LEAD       = 12e-9
+NEAR_STEPS = 1.5
 
 figures = {}
 cpu = {}
@@ -42,10 +44,10 @@ def bench(name):
     return ROOT / "benches" / f"{name}.sp"
 
 
-def simulate(deck, folder, params=None, name=None, kind=None):
+def simulate(deck, folder, params=None, name=None, kind=None, extra=()):
     """Run a deck and add its CPU time to its kind's total."""
     started = os.times()
-    log = spicerun.run(bench(deck), folder, params, name=name)
+    log = spicerun.run(bench(deck), folder, params, name=name, extra=extra)
     done = os.times()
     kind = kind or deck
     cpu[kind] = cpu.get(kind, 0.0) + (done.children_user + done.children_system
@@ -57,14 +59,15 @@ def simulate(deck, folder, params=None, name=None, kind=None):
 # VCO sweep
 # ----------------------------------------------------------------------------
 
-def sweep(folder, vctrl, first=0, codes=32):
-    """Frequency of each code from first, at one control voltage."""
-    tag = f"sweep_{vctrl:.3f}_{first}_{codes}"
-    simulate("vco_sweep", folder / tag, dict(vctrl=vctrl, first=first, codes=codes, tcode=TCODE), name=tag,
-             kind="sweep" if codes == 32 else "fine")
+def sweep(folder, vctrl, first=0, codes=32, temp=None):
+    """Frequency of each code from first, at one control voltage (and another temperature)."""
+    tag = f"sweep_{vctrl:.3f}_{first}_{codes}" + (f"_t{temp:g}" if temp is not None else "")
+    extra = [f".temp {temp}"] if temp is not None else []
+    simulate("vco_sweep", folder / tag, dict(vctrl=vctrl, first=first, codes=codes, tcode=TCODE, lead=LEAD), name=tag,
+             kind="sweep" if codes == 32 else "fine" if temp is None else "drift", extra=extra)
     wave = measure.read_wrdata(folder / tag / "sweep.txt")
     t, v = wave["time"], wave["vdiff"]
-    windows = [((k + 0.5) * TCODE, (k + 1) * TCODE - 0.2e-9) for k in range(codes)]
+    windows = [(LEAD + (k + 0.5) * TCODE, LEAD + (k + 1) * TCODE - 0.1e-9) for k in range(codes)]
     return measure.window_frequencies(t, v, 0.0, windows)
 
 
@@ -74,20 +77,22 @@ def band_table(folder):
     return [dict(zip(keys, (columns[vctrl][code] for vctrl in WINDOW))) for code in range(32)]
 
 
-def near_codes(mid):
-    """Codes whose 0.575 V frequency lies within a few steps of 4.0 GHz."""
-    steps = np.abs(np.diff(mid))
-    step = float(np.median(steps))
+def near_codes(mid, bands=None):
+    """Codes that reach 4.0 GHz in the window, or lie near it at 0.575 V when only that is known."""
+    if bands:
+        return [code for code, band in enumerate(bands)
+                if min(band["f_low_v"], band["f_high_v"]) <= TARGET <= max(band["f_low_v"], band["f_high_v"])]
+    step = float(np.median(np.abs(np.diff(mid))))
     return [code for code, f in enumerate(mid) if abs(f - TARGET) <= NEAR_STEPS * step]
 
 
-def fine_curves(folder, codes, vdd):
+def fine_curves(folder, codes, vdd, temp=None):
     """f(vctrl) of the given codes at close spacing, with both rails."""
     first, count = min(codes), max(codes) - min(codes) + 1
-    voltages = [0.0] + list(np.round(np.arange(0.30, 0.851, FINE_STEP), 3)) + [vdd]
+    voltages = [0.0] + list(np.round(np.arange(0.35, 0.801, FINE_STEP), 3)) + [vdd]
     curves = {code: [] for code in codes}
     for vctrl in voltages:
-        f = sweep(folder, float(vctrl), first, count)
+        f = sweep(folder, float(vctrl), first, count, temp)
         for code in codes:
             curves[code].append((float(vctrl), f[code - first]))
     return curves
@@ -107,7 +112,9 @@ def vco_figures(folder, vdd, full=True):
     else:
         bands = None
         mid = sweep(folder, WINDOW[1])
-    codes = near_codes(mid)
+    codes = near_codes(mid, bands)
+    if not codes:
+        raise SystemExit("no band reaches 4.0 GHz inside the control window")
     curves = fine_curves(folder, codes, vdd)
 
     reaching = {}
@@ -129,6 +136,25 @@ def vco_figures(folder, vdd, full=True):
     return bands, reaching
 
 
+def drift(folder, code, vctrl, vdd):
+    """vctrl at 4.0 GHz in the band chosen here, after the die moves to the other temperature extreme."""
+    here = spicerun.corner_temp()
+    voltages = [0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80, vdd]
+    worst = None
+    for temp in (-40.0, 125.0):
+        if abs(temp - here) < 1.0:
+            continue
+        points = [(v, sweep(folder, v, code, 1, temp)[0]) for v in voltages]
+        moved = measure.vctrl_at(points, TARGET)
+        if moved is None:
+            moved = 0.0 if min(f for _, f in points) > TARGET else vdd
+        name = "cold" if temp < here else "hot"
+        report(f"drift_vctrl_{name}_v", moved)
+        margin = min(moved - WINDOW[0], WINDOW[2] - moved)
+        worst = margin if worst is None else min(worst, margin)
+    report("drift_margin_mv", worst * 1e3)
+
+
 def chosen_band(reaching):
     """The band whose 4.0 GHz point lies nearest the middle of the window."""
     return min(reaching, key=lambda code: abs(reaching[code]["vctrl"] - WINDOW[1]))
@@ -138,11 +164,22 @@ def chosen_band(reaching):
 # Block benches
 # ----------------------------------------------------------------------------
 
+BLOCK_FIGURES = {
+    "bias":        ("i_cp_ua", "i_vco_ua", "i_cml_ua", "i_buf_ua", "startup_us", "startup_en_us",
+                    "ibias_core_ua", "gm_over_id_ratio", "i_off_na"),
+    "pump_preset": ("preset_vctrl_v", "preset_expected_v", "preset_hold_mv", "icp_up_ua", "icp_dn_ua"),
+    "lpf_ac":      ("r1_kohm", "c1_pf", "c2_pf"),
+}
+
+
 def block_benches(folder, code, vctrl):
-    for deck in ("bias", "pump_preset", "lpf_ac"):
+    for deck, names in BLOCK_FIGURES.items():
         values = spicerun.values(simulate(deck, folder / deck))
-        for name, value in values.items():
-            report(name, value)
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SystemExit(f"bench {deck} printed no {', '.join(missing)}")
+        for name in names:
+            report(name, values[name])
     icp = (abs(figures["icp_up_ua"]) + abs(figures["icp_dn_ua"])) / 2
     report("icp_ua", icp)
     report("icp_r_v", icp * 1e-6 * figures["r1_kohm"] * 1e3)
@@ -152,17 +189,23 @@ def block_benches(folder, code, vctrl):
     wave = measure.read_wrdata(folder / "chain" / "chain.txt")
     t = wave["time"]
     stop = values["tstop"]
-    start = stop - 4 * T_REF
+    start = values["trel"] + 2 * T_REF
     vdd = spicerun.corner_vdd()
-    f_vco = measure.frequency(t, wave["vdiff"], 0.0, start, stop)
-    f_q3 = measure.frequency(t, wave["v(q3)"], vdd / 2, values["trel"] + T_REF, stop)
+    q3 = measure.crossings(t, wave["v(q3)"], vdd / 2, "rise")
+    q3 = q3[q3 >= start]
+    if len(q3) < 3:
+        raise SystemExit(f"chain: q3 gave {len(q3)} edges after reset release")
+    f_vco = measure.frequency(t, wave["vdiff"], 0.0, q3[0], q3[-1])
+    f_q3 = (len(q3) - 1) / (q3[-1] - q3[0])
     report("chain_fvco_ghz", f_vco / 1e9)
     report("chain_ratio", f_vco / f_q3)
     report("q3_duty_pct", measure.duty_cycle(t, wave["v(q3)"], vdd / 2, start, stop))
     report("out_duty_pct", measure.duty_cycle(t, wave["v(clk_out)"], vdd / 2, stop - 2e-9, stop))
     late = t >= stop - 2e-9
-    report("out_low_v", float(np.min(wave["v(clk_out)"][late])))
-    report("out_high_v", float(np.max(wave["v(clk_out)"][late])))
+    low, high = float(np.min(wave["v(clk_out)"][late])), float(np.max(wave["v(clk_out)"][late]))
+    report("out_low_v", low)
+    report("out_high_v", high)
+    report("out_swing_pct", 100 * (min(high, vdd) - max(low, 0.0)) / vdd)
     for name in ("p_vco_mw", "p_div_mw", "p_buf_mw", "p_bias_mw"):
         report(name, values[name])
 
@@ -183,12 +226,15 @@ def write_fit(folder, points):
 def write_reference(folder, first, cycles, step_at=None, step=0.0, delay=0.0):
     """Reference through 50 ohm with 80 ps edges; edges at first + k T, less step after step_at."""
     vdd = spicerun.corner_vdd()
+    if cycles == 0:
+        (folder / "stim.spice").write_text("* reference held low, written by blocks.py\nvref refs 0 0\nrref refs ref 50\n")
+        return
     points = [(0.0, 0.0)]
     for k in range(cycles):
         edge = first + delay + k * T_REF - (step if step_at is not None and k >= step_at else 0.0)
         points += [(edge - 40e-12, 0.0), (edge + 40e-12, vdd),
                    (edge + T_REF / 2 - 40e-12, vdd), (edge + T_REF / 2 + 40e-12, 0.0)]
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    text = " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
     (folder / "stim.spice").write_text(
         "* reference stimulus, written by blocks.py\n"
         f"vref refs 0 pwl({text})\nrref refs ref 50\n")
@@ -198,8 +244,8 @@ def settle(folder, points, vstart):
     run = folder / "settle"
     write_fit(run, points)
     first = 2e-9
-    write_reference(run, first, 400, delay=200e-12)
-    tstop = first + 399 * T_REF
+    write_reference(run, first, 300, delay=200e-12)
+    tstop = first + 299 * T_REF
     simulate("loop_settle", run, dict(vstart=vstart, tstop=tstop, phase0=-first / T_REF))
     wave = measure.read_wrdata(run / "settle.txt")
     t, vdd = wave["time"], spicerun.corner_vdd()
@@ -215,30 +261,72 @@ def settle(folder, points, vstart):
     np.savetxt(folder / "settle_offsets.txt", np.column_stack([ref[:len(offsets)], offsets]))
 
 
-def transistor_runs(folder, code, vstart):
+def full_settle(folder, code, vstart, cycles=100):
+    """The settling run with every block on transistors (a make target, not a sign-off bench)."""
+    vdd = spicerun.corner_vdd()
+    trel = 20e-9
+    probe = folder / "full_probe"
+    probe.mkdir(parents=True, exist_ok=True)
+    write_reference(probe, 0.0, 0)
+    simulate("loop_tr", probe, dict(code=code, vstart=vstart, trel=trel, tstop=trel + 6e-9), name="full_probe",
+             kind="full")
+    wave = measure.read_wrdata(probe / "loop.txt")
+    first = float(measure.crossings(wave["time"], wave["v(q3)"], vdd / 2, "rise")[0])
+    run = folder / "full_settle"
+    run.mkdir(parents=True, exist_ok=True)
+    write_reference(run, first, cycles + 1, delay=200e-12)
+    tstop = first + cycles * T_REF + 1e-9
+    simulate("loop_tr", run, dict(code=code, vstart=vstart, trel=trel, tstop=tstop), name="full_settle", kind="full")
+    wave = measure.read_wrdata(run / "loop.txt")
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, wave["v(q3)"], vdd / 2, "rise")
+    offsets = measure.edge_offsets(ref, fb)
+    report("full_wander_ps", measure.wander(offsets, 8) * 1e12)
+    report("full_vctrl_v", float(measure.average(t, wave["v(vctrl)"], ref[-9], ref[-1])))
+    np.savetxt(folder / "full_offsets.txt", np.column_stack([ref[:len(offsets)], offsets]))
+
+
+def transistor_runs(folder, code, vstart, kvco):
     """12 reference cycles on transistors from lock, with and without a 50 ps step."""
     vdd = spicerun.corner_vdd()
-    trel, cycles = 8e-9, 12
+    trel, cycles = 20e-9, 12
+
+    # One probe up to the first q3 edge. The sweep loads the tank with
+    # estimated capacitors, so the start voltage is corrected by the frequency
+    # that the whole PLL shows, and the edge time is scaled to match.
     probe = folder / "loop_probe"
     probe.mkdir(parents=True, exist_ok=True)
-    write_reference(probe, 1.0, 1)
-    simulate("loop_tr", probe, dict(code=code, vstart=vstart, trel=trel, tstop=trel + 9e-9), name="loop_probe",
-             kind="loop_tr")
+    write_reference(probe, 0.0, 0)
+    simulate("loop_tr", probe, dict(code=code, vstart=vstart, trel=trel, tstop=trel + 6e-9),
+             name="loop_probe", kind="loop_tr")
     wave = measure.read_wrdata(probe / "loop.txt")
     q3 = measure.crossings(wave["time"], wave["v(q3)"], vdd / 2, "rise")
     if len(q3) == 0:
         raise SystemExit("the divider gave no q3 edge after reset release")
-    first = float(q3[0])
+    f_probe = measure.frequency(wave["time"], wave["vdiff"], 0.0, trel - 10e-9, trel)
+    report("probe_fvco_ghz", f_probe / 1e9)
+    vstart -= (f_probe - TARGET) / kvco
+    first = float(q3[0]) * f_probe / TARGET
+    report("vstart_tr_v", vstart)
 
-    runs = {}
+    # plain and stepped runs side by side, one thread each
+    jobs = {}
     for name, step in (("plain", 0.0), ("stepped", 50e-12)):
         run = folder / f"loop_{name}"
         run.mkdir(parents=True, exist_ok=True)
         write_reference(run, first, cycles + 1, step_at=2, step=step)
         tstop = first + cycles * T_REF + 1e-9
-        simulate("loop_tr", run, dict(code=code, vstart=vstart, trel=trel, tstop=tstop), name=f"loop_{name}",
-                 kind="loop_tr")
-        runs[name] = measure.read_wrdata(run / "loop.txt")
+        jobs[name] = (run, dict(code=code, vstart=vstart, trel=trel, tstop=tstop))
+    started = os.times()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = [pool.submit(spicerun.run, bench("loop_tr"), run, params, f"loop_{name}")
+                for name, (run, params) in jobs.items()]
+        for future in done:
+            future.result()
+    ended = os.times()
+    cpu["loop_tr"] += ended.children_user + ended.children_system - started.children_user - started.children_system
+    runs = {name: measure.read_wrdata(run / "loop.txt") for name, (run, _) in jobs.items()}
 
     plain = runs["plain"]
     t = plain["time"]
@@ -263,6 +351,7 @@ def transistor_runs(folder, code, vstart):
 def main():
     parser = argparse.ArgumentParser(description="block benches and closed loop at one corner")
     parser.add_argument("--loop", action="store_true", help="bands near 4.0 GHz, then the closed loop")
+    parser.add_argument("--full", action="store_true", help="with --loop: the settling run on transistors alone")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS), help="by hand only")
     parser.add_argument("--dir", help="run folder (by hand)")
     args = parser.parse_args()
@@ -279,11 +368,14 @@ def main():
     vstart = reaching[code]["vctrl"]
     report("band", code)
     report("vstart_v", vstart)
-    if args.loop:
+    if args.loop and args.full:
+        full_settle(folder, code, vstart)
+    elif args.loop:
         settle(folder, reaching[code]["points"], vstart)
-        transistor_runs(folder, code, vstart)
+        transistor_runs(folder, code, vstart, reaching[code]["kvco"])
     else:
         block_benches(folder, code, vstart)
+        drift(folder, code, vstart, vdd)
     for name, seconds in cpu.items():
         report(f"cpu_{name}_s", seconds)
 

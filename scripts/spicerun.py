@@ -86,26 +86,27 @@ def prepare(folder):
     return folder
 
 
-def render(template, params=None):
-    """The deck text with .param overrides appended ahead of .end."""
+def render(template, params=None, extra=()):
+    """The deck text with .param overrides and extra lines appended ahead of .end."""
     text = Path(template).read_text()
     text = re.sub(r"\$\{?PDK_ROOT\}?", lambda match: os.environ["PDK_ROOT"], text)
-    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
+    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items()) + "".join(f"{line}\n" for line in extra)
     if not re.search(r"(?im)^\.end\s*$", text):
         raise SpiceError(f"{template} has no .end line")
     return re.sub(r"(?im)^\.end\s*$", extra.replace("\\", "\\\\") + ".end", text, count=1)
 
 
+# ngspice only warns of an initial condition on a missing node, and goes on without it.
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
-                    r"no such command|Unable to open input file|^Too (few|many) parameters")
+                    r"no such command|Unable to open input file|^Too (few|many) parameters|IC on non-existent node")
 
 
-def run(template, folder, params=None, name=None, minutes=30):
+def run(template, folder, params=None, name=None, minutes=30, extra=()):
     """Run one deck; return the log text. Any ngspice error raises."""
     folder = prepare(folder)
     name = name or Path(template).stem
     deck = folder / f"{name}.sp"
-    deck.write_text(render(template, params))
+    deck.write_text(render(template, params, extra))
     env = dict(os.environ)
     if by_hand():
         env["SPICE_USERINIT_DIR"] = str(folder)

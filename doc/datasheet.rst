@@ -1,0 +1,159 @@
+=================
+sevtank datasheet
+=================
+
+1. Description
+==============
+
+sevtank is a 4.0 GHz integer-N charge-pump PLL on IHP SG13G2 with sg13_lv
+devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32 for the
+core clock of a many-core processor. A three-state PFD with delayed reset
+drives a cascoded current-steering charge pump into a second-order passive
+filter. The VCO is a complementary cross-coupled LC oscillator with
+AC-coupled MOS varactors and a 5-bit binary-weighted switched capacitor bank.
+Two CML dividers, a CML-to-CMOS converter and a TSPC Johnson counter divide
+the tank by 32, and a CML buffer with an inverter chain drives the clock
+spine.
+
+Every figure below names its run and whether it comes from the schematic,
+an extracted layout or the model. All figures in this issue of the datasheet
+are from the schematic, simulated with the kit's models, junction areas from
+the device models and estimated wire loads. The control logic, the
+real-number model, the noise budget and the bank layout are not built yet,
+and the rows that need them are open.
+
+2. Pins
+=======
+
+The analog top level ``sevtank_analog`` has the pins in the following table.
+The control logic will drive every control input from the reference domain.
+
+============ ========= =====================================================
+Pin          Direction Description
+============ ========= =====================================================
+ref          in        125 MHz reference, 50 ohm source, 80 ps edges
+en_bias      in        bias enable
+en_vco       in        VCO and output buffer enable
+div_rst      in        holds tspc_div8 at 0000
+preset       in        PFD in reset, pump currents to the dummy branch,
+                       vctrl on the preset divider (0.479 vdd)
+trim0, trim1 in        pump current trim: 00, 01, 10, 11 give 1.0, 1.25,
+                       0.75 and 1.5 times nominal
+b0 to b4     in        band code; a higher code adds capacitance and
+                       lowers the frequency
+clk_out      out       4.0 GHz CMOS clock into the spine driver
+vctrl        analog    control voltage, 0.35 to 0.80 V in lock
+q0 to q3     out       Johnson state of tspc_div8; q3 is the feedback clock
+vdd, vss     supply    1.2 V +-5 %
+============ ========= =====================================================
+
+3. Blocks
+=========
+
+The leaf blocks and their first-cut figures are listed in the following
+table. Power is at typical, from the ``blocks`` bench (chain run for the VCO,
+prescaler and buffer, which includes the currents that they draw through the
+bias mirrors).
+
+BLOCK_TABLE
+
+4. Frequency plan
+=================
+
+The tank is a 1.0 nH coil model (Q of 10 at 4.0 GHz, 40 fF at each end), a
+fixed 0.81 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
+the bank. The bank's unit is two 42 fF MIM capacitors with a 12 um switch,
+and bit k is 2^k repeated units. The two varactor groups have gate biases
+0.2 V apart, each a reference plus the Vgs of a replica device, so the C-V
+steps follow the threshold over corners and spread across the control
+window.
+
+The band figures at each corner are given in the following table, from the
+``blocks`` bench (all 32 codes stepped inside one transient at 0.35, 0.575
+and 0.80 V; trap with a 5 ps maximum step, as the loop decks).
+
+BAND_TABLE
+
+The tuning curves at typical are shown below.
+
+.. image:: plots/tuning_curves.png
+
+Kvco is read as the local slope at the 4.0 GHz point from a curve measured
+every 50 mV, so the S-shaped tuning curve is seen as it is. The bands near
+4.0 GHz are also measured at 0 V and at vdd.
+
+5. Loop
+=======
+
+The filter is R1 = 24 kohm in rppd in series with C1 = 12 pF, with
+C2 = 0.8 pF across (C1/C2 = 15), all cap_cmim. The pump delivers 250 uA at
+trim code 00. The pump current comes from a weak-inversion beta multiplier
+with its resistor in rsil, and the filter resistor is rppd, so Icp R1 tracks
+over temperature.
+
+The closed loop is shown by two runs at each corner, as the specification
+allows where a settling run on transistors would take over 30 minutes. The
+settling run has the PFD, pump, filter and bias on transistors, with a
+behavioural oscillator and divide-by-32 taken from the VCO bench's f(vctrl)
+of the chosen band at that corner (clamped at the values measured at 0 V and
+vdd). It starts at the band and control voltage that the VCO bench gives for
+4.0 GHz, with the reference 200 ps late. The transistor run has every analog
+block on transistors and starts in lock for 12 reference cycles, once plain
+and once with the reference stepped 50 ps early after two cycles. Both runs
+use trap with a 5 ps maximum step in the transistor run.
+
+LOOP_TABLE
+
+The settling run at typical is shown below.
+
+.. image:: plots/lock_transient.png
+
+FULL_RUN
+
+6. Results against the specification
+====================================
+
+The rows of the specification and the project's own rows are given in the
+following table, from the sign-off run named in section 8.
+
+RESULTS_TABLE
+
+7. Changes from the original design
+===================================
+
+The design carries a published wide-range synthesizer to SG13G2. The changes
+are listed in the following table, each with the run that backs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Original
+     - sevtank
+     - Reason and run
+   * - VCO range 1 to 4 GHz
+     - Bands cover 3.90 to 4.10 GHz at every corner with a 5-bit bank
+     - The corners move the tank by about +-4 %, which uses most of the
+       bank. ``blocks`` bench, coverage rows.
+   * - Selectable prescaler (divide by 4, 16 or 32) and programmable counter
+     - Fixed divide-by-32: two CML dividers and a TSPC Johnson counter
+     - The core clock has one frequency. ``blocks`` bench, chain run
+       (divide_ratio rows).
+   * - Varactors tied to the tank
+     - Varactors AC-coupled through MIM capacitors, gates biased at a
+       reference plus a replica Vgs
+     - With the gates at the tank's common mode the C-V step falls below
+       the control window. ``blocks`` bench, band_width row.
+   * - Inputs on the falling edges
+     - PFD on the rising edges, matched inverter pairs on both inputs
+     - An unmatched input path costs 75 ps of static phase error.
+       ``pfdcp`` bench.
+   * - Fractional-N option
+     - Not built
+     - Later work on the same oscillator.
+
+Area is not reported yet, because no block is laid out.
+
+8. Runs
+=======
+
+RUNS
