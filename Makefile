@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all test unit signoff characterise plots loop-full clean
+.PHONY: all test unit signoff characterise plots plots-signoff loop-full clean
 
 all: characterise
 
@@ -32,6 +32,10 @@ characterise:
 
 plots:
 	$(PYTHON) scripts/plots.py build/char doc/plots
+
+# plots from the last sign-off run
+plots-signoff:
+	$(PYTHON) scripts/plots.py build/signoff/sevtank/spec doc/plots
 
 # settling run with every block on transistors (hours of one core)
 loop-full:

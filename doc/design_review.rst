@@ -188,3 +188,51 @@ shortest run that shows it where the part exists.
        slope at the 4.0 GHz point.
      - ``blocks`` and ``loop`` benches (exist); bandwidth rows use it once the
        model is built (pending).
+
+3. Findings of the first simulations
+====================================
+
+The first block and loop runs found the cases below. None of them fails a
+row that can be judged yet, and each is carried into the next part that it
+touches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Covered by (status)
+   * - S1
+     - Kvco at the 4.0 GHz point reaches 108 to 110 MHz/V at typical and the
+       slow corner, above the plan's 70 to 100 MHz/V. With Icp R1 of 6.1 V
+       the crossover would be about 3.3 MHz, above the 3.0 MHz limit.
+     - serious
+     - Retune Icp R1 (or the varactor size) once the model gives bandwidth
+       and phase margin from the local Kvco.
+     - bandwidth_high row (model not built yet, pending).
+   * - S2
+     - Near lock the pump delivers 0.5 to 0.9 times Icp of charge per unit
+       offset (cp_gain_ua of the ``pfdcp`` bench), so a model built on the
+       static Icp would overstate the bandwidth.
+     - serious
+     - The model takes the pump gain from the ``pfdcp`` bench, not from Icp.
+     - bandwidth rows and model_agreement (model not built yet, pending).
+   * - S3
+     - Charging C1 from 0 V to the preset divider through R1 and the
+       divider's 7.5 kohm takes about 390 ns a time constant, longer than
+       the 0.25 us budgeted for bias, divider reset and preset.
+     - minor
+     - The control logic's preset wait must cover several time constants,
+       or the divider must be stiffer.
+     - Lock time budget in the model (not built yet, pending).
+   * - S4
+     - The VCO bench loads the tank with estimated capacitors, and the
+       whole PLL runs 2 MHz (typical) to 8 MHz (fast) away from the bench's
+       frequency at the same vctrl.
+     - minor
+     - The transistor run corrects its start voltage by the frequency of a
+       probe run of the whole PLL.
+     - probe_fvco_ghz of the ``loop`` bench (exists).

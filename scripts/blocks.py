@@ -244,8 +244,8 @@ def settle(folder, points, vstart):
     run = folder / "settle"
     write_fit(run, points)
     first = 2e-9
-    write_reference(run, first, 300, delay=200e-12)
-    tstop = first + 299 * T_REF
+    write_reference(run, first, 220, delay=200e-12)
+    tstop = first + 219 * T_REF
     simulate("loop_settle", run, dict(vstart=vstart, tstop=tstop, phase0=-first / T_REF))
     wave = measure.read_wrdata(run / "settle.txt")
     t, vdd = wave["time"], spicerun.corner_vdd()
@@ -261,7 +261,7 @@ def settle(folder, points, vstart):
     np.savetxt(folder / "settle_offsets.txt", np.column_stack([ref[:len(offsets)], offsets]))
 
 
-def full_settle(folder, code, vstart, cycles=100):
+def full_settle(folder, code, vstart, cycles):
     """The settling run with every block on transistors (a make target, not a sign-off bench)."""
     vdd = spicerun.corner_vdd()
     trel = 20e-9
@@ -352,6 +352,7 @@ def main():
     parser = argparse.ArgumentParser(description="block benches and closed loop at one corner")
     parser.add_argument("--loop", action="store_true", help="bands near 4.0 GHz, then the closed loop")
     parser.add_argument("--full", action="store_true", help="with --loop: the settling run on transistors alone")
+    parser.add_argument("--cycles", type=int, default=70, help="reference cycles of the --full run")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS), help="by hand only")
     parser.add_argument("--dir", help="run folder (by hand)")
     args = parser.parse_args()
@@ -369,7 +370,7 @@ def main():
     report("band", code)
     report("vstart_v", vstart)
     if args.loop and args.full:
-        full_settle(folder, code, vstart)
+        full_settle(folder, code, vstart, args.cycles)
     elif args.loop:
         settle(folder, reaching[code]["points"], vstart)
         transistor_runs(folder, code, vstart, reaching[code]["kvco"])

@@ -101,7 +101,7 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\
                     r"no such command|Unable to open input file|^Too (few|many) parameters|IC on non-existent node")
 
 
-def run(template, folder, params=None, name=None, minutes=30, extra=()):
+def run(template, folder, params=None, name=None, extra=()):
     """Run one deck; return the log text. Any ngspice error raises."""
     folder = prepare(folder)
     name = name or Path(template).stem
@@ -111,11 +111,7 @@ def run(template, folder, params=None, name=None, minutes=30, extra=()):
     if by_hand():
         env["SPICE_USERINIT_DIR"] = str(folder)
         env.setdefault("PDK", "ihp-sg13g2")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERRORS.search(log):
