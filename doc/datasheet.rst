@@ -55,7 +55,31 @@ table. Power is at typical, from the ``blocks`` bench (chain run for the VCO,
 prescaler and buffer, which includes the currents that they draw through the
 bias mirrors).
 
-BLOCK_TABLE
+============ ================================================== ===========
+Block        First cut                                          Power, tt
+============ ================================================== ===========
+bias         weak-inversion beta multiplier (W/L 640, K = 8),   0.26 mW
+             rb in rsil, kick start-up, PMOS mirror outputs
+pfd          matched inverter pairs on ref and fb, static       0.11 mW
+             resettable flip-flops, NAND and four inverters of
+             reset delay (306 ps pulse at tt, 420 ps at slow)
+pump         six 62.5 uA cascoded steering cells (trim), two    0.58 mW
+             cascoded OTAs holding the dummy branch at vctrl,
+             preset pass gate to a 0.479 vdd rppd divider
+lpf          R1 24 kohm rppd, C1 12 pF and C2 0.8 pF cap_cmim   0
+vco_core     100 um NMOS and PMOS pairs, x60 tail mirror, two   3.37 mW
+             AC-coupled varactor groups, 0.81 pF fixed MIM
+bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
+             pull-downs and 100 kohm to vss
+coil         1.0 nH, 2.51 ohm (Q = 10 at 4.0 GHz), 40 fF a side 0
+cml_div2     two CML latches, 1.8 kohm loads, 0.4 mA tails,     2.03 mW
+             clock AC-coupled from the tank                     (prescaler)
+cml2cmos     AC-coupled self-biased inverters
+tspc_div8    four TSPC flip-flops, self-correcting Johnson
+             counter with static clear
+outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.51 mW
+             loop, four inverters into inv_16 and 20 fF
+============ ================================================== ===========
 
 4. Frequency plan
 =================
@@ -72,7 +96,22 @@ The band figures at each corner are given in the following table, from the
 ``blocks`` bench (all 32 codes stepped inside one transient at 0.35, 0.575
 and 0.80 V; trap with a 5 ps maximum step, as the loop decks).
 
-BAND_TABLE
+================================ ========= ========= =========
+Figure                           tt        slow      fast
+================================ ========= ========= =========
+Coverage, low end (GHz)          3.685     3.557     3.814
+Coverage, high end (GHz)         4.337     4.237     4.432
+Least overlap of adjacent bands  117.9 %   89.9 %    137.0 %
+Least band width (steps)         2.19      1.90      2.39
+Bands reaching 4.0 GHz           14, 15    8, 9      20, 21
+Band chosen (4.0 GHz nearest     14 at     9 at      20 at
+the window's centre)             0.552 V   0.576 V   0.530 V
+Kvco at 4.0 GHz (MHz/V)          89 to 109 106 to 110 102 to 105
+vctrl at 4.0 GHz after a move    0.546,    0.523     0.576
+to the other temperature         0.603     (-40 C)   (125 C)
+extreme, band kept (V)           (-40 C,
+                                 125 C)
+================================ ========= ========= =========
 
 The tuning curves at typical are shown below.
 

@@ -155,8 +155,12 @@ shortest run that shows it where the part exists.
        release. The varactor threshold drift moves the tuning curve by about
        0.4 step from -40 to 125 C.
      - serious
-     - Band width must include the temperature and supply drift after lock.
-     - Drift row of the ``blocks`` bench (see the datasheet for its status).
+     - The varactor gate biases are a reference plus the Vgs of a replica
+       device, so the C-V steps follow the threshold. The shift measured at
+       typical is about 30 mV for 100 K, a sixth of a band step.
+     - drift_window row (band chosen at the corner's temperature, vctrl at
+       4.0 GHz at the other extreme, exists). It checks the chosen band,
+       not the worst placement of 4.0 GHz within the band.
    * - B2
      - A stopped VCO or prescaler leaves the Johnson state constant, which the
        wrapped phase difference reads as an exact lock.

@@ -1,11 +1,7 @@
 # ============================================================================
 # blocks.py      block characterisation and closed-loop runs
 # ============================================================================
-"""Block benches of sevtank at one corner, and with --loop the closed loop.
-
-Prints every figure as 'name = number'. Under signoff the corner comes from
-SIGNOFF_* variables; by hand, from --corner.
-"""
+"""Block benches and closed-loop runs of sevtank at one corner."""
 
 import argparse
 from concurrent.futures import ThreadPoolExecutor

@@ -1,12 +1,7 @@
 # ============================================================================
 # spicerun.py      run one bench deck in its own folder
 # ============================================================================
-"""Run a bench deck of benches/ in a run folder of its own.
-
-Under signoff the folder gets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand
-(no SIGNOFF_* variables) it gets a header written from the corner table below
-and the leaf circuits of circuits/.
-"""
+"""Bench decks in run folders of their own, under signoff or by hand."""
 
 import argparse
 import os
