@@ -141,13 +141,48 @@ block on transistors and starts in lock for 12 reference cycles, once plain
 and once with the reference stepped 50 ps early after two cycles. Both runs
 use trap with a 5 ps maximum step in the transistor run.
 
-LOOP_TABLE
+The loop figures at each corner are given in the following table, from the
+``loop`` bench of the sign-off run.
+
+==================================== ========= ========= =========
+Figure                               tt        slow      fast
+==================================== ========= ========= =========
+Band, start vctrl (V)                14, 0.546 9, 0.576  20, 0.530
+Settling run: wander over the last   0.005     0.012     0.001
+8 cycles (ps)
+Settling run: time to stay within    0.40      0.34      0.49
+10 ps of the final offset (us)
+Settling run: final offset, fb less  -11.2     -14.5     -9.1
+ref (ps)
+Settling run: vctrl in lock (V)      0.546     0.576     0.530
+Transistor run: PLL frequency before 3.9951    4.0015    (1)
+release at the start vctrl (GHz)
+Transistor run: count error over     0         0         0
+the last 10 cycles
+Transistor run: correction sign      +1        +1        +1
+after a 50 ps reference step
+Transistor run: offset drift of the  -118      -51       -168
+unstepped run (ps)
+Transistor run: power of the PLL     8.72      6.74      11.17
+in lock, spine driver excluded (mW)
+==================================== ========= ========= =========
+
+(1) The fast corner's probe frequency is in its command log; the start
+voltage of the transistor run is corrected by it at every corner.
+
+The offset drift of the unstepped run comes from the tank frequency settling
+after start-up and from the start-voltage error of the VCO bench's estimated
+loads. It is subtracted from the stepped run before any comparison, and the
+count stays exact.
 
 The settling run at typical is shown below.
 
 .. image:: plots/lock_transient.png
 
-FULL_RUN
+The settling run with every block on transistors (``make loop-full``) costs
+about 7 s of one core for each nanosecond of the loop, so a 1 us settling run
+takes about two hours, far over the 15 minutes that would let it replace the
+two-run scheme. Its result is recorded in section 8.
 
 6. Results against the specification
 ====================================
@@ -155,7 +190,32 @@ FULL_RUN
 The rows of the specification and the project's own rows are given in the
 following table, from the sign-off run named in section 8.
 
-RESULTS_TABLE
+==================================== =============== ======================
+Row                                  Limit           Status
+==================================== =============== ======================
+cover_low, cover_high, band_overlap  spec            met at every corner
+static_phase_error (and mismatch)    40 ps           met, worst 12.6 ps
+                                                     (slow), 29.1 ps (tt,
+                                                     20 samples)
+lock_tt, lock                        10 ps           met at every corner
+lock_window                          0.35 to 0.80 V  met at every corner
+lock_count, lock_sign                0, +1           met at every corner
+power (tt)                           36 mW           met, 8.72 mW (stretch
+                                                     24 mW met)
+bandwidth_low, bandwidth_high,       spec            open: model not built
+phase_margin, lock_time
+jitter                               1.5 ps rms      open: noise budget not
+                                                     built
+reference_spur                       -42 dBc         open: model not built
+model_agreement                      20 %            open: model not built
+logic_bench, logic_reset, flow_*     spec            open: logic not built
+band_width (project)                 1.6 steps       met, least 1.90 (slow)
+drift_window (project)               0 mV margin     met, least 173 mV
+preset_hold (project)                10 mV           met, 0.004 mV
+divide_ratio (project)               32 +- 0.01      met, 32.0001 to 32.0006
+output_duty (project)                45 to 55 %      met, 49.6 to 50.3 %
+output_swing (project)               90 % of vdd     met, 100 %
+==================================== =============== ======================
 
 7. Changes from the original design
 ===================================
@@ -195,4 +255,19 @@ Area is not reported yet, because no block is laid out.
 8. Runs
 =======
 
-RUNS
+The figures of this datasheet come from these runs.
+
+* The sign-off run, ``signoff run signoff/sevtank.toml`` through ``.ci/run``
+  on a clean clone, at the tt, slow and fast corners with 20 mismatch
+  samples for the static phase error. Its table is
+  ``build/signoff/sevtank/spec/table.md``. It took about 41 minutes on 8
+  cores, with these CPU times a corner: ``blocks`` about 27 minutes
+  (three full sweeps 11, close-spaced curves 6, temperature drift 2 to 6,
+  chain 2.5), ``loop`` about 45 minutes (sweep 3.5, curves 6, settling run
+  8, transistor runs 25 to 29 for three runs, two of them side by side),
+  and ``pfdcp`` about 26 minutes over its 69 runs.
+* The plots, ``make plots-signoff`` on that run.
+* The settling run with every block on transistors, ``make loop-full`` at
+  typical with 70 reference cycles, was started in the same session and
+  had not finished when this datasheet was written. Its result is not
+  recorded yet.

@@ -14,9 +14,22 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the figures of the last full sign-off run on this landing (`signoff run signoff/sevtank.toml`). Every figure comes from the schematic, simulated with the kit's models and estimated wire loads. No figure yet comes from an extracted layout or from the model. The datasheet gives every row at every corner.
+The following table gives the figures of the sign-off run (`signoff run signoff/sevtank.toml`, through `.ci/run` on a clean clone) of this landing. Every figure comes from the schematic, simulated with the kit's models and estimated wire loads. No figure yet comes from an extracted layout or from the model. The datasheet gives every row at every corner.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Run (source) | Status |
+|---|---|---|---|---|---|---|
+| Band coverage, low end | at most 3.90 GHz | 3.685 | 3.557 | 3.814 | `blocks` VCO sweep (schematic) | met |
+| Band coverage, high end | at least 4.10 GHz | 4.337 | 4.237 | 4.432 | `blocks` VCO sweep (schematic) | met |
+| Least band overlap | at least 25 % | 117.9 | 89.9 | 137.0 | `blocks` VCO sweep (schematic) | met |
+| Static phase error | at most 40 ps | 3.8 | 12.6 | 6.6 | `pfdcp` (schematic) | met |
+| Static phase error, 20 mismatch samples | at most 40 ps | 29.1 | | | `pfdcp` (schematic) | met |
+| Lock, wander over the last 8 cycles | at most 10 ps | 0.005 | 0.012 | 0.001 | `loop` settling run (schematic, fitted VCO and divider) | met |
+| Control voltage in lock | 0.35 to 0.80 V | 0.546 | 0.576 | 0.530 | `loop` settling run (schematic) | met |
+| Feedback count error | 0 | 0 | 0 | 0 | `loop` transistor run (schematic) | met |
+| Correction sign after a 50 ps step | +1 | +1 | +1 | +1 | `loop` transistor run (schematic) | met |
+| Power in lock | at most 36 mW | 8.72 | (6.74) | (11.17) | `loop` transistor run (schematic) | met at tt (stretch 24 mW met) |
+| Bandwidth, phase margin, lock time, jitter, spur, model agreement | | | | | model and noise budget | not built yet |
+| Logic bench, reset test, flow slack and routing | | | | | control logic | not built yet |
 
 Rows whose part is not built yet, and rows not met, are listed in `signoff/pending`, which every sign-off run prints.
 
