@@ -155,7 +155,7 @@ Settling run: time to stay within    0.40      0.34      0.49
 Settling run: final offset, fb less  -11.2     -14.5     -9.1
 ref (ps)
 Settling run: vctrl in lock (V)      0.546     0.576     0.530
-Transistor run: PLL frequency before 3.9951    4.0015    (1)
+Transistor run: PLL frequency before 3.9951    4.0015    3.9784
 release at the start vctrl (GHz)
 Transistor run: count error over     0         0         0
 the last 10 cycles
@@ -167,8 +167,8 @@ Transistor run: power of the PLL     8.72      6.74      11.17
 in lock, spine driver excluded (mW)
 ==================================== ========= ========= =========
 
-(1) The fast corner's probe frequency is in its command log; the start
-voltage of the transistor run is corrected by it at every corner.
+The start voltage of the transistor run is corrected by this probe
+frequency at every corner.
 
 The offset drift of the unstepped run comes from the tank frequency settling
 after start-up and from the start-voltage error of the VCO bench's estimated
@@ -268,6 +268,8 @@ The figures of this datasheet come from these runs.
   and ``pfdcp`` about 26 minutes over its 69 runs.
 * The plots, ``make plots-signoff`` on that run.
 * The settling run with every block on transistors, ``make loop-full`` at
-  typical with 70 reference cycles, was started in the same session and
-  had not finished when this datasheet was written. Its result is not
-  recorded yet.
+  typical (band 14, start at 0.546 V, reference 200 ps late, 70 reference
+  cycles). It locked: the wander over its last 8 cycles is 0.54 ps and
+  vctrl settles at 0.516 V, 30 mV below the settling run's, because the
+  VCO bench's estimated tank loads and the oscillator's start-up settling
+  are not in the fitted oscillator. It took 59 minutes of one core.
