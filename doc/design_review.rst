@@ -234,7 +234,7 @@ touches.
      - Lock time budget in the model (not built yet, pending).
    * - S4
      - The VCO bench loads the tank with estimated capacitors, and the
-       whole PLL runs 2 MHz (typical) to 8 MHz (fast) away from the bench's
+       whole PLL runs 5 MHz (typical) to 22 MHz (fast) away from the bench's
        frequency at the same vctrl.
      - minor
      - The transistor run corrects its start voltage by the frequency of a
