@@ -260,7 +260,7 @@ The figures of this datasheet come from these runs.
 * The sign-off run, ``signoff run signoff/sevtank.toml`` through ``.ci/run``
   on a clean clone, at the tt, slow and fast corners with 20 mismatch
   samples for the static phase error. Its table is
-  ``build/signoff/sevtank/spec/table.md``. It took about 41 minutes on 8
+  ``build/signoff/sevtank/spec/table.md``. It took about 41 minutes (the whole .ci/run 2430 s) on 8
   cores, with these CPU times a corner: ``blocks`` about 27 minutes
   (three full sweeps 11, close-spaced curves 6, temperature drift 2 to 6,
   chain 2.5), ``loop`` about 45 minutes (sweep 3.5, curves 6, settling run
