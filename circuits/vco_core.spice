@@ -40,28 +40,28 @@ xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $
 xref_t    vdd      ref_hi   vss      rhigh    w=0.5u  l=13.6u                  $ ref_hi 0.70 V at 1.20 V
 xref_m    ref_hi   ref_lo   vss      rhigh    w=0.5u  l=5.6u                   $ ref_lo 0.48 V at 1.20 V
 xref_b    ref_lo   vss      vss      rhigh    w=0.5u  l=10.4u                  $ 15 uA, swamps the replica current
-xref_hc   ref_hi   vss      cap_cmim w=10u    l=10u
-xref_lc   ref_lo   vss      cap_cmim w=10u    l=10u
+xref_hc   ref_hi   vss      cap_cmim w=10u    l=10u                            $ 150 fF, holds ref_hi against the tank kickback
+xref_lc   ref_lo   vss      cap_cmim w=10u    l=10u                            $ 150 fF, holds ref_lo against the tank kickback
 
 xfeed_hi  vdd      bias_hi  vss      rhigh    w=0.5u  l=60u                    $ about 1 uA, keeps 0.1 V at the slow corner
 xvth_hi   bias_hi  bias_hi  ref_hi   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.34 V, puts bias_hi at 1.04 V
-xbias_hc  bias_hi  vss      cap_cmim w=10u    l=10u
+xbias_hc  bias_hi  vss      cap_cmim w=10u    l=10u                            $ 150 fF, decouples the replica gate bias
 xfeed_lo  vdd      bias_lo  vss      rhigh    w=0.5u  l=60u                    $ about 2 uA
 xvth_lo   bias_lo  bias_lo  ref_lo   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.35 V, puts bias_lo at 0.83 V
-xbias_lc  bias_lo  vss      cap_cmim w=10u    l=10u
+xbias_lc  bias_lo  vss      cap_cmim w=10u    l=10u                            $ 150 fF, decouples the replica gate bias
 
 * ----------------------------------------------------------------------------
 * varactors
 * ----------------------------------------------------------------------------
 
 xcc_ph    outp     gate_ph  cap_cmim w=14u    l=14u                            $ 0.29 pF, 2.5x the varactor maximum
-xcc_nh    outn     gate_nh  cap_cmim w=14u    l=14u
-xcc_pl    outp     gate_pl  cap_cmim w=14u    l=14u
-xcc_nl    outn     gate_nl  cap_cmim w=14u    l=14u
+xcc_nh    outn     gate_nh  cap_cmim w=14u    l=14u                            $ 0.29 pF, as xcc_ph
+xcc_pl    outp     gate_pl  cap_cmim w=14u    l=14u                            $ 0.29 pF, as xcc_ph
+xcc_nl    outn     gate_nl  cap_cmim w=14u    l=14u                            $ 0.29 pF, as xcc_ph
 xrg_ph    gate_ph  bias_hi  vss      rppd     w=0.5u  l=19u                    $ 10 k, 4 ns to follow tank CM steps
-xrg_nh    gate_nh  bias_hi  vss      rppd     w=0.5u  l=19u
-xrg_pl    gate_pl  bias_lo  vss      rppd     w=0.5u  l=19u
-xrg_nl    gate_nl  bias_lo  vss      rppd     w=0.5u  l=19u
+xrg_nh    gate_nh  bias_hi  vss      rppd     w=0.5u  l=19u                    $ 10 k, as xrg_ph
+xrg_pl    gate_pl  bias_lo  vss      rppd     w=0.5u  l=19u                    $ 10 k, as xrg_ph
+xrg_nl    gate_nl  bias_lo  vss      rppd     w=0.5u  l=19u                    $ 10 k, as xrg_ph
 xvar_ph   vctrl    gate_ph  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
 xvar_nh   vctrl    gate_nh  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
 xvar_pl   vctrl    gate_pl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
