@@ -35,7 +35,7 @@ rtrim1   trims1   trim1    1k
 xbias    vdd      0        en       i_cp     i_vco    i_cml    i_buf    bias
 xpfd     vdd      0        preset   ref      fb       up       upb      dn  dnb  pfd
 xpump    vdd      0        up       upb      dn       dnb      trim0    trim1    preset   i_cp   vctrl   pump
-xlpf     vctrl    0        lpf
+xlpf     vctrl    czero    0        lpf
 
 * mirror inputs of the behavioural blocks stay on the bias outputs
 xld_vco  i_vco    i_vco    0        0        sg13_lv_nmos w=5u   l=0.5u

@@ -7,7 +7,7 @@
 
 vin      drive    0        dc 0.575 ac 1
 vam      drive    vctrl    0
-xlpf     vctrl    0        lpf
+xlpf     vctrl    czero    0        lpf
 
 * ----------------------------------------------------------------------------
 * Admittance at 1 kHz and 100 MHz

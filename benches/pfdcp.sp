@@ -56,10 +56,10 @@ xpfd     vdd_pfd  0        rst      ref      fb       up       upb      dn      
 xpump    vdd_cp   0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    pump
 
 vam_lpf  vctrl    vctrl_f  0
-xlpf     vctrl_f  0        lpf
+xlpf     vctrl_f  czero    0        lpf
 cw_vctrl vctrl_f  0        30f                      ; wire and varactor bias network estimate
 
-.ic v(vctrl_f)={vctrl} v(xlpf.c1_top)={vctrl} v(vctrl)={vctrl}
+.ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
 
 * ----------------------------------------------------------------------------
 * Charge per cycle at both offsets

@@ -31,10 +31,10 @@ xld_buf1 i_buf1   i_buf1   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 * rst is preset, as the control logic drives it
 xpfd     vdd      0        preset   ref      fb       up       upb      dn       dnb      pfd
 xpump    vdd      0        up       upb      dn       dnb      0        0        preset   i_cp1    vctrl    pump
-xlpf     vctrl    0        lpf
+xlpf     vctrl    czero    0        lpf
 cw_vctrl vctrl    0        30f                      ; wire and varactor bias network estimate
 
-.ic v(vctrl)={0.479*vdd} v(xlpf.c1_top)={0.479*vdd}
+.ic v(vctrl)={0.479*vdd} v(czero)={0.479*vdd}
 
 * ============================================================================
 * Case 2, static steering into a held vctrl

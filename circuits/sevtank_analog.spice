@@ -11,7 +11,7 @@ xbias  vdd vss en_bias i_cp i_vco i_cml i_buf                  bias
 * phase detector and pump
 xpfd   vdd vss preset ref q3 up upb dn dnb                      pfd
 xpump  vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl      pump
-xlpf   vctrl vss                                                lpf
+xlpf   vctrl czero vss                                          lpf
 
 * oscillator
 xvco   vdd vss en_vco vctrl i_vco b0 b1 b2 b3 b4 outp outn      vco
