@@ -341,3 +341,113 @@ def kvco_at(points, target=4.0e9):
         return None
     (v0, v1), (f0, f1) = segment
     return float((f1 - f0) / (v1 - v0))
+
+
+# -- Loop response ------------------------------------------------------------
+
+# Fourier sums need at least this many time points a reference period.
+SPUR_POINTS_PER_PERIOD = 32
+
+
+def lock_time(times, offsets, release, tolerance=10e-12, last=8):
+    """Time from release to the first cycle from which the offset stays within tolerance of its final value."""
+    times = _increasing(times, "cycle times")
+    offsets = _vector(offsets, "offsets")
+    if offsets.size != times.size:
+        raise MeasureError(f"{times.size} cycle times, {offsets.size} offsets")
+    release = _number(release, "release")
+    if not times[0] <= release <= times[-1]:
+        raise MeasureError(f"release {release:g} lies outside the trace [{times[0]:g}, {times[-1]:g}]")
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance:g}")
+
+    # settled tail
+    spread = wander(offsets, last)
+    if spread > tolerance:
+        raise MeasureError(f"last {last} offsets wander {spread:g}, more than {tolerance:g}: not settled")
+    final = offsets[-last:].mean()
+
+    outside = np.flatnonzero(np.abs(offsets - final) > tolerance)
+    first = outside[-1] + 1 if outside.size else 0
+    return float(max(times[first] - release, 0.0))
+
+
+def spur_dbc(t, v, f_ref, kvco, start, stop):
+    """Reference sideband in dBc from the f_ref component of v over whole periods in [start, stop]."""
+    t, v = _waveform(t, v)
+    start, stop = _window(start, stop)
+    f_ref = _number(f_ref, "f_ref")
+    kvco = abs(_number(kvco, "kvco"))
+    if f_ref <= 0 or kvco == 0:
+        raise MeasureError(f"f_ref {f_ref:g} and kvco {kvco:g} must be positive")
+    _covers(t, start, stop)
+
+    # whole periods
+    periods = int(np.floor((stop - start) * f_ref + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"window [{start:g}, {stop:g}] holds no whole reference period")
+    stop = min(start + periods / f_ref, stop)
+    times = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    if np.max(np.diff(times)) * f_ref * SPUR_POINTS_PER_PERIOD > 1:
+        raise MeasureError(f"time step {np.max(np.diff(times)):g} too coarse to resolve {f_ref:g} Hz")
+
+    # The window mean is removed first, because on an uneven grid the trapezoidal
+    # sum of a cosine is not exactly zero and would leak the DC level into A.
+    values = np.interp(times, t, v)
+    values = values - np.trapezoid(values, times) / (stop - start)
+    phase = 2 * np.pi * f_ref * times
+    scale = 2 / (stop - start)
+    amplitude = np.hypot(scale * np.trapezoid(values * np.cos(phase), times),
+                         scale * np.trapezoid(values * np.sin(phase), times))
+    if amplitude <= 1e-9 * np.max(np.abs(v)):
+        raise MeasureError("signal has no component at f_ref above the rounding floor")
+    return float(20 * np.log10(kvco * amplitude / f_ref / 2))
+
+
+def _integral_at(t, v, cumulative, x):
+    # exact integral of the piecewise-linear trace from t[0] to x
+    index = (np.searchsorted(t, x, side="right") - 1).clip(0, t.size - 2)
+    return cumulative[index] + (x - t[index]) * (v[index] + np.interp(x, t, v)) / 2
+
+
+def ripple_pp(t, v, start, stop, period):
+    """Peak-to-peak of v in [start, stop] less its running mean over period, centred."""
+    t, v = _waveform(t, v)
+    start, stop = _window(start, stop)
+    period = _number(period, "period")
+    if period <= 0:
+        raise MeasureError(f"period must be positive, not {period:g}")
+    _covers(t, start - period / 2, stop + period / 2)
+
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[:-1] + v[1:]) / 2)))
+    times = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    mean = (_integral_at(t, v, cumulative, times + period / 2)
+            - _integral_at(t, v, cumulative, times - period / 2)) / period
+    residue = np.interp(times, t, v) - mean
+    return float(residue.max() - residue.min())
+
+
+def model_error_pct(t_tr, dv_tr, t_model, dv_model, start, stop):
+    """Peak model minus transistor error in [start, stop] in percent of the transistor peak."""
+    t_tr, dv_tr = _waveform(t_tr, dv_tr)
+    t_model, dv_model = _waveform(t_model, dv_model)
+    start, stop = _window(start, stop)
+    _covers(t_tr, start, stop)
+    _covers(t_model, start, stop)
+
+    times = np.concatenate(([start], t_tr[(t_tr > start) & (t_tr < stop)], [stop]))
+    transistor = np.interp(times, t_tr, dv_tr)
+    peak = np.max(np.abs(transistor))
+    if peak == 0:
+        raise MeasureError(f"transistor response is zero in [{start:g}, {stop:g}]")
+    error = np.max(np.abs(np.interp(times, t_model, dv_model) - transistor))
+    return float(100 * error / peak)
+
+
+def difference(t_a, v_a, t_b, v_b):
+    """v_a minus v_b interpolated onto t_a."""
+    t_a, v_a = _waveform(t_a, v_a)
+    t_b, v_b = _waveform(t_b, v_b)
+    _covers(t_b, t_a[0], t_a[-1])
+    return v_a - np.interp(t_a, t_b, v_b)

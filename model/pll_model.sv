@@ -1,0 +1,122 @@
+// ============================================================================
+// pll_model.sv      analog blocks of sevtank around the control logic
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module pll_model (
+    input  logic       ref_clk,
+    input  logic       bias_en,
+    input  logic       vco_en,
+    input  logic       div_rst,
+    input  logic       preset,
+    input  logic [4:0] band,
+    input  logic [1:0] trim,
+    input  logic       lock,
+    input  logic       vco_stop,
+    input  logic       div_stop,
+    input  real        f_scale,
+    output logic [3:0] q,
+    output real        vctrl
+);
+
+    localparam real WINDOW_LOW  = 0.35;
+    localparam real WINDOW_HIGH = 0.80;
+    localparam real V_MIDDLE    = 0.575;
+
+    logic up, dn;
+    real  vtune, t_reset;
+
+    pfd_model pfd (
+        .ref_clk (ref_clk),
+        .fb      (q[3]),
+        .rst     (preset),
+        .t_reset (t_reset),
+        .up      (up),
+        .dn      (dn)
+    );
+
+    pll_core core (
+        .up       (up),
+        .dn       (dn),
+        .bias_en  (bias_en),
+        .vco_en   (vco_en),
+        .div_rst  (div_rst),
+        .preset   (preset),
+        .band     (band),
+        .trim     (trim),
+        .vco_stop (vco_stop),
+        .div_stop (div_stop),
+        .f_scale  (f_scale),
+        .q        (q),
+        .vctrl    (vctrl),
+        .vtune    (vtune),
+        .t_reset  (t_reset)
+    );
+
+    // ------------------------------------------------------------------------
+    // Assertions
+    // ------------------------------------------------------------------------
+    int overlap_failures;
+    int window_failures;
+    bit outside, overlap_checked;
+
+    // reach of a band inside the control window, at the grid points and ends
+    task automatic band_reach(input int code, output real low, output real high);
+        real f;
+        int  k;
+        low  = core.frequency_at(code, WINDOW_LOW);
+        high = low;
+        f    = core.frequency_at(code, WINDOW_HIGH);
+        if (f < low) low = f;
+        if (f > high) high = f;
+        for (k = 0; k < core.grid_points; k++)
+            if (core.grid[k] > WINDOW_LOW && core.grid[k] < WINDOW_HIGH) begin
+                f = core.frequency_at(code, core.grid[k]);
+                if (f < low) low = f;
+                if (f > high) high = f;
+            end
+    endtask
+
+    initial begin
+        real low_a, high_a, low_b, high_b, overlap, spacing;
+        overlap_failures = 0;
+        window_failures  = 0;
+        outside          = 0;
+        overlap_checked  = 0;
+        wait (core.started);
+        for (int code = 0; code < 31; code++) begin
+            band_reach(code, low_a, high_a);
+            band_reach(code + 1, low_b, high_b);
+            overlap = (high_a < high_b ? high_a : high_b) - (low_a > low_b ? low_a : low_b);
+            spacing = core.frequency_at(code, V_MIDDLE) - core.frequency_at(code + 1, V_MIDDLE);
+            if (spacing < 0) spacing = -spacing;
+            if (overlap < 0.25 * spacing) begin
+                overlap_failures++;
+                $display("assertion: bands %0d and %0d overlap %.1f MHz, under 25 %% of %.1f MHz",
+                         code, code + 1, overlap * 1e-6, spacing * 1e-6);
+            end
+        end
+        overlap_checked = 1;
+    end
+
+    // each excursion out of the control window while lock is asserted
+    always @(vctrl or lock) begin
+        if (lock && (vctrl < WINDOW_LOW || vctrl > WINDOW_HIGH)) begin
+            if (!outside) begin
+                window_failures++;
+                $display("assertion: vctrl %.3f V outside the control window with lock at %.3f us",
+                         vctrl, $realtime * 1e-6);
+            end
+            outside = 1;
+        end else begin
+            outside = 0;
+        end
+    end
+
+    // no counts from a run that never read its table
+    final
+        if (overlap_checked)
+            $display("assert_overlap = %0d\nassert_window = %0d", overlap_failures, window_failures);
+
+endmodule

@@ -1,0 +1,398 @@
+// ============================================================================
+// sevtank_ctrl.sv      start-up, band search, lock detector, registers
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module sevtank_ctrl (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic [3:0] q,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic       bias_en,
+    output logic       vco_en,
+    output logic       div_rst,
+    output logic       preset,
+    output logic [4:0] band,
+    output logic [1:0] trim,
+    output logic       lock
+);
+
+    // ------------------------------------------------------------------------
+    // Timing, in reference cycles
+    // ------------------------------------------------------------------------
+    // The preset wait also covers the bias start-up, which comes before the
+    // preset divider can settle C1, so it is twice the 0.25 us settling time.
+    localparam int PRESET_CYCLES    = 64;
+    localparam int AMPLITUDE_CYCLES = 32;
+    localparam int SETTLE_CYCLES    = 8;
+    localparam int SEARCH_CYCLES    = 128;
+    localparam int CHECK_CYCLES     = 256;
+    localparam int ALIGN_CYCLES     = 8;
+    localparam int LOCK_CYCLES      = 64;
+    localparam int LOCK_WINDOWS     = 4;
+
+    localparam logic [4:0] BAND_START = 5'd16;
+
+    typedef enum logic [2:0] {
+        PRESET, AMPLITUDE, SEARCH, CHECK_CHOSEN, CHECK_NEIGHBOUR, ALIGN, RUN, FAIL
+    } step_t;
+
+    // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+    logic [1:0] reset_pipe;
+    logic       reset_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) reset_pipe <= 2'b00;
+        else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign reset_n = reset_pipe[1];
+
+    // ------------------------------------------------------------------------
+    // Feedback sampling
+    // ------------------------------------------------------------------------
+    // q changes one bit at a time, so each bit gets its own synchroniser and
+    // the sampled word is always a Johnson state next to the true one.
+    logic [3:0] q_meta, q_sync;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            q_meta <= 4'b1111;
+            q_sync <= 4'b1111;
+        end else begin
+            q_meta <= q;
+            q_sync <= q_meta;
+        end
+
+    // divider activity
+    logic       fb_toggle;
+    logic [2:0] toggle_pipe;
+    logic       toggled;
+
+    always_ff @(posedge q[3] or negedge reset_n)
+        if (!reset_n) fb_toggle <= 1'b0;
+        else          fb_toggle <= ~fb_toggle;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) toggle_pipe <= 3'b000;
+        else          toggle_pipe <= {toggle_pipe[1:0], fb_toggle};
+
+    assign toggled = toggle_pipe[2] ^ toggle_pipe[1];
+
+    // Johnson state to phase in eighths
+    function automatic logic [2:0] johnson_phase(input logic [3:0] state);
+        case ({state[0], state[1], state[2], state[3]})
+            4'b0000: return 3'd0;
+            4'b1000: return 3'd1;
+            4'b1100: return 3'd2;
+            4'b1110: return 3'd3;
+            4'b1111: return 3'd4;
+            4'b0111: return 3'd5;
+            4'b0011: return 3'd6;
+            4'b0001: return 3'd7;
+            default: return 3'd0;
+        endcase
+    endfunction
+
+    logic [2:0]        phase, phase_last, phase_delta;
+    logic signed [3:0] phase_step;
+
+    assign phase       = johnson_phase(q_sync);
+    assign phase_delta = phase - phase_last;
+    assign phase_step  = {phase_delta[2], phase_delta};
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) phase_last <= 3'd4;
+        else          phase_last <= phase;
+
+    // q3 rises with the reference edge in lock, so the sampled state is the
+    // one before or after that rise
+    logic phase_aligned;
+    assign phase_aligned = (phase == 3'd3) || (phase == 3'd4);
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    logic       restart, override_en;
+    logic [4:0] band_override;
+    logic       lock_lost, search_fail, searching;
+    logic [7:0] freq_err;
+    logic       write_ctrl, write_band_override, write_status;
+
+    assign write_ctrl          = reg_we && reg_addr == 3'd0;
+    assign write_band_override = reg_we && reg_addr == 3'd1;
+    assign write_status        = reg_we && reg_addr == 3'd2;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            restart       <= 1'b0;
+            override_en   <= 1'b0;
+            trim          <= 2'b00;
+            band_override <= BAND_START;
+        end else begin
+            restart <= write_ctrl && reg_wdata[0];
+            if (write_ctrl) begin
+                override_en <= reg_wdata[1];
+                trim        <= reg_wdata[3:2];
+            end
+            if (write_band_override)
+                band_override <= reg_wdata[4:0];
+        end
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) reg_rdata <= 8'h00;
+        else case (reg_addr)
+            3'd0:    reg_rdata <= {4'h0, trim, override_en, restart};
+            3'd1:    reg_rdata <= {3'h0, band_override};
+            3'd2:    reg_rdata <= {4'h0, searching, search_fail, lock_lost, lock};
+            3'd3:    reg_rdata <= {3'h0, band};
+            3'd4:    reg_rdata <= freq_err;
+            default: reg_rdata <= 8'h00;
+        endcase
+
+    // ------------------------------------------------------------------------
+    // Frequency windows
+    // ------------------------------------------------------------------------
+    step_t              step;
+    logic [8:0]         count;
+    logic signed [11:0] window_sum, sum_next;
+    logic               toggle_seen, toggle_next;
+    logic               window_end, measuring;
+    int unsigned        window_cycles;
+
+    always_comb begin
+        case (step)
+            SEARCH:                       window_cycles = SETTLE_CYCLES + SEARCH_CYCLES;
+            CHECK_CHOSEN, CHECK_NEIGHBOUR: window_cycles = SETTLE_CYCLES + CHECK_CYCLES;
+            default:                      window_cycles = LOCK_CYCLES;
+        endcase
+    end
+
+    assign measuring   = (step == RUN)
+                         || ((step == SEARCH || step == CHECK_CHOSEN || step == CHECK_NEIGHBOUR)
+                             && count >= SETTLE_CYCLES);
+    assign window_end  = (int'(count) == window_cycles - 1);
+    assign sum_next    = window_sum + phase_step;
+    assign toggle_next = toggle_seen || toggled;
+
+    function automatic logic [7:0] saturate(input logic signed [11:0] value);
+        if (value > 12'sd127)       return 8'h7f;
+        else if (value < -12'sd128) return 8'h80;
+        else                        return value[7:0];
+    endfunction
+
+    function automatic logic [11:0] magnitude(input logic signed [11:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Sequencer and band search
+    // ------------------------------------------------------------------------
+    logic [4:0]         code, neighbour;
+    logic [2:0]         bit_index;
+    logic signed [11:0] chosen_err;
+    logic [4:0]         trial;
+    logic [11:0]        chosen_mag, neighbour_mag, step_size;
+
+    assign chosen_mag    = magnitude(chosen_err);
+    assign neighbour_mag = magnitude(sum_next);
+    assign step_size     = magnitude(chosen_err - sum_next);
+
+    always_comb begin
+        trial = code;
+        trial[bit_index] = sum_next > 0;
+        if (bit_index != 3'd0)
+            trial[bit_index - 3'd1] = 1'b1;
+    end
+
+    // lock detector state
+    logic signed [9:0]  history [LOCK_WINDOWS];
+    logic signed [11:0] movement;
+    logic [2:0]         windows;
+    logic               lock_next, lock_hold;
+
+    assign movement = history[0] + history[1] + history[2] + history[3];
+    assign lock_next = step == RUN && windows == 3'(LOCK_WINDOWS) && phase_aligned
+                       && movement >= -12'sd1 && movement <= 12'sd1;
+
+    // a window without a q3 toggle clears lock at its end
+    assign lock_hold = lock_next && !(window_end && !toggle_next);
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            step        <= PRESET;
+            count       <= '0;
+            bias_en     <= 1'b0;
+            vco_en      <= 1'b0;
+            div_rst     <= 1'b1;
+            preset      <= 1'b1;
+            band        <= BAND_START;
+            code        <= BAND_START;
+            neighbour   <= BAND_START;
+            bit_index   <= 3'd4;
+            chosen_err  <= '0;
+            window_sum  <= '0;
+            toggle_seen <= 1'b0;
+            freq_err    <= '0;
+            search_fail <= 1'b0;
+            searching   <= 1'b0;
+            lock        <= 1'b0;
+            lock_lost   <= 1'b0;
+            windows     <= '0;
+            for (int i = 0; i < LOCK_WINDOWS; i++) history[i] <= '0;
+        end else if (restart) begin
+            step        <= PRESET;
+            count       <= '0;
+            vco_en      <= 1'b0;
+            div_rst     <= 1'b1;
+            preset      <= 1'b1;
+            band        <= BAND_START;
+            window_sum  <= '0;
+            toggle_seen <= 1'b0;
+            search_fail <= 1'b0;
+            searching   <= 1'b0;
+            lock        <= 1'b0;
+            windows     <= '0;
+        end else begin
+            count <= count + 9'd1;
+
+            // window sums
+            if (measuring) begin
+                window_sum  <= window_end ? '0 : sum_next;
+                toggle_seen <= window_end ? 1'b0 : toggle_next;
+            end else begin
+                window_sum  <= '0;
+                toggle_seen <= 1'b0;
+            end
+            if (measuring && window_end)
+                freq_err <= saturate(sum_next);
+
+            case (step)
+                PRESET: begin
+                    bias_en <= 1'b1;
+                    if (count == 9'(PRESET_CYCLES - 1)) begin
+                        step   <= AMPLITUDE;
+                        count  <= '0;
+                        vco_en <= 1'b1;
+                    end
+                end
+
+                AMPLITUDE:
+                    if (count == 9'(AMPLITUDE_CYCLES - 1)) begin
+                        count <= '0;
+                        if (override_en) begin
+                            step <= ALIGN;
+                            code <= band_override;
+                            band <= band_override;
+                        end else begin
+                            step      <= SEARCH;
+                            div_rst   <= 1'b0;
+                            searching <= 1'b1;
+                            code      <= BAND_START;
+                            band      <= BAND_START;
+                            bit_index <= 3'd4;
+                        end
+                    end
+
+                // binary search, most significant bit first
+                SEARCH:
+                    if (window_end) begin
+                        count <= '0;
+                        if (!toggle_next) begin
+                            step        <= FAIL;
+                            search_fail <= 1'b1;
+                        end else begin
+                            code <= trial;
+                            band <= trial;
+                            if (bit_index == 3'd0) step <= CHECK_CHOSEN;
+                            else bit_index <= bit_index - 3'd1;
+                        end
+                    end
+
+                // chosen band, then its neighbour toward 4.0 GHz
+                CHECK_CHOSEN:
+                    if (window_end) begin
+                        count      <= '0;
+                        chosen_err <= sum_next;
+                        if (!toggle_next || (code == 5'd31 && sum_next > 0)
+                                         || (code == 5'd0 && sum_next < 0)) begin
+                            step        <= FAIL;
+                            search_fail <= 1'b1;
+                        end else if (sum_next == 0) begin
+                            step <= ALIGN;
+                        end else begin
+                            step      <= CHECK_NEIGHBOUR;
+                            neighbour <= sum_next > 0 ? code + 5'd1 : code - 5'd1;
+                            band      <= sum_next > 0 ? code + 5'd1 : code - 5'd1;
+                        end
+                    end
+
+                // keep the smaller error, fail beyond 0.6 step
+                CHECK_NEIGHBOUR:
+                    if (window_end) begin
+                        count <= '0;
+                        if (neighbour_mag < chosen_mag) begin
+                            code <= neighbour;
+                            band <= neighbour;
+                        end else begin
+                            band <= code;
+                        end
+                        if (!toggle_next || 5 * (neighbour_mag < chosen_mag ? neighbour_mag : chosen_mag)
+                                            > 3 * step_size) begin
+                            step        <= FAIL;
+                            search_fail <= 1'b1;
+                        end else begin
+                            step <= ALIGN;
+                        end
+                    end
+
+                // divider held in reset, then freed with preset on one edge
+                ALIGN: begin
+                    div_rst <= 1'b1;
+                    if (count == 9'(ALIGN_CYCLES - 1)) begin
+                        step      <= RUN;
+                        count     <= '0;
+                        div_rst   <= 1'b0;
+                        preset    <= 1'b0;
+                        searching <= 1'b0;
+                        windows   <= '0;
+                    end
+                end
+
+                RUN: begin
+                    if (window_end) begin
+                        count <= '0;
+                        for (int i = 1; i < LOCK_WINDOWS; i++) history[i] <= history[i - 1];
+                        history[0] <= sum_next[9:0];
+                        if (!toggle_next)
+                            windows <= '0;
+                        else if (windows != 3'(LOCK_WINDOWS))
+                            windows <= windows + 3'd1;
+                    end
+                    lock <= lock_hold;
+                    if (lock && !lock_hold) begin
+                        lock_lost <= 1'b1;
+                        windows   <= '0;
+                    end
+                end
+
+                FAIL: begin
+                    searching <= 1'b0;
+                    div_rst   <= 1'b1;
+                    band      <= code;
+                end
+
+                default: step <= FAIL;
+            endcase
+
+            // a loss in the same cycle wins over the clear
+            if (write_status && reg_wdata[1] && !(step == RUN && lock && !lock_hold))
+                lock_lost <= 1'b0;
+        end
+
+endmodule

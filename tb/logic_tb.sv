@@ -1,0 +1,408 @@
+// ============================================================================
+// logic_tb.sv      control logic closed around the model, one case a run
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module logic_tb;
+
+    localparam real US            = 1e6;      // ps
+    localparam real LOCK_LIMIT_US = 15.0;     // lock after each reset release
+    localparam int  WINDOW        = 64;       // lock detector window, cycles
+
+    // ------------------------------------------------------------------------
+    // Control logic and model
+    // ------------------------------------------------------------------------
+    logic       ref_clk, rst_n;
+    logic [3:0] q;
+    logic [2:0] reg_addr;
+    logic [7:0] reg_wdata, reg_rdata;
+    logic       reg_we;
+    logic       bias_en, vco_en, div_rst, preset, lock;
+    logic [4:0] band;
+    logic [1:0] trim;
+    logic       vco_stop, div_stop;
+    real        f_scale, vctrl;
+
+    sevtank_ctrl dut (
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
+        .q         (q),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (reg_rdata),
+        .bias_en   (bias_en),
+        .vco_en    (vco_en),
+        .div_rst   (div_rst),
+        .preset    (preset),
+        .band      (band),
+        .trim      (trim),
+        .lock      (lock)
+    );
+
+    pll_model model (
+        .ref_clk  (ref_clk),
+        .bias_en  (bias_en),
+        .vco_en   (vco_en),
+        .div_rst  (div_rst),
+        .preset   (preset),
+        .band     (band),
+        .trim     (trim),
+        .lock     (lock),
+        .vco_stop (vco_stop),
+        .div_stop (div_stop),
+        .f_scale  (f_scale),
+        .q        (q),
+        .vctrl    (vctrl)
+    );
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+    // The period can be changed between edges to step the reference.
+    real period;
+
+    initial begin
+        ref_clk = 1'b0;
+        wait (model.core.started);
+        period = 1.0 / model.core.f_ref;
+        #(0.5 * period * 1e12);
+        forever begin
+            ref_clk = 1'b1;
+            #(0.5 * period * 1e12);
+            ref_clk = 1'b0;
+            #(0.5 * period * 1e12);
+        end
+    end
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Register port
+    // ------------------------------------------------------------------------
+    task automatic write_reg(input logic [2:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge ref_clk);
+        reg_we    = 1'b0;
+    endtask
+
+    // read data is registered, so it follows the address by one edge
+    task automatic read_reg(input logic [2:0] address, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_we   = 1'b0;
+        @(negedge ref_clk);
+        data = reg_rdata;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Watchers
+    // ------------------------------------------------------------------------
+    real release_time, lock_time, drop_time;
+    int  lock_rises, lock_falls, searching_seen;
+
+    always @(posedge lock) begin
+        lock_rises++;
+        if (lock_time < 0) lock_time = $realtime;
+    end
+
+    always @(negedge lock) begin
+        lock_falls++;
+        drop_time = $realtime;
+    end
+
+    always @(posedge dut.searching) searching_seen++;
+
+    task automatic clear_watchers();
+        lock_time      = -1.0;
+        drop_time      = -1.0;
+        lock_rises     = 0;
+        lock_falls     = 0;
+        searching_seen = 0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Verdicts
+    // ------------------------------------------------------------------------
+    string case_name, seen;
+    int    problems, window_expected;
+
+    task automatic expect_true(input bit condition, input string what);
+        if (!condition) begin
+            problems++;
+            seen = {seen, (seen == "") ? "" : "; ", what};
+        end
+    endtask
+
+    task automatic verdict(input string summary);
+        if (model.overlap_failures != 0 || model.window_failures != window_expected) begin
+            problems++;
+            seen = {seen, (seen == "") ? "" : "; ",
+                    $sformatf("%0d overlap and %0d window assertions",
+                              model.overlap_failures, model.window_failures - window_expected)};
+        end
+        if (problems == 0)
+            $display("case %-16s PASS  %s", case_name, summary);
+        else
+            $display("case %-16s FAIL  %s (%s)", case_name, seen, summary);
+        $finish;
+    endtask
+
+    function automatic string lock_summary();
+        if (lock_time < 0)
+            return $sformatf("band %0d, no lock, search_fail %0b", band, dut.search_fail);
+        return $sformatf("band %0d, lock %.2f us after release, %0d lock drops, vctrl %.3f V",
+                         band, (lock_time - release_time) / US, lock_falls, vctrl);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Steps shared by the cases
+    // ------------------------------------------------------------------------
+    // The reset synchroniser holds the registers for two more edges, so
+    // the first write comes three cycles after the release.
+    task automatic start();
+        rst_n     = 1'b0;
+        reg_addr  = 3'd0;
+        reg_wdata = 8'h00;
+        reg_we    = 1'b0;
+        clear_watchers();
+        cycles(4);
+        #(0.3 * period * 1e12);
+        rst_n        = 1'b1;
+        release_time = $realtime;
+        cycles(3);
+    endtask
+
+    // waits for lock at most LOCK_LIMIT_US after the latest release
+    task automatic wait_lock();
+        fork
+            wait (lock);
+            #(LOCK_LIMIT_US * US - ($realtime - release_time));
+        join_any
+        disable fork;
+    endtask
+
+    task automatic run_us(input real time_us);
+        #(time_us * US);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+    int          expected_band;
+    logic [7:0]  data;
+    real         step_time, scale, phase;
+
+    initial begin
+        vco_stop        = 1'b0;
+        div_stop        = 1'b0;
+        f_scale         = 1.0;
+        rst_n           = 1'b0;
+        seen            = "";
+        problems        = 0;
+        window_expected = 0;
+        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: +case=NAME is missing");
+        wait (model.core.started);
+
+        // oscillator start phase in reference cycles, 0 unless given
+        if ($value$plusargs("phase=%f", phase)) model.core.set_state(0.0, model.core.n_div * phase);
+        #1;
+
+        // 4.0 GHz next to a decision boundary of the search
+        if (case_name == "edge_8_up" || case_name == "edge_8_dn" || case_name == "edge_16_up"
+            || case_name == "edge_16_dn" || case_name == "edge_24_up" || case_name == "edge_24_dn") begin
+            expected_band = (case_name.substr(5, 5) == "8") ? 8 : (case_name.substr(5, 6) == "16" ? 16 : 24);
+            start();
+            wait_lock();
+            run_us(2.0);
+            expect_true(lock_time >= 0, "no lock");
+            expect_true(band == expected_band, $sformatf("band %0d, not %0d", band, expected_band));
+            expect_true(lock_falls == 0, "lock dropped");
+            expect_true(!dut.search_fail, "search_fail raised");
+            verdict(lock_summary());
+
+        // 4.0 GHz beyond an end of the bank
+        end else if (case_name == "end_high" || case_name == "end_low") begin
+            start();
+            run_us(LOCK_LIMIT_US + 3.0);
+            expect_true(dut.search_fail, "search_fail not raised");
+            expect_true(lock_rises == 0, "lock asserted");
+            expect_true(band == (case_name == "end_high" ? 31 : 0), $sformatf("band %0d", band));
+            verdict(lock_summary());
+
+        // oscillator or divider that never runs
+        end else if (case_name == "vco_stopped" || case_name == "div_stopped") begin
+            if (case_name == "vco_stopped") vco_stop = 1'b1;
+            else div_stop = 1'b1;
+            start();
+            run_us(LOCK_LIMIT_US + 3.0);
+            expect_true(dut.search_fail, "search_fail not raised");
+            expect_true(lock_rises == 0, "lock asserted");
+            verdict(lock_summary());
+
+        // divider stops after lock
+        end else if (case_name == "div_stop_lock") begin
+            start();
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            step_time = $realtime;
+            div_stop  = 1'b1;
+            cycles(3 * WINDOW);
+            expect_true(lock_falls == 1 && drop_time > step_time
+                        && drop_time - step_time <= 2 * WINDOW * period * 1e12 + 1.0,
+                        "lock not cleared within two windows");
+            expect_true(dut.lock_lost, "lock lost not set");
+            run_us(2.0);
+            expect_true(!lock, "lock asserted again");
+            verdict($sformatf("lock cleared %.2f us after the divider stopped",
+                              drop_time > 0 ? (drop_time - step_time) / US : -1.0));
+
+        // band override out of reach
+        end else if (case_name == "override_far" || case_name == "override_near") begin
+            expected_band = (case_name == "override_far") ? 24 : 18;
+            start();
+            write_reg(3'd1, 8'(expected_band));
+            write_reg(3'd0, 8'h02);
+            run_us(LOCK_LIMIT_US + 5.0);
+            expect_true(band == expected_band, $sformatf("band %0d, not %0d", band, expected_band));
+            expect_true(searching_seen == 0, "search ran");
+            expect_true(lock_rises == 0, $sformatf("lock asserted %0d times", lock_rises));
+            verdict($sformatf("band %0d, lock asserted %0d times, vctrl %.3f V", band, lock_rises, vctrl));
+
+        // reference 0.1 % fast after lock, within the band's reach
+        end else if (case_name == "ref_step") begin
+            start();
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            @(posedge ref_clk);
+            period = period / 1.001;
+            run_us(6.0);
+            expect_true(lock && lock_falls == 0, "lock dropped");
+            expect_true(!dut.lock_lost, "lock lost set");
+            verdict($sformatf("%s, reference stepped 0.1 %%", lock_summary()));
+
+        // band held by override, 4.0 GHz drifts 0.15 % beyond its reach
+        end else if (case_name == "drift_beyond") begin
+            start();
+            write_reg(3'd0, 8'h02);
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            // the band's top at vdd, relative to its preset point
+            scale = model.core.frequency_at(band, model.core.vdd) / model.core.frequency_at(band, 0.575);
+            expect_true(model.window_failures == 0, "window assertion before the drift");
+            step_time = $realtime;
+            f_scale   = 1.0 / (scale * 1.0015);
+            run_us(4 * WINDOW * period * 1e6 + 0.1);
+
+            // vctrl may leave the window before the loss is seen, and those
+            // assertions are expected
+            window_expected = model.window_failures;
+            expect_true(!lock && lock_falls >= 1
+                        && drop_time - step_time <= 4 * WINDOW * period * 1e12,
+                        "loss of lock not reported within four windows");
+            read_reg(3'd2, data);
+            expect_true(data[1] && !data[0], $sformatf("STATUS %02h after the loss", data));
+            write_reg(3'd2, 8'h02);
+            read_reg(3'd2, data);
+            expect_true(!data[1], $sformatf("STATUS %02h after clearing lock lost", data));
+            run_us(3.0);
+            expect_true(lock_rises == 1, "lock asserted again");
+            verdict($sformatf("lock lost %.2f us after the drift, %0d window assertions before it",
+                              drop_time > 0 ? (drop_time - step_time) / US : -1.0, window_expected));
+
+        // reset during the band search
+        end else if (case_name == "reset_search") begin
+            start();
+            run_us(4.0);
+            expect_true(dut.searching, "search not running");
+            #(0.37 * period * 1e12);
+            rst_n = 1'b0;
+            #1;
+            expect_true(!bias_en && !vco_en && div_rst && preset && band == 16 && trim == 2'b00
+                        && !lock && reg_rdata == 8'h00, "outputs not at reset values");
+            cycles(5);
+            clear_watchers();
+            #(0.3 * period * 1e12);
+            rst_n        = 1'b1;
+            release_time = $realtime;
+            wait_lock();
+            run_us(1.0);
+            expect_true(lock_time >= 0, "no lock after the second release");
+            expect_true(band == 16, $sformatf("band %0d", band));
+            verdict(lock_summary());
+
+        // pump trim changes in lock
+        end else if (case_name == "trim_lock") begin
+            start();
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            for (int code = 1; code <= 4; code++) begin
+                run_us(1.5);
+                write_reg(3'd0, 8'((code % 4) << 2));
+                cycles(2);
+                expect_true(trim == 2'(code % 4), $sformatf("trim %b", trim));
+            end
+            run_us(1.5);
+            expect_true(lock && lock_falls == 0, "lock dropped");
+            verdict($sformatf("%s, trim 01, 10, 11, 00", lock_summary()));
+
+        // register map
+        end else if (case_name == "registers") begin
+            start();
+            read_reg(3'd0, data); expect_true(data == 8'h00, $sformatf("CTRL %02h at reset", data));
+            read_reg(3'd1, data); expect_true(data == 8'h10, $sformatf("BAND_OVR %02h at reset", data));
+            read_reg(3'd2, data); expect_true(data == 8'h00, $sformatf("STATUS %02h at reset", data));
+            read_reg(3'd3, data); expect_true(data == 8'h10, $sformatf("BAND %02h at reset", data));
+            read_reg(3'd4, data); expect_true(data == 8'h00, $sformatf("FREQ_ERR %02h at reset", data));
+            read_reg(3'd7, data); expect_true(data == 8'h00, $sformatf("address 7 reads %02h", data));
+            expect_true(trim == 2'b00, $sformatf("trim %b at reset", trim));
+
+            write_reg(3'd1, 8'hff);
+            read_reg(3'd1, data); expect_true(data == 8'h1f, $sformatf("BAND_OVR %02h after ff", data));
+            write_reg(3'd1, 8'h10);
+            write_reg(3'd3, 8'h05);
+            read_reg(3'd3, data); expect_true(data == 8'h10, $sformatf("BAND %02h after a write", data));
+            write_reg(3'd2, 8'hff);
+            read_reg(3'd2, data); expect_true(data == 8'h00, $sformatf("STATUS %02h after ff", data));
+            write_reg(3'd0, 8'h0c);
+            read_reg(3'd0, data); expect_true(data == 8'h0c, $sformatf("CTRL %02h after 0c", data));
+            expect_true(trim == 2'b11, $sformatf("trim %b after 0c", trim));
+            write_reg(3'd0, 8'h00);
+
+            run_us(3.0);
+            read_reg(3'd2, data); expect_true(data == 8'h08, $sformatf("STATUS %02h while searching", data));
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            cycles(2 * WINDOW);
+            read_reg(3'd2, data); expect_true(data == 8'h01, $sformatf("STATUS %02h in lock", data));
+            read_reg(3'd3, data); expect_true(data == 8'(band), $sformatf("BAND %02h in lock", data));
+            read_reg(3'd4, data);
+            expect_true($signed(data) >= -1 && $signed(data) <= 1, $sformatf("FREQ_ERR %02h in lock", data));
+
+            // restart: lock falls without lock lost, then comes back
+            write_reg(3'd0, 8'h01);
+            read_reg(3'd0, data); expect_true(data == 8'h00, $sformatf("CTRL %02h after restart", data));
+            cycles(4);
+            expect_true(!lock && preset && div_rst, "restart did not reset the loop");
+            read_reg(3'd2, data); expect_true(data == 8'h00, $sformatf("STATUS %02h after restart", data));
+            release_time = $realtime;
+            lock_time    = -1.0;
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock after restart");
+            verdict($sformatf("reset values, masks, W1C, restart; %s", lock_summary()));
+
+        end else begin
+            $fatal(1, "logic_tb: unknown case '%s'", case_name);
+        end
+    end
+
+endmodule

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_logic.py      logic bench and reset test of sevtank_ctrl
+# ============================================================================
+"""Run from the project root: python3 tb/run_logic.py [--dir DIR]"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+SOURCES = [
+    "rtl/sevtank_ctrl.sv",
+    "model/pfd_model.sv",
+    "model/pll_core.sv",
+    "model/pll_model.sv",
+]
+
+# case name and band table
+BENCH_CASES = [
+    ("edge_8_up",     "logic_edge_8_up.txt"),
+    ("edge_8_dn",     "logic_edge_8_dn.txt"),
+    ("edge_16_up",    "logic_edge_16_up.txt"),
+    ("edge_16_dn",    "logic_edge_16_dn.txt"),
+    ("edge_24_up",    "logic_edge_24_up.txt"),
+    ("edge_24_dn",    "logic_edge_24_dn.txt"),
+    ("end_high",      "logic_end_high.txt"),
+    ("end_low",       "logic_end_low.txt"),
+    ("vco_stopped",   "logic_nominal.txt"),
+    ("div_stopped",   "logic_nominal.txt"),
+    ("div_stop_lock", "logic_nominal.txt"),
+    ("override_far",  "logic_nominal.txt"),
+    ("override_near", "logic_near_miss.txt"),
+    ("ref_step",      "logic_nominal.txt"),
+    ("drift_beyond",  "logic_nominal.txt"),
+    ("reset_search",  "logic_nominal.txt"),
+    ("trim_lock",     "logic_nominal.txt"),
+    ("registers",     "logic_nominal.txt"),
+]
+
+TIME_LIMIT_S = 120
+PARALLEL     = 2
+
+
+class BenchError(Exception):
+    pass
+
+
+def compile_bench(top, folder):
+    """Compiles one testbench with the RTL and model, returns the image."""
+    image = folder / f"{Path(top).stem}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
+    command += [str(ROOT / source) for source in SOURCES + [top]]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{Path(top).stem}.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not image.exists():
+        raise BenchError(f"compile of {top} failed:\n{result.stderr}")
+    return image
+
+
+def simulate(image, folder, name, arguments):
+    """Runs one simulation and returns (output, error or None)."""
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True,
+                                text=True, timeout=TIME_LIMIT_S, cwd=folder)
+    except subprocess.TimeoutExpired:
+        log.write_text("time-out\n")
+        return "", f"{name}: time-out after {TIME_LIMIT_S} s"
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        return output, f"{name}: vvp exited with {result.returncode}"
+    if "FATAL" in output or "VVP ERROR" in output:
+        return output, f"{name}: simulation error"
+    return output, None
+
+
+def case_verdict(name, output):
+    """PASS or FAIL line of a case, or None when the run printed none."""
+    lines = [line for line in output.splitlines() if re.match(rf"case\s+{name}\s+(PASS|FAIL)\b", line)]
+    return lines[0] if len(lines) == 1 else None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic_bench")))
+    parser.add_argument("--case", action="append", help="run only these cases")
+    args = parser.parse_args()
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"error: {tool} not found", file=sys.stderr)
+            return 1
+
+    try:
+        logic_image = compile_bench("tb/logic_tb.sv", folder)
+        reset_image = compile_bench("tb/reset_tb.sv", folder)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    cases = [case for case in BENCH_CASES if not args.case or case[0] in args.case]
+    if not cases:
+        print("error: no case selected", file=sys.stderr)
+        return 1
+
+    # every case and the reset test, two simulations at a time
+    jobs = [(name, logic_image, [f"+params={CASES / table}", f"+case={name}"]) for name, table in cases]
+    jobs.append(("reset", reset_image, [f"+params={CASES / 'logic_nominal.txt'}"]))
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = list(pool.map(lambda job: simulate(job[1], folder, job[0], job[2]), jobs))
+
+    broken = []
+    failures = 0
+    for (name, _, _), (output, error) in zip(jobs[:-1], results[:-1]):
+        line = case_verdict(name, output)
+        if error or line is None:
+            broken.append(error or f"{name}: no verdict printed")
+            print(f"case {name:<16} FAIL  did not run to a verdict")
+            failures += 1
+            continue
+        print(line)
+        if " FAIL " in line:
+            failures += 1
+
+    reset_output, reset_error = results[-1]
+    counts = re.findall(r"^unknown_outputs = (\d+)$", reset_output, re.MULTILINE)
+    if reset_error or len(counts) != 1:
+        broken.append(reset_error or "reset: no count printed")
+
+    print(f"failures = {failures}")
+    if len(counts) == 1 and not reset_error:
+        print(f"unknown_outputs = {counts[0]}")
+    for problem in broken:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
