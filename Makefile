@@ -6,15 +6,23 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all test unit signoff characterise plots plots-signoff loop-full clean
+.PHONY: all test unit synth-logic logic signoff characterise plots plots-signoff loop-full crossings clean
 
 all: characterise
 
-# known-answer tests, then every sign-off configuration
-test: unit signoff
+# known-answer tests, synthesis of the logic, then every sign-off configuration
+test: unit synth-logic signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+synth-logic:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
+	grep -A3 "Chip area" build/synth/yosys.log
+
+logic:
+	$(PYTHON) tb/run_logic.py --dir build/logic
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -26,6 +34,7 @@ signoff:
 
 # typical-corner characterisation, lock runs and plots
 characterise:
+	signoff sim signoff/sevtank.toml vco --corner $(CORNER) --out build/char/vco
 	signoff sim signoff/sevtank.toml blocks --corner $(CORNER) --out build/char/blocks
 	signoff sim signoff/sevtank.toml loop --corner $(CORNER) --out build/char/loop
 	$(MAKE) plots
@@ -39,8 +48,14 @@ plots-signoff:
 
 # settling run with every block on transistors (hours of one core)
 loop-full:
-	$(PYTHON) scripts/blocks.py --loop --full --corner $(CORNER) --dir build/loop_full/$(CORNER) \
+	mkdir -p build/loop_full
+	$(PYTHON) scripts/blocks.py loop --full --corner $(CORNER) --dir build/loop_full/$(CORNER) \
 	    | tee build/loop_full_$(CORNER).txt
+
+# shortest block benches at the corner crossings, outside sign-off
+crossings:
+	mkdir -p build/crossings
+	$(PYTHON) scripts/crossings.py --dir build/crossings | tee build/crossings/table.txt
 
 clean:
 	rm -rf build

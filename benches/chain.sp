@@ -1,4 +1,7 @@
 * chain.sp  VCO driving the prescaler and the output buffer
+* ============================================================================
+* chain.sp        VCO, prescaler and output buffer on real loads
+* ============================================================================
 .include header.spice
 .include cells.spice
 .include circuits/vco.spice
@@ -45,10 +48,10 @@ rb2      bs2      b2       1k
 rb3      bs3      b3       1k
 rb4      bs4      b4       1k
 
-* control voltage through the filter resistor, with the filter's capacitance
+* loop filter on vctrl, level through 100 kohm as from the pump
 vtune    tune     0        {vctrl}
-xr1      tune     vctrl    0        rppd     w=1u     l=92u
-xc1      vctrl    0        cap_cmim w=89u    l=89u
+xrtune   tune     vctrl    0        rppd     w=0.5u   l=192u
+xlpf     vctrl    czero    0        lpf
 
 * ============================================================================
 * Blocks
@@ -73,7 +76,7 @@ cq1      q1       0        10f
 cq2      q2       0        10f
 cq3      q3       0        10f
 
-.ic v(outp)=0.65 v(outn)=0.55
+.ic v(outp)=0.70 v(outn)=0.66 v(vctrl)={vctrl} v(czero)={vctrl}
 
 .tran 5p {tstop} 0 5p
 
@@ -82,7 +85,9 @@ set wr_singlescale
 set wr_vecnames
 run
 let vdiff = v(outp) - v(outn)
-wrdata chain.txt vdiff v(q3) v(clk_out) v(q0) v(q1) v(q2)
+let div2 = v(xdiv.div2p) - v(xdiv.div2n)
+let div4 = v(xdiv.div4p) - v(xdiv.div4n)
+wrdata chain.txt vdiff div2 div4 v(xdiv.clk) v(q3) v(rst) v(clk_out) v(q0) v(q1) v(q2)
 meas tran i_vco  avg i(vam_vco)  from=$&trel to=$&tstop
 meas tran i_div  avg i(vam_div)  from=$&trel to=$&tstop
 meas tran i_buf  avg i(vam_buf)  from=$&trel to=$&tstop
@@ -97,6 +102,7 @@ echo "p_vco_mw = $&p_vco_mw"
 echo "p_div_mw = $&p_div_mw"
 echo "p_buf_mw = $&p_buf_mw"
 echo "p_bias_mw = $&p_bias_mw"
+rusage time
 .endc
 
 .end

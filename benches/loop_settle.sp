@@ -1,6 +1,7 @@
 * loop_settle.sp  settling run, transistor PFD, pump, filter and bias
 .include header.spice
 .include cells.spice
+.include circuits/vco.spice
 .include stim.spice
 .include vcofit.spice
 
@@ -34,11 +35,14 @@ rtrim1   trims1   trim1    1k
 
 xbias    vdd      0        en       i_cp     i_vco    i_cml    i_buf    bias
 xpfd     vdd      0        preset   ref      fb       up       upb      dn  dnb  pfd
-xpump    vdd      0        up       upb      dn       dnb      trim0    trim1    preset   i_cp   vctrl   pump
+xpump    vdd      0        up       upb      dn       dnb      trim0    trim1    preset   i_cp   vctrl   czero   pump
 xlpf     vctrl    czero    0        lpf
 
-* mirror inputs of the behavioural blocks stay on the bias outputs
-xld_vco  i_vco    i_vco    0        0        sg13_lv_nmos w=5u   l=0.5u
+* The VCO core stays on vctrl, disabled, so the node carries its tuning
+* network and varactors. The bias mirrors of the other blocks stay on.
+voff     offs     0        0
+roff     offs     vco_off  1k
+xvco     vdd      0        vco_off  vctrl    i_vco    vco_off vco_off vco_off vco_off vco_off  outp outn  vco
 xld_cma  i_cml    i_cml    0        0        sg13_lv_nmos w=2u   l=0.5u
 xld_cmb  i_cml    i_cml    0        0        sg13_lv_nmos w=2u   l=0.5u
 xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u   l=0.5u
@@ -54,7 +58,7 @@ bfb      fbs      0        v = {vdd}/2*(1 + tanh(40*sin(2*pi*(125e6*time + phase
 rfb      fbs      fb       500
 cfb      fb       0        5f
 
-.ic v(vctrl)={vstart} v(dphase)=0
+.ic v(vctrl)={vstart} v(czero)={vstart} v(dphase)=0
 
 .tran 20p {tstop} 0 20p
 

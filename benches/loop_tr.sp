@@ -16,6 +16,7 @@
 .param trel   = 8n
 .param tstop  = 120n
 .param tedge  = 50p
+.param thold  = {trel - 2n}
 
 .csparam tstop = {tstop}
 .csparam trel  = {trel}
@@ -49,6 +50,21 @@ rb2      bs2      b2       1k
 rb3      bs3      b3       1k
 rb4      bs4      b4       1k
 
+* ----------------------------------------------------------------------------
+* Start hold
+* ----------------------------------------------------------------------------
+* A bench source holds vctrl through a transmission gate until thold, so the
+* varactors' start-up charge does not pull vctrl off its start value while
+* the tank settles. The gate opens before the divider is freed.
+vhold    holds    0        {vstart}
+rhold    holds    hold_in  100
+vhon     hons     0        pwl(0 {vdd} {thold} {vdd} {thold+tedge} 0)
+rhon     hons     hold_n   1k
+vhoff    hoffs    0        pwl(0 0 {thold} 0 {thold+tedge} {vdd})
+rhoff    hoffs    hold_p   1k
+xhold_n  hold_in  hold_n   vctrl    0        sg13_lv_nmos w=4u  l=0.13u
+xhold_p  hold_in  hold_p   vctrl    vddl     sg13_lv_pmos w=8u  l=0.13u
+
 * ============================================================================
 * PLL
 * ============================================================================
@@ -67,7 +83,7 @@ xsync1   s1 s1n ref q1 vddl vddl 0 sg13g2_dfrbp_1
 xsync2   s2 s2n ref q2 vddl vddl 0 sg13g2_dfrbp_1
 xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
 
-.ic v(vctrl)={vstart} v(xpll.outp)=0.65 v(xpll.outn)=0.55
+.ic v(vctrl)={vstart} v(xpll.czero)={vstart} v(xpll.outp)=0.70 v(xpll.outn)=0.66
 
 .tran 5p {tstop} 0 5p
 

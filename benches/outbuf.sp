@@ -4,7 +4,7 @@
 * ============================================================================
 .include header.spice
 .include cells.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fin   = 4.0e9
 .param vamp  = 0.35
@@ -43,7 +43,7 @@ xdut     vdd_buf  0        en       i_buf inp  inn  out  outbuf
 
 cwire    out      0        20f      ; wire estimate at the inv_16 input
 xspine   spine    out      vdd      0     sg13g2_inv_16
-cspine   spine    0        50f      ; spine driver fanout estimate
+cspine   spine    0        100f     ; spine load, as in the chain and loop decks
 
 * ----------------------------------------------------------------------------
 * Measurement

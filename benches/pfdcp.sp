@@ -1,14 +1,17 @@
-* pfdcp.sp  PFD, pump and filter static phase error
+* pfdcp.sp  PFD, pump and filter static phase error and pump gain
 * ============================================================================
-* pfdcp.sp        static phase error of PFD, pump and filter
+* pfdcp.sp        static phase error and pump gain near lock
 * ============================================================================
 
 .param vctrl  = 0.575
 .param tper   = 8n
 .param tedge  = 80p
 .param tfirst = 2n
-.param tprobe = 25p
-.csparam tprobe = {tprobe}
+.param tnear  = 25p
+.param tfar   = 100p
+.csparam tnear = {tnear}
+.csparam tfar  = {tfar}
+.csparam vsup  = {vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies, split for power
@@ -20,21 +23,27 @@ vam_cp   vdd      vdd_cp   0
 * ----------------------------------------------------------------------------
 * Reference and feedback through 50 ohm
 * ----------------------------------------------------------------------------
-* The feedback edges run tprobe early for cycles 0 to 3 and tprobe late for
-* cycles 4 to 7, so one transient gives the charge at both offsets and one
-* mismatch sample serves both.
+* fb runs early (negative) by tnear in cycles 1 to 3, late by tnear in 4 to
+* 6, and likewise by tfar in 7 to 9 and 10 to 12. The last cycle of each
+* group is measured, since the dummy branch takes two cycles to settle after
+* the offset changes.
 vref     ref_src  0        pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
 rref     ref_src  ref      50
 
 vfb      fb_src   0        pwl(0 0
-+  {tfirst+0*tper-tprobe} 0 {tfirst+0*tper-tprobe+tedge} {vdd} {tfirst+0.5*tper-tprobe} {vdd} {tfirst+0.5*tper-tprobe+tedge} 0
-+  {tfirst+1*tper-tprobe} 0 {tfirst+1*tper-tprobe+tedge} {vdd} {tfirst+1.5*tper-tprobe} {vdd} {tfirst+1.5*tper-tprobe+tedge} 0
-+  {tfirst+2*tper-tprobe} 0 {tfirst+2*tper-tprobe+tedge} {vdd} {tfirst+2.5*tper-tprobe} {vdd} {tfirst+2.5*tper-tprobe+tedge} 0
-+  {tfirst+3*tper-tprobe} 0 {tfirst+3*tper-tprobe+tedge} {vdd} {tfirst+3.5*tper-tprobe} {vdd} {tfirst+3.5*tper-tprobe+tedge} 0
-+  {tfirst+4*tper+tprobe} 0 {tfirst+4*tper+tprobe+tedge} {vdd} {tfirst+4.5*tper+tprobe} {vdd} {tfirst+4.5*tper+tprobe+tedge} 0
-+  {tfirst+5*tper+tprobe} 0 {tfirst+5*tper+tprobe+tedge} {vdd} {tfirst+5.5*tper+tprobe} {vdd} {tfirst+5.5*tper+tprobe+tedge} 0
-+  {tfirst+6*tper+tprobe} 0 {tfirst+6*tper+tprobe+tedge} {vdd} {tfirst+6.5*tper+tprobe} {vdd} {tfirst+6.5*tper+tprobe+tedge} 0
-+  {tfirst+7*tper+tprobe} 0 {tfirst+7*tper+tprobe+tedge} {vdd} {tfirst+7.5*tper+tprobe} {vdd} {tfirst+7.5*tper+tprobe+tedge} 0)
++  {tfirst+0*tper} 0 {tfirst+0*tper+tedge} {vdd} {tfirst+0*tper+tper/2} {vdd} {tfirst+0*tper+tper/2+tedge} 0
++  {tfirst+1*tper+(-tnear)} 0 {tfirst+1*tper+(-tnear)+tedge} {vdd} {tfirst+1*tper+(-tnear)+tper/2} {vdd} {tfirst+1*tper+(-tnear)+tper/2+tedge} 0
++  {tfirst+2*tper+(-tnear)} 0 {tfirst+2*tper+(-tnear)+tedge} {vdd} {tfirst+2*tper+(-tnear)+tper/2} {vdd} {tfirst+2*tper+(-tnear)+tper/2+tedge} 0
++  {tfirst+3*tper+(-tnear)} 0 {tfirst+3*tper+(-tnear)+tedge} {vdd} {tfirst+3*tper+(-tnear)+tper/2} {vdd} {tfirst+3*tper+(-tnear)+tper/2+tedge} 0
++  {tfirst+4*tper+(tnear)} 0 {tfirst+4*tper+(tnear)+tedge} {vdd} {tfirst+4*tper+(tnear)+tper/2} {vdd} {tfirst+4*tper+(tnear)+tper/2+tedge} 0
++  {tfirst+5*tper+(tnear)} 0 {tfirst+5*tper+(tnear)+tedge} {vdd} {tfirst+5*tper+(tnear)+tper/2} {vdd} {tfirst+5*tper+(tnear)+tper/2+tedge} 0
++  {tfirst+6*tper+(tnear)} 0 {tfirst+6*tper+(tnear)+tedge} {vdd} {tfirst+6*tper+(tnear)+tper/2} {vdd} {tfirst+6*tper+(tnear)+tper/2+tedge} 0
++  {tfirst+7*tper+(-tfar)} 0 {tfirst+7*tper+(-tfar)+tedge} {vdd} {tfirst+7*tper+(-tfar)+tper/2} {vdd} {tfirst+7*tper+(-tfar)+tper/2+tedge} 0
++  {tfirst+8*tper+(-tfar)} 0 {tfirst+8*tper+(-tfar)+tedge} {vdd} {tfirst+8*tper+(-tfar)+tper/2} {vdd} {tfirst+8*tper+(-tfar)+tper/2+tedge} 0
++  {tfirst+9*tper+(-tfar)} 0 {tfirst+9*tper+(-tfar)+tedge} {vdd} {tfirst+9*tper+(-tfar)+tper/2} {vdd} {tfirst+9*tper+(-tfar)+tper/2+tedge} 0
++  {tfirst+10*tper+(tfar)} 0 {tfirst+10*tper+(tfar)+tedge} {vdd} {tfirst+10*tper+(tfar)+tper/2} {vdd} {tfirst+10*tper+(tfar)+tper/2+tedge} 0
++  {tfirst+11*tper+(tfar)} 0 {tfirst+11*tper+(tfar)+tedge} {vdd} {tfirst+11*tper+(tfar)+tper/2} {vdd} {tfirst+11*tper+(tfar)+tper/2+tedge} 0
++  {tfirst+12*tper+(tfar)} 0 {tfirst+12*tper+(tfar)+tedge} {vdd} {tfirst+12*tper+(tfar)+tper/2} {vdd} {tfirst+12*tper+(tfar)+tper/2+tedge} 0)
 rfb      fb_src   fb       50
 
 * rst clears both flip-flops for the first nanosecond
@@ -53,7 +62,7 @@ xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 * PFD, pump and filter
 * ----------------------------------------------------------------------------
 xpfd     vdd_pfd  0        rst      ref      fb       up       upb      dn       dnb      pfd
-xpump    vdd_cp   0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    pump
+xpump    vdd_cp   0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    czero    pump
 
 vam_lpf  vctrl    vctrl_f  0
 xlpf     vctrl_f  czero    0        lpf
@@ -62,34 +71,100 @@ cw_vctrl vctrl_f  0        30f                      ; wire and varactor bias net
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
 
 * ----------------------------------------------------------------------------
-* Charge per cycle at both offsets
+* Static currents into a held vctrl
 * ----------------------------------------------------------------------------
-* The up pulse of the early group, where ref trails fb, is the reset pulse.
-* cp_gain_ua is the charge per cycle per second of offset near lock.
+* A second pump with its own bias block steers one side into the held
+* source, up first and then down, in two operating points ahead of the
+* transient. The sources below are set by alter.
+vs_up    s_up_src  0       0
+vs_upb   s_upb_src 0       0
+vs_dn    s_dn_src  0       0
+vs_dnb   s_dnb_src 0       0
+rs_up    s_up_src  s_up    50
+rs_upb   s_upb_src s_upb   50
+rs_dn    s_dn_src  s_dn    50
+rs_dnb   s_dnb_src s_dnb   50
+
+xbias_s  vdd      0        vdd      icp_s    ivco_s   icml_s   ibuf_s   bias
+xldv_s   ivco_s   ivco_s   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+xldc_s   icml_s   icml_s   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+xldb_s   ibuf_s   ibuf_s   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+xpump_s  vdd      0        s_up     s_upb    s_dn     s_dnb    0        0        0        icp_s    held_s   held_s   pump
+vheld_s  held_s   0        {vctrl}
+
+* ----------------------------------------------------------------------------
+* Charge of each probed cycle
+* ----------------------------------------------------------------------------
+* A tight truncation tolerance resolves the switch edges. With the default,
+* the 25 ps gain read 10 % above a run at a 3 ps maximum step, and a 10 ps
+* maximum step stopped at a feedback edge with timestep too small.
+.option trtol=0.5
+
+* Windows run from mid-cycle to mid-cycle. The up pulse of cycle 3, where
+* ref trails fb, is the reset pulse.
 .control
-tran 1p 62n 0 20p
+alter vs_up  = $&vsup
+alter vs_dnb = $&vsup
+op
+let up_static = i(vheld_s) * 1e6
+set up_static = "$&up_static"
+alter vs_up  = 0
+alter vs_dnb = 0
+alter vs_upb = $&vsup
+alter vs_dn  = $&vsup
+op
+let dn_static = -i(vheld_s) * 1e6
+set dn_static = "$&dn_static"
 
-* windows run from mid-cycle to mid-cycle: cycles 1 to 3, then 5 to 7
+* both sides into the held source for the transient, where it idles
+alter vs_up  = $&vsup
+alter vs_dnb = 0
+
+tran 1p 102n 0 20p
+
 let half    = v(vdd)[0] / 2
-meas tran charge_early integ i(vam_lpf) from=6n  to=30n
-meas tran charge_late  integ i(vam_lpf) from=38n to=62n
-meas tran up_width     trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
-meas tran i_pfd        avg  i(vam_pfd) from=6n to=30n
-meas tran i_cp_supply  avg  i(vam_cp)  from=6n to=30n
+meas tran q_early_near  integ i(vam_lpf) from=22n to=30n
+meas tran q_late_near   integ i(vam_lpf) from=46n to=54n
+meas tran q_early_far   integ i(vam_lpf) from=70n to=78n
+meas tran q_late_far    integ i(vam_lpf) from=94n to=102n
+meas tran up_width      trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+meas tran i_pfd         avg  i(vam_pfd)  from=6n to=102n
+meas tran i_cp_supply   avg  i(vam_cp)   from=6n to=102n
 
-* zero of the charge per cycle, linear between the two offsets
-let probe   = tprobe
-let skew    = -probe - charge_early * 2 * probe / (charge_late - charge_early)
-let signed  = skew * 1e12
-let mag     = abs(signed)
-let gain    = (charge_late - charge_early) / (2 * probe) / 3 * 1e6
-let reset   = up_width * 1e12
-let pfd_uw  = i_pfd * 1e6 * v(vdd)[0]
-let cp_uw   = i_cp_supply * 1e6 * v(vdd)[0]
+* zero of the charge per cycle, linear between the near offsets
+let near     = tnear
+let far      = tfar
+let skew     = -near - q_early_near * 2 * near / (q_late_near - q_early_near)
+let signed   = skew * 1e12
+let mag      = abs(signed)
+
+* gains against the static current
+let gain_near  = (q_late_near - q_early_near) / (2 * near) * 1e6
+let gain_far   = (q_late_far - q_early_far) / (2 * far) * 1e6
+let up_ua      = $up_static
+let dn_ua      = $dn_static
+let static     = (up_ua + dn_ua) / 2
+let ratio_near = gain_near / static
+let ratio_far  = gain_far / static
+let ratio      = ratio_near
+if ratio_far < ratio_near
+  let ratio    = ratio_far
+end
+
+let reset    = up_width * 1e12
+let pfd_uw   = i_pfd * 1e6 * v(vdd)[0]
+let cp_uw    = i_cp_supply * 1e6 * v(vdd)[0]
 
 echo "phase_error_ps = $&mag"
 echo "phase_error_signed_ps = $&signed"
-echo "cp_gain_ua = $&gain"
+echo "cp_gain_ratio = $&ratio"
+echo "cp_gain_ratio_near = $&ratio_near"
+echo "cp_gain_ratio_far = $&ratio_far"
+echo "cp_gain_ua = $&gain_near"
+echo "cp_gain_far_ua = $&gain_far"
+echo "icp_static_ua = $&static"
+echo "icp_static_up_ua = $&up_ua"
+echo "icp_static_dn_ua = $&dn_ua"
 echo "reset_pulse_ps = $&reset"
 echo "pfd_power_uw = $&pfd_uw"
 echo "pump_power_uw = $&cp_uw"

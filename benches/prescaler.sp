@@ -54,7 +54,8 @@ meas tran trise2 when v(q3)=v(half) rise=2
 meas tran trise3 when v(q3)=v(half) rise=3
 meas tran trise4 when v(q3)=v(half) rise=4
 meas tran trise5 when v(q3)=v(half) rise=5
-meas tran tfall3 when v(q3)=v(half) fall=3
+* q3 starts high out of reset, so its fall is taken after the third rise
+meas tran tfall3 when v(q3)=v(half) fall=1 td=$&trise3
 let fq3_mhz     = 3e-6/(trise5 - trise2)
 let q3_duty_pct = 100*(tfall3 - trise3)/(trise4 - trise3)
 echo "fq3_mhz = $&fq3_mhz"

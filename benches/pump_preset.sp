@@ -8,14 +8,18 @@
 .param tper   = 8n
 .param tedge  = 80p
 .param vhold  = 0.575
+.param c1_add = 8p
+.param c2_add = 0.67p
 
 vsup     vdd      0        {vdd}
 
 * ============================================================================
-* Case 1, preset with the reference running and fb stopped
+* Case 1, preset from 0 V with the reference running and fb stopped
 * ============================================================================
-* The filter starts at the divider's nominal value, so the run shows what
-* the PFD and pump do to vctrl while preset is asserted.
+* The filter starts at 0 V on both ends with preset asserted. The run gives
+* the settling time and then what the PFD and pump do to vctrl while preset
+* is held. c1_add and c2_add bring the filter's 12 pF C1 and 0.8 pF C2 up
+* to the largest C1 (20 pF) and 1.5 pF on vctrl, so they follow the filter.
 vref     ref_src  0        pulse(0 {vdd} 2n {tedge} {tedge} {tper/2-tedge} {tper})
 rref     ref_src  ref      50
 vfb      fb_src   0        0
@@ -30,11 +34,13 @@ xld_buf1 i_buf1   i_buf1   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 
 * rst is preset, as the control logic drives it
 xpfd     vdd      0        preset   ref      fb       up       upb      dn       dnb      pfd
-xpump    vdd      0        up       upb      dn       dnb      0        0        preset   i_cp1    vctrl    pump
+xpump    vdd      0        up       upb      dn       dnb      0        0        preset   i_cp1    vctrl    czero    pump
 xlpf     vctrl    czero    0        lpf
 cw_vctrl vctrl    0        30f                      ; wire and varactor bias network estimate
+cadd_c1  czero    0        {c1_add}
+cadd_c2  vctrl    0        {c2_add}
 
-.ic v(vctrl)={0.479*vdd} v(czero)={0.479*vdd}
+.ic v(vctrl)=0 v(czero)=0
 
 * ============================================================================
 * Case 2, static steering into a held vctrl
@@ -49,28 +55,51 @@ xbias2   vdd      0        vdd      i_cp2    i_vco2   i_cml2   i_buf2   bias
 xld_vco2 i_vco2   i_vco2   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
 xld_cml2 i_cml2   i_cml2   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
 xld_buf2 i_buf2   i_buf2   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
-xpump_up vdd      0        up_on    up_off   up_off   up_on    0        0        0        i_cp2    held_up  pump
+xpump_up vdd      0        up_on    up_off   up_off   up_on    0        0        0        i_cp2    held_up  held_up  pump
 vheld_up held_up  0        {vhold}
 
 xbias3   vdd      0        vdd      i_cp3    i_vco3   i_cml3   i_buf3   bias
 xld_vco3 i_vco3   i_vco3   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
 xld_cml3 i_cml3   i_cml3   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
 xld_buf3 i_buf3   i_buf3   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
-xpump_dn vdd      0        up_off   up_on    up_on    up_off   0        0        0        i_cp3    held_dn  pump
+xpump_dn vdd      0        up_off   up_on    up_on    up_off   0        0        0        i_cp3    held_dn  held_dn  pump
 vheld_dn held_dn  0        {vhold}
+
+* ============================================================================
+* Case 3, preset network current
+* ============================================================================
+* Unbiased pumps, so that their supply current is the preset network's
+* alone, once with preset low and once with it high.
+vsup_lo  vdd_lo   0        {vdd}
+vsup_hi  vdd_hi   0        {vdd}
+xpump_lo vdd_lo   0        0        vdd      0        vdd      0        0        0        0        idle_lo  czero_lo pump
+xpump_hi vdd_hi   0        0        vdd      0        vdd      0        0        vdd      0        idle_hi  czero_hi pump
+cidle_lo idle_lo  0        1p
+cidle_hi idle_hi  0        1p
+czlo     czero_lo 0        12p
+czhi     czero_hi 0        12p
 
 * ============================================================================
 * Measurements
 * ============================================================================
 .control
-tran 20p 80n 0 40p
+tran 50p 260n 0 50p
 
-meas tran v_final  find v(vctrl) at=79.9n
-meas tran v_div    avg  v(xpump.preset_mid) from=30n to=80n
-meas tran dev_max  max  v(vctrl) from=30n to=80n
-meas tran dev_min  min  v(vctrl) from=30n to=80n
-meas tran i_up     avg  i(vheld_up) from=30n to=80n
-meas tran i_dn     avg  i(vheld_dn) from=30n to=80n
+meas tran v_final  find v(vctrl) at=259n
+meas tran v_div    avg  v(xpump.preset_mid) from=200n to=260n
+meas tran dev_max  max  v(vctrl) from=200n to=260n
+meas tran dev_min  min  v(vctrl) from=200n to=260n
+meas tran i_up     avg  i(vheld_up) from=200n to=260n
+meas tran i_dn     avg  i(vheld_dn) from=200n to=260n
+meas tran i_idle   avg  i(vsup_lo) from=200n to=260n
+meas tran i_active avg  i(vsup_hi) from=200n to=260n
+
+* settling: last exit from the 5 mV band about the final value
+let settle_err = abs(v(vctrl) - v_final)
+meas tran t_settle when settle_err=5m cross=last
+let settle_ns = t_settle * 1e9
+let idle_ua   = -i_idle * 1e6
+let active_ua = -i_active * 1e6
 
 let expected = 0.479 * v(vdd)[0]
 let dev_hi   = abs(dev_max - v_div)
@@ -83,6 +112,9 @@ echo "preset_vctrl_v = $&v_final"
 echo "preset_expected_v = $&expected"
 echo "preset_divider_v = $&v_div"
 echo "preset_hold_mv = $&hold_mv"
+echo "preset_settle_ns = $&settle_ns"
+echo "preset_idle_ua = $&idle_ua"
+echo "preset_active_ua = $&active_ua"
 echo "icp_up_ua = $&up_ua"
 echo "icp_dn_ua = $&dn_ua"
 echo "icp_ua = $&mean_ua"

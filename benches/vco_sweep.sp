@@ -1,4 +1,4 @@
-* vco_sweep.sp  VCO band sweep, one code per tcode at fixed vctrl
+* vco_sweep.sp  VCO band sweep at one vctrl, tank on its real loads
 * ============================================================================
 * vco_sweep.sp    band sweep of the VCO at one vctrl
 * ============================================================================
@@ -6,16 +6,18 @@
 .include header.spice
 .include cells.spice
 .include circuits/vco.spice
+.include circuits/prescaler.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ============================================================================
-* parameters
+* Parameters
 * ============================================================================
 
 .param vctrl  = 0.575
-.param tcode  = 10n
+.param tcode  = 3n
 .param codes  = 32
 .param first  = 0
-.param lead   = 0
+.param lead   = 5n
 .param tstop  = {lead + codes*tcode}
 .param tedge  = 50p
 
@@ -25,25 +27,35 @@
 .csparam lead  = {lead}
 
 * ============================================================================
-* supplies and bias
+* Supplies, enable and bias
 * ============================================================================
 
-vsup     vdd    0      {vdd}
-vbench   vdd_b  0      {vdd}
-ven      en     0      {vdd}
+vsup     vdd      0        {vdd}
+vload    vddl     0        {vdd}
+ven      ens      0        {vdd}
+ren      ens      en       1k
 
-* i_vco from a PMOS mirror, as the bias block delivers it
-iref     ref_p  0      50u
-xref_p   ref_p  ref_p  vdd_b vdd_b sg13_lv_pmos w=4u l=0.5u ng=1
-xout_p   i_vco  ref_p  vdd_b vdd_b sg13_lv_pmos w=4u l=0.5u ng=1
+* The counter is held in reset. Its clock and the CML stages still run, so
+* the tank sees the prescaler as in the loop before release.
+vrst     rsts     0        {vdd}
+rrst     rsts     rst      1k
 
-* control voltage through the loop filter's series resistor
-vtune    tune   0      {vctrl}
-xr1      tune   vctrl  0     rppd w=1u l=92u            $ 24 k, filter R1
-xc1      vctrl  0      cap_cmim w=89u l=89u        $ 12 pF, filter C1
+xbias    vdd      0        en       i_cp     i_vco    i_cml    i_buf    bias
+xcp_load i_cp     i_cp     0        0        sg13_lv_nmos w=2.5u l=0.5u
 
 * ============================================================================
-* band code
+* Control voltage
+* ============================================================================
+* The loop filter sits on vctrl as in the loop. The pump is a current
+* source, so the level comes through 100 kohm, which leaves the 8 GHz
+* kickback to the filter alone.
+
+vtune    tunes    0        {vctrl}
+xrtune   tunes    vctrl    0        rppd     w=0.5u   l=192u
+xlpf     vctrl    czero    0        lpf
+
+* ============================================================================
+* Band code
 * ============================================================================
 * Bit k of code first+i is a square wave of period 2^(k+1) tcode, so pulse
 * sources replace a long PWL list. A bit that starts high is drawn inverted.
@@ -66,15 +78,27 @@ rb3  bit3 b3 1k
 rb4  bit4 b4 1k
 
 * ============================================================================
-* oscillator and loads
+* Oscillator and its loads
 * ============================================================================
 
-xvco   vdd 0 en vctrl i_vco b0 b1 b2 b3 b4 outp outn  vco
-cl_p   outp 0  30f                                    $ prescaler and buffer estimate
-cl_n   outn 0  30f                                    $ prescaler and buffer estimate
+xvco     vdd      0        en       vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xdiv     vdd      0        i_cml    rst      outp     outn     q0 q1 q2 q3  prescaler
+xbuf     vdd      0        en       i_buf    outp     outn     clk_out  outbuf
 
-* kick, 40 mV across the tank at about its running CM
-.ic v(outp)=0.70 v(outn)=0.66
+* spine driver and its wire
+xspine   spine    clk_out  vddl     0        sg13g2_inv_16
+cwire    clk_out  0        20f
+cspine   spine    0        100f
+
+* PFD and synchroniser inputs
+cq0      q0       0        10f
+cq1      q1       0        10f
+cq2      q2       0        10f
+cq3      q3       0        10f
+
+* Kick of 40 mV across the tank at about its running CM. The filter starts
+* charged to vctrl, since its time constant is far beyond the run.
+.ic v(outp)=0.70 v(outn)=0.66 v(vctrl)={vctrl} v(czero)={vctrl}
 
 .tran 5p {tstop} 0 5p
 
@@ -83,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let vdiff = v(outp) - v(outn)
-wrdata sweep.txt vdiff
+wrdata sweep.txt vdiff v(vctrl)
 meas tran isup avg i(vsup)
 let ivdd_ma = -isup*1000
 echo "tcode = $&tcode"

@@ -51,4 +51,12 @@ xo_vco   i_vco   pb      vdd     vdd     sg13_lv_pmos w=100u  l=4u    ng=10   ; 
 xo_cml   i_cml   pb      vdd     vdd     sg13_lv_pmos w=80u   l=4u    ng=8    ; 8 units: 40 uA
 xo_buf   i_buf   pb      vdd     vdd     sg13_lv_pmos w=40u   l=4u    ng=4    ; 4 units: 20 uA
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+cw_cp    i_cp    vss     15f                                                  ; wire estimate, 100 um to the pump
+cw_vco   i_vco   vss     30f                                                  ; wire estimate, 200 um to the VCO tail
+cw_cml   i_cml   vss     45f                                                  ; wire estimate, 300 um to both dividers
+cw_buf   i_buf   vss     30f                                                  ; wire estimate, 200 um to the output buffer
+
 .ends bias

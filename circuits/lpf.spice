@@ -7,17 +7,21 @@
 * ----------------------------------------------------------------------------
 * Zero, R1 and C1
 * ----------------------------------------------------------------------------
-* Lengths are fitted to the typical models, 24.0 kohm and 12.0 pF. The
-* corners move R1 by -11 to +12 % and the capacitors by -10 to +10 %.
-xr1      vctrl    czero   vss      rppd     w=1u     l=93.18u   ; 24 kohm
-xc1a     czero   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF, quarter of C1 = 12 pF
-xc1b     czero   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
-xc1c     czero   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
-xc1d     czero   vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+* Sized with the vctrl node's own capacitance (pump, VCO tuning input and
+* wires, about 0.6 pF at the loop bandwidth), so C2 is small. The corners
+* move R1 by -11 to +12 % and the capacitors by -10 to +10 %.
+xr1      vctrl    czero    vss      rppd     w=1u     l=79.98u   ; 20.6 kohm, Icp R1 about 5.2 V
+xc1a     czero    vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF, a fifth of C1 = 15 pF
+xc1b     czero    vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+xc1c     czero    vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+xc1d     czero    vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+xc1e     czero    vss      cap_cmim          w=44.67u l=44.67u   ; 3 pF
+cw_r1    czero    vss      10f                                   ; wire estimate, resistor to capacitor array
 
 * ----------------------------------------------------------------------------
 * Ripple pole, C2
 * ----------------------------------------------------------------------------
-xc2      vctrl    vss      cap_cmim          w=23.04u l=23.04u   ; 0.8 pF, C1/C2 = 15
+xc2      vctrl    vss      cap_cmim          w=11.5u  l=11.5u    ; 0.2 pF, node total near 0.8 pF
+cw_vctrl vctrl    vss      15f                                   ; wire estimate, filter to pump and VCO
 
 .ends lpf

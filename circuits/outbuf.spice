@@ -79,4 +79,15 @@ xi4p_p   out        drv3_p     vdd      vdd   sg13_lv_pmos w=15u   l=0.13u ng=8 
 xi1n_n   drv1_n     conv_n     vss      vss   sg13_lv_nmos w=2.2u  l=0.13u ng=2   ; copy of p side
 xi1p_n   drv1_n     conv_n     vdd      vdd   sg13_lv_pmos w=3.3u  l=0.13u ng=2   ; copy of p side
 
+* ----------------------------------------------------------------------------
+* Routing
+* ----------------------------------------------------------------------------
+cw_cml_p cml_p      vss      4f                                                   ; wire estimate, 25 um to the coupling cap
+cw_cml_n cml_n      vss      4f                                                   ; wire estimate, 25 um to the coupling cap
+cw_conv  conv_p     vss      1.5f                                                 ; wire estimate, 10 um
+cw_drv1  drv1_p     vss      1.5f                                                 ; wire estimate, 10 um
+cw_drv2  drv2_p     vss      2f                                                   ; wire estimate, 15 um
+cw_drv3  drv3_p     vss      3f                                                   ; wire estimate, 20 um
+cw_fb    out        vss      3f                                                   ; wire estimate, 20 um of feedback route
+
 .ends outbuf

@@ -34,6 +34,12 @@ xsf_p    slave_fb q          vdd        vdd  sg13_lv_pmos w=1u  l=0.13u      ; k
 xsf_n    slave_fb q          vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; keeper
 xsk_n    slave    clkb       slave_fb   vss  sg13_lv_nmos w=1u  l=0.13u      ; keeper gate
 xsk_p    slave    clk        slave_fb   vdd  sg13_lv_pmos w=1u  l=0.13u      ; keeper gate
+
+* wire loads
+cw_m     master   vss        1f                                          ; wire estimate, 6 um
+cw_mb    masterb  vss        1f                                          ; wire estimate, 6 um
+cw_s     slave    vss        1f                                          ; wire estimate, 6 um
+cw_q     q        vss        2f                                          ; wire estimate, 12 um to the reset gate and driver
 .ends pfd_flop
 
 * ----------------------------------------------------------------------------
@@ -104,5 +110,20 @@ xrs_na   reset    delay4     rs_mid     vss  sg13_lv_nmos w=4u  l=0.13u      ; s
 xrs_nb   rs_mid   rstb       vss        vss  sg13_lv_nmos w=4u  l=0.13u      ; stacked, twice the inverter
 xrb_p    resetb   reset      vdd        vdd  sg13_lv_pmos w=4u  l=0.13u      ; drives both flip-flops
 xrb_n    resetb   reset      vss        vss  sg13_lv_nmos w=2u  l=0.13u      ; drives both flip-flops
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+cw_rs    reset      vss      3f                                          ; wire estimate, 20 um to both flip-flops
+cw_rsb   resetb     vss      3f                                          ; wire estimate, 20 um to both flip-flops
+cw_bb    both_b     vss      1f                                          ; wire estimate, 6 um
+cw_d1    delay1     vss      1f                                          ; wire estimate, 6 um
+cw_d2    delay2     vss      1f                                          ; wire estimate, 6 um
+cw_d3    delay3     vss      1f                                          ; wire estimate, 6 um
+cw_d4    delay4     vss      1f                                          ; wire estimate, 6 um
+cw_up    up         vss      6f                                          ; wire estimate, 40 um to the pump
+cw_upb   upb        vss      6f                                          ; wire estimate, 40 um to the pump
+cw_dn    dn         vss      6f                                          ; wire estimate, 40 um to the pump
+cw_dnb   dnb        vss      6f                                          ; wire estimate, 40 um to the pump
 
 .ends pfd

@@ -12,7 +12,7 @@ xsrc_n   drain_n  gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10 
 xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=20u   l=0.25u ng=10  ; wide: low vdsat for 0.35 V
 .ends pump_cell
 
-.subckt pump vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl
+.subckt pump vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl czero
 
 * ----------------------------------------------------------------------------
 * NMOS reference, cascode gate at i_cp
@@ -152,10 +152,12 @@ xsw_dd   dummy    dn_dum   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2  
 * side, and each input pair is cascoded from its own tail through a lift
 * diode, so the pair drains and the mirror halves stay matched while the
 * output swings over the window. Without both, drain-induced barrier
-* lowering leaves 10 to 20 mV of offset at the window ends.
+* lowering leaves 10 to 20 mV of offset at the window ends. The input pairs
+* are sized between offset and the gate charge they hold on vctrl, which
+* reaches the filter only through R1.
 xbt_n    tail_n   gate_n   vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8   ; 50 uA tail, 8 reference fingers
-xbi_n1   pair_n1  vctrl    tail_n   vss      sg13_lv_nmos w=64u   l=1u    ng=16  ; weak inversion for headroom and gm
-xbi_n2   pair_n2  dummy    tail_n   vss      sg13_lv_nmos w=64u   l=1u    ng=16  ; twin of xbi_n1
+xbi_n1   pair_n1  vctrl    tail_n   vss      sg13_lv_nmos w=24u   l=1u    ng=6   ; 24 um2: gate charge against offset
+xbi_n2   pair_n2  dummy    tail_n   vss      sg13_lv_nmos w=24u   l=1u    ng=6   ; twin of xbi_n1
 xbc_n1   mir_p    lift_n   pair_n1  vss      sg13_lv_nmos w=64u   l=0.5u  ng=16  ; wide, below the lift diode
 xbc_n2   dummy    lift_n   pair_n2  vss      sg13_lv_nmos w=64u   l=0.5u  ng=16  ; twin of xbc_n1
 xbd_n    lift_n   lift_n   tail_n   vss      sg13_lv_nmos w=2u    l=1u           ; about 0.15 V over the cascode vgs
@@ -166,8 +168,8 @@ xbl_p2   load_p2  mir_p    vdd      vdd      sg13_lv_pmos w=24u   l=0.5u  ng=4  
 xbk_p2   dummy    casc_p   load_p2  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; twin of xbk_p1
 
 xbt_p    tail_p   gate_p   vdd      vdd      sg13_lv_pmos w=48u   l=0.5u  ng=8   ; 50 uA tail, 8 reference fingers
-xbi_p1   pair_p1  vctrl    tail_p   vdd      sg13_lv_pmos w=192u  l=1u    ng=32  ; weak inversion for headroom and gm
-xbi_p2   pair_p2  dummy    tail_p   vdd      sg13_lv_pmos w=192u  l=1u    ng=32  ; twin of xbi_p1
+xbi_p1   pair_p1  vctrl    tail_p   vdd      sg13_lv_pmos w=72u   l=1u    ng=12  ; 72 um2: gate charge against offset
+xbi_p2   pair_p2  dummy    tail_p   vdd      sg13_lv_pmos w=72u   l=1u    ng=12  ; twin of xbi_p1
 xbc_p1   mir_n    lift_p   pair_p1  vdd      sg13_lv_pmos w=192u  l=0.5u  ng=32  ; wide, above the lift diode
 xbc_p2   dummy    lift_p   pair_p2  vdd      sg13_lv_pmos w=192u  l=0.5u  ng=32  ; twin of xbc_p1
 xbd_p    lift_p   lift_p   tail_p   vdd      sg13_lv_pmos w=4u    l=1u           ; about 0.15 V over the cascode vsg
@@ -180,11 +182,33 @@ xbk_n2   dummy    i_cp     load_n2  vss      sg13_lv_nmos w=8u    l=0.25u ng=4  
 xdc_dum  dummy    vss      cap_cmim     w=36.5u l=36.5u                          ; 2 pF: dummy holds within 3 mV over a 25 ps skew
 
 * ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+cw_upn   up_node  vss      9f                                                    ; wire estimate, 60 um bus over six cells
+cw_dnn   dn_node  vss      9f                                                    ; wire estimate, 60 um bus over six cells
+cw_uo    up_out   vss      3f                                                    ; wire estimate, 20 um switch gate line
+cw_ud    up_dum   vss      3f                                                    ; wire estimate, 20 um switch gate line
+cw_do    dn_out   vss      3f                                                    ; wire estimate, 20 um switch gate line
+cw_dd    dn_dum   vss      3f                                                    ; wire estimate, 20 um switch gate line
+cw_vc    vctrl    vss      5f                                                    ; wire estimate, 30 um across the switches and OTAs
+cw_dum   dummy    vss      5f                                                    ; wire estimate, 30 um across the switches and OTAs
+cw_tn    tail_n   vss      1.5f                                                  ; wire estimate, 10 um
+cw_tp    tail_p   vss      1.5f                                                  ; wire estimate, 10 um
+cw_mp    mir_p    vss      1.5f                                                  ; wire estimate, 10 um
+cw_mn    mir_n    vss      1.5f                                                  ; wire estimate, 10 um
+
+* ----------------------------------------------------------------------------
 * Preset divider
 * ----------------------------------------------------------------------------
-xdiv_p   vdd      preset_mid  vss   rppd         w=1u    l=60.31u                ; 15.66 kohm: 0.479 vdd, 7.5 kohm Thevenin
-xdiv_n   preset_mid  vss   vss      rppd         w=1u    l=55.43u                ; 14.40 kohm
-xpg_n    vctrl    preset   preset_mid  vss   sg13_lv_nmos w=2u    l=0.13u        ; about 1 kohm with xpg_p, small leakage
+* The divider is switched at its top, so it draws no current in lock and
+* preset_mid rests at vss. Its pass gates reach both ends of R1, so C1
+* charges through the divider alone.
+xdiv_sw  div_top  presetb  vdd      vdd   sg13_lv_pmos w=100u  l=0.13u ng=20     ; about 70 ohm, part of the top leg
+xdiv_p   div_top  preset_mid  vss   rppd         w=4u    l=27.7u                 ; 1.81 kohm: 0.479 vdd, 0.9 kohm Thevenin
+xdiv_n   preset_mid  vss   vss      rppd         w=4u    l=25.7u                 ; 1.68 kohm
+xpg_n    vctrl    preset   preset_mid  vss   sg13_lv_nmos w=2u    l=0.13u        ; about 1 kohm with xpg_p, little load on vctrl
 xpg_p    vctrl    presetb  preset_mid  vdd   sg13_lv_pmos w=4u    l=0.13u        ; twin of xpg_n
+xpz_n    czero    preset   preset_mid  vss   sg13_lv_nmos w=10u   l=0.13u ng=2   ; about 200 ohm with xpz_p, for C1
+xpz_p    czero    presetb  preset_mid  vdd   sg13_lv_pmos w=20u   l=0.13u ng=4   ; twin of xpz_n
 
 .ends pump

@@ -10,7 +10,7 @@ xbias  vdd vss en_bias i_cp i_vco i_cml i_buf                  bias
 
 * phase detector and pump
 xpfd   vdd vss preset ref q3 up upb dn dnb                      pfd
-xpump  vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl      pump
+xpump  vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl czero  pump
 xlpf   vctrl czero vss                                          lpf
 
 * oscillator

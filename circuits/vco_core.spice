@@ -10,8 +10,12 @@
 
 xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $ 50 uA unit, 4u fingers as the tail
 xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
-xfilt_r   gate_f   gate_t   vss      rppd     w=0.5u  l=9.6u                   $ 5 k
-xfilt_c   gate_t   vss      cap_cmim w=18u    l=18u                            $ 0.5 pF, with the tail gate 14 MHz
+* The tail drain kicks gate_t through Cgd while the oscillation builds up,
+* and the amplitude then settles with the filter. A large capacitor behind a
+* smaller resistor keeps the corner low (8 MHz typical) and makes that kick
+* smaller.
+xfilt_r   gate_f   gate_t   vss      rppd     w=0.5u  l=4.8u                   $ 2.5 k
+xfilt_c   gate_t   vss      cap_cmim w=36u    l=36u                            $ 1.95 pF, with the tail gate 8 MHz
 xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
 xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
 xinv_n    en_b     en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
@@ -62,15 +66,41 @@ xrg_ph    gate_ph  bias_hi  vss      rppd     w=0.5u  l=19u                    $
 xrg_nh    gate_nh  bias_hi  vss      rppd     w=0.5u  l=19u                    $ 10 k, as xrg_ph
 xrg_pl    gate_pl  bias_lo  vss      rppd     w=0.5u  l=19u                    $ 10 k, as xrg_ph
 xrg_nl    gate_nl  bias_lo  vss      rppd     w=0.5u  l=19u                    $ 10 k, as xrg_ph
-xvar_ph   vctrl    gate_ph  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
-xvar_nh   vctrl    gate_nh  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
-xvar_pl   vctrl    gate_pl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
-xvar_nl   vctrl    gate_nl  vctrl    vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_ph   tune     gate_ph  tune     vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_nh   tune     gate_nh  tune     vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_pl   tune     gate_pl  tune     vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+xvar_nl   tune     gate_nl  tune     vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmode=1   $ band width about 2 steps
+
+* ----------------------------------------------------------------------------
+* tuning node decoupling
+* ----------------------------------------------------------------------------
+* The varactor channels inject the tank's 2f common mode into their
+* source-drain node. A local RC keeps it off the vctrl port, where only C2
+* would hold it. The pole sits far above the loop bandwidth, so the filter
+* stays second order.
+
+xdec_r    vctrl    tune     vss      rppd     w=2u    l=2.6u                   $ 370 ohm, pole 195 MHz with xdec_c
+xdec_c    tune     vss      cap_cmim w=36u    l=36u                            $ 1.95 pF, 10 ohm at 8 GHz
 
 * ----------------------------------------------------------------------------
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
 
-xfix      outp     outn     cap_cmim w=23.3u  l=23.3u                          $ 0.81 pF, 4.0 GHz between codes 14 and 15
+xfix      outp     outn     cap_cmim w=23.0u  l=23.0u                          $ 0.79 pF, 4.0 GHz between codes 14 and 15
+
+* ----------------------------------------------------------------------------
+* routing
+* ----------------------------------------------------------------------------
+
+cw_outp   outp     vss      15f                                                $ wire estimate, 100 um of tank route
+cw_outn   outn     vss      15f                                                $ wire estimate, 100 um of tank route
+cw_xgp    outp     vss      6f                                                 $ wire estimate, 40 um to the cross-coupled gates
+cw_xgn    outn     vss      6f                                                 $ wire estimate, 40 um to the cross-coupled gates
+cw_ph     gate_ph  vss      3f                                                 $ wire estimate, 20 um varactor gate
+cw_nh     gate_nh  vss      3f                                                 $ wire estimate, 20 um varactor gate
+cw_pl     gate_pl  vss      3f                                                 $ wire estimate, 20 um varactor gate
+cw_nl     gate_nl  vss      3f                                                 $ wire estimate, 20 um varactor gate
+cw_tune   tune     vss      8f                                                 $ wire estimate, 50 um tuning node
+cw_vctrl  vctrl    vss      5f                                                 $ wire estimate, 30 um to the port
 
 .ends vco_core

@@ -1,11 +1,9 @@
 # ============================================================================
-# blocks.py      block characterisation and closed-loop runs
+# blocks.py      the vco, blocks and loop benches at one corner
 # ============================================================================
-"""Block benches and closed-loop runs of sevtank at one corner."""
+"""The vco, blocks and loop benches of sevtank at one corner."""
 
 import argparse
-from concurrent.futures import ThreadPoolExecutor
-import json
 import os
 import sys
 from pathlib import Path
@@ -14,330 +12,160 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import benchrun                                          # noqa: E402
+import blockruns                                         # noqa: E402
+import loopmodel                                         # noqa: E402
+import loopruns                                          # noqa: E402
 import measure                                           # noqa: E402
+import model                                             # noqa: E402
 import spicerun                                          # noqa: E402
+import vcoruns                                           # noqa: E402
+from benchrun import report                              # noqa: E402
 from spicerun import ROOT                                # noqa: E402
 
-TARGET     = 4.0e9
-F_REF      = 125e6
-T_REF      = 1 / F_REF
-WINDOW     = (0.35, 0.575, 0.80)
-TCODE      = 6e-9
-FINE_STEP  = 0.05
-LEAD       = 12e-9
-NEAR_STEPS = 1.5
-
-figures = {}
-cpu = {}
-
-
-def report(name, value):
-    figures[name] = value
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
-def bench(name):
-    return ROOT / "benches" / f"{name}.sp"
-
-
-def simulate(deck, folder, params=None, name=None, kind=None, extra=()):
-    """Run a deck and add its CPU time to its kind's total."""
-    started = os.times()
-    log = spicerun.run(bench(deck), folder, params, name=name, extra=extra)
-    done = os.times()
-    kind = kind or deck
-    cpu[kind] = cpu.get(kind, 0.0) + (done.children_user + done.children_system
-                                      - started.children_user - started.children_system)
-    return log
+TARGET = 4.0e9
+F_REF  = 125e6
+T_REF  = 1 / F_REF
+N_DIV  = 32
+PHASES = [k / 64 for k in range(8)]
+QUARTERS = range(4)
 
 
 # ----------------------------------------------------------------------------
-# VCO sweep
+# Model parameters
 # ----------------------------------------------------------------------------
 
-def sweep(folder, vctrl, first=0, codes=32, temp=None):
-    """Frequency of each code from first, at one control voltage (and another temperature)."""
-    tag = f"sweep_{vctrl:.3f}_{first}_{codes}" + (f"_t{temp:g}" if temp is not None else "")
-    extra = [f".temp {temp}"] if temp is not None else []
-    simulate("vco_sweep", folder / tag, dict(vctrl=vctrl, first=first, codes=codes, tcode=TCODE, lead=LEAD), name=tag,
-             kind="sweep" if codes == 32 else "fine" if temp is None else "drift", extra=extra)
-    wave = measure.read_wrdata(folder / tag / "sweep.txt")
-    t, v = wave["time"], wave["vdiff"]
-    windows = [(LEAD + (k + 0.5) * TCODE, LEAD + (k + 1) * TCODE - 0.1e-9) for k in range(codes)]
-    return measure.window_frequencies(t, v, 0.0, windows)
+def model_values(found, gain, caps, vdd):
+    """The model's scalar parameters from the block runs of this corner."""
+    c_node = caps["c_pump_pf"] * 1e-12 + found["c2_pf"] * 1e-12
+    c_dec = caps["c_vco_pf"] * 1e-12
+    c1 = found["c1_pf"] * 1e-12
+    v_preset = found["preset_vctrl_v"]
+
+    # the preset network as one resistor that gives the measured settling
+    tau = found["preset_settle_ns"] * 1e-9 / np.log(v_preset / 5e-3)
+    return dict(f_ref=F_REF, n_div=N_DIV, vdd=vdd, v_preset=v_preset,
+                r_preset=tau / (c1 + c_node + c_dec),
+                i_up=gain["cp_gain_ua"] * 1e-6, i_dn=gain["cp_gain_ua"] * 1e-6, i_offset=0.0,
+                t_reset=found["reset_pulse_ps"] * 1e-12,
+                r1=found["r1_kohm"] * 1e3, c1=c1, c_node=c_node,
+                r_dec=caps["r_dec_ohm"], c_dec=c_dec,
+                t_div=found["div_delay_ps"] * 1e-12, t_release=found["release_delay_ns"] * 1e-9)
 
 
-def band_table(folder):
-    columns = {vctrl: sweep(folder, vctrl) for vctrl in WINDOW}
-    keys = ("f_low_v", "f_mid", "f_high_v")
-    return [dict(zip(keys, (columns[vctrl][code] for vctrl in WINDOW))) for code in range(32)]
+def linear(values, kvco):
+    """Parameters of the linear loop for one band."""
+    return dict(i_cp=values["i_up"], r1=values["r1"], c1=values["c1"], c_node=values["c_node"],
+                r_dec=values["r_dec"], c_dec=values["c_dec"], kvco=abs(kvco), n_div=N_DIV, f_ref=F_REF,
+                t_div=values["t_div"])
 
 
-def near_codes(mid, bands=None):
-    """Codes that reach 4.0 GHz in the window, or lie near it at 0.575 V when only that is known."""
-    if bands:
-        return [code for code, band in enumerate(bands)
-                if min(band["f_low_v"], band["f_high_v"]) <= TARGET <= max(band["f_low_v"], band["f_high_v"])]
-    step = float(np.median(np.abs(np.diff(mid))))
-    return [code for code, f in enumerate(mid) if abs(f - TARGET) <= NEAR_STEPS * step]
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def vco_bench(folder, vdd):
+    vcoruns.vco_bench(folder, vdd)
 
 
-def fine_curves(folder, codes, vdd, temp=None):
-    """f(vctrl) of the given codes at close spacing, with both rails."""
-    first, count = min(codes), max(codes) - min(codes) + 1
-    voltages = [0.0] + list(np.round(np.arange(0.35, 0.801, FINE_STEP), 3)) + [vdd]
-    curves = {code: [] for code in codes}
-    for vctrl in voltages:
-        f = sweep(folder, float(vctrl), first, count, temp)
-        for code in codes:
-            curves[code].append((float(vctrl), f[code - first]))
-    return curves
+def blocks_bench(folder, vdd):
+    mid, reaching = vcoruns.blocks_vco(folder, vdd)
+    code = vcoruns.chosen_band(reaching)
+    vstart = reaching[code]["vctrl"]
+    report("band", code)
+    report("vstart_v", vstart)
+
+    found = blockruns.block_benches(folder)
+    vcoruns.chain(folder, code, vstart)
+    found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})
+
+    # loop of every band that reaches 4.0 GHz, at its own control voltage
+    loops, values = [], None
+    for band in sorted(reaching):
+        vctrl, kvco = reaching[band]["vctrl"], reaching[band]["kvco"]
+        gain = blockruns.pump_gain(folder, vctrl, tag=f"_b{band}")
+        caps = blockruns.node_caps(folder, band, vctrl, tag=f"_b{band}")
+        found["reset_pulse_ps"] = gain["reset_pulse_ps"]
+        band_values = model_values(found, gain, caps, vdd)
+        if band == code:
+            values, skew = band_values, gain["phase_error_signed_ps"]
+        params = linear(band_values, kvco)
+        bw, pm = loopmodel.crossover_hz(params), loopmodel.phase_margin_deg(params)
+        report(f"bw_b{band}_mhz", bw / 1e6)
+        report(f"pm_b{band}_deg", pm)
+        report(f"f3db_b{band}_mhz", loopmodel.closed_loop_3db_hz(params) / 1e6)
+        loops.append((bw, pm))
+    report("bw_min_mhz", min(bw for bw, _ in loops) / 1e6)
+    report("bw_max_mhz", max(bw for bw, _ in loops) / 1e6)
+    report("pm_min_deg", min(pm for _, pm in loops))
+
+    blockruns.spur(folder, vstart, skew, [entry["kvco"] for entry in reaching.values()])
+    lock_times(folder, values, mid, reaching, vdd)
 
 
-def vco_figures(folder, vdd, full=True):
+def lock_times(folder, values, mid, reaching, vdd):
+    """Worst lock time of the model over 8 start phases and 4 positions of 4.0 GHz within a band step."""
+    run = folder / "model"
+    image = model.compile_top(run, "lock")
+    voltages, table = model.band_table({code: entry["points"] for code, entry in reaching.items()}, vdd,
+                                       reference=mid, v_reference=values["v_preset"])
+    worst, asserts = 0.0, 0
+    for quarter in QUARTERS:
+        params = model.write_params(run / f"params_q{quarter}.txt", values, voltages, model.shifted(table, quarter))
+        for phase in PHASES:
+            trace = model.lock_run(image, params, run, phase)
+            asserts += sum(trace["counts"].values())
+            locked = measure.lock_time(trace["time"], trace["offset"], trace["release"])
+            worst = max(worst, locked)
+    report("lock_time_us", worst * 1e6)
+    report("model_assertions", asserts)
+
+
+def loop_bench(folder, vdd, full=False, cycles=70):
+    mid, reaching = vcoruns.loop_vco(folder, vdd)
+    code = vcoruns.chosen_band(reaching)
+    vstart, kvco, points = reaching[code]["vctrl"], reaching[code]["kvco"], reaching[code]["points"]
+    report("band", code)
+    report("vstart_v", vstart)
     if full:
-        bands = band_table(folder)
-        low, high = measure.coverage(bands, TARGET)
-        report("cover_low_ghz", low / 1e9)
-        report("cover_high_ghz", high / 1e9)
-        report("overlap_min_pct", measure.overlap_min_pct(bands))
-        report("width_min_steps", measure.width_min_steps(bands))
-        report("f_code0_high_ghz", bands[0]["f_high_v"] / 1e9)
-        report("f_code31_low_ghz", bands[31]["f_low_v"] / 1e9)
-        mid = [band["f_mid"] for band in bands]
-    else:
-        bands = None
-        mid = sweep(folder, WINDOW[1])
-    codes = near_codes(mid, bands)
-    if not codes:
-        raise SystemExit("no band reaches 4.0 GHz inside the control window")
-    curves = fine_curves(folder, codes, vdd)
-
-    reaching = {}
-    for code, points in curves.items():
-        inside = [(v, f) for v, f in points if WINDOW[0] - 1e-9 <= v <= WINDOW[2] + 1e-9]
-        slope = measure.kvco_at(inside, TARGET)
-        if slope is None:
-            continue
-        reaching[code] = dict(vctrl=measure.vctrl_at(inside, TARGET), kvco=slope, points=points)
-        report(f"kvco_b{code}_mhz_v", slope / 1e6)
-        report(f"vctrl_b{code}_v", reaching[code]["vctrl"])
-    if not reaching:
-        raise SystemExit("no band reaches 4.0 GHz inside the control window")
-    slopes = [entry["kvco"] for entry in reaching.values()]
-    report("bands_reaching", len(reaching))
-    report("kvco_min_mhz_v", min(slopes) / 1e6)
-    report("kvco_max_mhz_v", max(slopes) / 1e6)
-    (folder / "bands.json").write_text(json.dumps(dict(bands=bands, curves={str(k): v for k, v in curves.items()}), indent=1))
-    return bands, reaching
-
-
-def drift(folder, code, vctrl, vdd):
-    """vctrl at 4.0 GHz in the band chosen here, after the die moves to the other temperature extreme."""
-    here = spicerun.corner_temp()
-    voltages = [0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80, vdd]
-    worst = None
-    for temp in (-40.0, 125.0):
-        if abs(temp - here) < 1.0:
-            continue
-        points = [(v, sweep(folder, v, code, 1, temp)[0]) for v in voltages]
-        moved = measure.vctrl_at(points, TARGET)
-        if moved is None:
-            moved = 0.0 if min(f for _, f in points) > TARGET else vdd
-        name = "cold" if temp < here else "hot"
-        report(f"drift_vctrl_{name}_v", moved)
-        margin = min(moved - WINDOW[0], WINDOW[2] - moved)
-        worst = margin if worst is None else min(worst, margin)
-    report("drift_margin_mv", worst * 1e3)
-
-
-def chosen_band(reaching):
-    """The band whose 4.0 GHz point lies nearest the middle of the window."""
-    return min(reaching, key=lambda code: abs(reaching[code]["vctrl"] - WINDOW[1]))
-
-
-# ----------------------------------------------------------------------------
-# Block benches
-# ----------------------------------------------------------------------------
-
-BLOCK_FIGURES = {
-    "bias":        ("i_cp_ua", "i_vco_ua", "i_cml_ua", "i_buf_ua", "startup_us", "startup_en_us",
-                    "ibias_core_ua", "gm_over_id_ratio", "i_off_na"),
-    "pump_preset": ("preset_vctrl_v", "preset_expected_v", "preset_hold_mv", "icp_up_ua", "icp_dn_ua"),
-    "lpf_ac":      ("r1_kohm", "c1_pf", "c2_pf"),
-}
-
-
-def block_benches(folder, code, vctrl):
-    for deck, names in BLOCK_FIGURES.items():
-        values = spicerun.values(simulate(deck, folder / deck))
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise SystemExit(f"bench {deck} printed no {', '.join(missing)}")
-        for name in names:
-            report(name, values[name])
-    icp = (abs(figures["icp_up_ua"]) + abs(figures["icp_dn_ua"])) / 2
-    report("icp_ua", icp)
-    report("icp_r_v", icp * 1e-6 * figures["r1_kohm"] * 1e3)
-
-    log = simulate("chain", folder / "chain", dict(code=code, vctrl=vctrl))
-    values = spicerun.values(log)
-    wave = measure.read_wrdata(folder / "chain" / "chain.txt")
-    t = wave["time"]
-    stop = values["tstop"]
-    start = values["trel"] + 2 * T_REF
-    vdd = spicerun.corner_vdd()
-    q3 = measure.crossings(t, wave["v(q3)"], vdd / 2, "rise")
-    q3 = q3[q3 >= start]
-    if len(q3) < 3:
-        raise SystemExit(f"chain: q3 gave {len(q3)} edges after reset release")
-    f_vco = measure.frequency(t, wave["vdiff"], 0.0, q3[0], q3[-1])
-    f_q3 = (len(q3) - 1) / (q3[-1] - q3[0])
-    report("chain_fvco_ghz", f_vco / 1e9)
-    report("chain_ratio", f_vco / f_q3)
-    report("q3_duty_pct", measure.duty_cycle(t, wave["v(q3)"], vdd / 2, start, stop))
-    report("out_duty_pct", measure.duty_cycle(t, wave["v(clk_out)"], vdd / 2, stop - 2e-9, stop))
-    late = t >= stop - 2e-9
-    low, high = float(np.min(wave["v(clk_out)"][late])), float(np.max(wave["v(clk_out)"][late]))
-    report("out_low_v", low)
-    report("out_high_v", high)
-    report("out_swing_pct", 100 * (min(high, vdd) - max(low, 0.0)) / vdd)
-    for name in ("p_vco_mw", "p_div_mw", "p_buf_mw", "p_bias_mw"):
-        report(name, values[name])
-
-
-# ----------------------------------------------------------------------------
-# Closed loop
-# ----------------------------------------------------------------------------
-
-def write_fit(folder, points):
-    """Behavioural oscillator and divide-by-32 from the measured f(vctrl)."""
-    pairs = ", ".join(f"{v:.4f}, {(f - TARGET) / 32:.6e}" for v, f in sorted(points))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vcofit.spice").write_text(
-        "* fitted oscillator and divider, written by blocks.py from the VCO bench\n"
-        f"bphase   0 dphase i = pwl(v(vctrl), {pairs})\n")
-
-
-def write_reference(folder, first, cycles, step_at=None, step=0.0, delay=0.0):
-    """Reference through 50 ohm with 80 ps edges; edges at first + k T, less step after step_at."""
-    vdd = spicerun.corner_vdd()
-    if cycles == 0:
-        (folder / "stim.spice").write_text("* reference held low, written by blocks.py\nvref refs 0 0\nrref refs ref 50\n")
+        loopruns.full_settle(folder, code, vstart, kvco, cycles)
         return
-    points = [(0.0, 0.0)]
-    for k in range(cycles):
-        edge = first + delay + k * T_REF - (step if step_at is not None and k >= step_at else 0.0)
-        points += [(edge - 40e-12, 0.0), (edge + 40e-12, vdd),
-                   (edge + T_REF / 2 - 40e-12, vdd), (edge + T_REF / 2 + 40e-12, 0.0)]
-    text = " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
-    (folder / "stim.spice").write_text(
-        "* reference stimulus, written by blocks.py\n"
-        f"vref refs 0 pwl({text})\nrref refs ref 50\n")
 
+    loopruns.settle(folder, points, vstart)
+    f_probe, vstart_tr, first = loopruns.probe(folder, code, vstart, kvco)
+    f_sweep = float(np.interp(vstart, *zip(*sorted(points))))
+    report("probe_offset_signed_mhz", (f_probe - f_sweep) / 1e6)
+    report("probe_offset_mhz", abs(f_probe - f_sweep) / 1e6)
+    runs = loopruns.transistor_runs(folder, code, vstart_tr, first)
+    ref = loopruns.lock_figures(runs)
+    t_tr, dv_tr, start, stop = loopruns.step_response(runs, ref)
 
-def settle(folder, points, vstart):
-    run = folder / "settle"
-    write_fit(run, points)
-    first = 2e-9
-    write_reference(run, first, 220, delay=200e-12)
-    tstop = first + 219 * T_REF
-    simulate("loop_settle", run, dict(vstart=vstart, tstop=tstop, phase0=-first / T_REF))
-    wave = measure.read_wrdata(run / "settle.txt")
-    t, vdd = wave["time"], spicerun.corner_vdd()
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    offsets = measure.edge_offsets(ref, fb)
-    report("wander_ps", measure.wander(offsets, 8) * 1e12)
-    report("offset_final_ps", float(np.mean(offsets[-8:])) * 1e12)
-    report("vctrl_v", float(measure.average(t, wave["v(vctrl)"], t[-1] - 8 * T_REF, t[-1])))
-    settled = np.abs(offsets - np.mean(offsets[-8:])) > 10e-12
-    late = np.nonzero(settled)[0]
-    report("settle_us", float(ref[late[-1] + 1] - ref[0]) * 1e6 if len(late) else 0.0)
-    np.savetxt(folder / "settle_offsets.txt", np.column_stack([ref[:len(offsets)], offsets]))
-
-
-def full_settle(folder, code, vstart, cycles):
-    """The settling run with every block on transistors (a make target, not a sign-off bench)."""
-    vdd = spicerun.corner_vdd()
-    trel = 20e-9
-    probe = folder / "full_probe"
-    probe.mkdir(parents=True, exist_ok=True)
-    write_reference(probe, 0.0, 0)
-    simulate("loop_tr", probe, dict(code=code, vstart=vstart, trel=trel, tstop=trel + 6e-9), name="full_probe",
-             kind="full")
-    wave = measure.read_wrdata(probe / "loop.txt")
-    first = float(measure.crossings(wave["time"], wave["v(q3)"], vdd / 2, "rise")[0])
-    run = folder / "full_settle"
-    run.mkdir(parents=True, exist_ok=True)
-    write_reference(run, first, cycles + 1, delay=200e-12)
-    tstop = first + cycles * T_REF + 1e-9
-    simulate("loop_tr", run, dict(code=code, vstart=vstart, trel=trel, tstop=tstop), name="full_settle", kind="full")
-    wave = measure.read_wrdata(run / "loop.txt")
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, wave["v(q3)"], vdd / 2, "rise")
-    offsets = measure.edge_offsets(ref, fb)
-    report("full_wander_ps", measure.wander(offsets, 8) * 1e12)
-    report("full_vctrl_v", float(measure.average(t, wave["v(vctrl)"], ref[-9], ref[-1])))
-    np.savetxt(folder / "full_offsets.txt", np.column_stack([ref[:len(offsets)], offsets]))
-
-
-def transistor_runs(folder, code, vstart, kvco):
-    """12 reference cycles on transistors from lock, with and without a 50 ps step."""
-    vdd = spicerun.corner_vdd()
-    trel, cycles = 20e-9, 12
-
-    # One probe up to the first q3 edge. The sweep loads the tank with
-    # estimated capacitors, so the start voltage is corrected by the frequency
-    # that the whole PLL shows, and the edge time is scaled to match.
-    probe = folder / "loop_probe"
-    probe.mkdir(parents=True, exist_ok=True)
-    write_reference(probe, 0.0, 0)
-    simulate("loop_tr", probe, dict(code=code, vstart=vstart, trel=trel, tstop=trel + 6e-9),
-             name="loop_probe", kind="loop_tr")
-    wave = measure.read_wrdata(probe / "loop.txt")
-    q3 = measure.crossings(wave["time"], wave["v(q3)"], vdd / 2, "rise")
-    if len(q3) == 0:
-        raise SystemExit("the divider gave no q3 edge after reset release")
-    f_probe = measure.frequency(wave["time"], wave["vdiff"], 0.0, trel - 10e-9, trel)
-    report("probe_fvco_ghz", f_probe / 1e9)
-    vstart -= (f_probe - TARGET) / kvco
-    first = float(q3[0]) * f_probe / TARGET
-    report("vstart_tr_v", vstart)
-
-    # plain and stepped runs side by side, one thread each
-    jobs = {}
-    for name, step in (("plain", 0.0), ("stepped", 50e-12)):
-        run = folder / f"loop_{name}"
-        run.mkdir(parents=True, exist_ok=True)
-        write_reference(run, first, cycles + 1, step_at=2, step=step)
-        tstop = first + cycles * T_REF + 1e-9
-        jobs[name] = (run, dict(code=code, vstart=vstart, trel=trel, tstop=tstop))
-    started = os.times()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = [pool.submit(spicerun.run, bench("loop_tr"), run, params, f"loop_{name}")
-                for name, (run, params) in jobs.items()]
-        for future in done:
-            future.result()
-    ended = os.times()
-    cpu["loop_tr"] += ended.children_user + ended.children_system - started.children_user - started.children_system
-    runs = {name: measure.read_wrdata(run / "loop.txt") for name, (run, _) in jobs.items()}
-
-    plain = runs["plain"]
-    t = plain["time"]
-    ref = measure.crossings(t, plain["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, plain["v(q3)"], vdd / 2, "rise")
-    start, stop = ref[-11], ref[-1]
-    report("count_error", abs(measure.count_error(ref, fb, start, stop)))
-    offsets = measure.edge_offsets(ref, fb)
-    report("drift_ps", float(offsets[-1] - offsets[0]) * 1e12)
-    report("power_mw", measure.average(t, plain["pll_mw"], start, stop))
-
-    stepped = runs["stepped"]
-    late = (ref[-5], ref[-1])
-    report("correction_sign", measure.correction_sign(stepped["time"], stepped["v(vctrl)"], t, plain["v(vctrl)"],
-                                                      late[0], late[1], +1))
+    # model from the same start, with this corner's block parameters
+    found = blockruns.filter_values(folder)
+    found.update(blockruns.preset_values(folder))
+    gain = blockruns.pump_gain(folder, vstart_tr)
+    caps = blockruns.node_caps(folder, code, vstart_tr)
+    found["reset_pulse_ps"] = gain["reset_pulse_ps"]
+    vcoruns.chain(folder, code, vstart)
+    found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})
+    values = model_values(found, gain, caps, vdd)
+    voltages, table = model.band_table({code: points}, vdd)
+    run = folder / "model"
+    image = model.compile_top(run, "step")
+    params = model.write_params(run / "params.txt", values, voltages, table)
+    v_model = measure.vctrl_at([(v, f) for v, f in sorted(points)], TARGET)
+    traces = {}
+    for tag, step in (("plain", 0.0), ("stepped", loopruns.STEP * 1e12)):
+        traces[tag] = model.step_run(image, params, run, code, v_model, step, loopruns.STEP_AT,
+                                     loopruns.CYCLES, tag=f"_{tag}")
+    t_model, v_stepped, _ = traces["stepped"]
+    dv_model = measure.difference(t_model, v_stepped, traces["plain"][0], traces["plain"][1])
+    model_start = model.FIRST_EDGE + loopruns.STEP_AT * T_REF - loopruns.STEP - 0.5e-9
+    report("model_error_pct", measure.model_error_pct(t_tr - start, dv_tr, t_model - model_start, dv_model,
+                                                      0.0, stop - start))
+    report("step_peak_mv", float(np.max(np.abs(dv_tr))) * 1e3)
+    np.savetxt(folder / "step_response.txt", np.column_stack([t_tr - start, dv_tr]))
+    np.savetxt(folder / "step_model.txt", np.column_stack([t_model - model_start, dv_model]))
 
 
 # ----------------------------------------------------------------------------
@@ -345,40 +173,33 @@ def transistor_runs(folder, code, vstart, kvco):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="block benches and closed loop at one corner")
-    parser.add_argument("--loop", action="store_true", help="bands near 4.0 GHz, then the closed loop")
-    parser.add_argument("--full", action="store_true", help="with --loop: the settling run on transistors alone")
+    parser = argparse.ArgumentParser(description="the vco, blocks and loop benches at one corner")
+    parser.add_argument("bench", choices=("vco", "blocks", "loop"))
+    parser.add_argument("--full", action="store_true", help="loop: the settling run on transistors alone")
     parser.add_argument("--cycles", type=int, default=70, help="reference cycles of the --full run")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS), help="by hand only")
     parser.add_argument("--dir", help="run folder (by hand)")
     args = parser.parse_args()
     if spicerun.by_hand():
         os.environ["SIGNOFF_CORNER"] = args.corner
-        folder = Path(args.dir or ROOT / "build" / "hand" / ("loop" if args.loop else "blocks") / args.corner)
+        folder = Path(args.dir or ROOT / "build" / "hand" / args.bench / args.corner)
     else:
         folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
+    vcoruns.use(benchrun.simulate, report)
     vdd = spicerun.corner_vdd()
 
-    bands, reaching = vco_figures(folder, vdd, full=not args.loop)
-    code = chosen_band(reaching)
-    vstart = reaching[code]["vctrl"]
-    report("band", code)
-    report("vstart_v", vstart)
-    if args.loop and args.full:
-        full_settle(folder, code, vstart, args.cycles)
-    elif args.loop:
-        settle(folder, reaching[code]["points"], vstart)
-        transistor_runs(folder, code, vstart, reaching[code]["kvco"])
+    if args.bench == "vco":
+        vco_bench(folder, vdd)
+    elif args.bench == "blocks":
+        blocks_bench(folder, vdd)
     else:
-        block_benches(folder, code, vstart)
-        drift(folder, code, vstart, vdd)
-    for name, seconds in cpu.items():
-        report(f"cpu_{name}_s", seconds)
+        loop_bench(folder, vdd, args.full, args.cycles)
+    benchrun.report_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spicerun.SpiceError) as error:
+    except (measure.MeasureError, spicerun.SpiceError, model.ModelError) as error:
         sys.exit(f"blocks.py: {error}")

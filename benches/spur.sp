@@ -1,0 +1,71 @@
+* spur.sp  control voltage ripple of PFD, pump and filter in lock
+* ============================================================================
+* spur.sp         vctrl ripple at zero net charge
+* ============================================================================
+
+.param vctrl  = 0.575
+.param tskew  = -4.53p
+.param tper   = 8n
+.param tedge  = 80p
+.param tfirst = 2n
+.param cycles = 8
+.csparam tper   = {tper}
+.csparam tstop  = {tfirst+cycles*tper}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vsup     vdd      0        {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference and feedback through 50 ohm
+* ----------------------------------------------------------------------------
+* fb trails ref by tskew, the signed static phase error of the PFD and pump
+* bench at this vctrl, so the net charge per cycle is zero.
+vref     ref_src  0        pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
+rref     ref_src  ref      50
+vfb      fb_src   0        pulse(0 {vdd} {tfirst+tskew} {tedge} {tedge} {tper/2-tedge} {tper})
+rfb      fb_src   fb       50
+
+* rst clears both flip-flops for the first nanosecond
+vrst     rst_src  0        pwl(0 {vdd} 1n {vdd} {1n+tedge} 0)
+rrst     rst_src  rst      50
+
+* ----------------------------------------------------------------------------
+* Bias block, unused outputs on diodes
+* ----------------------------------------------------------------------------
+xbias    vdd      0        vdd      i_cp     i_vco    i_cml    i_buf    bias
+xld_vco  i_vco    i_vco    0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+xld_cml  i_cml    i_cml    0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+
+* ----------------------------------------------------------------------------
+* PFD, pump and filter
+* ----------------------------------------------------------------------------
+xpfd     vdd      0        rst      ref      fb       up       upb      dn       dnb      pfd
+xpump    vdd      0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    czero    pump
+xlpf     vctrl    czero    0        lpf
+cw_vctrl vctrl    0        30f                      ; wire and varactor bias network estimate
+
+.ic v(vctrl)={vctrl} v(czero)={vctrl}
+
+* ----------------------------------------------------------------------------
+* Last two reference cycles, 5 ps apart
+* ----------------------------------------------------------------------------
+.control
+let tstart = tstop - 2 * tper
+tran 5p $&tstop $&tstart 20p
+
+meas tran ripple_pp pp  v(vctrl)
+meas tran vctrl_avg avg v(vctrl)
+let ripple_mv = ripple_pp * 1e3
+echo "ripple_pp_mv = $&ripple_mv"
+echo "vctrl_avg_v = $&vctrl_avg"
+
+linearize v(vctrl) v(czero)
+set wr_singlescale
+set wr_vecnames
+wrdata spur.txt v(vctrl) v(czero)
+.endc
+
+.end

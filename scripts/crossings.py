@@ -1,0 +1,67 @@
+# ============================================================================
+# crossings.py      shortest block benches at the corner crossings
+# ============================================================================
+"""Each block's shortest bench at the crossings of process, supply, temperature and passives."""
+
+import argparse
+from concurrent.futures import ProcessPoolExecutor
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import benchrun                                          # noqa: E402
+import spicerun                                          # noqa: E402
+from spicerun import ROOT                                # noqa: E402
+
+# deck, parameters, figures to tabulate
+RUNS = [
+    ("bias",        {},                         ["i_cp_ua", "i_vco_ua", "startup_us", "gm_over_id_ratio"]),
+    ("pfdcp",       {"vctrl": 0.35},            ["phase_error_ps", "cp_gain_ratio"]),
+    ("pfdcp",       {"vctrl": 0.80},            ["phase_error_ps", "cp_gain_ratio"]),
+    ("pump_preset", {},                         ["preset_hold_mv", "preset_settle_ns", "icp_ua"]),
+    ("lpf_ac",      {},                         ["r1_kohm", "c1_pf", "c2_pf"]),
+    ("prescaler",   {},                         ["fq3_mhz", "q3_duty_pct"]),
+    ("outbuf",      {},                         ["out_duty_pct", "out_freq_ghz"]),
+]
+
+
+def one(corner, deck, params, names, folder):
+    os.environ["SIGNOFF_CORNER"] = corner
+    tag = deck + "".join(f"_{key}{value}" for key, value in params.items())
+    path = benchrun.deck(deck)
+    try:
+        log = spicerun.run(path, folder / corner / tag, params, extra=benchrun.includes(path))
+    except spicerun.SpiceError as error:
+        return corner, tag, {name: f"failed: {error}" for name in names}
+    values = spicerun.values(log)
+    return corner, tag, {name: values.get(name, "not printed") for name in names}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block benches at the corner crossings")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    if not spicerun.by_hand():
+        sys.exit("crossings.py runs outside sign-off")
+    folder = Path(args.dir)
+    work = [(corner, deck, params, names) for corner in spicerun.CROSSINGS for deck, params, names in RUNS]
+
+    # one process a run, since the corner travels in the environment
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        results = [pool.submit(one, corner, deck, params, names, folder) for corner, deck, params, names in work]
+    failed = 0
+    for future in results:
+        corner, tag, values = future.result()
+        for name, value in values.items():
+            shown = f"{value:.4g}" if isinstance(value, float) else value
+            failed += not isinstance(value, float)
+            print(f"{corner:<11} {tag:<22} {name:<18} {shown}")
+    print(f"crossing runs without a figure: {failed}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

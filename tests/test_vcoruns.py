@@ -1,0 +1,108 @@
+# ============================================================================
+# test_vcoruns.py      known-answer tests of the VCO run measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+import measure
+import vcoruns
+from measure import MeasureError
+
+PS = 1e-12
+NS = 1e-9
+
+
+# -- Code windows -------------------------------------------------------------
+
+def test_code_windows_follow_the_dwell():
+    windows = vcoruns.code_windows(3, 4 * NS, 3 * NS, 1.4 * NS, guard=0.1 * NS)
+    assert np.ravel(windows) == pytest.approx(np.array([5.4, 6.9, 8.4, 9.9, 11.4, 12.9]) * NS)
+
+
+@pytest.mark.parametrize("count, settle", [(0, 1.4 * NS), (2, 2.95 * NS)])
+def test_code_windows_refuse_an_empty_window(count, settle):
+    with pytest.raises(MeasureError):
+        vcoruns.code_windows(count, 4 * NS, 3 * NS, settle, guard=0.1 * NS)
+
+
+# -- Ripple -------------------------------------------------------------------
+
+def ripple_wave(first_pp, second_pp):
+    """8 GHz ripple of first_pp in 0 to 2 ns and second_pp in 2 to 4 ns, on a 0.5 V level."""
+    t = np.arange(0, 4 * NS, 5 * PS)
+    amplitude = np.where(t < 2 * NS, first_pp, second_pp) / 2
+    return t, 0.5 + amplitude * np.sin(2 * np.pi * 8e9 * t + 0.3)
+
+
+@pytest.mark.parametrize("first_pp, second_pp", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)])
+def test_ripple_takes_the_worst_window(first_pp, second_pp):
+    t, v = ripple_wave(first_pp, second_pp)
+    windows = [(0.2 * NS, 1.9 * NS), (2.2 * NS, 3.9 * NS)]
+    assert vcoruns.ripple_pp(t, v, windows) == pytest.approx(2e-3, rel=0.02)
+
+
+def test_ripple_of_one_window_ignores_the_other():
+    t, v = ripple_wave(2e-3, 0.5e-3)
+    assert vcoruns.ripple_pp(t, v, [(2.2 * NS, 3.9 * NS)]) == pytest.approx(0.5e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("t, v, windows", [
+    (np.arange(10.0), np.zeros(10), [(20.0, 30.0)]),
+    (np.arange(10.0), np.zeros(9), [(1.0, 5.0)]),
+    (np.arange(10.0), np.zeros(10), []),
+])
+def test_ripple_refuses_bad_input(t, v, windows):
+    with pytest.raises(MeasureError):
+        vcoruns.ripple_pp(t, v, windows)
+
+
+# -- Edge tracing -------------------------------------------------------------
+
+def test_cause_delay_walks_back_one_edge_a_stage():
+    # input rises every 250 ps, a divide-by-2 edge 40 ps after every other one,
+    # and the output 100 ps after the second divider edge
+    tank = np.arange(0, 4 * NS, 250 * PS)
+    div2 = tank[::2] + 40 * PS
+    out = div2[3] + 100 * PS
+    assert vcoruns.cause_delay(out, [div2, tank]) == pytest.approx(140 * PS)
+
+
+def test_cause_delay_does_not_take_a_later_edge():
+    tank = np.array([1.0, 2.0, 3.0]) * NS
+    assert vcoruns.cause_delay(2.5 * NS, [tank]) == pytest.approx(0.5 * NS)
+
+
+def test_cause_delay_fails_without_an_earlier_edge():
+    with pytest.raises(MeasureError):
+        vcoruns.cause_delay(0.5 * NS, [np.array([1.0, 2.0]) * NS])
+
+
+def test_first_after_takes_the_next_edge():
+    edges = np.array([3.0, 11.0, 19.0]) * NS
+    assert vcoruns.first_after(edges, 6 * NS) == pytest.approx(11 * NS)
+    with pytest.raises(MeasureError):
+        vcoruns.first_after(edges, 20 * NS)
+
+
+# -- Band selection -----------------------------------------------------------
+
+def test_near_codes_from_one_voltage():
+    # 20 MHz steps falling from 4.16 GHz: code 8 sits on 4.0 GHz, codes 7 and 9
+    # lie one step away and codes 6 and 10 two steps away
+    mid = [4.16e9 - 20e6 * code for code in range(16)]
+    assert vcoruns.near_codes(mid) == [7, 8, 9]
+
+
+def test_chosen_band_is_nearest_the_middle_in_both_orders():
+    first = dict(vctrl=0.50, kvco=1e8, points=[])
+    second = dict(vctrl=0.62, kvco=1e8, points=[])
+    assert vcoruns.chosen_band({3: first, 4: second}) == 4
+    assert vcoruns.chosen_band({3: second, 4: first}) == 3
+
+
+# -- Fine-curve voltages ------------------------------------------------------
+
+def test_fine_voltages_cover_the_window_and_rails():
+    assert vcoruns.fine_voltages(1.2) == pytest.approx([0.0, 0.35, 0.44, 0.53, 0.62, 0.71, 0.8, 1.2])
+    assert vcoruns.fine_voltages(1.14)[-1] == pytest.approx(1.14)
