@@ -52,6 +52,7 @@ rb4      bs4      b4       1k
 vtune    tune     0        {vctrl}
 xrtune   tune     vctrl    0        rppd     w=0.5u   l=192u
 xlpf     vctrl    czero    0        lpf
+cpump    vctrl    0        0.3p                  ; pump output at 8 GHz, estimate
 
 * ============================================================================
 * Blocks

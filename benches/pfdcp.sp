@@ -2,6 +2,7 @@
 * ============================================================================
 * pfdcp.sp        static phase error and pump gain near lock
 * ============================================================================
+.include circuits/vco.spice
 
 .param vctrl  = 0.575
 .param tper   = 8n
@@ -23,10 +24,9 @@ vam_cp   vdd      vdd_cp   0
 * ----------------------------------------------------------------------------
 * Reference and feedback through 50 ohm
 * ----------------------------------------------------------------------------
-* fb runs early (negative) by tnear in cycles 1 to 3, late by tnear in 4 to
-* 6, and likewise by tfar in 7 to 9 and 10 to 12. The last cycle of each
-* group is measured, since the dummy branch takes two cycles to settle after
-* the offset changes.
+* fb runs early (negative) by tnear in cycles 1 and 2, late by tnear in 3
+* and 4, and likewise by tfar in 5 and 6 and in 7 and 8. The second cycle
+* of each group is measured, after the dummy branch has taken up the step.
 vref     ref_src  0        pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
 rref     ref_src  ref      50
 
@@ -34,16 +34,12 @@ vfb      fb_src   0        pwl(0 0
 +  {tfirst+0*tper} 0 {tfirst+0*tper+tedge} {vdd} {tfirst+0*tper+tper/2} {vdd} {tfirst+0*tper+tper/2+tedge} 0
 +  {tfirst+1*tper+(-tnear)} 0 {tfirst+1*tper+(-tnear)+tedge} {vdd} {tfirst+1*tper+(-tnear)+tper/2} {vdd} {tfirst+1*tper+(-tnear)+tper/2+tedge} 0
 +  {tfirst+2*tper+(-tnear)} 0 {tfirst+2*tper+(-tnear)+tedge} {vdd} {tfirst+2*tper+(-tnear)+tper/2} {vdd} {tfirst+2*tper+(-tnear)+tper/2+tedge} 0
-+  {tfirst+3*tper+(-tnear)} 0 {tfirst+3*tper+(-tnear)+tedge} {vdd} {tfirst+3*tper+(-tnear)+tper/2} {vdd} {tfirst+3*tper+(-tnear)+tper/2+tedge} 0
++  {tfirst+3*tper+(tnear)} 0 {tfirst+3*tper+(tnear)+tedge} {vdd} {tfirst+3*tper+(tnear)+tper/2} {vdd} {tfirst+3*tper+(tnear)+tper/2+tedge} 0
 +  {tfirst+4*tper+(tnear)} 0 {tfirst+4*tper+(tnear)+tedge} {vdd} {tfirst+4*tper+(tnear)+tper/2} {vdd} {tfirst+4*tper+(tnear)+tper/2+tedge} 0
-+  {tfirst+5*tper+(tnear)} 0 {tfirst+5*tper+(tnear)+tedge} {vdd} {tfirst+5*tper+(tnear)+tper/2} {vdd} {tfirst+5*tper+(tnear)+tper/2+tedge} 0
-+  {tfirst+6*tper+(tnear)} 0 {tfirst+6*tper+(tnear)+tedge} {vdd} {tfirst+6*tper+(tnear)+tper/2} {vdd} {tfirst+6*tper+(tnear)+tper/2+tedge} 0
-+  {tfirst+7*tper+(-tfar)} 0 {tfirst+7*tper+(-tfar)+tedge} {vdd} {tfirst+7*tper+(-tfar)+tper/2} {vdd} {tfirst+7*tper+(-tfar)+tper/2+tedge} 0
-+  {tfirst+8*tper+(-tfar)} 0 {tfirst+8*tper+(-tfar)+tedge} {vdd} {tfirst+8*tper+(-tfar)+tper/2} {vdd} {tfirst+8*tper+(-tfar)+tper/2+tedge} 0
-+  {tfirst+9*tper+(-tfar)} 0 {tfirst+9*tper+(-tfar)+tedge} {vdd} {tfirst+9*tper+(-tfar)+tper/2} {vdd} {tfirst+9*tper+(-tfar)+tper/2+tedge} 0
-+  {tfirst+10*tper+(tfar)} 0 {tfirst+10*tper+(tfar)+tedge} {vdd} {tfirst+10*tper+(tfar)+tper/2} {vdd} {tfirst+10*tper+(tfar)+tper/2+tedge} 0
-+  {tfirst+11*tper+(tfar)} 0 {tfirst+11*tper+(tfar)+tedge} {vdd} {tfirst+11*tper+(tfar)+tper/2} {vdd} {tfirst+11*tper+(tfar)+tper/2+tedge} 0
-+  {tfirst+12*tper+(tfar)} 0 {tfirst+12*tper+(tfar)+tedge} {vdd} {tfirst+12*tper+(tfar)+tper/2} {vdd} {tfirst+12*tper+(tfar)+tper/2+tedge} 0)
++  {tfirst+5*tper+(-tfar)} 0 {tfirst+5*tper+(-tfar)+tedge} {vdd} {tfirst+5*tper+(-tfar)+tper/2} {vdd} {tfirst+5*tper+(-tfar)+tper/2+tedge} 0
++  {tfirst+6*tper+(-tfar)} 0 {tfirst+6*tper+(-tfar)+tedge} {vdd} {tfirst+6*tper+(-tfar)+tper/2} {vdd} {tfirst+6*tper+(-tfar)+tper/2+tedge} 0
++  {tfirst+7*tper+(tfar)} 0 {tfirst+7*tper+(tfar)+tedge} {vdd} {tfirst+7*tper+(tfar)+tper/2} {vdd} {tfirst+7*tper+(tfar)+tper/2+tedge} 0
++  {tfirst+8*tper+(tfar)} 0 {tfirst+8*tper+(tfar)+tedge} {vdd} {tfirst+8*tper+(tfar)+tper/2} {vdd} {tfirst+8*tper+(tfar)+tper/2+tedge} 0)
 rfb      fb_src   fb       50
 
 * rst clears both flip-flops for the first nanosecond
@@ -54,19 +50,29 @@ rrst     rst_src  rst      50
 * Bias block, unused outputs on diodes
 * ----------------------------------------------------------------------------
 xbias    vdd      0        vdd      i_cp     i_vco    i_cml    i_buf    bias
-xld_vco  i_vco    i_vco    0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
 xld_cml  i_cml    i_cml    0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
 xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 
 * ----------------------------------------------------------------------------
-* PFD, pump and filter
+* PFD, pump, filter and VCO tuning input
 * ----------------------------------------------------------------------------
+* The VCO sits behind the ammeter with the filter, so the ammeter sees every
+* charge that leaves the pump. It is held off, with its band bits low.
 xpfd     vdd_pfd  0        rst      ref      fb       up       upb      dn       dnb      pfd
 xpump    vdd_cp   0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    czero    pump
 
 vam_lpf  vctrl    vctrl_f  0
 xlpf     vctrl_f  czero    0        lpf
-cw_vctrl vctrl_f  0        30f                      ; wire and varactor bias network estimate
+
+ven      en_src   0        0
+ren      en_src   en_vco   1k
+vband    band_src 0        0
+rb0      band_src b0       1k
+rb1      band_src b1       1k
+rb2      band_src b2       1k
+rb3      band_src b3       1k
+rb4      band_src b4       1k
+xvco     vdd      0        en_vco   vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
 
@@ -74,7 +80,8 @@ cw_vctrl vctrl_f  0        30f                      ; wire and varactor bias net
 * Static currents into a held vctrl
 * ----------------------------------------------------------------------------
 * A second pump with its own bias block steers one side into the held
-* source, up first and then down, in two operating points ahead of the
+* source, up first and then down, in two operating points. Its pin
+* capacitance is read in an AC run, and all of this comes ahead of the
 * transient. The sources below are set by alter.
 vs_up    s_up_src  0       0
 vs_upb   s_upb_src 0       0
@@ -90,19 +97,20 @@ xldv_s   ivco_s   ivco_s   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
 xldc_s   icml_s   icml_s   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
 xldb_s   ibuf_s   ibuf_s   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpump_s  vdd      0        s_up     s_upb    s_dn     s_dnb    0        0        0        icp_s    held_s   held_s   pump
-vheld_s  held_s   0        {vctrl}
+vheld_s  held_s   0        dc {vctrl} ac 1
 
 * ----------------------------------------------------------------------------
 * Charge of each probed cycle
 * ----------------------------------------------------------------------------
 * A tight truncation tolerance resolves the switch edges. With the default,
-* the 25 ps gain read 10 % above a run at a 3 ps maximum step, and a 10 ps
-* maximum step stopped at a feedback edge with timestep too small.
+* the 25 ps gain read 10 % above a run at a 3 ps maximum step. The 20 ps
+* maximum step reads it 1 % above a 4 ps run, and a 50 ps step with
+* trtol=1 read it 4 % above.
 .option trtol=0.5
 
-* Windows run from mid-cycle to mid-cycle. The up pulse of cycle 3, where
-* ref trails fb, is the reset pulse.
 .control
+
+* static currents, up and then down
 alter vs_up  = $&vsup
 alter vs_dnb = $&vsup
 op
@@ -116,31 +124,60 @@ op
 let dn_static = -i(vheld_s) * 1e6
 set dn_static = "$&dn_static"
 
+* pump pin capacitance, both sides on the dummy branch
+alter vs_upb = $&vsup
+alter vs_dn  = 0
+alter vs_dnb = $&vsup
+ac lin 1 10meg 10meg
+let pin_pf = -imag(i(vheld_s)) / (2 * pi * 10e6) * 1e12
+set pin_pf = "$&pin_pf"
+
 * both sides into the held source for the transient, where it idles
 alter vs_up  = $&vsup
 alter vs_dnb = 0
+tran 1p 70n 0 20p
 
-tran 1p 102n 0 20p
+* The ammeter misses the charge that stays on the pump's own vctrl
+* capacitance. After an offset step, vctrl moves against czero by the mean
+* pump current times R1 over about 20 ns, and the pin holds its share of
+* that move, which reaches the filter only cycles later. The loop sees the
+* node as a whole, so the pin's share is added back from the change of
+* vctrl over each window. Windows run from mid-cycle to mid-cycle, where
+* both sides sit on the dummy branch as in the capacitance run.
+let pin      = $pin_pf * 1e-12
+let half     = v(vdd)[0] / 2
+meas tran q_early_near  integ i(vam_lpf) from=10n to=18n
+meas tran q_late_near   integ i(vam_lpf) from=26n to=34n
+meas tran q_early_far   integ i(vam_lpf) from=42n to=50n
+meas tran q_late_far    integ i(vam_lpf) from=58n to=66n
+meas tran v_10          find v(vctrl) at=10n
+meas tran v_18          find v(vctrl) at=18n
+meas tran v_26          find v(vctrl) at=26n
+meas tran v_34          find v(vctrl) at=34n
+meas tran v_42          find v(vctrl) at=42n
+meas tran v_50          find v(vctrl) at=50n
+meas tran v_58          find v(vctrl) at=58n
+meas tran v_66          find v(vctrl) at=66n
+* cycle 2, where up trails, gives the reset pulse
+meas tran up_width      trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+meas tran i_pfd         avg  i(vam_pfd)  from=6n to=70n
+meas tran i_cp_supply   avg  i(vam_cp)   from=6n to=70n
 
-let half    = v(vdd)[0] / 2
-meas tran q_early_near  integ i(vam_lpf) from=22n to=30n
-meas tran q_late_near   integ i(vam_lpf) from=46n to=54n
-meas tran q_early_far   integ i(vam_lpf) from=70n to=78n
-meas tran q_late_far    integ i(vam_lpf) from=94n to=102n
-meas tran up_width      trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
-meas tran i_pfd         avg  i(vam_pfd)  from=6n to=102n
-meas tran i_cp_supply   avg  i(vam_cp)   from=6n to=102n
+let node_early_near = q_early_near + pin * (v_18 - v_10)
+let node_late_near  = q_late_near  + pin * (v_34 - v_26)
+let node_early_far  = q_early_far  + pin * (v_50 - v_42)
+let node_late_far   = q_late_far   + pin * (v_66 - v_58)
 
 * zero of the charge per cycle, linear between the near offsets
 let near     = tnear
 let far      = tfar
-let skew     = -near - q_early_near * 2 * near / (q_late_near - q_early_near)
+let skew     = -near - node_early_near * 2 * near / (node_late_near - node_early_near)
 let signed   = skew * 1e12
 let mag      = abs(signed)
 
 * gains against the static current
-let gain_near  = (q_late_near - q_early_near) / (2 * near) * 1e6
-let gain_far   = (q_late_far - q_early_far) / (2 * far) * 1e6
+let gain_near  = (node_late_near - node_early_near) / (2 * near) * 1e6
+let gain_far   = (node_late_far - node_early_far) / (2 * far) * 1e6
 let up_ua      = $up_static
 let dn_ua      = $dn_static
 let static     = (up_ua + dn_ua) / 2
@@ -154,6 +191,7 @@ end
 let reset    = up_width * 1e12
 let pfd_uw   = i_pfd * 1e6 * v(vdd)[0]
 let cp_uw    = i_cp_supply * 1e6 * v(vdd)[0]
+let pin_ff   = pin * 1e15
 
 echo "phase_error_ps = $&mag"
 echo "phase_error_signed_ps = $&signed"
@@ -165,6 +203,7 @@ echo "cp_gain_far_ua = $&gain_far"
 echo "icp_static_ua = $&static"
 echo "icp_static_up_ua = $&up_ua"
 echo "icp_static_dn_ua = $&dn_ua"
+echo "pump_pin_ff = $&pin_ff"
 echo "reset_pulse_ps = $&reset"
 echo "pfd_power_uw = $&pfd_uw"
 echo "pump_power_uw = $&cp_uw"

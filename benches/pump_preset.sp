@@ -4,12 +4,11 @@
 * ============================================================================
 .include header.spice
 .include cells.spice
+.include circuits/vco.spice
 
 .param tper   = 8n
 .param tedge  = 80p
 .param vhold  = 0.575
-.param c1_add = 8p
-.param c2_add = 0.67p
 
 vsup     vdd      0        {vdd}
 
@@ -18,8 +17,8 @@ vsup     vdd      0        {vdd}
 * ============================================================================
 * The filter starts at 0 V on both ends with preset asserted. The run gives
 * the settling time and then what the PFD and pump do to vctrl while preset
-* is held. c1_add and c2_add bring the filter's 12 pF C1 and 0.8 pF C2 up
-* to the largest C1 (20 pF) and 1.5 pF on vctrl, so they follow the filter.
+* is held. The VCO tuning input loads vctrl, with the VCO held off and its
+* band bits low.
 vref     ref_src  0        pulse(0 {vdd} 2n {tedge} {tedge} {tper/2-tedge} {tper})
 rref     ref_src  ref      50
 vfb      fb_src   0        0
@@ -28,7 +27,6 @@ vpre     pre_src  0        {vdd}
 rpre     pre_src  preset   50
 
 xbias1   vdd      0        vdd      i_cp1    i_vco1   i_cml1   i_buf1   bias
-xld_vco1 i_vco1   i_vco1   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
 xld_cml1 i_cml1   i_cml1   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
 xld_buf1 i_buf1   i_buf1   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 
@@ -36,11 +34,18 @@ xld_buf1 i_buf1   i_buf1   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpfd     vdd      0        preset   ref      fb       up       upb      dn       dnb      pfd
 xpump    vdd      0        up       upb      dn       dnb      0        0        preset   i_cp1    vctrl    czero    pump
 xlpf     vctrl    czero    0        lpf
-cw_vctrl vctrl    0        30f                      ; wire and varactor bias network estimate
-cadd_c1  czero    0        {c1_add}
-cadd_c2  vctrl    0        {c2_add}
 
-.ic v(vctrl)=0 v(czero)=0
+ven      en_src   0        0
+ren      en_src   en_vco   1k
+vband    band_src 0        0
+rb0      band_src b0       1k
+rb1      band_src b1       1k
+rb2      band_src b2       1k
+rb3      band_src b3       1k
+rb4      band_src b4       1k
+xvco     vdd      0        en_vco   vctrl    i_vco1   b0 b1 b2 b3 b4   outp outn  vco
+
+.ic v(vctrl)=0 v(czero)=0 v(xvco.xcore.tune)=0
 
 * ============================================================================
 * Case 2, static steering into a held vctrl
@@ -83,7 +88,9 @@ czhi     czero_hi 0        12p
 * Measurements
 * ============================================================================
 .control
-tran 50p 260n 0 50p
+* A 50 ps print step stopped at the first step with timestep too small at
+* the VCO tuning node, so the first step is kept small.
+tran 5p 260n 0 50p
 
 meas tran v_final  find v(vctrl) at=259n
 meas tran v_div    avg  v(xpump.preset_mid) from=200n to=260n

@@ -2,9 +2,10 @@
 * ============================================================================
 * spur.sp         vctrl ripple at zero net charge
 * ============================================================================
+.include circuits/vco.spice
 
 .param vctrl  = 0.575
-.param tskew  = -4.53p
+.param tskew  = -3.67p
 .param tper   = 8n
 .param tedge  = 80p
 .param tfirst = 2n
@@ -35,17 +36,26 @@ rrst     rst_src  rst      50
 * Bias block, unused outputs on diodes
 * ----------------------------------------------------------------------------
 xbias    vdd      0        vdd      i_cp     i_vco    i_cml    i_buf    bias
-xld_vco  i_vco    i_vco    0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
 xld_cml  i_cml    i_cml    0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
 xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 
 * ----------------------------------------------------------------------------
-* PFD, pump and filter
+* PFD, pump, filter and VCO tuning input
 * ----------------------------------------------------------------------------
+* The VCO is held off, with its band bits low.
 xpfd     vdd      0        rst      ref      fb       up       upb      dn       dnb      pfd
 xpump    vdd      0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    czero    pump
 xlpf     vctrl    czero    0        lpf
-cw_vctrl vctrl    0        30f                      ; wire and varactor bias network estimate
+
+ven      en_src   0        0
+ren      en_src   en_vco   1k
+vband    band_src 0        0
+rb0      band_src b0       1k
+rb1      band_src b1       1k
+rb2      band_src b2       1k
+rb3      band_src b3       1k
+rb4      band_src b4       1k
+xvco     vdd      0        en_vco   vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl)={vctrl} v(czero)={vctrl}
 

@@ -47,12 +47,13 @@ xcp_load i_cp     i_cp     0        0        sg13_lv_nmos w=2.5u l=0.5u
 * Control voltage
 * ============================================================================
 * The loop filter sits on vctrl as in the loop. The pump is a current
-* source, so the level comes through 100 kohm, which leaves the 8 GHz
-* kickback to the filter alone.
+* source, so the level comes through 100 kohm, and the 8 GHz kickback is
+* held only by C2 and the pump's output capacitance.
 
 vtune    tunes    0        {vctrl}
 xrtune   tunes    vctrl    0        rppd     w=0.5u   l=192u
 xlpf     vctrl    czero    0        lpf
+cpump    vctrl    0        0.3p                  ; pump output at 8 GHz, estimate
 
 * ============================================================================
 * Band code

@@ -5,11 +5,15 @@
 * ----------------------------------------------------------------------------
 * Unit cell, 62.5 uA up and down
 * ----------------------------------------------------------------------------
+* Keep the cascode drains small. Where its switch is in triode, the output
+* node follows vctrl, and the charge it holds from the dummy branch goes to
+* vctrl at each turn-on after the other side has moved vctrl, which costs
+* pump gain.
 .subckt pump_cell vdd vss gate_p casc_p gate_n casc_n up_node dn_node
 xsrc_p   drain_p  gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10  ; weak inversion: saturated at 0.2 V, slow corner
-xcas_p   up_node  casc_p   drain_p  vdd      sg13_lv_pmos w=60u   l=0.25u ng=10  ; wide: low vdsat for 0.80 V at 1.14 V
+xcas_p   up_node  casc_p   drain_p  vdd      sg13_lv_pmos w=15u   l=0.25u ng=5   ; small drain on up_node, 0.80 V at 1.14 V
 xsrc_n   drain_n  gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10  ; weak inversion: saturated at 0.2 V, slow corner
-xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=20u   l=0.25u ng=10  ; wide: low vdsat for 0.35 V
+xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=7.5u  l=0.25u ng=5   ; small drain on dn_node, 0.35 V at 1.14 V
 .ends pump_cell
 
 .subckt pump vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl czero
@@ -20,7 +24,7 @@ xcas_n   dn_node  casc_n   drain_n  vss      sg13_lv_nmos w=20u   l=0.25u ng=10 
 * The resistor sets the source drain voltage of every current source, and the
 * reference stack copies the output stack, so reference and outputs match.
 xr_n     i_cp     gate_n   vss      rppd         w=1u    l=30.7u                 ; 8 kohm: 0.2 V at 25 uA
-xrc_n    gate_n   i_cp     ref_n    vss      sg13_lv_nmos w=8u    l=0.25u ng=4   ; 4 of 10 unit fingers: 25 uA
+xrc_n    gate_n   i_cp     ref_n    vss      sg13_lv_nmos w=3u    l=0.25u ng=2   ; 2 of 5 unit cascode fingers: 25 uA
 xrs_n    ref_n    gate_n   vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4   ; 4 of 10 unit fingers: 25 uA
 
 * ----------------------------------------------------------------------------
@@ -29,9 +33,9 @@ xrs_n    ref_n    gate_n   vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4  
 * The copy runs at a whole unit (62.5 uA), because its mismatch sets the
 * up to down ratio directly.
 xps_n    sink_n   gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10  ; a whole unit, less mismatch
-xpc_n    casc_p   i_cp     sink_n   vss      sg13_lv_nmos w=20u   l=0.25u ng=10  ; a whole unit
+xpc_n    casc_p   i_cp     sink_n   vss      sg13_lv_nmos w=7.5u  l=0.25u ng=5   ; a whole unit
 xr_p     gate_p   casc_p   vss      rppd         w=1u    l=12.1u                 ; 3.2 kohm: 0.2 V at 62.5 uA
-xrc_p    gate_p   casc_p   ref_p    vdd      sg13_lv_pmos w=60u   l=0.25u ng=10  ; a whole unit
+xrc_p    gate_p   casc_p   ref_p    vdd      sg13_lv_pmos w=15u   l=0.25u ng=5   ; a whole unit
 xrs_p    ref_p    gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10  ; a whole unit, less mismatch
 
 * ----------------------------------------------------------------------------
@@ -138,10 +142,10 @@ xsdd_nb  sdd_mid  presetb  vss      vss      sg13_lv_nmos w=1u    l=0.13u       
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-xsw_uo   vctrl    up_out   up_node  vdd      sg13_lv_pmos w=20u   l=0.13u ng=4   ; about 50 mV drop at 250 uA
-xsw_ud   dummy    up_dum   up_node  vdd      sg13_lv_pmos w=20u   l=0.13u ng=4   ; twin of xsw_uo
-xsw_do   vctrl    dn_out   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2   ; about 30 mV drop at 250 uA
-xsw_dd   dummy    dn_dum   dn_node  vss      sg13_lv_nmos w=8u    l=0.13u ng=2   ; twin of xsw_do
+xsw_uo   vctrl    up_out   up_node  vdd      sg13_lv_pmos w=10u   l=0.13u ng=2   ; small drain on up_node, drop against headroom
+xsw_ud   dummy    up_dum   up_node  vdd      sg13_lv_pmos w=10u   l=0.13u ng=2   ; twin of xsw_uo
+xsw_do   vctrl    dn_out   dn_node  vss      sg13_lv_nmos w=4u    l=0.13u        ; small drain on dn_node, drop against headroom
+xsw_dd   dummy    dn_dum   dn_node  vss      sg13_lv_nmos w=4u    l=0.13u        ; twin of xsw_do
 
 * ----------------------------------------------------------------------------
 * Dummy branch buffer

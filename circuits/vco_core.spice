@@ -11,11 +11,11 @@
 xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $ 50 uA unit, 4u fingers as the tail
 xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
 * The tail drain kicks gate_t through Cgd while the oscillation builds up,
-* and the amplitude then settles with the filter. A large capacitor behind a
-* smaller resistor keeps the corner low (8 MHz typical) and makes that kick
-* smaller.
-xfilt_r   gate_f   gate_t   vss      rppd     w=0.5u  l=4.8u                   $ 2.5 k
-xfilt_c   gate_t   vss      cap_cmim w=36u    l=36u                            $ 1.95 pF, with the tail gate 8 MHz
+* and the amplitude, and with it the frequency, follows gate_t back. The
+* filter is kept short (about 25 MHz with the diode and the tail gate), so
+* the kick has mostly gone 25 ns after the start. A capacitor here would
+* lower the corner and stretch the creep over tens of nanoseconds.
+xfilt_r   gate_f   gate_t   vss      rppd     w=1u    l=1.8u                   $ 500 ohm, isolates gate_t from xpass
 xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
 xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
 xinv_n    en_b     en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
@@ -37,21 +37,26 @@ xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $
 * ----------------------------------------------------------------------------
 * varactor gate bias
 * ----------------------------------------------------------------------------
-* Each gate bias is a reference plus the Vgs of a replica at 1 to 2 uA, so
-* the C-V steps follow the varactor threshold over corners and temperature.
-* The two groups sit about 0.2 V apart to stretch the C-V over the window.
+* Each gate bias is a reference plus the Vgs of a replica at 10 to 20 uA,
+* so the C-V steps follow the varactor threshold over corners and
+* temperature. The two groups sit about 0.2 V apart to stretch the C-V over
+* the window.
+* The feed current is kept high because the tank common mode can fall by
+* 50 mV at the start, pulling the gates and both bias nodes down, and only
+* the feed pulls them back up. At 1 uA the slow corner was still moving
+* after 60 ns.
 
-xref_t    vdd      ref_hi   vss      rhigh    w=0.5u  l=13.6u                  $ ref_hi 0.70 V at 1.20 V
-xref_m    ref_hi   ref_lo   vss      rhigh    w=0.5u  l=5.6u                   $ ref_lo 0.48 V at 1.20 V
-xref_b    ref_lo   vss      vss      rhigh    w=0.5u  l=10.4u                  $ 15 uA, swamps the replica current
+xref_t    vdd      ref_hi   vss      rhigh    w=5u    l=13.6u                  $ ref_hi 0.70 V at 1.20 V
+xref_m    ref_hi   ref_lo   vss      rhigh    w=5u    l=5.6u                   $ ref_lo 0.48 V at 1.20 V
+xref_b    ref_lo   vss      vss      rhigh    w=5u    l=10.4u                  $ 150 uA, swamps the replica current
 xref_hc   ref_hi   vss      cap_cmim w=10u    l=10u                            $ 150 fF, holds ref_hi against the tank kickback
 xref_lc   ref_lo   vss      cap_cmim w=10u    l=10u                            $ 150 fF, holds ref_lo against the tank kickback
 
-xfeed_hi  vdd      bias_hi  vss      rhigh    w=0.5u  l=60u                    $ about 1 uA, keeps 0.1 V at the slow corner
-xvth_hi   bias_hi  bias_hi  ref_hi   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.34 V, puts bias_hi at 1.04 V
+xfeed_hi  vdd      bias_hi  vss      rhigh    w=5u    l=60u                    $ about 10 uA, keeps 0.1 V at the slow corner
+xvth_hi   bias_hi  bias_hi  ref_hi   vss  sg13_lv_nmos w=20u   l=0.5u  ng=10   $ Vgs 0.34 V, puts bias_hi at 1.04 V
 xbias_hc  bias_hi  vss      cap_cmim w=10u    l=10u                            $ 150 fF, decouples the replica gate bias
-xfeed_lo  vdd      bias_lo  vss      rhigh    w=0.5u  l=60u                    $ about 2 uA
-xvth_lo   bias_lo  bias_lo  ref_lo   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1    $ Vgs 0.35 V, puts bias_lo at 0.83 V
+xfeed_lo  vdd      bias_lo  vss      rhigh    w=5u    l=60u                    $ about 20 uA
+xvth_lo   bias_lo  bias_lo  ref_lo   vss  sg13_lv_nmos w=20u   l=0.5u  ng=10   $ Vgs 0.35 V, puts bias_lo at 0.83 V
 xbias_lc  bias_lo  vss      cap_cmim w=10u    l=10u                            $ 150 fF, decouples the replica gate bias
 
 * ----------------------------------------------------------------------------
@@ -79,8 +84,8 @@ xvar_nl   tune     gate_nl  tune     vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmo
 * would hold it. The pole sits far above the loop bandwidth, so the filter
 * stays second order.
 
-xdec_r    vctrl    tune     vss      rppd     w=2u    l=2.6u                   $ 370 ohm, pole 195 MHz with xdec_c
-xdec_c    tune     vss      cap_cmim w=36u    l=36u                            $ 1.95 pF, 10 ohm at 8 GHz
+xdec_r    vctrl    tune     vss      rppd     w=1u    l=7.5u                   $ 2 k, sets the pole with the tune node
+xdec_c    tune     vss      cap_cmim w=14u    l=14u                            $ 0.29 pF, small for the loop's node budget
 
 * ----------------------------------------------------------------------------
 * fixed tank capacitance

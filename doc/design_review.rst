@@ -39,8 +39,8 @@ The serious findings and their coverage are listed in the following table.
        steps, so the search could end two bands away and never lock.
      - serious
      - Every bit is decided on a 128-cycle window after 8 settling cycles.
-     - Model lock time over 8 start phases and 4 band positions, and logic
-       bench cases at the decision boundaries (not built yet, pending).
+     - lock_time row (model, 8 start phases and 4 band positions) and the
+       logic bench cases at bands 7 and 8, 15 and 16, 23 and 24 (exist).
    * - R3
      - A sign-only search could keep a band that cannot reach 4.0 GHz, and a
        0.9-step miss at either end of the bank was not flagged.
@@ -48,17 +48,17 @@ The serious findings and their coverage are listed in the following table.
      - The chosen band and its neighbour toward 4.0 GHz are both measured, and
        search_fail is raised above 0.6 step and at either end of the bank.
        Bands are at least 1.6 steps wide at every corner.
-     - Least band width printed by the ``blocks`` bench (exists); lock_window
-       row (exists); logic bench cases beyond each end of the bank (not built
-       yet, pending).
+     - band_width row of the ``vco`` bench, lock_window row, and the logic
+       bench cases 0.3 step beyond each end of the bank (exist).
    * - R4
      - The lock detector reported lock on a loop slipping one reference cycle
        every 5.8 us with vctrl at a rail.
      - serious
      - The sampled phase is stored at lock, and lock is lost when it moves two
        eighths or a window sum exceeds two.
-     - Logic bench case with the model VCO offset by 0.1 % after lock (not
-       built yet, pending). See also case B3 below.
+     - Superseded by B3 and N3. Logic bench cases: a followable 0.1 %
+       reference step (lock held), a band held 0.15 % beyond reach (loss
+       within four windows) and a near-miss override (exist).
    * - R5
      - One cold start per corner sees one start phase and one band position,
        and a control-window assertion active from release fired on most
@@ -66,7 +66,8 @@ The serious findings and their coverage are listed in the following table.
      - serious
      - Lock time is the worst of 8 start phases and 4 band positions, and the
        window assertion applies from lock onward.
-     - lock_time row and the model's assertion log (not built yet, pending).
+     - lock_time row and model_assertions of the ``blocks`` bench, which
+       counts the window and overlap assertions over all 32 runs (exist).
    * - R6
      - An inverter pair on the reference path only delayed it by 75 ps at
        typical, against the 40 ps limit.
@@ -93,8 +94,7 @@ The serious findings and their coverage are listed in the following table.
      - serious
      - The VCO bench and the loop decks share method and maximum step (trap,
        5 ps), and the unstepped run is printed and subtracted.
-     - drift_ps of the unstepped run (exists); model_agreement row (model not
-       built yet, pending).
+     - lock_drift row (P3) and model_agreement row, ``loop`` bench (exist).
 
 1.2 Minor findings
 ------------------
@@ -114,19 +114,21 @@ The minor findings are listed in the following table.
      - The pump trim reset to 0.75 times nominal.
      - minor
      - Trim code 00 is nominal.
-     - Static phase error rows run at code 00 (exists); logic bench reset
-       check (not built yet, pending).
+     - Static phase error rows run at code 00, and the logic bench's register
+       case checks the reset trim (exist).
    * - M2
      - The bandwidth rows did not say which bandwidth.
      - minor
      - Open-loop unity-gain frequency; the datasheet also gives the
        closed-loop -3 dB frequency.
-     - Model (not built yet, pending).
+     - ``blocks`` bench prints the closed-loop -3 dB frequency of every band
+       beside bw_min_mhz and bw_max_mhz (exists).
    * - M3
      - Phase margin came to 53 degrees at the slow corner with C1/C2 of 12.
      - minor
      - C1/C2 of about 15.
-     - phase_margin row (model not built yet, pending).
+     - phase_margin row, on the whole vctrl node's measured capacitance
+       (exists, see N1 and P7).
    * - M4
      - The preset divider gives 0.546 V at 1.14 V, 29 mV below the window's
        centre.
@@ -167,22 +169,25 @@ shortest run that shows it where the part exists.
      - serious
      - A flip-flop toggled by q3 and sampled by the reference shows that the
        divider runs; search_fail is raised and lock cleared when it stops.
-     - Stopped-clock cases of the logic bench (not built yet, pending).
+     - Stopped VCO, stopped divider and divider stopped after lock cases of
+       the logic bench (exist).
    * - B3
      - With 4.0 GHz just outside the band's reach, the phase slips half an
        eighth a window, so lock toggles on and off.
      - serious
      - Lock is asserted and held only while the sampled phase is within one
        eighth of the aligned state.
-     - Out-of-reach override case of the logic bench (not built yet, pending).
+     - Override cases of the logic bench, far and 0.3 step short (exist). The
+       rule was found to toggle on a near miss, see N3.
    * - B4
      - Releasing the PFD at a random divider phase slews vctrl to a rail,
        which a model extrapolated below 0.35 V does not show.
      - serious
      - tspc_div8 is held in reset and freed on a reference edge; the VCO is
        measured at both rails and the model clamps vctrl there.
-     - The VCO bench measures the bands near 4.0 GHz at 0 V and vdd (exists);
-       the release sequence and model clamp (not built yet, pending).
+     - The VCO runs measure the bands near 4.0 GHz at 0 V and vdd, the model
+       clamps there and at its pump's compliance, and the divider is freed at
+       1111 on a reference edge (exist, see N4).
    * - B5
      - Three control voltages hide the S-shaped tuning curve, so a band that
        reaches 4.0 GHz near a window end has a much lower local Kvco and
@@ -190,8 +195,8 @@ shortest run that shows it where the part exists.
      - serious
      - The bands near 4.0 GHz are measured every 50 mV, and Kvco is the local
        slope at the 4.0 GHz point.
-     - ``blocks`` and ``loop`` benches (exist); bandwidth rows use it once the
-       model is built (pending).
+     - ``blocks`` and ``loop`` benches, and the bandwidth rows from the local
+       Kvco of every band reaching 4.0 GHz (exist).
 
 3. Findings of the first simulations
 ====================================
@@ -216,14 +221,14 @@ touches.
      - serious
      - Retune Icp R1 (or the varactor size) once the model gives bandwidth
        and phase margin from the local Kvco.
-     - bandwidth_high row (model not built yet, pending).
+     - bandwidth rows (exist, see P7).
    * - S2
      - Near lock the pump delivers 0.5 to 0.9 times Icp of charge per unit
        offset (cp_gain_ua of the ``pfdcp`` bench), so a model built on the
        static Icp would overstate the bandwidth.
      - serious
      - The model takes the pump gain from the ``pfdcp`` bench, not from Icp.
-     - bandwidth rows and model_agreement (model not built yet, pending).
+     - Superseded by P1.
    * - S3
      - Charging C1 from 0 V to the preset divider through R1 and the
        divider's 7.5 kohm takes about 390 ns a time constant, longer than
@@ -231,7 +236,7 @@ touches.
      - minor
      - The control logic's preset wait must cover several time constants,
        or the divider must be stiffer.
-     - Lock time budget in the model (not built yet, pending).
+     - Superseded by P5.
    * - S4
      - The VCO bench loads the tank with estimated capacitors, and the
        whole PLL runs 5 MHz (typical) to 22 MHz (fast) away from the bench's
@@ -239,4 +244,133 @@ touches.
      - minor
      - The transistor run corrects its start voltage by the frequency of a
        probe run of the whole PLL.
-     - probe_fvco_ghz of the ``loop`` bench (exists).
+     - Superseded by P2.
+
+4. Review of the logic, model and corner steps
+==============================================
+
+The sign-off run and transistor waveforms of the first loop were read, and
+the steps for the logic, the model and the corners were reviewed by reading,
+hand calculation and a few runs of the landed pump and VCO core. The cases
+below changed the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - N1
+     - A model built on the filter's own C2 leaves out what the pump's
+       dummy-buffer inputs and the varactor channels add to vctrl, so C1/C2
+       is about 7, not 15, and a loop sized for 58 degrees has 45 to 50.
+     - serious
+     - The model and the loop rows take the measured capacitance of the whole
+       vctrl node at each corner and band (pump side and VCO side, with the
+       decoupling resistor between them), and the filter's C2 is sized
+       against that total.
+     - ``vctrl_node`` runs of the ``blocks`` and ``loop`` benches; rows
+       phase_margin, bandwidth_low, bandwidth_high, model_agreement (exist).
+   * - N2
+     - Real tank loads in a bench that a fault reruns at every corner would
+       take the check to 85 to 120 minutes.
+     - serious
+     - Four benches of one script: ``vco`` (coverage, overlap, width, drift),
+       ``blocks`` (model parameters, bandwidth, margin, lock time, spur),
+       ``loop`` (settling and transistor runs) and later ``noise``. Each
+       bench is budgeted before the work, in the datasheet.
+     - Bench times in the datasheet (exist).
+   * - N3
+     - Lock within one eighth of the aligned phase still toggles on a near
+       miss. With the band's reach 0.15 % short of 4.0 GHz every window sum
+       is 0 or 1, and lock comes for about 1 us in every 5.3 us.
+     - serious
+     - Lock also requires that the unwrapped phase moved at most one eighth
+       over the last four windows.
+     - Logic bench cases override_near, drift_beyond and ref_step (exist).
+   * - N4
+     - The divider reset to 0000, so its first q3 rise came four divider
+       clocks after release, half a reference period early, and every start
+       drove vctrl to about 0.16 V.
+     - serious
+     - tspc_div8 resets to 1111, whose first q3 rise comes 8 divider clocks
+       after release. The chain run prints the release delay and the model
+       takes it.
+     - release_delay_ns of the chain run; lock_time row (exist).
+
+5. Repairs after the first loop
+===============================
+
+The review of the first loop's sign-off run found the cases below. Each is
+kept as a project row of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - P1
+     - Near lock the pump delivered 0.43 to 0.75 of its static current per
+       unit offset, so the phase detector gain moved 2:1 with corner and
+       vctrl.
+     - serious
+     - The reset pulse was found long enough (six stages changed nothing) and
+       the static currents flat over the window. The loss follows vctrl
+       stepping in each pulse while the dummy branch lags, so the switch
+       nodes share charge. The bench now carries the VCO's tuning input as
+       the pump's real load, and the dummy branch was made faster.
+     - pump_gain row of the ``pfdcp`` bench at 0.35, 0.575 and 0.80 V, 25 and
+       100 ps (see the results table for its status).
+   * - P2
+     - The VCO sweep loaded the tank with 30 fF estimates and held vctrl on
+       C1, so the whole PLL ran 5 to 22 MHz off the band table.
+     - serious
+     - Every VCO run carries the prescaler (counter held in reset) and the
+       output buffer into its real load, and feeds vctrl through the filter
+       with a high source impedance.
+     - probe_offset row of the ``loop`` bench (transistor probe against the
+       sweep at the same band and vctrl).
+   * - P3
+     - The unstepped 12-cycle transistor run drifted -118, -51 and -168 ps,
+       more than the 50 ps step it is compared with.
+     - serious
+     - The run starts with vctrl held at the probe-corrected voltage through
+       a transmission gate for a 40 ns lead, so amplitude, varactor bias and
+       tail filter settle before the reference starts, and the probe reads
+       the frequency over the last 8 ns of that lead.
+     - lock_drift row of the ``loop`` bench.
+   * - P4
+     - Only the bank, coil and CML blocks carried wire estimates.
+     - minor
+     - Estimated wire capacitors in every leaf, marked as estimates.
+     - Every bench (the figures that moved are in the datasheet).
+   * - P5
+     - Preset charged C1 through R1 and a 7.5 kohm divider, about 390 ns a
+       time constant, against 0.25 us in the lock budget.
+     - serious
+     - A divider of about 0.9 kohm, switched on only during preset, drives
+       both vctrl and czero, so R1 is bypassed. It draws no current in lock.
+     - preset_settle row of the ``blocks`` bench.
+   * - P6
+     - The tank's kickback through the varactor channels left 16 mV peak to
+       peak at 8 GHz on vctrl.
+     - serious
+     - The varactors sit on an inner tuning node behind a decoupling
+       resistor and capacitor whose pole lies over 50 times above the loop
+       bandwidth. The model and the linear loop carry it.
+     - kickback_ripple row of the ``loop`` bench.
+   * - P7
+     - With the pump gain repaired the crossover would reach 3.1 to
+       3.4 MHz, above the 3.0 MHz limit, and the extra node capacitance cut
+       the margin.
+     - serious
+     - Filter resized with the node's measured capacitance: R1 20.6 kohm,
+       C1 15 pF, C2 0.2 pF. The pump stays at 250 uA.
+     - bandwidth_low, bandwidth_high and phase_margin rows.

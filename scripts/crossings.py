@@ -12,7 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import benchrun                                          # noqa: E402
+import measure                                           # noqa: E402
 import spicerun                                          # noqa: E402
+import vcoruns                                           # noqa: E402
 from spicerun import ROOT                                # noqa: E402
 
 # deck, parameters, figures to tabulate
@@ -39,6 +41,19 @@ def one(corner, deck, params, names, folder):
     return corner, tag, {name: values.get(name, "not printed") for name in names}
 
 
+def bands(corner, folder):
+    """Band coverage of the VCO, its real loads and the filter at one crossing."""
+    os.environ["SIGNOFF_CORNER"] = corner
+    names = ["cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "width_min_steps"]
+    try:
+        table = vcoruns.band_table(folder / corner / "vco", [])
+        low, high = measure.coverage(table, 4.0e9)
+        values = [low / 1e9, high / 1e9, measure.overlap_min_pct(table), measure.width_min_steps(table)]
+    except (spicerun.SpiceError, measure.MeasureError) as error:
+        return corner, "vco_sweep", {name: f"failed: {error}" for name in names}
+    return corner, "vco_sweep", dict(zip(names, values))
+
+
 def main():
     parser = argparse.ArgumentParser(description="block benches at the corner crossings")
     parser.add_argument("--dir", default=str(ROOT / "build" / "crossings"))
@@ -51,7 +66,8 @@ def main():
 
     # one process a run, since the corner travels in the environment
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = [pool.submit(one, corner, deck, params, names, folder) for corner, deck, params, names in work]
+        results = [pool.submit(bands, corner, folder) for corner in spicerun.CROSSINGS]
+        results += [pool.submit(one, corner, deck, params, names, folder) for corner, deck, params, names in work]
     failed = 0
     for future in results:
         corner, tag, values = future.result()

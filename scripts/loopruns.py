@@ -121,8 +121,10 @@ def lock_figures(runs):
     fb = measure.crossings(t, plain["v(q3)"], vdd / 2, "rise")
     if len(ref) < CYCLES:
         raise measure.MeasureError(f"the plain run has {len(ref)} reference edges, needs {CYCLES}")
+    # The count window sits half a period off the reference edges, so an
+    # offset that changes sign near a window end is not counted as a slip.
     start, stop = ref[-11], ref[-1]
-    report("count_error", abs(measure.count_error(ref, fb, start, stop)))
+    report("count_error", abs(measure.count_error(ref, fb, start - T_REF / 2, stop - T_REF / 2)))
     offsets = measure.edge_offsets(ref, fb)
     last = offsets[-11:]
     report("drift_ps", float(np.max(last) - np.min(last)) * 1e12)
@@ -145,9 +147,9 @@ def step_response(runs, ref):
     start = ref[STEP_AT] - STEP - 0.5e-9
     stop = start + 8 * T_REF
     t = stepped["time"]
-    inside = (t >= start) & (t <= stop)
-    dv = measure.difference(t, stepped["v(vctrl)"], plain["time"], plain["v(vctrl)"])
-    return t[inside], dv[inside], start, stop
+    shared = t <= plain["time"][-1]
+    dv = measure.difference(t[shared], stepped["v(vctrl)"][shared], plain["time"], plain["v(vctrl)"])
+    return t[shared], dv, start, stop
 
 
 def full_settle(folder, code, vstart, kvco, cycles):

@@ -111,11 +111,12 @@ def _simulate(image, plusargs, log):
     return done.stdout, {name: int(count) for name, count in counts.items()}
 
 
-def lock_run(image, params, folder, phase, stop_us=20.0):
+def lock_run(image, params, folder, phase, stop_us=20.0, tag=""):
     """One cold start from reset release: reference edge times, offsets, release time, assertions."""
-    trace = folder / f"lock_{phase:.4f}.txt"
+    name = f"lock{tag}_{phase:.4f}"
+    trace = folder / f"{name}.txt"
     out, counts = _simulate(image, dict(params=params, phase=f"{phase:.6f}", trace=trace, stop_us=stop_us),
-                            folder / f"lock_{phase:.4f}.log")
+                            folder / f"{name}.log")
     found = re.search(r"(?m)^release_s = (\S+)", out)
     if not found:
         raise ModelError(f"the lock run at phase {phase} printed no release time")
