@@ -371,6 +371,7 @@ kept as a project row of the sign-off configuration.
        3.4 MHz, above the 3.0 MHz limit, and the extra node capacitance cut
        the margin.
      - serious
-     - Filter resized with the node's measured capacitance: R1 20.6 kohm,
-       C1 15 pF, C2 0.2 pF. The pump stays at 250 uA.
+     - Filter resized with the node's measured capacitance (0.9 to 1.2 pF
+       with the VCO's tuning input and the pump): R1 20.6 kohm, C1 21 pF,
+       C2 0.2 pF. The pump stays at 250 uA.
      - bandwidth_low, bandwidth_high and phase_margin rows.
