@@ -10,215 +10,532 @@ devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32 for the
 core clock of a many-core processor. A three-state PFD with delayed reset
 drives a cascoded current-steering charge pump into a second-order passive
 filter. The VCO is a complementary cross-coupled LC oscillator with
-AC-coupled MOS varactors and a 5-bit binary-weighted switched capacitor bank.
-Two CML dividers, a CML-to-CMOS converter and a TSPC Johnson counter divide
-the tank by 32, and a CML buffer with an inverter chain drives the clock
-spine.
+AC-coupled MOS varactors behind a local decoupling and a 5-bit
+binary-weighted switched capacitor bank. Two CML dividers, a CML-to-CMOS
+converter and a TSPC Johnson counter divide the tank by 32, and a CML buffer
+with an inverter chain drives the clock spine. A control block clocked by the
+reference presets the filter, finds the band by counting the divider's phase
+against the reference, releases the loop and reports lock.
 
-Every figure below names its run and whether it comes from the schematic,
-an extracted layout or the model. All figures in this issue of the datasheet
-are from the schematic, simulated with the kit's models, junction areas from
-the device models and estimated wire loads. The control logic, the
-real-number model, the noise budget and the bank layout are not built yet,
-and the rows that need them are open.
+Every figure below names its run and whether it comes from the schematic, the
+model or an extracted layout. No figure comes from an extracted layout yet,
+because no block is drawn. Schematic figures are simulated with the kit's
+models, junction areas from the device models and estimated wire loads in
+every leaf. Model figures come from the real-number model and the linear loop,
+with parameters from block runs of the same corner.
 
 2. Pins
 =======
 
-The analog top level ``sevtank_analog`` has the pins in the following table.
-The control logic will drive every control input from the reference domain.
+The pins of the IP are listed in the following table. The register port and
+every control output are synchronous to the reference.
+
+========================= ========= ==========================================
+Pin                       Direction Description
+========================= ========= ==========================================
+ref                       in        125 MHz reference, 50 ohm source, 80 ps
+                                    edges
+rst_n                     in        reset, active low, asynchronous assert,
+                                    synchronous release
+clk_out                   out       4.0 GHz CMOS clock into the spine driver
+lock                      out       lock flag
+reg_addr[2:0]             in        register address
+reg_wdata[7:0], reg_we    in        register write data and strobe
+reg_rdata[7:0]            out       register read data, one cycle after the
+                                    address
+vdd, vss                  supply    1.2 V +-5 %
+========================= ========= ==========================================
+
+The control logic drives the analog top level ``sevtank_analog`` through the
+pins in the next table.
 
 ============ ========= =====================================================
 Pin          Direction Description
 ============ ========= =====================================================
-ref          in        125 MHz reference, 50 ohm source, 80 ps edges
 en_bias      in        bias enable
 en_vco       in        VCO and output buffer enable
-div_rst      in        holds tspc_div8 at 0000
+div_rst      in        holds tspc_div8 at 1111
 preset       in        PFD in reset, pump currents to the dummy branch,
-                       vctrl on the preset divider (0.479 vdd)
+                       vctrl and czero on the switched preset divider
+                       (0.479 vdd)
 trim0, trim1 in        pump current trim: 00, 01, 10, 11 give 1.0, 1.25,
                        0.75 and 1.5 times nominal
 b0 to b4     in        band code; a higher code adds capacitance and
                        lowers the frequency
-clk_out      out       4.0 GHz CMOS clock into the spine driver
 vctrl        analog    control voltage, 0.35 to 0.80 V in lock
 q0 to q3     out       Johnson state of tspc_div8; q3 is the feedback clock
-vdd, vss     supply    1.2 V +-5 %
 ============ ========= =====================================================
 
 3. Blocks
 =========
 
-The leaf blocks and their first-cut figures are listed in the following
-table. Power is at typical, from the ``blocks`` bench (chain run for the VCO,
-prescaler and buffer, which includes the currents that they draw through the
-bias mirrors).
+The leaf blocks and their figures are listed in the following table. Power
+is at typical, from the ``blocks`` bench of the sign-off run (chain run for the
+VCO, prescaler, buffer and bias, ``pfdcp`` run at 0.575 V for the PFD and
+pump).
 
 ============ ================================================== ===========
-Block        First cut                                          Power, tt
+Block        Design                                             Power, tt
 ============ ================================================== ===========
-bias         weak-inversion beta multiplier (W/L 640, K = 8),   0.26 mW
-             rb in rsil, kick start-up, PMOS mirror outputs
-pfd          matched inverter pairs on ref and fb, static       0.11 mW
+bias         weak-inversion beta multiplier, rb in rsil,        0.26 mW
+             start-up kick, PMOS mirror outputs
+pfd          matched inverter pairs on ref and fb, static       0.12 mW
              resettable flip-flops, NAND and four inverters of
-             reset delay (306 ps pulse at tt, 420 ps at slow)
-pump         six 62.5 uA cascoded steering cells (trim), two    0.58 mW
+             reset delay (324 ps at tt, 456 ps at slow)
+pump         six 62.5 uA cascoded steering cells (trim), two    0.53 mW
              cascoded OTAs holding the dummy branch at vctrl,
-             preset pass gate to a 0.479 vdd rppd divider
-lpf          R1 24 kohm rppd, C1 12 pF and C2 0.8 pF cap_cmim   0
-vco_core     100 um NMOS and PMOS pairs, x60 tail mirror, two   3.37 mW
-             AC-coupled varactor groups, 0.81 pF fixed MIM
+             preset divider of about 0.9 kohm switched onto
+             vctrl and czero only during preset
+lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
+             0.2 pF cap_cmim
+vco_core     100 um NMOS and PMOS pairs, x60 tail mirror, two   3.45 mW
+             AC-coupled varactor groups on a tuning node behind
+             2 kohm and 0.29 pF, 0.79 pF fixed MIM
 bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
              pull-downs and 100 kohm to vss
 coil         1.0 nH, 2.51 ohm (Q = 10 at 4.0 GHz), 40 fF a side 0
-cml_div2     two CML latches, 1.8 kohm loads, 0.4 mA tails,     2.03 mW
-             clock AC-coupled from the tank                     (prescaler)
-cml2cmos     AC-coupled self-biased inverters
+cml_div2     two CML latches, clock AC-coupled from the tank    2.04 mW
+cml2cmos     AC-coupled self-biased inverters                   (prescaler)
 tspc_div8    four TSPC flip-flops, self-correcting Johnson
-             counter with static clear
-outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.51 mW
+             counter, held at 1111 by div_rst
+outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
              loop, four inverters into inv_16 and 20 fF
 ============ ================================================== ===========
+
+The whole PLL draws 8.92 mW in lock at typical (``loop`` bench, transistor
+run, spine driver excluded), 6.88 mW at slow and 11.42 mW at fast. The
+control logic synthesises to 1190 sg13g2_stdcell cells and 17,873 um2 at the
+typical corner (``make synth-logic``), before placement.
 
 4. Frequency plan
 =================
 
 The tank is a 1.0 nH coil model (Q of 10 at 4.0 GHz, 40 fF at each end), a
-fixed 0.81 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
+fixed 0.79 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
 the bank. The bank's unit is two 42 fF MIM capacitors with a 12 um switch,
 and bit k is 2^k repeated units. The two varactor groups have gate biases
 0.2 V apart, each a reference plus the Vgs of a replica device, so the C-V
 steps follow the threshold over corners and spread across the control
-window.
+window. Every VCO run loads the tank with the prescaler (counter held in
+reset) and the output buffer into its real load, and feeds vctrl through the
+filter from a 100 kohm source.
 
 The band figures at each corner are given in the following table, from the
-``blocks`` bench (all 32 codes stepped inside one transient at 0.35, 0.575
-and 0.80 V; trap with a 5 ps maximum step, as the loop decks).
+``vco`` bench of the sign-off run (all 32 codes stepped inside one transient
+at 0.35, 0.575 and 0.80 V; trap with a 5 ps maximum step) and, for Kvco, the
+``blocks`` bench (close-spaced curves of the bands near 4.0 GHz, Kvco as the
+local slope at the 4.0 GHz point). All are schematic figures.
 
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Coverage, low end (GHz)          3.685     3.557     3.814
-Coverage, high end (GHz)         4.337     4.237     4.432
-Least overlap of adjacent bands  117.9 %   89.9 %    137.0 %
-Least band width (steps)         2.19      1.90      2.39
-Bands reaching 4.0 GHz           14, 15    8, 9      20, 21
-Band chosen (4.0 GHz nearest     14 at     9 at      20 at
-the window's centre)             0.552 V   0.576 V   0.530 V
-Kvco at 4.0 GHz (MHz/V)          89 to 109 106 to 110 102 to 105
-vctrl at 4.0 GHz after a move    0.546,    0.523     0.576
-to the other temperature         0.603     (-40 C)   (125 C)
-extreme, band kept (V)           (-40 C,
-                                 125 C)
+Coverage, low end (GHz)          3.694     3.565     3.808
+Coverage, high end (GHz)         4.352     4.259     4.423
+Least overlap of adjacent bands  112.3 %   91.0 %    116.0 %
+Least band width (steps)         2.13      1.91      2.23
+Bands reaching 4.0 GHz           14, 15    9, 10     19, 20
+Kvco at 4.0 GHz (MHz/V)          93.6,     109.1,    76.4,
+                                 106.9     113.4     101.6
+vctrl at 4.0 GHz (V)             0.435,    0.433,    0.371,
+                                 0.616     0.626     0.549
+Drift margin, band kept at the   89        205       121
+other temperature extreme (mV)
 ================================ ========= ========= =========
 
 The tuning curves at typical are shown below.
 
 .. image:: plots/tuning_curves.png
 
-Kvco is read as the local slope at the 4.0 GHz point from a curve measured
-every 50 mV, so the S-shaped tuning curve is seen as it is. The bands near
-4.0 GHz are also measured at 0 V and at vdd.
-
 5. Loop
 =======
 
-The filter is R1 = 24 kohm in rppd in series with C1 = 12 pF, with
-C2 = 0.8 pF across (C1/C2 = 15), all cap_cmim. The pump delivers 250 uA at
-trim code 00. The pump current comes from a weak-inversion beta multiplier
-with its resistor in rsil, and the filter resistor is rppd, so Icp R1 tracks
-over temperature.
+5.1 Pump, filter and vctrl node
+-------------------------------
+
+The pump delivers 250 uA at trim code 00 from a weak-inversion beta
+multiplier with its resistor in rsil, and the filter resistor is rppd, so
+Icp R1 stays between 4.96 V (slow) and 5.64 V (fast). The loop takes the
+pump's gain near lock, the charge per cycle per unit offset, from the
+``pfdcp`` deck, which carries the filter and the VCO's tuning input as the
+pump's load. The bench adds the charge held on the pump's own pin
+capacitance to the charge that reaches the filter, because the pin holds part
+of each pulse's charge at the end of a cycle while vctrl relaxes through R1.
+Without that correction, and without the VCO's tuning input on vctrl, the
+gain read 0.60 to 0.88 of the static current. The figures of the sign-off
+run are given in the following table (schematic).
+
+============ ========= ========== ========== ========== ==========
+Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static Icp
+                       error (ps) 25 ps      100 ps     (uA)
+============ ========= ========== ========== ========== ==========
+tt           0.35      -11.6      0.951      0.928      250.1
+tt           0.575     -3.7       1.006      0.986      252.6
+tt           0.80      +5.1       0.945      0.939      251.4
+slow         0.35      -26.9      0.919      0.926      211.1
+slow         0.575     -5.3       0.967      0.971      214.3
+slow         0.80      +23.4      0.920      0.926      210.7
+fast         0.35      -6.4       0.965      0.913      304.6
+fast         0.575     -3.8       1.035      0.987      306.5
+fast         0.80      -0.1       0.991      0.960      306.0
+============ ========= ========== ========== ========== ==========
+
+Over 20 mismatch samples at tt the worst static phase error is 19.7 ps at
+0.35 V (sample 16). The pin correction may read up to 5 % high: with series
+ammeters in the output switches a scratch run read 4 to 5 % less than the
+corrected bench on an earlier pump.
+
+The vctrl node is measured in each ``blocks`` run by an AC run at 3 MHz
+(``vctrl_node`` deck): the pump side holds C2 and 0.21 to 0.28 pF of the
+pump, and the VCO side 0.52 to 0.75 pF behind the 1.76 to 2.18 kohm
+decoupling resistor. The model and the linear loop take these values at the
+vctrl of each band.
+
+5.2 Bandwidth, margin, lock time and spur
+-----------------------------------------
+
+The model figures at each corner are given in the following table, from the
+``blocks`` bench of the sign-off run. Bandwidth is the open-loop unity-gain
+frequency of each band reaching 4.0 GHz, and the closed-loop -3 dB frequency
+is given beside it.
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Bandwidth (MHz), by band          2.19 (14),    2.29 (9),     1.95 (19),
+                                  2.55 (15)     2.44 (10)     2.70 (20)
+Phase margin (deg), least         58.8          57.3          58.4
+Closed-loop -3 dB (MHz), range    3.70 to 4.34  3.94 to 4.18  3.21 to 4.61
+Decoupling pole over bandwidth,   52.7          46.0          55.5
+least
+Lock time, worst of 32 (us)       11.62         12.04         11.47
+Reference spur (dBc)              -84.8         -88.1         -84.5
+Model assertions fired            0             0             0
+================================= ============= ============= =============
+
+Lock time is the worst of 8 start phases (spread over one divider clock,
+since the divider is reset at release and the CML prescaler is not) and 4
+positions of 4.0 GHz within a band step (the band table shifted by quarter
+steps), from reset release to the offset settled within 10 ps of its final
+value. The spur comes from the vctrl ripple of the PFD, pump and filter at
+zero net charge (``spur`` deck at the static phase error of that vctrl), read
+at 125 MHz with the largest Kvco of the corner. The decoupling pole falls
+below 50 times the bandwidth at the slow corner, because the varactor
+channels add 0.5 to 0.75 pF to the tuning node. This is listed in the pending
+list.
+
+The model's lock transient from reset release in the worst case at typical
+is shown below, beside the settling run.
+
+.. image:: plots/lock_transient.png
+
+5.3 Closed loop on transistors
+------------------------------
 
 The closed loop is shown by two runs at each corner, as the specification
 allows where a settling run on transistors would take over 30 minutes. The
-settling run has the PFD, pump, filter and bias on transistors, with a
-behavioural oscillator and divide-by-32 taken from the VCO bench's f(vctrl)
-of the chosen band at that corner (clamped at the values measured at 0 V and
-vdd). It starts at the band and control voltage that the VCO bench gives for
-4.0 GHz, with the reference 200 ps late. The transistor run has every analog
-block on transistors and starts in lock for 12 reference cycles, once plain
-and once with the reference stepped 50 ps early after two cycles. Both runs
-use trap with a 5 ps maximum step in the transistor run.
+settling run has the PFD, pump, filter, bias and the VCO's tuning input on
+transistors, with a behavioural oscillator and divide-by-32 fitted to the
+close-spaced curve of the chosen band, and starts with the reference 200 ps
+late. The transistor run has every analog block on transistors. Its vctrl is
+held at the start voltage through a transmission gate for a 40 ns lead, a
+probe run with the reference held low gives the PLL's own frequency over the
+last 8 ns of the lead and corrects the start voltage, and the run then goes
+12 reference cycles from lock, once plain and once with the reference
+stepped 50 ps early after two cycles.
 
 The loop figures at each corner are given in the following table, from the
-``loop`` bench of the sign-off run.
+``loop`` bench of the sign-off run (schematic, model where marked).
 
 ==================================== ========= ========= =========
 Figure                               tt        slow      fast
 ==================================== ========= ========= =========
-Band, start vctrl (V)                14, 0.546 9, 0.576  20, 0.530
-Settling run: wander over the last   0.005     0.012     0.001
+Band, start vctrl (V)                15, 0.616 10, 0.626 20, 0.549
+Settling run: wander over the last   0.034     0.048     0.020
 8 cycles (ps)
-Settling run: time to stay within    0.40      0.34      0.49
+Settling run: time to stay within    0.56      0.44      0.46
 10 ps of the final offset (us)
-Settling run: final offset, fb less  -11.2     -14.5     -9.1
-ref (ps)
-Settling run: vctrl in lock (V)      0.546     0.576     0.530
-Transistor run: PLL frequency before 3.9951    4.0015    3.9784
-release at the start vctrl (GHz)
-Transistor run: count error over     0         0         0
-the last 10 cycles
+Settling run: vctrl in lock (V)      0.616     0.626     0.549
+Probe against the VCO sweep (MHz)    +2.08     +16.80    +1.48
+Transistor run: count error          0         0         0
 Transistor run: correction sign      +1        +1        +1
-after a 50 ps reference step
-Transistor run: offset drift of the  -118      -51       -168
-unstepped run (ps)
-Transistor run: power of the PLL     8.72      6.74      11.17
-in lock, spine driver excluded (mW)
+Transistor run: first offset (ps)    282.5     18.8      13.5
+Transistor run: drift of the         231.2     118.4     20.3
+unstepped run, last 10 cycles (ps)
+Transistor run: kickback ripple at   1.26      0.60      1.16
+the pump's output (mV)
+Transistor run: power (mW)           8.92      6.88      11.42
+Step response peak, mid-cycle (mV)   20.4      21.7      27.5
+Model against transistors (%)        15.3      8.1       9.3
 ==================================== ========= ========= =========
 
-The start voltage of the transistor run is corrected by this probe
-frequency at every corner.
+The model is compared with the transistors on the stepped run less the
+plain run, read at the middle of each of the 8 reference cycles after the
+step, between pump pulses. Every edge of the stepped run comes 50 ps early,
+so the difference of the two waveforms also holds each cycle's switching
+spike shifted by 50 ps, which the model's matched pump does not have. Read
+point by point the difference is 67 to 85 %, all of it in those spikes.
 
-The offset drift of the unstepped run comes from the tank frequency settling
-after start-up and from the start-voltage error of the VCO bench's estimated
-loads. It is subtracted from the stepped run before any comparison, and the
-count stays exact.
+Two project rows are missed here. The probe runs 16.8 MHz above the sweep at
+the slow corner, because the close-spaced curves are read 10 to 16 ns after
+their start, before the slow corner's tank has settled. The unstepped run
+drifts up to 231 ps, because the free-running CML prescaler moves the first
+q3 rise when the start voltage changes, so the reference placed from the
+probe at the uncorrected voltage can start 280 ps off. Both are in the
+pending list with their repairs.
 
-The settling run at typical is shown below.
+6. Control logic
+================
 
-.. image:: plots/lock_transient.png
+The control logic ``sevtank_ctrl`` is synthesisable SystemVerilog clocked by
+the reference. Reset asserts asynchronously and is released through a
+two-flop synchroniser. Each bit of the Johnson state q[3:0] is sampled through
+its own two-stage synchroniser, which is safe because one bit changes at a
+time. The sampled state gives the feedback phase in eighths of a reference
+cycle, and the wrapped difference of consecutive samples (-4 to +3) summed
+over M cycles is 8 M times the relative frequency error.
 
-The settling run with every block on transistors (``make loop-full``) costs
-about 7 s of one core for each nanosecond of the loop, so a 1 us settling run
-takes about two hours, far over the 15 minutes that would let it replace the
-two-run scheme. Its result is recorded in section 8.
+6.1 Start-up sequence
+---------------------
 
-6. Results against the specification
+The steps after reset release are given in the following table.
+
+============================ ========= =======================================
+Step                         Cycles    Outputs and action
+============================ ========= =======================================
+Bias and preset              64        bias_en, preset, div_rst, band 16
+VCO amplitude                32        vco_en added
+Band search, 5 bits          5 x 136   divider freed; 8 cycles of settling,
+                                       then a 128-cycle sum for each bit,
+                                       most significant first
+Band and neighbour check     2 x 264   the chosen band and its neighbour
+                                       toward 4.0 GHz, 256-cycle sums; the
+                                       smaller error is kept
+Alignment                    8         divider held at 1111, then preset and
+                                       div_rst released on one reference edge
+Run                          -         loop closed, lock detector active
+============================ ========= =======================================
+
+The preset wait is 64 cycles (0.51 us) because the bias must start before the
+preset network can settle C1, and the settling itself takes up to 0.25 us at
+the slow corner. The loop is released 1312 cycles (10.5 us) after reset
+release. search_fail is raised when the kept band's error exceeds 0.6 of the
+step measured between the two checked bands, when the search ends at code 31
+still fast or at code 0 still slow, and when the divider stops. With
+search_fail the loop is not released.
+
+A flip-flop toggled by q3 and sampled by the reference shows that the divider
+runs. No toggle within a window raises search_fail during the search and
+clears lock after release.
+
+6.2 Lock detector
+-----------------
+
+Lock is asserted and held only while the sampled phase is within one eighth
+of the aligned state (sampled phase 3 or 4, q = 1110 or 1111) and the
+unwrapped phase has moved at most one eighth over the last four 64-cycle
+windows. Loss of lock clears lock and sets the sticky lock-lost bit. The
+slowest slip that is still reported as lock is 977 ppm (2 eighths in 256
+cycles) on and off, and every slip under 488 ppm is reported as lock while the
+phase stays inside the window. A loop that tracks a 0.1 % reference step holds
+lock, and a band held 0.15 % beyond its reach loses lock within four windows.
+
+6.3 Register map
+----------------
+
+The register map is given in the following table. Read data is registered one
+cycle after the address. Writes are taken from the third reference edge after
+rst_n rises. A band override is read at the start of the search, so a change
+takes effect at the next restart.
+
+======= ========== ================================================ ======== =====
+Address Name       Bits                                             Access   Reset
+======= ========== ================================================ ======== =====
+0       CTRL       0 restart (self-clearing), 1 band override       RW       0
+                   enable, 3:2 pump trim (00 nominal)
+1       BAND_OVR   4:0 band used when override is enabled           RW       16
+2       STATUS     0 lock, 1 lock lost (sticky, write 1 to clear),  R, W1C   0
+                   2 search_fail, 3 searching
+3       BAND       4:0 band in use                                  R        16
+4       FREQ_ERR   last measured sum, signed eighths, saturated     R        0
+======= ========== ================================================ ======== =====
+
+7. Real-number model
+====================
+
+The model is a set of real-number SystemVerilog blocks in ``model/`` around
+the unchanged control logic, simulated in Icarus. It takes every parameter
+from block runs of the same corner, written to a parameter file by the
+``blocks`` and ``loop`` benches.
+
+The oscillator and the divide-by-32 are one phase accumulator. The
+frequency of code k is linear in the tuning-node voltage between the points
+of a grid (0 V, 0.35 to 0.80 V every 50 mV, vdd) and clamped at the values
+measured at 0 V and vdd. The bands near 4.0 GHz take their close-spaced
+curves, and every other band takes the nearest measured curve scaled to its
+own frequency at the preset voltage. The Johnson state q[3:0] follows the
+phase, with the divider delay t_div after each divider clock, and div_rst
+holds it at 1111, so the first q3 rise comes t_release after release.
+
+The PFD is three-state with a reset pulse of width t_reset, held in reset by
+preset. The pump sources i_up and sinks i_dn, the currents measured near
+lock (charge per cycle per unit offset of the ``pfdcp`` deck), scaled by the
+trim code, and stops at 0 V and vdd where it loses its compliance. The
+filter and the vctrl node are three nodes, vctrl (c_node, the pump side),
+czero (C1, through R1) and the VCO's tuning node (c_dec, through r_dec), so
+
+    C dx/dt = -G x + s,
+
+with s the pump current into vctrl. Between events s is constant, and the
+state moves exactly by the network's modes (C^-1/2 G C^-1/2 diagonalised
+once for each preset state). During preset vctrl and czero are pulled to
+v_preset through r_preset, the preset network's resistance that gives the
+measured settling time.
+
+Assertions count an adjacent band pair overlapping by less than 25 % of its
+step, and vctrl leaving 0.35 to 0.80 V while lock is asserted. The ``blocks``
+bench prints their sum over its 32 lock runs as model_assertions.
+
+The linear loop for the bandwidth and phase-margin rows uses the same
+parameters:
+
+    L(s) = (i_cp / 2 pi) Z(s) H(s) (2 pi Kvco / s) / N exp(-s tau),
+
+where Z is the impedance of the vctrl node, H(s) = 1 / (1 + s r_dec c_dec),
+tau = t_div + T_ref / 2, and Kvco is the local slope at the 4.0 GHz point of
+each band that reaches it. The bandwidth is the open-loop unity-gain
+frequency.
+
+The model's parameters for the chosen band at each corner are given in the
+following table, from the ``blocks`` bench of the sign-off run (schematic
+block runs).
+
+======================================= ========= ========= =========
+Parameter                               tt        slow      fast
+======================================= ========= ========= =========
+Band                                    15        10        20
+i_up, i_dn: pump gain near lock (uA)    253.2     206.3     316.0
+t_reset: PFD reset pulse (ps)           324       456       236
+r1 (kohm), c1 (pF)                      20.62,    23.13,    18.39,
+                                        21.02     23.12     18.92
+c_node: C2 and pump at 3 MHz (pF)       0.454     0.524     0.413
+r_dec (kohm), c_dec (pF)                1.95,     2.17,     1.76,
+                                        0.533     0.520     0.604
+t_div: divider delay (ps)               517       687       397
+t_release: release to first q3 (ns)     7.61      8.28      7.50
+v_preset (V)                            0.574     0.545     0.604
+======================================= ========= ========= =========
+
+8. Results against the specification
 ====================================
 
 The rows of the specification and the project's own rows are given in the
-following table, from the sign-off run named in section 8.
+following table, with the worst figure over the corners of the sign-off run
+named in section 11. Every figure is from the schematic unless the row says
+model.
 
-==================================== =============== ======================
-Row                                  Limit           Status
-==================================== =============== ======================
-cover_low, cover_high, band_overlap  spec            met at every corner
-static_phase_error (and mismatch)    40 ps           met, worst 12.6 ps
-                                                     (slow), 29.1 ps (tt,
-                                                     20 samples)
-lock_tt, lock                        10 ps           met at every corner
-lock_window                          0.35 to 0.80 V  met at every corner
-lock_count, lock_sign                0, +1           met at every corner
-power (tt)                           36 mW           met, 8.72 mW (stretch
-                                                     24 mW met)
-bandwidth_low, bandwidth_high,       spec            open: model not built
-phase_margin, lock_time
-jitter                               1.5 ps rms      open: noise budget not
-                                                     built
-reference_spur                       -42 dBc         open: model not built
-model_agreement                      20 %            open: model not built
-logic_bench, logic_reset, flow_*     spec            open: logic not built
-band_width (project)                 1.6 steps       met, least 1.90 (slow)
-drift_window (project)               0 mV margin     met, least 173 mV
-preset_hold (project)                10 mV           met, 0.004 mV
-divide_ratio (project)               32 +- 0.01      met, 32.0001 to 32.0006
-output_duty (project)                45 to 55 %      met, 49.6 to 50.3 %
-output_swing (project)               90 % of vdd     met, 100 %
-==================================== =============== ======================
+================================== ================= ============ =========================
+Row                                Limit             Worst        Status
+================================== ================= ============ =========================
+lock_tt, lock (settling run)       10 ps             0.048 ps     met
+lock_window (settling run)         0.35 to 0.80 V    0.549 to     met
+                                                     0.626 V
+lock_count, lock_sign              0, +1             0, +1        met
+model_agreement                    20 %              15.3 % (tt)  met
+power (tt)                         36 mW             8.92 mW      met (stretch 24 mW met)
+cover_low, cover_high              3.90, 4.10 GHz    3.808,       met
+                                                     4.259 GHz
+band_overlap                       25 %              91.0 %       met
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    1.95 to      met (model)
+                                                     2.70 MHz
+phase_margin                       50 deg            57.3 deg     met (model)
+lock_time                          15 us             12.04 us     met (model)
+jitter                             1.5 ps rms        none         open: noise budget not
+                                                                  built
+reference_spur                     -42 dBc           -84.5 dBc    met
+static_phase_error                 40 ps             26.9 ps      met
+static_phase_error_mismatch        40 ps             19.7 ps      met
+logic_bench, logic_reset           0, 0              0, 0         met
+flow_setup, flow_hold, flow_route  spec              none         open: flow not run
+pump_gain (P1)                     0.9               0.913        met
+probe_offset (P2)                  2 MHz             16.8 MHz     missed (tt 2.08, slow)
+lock_drift (P3)                    20 ps             231 ps       missed (tt, slow)
+preset_settle (P5)                 250 ns            144 ns       met
+decoupling_pole (P6)               50                46.0         missed (slow)
+kickback_ripple (P6)               2 mV              1.26 mV      met
+band_width                         1.6 steps         1.91         met
+drift_window                       0 mV              89 mV        met
+preset_hold                        10 mV             0.65 mV      met
+divide_ratio                       32 +- 0.01        31.999 to    met
+                                                     32.000
+output_duty                        45 to 55 %        49.5 to      met
+                                                     50.3 %
+output_swing                       90 %              100 %        met
+================================== ================= ============ =========================
 
-7. Changes from the original design
-===================================
+The three faults of the sign-off configuration were run by the same sign-off
+run, each on a patched copy: a pump output mirror with half its nominal
+units, which must fail bandwidth_low; the dummy-branch buffer fed from the
+preset divider, which must fail static_phase_error; and the wrapped phase
+difference taken as unsigned, which must fail the logic bench.
+Each was caught: with the pump mirror at half its units bandwidth_low read
+1.10 to 1.26 MHz at the three corners; with the dummy buffer fed from the
+preset divider static_phase_error read 64.9 to 161.1 ps at all nine corner
+and vctrl points; with the unsigned phase difference the logic bench
+reported 6 failures. The faults took 1382 s of the run.
+
+9. Corner crossings
+===================
+
+Each block's shortest bench is run once outside the sign-off, at the
+crossings that the specification's ranges allow, by ``make crossings``. The
+crossings are listed in the following table.
+
+============ ======== ======== ======= ==================
+Name         Devices  Supply   Temp    Passives
+============ ======== ======== ======= ==================
+ss_cold      ss       1.14 V   -40 C   typical
+ff_hot_low   ff       1.14 V   125 C   typical
+ff_wcs       ff       1.26 V   -40 C   wcs (against fast)
+ss_bcs       ss       1.14 V   125 C   bcs (against slow)
+============ ======== ======== ======= ==================
+
+The results are given in the following table, from ``make crossings`` run
+once on this design (schematic). The figures are read as the sign-off
+corners' rows read them.
+
+================================ ========= ========== ========= =========
+Figure                           ss_cold   ff_hot_low ff_wcs    ss_bcs
+================================ ========= ========== ========= =========
+Coverage, low end (GHz)          3.700     3.669      3.542     3.863
+Coverage, high end (GHz)         4.392     4.322      4.196     4.526
+Least overlap (%)                102.3     109.8      107.8     117.1
+Least band width (steps)         2.01      2.10       2.10      2.17
+Bias i_cp (uA), start-up (us)    22.5,     27.5,      23.4,     27.7,
+                                 0.156     0.142      0.166     0.135
+Static phase error at 0.35 V,    no        25.8,      7.6,      24.9,
+gain over Icp (ps, ratio)        operating 0.898      0.903     0.915
+                                 point
+Static phase error at 0.80 V,    16.8,     12.6,      0.8,      40.9,
+gain over Icp (ps, ratio)        0.923     0.903      0.938     0.930
+Preset settling (ns), hold (mV)  no        108, 0.07  126, 0.22 104, 0.09
+                                 operating
+                                 point
+R1 (kohm), C1 (pF)               20.4, 21  21.0, 21   22.5, 23  18.9, 19
+Prescaler q3 frequency (MHz),    125, 49.1 125, 49.5  125, 49.6 125, 49.1
+duty (%)
+Output buffer duty (%)           49.7      50.1       50.2      49.4
+================================ ========= ========== ========= =========
+
+Three cases miss and are listed in the pending list. At ss_cold the
+``pfdcp`` deck at 0.35 V and the pump preset bench find no operating point
+(timestep too small at the first point, in a PFD flip-flop and at the VCO
+tuning node), and the bench start has not yet been told apart from the
+circuit. At ss_bcs the static phase error at 0.80 V is 40.9 ps, over the
+40 ps limit. At ff_hot_low the pump gain at 0.35 V is 0.898 of the static
+current, under the 0.9 of the pump_gain row.
+
+10. Changes from the original design
+====================================
 
 The design carries a published wide-range synthesizer to SG13G2. The changes
 are listed in the following table, each with the run that backs it.
@@ -232,44 +549,86 @@ are listed in the following table, each with the run that backs it.
    * - VCO range 1 to 4 GHz
      - Bands cover 3.90 to 4.10 GHz at every corner with a 5-bit bank
      - The corners move the tank by about +-4 %, which uses most of the
-       bank. ``blocks`` bench, coverage rows.
+       bank. ``vco`` bench, coverage rows.
    * - Selectable prescaler (divide by 4, 16 or 32) and programmable counter
      - Fixed divide-by-32: two CML dividers and a TSPC Johnson counter
      - The core clock has one frequency. ``blocks`` bench, chain run
        (divide_ratio rows).
    * - Varactors tied to the tank
      - Varactors AC-coupled through MIM capacitors, gates biased at a
-       reference plus a replica Vgs
+       reference plus a replica Vgs, on a decoupled tuning node
      - With the gates at the tank's common mode the C-V step falls below
-       the control window. ``blocks`` bench, band_width row.
+       the control window, and the channels' kickback reached the pump.
+       ``vco`` bench, band_width row; ``loop`` bench, kickback_ripple row.
    * - Inputs on the falling edges
      - PFD on the rising edges, matched inverter pairs on both inputs
      - An unmatched input path costs 75 ps of static phase error.
        ``pfdcp`` bench.
+   * - Band selection by an external counter
+     - Binary band search on the sampled Johnson phase, with a check of the
+       chosen band and its neighbour
+     - No fast counter is needed in the reference domain. Logic bench and
+       lock_time row (model).
    * - Fractional-N option
      - Not built
      - Later work on the same oscillator.
 
-Area is not reported yet, because no block is laid out.
+Area is not reported yet, because no analog block is laid out. The control
+logic takes 17,873 um2 of standard cells before placement.
 
-8. Runs
-=======
+11. Runs and CPU times
+======================
 
-The figures of this datasheet come from these runs.
+The figures of this datasheet come from the sign-off run, ``signoff run
+signoff/sevtank.toml`` through ``.ci/run`` on a clean clone with an empty
+HOME, at the tt, slow and fast corners with 20 mismatch samples for the
+static phase error, and its three faults. Its table is
+``build/signoff/sevtank/spec/table.md``, and the plots come from its run
+folders (``make plots-signoff``). The
+clean-clone run took 61.7 minutes on 8 cores (spec check 2171 s, faults
+1382 s), against the 30-minute aim and within the 120-minute limit. It ended
+SIGNOFF FAIL on three project rows that miss (probe_offset, lock_drift and
+decoupling_pole), which were then added to the pending list with their
+figures, so the verdict of the same run would be SIGNOFF OPEN. The run was
+not repeated after that change, which touched only the pending list, the
+documents and a by-hand function of ``scripts/vcoruns.py``.
 
-* The sign-off run, ``signoff run signoff/sevtank.toml`` through ``.ci/run``
-  on a clean clone, at the tt, slow and fast corners with 20 mismatch
-  samples for the static phase error. Its table is
-  ``build/signoff/sevtank/spec/table.md``. It took about 41 minutes (the whole .ci/run 2430 s) on 8
-  cores, with these CPU times a corner: ``blocks`` about 27 minutes
-  (three full sweeps 11, close-spaced curves 6, temperature drift 2 to 6,
-  chain 2.5), ``loop`` about 45 minutes (sweep 3.5, curves 6, settling run
-  8, transistor runs 25 to 29 for three runs, two of them side by side),
-  and ``pfdcp`` about 26 minutes over its 69 runs.
-* The plots, ``make plots-signoff`` on that run.
-* The settling run with every block on transistors, ``make loop-full`` at
-  typical (band 14, start at 0.546 V, reference 200 ps late, 70 reference
-  cycles). It locked: the wander over its last 8 cycles is 0.54 ps and
-  vctrl settles at 0.516 V, 30 mV below the settling run's, because the
-  VCO bench's estimated tank loads and the oscillator's start-up settling
-  are not in the fitted oscillator. It took 59 minutes of one core.
+Before the work on the real loads, the model and the faults, each bench was
+budgeted in simulated nanoseconds times measured rates (about 1.1 s of one
+core per simulated ns for the VCO alone, 2.5 s with the prescaler and
+output buffer, 7 s for the whole PLL). The budget and the measured CPU times
+a corner are given in the following table. The measured rate with the real
+loads and the counter held in reset came to 1.5 to 1.7 s per ns, and the
+whole PLL with its reference held low to about 4.5 s per ns.
+
+======================= ====================== ========== =========== ==========
+Bench                   Simulated, budgeted    Aim (min)  Budget      Measured
+                                                          (min)       (min, tt /
+                                                                      slow / fast)
+======================= ====================== ========== =========== ==========
+``vco``                 3 x 32-code runs and   20         38          12.5 / 10.8
+                        drift, 900 ns                                 / 11.5
+``blocks``              preset sweep and       15         55          12.2 / 11.9
+                        close curves 1260 ns,                         / 10.3
+                        chain 60 ns, pump and
+                        model runs
+``loop``                close curves 564 ns,   30         71          37.6 / 36.3
+                        settling 1.76 us                              / 41.7
+                        fitted, probe 50 ns
+                        and 2 x 144 ns whole
+                        PLL
+``pfdcp``               69 runs of 70 ns       15 (all)   26          about 58
+                                                                      (all)
+``logic``               RTL only               2          1           0.4
+======================= ====================== ========== =========== ==========
+
+The ``blocks`` figures leave out the Icarus runs of the model, about one
+minute a corner. ``loop`` is over its aim, because the whole-PLL runs need a
+40 ns lead to start from a settled oscillator, and ``pfdcp`` is over its aim,
+because each run carries a second pump for the static current and the VCO's
+tuning input; both are recorded here as misses of the aim. The transistor
+runs of ``loop`` run side by side, so its wall time is about 25 minutes a
+corner.
+
+Outside the sign-off, the crossings of section 9 were run by ``make
+crossings``.

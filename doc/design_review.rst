@@ -327,7 +327,7 @@ kept as a project row of the sign-off configuration.
        nodes share charge. The bench now carries the VCO's tuning input as
        the pump's real load, and the dummy branch was made faster.
      - pump_gain row of the ``pfdcp`` bench at 0.35, 0.575 and 0.80 V, 25 and
-       100 ps (see the results table for its status).
+       100 ps (met, least 0.913).
    * - P2
      - The VCO sweep loaded the tank with 30 fF estimates and held vctrl on
        C1, so the whole PLL ran 5 to 22 MHz off the band table.
@@ -336,7 +336,8 @@ kept as a project row of the sign-off configuration.
        output buffer into its real load, and feeds vctrl through the filter
        with a high source impedance.
      - probe_offset row of the ``loop`` bench (transistor probe against the
-       sweep at the same band and vctrl).
+       sweep at the same band and vctrl): missed at tt (2.08 MHz) and slow
+       (16.8 MHz), pending.
    * - P3
      - The unstepped 12-cycle transistor run drifted -118, -51 and -168 ps,
        more than the 50 ps step it is compared with.
@@ -345,19 +346,23 @@ kept as a project row of the sign-off configuration.
        a transmission gate for a 40 ns lead, so amplitude, varactor bias and
        tail filter settle before the reference starts, and the probe reads
        the frequency over the last 8 ns of that lead.
-     - lock_drift row of the ``loop`` bench.
+     - lock_drift row of the ``loop`` bench: missed (231 ps at tt, 118 ps at
+       slow), because the free-running CML prescaler moves the first q3 rise
+       when the start voltage changes; pending, with a second probe at the
+       corrected voltage as the repair.
    * - P4
      - Only the bank, coil and CML blocks carried wire estimates.
      - minor
      - Estimated wire capacitors in every leaf, marked as estimates.
-     - Every bench (the figures that moved are in the datasheet).
+     - Every bench (met). The PFD's reset pulse moved from 306 to 327 ps
+       at tt, and the VCO's coverage ends by 0.01 to 0.03 GHz.
    * - P5
      - Preset charged C1 through R1 and a 7.5 kohm divider, about 390 ns a
        time constant, against 0.25 us in the lock budget.
      - serious
      - A divider of about 0.9 kohm, switched on only during preset, drives
        both vctrl and czero, so R1 is bypassed. It draws no current in lock.
-     - preset_settle row of the ``blocks`` bench.
+     - preset_settle row of the ``blocks`` bench (met, 144 ns at slow).
    * - P6
      - The tank's kickback through the varactor channels left 16 mV peak to
        peak at 8 GHz on vctrl.
@@ -365,7 +370,9 @@ kept as a project row of the sign-off configuration.
      - The varactors sit on an inner tuning node behind a decoupling
        resistor and capacitor whose pole lies over 50 times above the loop
        bandwidth. The model and the linear loop carry it.
-     - kickback_ripple row of the ``loop`` bench.
+     - kickback_ripple row of the ``loop`` bench (met, 1.26 mV) and
+       decoupling_pole row of the ``blocks`` bench (missed, 46 times the
+       bandwidth at slow, pending).
    * - P7
      - With the pump gain repaired the crossover would reach 3.1 to
        3.4 MHz, above the 3.0 MHz limit, and the extra node capacitance cut
@@ -374,4 +381,5 @@ kept as a project row of the sign-off configuration.
      - Filter resized with the node's measured capacitance (0.9 to 1.2 pF
        with the VCO's tuning input and the pump): R1 20.6 kohm, C1 21 pF,
        C2 0.2 pF. The pump stays at 250 uA.
-     - bandwidth_low, bandwidth_high and phase_margin rows.
+     - bandwidth_low, bandwidth_high and phase_margin rows (met, 1.95 to
+       2.70 MHz, at least 57.3 degrees).

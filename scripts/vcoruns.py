@@ -307,7 +307,7 @@ def loop_vco(folder, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Chain and probe
+# Chain
 # ----------------------------------------------------------------------------
 
 def chain(folder, code, vctrl):
@@ -357,43 +357,13 @@ def chain(folder, code, vctrl):
         report(name, values[name])
 
 
-def probe(folder, code, vctrl, trel=20e-9, kvco=None):
-    """The whole PLL with the reference held low against a sweep at one code, both read over [trel - 10 ns, trel]."""
-    run = folder / f"probe_{trel * 1e9:g}ns"
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "stim.spice").write_text("* reference held low\nvref refs 0 0\nrref refs ref 50\n")
-    simulate("loop_tr", run, dict(code=code, vstart=vctrl, trel=trel, tstop=trel), f"probe_{trel * 1e9:g}ns", "probe")
-    wave = measure.read_wrdata(run / "loop.txt")
-    start = trel - 10e-9
-    f_probe = measure.frequency(wave["time"], wave["vdiff"], 0.0, start, trel)
-    held = measure.average(wave["time"], wave["v(vctrl)"], start, trel)
-
-    # one code with its read window on the probe's
-    timing = (trel - LEAD, start - LEAD)
-    swept = sweep(folder, vctrl, code, 1, kind="probe", timing=timing)
-    f_sweep = swept.frequencies[0]
-    report("probe_fvco_ghz", f_probe / 1e9)
-    report("probe_vctrl_v", held)
-    report("sweep_fvco_ghz", f_sweep / 1e9)
-    report("sweep_vctrl_v", swept.vctrl[0])
-    report("probe_diff_mhz", (f_sweep - f_probe) / 1e6)
-    if kvco is not None:
-        report("probe_diff_same_vctrl_mhz", (f_sweep - f_probe - kvco * (swept.vctrl[0] - held)) / 1e6)
-
-
-# ----------------------------------------------------------------------------
-# By hand
-# ----------------------------------------------------------------------------
-
 def main():
     parser = argparse.ArgumentParser(description="VCO runs at one corner, by hand")
-    parser.add_argument("part", choices=("vco", "blocks", "chain", "probe"))
+    parser.add_argument("part", choices=("vco", "blocks", "chain"))
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--code", type=int, default=15)
     parser.add_argument("--vctrl", type=float, default=0.575)
-    parser.add_argument("--trel", type=float, default=20e-9, help="probe: reset release, end of the read window")
-    parser.add_argument("--kvco", type=float, help="probe: Hz/V, to compare at the same vctrl")
     args = parser.parse_args()
     os.environ["SIGNOFF_CORNER"] = args.corner
     folder = Path(args.dir)
@@ -403,10 +373,8 @@ def main():
         vco_bench(folder, vdd)
     elif args.part == "blocks":
         blocks_vco(folder, vdd)
-    elif args.part == "chain":
-        chain(folder, args.code, args.vctrl)
     else:
-        probe(folder, args.code, args.vctrl, args.trel, args.kvco)
+        chain(folder, args.code, args.vctrl)
     for name, seconds in cpu.items():
         report(f"cpu_{name}_s", seconds)
 

@@ -1,41 +1,53 @@
 # sevtank
 
-sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner.
+sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop and reports lock.
 
-Every analog block is a hand-written SPICE subcircuit on transistors, kit resistors and MIM capacitors. The control logic (band search, lock detector, registers) and its real-number model are still to be built, and so is the layout of the capacitor bank.
+Every analog block is a hand-written SPICE subcircuit on transistors, kit resistors and MIM capacitors. The control logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes its loops in Icarus.
 
 ```
- ref (50 ohm, 80 ps) ──> pfd ──up/dn──> pump ──vctrl──┬──> vco_core + bank + coil ──┬──> outbuf ──> clk_out
-                          ^              ^  ^        lpf          ^ band[4:0]        │
-                          │ fb           │  trim, preset          │                  v
-                          └─── q3 ── tspc_div8 <── cml2cmos <── cml_div2 <── cml_div2
+ ref (50 ohm, 80 ps) ─┬─> pfd ──up/dn──> pump ──vctrl──┬──> vco_core + bank + coil ──┬──> outbuf ──> clk_out
+                      │     ^              ^  ^       lpf          ^ band[4:0]        │
+                      │     │ fb           │  trim, preset         │                  v
+                      │     └─── q3 ── tspc_div8 <── cml2cmos <── cml_div2 <── cml_div2
+                      └─> sevtank_ctrl <── q[3:0]   (bias_en, vco_en, div_rst, preset, band, trim, lock, registers)
  bias ──> i_cp, i_vco, i_cml, i_buf
 ```
 
 ## Results
 
-The following table gives the figures of the sign-off run (`signoff run signoff/sevtank.toml`, through `.ci/run` on a clean clone) of this landing. Every figure comes from the schematic, simulated with the kit's models and estimated wire loads. No figure yet comes from an extracted layout or from the model. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run signoff/sevtank.toml` through `.ci/run` on a clean clone) of this landing. Schematic figures are simulated with the kit's models and estimated wire loads, and model figures come from the real-number model or the linear loop with parameters from block runs of the same corner. No figure comes from an extracted layout yet. The datasheet gives every row at every corner.
 
-| Row | Limit | tt | slow | fast | Run (source) | Status |
-|---|---|---|---|---|---|---|
-| Band coverage, low end | at most 3.90 GHz | 3.685 | 3.557 | 3.814 | `blocks` VCO sweep (schematic) | met |
-| Band coverage, high end | at least 4.10 GHz | 4.337 | 4.237 | 4.432 | `blocks` VCO sweep (schematic) | met |
-| Least band overlap | at least 25 % | 117.9 | 89.9 | 137.0 | `blocks` VCO sweep (schematic) | met |
-| Static phase error | at most 40 ps | 3.8 | 12.6 | 6.6 | `pfdcp` (schematic) | met |
-| Static phase error, 20 mismatch samples | at most 40 ps | 29.1 | | | `pfdcp` (schematic) | met |
-| Lock, wander over the last 8 cycles | at most 10 ps | 0.005 | 0.012 | 0.001 | `loop` settling run (schematic, fitted VCO and divider) | met |
-| Control voltage in lock | 0.35 to 0.80 V | 0.546 | 0.576 | 0.530 | `loop` settling run (schematic) | met |
-| Feedback count error | 0 | 0 | 0 | 0 | `loop` transistor run (schematic) | met |
-| Correction sign after a 50 ps step | +1 | +1 | +1 | +1 | `loop` transistor run (schematic) | met |
-| Power in lock | at most 36 mW | 8.72 | (6.74) | (11.17) | `loop` transistor run (schematic) | met at tt (stretch 24 mW met) |
-| Bandwidth, phase margin, lock time, jitter, spur, model agreement | | | | | model and noise budget | not built yet |
-| Logic bench, reset test, flow slack and routing | | | | | control logic | not built yet |
+| Row | Limit | Worst (corner) | Source | Status |
+|---|---|---|---|---|
+| Band coverage, low end | at most 3.90 GHz | 3.808 GHz (fast) | `vco` bench, schematic | met |
+| Band coverage, high end | at least 4.10 GHz | 4.259 GHz (slow) | `vco` bench, schematic | met |
+| Least band overlap | at least 25 % | 91.0 % (slow) | `vco` bench, schematic | met |
+| Bandwidth | 1.5 to 3.0 MHz | 1.95 to 2.70 MHz (fast) | `blocks` bench, model | met |
+| Phase margin | at least 50 deg | 57.3 deg (slow) | `blocks` bench, model | met |
+| Lock time, band search included | at most 15 us | 12.04 us (slow) | `blocks` bench, model | met |
+| Jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | | noise budget | not built yet |
+| Reference spur | at most -42 dBc | -84.5 dBc (fast) | `blocks` bench, schematic with Kvco | met |
+| Static phase error | at most 40 ps | 26.9 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples | at most 40 ps | 19.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
+| Lock, wander over the last 8 cycles | at most 10 ps | 0.048 ps (slow) | `loop` settling run, schematic | met |
+| Control voltage in lock | 0.35 to 0.80 V | 0.549 to 0.626 V | `loop` settling run, schematic | met |
+| Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
+| Model against transistors | at most 20 % | 15.3 % (tt) | `loop` bench, model and schematic | met |
+| Power in lock, typical | at most 36 mW | 8.92 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, RTL and model | met |
+| Flow slack and routing | | | control logic through OpenROAD | not run yet |
+| Pump gain near lock over static current (project) | at least 0.9 | 0.913 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
+| Preset settling (project) | at most 250 ns | 144 ns (slow) | `blocks` bench, schematic | met |
+| Kickback ripple at the pump's output (project) | at most 2 mV | 1.26 mV (tt) | `loop` transistor run, schematic | met |
+| Whole PLL against the VCO sweep (project) | at most 2 MHz | 16.8 MHz (slow) | `loop` probe, schematic | missed, pending |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 231 ps (tt) | `loop` transistor run, schematic | missed, pending |
+| Decoupling pole over bandwidth (project) | at least 50 | 46.0 (slow) | `blocks` bench, schematic and model | missed, pending |
 
-Rows whose part is not built yet, and rows not met, are listed in `signoff/pending`, which every sign-off run prints.
+Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
 ## Use
 
-sevtank needs the `signoff` command, the project's sign-off tool, which is installed on the machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, control, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+sevtank needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice 45, Icarus Verilog 13, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, control, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the typical-corner characterisation with the lock runs and the plots, is run by:
 
@@ -43,11 +55,17 @@ The main job, the typical-corner characterisation with the lock runs and the plo
 make characterise
 ```
 
-The tests, the known-answer tests of the measurement code and then `signoff run` on every configuration in `signoff/`, are run by:
+The tests, the known-answer tests of the measurement code, the synthesis of the control logic and then `signoff run` on every configuration in `signoff/`, are run by:
 
 ```
 make test
 ```
+
+Other targets: `make logic` (logic bench and reset test alone), `make synth-logic`, `make crossings` (each block's shortest bench at the corner crossings, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+
+## Still open
+
+The noise budget and the jitter row, the layout of the capacitor bank with its extraction, the control logic through the kit's OpenROAD flow, and the rows listed in `signoff/pending`.
 
 ## Layout of the project
 
@@ -55,7 +73,10 @@ make test
 |---|---|
 | `circuits/` | one leaf block a file, and the levels `vco`, `prescaler` and `sevtank_analog` |
 | `benches/` | ngspice decks |
-| `scripts/` | the `blocks` and `loop` command, measurement code, plots |
+| `scripts/` | the `vco`, `blocks` and `loop` benches (`blocks.py` and one module for each job), measurement code, the linear loop, plots |
+| `rtl/` | control logic and its synthesis script |
+| `model/` | real-number model of the analog blocks |
+| `tb/` | logic bench and reset test |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | datasheet, design review, design failure notes, plots |
 | `tests/` | known-answer tests, `cases/`, `fixtures/`, `faults/` |
