@@ -11,7 +11,7 @@ lcoil     p     mid    1.0n
 rcoil     mid   n      2.51
 
 * shunt capacitance to substrate, 40 fF estimate per end
-cshunt_p  p     vss    40f
-cshunt_n  n     vss    40f
+cshunt_p  p     vss    40f     $ pi-model end, winding to substrate
+cshunt_n  n     vss    40f     $ pi-model end, winding to substrate
 
 .ends coil

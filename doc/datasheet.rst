@@ -590,8 +590,9 @@ clean-clone run took 61.7 minutes on 8 cores (spec check 2171 s, faults
 SIGNOFF FAIL on three project rows that miss (probe_offset, lock_drift and
 decoupling_pole), which were then added to the pending list with their
 figures, so the verdict of the same run would be SIGNOFF OPEN. The run was
-not repeated after that change, which touched only the pending list, the
-documents and a by-hand function of ``scripts/vcoruns.py``.
+not repeated after that change, which touched the pending list, the
+documents, comments, one more known-answer test file and, without changing
+any figure, the way ``scripts/vcoruns.py`` reaches the shared deck runner.
 
 Before the work on the real loads, the model and the faults, each bench was
 budgeted in simulated nanoseconds times measured rates (about 1.1 s of one
@@ -619,7 +620,8 @@ Bench                   Simulated, budgeted    Aim (min)  Budget      Measured
                         PLL
 ``pfdcp``               69 runs of 70 ns       15 (all)   26          about 58
                                                                       (all)
-``logic``               RTL only               2          1           0.4
+``logic``               RTL only               none       none        about 0.4
+                                                                      (by hand)
 ======================= ====================== ========== =========== ==========
 
 The ``blocks`` figures leave out the Icarus runs of the model, about one

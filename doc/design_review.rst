@@ -355,7 +355,7 @@ kept as a project row of the sign-off configuration.
      - minor
      - Estimated wire capacitors in every leaf, marked as estimates.
      - Every bench (met). The PFD's reset pulse moved from 306 to 327 ps
-       at tt, and the VCO's coverage ends by 0.01 to 0.03 GHz.
+       at tt (``pfdcp`` run by hand before and after).
    * - P5
      - Preset charged C1 through R1 and a 7.5 kohm divider, about 390 ns a
        time constant, against 0.25 us in the lock budget.

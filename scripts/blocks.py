@@ -204,7 +204,6 @@ def main():
     else:
         folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    vcoruns.use(benchrun.simulate, report)
     vdd = spicerun.corner_vdd()
 
     if args.bench == "vco":

@@ -14,9 +14,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import benchrun                                          # noqa: E402
 import measure                                           # noqa: E402
 import spicerun                                          # noqa: E402
-from spicerun import ROOT                                # noqa: E402
+from benchrun import report, simulate                     # noqa: E402
 
 TARGET     = 4.0e9
 F_REF      = 125e6
@@ -43,46 +44,6 @@ CHAIN_TREL  = 6e-9
 CHAIN_TSTOP = 46e-9
 
 Sweep = namedtuple("Sweep", "frequencies vctrl ripple_pp")
-
-
-# ----------------------------------------------------------------------------
-# Simulation and report hooks
-# ----------------------------------------------------------------------------
-
-figures = {}
-cpu = {}
-
-
-def _report(name, value):
-    figures[name] = value
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
-def _simulate(deck, folder, params=None, name=None, kind=None, extra=()):
-    started = os.times()
-    log = spicerun.run(ROOT / "benches" / f"{deck}.sp", folder, params, name=name, extra=extra)
-    done = os.times()
-    kind = kind or deck
-    cpu[kind] = cpu.get(kind, 0.0) + (done.children_user + done.children_system
-                                      - started.children_user - started.children_system)
-    return log
-
-
-hooks = dict(simulate=_simulate, report=_report)
-
-
-def use(simulate, report):
-    """Route every run through simulate(deck, folder, params, run name, kind, extra) and every figure through report."""
-    hooks["simulate"] = simulate
-    hooks["report"] = report
-
-
-def simulate(*args, **kwargs):
-    return hooks["simulate"](*args, **kwargs)
-
-
-def report(name, value):
-    hooks["report"](name, value)
 
 
 # ----------------------------------------------------------------------------
@@ -375,8 +336,7 @@ def main():
         blocks_vco(folder, vdd)
     else:
         chain(folder, args.code, args.vctrl)
-    for name, seconds in cpu.items():
-        report(f"cpu_{name}_s", seconds)
+    benchrun.report_cpu()
 
 
 if __name__ == "__main__":

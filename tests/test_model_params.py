@@ -1,0 +1,99 @@
+# ============================================================================
+# test_model_params.py      known answers of the model's parameter code
+# ============================================================================
+
+import numpy as np
+import pytest
+
+import blocks
+import model
+from measure import MeasureError
+
+VDD = 1.2
+
+
+def line(f0, slope):
+    """A straight tuning curve on the close-spaced voltages, with both rails."""
+    voltages = [0.0] + [0.35 + 0.05 * k for k in range(10)] + [VDD]
+    return [(v, f0 + slope * (v - 0.575)) for v in voltages]
+
+
+# -- Band table ---------------------------------------------------------------
+
+def test_measured_curve_kept_and_others_scaled_by_reference():
+    curves = {15: line(4.00e9, 100e6)}
+    reference = [4.00e9 * (1 + 0.005 * (15 - code)) for code in range(32)]
+    voltages, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575)
+    assert voltages[0] == 0.0 and voltages[-1] == VDD and len(voltages) == 12
+    assert table.shape == (32, 12)
+    assert table[15][5] == pytest.approx(4.00e9 + 100e6 * (0.55 - 0.575))
+    # code 14 is faster by one step, so its whole curve is scaled up by 1.005
+    assert table[14][5] / table[15][5] == pytest.approx(1.005)
+    assert table[16][5] / table[15][5] == pytest.approx(0.995)
+
+
+def test_nearest_curve_is_taken_in_both_orders():
+    curves = {10: line(4.10e9, 80e6), 20: line(3.90e9, 120e6)}
+    reference = [4.00e9] * 32
+    _, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575)
+    slope_low = (table[12][-2] - table[12][1]) / 0.45
+    slope_high = (table[18][-2] - table[18][1]) / 0.45
+    assert slope_low == pytest.approx(80e6 * 4.00 / 4.10, rel=1e-6)
+    assert slope_high == pytest.approx(120e6 * 4.00 / 3.90, rel=1e-6)
+
+
+def test_ratio_of_adjacent_curves_without_reference():
+    curves = {14: line(4.02e9, 100e6), 15: line(4.00e9, 100e6)}
+    _, table = model.band_table(curves, VDD)
+    ratio = table[15][5] / table[14][5]
+    assert table[16][5] == pytest.approx(table[15][5] * ratio)
+    assert table[13][5] == pytest.approx(table[14][5] / ratio)
+
+
+def test_band_table_fails_without_curves_or_scale():
+    with pytest.raises(MeasureError):
+        model.band_table({}, VDD)
+    with pytest.raises(MeasureError):
+        model.band_table({15: line(4.0e9, 1e8)}, VDD)
+
+
+def test_quarter_shift_moves_by_a_quarter_step():
+    table = np.array([[4.0e9 - 20e6 * code] * 12 for code in range(32)])
+    moved = model.shifted(table, 1)
+    assert np.allclose(moved - table, 5e6)
+    assert np.allclose(model.shifted(table, 3) - table, 15e6)
+    assert np.allclose(model.shifted(table, 0), table)
+
+
+# -- Scalar parameters --------------------------------------------------------
+
+FOUND = dict(c2_pf=0.2, c1_pf=20.0, preset_vctrl_v=0.575, preset_settle_ns=100.0, reset_pulse_ps=300.0,
+             r1_kohm=20.0, div_delay_ps=500.0, release_delay_ns=7.6)
+CAPS = dict(c_pump_pf=0.3, c_vco_pf=0.5, r_dec_ohm=2000.0)
+
+
+def test_model_values_units_and_sums():
+    values = blocks.model_values(FOUND, dict(cp_gain_ua=250.0), CAPS, VDD)
+    assert values["c_node"] == pytest.approx(0.5e-12)
+    assert values["c_dec"] == pytest.approx(0.5e-12)
+    assert values["i_up"] == values["i_dn"] == pytest.approx(250e-6)
+    assert values["r1"] == pytest.approx(20e3) and values["c1"] == pytest.approx(20e-12)
+    assert values["t_reset"] == pytest.approx(300e-12) and values["t_div"] == pytest.approx(500e-12)
+    assert values["t_release"] == pytest.approx(7.6e-9)
+
+
+def test_preset_resistance_gives_the_measured_settling():
+    values = blocks.model_values(FOUND, dict(cp_gain_ua=250.0), CAPS, VDD)
+    total = values["c1"] + values["c_node"] + values["c_dec"]
+    tau = values["r_preset"] * total
+    # from 0 V to within 5 mV of 0.575 V in the measured 100 ns
+    assert 0.575 * np.exp(-100e-9 / tau) == pytest.approx(5e-3, rel=1e-6)
+    slower = blocks.model_values(dict(FOUND, preset_settle_ns=200.0), dict(cp_gain_ua=250.0), CAPS, VDD)
+    assert slower["r_preset"] == pytest.approx(2 * values["r_preset"])
+
+
+def test_model_values_fail_on_missing_figure():
+    found = dict(FOUND)
+    del found["preset_settle_ns"]
+    with pytest.raises(KeyError):
+        blocks.model_values(found, dict(cp_gain_ua=250.0), CAPS, VDD)
