@@ -12,6 +12,7 @@
 * ============================================================================
 
 .param vstart = 0.575
+.param vzero  = {vstart}
 .param code   = 16
 .param trel   = 8n
 .param tstop  = 120n
@@ -32,7 +33,12 @@ ven      ens      0        {vdd}
 ren      ens      en       1k
 vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 rrst     rsts     div_rst  1k
-vpreset  presets  0        0
+* The control logic holds preset high until release, which keeps the PFD
+* flip-flops reset. The run starts in lock, so preset is high only for the
+* operating point and the first 0.2 ns, long enough to clear the flip-flops
+* (at ss the operating point otherwise leaves up set) and short enough that
+* the preset divider moves czero by under 1 mV.
+vpreset  presets  0        pwl(0 {vdd} 0.2n {vdd} {0.2n+tedge} 0)
 rpreset  presets  preset   1k
 vtrim0   trims0   0        0
 rtrim0   trims0   trim0    1k
@@ -83,7 +89,9 @@ xsync1   s1 s1n ref q1 vddl vddl 0 sg13g2_dfrbp_1
 xsync2   s2 s2n ref q2 vddl vddl 0 sg13g2_dfrbp_1
 xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
 
-.ic v(vctrl)={vstart} v(xpll.czero)={vstart} v(xpll.outp)=0.70 v(xpll.outn)=0.66
+* vctrl starts at the hold level, czero at vzero: the hold fixes the
+* oscillator's start-up history, and czero, behind R1, the frequency in lock.
+.ic v(vctrl)={vstart} v(xpll.czero)={vzero} v(xpll.outp)=0.70 v(xpll.outn)=0.66
 
 .tran 5p {tstop} 0 5p
 

@@ -108,6 +108,11 @@ vheld_s  held_s   0        dc {vctrl} ac 1
 * trtol=1 read it 4 % above.
 .option trtol=0.5
 
+* At ss, 1.14 V and -40 C the operating point fails to converge (timestep
+* too small at the first point) without a path to ground at every node.
+* 1 Tohm adds 1 pA a volt, far below any current that this bench reads.
+.option rshunt=1e12
+
 .control
 
 * static currents, up and then down

@@ -84,6 +84,11 @@ cidle_hi idle_hi  0        1p
 czlo     czero_lo 0        12p
 czhi     czero_hi 0        12p
 
+* At ss, 1.14 V and -40 C the operating point fails to converge (timestep
+* too small at the first point) without a path to ground at every node.
+* 1 Tohm adds 1 pA a volt, far below any current that this bench reads.
+.option rshunt=1e12
+
 * ============================================================================
 * Measurements
 * ============================================================================

@@ -62,7 +62,7 @@ xp3c  or3    state2 vdd   vdd sg13_lv_pmos w=1.5u l=0.13u $ two in series, 2x
 xp3a  d3     state1 or3   vdd sg13_lv_pmos w=1.5u l=0.13u $ two in series, 2x
 xp3b  d3     state3 or3   vdd sg13_lv_pmos w=1.5u l=0.13u $ two in series, 2x
 
-* output buffers, all alike
+* output buffers
 * Two inverters each, so q follows the state node and reads high in reset.
 xna0  qb0    state0 vss   vss sg13_lv_nmos w=0.5u l=0.13u $ small, keeps state0 load low
 xpa0  qb0    state0 vdd   vdd sg13_lv_pmos w=0.75u l=0.13u $ trip near vdd/2
@@ -76,10 +76,14 @@ xna2  qb2    state2 vss   vss sg13_lv_nmos w=0.5u l=0.13u $ small, keeps state2 
 xpa2  qb2    state2 vdd   vdd sg13_lv_pmos w=0.75u l=0.13u $ trip near vdd/2
 xnq2  q2     qb2    vss   vss sg13_lv_nmos w=1u   l=0.13u $ 10 fF load, edges near 30 ps
 xpq2  q2     qb2    vdd   vdd sg13_lv_pmos w=1.5u l=0.13u $ 10 fF load, edges near 30 ps
-xna3  qb3    state3 vss   vss sg13_lv_nmos w=0.5u l=0.13u $ small, keeps state3 load low
-xpa3  qb3    state3 vdd   vdd sg13_lv_pmos w=0.75u l=0.13u $ trip near vdd/2
-xnq3  q3     qb3    vss   vss sg13_lv_nmos w=1u   l=0.13u $ 10 fF load, edges near 30 ps
-xpq3  q3     qb3    vdd   vdd sg13_lv_pmos w=1.5u l=0.13u $ 10 fF load, edges near 30 ps
+* q3 also drives the PFD's feedback input, whose inverter delay follows the
+* input slope. With the q0 buffer's sizes q3 rose in 137 ps (10 to 90 %) at
+* ss against the reference's 65 ps, and the loop locked 20 ps off the
+* PFD bench's static phase error, so q3's buffer is twice as strong.
+xna3  qb3    state3 vss   vss sg13_lv_nmos w=1u   l=0.13u $ 2x, drives the larger output pair
+xpa3  qb3    state3 vdd   vdd sg13_lv_pmos w=1.5u l=0.13u $ 2x, drives the larger output pair
+xnq3  q3     qb3    vss   vss sg13_lv_nmos w=2u   l=0.13u $ PFD input, sync and wire, near 20 fF
+xpq3  q3     qb3    vdd   vdd sg13_lv_pmos w=3u   l=0.13u $ PFD input, sync and wire, near 20 fF
 
 * routing
 cwd1  d1     vss    1f                                    $ wire estimate, 8 um

@@ -90,14 +90,15 @@ lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
 vco_core     100 um NMOS and PMOS pairs, x60 tail mirror, two   3.45 mW
              AC-coupled varactor groups on a tuning node behind
-             2 kohm and 0.29 pF, 0.79 pF fixed MIM
+             1.6 kohm and 0.29 pF, 0.79 pF fixed MIM
 bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
              pull-downs and 100 kohm to vss
 coil         1.0 nH, 2.51 ohm (Q = 10 at 4.0 GHz), 40 fF a side 0
 cml_div2     two CML latches, clock AC-coupled from the tank    2.04 mW
 cml2cmos     AC-coupled self-biased inverters                   (prescaler)
 tspc_div8    four TSPC flip-flops, self-correcting Johnson
-             counter, held at 1111 by div_rst
+             counter, held at 1111 by div_rst, q3 buffered for
+             the PFD input
 outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
              loop, four inverters into inv_16 and 20 fF
 ============ ================================================== ===========
@@ -218,10 +219,10 @@ positions of 4.0 GHz within a band step (the band table shifted by quarter
 steps), from reset release to the offset settled within 10 ps of its final
 value. The spur comes from the vctrl ripple of the PFD, pump and filter at
 zero net charge (``spur`` deck at the static phase error of that vctrl), read
-at 125 MHz with the largest Kvco of the corner. The decoupling pole falls
-below 50 times the bandwidth at the slow corner, because the varactor
-channels add 0.5 to 0.75 pF to the tuning node. This is listed in the pending
-list.
+at 125 MHz with the largest Kvco of the corner. The decoupling pole is at
+least 50 times the bandwidth at every corner with the 1.6 kohm resistor.
+With 2 kohm it was 46 times at the slow corner, because the varactor
+channels add 0.3 to 0.4 pF to the decoupling capacitor.
 
 The model's lock transient from reset release in the worst case at typical
 is shown below, beside the settling run.
@@ -237,11 +238,15 @@ settling run has the PFD, pump, filter, bias and the VCO's tuning input on
 transistors, with a behavioural oscillator and divide-by-32 fitted to the
 close-spaced curve of the chosen band, and starts with the reference 200 ps
 late. The transistor run has every analog block on transistors. Its vctrl is
-held at the start voltage through a transmission gate for a 40 ns lead, a
-probe run with the reference held low gives the PLL's own frequency over the
-last 8 ns of the lead and corrects the start voltage, and the run then goes
-12 reference cycles from lock, once plain and once with the reference
-stepped 50 ps early after two cycles.
+held through a transmission gate for a 40 ns lead, and preset is high for
+the first 0.2 ns, which resets the PFD as the control logic's preset does.
+A probe run with the reference held low gives the PLL's own frequency over
+the last 8 ns of the lead at the sweep's 4.0 GHz voltage, and a second probe
+at the voltage corrected by Kvco gives the first q3 rise after release. The
+run holds vctrl at the second probe's voltage, so its start-up and first q3
+rise are those of the probe, and starts czero at the secant through both
+probes. It then goes 12 reference cycles from lock, once plain and once
+with the reference stepped 50 ps early after two cycles.
 
 The loop figures at each corner are given in the following table, from the
 ``loop`` bench of the sign-off run (schematic, model where marked).
@@ -275,13 +280,11 @@ so the difference of the two waveforms also holds each cycle's switching
 spike shifted by 50 ps, which the model's matched pump does not have. Read
 point by point the difference is 67 to 85 %, all of it in those spikes.
 
-Two project rows are missed here. The probe runs 16.8 MHz above the sweep at
-the slow corner, because the close-spaced curves are read 10 to 16 ns after
-their start, before the slow corner's tank has settled. The unstepped run
-drifts up to 231 ps, because the free-running CML prescaler moves the first
-q3 rise when the start voltage changes, so the reference placed from the
-probe at the uncorrected voltage can start 280 ps off. Both are in the
-pending list with their repairs.
+The first offset of the unstepped run is within about 1 ps of the aligned
+state at every corner. A loop run started aligned still drifts toward the
+loop's own static phase error, which is set by the pump's mismatch and by
+the edges at the PFD's inputs, so q3's buffer is sized to give an edge like
+the reference's.
 
 6. Control logic
 ================
@@ -508,31 +511,27 @@ Figure                           ss_cold   ff_hot_low ff_wcs    ss_bcs
 ================================ ========= ========== ========= =========
 Coverage, low end (GHz)          3.700     3.669      3.542     3.863
 Coverage, high end (GHz)         4.392     4.322      4.196     4.526
-Least overlap (%)                102.3     109.8      107.8     117.1
+Least overlap (%)                102.4     109.8      107.8     117.2
 Least band width (steps)         2.01      2.10       2.10      2.17
 Bias i_cp (uA), start-up (us)    22.5,     27.5,      23.4,     27.7,
                                  0.156     0.142      0.166     0.135
-Static phase error at 0.35 V,    no        25.8,      7.6,      24.9,
-gain over Icp (ps, ratio)        operating 0.898      0.903     0.915
-                                 point
-Static phase error at 0.80 V,    16.8,     12.6,      0.8,      40.9,
-gain over Icp (ps, ratio)        0.923     0.903      0.938     0.930
-Preset settling (ns), hold (mV)  no        108, 0.07  126, 0.22 104, 0.09
-                                 operating
-                                 point
+Static phase error at 0.35 V,    3.5,      25.8,      7.7,      24.9,
+gain over Icp (ps, ratio)        0.937     0.899      0.902     0.918
+Static phase error at 0.80 V,    17.0,     12.6,      0.5,      40.8,
+gain over Icp (ps, ratio)        0.925     0.907      0.939     0.935
+Preset settling (ns), hold (mV)  157, 2.03 108, 0.07  126, 0.22 104, 0.09
 R1 (kohm), C1 (pF)               20.4, 21  21.0, 21   22.5, 23  18.9, 19
-Prescaler q3 frequency (MHz),    125, 49.1 125, 49.5  125, 49.6 125, 49.1
+Prescaler q3 frequency (MHz),    125, 49.2 125, 49.6  125, 49.6 125, 49.2
 duty (%)
 Output buffer duty (%)           49.7      50.1       50.2      49.4
 ================================ ========= ========== ========= =========
 
-Three cases miss and are listed in the pending list. At ss_cold the
-``pfdcp`` deck at 0.35 V and the pump preset bench find no operating point
-(timestep too small at the first point, in a PFD flip-flop and at the VCO
-tuning node), and the bench start has not yet been told apart from the
-circuit. At ss_bcs the static phase error at 0.80 V is 40.9 ps, over the
-40 ps limit. At ff_hot_low the pump gain at 0.35 V is 0.898 of the static
-current, under the 0.9 of the pump_gain row.
+Two cases miss and are listed in the pending list. At ss_bcs the static
+phase error at 0.80 V is 40.8 ps, over the 40 ps limit. At ff_hot_low the
+pump gain at 0.35 V is 0.899 of the static current, under the 0.9 of the
+pump_gain row. At ss_cold the ``pfdcp`` and pump preset decks first found
+no operating point. Both now give every node 1 Tohm to ground, and both
+benches run there within their rows.
 
 10. Changes from the original design
 ====================================

@@ -336,20 +336,27 @@ kept as a project row of the sign-off configuration.
        output buffer into its real load, and feeds vctrl through the filter
        with a high source impedance.
      - probe_offset row of the ``loop`` bench (transistor probe against the
-       sweep at the same band and vctrl): missed at tt (2.08 MHz) and slow
-       (16.8 MHz), pending.
+       sweep at the same band and vctrl): met at every corner after two
+       repairs. The loop deck now resets the PFD through preset at the
+       start, as the control logic does (at ss the operating point had left
+       the up output set, which pulled vctrl to 0.835 V against the hold),
+       and the close-spaced curves are read from 24 ns on, after the tail
+       gate and the tank's common mode have settled.
    * - P3
      - The unstepped 12-cycle transistor run drifted -118, -51 and -168 ps,
        more than the 50 ps step it is compared with.
      - serious
-     - The run starts with vctrl held at the probe-corrected voltage through
-       a transmission gate for a 40 ns lead, so amplitude, varactor bias and
-       tail filter settle before the reference starts, and the probe reads
-       the frequency over the last 8 ns of that lead.
-     - lock_drift row of the ``loop`` bench: missed (231 ps at tt, 118 ps at
-       slow), because the free-running CML prescaler moves the first q3 rise
-       when the start voltage changes; pending, with a second probe at the
-       corrected voltage as the repair.
+     - The run starts with vctrl held through a transmission gate for a
+       40 ns lead, so amplitude, varactor bias and tail filter settle before
+       the reference starts. A first probe at the sweep's voltage corrects
+       the voltage, and a second probe at the corrected voltage gives the
+       first q3 rise, because the free-running CML prescaler makes that rise
+       depend on the whole start-up at the hold level. The runs hold vctrl at
+       exactly the second probe's level, with czero at the secant through
+       both probes. q3's output buffer was made twice as strong, so its edge
+       matches the reference's at the PFD input and the loop locks at the
+       PFD bench's static phase error.
+     - lock_drift row of the ``loop`` bench: met at every corner.
    * - P4
      - Only the bank, coil and CML blocks carried wire estimates.
      - minor
@@ -370,9 +377,11 @@ kept as a project row of the sign-off configuration.
      - The varactors sit on an inner tuning node behind a decoupling
        resistor and capacitor whose pole lies over 50 times above the loop
        bandwidth. The model and the linear loop carry it.
-     - kickback_ripple row of the ``loop`` bench (met, 1.26 mV) and
-       decoupling_pole row of the ``blocks`` bench (missed, 46 times the
-       bandwidth at slow, pending).
+     - kickback_ripple row of the ``loop`` bench and decoupling_pole row of
+       the ``blocks`` bench, both met at every corner. The decoupling
+       resistor went from 2 to 1.6 kohm, because the varactor channels add
+       0.3 to 0.4 pF to the decoupling capacitor and the pole lay only 46
+       times above the bandwidth at ss.
    * - P7
      - With the pump gain repaired the crossover would reach 3.1 to
        3.4 MHz, above the 3.0 MHz limit, and the extra node capacitance cut

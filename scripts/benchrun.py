@@ -4,19 +4,29 @@
 """Figures printed for signoff, and deck runs with their CPU time."""
 
 from concurrent.futures import ThreadPoolExecutor
-import os
+import sys
+import threading
 
 import spicerun
 from spicerun import ROOT
 
 figures = {}
 cpu = {}
+_lock = threading.Lock()
 
 
 def report(name, value):
-    """Print one figure as signoff reads it, and keep it."""
-    figures[name] = value
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    """Print one figure as signoff reads it, and keep it; whole lines, so threads may report."""
+    line = f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+    with _lock:
+        figures[name] = value
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
+
+
+def _count(kind, seconds):
+    with _lock:
+        cpu[kind] = cpu.get(kind, 0.0) + seconds
 
 
 INCLUDES = (".include header.spice", ".include cells.spice")
@@ -31,30 +41,29 @@ def includes(path):
     return () if ".include header.spice" in path.read_text() else INCLUDES
 
 
-def _children():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def simulate(name, folder, params=None, run_name=None, kind=None, extra=()):
     """Run one deck in its folder and add its CPU time to its kind's total."""
-    started = _children()
-    log = spicerun.run(deck(name), folder, params, name=run_name, extra=(*includes(deck(name)), *extra))
-    kind = kind or name
-    cpu[kind] = cpu.get(kind, 0.0) + _children() - started
+    log, seconds = spicerun.run_timed(deck(name), folder, params, name=run_name,
+                                      extra=(*includes(deck(name)), *extra))
+    _count(kind or name, seconds)
     return log
 
 
 def simulate_side_by_side(name, jobs, kind=None, workers=2):
     """Run one deck with several parameter sets, two ngspice at a time; logs by job name."""
-    started = _children()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(spicerun.run, deck(name), folder, params, job, includes(deck(name)))
+        futures = {job: pool.submit(spicerun.run_timed, deck(name), folder, params, job, includes(deck(name)))
                    for job, (folder, params) in jobs.items()}
-        logs = {job: future.result() for job, future in futures.items()}
-    kind = kind or name
-    cpu[kind] = cpu.get(kind, 0.0) + _children() - started
-    return logs
+        results = {job: future.result() for job, future in futures.items()}
+    _count(kind or name, sum(seconds for _, seconds in results.values()))
+    return {job: log for job, (log, _) in results.items()}
+
+
+def side_by_side(*calls, workers=2):
+    """Run independent calls (function and arguments) in threads; their results in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *args) for function, *args in calls]
+        return [future.result() for future in futures]
 
 
 def report_cpu():

@@ -139,20 +139,21 @@ def loop_bench(folder, vdd, full=False, cycles=70):
         loopruns.full_settle(folder, code, vstart, kvco, cycles)
         return
 
-    loopruns.settle(folder, points, vstart)
-    f_probe, vstart_tr, first = loopruns.probe(folder, code, vstart, kvco)
+    # the fitted settling run beside the two probes of the whole PLL
+    _, (f_probe, vstart_tr, vzero_tr, first) = benchrun.side_by_side(
+        (loopruns.settle, folder, points, vstart), (loopruns.start_point, folder, code, vstart, kvco))
     f_sweep = float(np.interp(vstart, *zip(*sorted(points))))
     report("probe_offset_signed_mhz", (f_probe - f_sweep) / 1e6)
     report("probe_offset_mhz", abs(f_probe - f_sweep) / 1e6)
-    runs = loopruns.transistor_runs(folder, code, vstart_tr, first)
+    runs = loopruns.transistor_runs(folder, code, vstart_tr, vzero_tr, first)
     ref = loopruns.lock_figures(runs)
     t_tr, dv_tr, start, stop = loopruns.step_response(runs, ref)
 
     # model from the same start, with this corner's block parameters
     found = blockruns.filter_values(folder)
     found.update(blockruns.preset_values(folder))
-    gain = blockruns.pump_gain(folder, vstart_tr)
-    caps = blockruns.node_caps(folder, code, vstart_tr)
+    gain = blockruns.pump_gain(folder, vzero_tr)
+    caps = blockruns.node_caps(folder, code, vzero_tr)
     found["reset_pulse_ps"] = gain["reset_pulse_ps"]
     vcoruns.chain(folder, code, vstart)
     found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})

@@ -76,38 +76,61 @@ def settle(folder, points, vstart, cycles=220):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-def probe(folder, code, vstart, kvco, kind="loop_tr"):
-    """Whole PLL with the reference held low: settled frequency and first q3 rise after release.
+def probe(folder, code, vstart, release=True, name="probe", kind="loop_tr"):
+    """Whole PLL with the reference held low and vctrl held at vstart.
 
-    Returns the corrected start voltage and the time of the first q3 rise at 4.0 GHz.
+    Returns the frequency read over the last 8 ns before release and, with
+    release, the time of the first q3 rise after it.
     """
     vdd = spicerun.corner_vdd()
-    run = folder / "probe"
+    run = folder / name
     write_reference(run, 0.0, 0)
-    simulate("loop_tr", run, dict(code=code, vstart=vstart, trel=LEAD, tstop=LEAD + 9.5e-9),
-             run_name="probe", kind=kind)
+    tstop = LEAD + 9.5e-9 if release else LEAD
+    simulate("loop_tr", run, dict(code=code, vstart=vstart, trel=LEAD, tstop=tstop), run_name=name, kind=kind)
     wave = measure.read_wrdata(run / "loop.txt")
+    f_probe = measure.frequency(wave["time"], wave["vdiff"], 0.0, LEAD - 8e-9, LEAD)
+    if not release:
+        return f_probe, None
     q3 = measure.crossings(wave["time"], wave["v(q3)"], vdd / 2, "rise")
     q3 = q3[q3 > LEAD]
     if len(q3) == 0:
         raise measure.MeasureError("the divider gave no q3 rise after release")
-    f_probe = measure.frequency(wave["time"], wave["vdiff"], 0.0, LEAD - 8e-9, LEAD)
-    report("probe_fvco_ghz", f_probe / 1e9)
-    corrected = vstart - (f_probe - TARGET) / kvco
-    first = LEAD + (float(q3[0]) - LEAD) * f_probe / TARGET
-    report("vstart_tr_v", corrected)
-    report("release_delay_tr_ns", (float(q3[0]) - LEAD) * 1e9)
-    return f_probe, corrected, first
+    return f_probe, float(q3[0])
 
 
-def transistor_runs(folder, code, vstart, first):
+def start_point(folder, code, vstart, kvco, kind="loop_tr"):
+    """Hold level, lock level and first reference edge of the transistor runs.
+
+    The first probe at the sweep's voltage gives the frequency error; the
+    second, at the voltage corrected by Kvco, gives the first q3 rise. Before
+    release the divider's CML stages run free, so the first q3 rise depends on
+    the whole start-up at that hold level, and the runs hold vctrl at exactly
+    the second probe's level. Only czero, which sets the frequency in lock,
+    takes the secant through both probes.
+    """
+    f_first, _ = probe(folder, code, vstart, release=False, name="probe", kind=kind)
+    report("probe_fvco_ghz", f_first / 1e9)
+    v_hold = vstart - (f_first - TARGET) / kvco
+    f_hold, first = probe(folder, code, v_hold, name="probe2", kind=kind)
+    report("probe2_fvco_ghz", f_hold / 1e9)
+    slope = (f_hold - f_first) / (v_hold - vstart) if abs(v_hold - vstart) > 1e-3 else kvco
+    if slope <= 0:
+        raise measure.MeasureError(f"the probes give a tuning slope of {slope / 1e6:.1f} MHz/V")
+    v_zero = v_hold - (f_hold - TARGET) / slope
+    report("vstart_tr_v", v_hold)
+    report("vzero_tr_v", v_zero)
+    report("release_delay_tr_ns", (first - LEAD) * 1e9)
+    return f_first, v_hold, v_zero, first
+
+
+def transistor_runs(folder, code, v_hold, v_zero, first):
     """12 reference cycles from lock on transistors, plain and with a 50 ps step; waveforms by name."""
     jobs = {}
     for name, step in (("plain", 0.0), ("stepped", STEP)):
         run = folder / name
         write_reference(run, first, CYCLES + 1, step_at=STEP_AT, step=step)
         tstop = first + CYCLES * T_REF + 1e-9
-        jobs[name] = (run, dict(code=code, vstart=vstart, trel=LEAD, tstop=tstop))
+        jobs[name] = (run, dict(code=code, vstart=v_hold, vzero=v_zero, trel=LEAD, tstop=tstop))
     simulate_side_by_side("loop_tr", jobs, kind="loop_tr")
     return {name: measure.read_wrdata(run / "loop.txt") for name, (run, _) in jobs.items()}
 
@@ -155,12 +178,12 @@ def step_response(runs, ref):
 def full_settle(folder, code, vstart, kvco, cycles):
     """The settling run with every block on transistors (a make target, not a sign-off bench)."""
     vdd = spicerun.corner_vdd()
-    _, vstart, first = probe(folder, code, vstart, kvco, kind="full")
+    _, v_hold, v_zero, first = start_point(folder, code, vstart, kvco, kind="full")
     run = folder / "full_settle"
     write_reference(run, first, cycles + 1, delay=200e-12)
     tstop = first + cycles * T_REF + 1e-9
-    simulate("loop_tr", run, dict(code=code, vstart=vstart, trel=LEAD, tstop=tstop), run_name="full_settle",
-             kind="full")
+    simulate("loop_tr", run, dict(code=code, vstart=v_hold, vzero=v_zero, trel=LEAD, tstop=tstop),
+             run_name="full_settle", kind="full")
     wave = measure.read_wrdata(run / "loop.txt")
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")

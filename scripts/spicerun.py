@@ -105,8 +105,12 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\
                     r"no such command|Unable to open input file|^Too (few|many) parameters|IC on non-existent node")
 
 
-def run(template, folder, params=None, name=None, extra=()):
-    """Run one deck; return the log text. Any ngspice error raises."""
+def run_timed(template, folder, params=None, name=None, extra=()):
+    """Run one deck; return the log text and the run's CPU seconds. Any ngspice error raises.
+
+    The CPU time is that of this ngspice process alone, read when it is
+    reaped, so runs side by side in threads are each counted once.
+    """
     folder = prepare(folder)
     name = name or Path(template).stem
     deck = folder / f"{name}.sp"
@@ -115,13 +119,24 @@ def run(template, folder, params=None, name=None, extra=()):
     if by_hand():
         env["SPICE_USERINIT_DIR"] = str(folder)
         env.setdefault("PDK", "ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    out, err = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = out.read_text(errors="replace") + err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
+    if process.returncode != 0 or ERRORS.search(log):
         bad = [line for line in log.split("\n") if ERRORS.search(line)][:3]
-        raise SpiceError(f"{deck}: ngspice failed (exit {done.returncode}): {'; '.join(bad)}")
-    return log
+        raise SpiceError(f"{deck}: ngspice failed (exit {process.returncode}): {'; '.join(bad)}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def run(template, folder, params=None, name=None, extra=()):
+    """Run one deck; return the log text. Any ngspice error raises."""
+    return run_timed(template, folder, params, name, extra)[0]
 
 
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b")

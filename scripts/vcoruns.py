@@ -30,12 +30,13 @@ DRIFT_V    = (0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
 
 # Code timing of the sweep deck, dwell and settling before the read window.
 # The band table takes longer dwells, because a code that switches off 15
-# units still moves by 1 MHz after 1 ns. The amplitude, and with it the
-# frequency, settles over some 20 ns after the start, so the close-spaced
-# curves come from runs of one length, read from 10 ns on like the probe of
-# the whole PLL, and never from a 32-code run.
+# units still moves by 1 MHz after 1 ns. After the start the tail gate, the
+# tank's common mode and with them the frequency creep with a time constant
+# of about 7 ns at typical (2.5 MHz from 12 ns on), so the close-spaced
+# curves come from runs of one length read from 24 ns on, and never from a
+# 32-code run.
 LEAD       = 5e-9
-FINE_LEAD  = 10e-9
+FINE_LEAD  = 24e-9
 GUARD      = 0.1e-9
 TIMING     = {"table": (3.0e-9, 1.6e-9), "short": (2.0e-9, 1.0e-9)}
 
@@ -148,11 +149,13 @@ def fine_voltages(vdd):
 
 
 def fine_curves(folder, codes, vdd, ripple):
-    """f(vctrl) of the given codes at close spacing with both rails, one run a voltage."""
+    """f(vctrl) of the given codes at close spacing with both rails, one run a voltage, two at a time."""
     first, count = min(codes), max(codes) - min(codes) + 1
     curves = {code: [] for code in codes}
-    for vctrl in fine_voltages(vdd):
-        run = sweep(folder, vctrl, first, count, kind="fine", lead=FINE_LEAD)
+    voltages = fine_voltages(vdd)
+    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "fine", "short", FINE_LEAD)
+                                   for vctrl in voltages])
+    for run in runs:
         ripple.append(run.ripple_pp)
         for code in codes:
             curves[code].append((run.vctrl[code - first], run.frequencies[code - first]))
