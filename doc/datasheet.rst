@@ -104,7 +104,7 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
 ============ ================================================== ===========
 
 The whole PLL draws 8.92 mW in lock at typical (``loop`` bench, transistor
-run, spine driver excluded), 6.88 mW at slow and 11.42 mW at fast. The
+run, spine driver excluded), 6.89 mW at slow and 11.42 mW at fast. The
 control logic synthesises to 1190 sg13g2_stdcell cells and 17,873 um2 at the
 typical corner (``make synth-logic``), before placement.
 
@@ -134,11 +134,11 @@ Coverage, low end (GHz)          3.694     3.565     3.808
 Coverage, high end (GHz)         4.352     4.259     4.423
 Least overlap of adjacent bands  112.3 %   91.0 %    116.0 %
 Least band width (steps)         2.13      1.91      2.23
-Bands reaching 4.0 GHz           14, 15    9, 10     19, 20
-Kvco at 4.0 GHz (MHz/V)          93.6,     109.1,    76.4,
-                                 106.9     113.4     101.6
-vctrl at 4.0 GHz (V)             0.435,    0.433,    0.371,
-                                 0.616     0.626     0.549
+Bands reaching 4.0 GHz           14, 15    9, 10     20, 21
+Kvco at 4.0 GHz (MHz/V)          92.3,     106.4,    98.1,
+                                 108.9     96.1      95.6
+vctrl at 4.0 GHz (V)             0.414,    0.436,    0.529,
+                                 0.600     0.626     0.711
 Drift margin, band kept at the   89        205       121
 other temperature extreme (mV)
 ================================ ========= ========= =========
@@ -169,15 +169,15 @@ run are given in the following table (schematic).
 Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static Icp
                        error (ps) 25 ps      100 ps     (uA)
 ============ ========= ========== ========== ========== ==========
-tt           0.35      -11.6      0.951      0.928      250.1
-tt           0.575     -3.7       1.006      0.986      252.6
-tt           0.80      +5.1       0.945      0.939      251.4
-slow         0.35      -26.9      0.919      0.926      211.1
-slow         0.575     -5.3       0.967      0.971      214.3
-slow         0.80      +23.4      0.920      0.926      210.7
-fast         0.35      -6.4       0.965      0.913      304.6
-fast         0.575     -3.8       1.035      0.987      306.5
-fast         0.80      -0.1       0.991      0.960      306.0
+tt           0.35      -11.6      0.952      0.929      250.1
+tt           0.575     -3.7       1.005      0.986      252.6
+tt           0.80      +5.2       0.946      0.941      251.4
+slow         0.35      -26.9      0.921      0.928      211.1
+slow         0.575     -5.2       0.967      0.968      214.3
+slow         0.80      +23.3      0.922      0.932      210.7
+fast         0.35      -6.2       0.959      0.913      304.6
+fast         0.575     -3.7       1.033      0.987      306.5
+fast         0.80      -0.0       0.989      0.963      306.0
 ============ ========= ========== ========== ========== ==========
 
 Over 20 mismatch samples at tt the worst static phase error is 19.7 ps at
@@ -187,7 +187,7 @@ corrected bench on an earlier pump.
 
 The vctrl node is measured in each ``blocks`` run by an AC run at 3 MHz
 (``vctrl_node`` deck): the pump side holds C2 and 0.21 to 0.28 pF of the
-pump, and the VCO side 0.52 to 0.75 pF behind the 1.76 to 2.18 kohm
+pump, and the VCO side 0.48 to 0.72 pF behind the 1.42 to 1.77 kohm
 decoupling resistor. The model and the linear loop take these values at the
 vctrl of each band.
 
@@ -202,14 +202,14 @@ is given beside it.
 ================================= ============= ============= =============
 Figure                            tt            slow          fast
 ================================= ============= ============= =============
-Bandwidth (MHz), by band          2.19 (14),    2.29 (9),     1.95 (19),
-                                  2.55 (15)     2.44 (10)     2.70 (20)
-Phase margin (deg), least         58.8          57.3          58.4
-Closed-loop -3 dB (MHz), range    3.70 to 4.34  3.94 to 4.18  3.21 to 4.61
-Decoupling pole over bandwidth,   52.7          46.0          55.5
+Bandwidth (MHz), by band          2.14 (14),    2.24 (9),     2.60 (20),
+                                  2.60 (15)     2.11 (10)     2.55 (21)
+Phase margin (deg), least         59.0          57.9          58.5
+Closed-loop -3 dB (MHz), range    3.60 to 4.42  3.51 to 3.84  4.24 to 4.42
+Decoupling pole over bandwidth,   65.3          58.3          67.5
 least
-Lock time, worst of 32 (us)       11.62         12.04         11.47
-Reference spur (dBc)              -84.8         -88.1         -84.5
+Lock time, worst of 32 (us)       11.70         12.00         11.49
+Reference spur (dBc)              -83.9         -89.0         -85.1
 Model assertions fired            0             0             0
 ================================= ============= ============= =============
 
@@ -254,23 +254,23 @@ The loop figures at each corner are given in the following table, from the
 ==================================== ========= ========= =========
 Figure                               tt        slow      fast
 ==================================== ========= ========= =========
-Band, start vctrl (V)                15, 0.616 10, 0.626 20, 0.549
-Settling run: wander over the last   0.034     0.048     0.020
+Band, start vctrl (V)                15, 0.600 10, 0.626 20, 0.529
+Settling run: wander over the last   0.030     0.046     0.018
 8 cycles (ps)
-Settling run: time to stay within    0.56      0.44      0.46
+Settling run: time to stay within    0.56      0.43      0.46
 10 ps of the final offset (us)
-Settling run: vctrl in lock (V)      0.616     0.626     0.549
-Probe against the VCO sweep (MHz)    +2.08     +16.80    +1.48
+Settling run: vctrl in lock (V)      0.600     0.626     0.529
+Probe against the VCO sweep (MHz)    +0.38     +0.07     -0.62
 Transistor run: count error          0         0         0
 Transistor run: correction sign      +1        +1        +1
-Transistor run: first offset (ps)    282.5     18.8      13.5
-Transistor run: drift of the         231.2     118.4     20.3
+Transistor run: first offset (ps)    -1.06     -0.99     -1.22
+Transistor run: drift of the         5.6       9.7       1.2
 unstepped run, last 10 cycles (ps)
-Transistor run: kickback ripple at   1.26      0.60      1.16
+Transistor run: kickback ripple at   1.14      0.67      1.39
 the pump's output (mV)
-Transistor run: power (mW)           8.92      6.88      11.42
-Step response peak, mid-cycle (mV)   20.4      21.7      27.5
-Model against transistors (%)        15.3      8.1       9.3
+Transistor run: power (mW)           8.92      6.89      11.42
+Step response peak, mid-cycle (mV)   25.2      22.2      27.7
+Model against transistors (%)        9.0       7.5       9.0
 ==================================== ========= ========= =========
 
 The model is compared with the transistors on the stepped run less the
@@ -278,7 +278,7 @@ plain run, read at the middle of each of the 8 reference cycles after the
 step, between pump pulses. Every edge of the stepped run comes 50 ps early,
 so the difference of the two waveforms also holds each cycle's switching
 spike shifted by 50 ps, which the model's matched pump does not have. Read
-point by point the difference is 67 to 85 %, all of it in those spikes.
+point by point the difference is 59 to 86 %, all of it in those spikes.
 
 The first offset of the unstepped run is within about 1 ps of the aligned
 state at every corner. A loop run started aligned still drifts toward the
@@ -416,15 +416,15 @@ block runs).
 Parameter                               tt        slow      fast
 ======================================= ========= ========= =========
 Band                                    15        10        20
-i_up, i_dn: pump gain near lock (uA)    253.2     206.3     316.0
+i_up, i_dn: pump gain near lock (uA)    253.7     206.4     315.0
 t_reset: PFD reset pulse (ps)           324       456       236
 r1 (kohm), c1 (pF)                      20.62,    23.13,    18.39,
                                         21.02     23.12     18.92
-c_node: C2 and pump at 3 MHz (pF)       0.454     0.524     0.413
-r_dec (kohm), c_dec (pF)                1.95,     2.17,     1.76,
-                                        0.533     0.520     0.604
-t_div: divider delay (ps)               517       687       397
-t_release: release to first q3 (ns)     7.61      8.28      7.50
+c_node: C2 and pump at 3 MHz (pF)       0.449     0.525     0.412
+r_dec (kohm), c_dec (pF)                1.58,     1.76,     1.43,
+                                        0.543     0.519     0.635
+t_div: divider delay (ps)               508       674       391
+t_release: release to first q3 (ns)     7.61      8.26      7.50
 v_preset (V)                            0.574     0.545     0.604
 ======================================= ========= ========= =========
 
@@ -439,32 +439,32 @@ model.
 ================================== ================= ============ =========================
 Row                                Limit             Worst        Status
 ================================== ================= ============ =========================
-lock_tt, lock (settling run)       10 ps             0.048 ps     met
-lock_window (settling run)         0.35 to 0.80 V    0.549 to     met
+lock_tt, lock (settling run)       10 ps             0.046 ps     met
+lock_window (settling run)         0.35 to 0.80 V    0.529 to     met
                                                      0.626 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              15.3 % (tt)  met
+model_agreement                    20 %              9.0 % (fast) met
 power (tt)                         36 mW             8.92 mW      met (stretch 24 mW met)
 cover_low, cover_high              3.90, 4.10 GHz    3.808,       met
                                                      4.259 GHz
 band_overlap                       25 %              91.0 %       met
-bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    1.95 to      met (model)
-                                                     2.70 MHz
-phase_margin                       50 deg            57.3 deg     met (model)
-lock_time                          15 us             12.04 us     met (model)
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.11 to      met (model)
+                                                     2.60 MHz
+phase_margin                       50 deg            57.9 deg     met (model)
+lock_time                          15 us             12.00 us     met (model)
 jitter                             1.5 ps rms        none         open: noise budget not
                                                                   built
-reference_spur                     -42 dBc           -84.5 dBc    met
+reference_spur                     -42 dBc           -83.9 dBc    met
 static_phase_error                 40 ps             26.9 ps      met
 static_phase_error_mismatch        40 ps             19.7 ps      met
 logic_bench, logic_reset           0, 0              0, 0         met
 flow_setup, flow_hold, flow_route  spec              none         open: flow not run
 pump_gain (P1)                     0.9               0.913        met
-probe_offset (P2)                  2 MHz             16.8 MHz     missed (tt 2.08, slow)
-lock_drift (P3)                    20 ps             231 ps       missed (tt, slow)
+probe_offset (P2)                  2 MHz             0.62 MHz     met
+lock_drift (P3)                    20 ps             9.7 ps       met
 preset_settle (P5)                 250 ns            144 ns       met
-decoupling_pole (P6)               50                46.0         missed (slow)
-kickback_ripple (P6)               2 mV              1.26 mV      met
+decoupling_pole (P6)               50                58.3         met
+kickback_ripple (P6)               2 mV              1.39 mV      met
 band_width                         1.6 steps         1.91         met
 drift_window                       0 mV              89 mV        met
 preset_hold                        10 mV             0.65 mV      met
@@ -481,10 +481,10 @@ units, which must fail bandwidth_low; the dummy-branch buffer fed from the
 preset divider, which must fail static_phase_error; and the wrapped phase
 difference taken as unsigned, which must fail the logic bench.
 Each was caught: with the pump mirror at half its units bandwidth_low read
-1.10 to 1.26 MHz at the three corners; with the dummy buffer fed from the
-preset divider static_phase_error read 64.9 to 161.1 ps at all nine corner
+1.14 to 1.38 MHz at the three corners; with the dummy buffer fed from the
+preset divider static_phase_error read 63.7 to 160.9 ps at all nine corner
 and vctrl points; with the unsigned phase difference the logic bench
-reported 6 failures. The faults took 1382 s of the run.
+reported 6 failures. The faults took 1630 s of the run.
 
 9. Corner crossings
 ===================
@@ -583,15 +583,14 @@ signoff/sevtank.toml`` through ``.ci/run`` on a clean clone with an empty
 HOME, at the tt, slow and fast corners with 20 mismatch samples for the
 static phase error, and its three faults. Its table is
 ``build/signoff/sevtank/spec/table.md``, and the plots come from its run
-folders (``make plots-signoff``). The
-clean-clone run took 61.7 minutes on 8 cores (spec check 2171 s, faults
-1382 s), against the 30-minute aim and within the 120-minute limit. It ended
-SIGNOFF FAIL on three project rows that miss (probe_offset, lock_drift and
-decoupling_pole), which were then added to the pending list with their
-figures, so the verdict of the same run would be SIGNOFF OPEN. The run was
-not repeated after that change, which touched the pending list, the
-documents, comments, one more known-answer test file and, without changing
-any figure, the way ``scripts/vcoruns.py`` reaches the shared deck runner.
+folders (``make plots-signoff``). The crossings of section 9 come from
+``make crossings`` on the same design. The clean-clone run ended SIGNOFF OPEN
+and took 87.9 minutes on 8 cores (spec check 3631 s, faults 1630 s), within
+the 120-minute limit and far over the 30-minute aim. Two other jobs of up to
+two ngspice processes each shared the machine for most of that run, so its
+wall and CPU times are high. The CPU times of each bench in that run are
+given below, beside those of the same benches run by hand on a less loaded
+machine.
 
 Before the work on the real loads, the model and the faults, each bench was
 budgeted in simulated nanoseconds times measured rates (about 1.1 s of one
@@ -601,35 +600,42 @@ a corner are given in the following table. The measured rate with the real
 loads and the counter held in reset came to 1.5 to 1.7 s per ns, and the
 whole PLL with its reference held low to about 4.5 s per ns.
 
-======================= ====================== ========== =========== ==========
-Bench                   Simulated, budgeted    Aim (min)  Budget      Measured
-                                                          (min)       (min, tt /
+======================= ====================== ========== =========== =============
+Bench                   Simulated, budgeted    Aim (min)  Budget      Measured in the
+                                                          (min)       sign-off run
+                                                                      (min, tt /
                                                                       slow / fast)
-======================= ====================== ========== =========== ==========
-``vco``                 3 x 32-code runs and   20         38          12.5 / 10.8
-                        drift, 900 ns                                 / 11.5
-``blocks``              preset sweep and       15         55          12.2 / 11.9
-                        close curves 1260 ns,                         / 10.3
+======================= ====================== ========== =========== =============
+``vco``                 3 x 32-code runs and   20         38          15.9 / 12.8
+                        drift, 900 ns                                 / 14.0
+``blocks``              preset sweep and       15         55          19.3 / 18.5
+                        close curves 1260 ns,                         / 19.6
                         chain 60 ns, pump and
                         model runs
-``loop``                close curves 564 ns,   30         71          37.6 / 36.3
-                        settling 1.76 us                              / 41.7
+``loop``                close curves 564 ns,   30         71          59.8 / 57.9
+                        settling 1.76 us                              / 63.8
                         fitted, probe 50 ns
                         and 2 x 144 ns whole
                         PLL
-``pfdcp``               69 runs of 70 ns       15 (all)   26          about 58
-                                                                      (all)
+``pfdcp``               69 runs of 70 ns       15 (all)   26          138 of wall
+                                                                      time (all)
 ``logic``               RTL only               none       none        about 0.4
                                                                       (by hand)
-======================= ====================== ========== =========== ==========
+======================= ====================== ========== =========== =============
 
 The ``blocks`` figures leave out the Icarus runs of the model, about one
-minute a corner. ``loop`` is over its aim, because the whole-PLL runs need a
-40 ns lead to start from a settled oscillator, and ``pfdcp`` is over its aim,
-because each run carries a second pump for the static current and the VCO's
-tuning input; both are recorded here as misses of the aim. The transistor
-runs of ``loop`` run side by side, so its wall time is about 25 minutes a
-corner.
+minute a corner, and the ``pfdcp`` deck prints no CPU time, so its 69 runs
+are given as the sum of their wall times on the loaded machine. Run by hand
+beside three other benches, ``loop`` took 45 minutes of CPU and 27.8
+minutes of wall time at slow, and ``blocks`` 15.5 minutes of CPU at slow.
+``blocks``, ``loop`` and ``pfdcp`` are over their aims, and are recorded
+here as misses of the aim. The close-spaced curves of ``blocks`` and
+``loop`` are now 8 runs of about 30 ns each, read from 24 ns after the start.
+``loop`` has two whole-PLL probes (40 and 49.5 ns) and the two 12-cycle runs
+(about 144 ns each), each after a 40 ns lead that lets the oscillator settle.
+``pfdcp`` carries a second pump and the VCO's tuning input in each run. The
+close-spaced curves and the transistor runs run two at a time, and the
+settling run runs beside the probes.
 
 Outside the sign-off, the crossings of section 9 were run by ``make
 crossings``.

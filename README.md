@@ -22,26 +22,26 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Band coverage, low end | at most 3.90 GHz | 3.808 GHz (fast) | `vco` bench, schematic | met |
 | Band coverage, high end | at least 4.10 GHz | 4.259 GHz (slow) | `vco` bench, schematic | met |
 | Least band overlap | at least 25 % | 91.0 % (slow) | `vco` bench, schematic | met |
-| Bandwidth | 1.5 to 3.0 MHz | 1.95 to 2.70 MHz (fast) | `blocks` bench, model | met |
-| Phase margin | at least 50 deg | 57.3 deg (slow) | `blocks` bench, model | met |
-| Lock time, band search included | at most 15 us | 12.04 us (slow) | `blocks` bench, model | met |
+| Bandwidth | 1.5 to 3.0 MHz | 2.11 (slow) to 2.60 MHz (fast) | `blocks` bench, model | met |
+| Phase margin | at least 50 deg | 57.9 deg (slow) | `blocks` bench, model | met |
+| Lock time, band search included | at most 15 us | 12.00 us (slow) | `blocks` bench, model | met |
 | Jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | | noise budget | not built yet |
-| Reference spur | at most -42 dBc | -84.5 dBc (fast) | `blocks` bench, schematic with Kvco | met |
+| Reference spur | at most -42 dBc | -83.9 dBc (tt) | `blocks` bench, schematic with Kvco | met |
 | Static phase error | at most 40 ps | 26.9 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples | at most 40 ps | 19.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
-| Lock, wander over the last 8 cycles | at most 10 ps | 0.048 ps (slow) | `loop` settling run, schematic | met |
-| Control voltage in lock | 0.35 to 0.80 V | 0.549 to 0.626 V | `loop` settling run, schematic | met |
+| Lock, wander over the last 8 cycles | at most 10 ps | 0.046 ps (slow) | `loop` settling run, schematic | met |
+| Control voltage in lock | 0.35 to 0.80 V | 0.529 to 0.626 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 15.3 % (tt) | `loop` bench, model and schematic | met |
+| Model against transistors | at most 20 % | 9.0 % (fast) | `loop` bench, model and schematic | met |
 | Power in lock, typical | at most 36 mW | 8.92 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, RTL and model | met |
 | Flow slack and routing | | | control logic through OpenROAD | not run yet |
 | Pump gain near lock over static current (project) | at least 0.9 | 0.913 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
+| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.62 MHz (fast) | `loop` probe, schematic | met |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 9.7 ps (slow) | `loop` transistor run, schematic | met |
 | Preset settling (project) | at most 250 ns | 144 ns (slow) | `blocks` bench, schematic | met |
-| Kickback ripple at the pump's output (project) | at most 2 mV | 1.26 mV (tt) | `loop` transistor run, schematic | met |
-| Whole PLL against the VCO sweep (project) | at most 2 MHz | 16.8 MHz (slow) | `loop` probe, schematic | missed, pending |
-| Drift of the unstepped transistor run (project) | at most 20 ps | 231 ps (tt) | `loop` transistor run, schematic | missed, pending |
-| Decoupling pole over bandwidth (project) | at least 50 | 46.0 (slow) | `blocks` bench, schematic and model | missed, pending |
+| Decoupling pole over bandwidth (project) | at least 50 | 58.3 (slow) | `blocks` bench, schematic and model | met |
+| Kickback ripple at the pump's output (project) | at most 2 mV | 1.39 mV (fast) | `loop` transistor run, schematic | met |
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
