@@ -82,9 +82,9 @@ xvar_nl   tune     gate_nl  tune     vss  sg13_lv_nmos w=16u   l=0.5u  ng=4 rfmo
 * The varactor channels inject the tank's 2f common mode into their
 * source-drain node. A local RC keeps it off the vctrl port, where only C2
 * would hold it. The pole sits far above the loop bandwidth, so the filter
-* stays second order. The channels add 0.3 to 0.4 pF to xdec_c, so 2 k put
-* the pole only 46 times above the bandwidth at ss; 1.6 k gives 57 times,
-* and the ripple at the port rises with the pole, from 1.3 to about 1.6 mV.
+* stays second order. The channels add 0.2 to 0.4 pF to xdec_c, so 2 k put
+* the pole only 46 times above the bandwidth at ss; 1.6 k gives 58 times,
+* and the ripple at the port, which rises with the pole, stays under 1.4 mV.
 
 xdec_r    vctrl    tune     vss      rppd     w=1u    l=6u                     $ 1.6 k, pole 50x the loop bandwidth at ss
 xdec_c    tune     vss      cap_cmim w=14u    l=14u                            $ 0.29 pF, small for the loop's node budget

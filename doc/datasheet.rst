@@ -222,7 +222,7 @@ zero net charge (``spur`` deck at the static phase error of that vctrl), read
 at 125 MHz with the largest Kvco of the corner. The decoupling pole is at
 least 50 times the bandwidth at every corner with the 1.6 kohm resistor.
 With 2 kohm it was 46 times at the slow corner, because the varactor
-channels add 0.3 to 0.4 pF to the decoupling capacitor.
+channels add 0.2 to 0.4 pF to the decoupling capacitor.
 
 The model's lock transient from reset release in the worst case at typical
 is shown below, beside the settling run.

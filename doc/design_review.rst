@@ -380,7 +380,7 @@ kept as a project row of the sign-off configuration.
      - kickback_ripple row of the ``loop`` bench and decoupling_pole row of
        the ``blocks`` bench, both met at every corner. The decoupling
        resistor went from 2 to 1.6 kohm, because the varactor channels add
-       0.3 to 0.4 pF to the decoupling capacitor and the pole lay only 46
+       0.2 to 0.4 pF to the decoupling capacitor and the pole lay only 46
        times above the bandwidth at ss.
    * - P7
      - With the pump gain repaired the crossover would reach 3.1 to

@@ -49,21 +49,19 @@ def simulate(name, folder, params=None, run_name=None, kind=None, extra=()):
     return log
 
 
-def simulate_side_by_side(name, jobs, kind=None, workers=2):
-    """Run one deck with several parameter sets, two ngspice at a time; logs by job name."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(spicerun.run_timed, deck(name), folder, params, job, includes(deck(name)))
-                   for job, (folder, params) in jobs.items()}
-        results = {job: future.result() for job, future in futures.items()}
-    _count(kind or name, sum(seconds for _, seconds in results.values()))
-    return {job: log for job, (log, _) in results.items()}
-
-
 def side_by_side(*calls, workers=2):
     """Run independent calls (function and arguments) in threads; their results in order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *args) for function, *args in calls]
         return [future.result() for future in futures]
+
+
+def simulate_side_by_side(name, jobs, kind=None, workers=2):
+    """Run one deck with several parameter sets, two ngspice at a time; logs by job name."""
+    results = side_by_side(*[(spicerun.run_timed, deck(name), folder, params, job, includes(deck(name)))
+                             for job, (folder, params) in jobs.items()], workers=workers)
+    _count(kind or name, sum(seconds for _, seconds in results))
+    return {job: log for job, (log, _) in zip(jobs, results)}
 
 
 def report_cpu():

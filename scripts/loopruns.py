@@ -98,6 +98,18 @@ def probe(folder, code, vstart, release=True, name="probe", kind="loop_tr"):
     return f_probe, float(q3[0])
 
 
+def lock_voltage(first, second, kvco):
+    """Control voltage of 4.0 GHz on the secant through two (vctrl, f) probes, or on kvco when they coincide."""
+    (v1, f1), (v2, f2) = first, second
+    values = (v1, f1, v2, f2, kvco)
+    if not all(np.isfinite(values)):
+        raise measure.MeasureError(f"probe points not finite: {values}")
+    slope = (f2 - f1) / (v2 - v1) if abs(v2 - v1) > 1e-3 else kvco
+    if slope <= 0:
+        raise measure.MeasureError(f"the probes give a tuning slope of {slope / 1e6:.1f} MHz/V")
+    return v2 - (f2 - TARGET) / slope
+
+
 def start_point(folder, code, vstart, kvco, kind="loop_tr"):
     """Hold level, lock level and first reference edge of the transistor runs.
 
@@ -113,10 +125,7 @@ def start_point(folder, code, vstart, kvco, kind="loop_tr"):
     v_hold = vstart - (f_first - TARGET) / kvco
     f_hold, first = probe(folder, code, v_hold, name="probe2", kind=kind)
     report("probe2_fvco_ghz", f_hold / 1e9)
-    slope = (f_hold - f_first) / (v_hold - vstart) if abs(v_hold - vstart) > 1e-3 else kvco
-    if slope <= 0:
-        raise measure.MeasureError(f"the probes give a tuning slope of {slope / 1e6:.1f} MHz/V")
-    v_zero = v_hold - (f_hold - TARGET) / slope
+    v_zero = lock_voltage((vstart, f_first), (v_hold, f_hold), kvco)
     report("vstart_tr_v", v_hold)
     report("vzero_tr_v", v_zero)
     report("release_delay_tr_ns", (first - LEAD) * 1e9)

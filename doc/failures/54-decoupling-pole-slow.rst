@@ -9,7 +9,7 @@ The pole of the tuning node's decoupling lay 46 times above the loop bandwidth a
 Cause
 -----
 
-The varactor channels add 0.3 to 0.4 pF to the 0.29 pF decoupling capacitor, and the wcs resistor corner raises the 2 kohm resistor by 9 %.
+The varactor channels add 0.2 to 0.4 pF to the 0.29 pF decoupling capacitor, and the wcs resistor corner raises the 2 kohm resistor by 9 %.
 
 Fix
 ---
