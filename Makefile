@@ -2,16 +2,18 @@
 # Makefile      sevtank characterisation, tests and sign-off
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER  ?= tt
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic signoff characterise plots plots-signoff loop-full crossings clean
+.PHONY: all test unit synth-logic logic layout layout-plot signoff characterise plots plots-signoff loop-full crossings clean
 
 all: characterise
 
-# known-answer tests, synthesis of the logic, then every sign-off configuration
-test: unit synth-logic signoff
+# known-answer tests, synthesis of the logic, the bank layout, then every sign-off configuration
+test: unit synth-logic layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +25,17 @@ synth-logic:
 
 logic:
 	$(PYTHON) tb/run_logic.py --dir build/logic
+
+# drawn capacitor bank
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl > build/layout/bank_magic.log 2>&1 \
+	    || { tail -20 build/layout/bank_magic.log; exit 1; }
+	grep "^bank:" build/layout/bank_magic.log
+	$(KLAYOUT_PYTHON) scripts/rhigh_marks.py build/layout/bank.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/bank.gds doc/plots/bank_layout.png
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -19,8 +19,6 @@ xpull_p   node_p   bit      vss      vss  sg13_lv_nmos w=4u  l=0.13u ng=2   $ a 
 xpull_n   node_n   bit      vss      vss  sg13_lv_nmos w=4u  l=0.13u ng=2   $ a third of the switch, sinks its charge
 xleak_p   node_p   vss      vss      rhigh w=0.5u l=36u                     $ 100 k, 6 ns settling, 4 % tank loss
 xleak_n   node_n   vss      vss      rhigh w=0.5u l=36u                     $ 100 k, 6 ns settling, 4 % tank loss
-cw_p      node_p   vss      1f                                              $ wire estimate
-cw_n      node_n   vss      1f                                              $ wire estimate
 
 .ends bank_unit
 
@@ -70,9 +68,5 @@ xb4_12    outp     outn     vss      b4       bank_unit
 xb4_13    outp     outn     vss      b4       bank_unit
 xb4_14    outp     outn     vss      b4       bank_unit
 xb4_15    outp     outn     vss      b4       bank_unit
-
-* routing across the array
-cw_outp   outp     vss      20f                                             $ wire estimate
-cw_outn   outn     vss      20f                                             $ wire estimate
 
 .ends bank
