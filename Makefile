@@ -33,6 +33,8 @@ layout:
 	    || { tail -20 build/layout/bank_magic.log; exit 1; }
 	grep "^bank:" build/layout/bank_magic.log
 	$(KLAYOUT_PYTHON) scripts/rhigh_marks.py build/layout/bank.gds
+	signoff extract signoff/bank.toml bank
+	$(PYTHON) scripts/bank_reduce.py build/extracted/bank.spice build/layout/bank_reduced.spice
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/bank.gds doc/plots/bank_layout.png
