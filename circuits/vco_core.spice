@@ -93,7 +93,7 @@ xdec_c    tune     vss      cap_cmim w=14u    l=14u                            $
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
 
-xfix      outp     outn     cap_cmim w=23.0u  l=23.0u                          $ 0.79 pF, 4.0 GHz between codes 14 and 15
+xfix      outp     outn     cap_cmim w=22.2u  l=22.2u                          $ 0.74 pF, re-centred for the extracted bank
 
 * ----------------------------------------------------------------------------
 * routing
