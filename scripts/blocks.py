@@ -1,7 +1,7 @@
 # ============================================================================
-# blocks.py      the vco, blocks and loop benches at one corner
+# blocks.py      the vco, blocks, noise and loop benches at one corner
 # ============================================================================
-"""The vco, blocks and loop benches of sevtank at one corner."""
+"""The vco, blocks, noise and loop benches of sevtank at one corner."""
 
 import argparse
 import os
@@ -18,6 +18,7 @@ import loopmodel                                         # noqa: E402
 import loopruns                                          # noqa: E402
 import measure                                           # noqa: E402
 import model                                             # noqa: E402
+import noiseruns                                         # noqa: E402
 import spicerun                                          # noqa: E402
 import vcoruns                                           # noqa: E402
 from benchrun import report                              # noqa: E402
@@ -192,8 +193,8 @@ def loop_bench(folder, vdd, full=False, cycles=70):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="the vco, blocks and loop benches at one corner")
-    parser.add_argument("bench", choices=("vco", "blocks", "loop"))
+    parser = argparse.ArgumentParser(description="the vco, blocks, noise and loop benches at one corner")
+    parser.add_argument("bench", choices=("vco", "blocks", "noise", "loop"))
     parser.add_argument("--full", action="store_true", help="loop: the settling run on transistors alone")
     parser.add_argument("--cycles", type=int, default=70, help="reference cycles of the --full run")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS), help="by hand only")
@@ -211,6 +212,8 @@ def main():
         vco_bench(folder, vdd)
     elif args.bench == "blocks":
         blocks_bench(folder, vdd)
+    elif args.bench == "noise":
+        noiseruns.noise_bench(folder, vdd)
     else:
         loop_bench(folder, vdd, args.full, args.cycles)
     benchrun.report_cpu()

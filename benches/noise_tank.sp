@@ -1,0 +1,95 @@
+* noise_tank.sp  device noise into the tank held at one point of the cycle
+* ============================================================================
+* noise_tank.sp   device noise into the tank held at one point of the cycle
+* ============================================================================
+
+.include header.spice
+.include cells.spice
+.include circuits/prescaler.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ============================================================================
+* Parameters
+* ============================================================================
+
+.param vctrl  = 0.616
+.param code   = 15
+.param vp     = 0.70
+.param vn     = 0.66
+.param rhold  = 1
+
+
+* KLU breaks the noise analysis
+.option sparse
+
+* ============================================================================
+* Supplies, enable, band code and bias
+* ============================================================================
+
+vsup     vdd      0        {vdd}
+vload    vddl     0        {vdd}
+ven      ens      0        {vdd}
+ren      ens      en       1k
+vrst     rsts     0        {vdd}
+rrst     rsts     rst      1k
+
+vb0      bs0      0        {vdd*(code - 2*floor(code/2))}
+vb1      bs1      0        {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2      bs2      0        {vdd*(floor(code/4) - 2*floor(code/8))}
+vb3      bs3      0        {vdd*(floor(code/8) - 2*floor(code/16))}
+vb4      bs4      0        {vdd*(floor(code/16) - 2*floor(code/32))}
+rb0      bs0      b0       1k
+rb1      bs1      b1       1k
+rb2      bs2      b2       1k
+rb3      bs3      b3       1k
+rb4      bs4      b4       1k
+
+xbias    vdd      0        en       i_cp     i_vco    i_cml    i_buf    bias
+xcp_load i_cp     i_cp     0        0        sg13_lv_nmos w=2.5u l=0.5u
+
+vtune    tunes    0        {vctrl}
+xrtune   tunes    vctrl    0        rppd     w=0.5u   l=192u
+xlpf     vctrl    czero    0        lpf
+cpump    vctrl    0        0.3p                  ; pump output at 8 GHz, estimate
+
+* ============================================================================
+* Core, bank and loads, tank held
+* ============================================================================
+* The coil is left out, because its 2.5 ohm would short the two held
+* voltages. Its loss is added to the budget as a parallel resistor. Both
+* tank nodes are held through rhold, so v(outp) and v(outn) are rhold times
+* the noise currents into each node.
+
+xcore    vdd      0        en       vctrl    i_vco    outp     outn     vco_core
+xbank    outp     outn     0        b0 b1 b2 b3 b4                    bank
+xdiv     vdd      0        i_cml    rst      outp     outn     q0 q1 q2 q3  prescaler
+xbuf     vdd      0        en       i_buf    outp     outn     clk_out  outbuf
+
+xspine   spine    clk_out  vddl     0        sg13g2_inv_16
+cwire    clk_out  0        20f
+cspine   spine    0        100f
+cq0      q0       0        10f
+cq1      q1       0        10f
+cq2      q2       0        10f
+cq3      q3       0        10f
+
+vhold_p  hold_p   0        dc {vp} ac 1
+vhold_n  hold_n   0        dc {vn}
+rhold_p  hold_p   outp     {rhold}
+rhold_n  hold_n   outn     {rhold}
+
+.control
+set filetype=ascii
+op
+let i_core = -i(vsup)
+noise v(outp) vhold_p dec 4 1k 10g 1
+setplot noise1
+write tank_outp.raw all
+noise v(outn) vhold_p dec 4 1k 10g 1
+setplot noise3
+write tank_outn.raw all
+echo "i_sup_ma = $&op1.i_core"
+rusage time
+.endc
+
+.end
