@@ -67,8 +67,8 @@ loop-full:
 	$(PYTHON) scripts/blocks.py loop --full --corner $(CORNER) --dir build/loop_full/$(CORNER) \
 	    | tee build/loop_full_$(CORNER).txt
 
-# shortest block benches at the corner crossings, outside sign-off
-crossings:
+# shortest block benches at the corner crossings on the extracted bank, outside sign-off
+crossings: layout
 	mkdir -p build/crossings
 	$(PYTHON) scripts/crossings.py --dir build/crossings | tee build/crossings/table.txt
 

@@ -58,9 +58,13 @@ def main():
     parser = argparse.ArgumentParser(description="block benches at the corner crossings")
     parser.add_argument("--dir", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bank", default="build/layout/bank_reduced.spice",
+                        help="the bank's extracted view (make layout)")
     args = parser.parse_args()
     if not spicerun.by_hand():
         sys.exit("crossings.py runs outside sign-off")
+    os.environ["SEVTANK_EXTRACTED"] = f"bank={args.bank}"
+    spicerun.extracted_views()
     folder = Path(args.dir)
     work = [(corner, deck, params, names) for corner in spicerun.CROSSINGS for deck, params, names in RUNS]
 

@@ -71,6 +71,18 @@ def _hand_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def extracted_views():
+    """Leaves that by-hand runs take from a layout, from SEVTANK_EXTRACTED ("bank=path,...")."""
+    views = {}
+    for item in filter(None, os.environ.get("SEVTANK_EXTRACTED", "").split(",")):
+        leaf, _, path = item.partition("=")
+        path = Path(path) if Path(path).is_absolute() else ROOT / path
+        if leaf not in LEAVES or not path.is_file():
+            raise SpiceError(f"SEVTANK_EXTRACTED: {item!r} names no leaf or no file")
+        views[leaf] = path
+    return views
+
+
 def prepare(folder):
     """Fill a run folder with header.spice, cells.spice and a link to circuits/."""
     folder = Path(folder)
@@ -79,8 +91,9 @@ def prepare(folder):
         (folder / name).unlink(missing_ok=True)
     if by_hand():
         (folder / "header.spice").write_text(_hand_header(corner_name()))
-        text = [(ROOT / "circuits" / f"{leaf}.spice").read_text()
-                for leaf in LEAVES if (ROOT / "circuits" / f"{leaf}.spice").exists()]
+        views = extracted_views()
+        text = [views.get(leaf, ROOT / "circuits" / f"{leaf}.spice").read_text()
+                for leaf in LEAVES if leaf in views or (ROOT / "circuits" / f"{leaf}.spice").exists()]
         (folder / "cells.spice").write_text("\n".join(text))
         _hand_init(folder)
     else:
