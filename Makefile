@@ -8,7 +8,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic layout layout-plot signoff characterise plots plots-signoff loop-full crossings clean
+.PHONY: all test unit synth-logic logic layout layout-plot area signoff characterise plots plots-signoff loop-full crossings clean
 
 all: characterise
 
@@ -38,6 +38,10 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/bank.gds doc/plots/bank_layout.png
+
+# area table of the datasheet, from the circuits and the drawn bank
+area: layout
+	$(PYTHON) scripts/area.py > doc/area_table.rst
 
 signoff:
 	@for config in $(CONFIGS); do \
