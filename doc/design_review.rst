@@ -392,3 +392,69 @@ kept as a project row of the sign-off configuration.
        C2 0.2 pF. The pump stays at 250 uA.
      - bandwidth_low, bandwidth_high and phase_margin rows (met, 1.95 to
        2.70 MHz, at least 57.3 degrees).
+
+6. Bank layout and noise budget
+===============================
+
+The drawing of the bank, its extraction and the first noise budget found
+the cases below. Each is kept as a row of the sign-off configurations or as
+a figure of the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - L1
+     - The kit's MOS generator straps every source and drain finger on
+       Metal2. In the 4-finger switch the straps put 3.3 fF between the
+       unit's two switch nodes, which bridges the two unit capacitors when
+       the bit is off. The first extracted bank read 302 fF at code 0 and a
+       mean step of 13.6 fF, against 158 fF and 16.4 fF on the schematic.
+     - serious
+     - The switch and pull-downs are drawn with their fingers on Metal1
+       alone and joined on Metal3 through single via stacks. Code 0 fell to
+       276 fF and the mean step rose to 14.4 fF.
+     - bank_step row of the bank's configuration (met, 0.82 to 1.01 %);
+       coverage rows on the extracted bank.
+   * - L2
+     - With the extracted bank and the 0.79 pF fixed capacitor the bands
+       moved down by 45 MHz at the low end and 153 MHz at the high end at
+       typical, and the chosen band kept only 32 mV of drift margin.
+     - serious
+     - The fixed capacitor went to 0.74 pF, which re-centres the bands on
+       4.0 GHz. The bank keeps its units, because a smaller step widens the
+       overlap.
+     - cover_low, cover_high, band_overlap, band_width and drift_window rows
+       of the ``vco`` bench on the extracted bank (met at every corner).
+   * - L3
+     - Magic's bank netlist holds 2399 capacitors under 0.1 fF on the
+       resistor chains and switch fingers, and a VCO run on it took 40 times
+       as long as on the schematic.
+     - serious
+     - The extracted view that the benches simulate merges resistor chains
+       and fingers as LVS does and lumps couplings under 0.1 fF to ground.
+       It keeps 902.6 of Magic's 936.3 fF and moves a 5 ns VCO run by
+       0.1 MHz.
+     - Known-answer tests of the reduction; the bench times of the
+       datasheet.
+   * - L4
+     - The pump's noise sits inside the loop bandwidth and dominates the
+       jitter at every corner. The reset pulse, which lets both currents
+       flow in every cycle, sets it.
+     - minor
+     - None needed against the 1.5 ps limit. A shorter reset pulse is the
+       first change if the jitter must fall.
+     - jitter row of the ``noise`` bench.
+   * - L5
+     - The VCO's flicker part rests on the mean of the tank nodes' impulse
+       sensitivity, where positive and negative halves largely cancel, so
+       its 1/f^3 corner is uncertain.
+     - minor
+     - Kicks at the tail node give the tail's own sensitivity, which the
+       budget reports beside the tank nodes' estimate.
+     - Tail sensitivity figures of the ``noise`` bench.
