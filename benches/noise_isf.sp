@@ -76,9 +76,10 @@ cq3      q3       0        10f
 * ============================================================================
 * Charge kicks
 * ============================================================================
-* kicks.spice holds ikick, a bench current source from ground into outp
-* whose PWL list of short pulses is written by scripts/noiseruns.py into
-* the run folder.
+* kicks.spice holds the bench current sources from ground, ikick into outp
+* and ikick_tail into the tail node (xvco.xcore.source), each a PWL list
+* written by scripts/noiseruns.py into the run folder: short pulses for the
+* kicked run, and a 50 uA step or nothing for the two pushing runs.
 
 .include kicks.spice
 
@@ -92,7 +93,7 @@ cq3      q3       0        10f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata isf.txt v(outp) v(outn)
+wrdata isf.txt v(outp) v(outn) v(xvco.xcore.source)
 echo "tstop = $&tstop"
 rusage time
 .endc

@@ -16,6 +16,7 @@
 .param code   = 15
 .param vp     = 0.70
 .param vn     = 0.66
+.param vs     = 0.25
 .param rhold  = 1
 
 
@@ -78,17 +79,24 @@ vhold_n  hold_n   0        dc {vn}
 rhold_p  hold_p   outp     {rhold}
 rhold_n  hold_n   outn     {rhold}
 
+* The tail node is open for the two tank analyses (1 Tohm adds 2e-32 A^2/Hz)
+* and held through 1 ohm for the third, where v(xcore.source) is 1 ohm
+* times the noise current into the tail node with the tank still held.
+vhold_s  hold_s   0        dc {vs}
+rhold_s  hold_s   xcore.source  1e12
+
 .control
 set filetype=ascii
-op
-let i_core = -i(vsup)
 noise v(outp) vhold_p dec 4 1k 10g 1
 setplot noise1
 write tank_outp.raw all
 noise v(outn) vhold_p dec 4 1k 10g 1
 setplot noise3
 write tank_outn.raw all
-echo "i_sup_ma = $&op1.i_core"
+alter rhold_s = 1
+noise v(xcore.source) vhold_p dec 4 1k 10g 1
+setplot noise5
+write tank_tail.raw all
 rusage time
 .endc
 

@@ -12,9 +12,10 @@ xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $
 xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
 * The tail drain kicks gate_t through Cgd while the oscillation builds up,
 * and the amplitude, and with it the frequency, follows gate_t back. The
-* filter is kept short (about 25 MHz with the diode and the tail gate), so
-* the kick has mostly gone 25 ns after the start. A capacitor here would
-* lower the corner and stretch the creep over tens of nanoseconds.
+* filter is kept short (a pole near 8 MHz with the diode and the tail gate,
+* as the mirrored noise in the noise bench shows it), so the kick has mostly
+* gone 25 ns after the start. A capacitor here would lower the pole and
+* stretch the creep further.
 xfilt_r   gate_f   gate_t   vss      rppd     w=1u    l=1.8u                   $ 500 ohm, isolates gate_t from xpass
 xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
 xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free

@@ -131,6 +131,42 @@ def free_running(isf_phases, sensitivity, bias_phases, sources, f):
     return result
 
 
+def tail_node(isf_phases, sensitivity, bias_phases, parts, f):
+    """One-sided phase noise (rad^2/Hz) at offsets f of the currents into the tail node, free-running.
+
+    The tail ISF repeats every half cycle, so sensitivity (rad/C) is given
+    at isf_phases in units of half a cycle. parts holds the white density
+    (A^2/Hz) near twice the oscillation frequency, one row per device and
+    one column per bias phase (cycles), and the whole density at each
+    offset, (device, bias phase, offset). The ISF's mean takes the noise at
+    the offset, flicker included, and the rest of the effective ISF the
+    noise near its harmonics.
+    """
+    f = _array(f, "offset frequencies", positive=True)
+    bias_phases = _phases(bias_phases, "bias phases", 2)
+    if len(parts) != 2:
+        raise MeasureError("tail: needs the white density near the harmonics and the density at the offsets")
+    try:
+        high, near = np.asarray(parts[0], dtype=float), np.asarray(parts[1], dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("tail: not arrays of numbers") from None
+    if high.ndim != 2 or high.shape[0] == 0 or high.shape[1] != bias_phases.size \
+            or near.shape != high.shape + (f.size,):
+        raise MeasureError("tail: one row a device and one column a bias phase, and one density an offset")
+    for part in (high, near):
+        if not np.all(np.isfinite(part)) or np.any(part < 0):
+            raise MeasureError("tail: densities must be finite and not negative")
+    grid = (np.arange(FINE_PHASES) + 0.5) / FINE_PHASES
+    slope = periodic(isf_phases, sensitivity, (2 * grid) % 1.0)
+
+    # linear in phase between the bias points, as the tank nodes take it
+    hats = np.array([np.interp(grid, bias_phases, row, period=1.0) for row in np.eye(bias_phases.size)]).T
+    effective = np.sqrt(high @ hats.T) * slope
+    ripple = np.sum(np.mean(effective**2, axis=1) - np.mean(effective, axis=1) ** 2)
+    mean = sum((slope @ np.sqrt(hats @ device) / grid.size) ** 2 for device in near)
+    return (ripple + mean) / (2 * np.pi * f) ** 2
+
+
 def across_tank(isf_phases, sensitivity, density, f):
     """One-sided phase noise (rad^2/Hz) of a stationary current density (A^2/Hz) between outp and outn."""
     f = _array(f, "offset frequencies", positive=True)
