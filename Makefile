@@ -8,7 +8,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic layout layout-plot area signoff characterise plots plots-signoff loop-full crossings clean
+.PHONY: all test unit synth-logic logic layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings clean
 
 all: characterise
 
@@ -26,13 +26,16 @@ synth-logic:
 logic:
 	$(PYTHON) tb/run_logic.py --dir build/logic
 
-# drawn capacitor bank
-layout:
+# drawn capacitor bank: the GDS, then its extraction, which refuses a layout
+# that does not match the schematic
+layout-gds:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl > build/layout/bank_magic.log 2>&1 \
 	    || { tail -20 build/layout/bank_magic.log; exit 1; }
 	grep "^bank:" build/layout/bank_magic.log
 	$(KLAYOUT_PYTHON) scripts/rhigh_marks.py build/layout/bank.gds
+
+layout: layout-gds
 	signoff extract signoff/bank.toml bank
 	$(PYTHON) scripts/bank_reduce.py build/extracted/bank.spice build/layout/bank_reduced.spice
 
@@ -64,6 +67,7 @@ plots:
 # plots from the last sign-off run
 plots-signoff:
 	$(PYTHON) scripts/plots.py build/signoff/sevtank/spec doc/plots
+	$(PYTHON) scripts/noise_plot.py build/signoff/sevtank/spec/noise/tt doc/plots/phase_noise.png
 
 # settling run with every block on transistors (hours of one core)
 loop-full:
