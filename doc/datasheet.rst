@@ -18,11 +18,13 @@ reference presets the filter, finds the band by counting the divider's phase
 against the reference, releases the loop and reports lock.
 
 Every figure below names its run and whether it comes from the schematic, the
-model or an extracted layout. No figure comes from an extracted layout yet,
-because no block is drawn. Schematic figures are simulated with the kit's
-models, junction areas from the device models and estimated wire loads in
-every leaf. Model figures come from the real-number model and the linear loop,
-with parameters from block runs of the same corner.
+model or an extracted layout. The capacitor bank is drawn, and every bench
+that holds it simulates its extracted netlist (capacitance only). The other
+blocks are schematics, simulated with the kit's models, junction areas from
+the device models and estimated wire loads in every leaf. Model figures come
+from the real-number model and the linear loop, with parameters from block
+runs of the same corner. Random jitter is an estimate from simulated
+sensitivities and device noise (section 5.4).
 
 2. Pins
 =======
@@ -90,9 +92,9 @@ lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
 vco_core     100 um NMOS and PMOS pairs, x60 tail mirror, two   3.45 mW
              AC-coupled varactor groups on a tuning node behind
-             1.6 kohm and 0.29 pF, 0.79 pF fixed MIM
+             1.6 kohm and 0.29 pF, 0.74 pF fixed MIM
 bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
-             pull-downs and 100 kohm to vss
+             pull-downs and 100 kohm to vss, drawn (4.1)
 coil         1.0 nH, 2.51 ohm (Q = 10 at 4.0 GHz), 40 fF a side 0
 cml_div2     two CML latches, clock AC-coupled from the tank    2.04 mW
 cml2cmos     AC-coupled self-biased inverters                   (prescaler)
@@ -104,7 +106,7 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
 ============ ================================================== ===========
 
 The whole PLL draws 8.92 mW in lock at typical (``loop`` bench, transistor
-run, spine driver excluded), 6.89 mW at slow and 11.42 mW at fast. The
+run, spine driver excluded), 6.90 mW at slow and 11.41 mW at fast. The
 control logic synthesises to 1190 sg13g2_stdcell cells and 17,873 um2 at the
 typical corner (``make synth-logic``), before placement.
 
@@ -112,7 +114,7 @@ typical corner (``make synth-logic``), before placement.
 =================
 
 The tank is a 1.0 nH coil model (Q of 10 at 4.0 GHz, 40 fF at each end), a
-fixed 0.79 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
+fixed 0.74 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
 the bank. The bank's unit is two 42 fF MIM capacitors with a 12 um switch,
 and bit k is 2^k repeated units. The two varactor groups have gate biases
 0.2 V apart, each a reference plus the Vgs of a replica device, so the C-V
@@ -121,27 +123,108 @@ window. Every VCO run loads the tank with the prescaler (counter held in
 reset) and the output buffer into its real load, and feeds vctrl through the
 filter from a 100 kohm source.
 
-The band figures at each corner are given in the following table, from the
-``vco`` bench of the sign-off run (all 32 codes stepped inside one transient
-at 0.35, 0.575 and 0.80 V; trap with a 5 ps maximum step) and, for Kvco, the
-``blocks`` bench (close-spaced curves of the bands near 4.0 GHz, Kvco as the
-local slope at the 4.0 GHz point). All are schematic figures.
+4.1 Bank layout
+---------------
+
+The bank is drawn by a Magic script (``layout/bank.tcl``, ``make layout``)
+from the kit's cap_cmim, sg13_lv_nmos and rhigh generators. Its 31 units sit
+in 8 rows of 4 at a pitch of 15.0 um by 16.3 um, with bit 4 in the lowest
+four rows and the single unit of bit 0 in the top row. The outp strips on
+TopMetal1 rise from the lowest capacitor to a bus above the array, and the
+outn strips fall from the highest to a bus the same distance below it, so
+every unit sees the same wire on both sides. The switch and pull-down
+fingers stay on Metal1 and are joined on Metal3, because the generator's
+Metal2 straps put 3.3 fF between the two switch nodes of a unit. Each
+100 kohm leak resistor is four 9 um rhigh segments in series. Every port is
+labelled on metal in the top cell. The layout is shown below (from the GDS by
+``make layout-plot``).
+
+.. image:: plots/bank_layout.png
+
+The bank's own sign-off configuration runs Magic's DRC, LVS against the
+schematic and the ``bank_ac`` bench on the extracted netlist, which reads the
+differential capacitance between outp and outn at 4.0 GHz at every code
+with the bank's nodes at the tank's common mode. The results are given in the
+following table (``signoff run signoff/bank.toml``, extracted layout).
 
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Coverage, low end (GHz)          3.694     3.565     3.808
-Coverage, high end (GHz)         4.352     4.259     4.423
-Least overlap of adjacent bands  112.3 %   91.0 %    116.0 %
-Least band width (steps)         2.13      1.91      2.23
-Bands reaching 4.0 GHz           14, 15    9, 10     20, 21
-Kvco at 4.0 GHz (MHz/V)          92.3,     106.4,    98.1,
-                                 108.9     96.1      95.6
-vctrl at 4.0 GHz (V)             0.414,    0.436,    0.529,
-                                 0.600     0.626     0.711
-Drift margin, band kept at the   89        205       121
+Capacitance at code 0 (fF)       276.4     287.7     266.8
+Capacitance at code 31 (fF)      723.6     788.2     658.4
+Mean code step (fF)              14.42     16.15     12.63
+Largest step error (% of mean)   0.90      0.82      1.01
+================================ ========= ========= =========
+
+DRC reports no errors, LVS matches, and the bank measures 64.8 um by
+138.4 um (8968 um2). The schematic without wire estimates reads 158 fF at
+code 0 and a mean step of 16.4 fF at typical. The layout adds the switches'
+drain and wiring capacitance to every unit, which raises code 0 by 118 fF
+and takes 12 % off the step.
+
+Magic's netlist holds 2399 couplings under 0.1 fF, which make a VCO run 40
+times slower than on the schematic. The extracted view that the benches
+simulate (``scripts/bank_reduce.py``) merges the resistor chains and the
+switch fingers as LVS does and lumps the couplings under 0.1 fF to ground,
+half at each end. It keeps 902.6 of Magic's 936.3 fF, and a 5 ns VCO run
+on it read 3.9048 GHz against 3.9049 GHz on Magic's netlist.
+
+4.2 Bands
+---------
+
+The main sign-off configuration gives the bank its layout, so every bench
+that holds the bank (``vco``, ``blocks``, ``loop`` and ``noise``) simulates
+the extracted view, and the other blocks are schematics with their estimated
+wire loads. The band figures at each corner are given in the following table,
+from the ``vco`` bench of the sign-off run (all 32 codes stepped inside one
+transient at 0.35, 0.575 and 0.80 V; trap with a 5 ps maximum step) and, for
+Kvco, the ``blocks`` bench (close-spaced curves of the bands near 4.0 GHz,
+Kvco as the local slope at the 4.0 GHz point).
+
+================================ ========= ========= =========
+Figure                           tt        slow      fast
+================================ ========= ========= =========
+Coverage, low end (GHz)          3.702     3.578     3.810
+Coverage, high end (GHz)         4.278     4.195     4.342
+Least overlap of adjacent bands  137.8 %   112.7 %   151.1 %
+Least band width (steps)         2.40      2.14      2.57
+Bands reaching 4.0 GHz           13, 14    7, 8      18, 19
+Kvco at 4.0 GHz (MHz/V)          108.7,    106.4,    75.4,
+                                 97.8      118.3     100.2
+vctrl at 4.0 GHz (V)             0.507,    0.370,    0.420,
+                                 0.674     0.549     0.579
+Drift margin, band kept at the   183       137       73
 other temperature extreme (mV)
 ================================ ========= ========= =========
+
+With the 0.79 pF fixed capacitor of the schematic design, the extracted bank
+moved the bands down by 45 MHz at the low end and 153 MHz at the high end at
+typical, and the chosen band kept only 32 mV of drift margin (``vco`` bench,
+``signoff sim`` at tt). The fixed capacitor was therefore reduced to
+0.74 pF, which re-centres the bands. How far each figure moved from the
+schematic sign-off run of the previous design (0.79 pF, bank with wire
+estimates) is given in the following table.
+
+================================ ================= ================= =================
+Figure                           tt                slow              fast
+================================ ================= ================= =================
+Coverage, low end (GHz)          3.694 to 3.702    3.565 to 3.578    3.808 to 3.810
+Coverage, high end (GHz)         4.352 to 4.278    4.259 to 4.195    4.423 to 4.342
+Least overlap (%)                112.3 to 137.8    91.0 to 112.7     116.0 to 151.1
+Least band width (steps)         2.13 to 2.40      1.91 to 2.14      2.23 to 2.57
+Chosen band                      15 to 13          10 to 8           20 to 19
+vctrl at 4.0 GHz, chosen band    0.600 to 0.507    0.626 to 0.549    0.529 to 0.579
+(V)
+Kvco, chosen band (MHz/V)        108.9 to 108.7    96.1 to 118.3     98.1 to 100.2
+Drift margin (mV)                89 to 183         205 to 137        121 to 73
+================================ ================= ================= =================
+
+The bank's wiring and drain capacitance shrink its step by 12 %, so the
+range narrows by 77 to 83 MHz while every band overlaps its neighbour more.
+The fixed capacitor sets where the range sits, and at 0.74 pF the high end
+keeps 95 MHz of margin at slow and the low end 90 MHz at fast. The
+downstream rows (bandwidth, margin, lock time and the loop's transistor
+runs) are given in section 8 from the same sign-off run.
 
 The tuning curves at typical are shown below.
 
@@ -186,8 +269,8 @@ ammeters in the output switches a scratch run read 4 to 5 % less than the
 corrected bench on an earlier pump.
 
 The vctrl node is measured in each ``blocks`` run by an AC run at 3 MHz
-(``vctrl_node`` deck): the pump side holds C2 and 0.21 to 0.28 pF of the
-pump, and the VCO side 0.48 to 0.72 pF behind the 1.42 to 1.77 kohm
+(``vctrl_node`` deck): the pump side holds C2 and 0.21 to 0.27 pF of the
+pump, and the VCO side 0.49 to 0.73 pF behind the 1.42 to 1.77 kohm
 decoupling resistor. The model and the linear loop take these values at the
 vctrl of each band.
 
@@ -202,14 +285,14 @@ is given beside it.
 ================================= ============= ============= =============
 Figure                            tt            slow          fast
 ================================= ============= ============= =============
-Bandwidth (MHz), by band          2.14 (14),    2.24 (9),     2.60 (20),
-                                  2.60 (15)     2.11 (10)     2.55 (21)
-Phase margin (deg), least         59.0          57.9          58.5
-Closed-loop -3 dB (MHz), range    3.60 to 4.42  3.51 to 3.84  4.24 to 4.42
-Decoupling pole over bandwidth,   65.3          58.3          67.5
+Bandwidth (MHz), by band          2.56 (13),    2.17 (7),     1.98 (18),
+                                  2.33 (14)     2.54 (8)      2.68 (19)
+Phase margin (deg), least         58.2          57.5          59.2
+Closed-loop -3 dB (MHz), range    3.88 to 4.39  3.71 to 4.38  3.25 to 4.55
+Decoupling pole over bandwidth,   62.2          56.8          73.5
 least
-Lock time, worst of 32 (us)       11.70         12.00         11.49
-Reference spur (dBc)              -83.9         -89.0         -85.1
+Lock time, worst of 32 (us)       11.67         12.06         11.48
+Reference spur (dBc)              -87.4         -87.3         -84.8
 Model assertions fired            0             0             0
 ================================= ============= ============= =============
 
@@ -254,23 +337,23 @@ The loop figures at each corner are given in the following table, from the
 ==================================== ========= ========= =========
 Figure                               tt        slow      fast
 ==================================== ========= ========= =========
-Band, start vctrl (V)                15, 0.600 10, 0.626 20, 0.529
-Settling run: wander over the last   0.030     0.046     0.018
+Band, start vctrl (V)                13, 0.507 8, 0.549  19, 0.579
+Settling run: wander over the last   0.027     0.042     0.021
 8 cycles (ps)
-Settling run: time to stay within    0.56      0.43      0.46
+Settling run: time to stay within    0.57      0.42      0.48
 10 ps of the final offset (us)
-Settling run: vctrl in lock (V)      0.600     0.626     0.529
-Probe against the VCO sweep (MHz)    +0.38     +0.07     -0.62
+Settling run: vctrl in lock (V)      0.507     0.550     0.580
+Probe against the VCO sweep (MHz)    +0.25     -0.13     +0.31
 Transistor run: count error          0         0         0
 Transistor run: correction sign      +1        +1        +1
-Transistor run: first offset (ps)    -1.06     -0.99     -1.22
-Transistor run: drift of the         5.6       9.7       1.2
+Transistor run: first offset (ps)    -1.06     -0.98     -1.19
+Transistor run: drift of the         8.0       14.5      0.4
 unstepped run, last 10 cycles (ps)
-Transistor run: kickback ripple at   1.14      0.67      1.39
+Transistor run: kickback ripple at   1.01      0.71      1.51
 the pump's output (mV)
-Transistor run: power (mW)           8.92      6.89      11.42
-Step response peak, mid-cycle (mV)   25.2      22.2      27.7
-Model against transistors (%)        9.0       7.5       9.0
+Transistor run: power (mW)           8.92      6.90      11.41
+Step response peak, mid-cycle (mV)   24.8      22.2      27.9
+Model against transistors (%)        10.9      9.8       8.2
 ==================================== ========= ========= =========
 
 The model is compared with the transistors on the stepped run less the
@@ -278,13 +361,350 @@ plain run, read at the middle of each of the 8 reference cycles after the
 step, between pump pulses. Every edge of the stepped run comes 50 ps early,
 so the difference of the two waveforms also holds each cycle's switching
 spike shifted by 50 ps, which the model's matched pump does not have. Read
-point by point the difference is 59 to 86 %, all of it in those spikes.
+point by point the difference is 64 to 85 %, all of it in those spikes.
 
 The first offset of the unstepped run is within about 1 ps of the aligned
 state at every corner. A loop run started aligned still drifts toward the
 loop's own static phase error, which is set by the pump's mismatch and by
 the edges at the PFD's inputs, so q3's buffer is sized to give an edge like
 the reference's.
+
+5.4 Random jitter
+-----------------
+
+Random jitter is an estimate from simulated sensitivities and device noise
+densities. ngspice has no periodic noise analysis and its devices are silent
+in transient, so no run of this section holds noise, and the jitter of a
+noiseless run is never read as random jitter. The figure is the rms phase
+noise at the output from 10 kHz to 62.5 MHz, summed over every source after
+the linear loop of section 5.2 has shaped it, and converted to time at the
+oscillation frequency. All inputs are runs of one corner on the schematic,
+with the bank's reduced extracted netlist as sign-off uses it, and the
+combination is the model.
+
+The ``noise`` bench measures what it needs at its own corner, as the
+``blocks`` bench does: the close-spaced tuning curves of the bands near
+4.0 GHz inside the control window, the chosen band's Kvco and vctrl at
+4.0 GHz, the pump gain and the reset pulse (``pfdcp`` deck), the vctrl node
+(``vctrl_node`` deck), the filter (``lpf_ac`` deck) and the divider delay
+(chain run). It then runs the three noise decks below. The band and its
+vctrl are those that the loop's calibration chooses, because the curves come
+from the same runs.
+
+5.4.1 VCO phase noise
+~~~~~~~~~~~~~~~~~~~~~
+
+The VCO's impulse sensitivity function (ISF) comes from one transient of the
+VCO on its real loads (``noise_isf`` deck): the prescaler with its counter
+held in reset, the output buffer into inv_16 and 20 fF, and vctrl fed
+through the loop filter from 100 kohm at the chosen band's 4.0 GHz value.
+The run uses trap with a maximum step of T/200 (1.25 ps). From 5 ns on, two
+bench current sources drive 36 trapezoid pulses of 15 fC or 30 fC (about
+1 % and 2 % of q_max), 8 cycles apart, as listed in the following table.
+
+============ ====== ========== ==========================================
+Kicks        Into   Charge     Phases
+============ ====== ========== ==========================================
+0 to 19      outp   15 fC      0 to 0.95 of a cycle in steps of 1/20
+20 to 23     outp   30 fC      those of kicks 0, 5, 10 and 15
+24 to 33     tail   15 fC      0, 0.15, 0.2, 0.35, 0.4, 0.55, 0.6, 0.75,
+                               0.8 and 0.95 of a cycle
+34, 35       tail   30 fC      half a cycle after kicks 24 and 29
+============ ====== ========== ==========================================
+
+The tail is the common source of the NMOS pair (``xcore.source``), where the
+tail current enters the core. The pair steers that current into each tank
+node in turn, so the tail's ISF repeats every half cycle, and the tail
+phases are staggered to fall on 10 different twentieths of a half cycle.
+The larger kicks check that the response is linear, and at the tail they
+also check the half-cycle symmetry. The phases are planned on a 250 ps
+period, and because the oscillator runs a few MHz away from 4.0 GHz, the
+measured phases slip by about 0.01 cycle from one kick to the next.
+
+The rising zero crossings of v(outp) - v(outn) are fitted as one drift (a
+Legendre series of degree 8 in the cycle count, which takes up the creep
+after the start) plus one step after each kick. The 6 crossings after each
+kick are left out of the fit while the amplitude recovers. A later crossing
+is a phase delay, and the phase step per unit charge is the ISF over q_max.
+q_max is only a scale here (twice the coil's resonant capacitance times the
+single-ended amplitude), because it cancels in the phase noise. The fit's
+residual gives the covariance of the steps, and from it the standard error
+of the tail ISF's mean. The linearity figure compares each larger kick with
+the smaller kicks' ISF interpolated to its phase.
+
+The device noise comes from ``.noise`` at 10 points of one unkicked cycle of
+the same run (``noise_tank`` deck). The core, the bank, the prescaler and
+buffer inputs and the bias block are biased with both tank nodes held
+through 1 ohm at the voltages of that phase. The coil is left out of this
+deck, because its 2.51 ohm would short the two held voltages, and its loss
+is added as the parallel resistor R_s (1 + Q^2) across the tank. Two noise
+analyses give each device's contribution to v(outp) and to v(outn), which
+are 1 ohm times its noise current into each node. Each device's white
+density is read at 4.0 GHz, and its flicker coefficient (density times
+frequency) from its flicker parts at 1 kHz.
+
+A third analysis holds the tail node as well, through 1 ohm at its voltage
+of that phase, and reads v(xcore.source). The kicks measure what the tail
+node's own capacitance and the pair do with a charge put into that node, so
+the noise to weigh with the tail ISF is the current that the tail path
+drives into the node when it is held, not what is left of it after the tail
+capacitor and the pair.
+
+The free-running phase noise follows Hajimiri and Lee, with each device's
+density over the cycle as its noise modulation. For a device whose current
+reaches one tank node,
+
+    L(df) = [ mean(G^2 S_w) + mean(G sqrt(K))^2 / df ] / (2 q_max^2 (2 pi df)^2)
+
+where G is the ISF of that node at the phase, S_w the white density and K
+the flicker coefficient at that phase, and the means run over one cycle.
+The white term is the rms of the effective ISF and the flicker term its
+mean (dc value). outn takes the ISF of outp half a cycle later. A device
+that reaches both nodes adds its two node terms, and because ``.noise``
+gives no sign, the two are taken with the relative sign that gives the
+larger result. The device terms add as powers.
+
+The tail path (the tail, its diode, the enable and filter parts at its gate
+and the bias block) enters through the tail ISF G_t instead,
+
+    L(df) = [ mean(G_t^2 S_2f) - mean(G_t sqrt(S_2f))^2 + mean(G_t sqrt(S(df)))^2 ]
+            / (2 q_max^2 (2 pi df)^2)
+
+where S_2f is the white density at 8.0 GHz, near the tail ISF's first
+harmonic, and S(df) the whole density at the offset, flicker included.
+The mean of the effective ISF takes the noise at the offset and the rest of
+it the noise near the harmonics. At typical the two densities
+differ by 29 dB, because the 60 times mirror carries the noise of the
+diode, the enable pass gate and the bias block's output mirror up to the
+pole at the tail gate (about 8 MHz).
+
+5.4.2 Pump and filter
+~~~~~~~~~~~~~~~~~~~~~
+
+The pump's output noise current comes from ``.noise`` with up and dn held
+high and upb and dnb low through 50 ohm, vctrl held through 1 ohm at the
+chosen band's 4.0 GHz value and czero held at the same voltage
+(``noise_pump`` deck, bias block included). In lock both currents flow only
+for the PFD's reset pulse, and one flows for the static phase error. The
+white density is weighted by the fraction of the 8 ns cycle taken by the
+reset pulse and the magnitude of the static phase error, and the flicker
+part by the square of that fraction. Counting the static phase error at the
+density of both sides is an upper bound. R1's thermal noise,
+4kT R1 at the corner's temperature, drives vctrl through C1 as a current
+source.
+
+5.4.3 Loop shaping
+~~~~~~~~~~~~~~~~~~
+
+The sources are shaped by the open-loop gain L of section 5.2 (pump gain
+near lock, R1, C1, the pump side of the vctrl node with C2, the VCO's
+decoupling resistor and capacitance, Kvco of the chosen band, N = 32 and the
+divider delay), as given in the following table.
+
+=========================== ==========================================
+Source                      Transfer to the output phase
+=========================== ==========================================
+VCO devices and coil loss   1 / (1 + L)
+Pump current noise          N L / (1 + L) x 2 pi / Icp
+R1                          the same, for 4kT R1 / abs(R1 + 1/(s C1))^2
+=========================== ==========================================
+
+5.4.4 Results
+~~~~~~~~~~~~~
+
+The figures of the ``noise`` bench at each corner are given in the
+following table, from the sign-off run (model from schematic runs with the
+bank's extracted view). A share is that source's part of the jitter
+variance.
+
+================================ ========= ========= =========
+Figure                           tt        slow      fast
+================================ ========= ========= =========
+Band, vctrl (V)                  13, 0.507 8, 0.549  19, 0.579
+Kvco (MHz/V)                     108.7     118.3     100.2
+Bandwidth (MHz)                  2.56      2.54      2.68
+Kicked run frequency (GHz)       4.0056    4.0053    4.0055
+Fit residual (fs)                0.59      2.12      0.78
+ISF of outp, rms                 0.363     0.332     0.396
+ISF of outp, mean                0.038     0.013     0.050
+ISF of the tail, rms             0.185     0.115     0.268
+ISF of the tail, mean (kicks)    0.141     0.067     0.217
+Tail mean, standard error        0.0061    0.0187    0.0089
+Pushing over the kicks' mean     1.62      1.51      1.59
+Shift of the outp mean with      0.0091    0.0201    -0.0020
+5 crossings left out
+Shift of the tail mean           0.0043    0.0062    0.0002
+Linearity of outp, 30 fC over    1.051     1.092     1.015
+15 fC
+Linearity and symmetry of the    0.906     0.707     1.003
+tail, 30 fC over 15 fC
+Pump on time per cycle (%)       4.12      5.78      2.99
+VCO free-running at 1 MHz        -101.9    -108.2    -99.0
+(dBc/Hz)
+VCO 1/f^3 corner (kHz)           526       367       632
+Closed loop at 1 MHz (dBc/Hz)    -107.2    -107.5    -106.3
+Share: pump (%)                  48.3      84.0      22.8
+Share: pump bias (%)             0.35      0.81      0.05
+Share: R1 (%)                    1.65      2.86      0.81
+Share: VCO tail path (%)         48.4      10.6      75.4
+Share: VCO pairs (%)             0.92      1.10      0.73
+Share: coil loss (%)             0.26      0.44      0.15
+Share: bank, varactor network,   0.12      0.20      0.07
+prescaler and buffer inputs (%)
+Random jitter, 10 kHz to         0.489     0.493     0.528
+62.5 MHz (ps rms)
+================================ ========= ========= =========
+
+The pump and the VCO's tail path share the variance at typical, the pump
+dominates at slow, where its reset pulse is longest, and the tail path at
+fast, where the tail ISF's mean and the pushing are largest. The pump's
+noise sits inside the loop bandwidth, where the loop passes it N times over.
+The worst corner is fast, at 0.528 ps against the limit of 1.5 ps and the
+stretch goal of 1.2 ps. The phase noise by source at typical is shown below.
+
+.. image:: plots/phase_noise.png
+
+5.4.5 Tail path
+~~~~~~~~~~~~~~~
+
+The tail path is estimated twice at every corner, from the tail ISF and
+from its currents into the held tank nodes, as compared in the following
+table (sign-off run). Only the first enters the jitter figure.
+
+==================================== ========= ========= =========
+Tail path                            tt        slow      fast
+==================================== ========= ========= =========
+Free-running at 1 MHz, tail ISF      -102.0    -108.6    -99.0
+with the pushing (dBc/Hz)
+The same, tank nodes (dBc/Hz)        -108.3    -112.5    -106.1
+1/f^3 corner, tail ISF (kHz)         543       432       641
+1/f^3 corner, tank nodes (kHz)       101700    49100     132300
+Share, tail ISF (%)                  48.4      10.6      75.4
+Share, tank nodes (%)                14.8      3.8       30.8
+Jitter, tail ISF (ps rms)            0.489     0.493     0.528
+Jitter, tank nodes (ps rms)          0.380     0.475     0.315
+==================================== ========= ========= =========
+
+The budget uses the tail ISF. The tail path's noise matters at low offsets,
+where the 60 times mirror carries the diode's and the bias block's noise
+and the tail's own flicker into the core. A slow change of the tail current
+changes the swing and the tank's common mode, which the varactors and the
+pair's capacitances turn into frequency. That is the VCO's frequency
+pushing by its tail current, and the tail ISF's mean measures the part of
+it that settles between kicks in the running oscillator, with its sign and
+with the tail capacitor in place. The held tank nodes cannot move, so the
+tank-node estimate sees none of this path. It sees only the part of the
+tail current that the pair passes on at each frozen phase, with a sign that
+``.noise`` does not give, and it reads the white density at 4.0 GHz, where
+the pole at the tail gate has removed the mirrored bias noise.
+
+Most of the tail path's phase noise is the mirrored white noise at the
+offset, which the ISF's mean takes, so its 1/f^3 corner of 0.4 to 0.6 MHz
+lies far below the 50 to 130 MHz of the tank-node estimate, whose in-band
+part is all flicker. At slow the tail check reads 0.71 and the mean's
+standard error is 28 % of the mean, so the tail figure is least certain
+there, where it holds 11 % of the variance.
+
+Part of the tail's response is slower than the 8 cycles between kicks, and
+the drift fit takes it up, so the tail ISF's mean reads low. The bench
+therefore measures the VCO's frequency pushing by its tail current as well.
+Two copies of the kicked run's deck without kicks, at a maximum step of 5 ps
+and side by side, run for 64 ns, one with a steady 50 uA into the tail node
+from 20 ns on and one without, which gives the drift to take off. The
+frequency step is read 14 to 24 ns and 24 to 44 ns after the current starts,
+and the larger of the two, turned into a mean sensitivity (2 pi times the
+step over the current), replaces the tail ISF's mean wherever it is larger.
+The rest of the tail ISF is kept. The pushing is measured only at dc, so
+above the slow part's corner the budget overstates the tail path's noise.
+The figures are given in the following table (sign-off run).
+
+==================================== ========= ========= =========
+Pushing by 50 uA into the tail       tt        slow      fast
+==================================== ========= ========= =========
+From the kicks' mean (kHz)           744       431       1006
+Measured, 14 to 24 ns after (kHz)    1162      611       1565
+Measured, 24 to 44 ns after (kHz)    1209      650       1600
+Before the step (kHz)                0         0         0
+Jitter with the kicks' mean alone    0.408     0.478     0.388
+(ps rms, by hand)
+Jitter with the pushing (ps rms)     0.489     0.493     0.528
+==================================== ========= ========= =========
+
+The kicks' mean holds 62 to 66 % of the pushing, and the frequency is still
+moving 24 ns after the step, by 2 to 6 % more over the next 20 ns. The
+jitter with the kicks' mean alone comes from the same bench run by hand
+before the pushing runs were added, on the same design.
+
+5.4.6 Not in the estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following are left out of the figure or only bounded.
+
+- The divider's and the PFD's edge noise. Both are switching circuits, and
+  ``.noise`` at a static operating point shows nothing of their edge
+  jitter. The reference's own noise and supply noise are outside the IP's
+  devices.
+- The noise that the output buffer and the spine driver add to the clk_out
+  edges after the tank. Their inputs load the tank and are counted there.
+- The sign between a device's two node currents, which ``.noise`` does not
+  give. The larger of the two choices is taken, which is an upper bound for
+  each device. The tail path does not need it.
+- The roll-off over offset of the slow part of the tail's response
+  (section 5.4.5). The pushing measured at dc stands in at every offset,
+  which is an upper bound above its corner.
+- The frequency noise of the varactor bias network at low offsets (the four
+  10 kohm gate resistors and the decoupling resistor). A hand estimate from
+  4kT of the gate resistors and Kvco gives about 0.03 ps outside the loop
+  bandwidth.
+- Response tails longer than the 8 cycles between kicks. Part of a slow
+  recovery is taken up by the drift fit rather than by the step. A kick's
+  crossing error falls by about 0.6 a cycle at typical, but by only about
+  0.75 at slow, where it is still 6 fs at the sixth crossing and the fit
+  residual is 2.1 fs. The rms of the outp ISF is well defined at every
+  corner, and its mean is not. With one crossing fewer left out it moves
+  by 0.009 of its 0.038 at typical and by 0.020 of its 0.013 at slow. The
+  flicker of the pairs, the bank and the loads rests on that mean, and it
+  is small at every corner. The standard error of the tail ISF's mean takes
+  the residual as independent from crossing to crossing, so at slow, where
+  the residual is mostly unsettled recovery, the real uncertainty is
+  larger.
+
+5.4.7 Bench cost
+~~~~~~~~~~~~~~~~
+
+The CPU time of the ``noise`` bench at each corner, from the resource use
+of each ngspice run in the sign-off run, is given in the following table.
+Only the kicked transient runs at 1.25 ps, and every other transient runs at
+5 ps or coarser. The kicked run goes beside the pump, vctrl node and chain
+runs, and the close-spaced runs, the device noise runs and the two pushing
+runs go two at a time.
+
+==================================== ======== ======== ========
+Run                                  tt       slow     fast
+==================================== ======== ======== ========
+Preset sweep (s)                     93       83       135
+Close-spaced curves, 6 runs (s)      355      354      330
+Pump, vctrl node, filter (s)         62       54       90
+Chain run (s)                        91       72       101
+Kicked transient (s)                 535      534      532
+Device noise, 11 runs (s)            120      104      102
+Pushing, 2 runs (s)                  156      143      253
+All ngspice runs (s)                 1413     1343     1543
+Simulated transient (ns)             573      573      573
+Of it the kicked run (ns)            79.5     79.5     79.5
+==================================== ======== ======== ========
+
+The bench takes 22 to 26 minutes of one core a corner in the sign-off run,
+above the aim of 15, and is recorded as a miss of the aim. The sign-off run
+shared the machine's 8 cores with up to 12 ngspice processes, and the same
+bench without the pushing runs took 19 to 23 minutes by hand. The 12 tail
+kicks take 24 ns of the kicked run, and the pushing runs about 2.5 minutes.
+The close-spaced runs at 0 V and at the supply are not run, because no
+band's 4.0 GHz point is read from them. The kicks are not spaced closer,
+because 8 cycles are already short of the recovery at slow (section
+5.4.6). About half of the CPU time is the close-spaced curves, the pump and
+the chain run, which the noise bench measures itself because benches share
+no results.
 
 6. Control logic
 ================
@@ -410,21 +830,21 @@ frequency.
 
 The model's parameters for the chosen band at each corner are given in the
 following table, from the ``blocks`` bench of the sign-off run (schematic
-block runs).
+block runs with the bank's extracted view).
 
 ======================================= ========= ========= =========
 Parameter                               tt        slow      fast
 ======================================= ========= ========= =========
-Band                                    15        10        20
-i_up, i_dn: pump gain near lock (uA)    253.7     206.4     315.0
+Band                                    13        8         19
+i_up, i_dn: pump gain near lock (uA)    253.1     207.7     316.6
 t_reset: PFD reset pulse (ps)           324       456       236
 r1 (kohm), c1 (pF)                      20.62,    23.13,    18.39,
                                         21.02     23.12     18.92
-c_node: C2 and pump at 3 MHz (pF)       0.449     0.525     0.412
-r_dec (kohm), c_dec (pF)                1.58,     1.76,     1.43,
-                                        0.543     0.519     0.635
+c_node: C2 and pump at 3 MHz (pF)       0.438     0.483     0.414
+r_dec (kohm), c_dec (pF)                1.59,     1.76,     1.42,
+                                        0.629     0.580     0.567
 t_div: divider delay (ps)               508       674       391
-t_release: release to first q3 (ns)     7.61      8.26      7.50
+t_release: release to first q3 (ns)     7.61      8.26      7.49
 v_preset (V)                            0.574     0.545     0.604
 ======================================= ========= ========= =========
 
@@ -433,40 +853,43 @@ v_preset (V)                            0.574     0.545     0.604
 
 The rows of the specification and the project's own rows are given in the
 following table, with the worst figure over the corners of the sign-off run
-named in section 11. Every figure is from the schematic unless the row says
-model.
+named in section 12. Every figure is from the schematic with the bank's
+extracted view unless the row says model, and the bank's own rows are from
+its configuration on the extracted layout alone.
 
 ================================== ================= ============ =========================
 Row                                Limit             Worst        Status
 ================================== ================= ============ =========================
-lock_tt, lock (settling run)       10 ps             0.046 ps     met
-lock_window (settling run)         0.35 to 0.80 V    0.529 to     met
-                                                     0.626 V
+lock_tt, lock (settling run)       10 ps             0.042 ps     met
+lock_window (settling run)         0.35 to 0.80 V    0.507 to     met
+                                                     0.580 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              9.0 % (fast) met
+model_agreement                    20 %              10.9 % (tt)  met
 power (tt)                         36 mW             8.92 mW      met (stretch 24 mW met)
-cover_low, cover_high              3.90, 4.10 GHz    3.808,       met
-                                                     4.259 GHz
-band_overlap                       25 %              91.0 %       met
-bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.11 to      met (model)
-                                                     2.60 MHz
-phase_margin                       50 deg            57.9 deg     met (model)
-lock_time                          15 us             12.00 us     met (model)
-jitter                             1.5 ps rms        none         open: noise budget not
-                                                                  built
-reference_spur                     -42 dBc           -83.9 dBc    met
+cover_low, cover_high (extracted   3.90, 4.10 GHz    3.810,       met
+bank)                                                4.195 GHz
+band_overlap (extracted bank)      25 %              112.7 %      met
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    1.98 to      met (model)
+                                                     2.68 MHz
+phase_margin                       50 deg            57.5 deg     met (model)
+lock_time                          15 us             12.06 us     met (model)
+jitter                             1.5 ps rms        0.528 ps     met (model, estimate;
+                                                     (fast)       stretch 1.2 ps met)
+reference_spur                     -42 dBc           -84.8 dBc    met
 static_phase_error                 40 ps             26.9 ps      met
 static_phase_error_mismatch        40 ps             19.7 ps      met
 logic_bench, logic_reset           0, 0              0, 0         met
 flow_setup, flow_hold, flow_route  spec              none         open: flow not run
+bank_step (bank alone, extracted)  50 %              1.01 %       met
+bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
 pump_gain (P1)                     0.9               0.913        met
-probe_offset (P2)                  2 MHz             0.62 MHz     met
-lock_drift (P3)                    20 ps             9.7 ps       met
+probe_offset (P2)                  2 MHz             0.31 MHz     met
+lock_drift (P3)                    20 ps             14.5 ps      met
 preset_settle (P5)                 250 ns            144 ns       met
-decoupling_pole (P6)               50                58.3         met
-kickback_ripple (P6)               2 mV              1.39 mV      met
-band_width                         1.6 steps         1.91         met
-drift_window                       0 mV              89 mV        met
+decoupling_pole (P6)               50                56.8         met
+kickback_ripple (P6)               2 mV              1.51 mV      met
+band_width (extracted bank)        1.6 steps         2.14         met
+drift_window (extracted bank)      0 mV              73 mV        met
 preset_hold                        10 mV             0.65 mV      met
 divide_ratio                       32 +- 0.01        31.999 to    met
                                                      32.000
@@ -481,10 +904,15 @@ units, which must fail bandwidth_low; the dummy-branch buffer fed from the
 preset divider, which must fail static_phase_error; and the wrapped phase
 difference taken as unsigned, which must fail the logic bench.
 Each was caught: with the pump mirror at half its units bandwidth_low read
-1.14 to 1.38 MHz at the three corners; with the dummy buffer fed from the
-preset divider static_phase_error read 63.7 to 160.9 ps at all nine corner
+1.09 to 1.26 MHz at the three corners; with the dummy buffer fed from the
+preset divider static_phase_error read 63.7 to 160.7 ps at all nine corner
 and vctrl points; with the unsigned phase difference the logic bench
-reported 6 failures. The faults took 1630 s of the run.
+reported 6 failures. The faults took 1436 s of the run.
+
+The bank's configuration has a fault of its own, a patch to the layout
+script that leaves one unit of bit 4 with its switch and pull-down gates
+unconnected, and whose build remakes the GDS from the patched script. LVS
+caught it (71 nets in the layout against 70 in the schematic).
 
 9. Corner crossings
 ===================
@@ -503,22 +931,22 @@ ss_bcs       ss       1.14 V   125 C   bcs (against slow)
 ============ ======== ======== ======= ==================
 
 The results are given in the following table, from ``make crossings`` run
-once on this design (schematic). The figures are read as the sign-off
-corners' rows read them.
+once on this design (schematic, with the bank's extracted view in the VCO
+sweeps). The figures are read as the sign-off corners' rows read them.
 
 ================================ ========= ========== ========= =========
 Figure                           ss_cold   ff_hot_low ff_wcs    ss_bcs
 ================================ ========= ========== ========= =========
-Coverage, low end (GHz)          3.700     3.669      3.542     3.863
-Coverage, high end (GHz)         4.392     4.322      4.196     4.526
-Least overlap (%)                102.4     109.8      107.8     117.2
-Least band width (steps)         2.01      2.10       2.10      2.17
+Coverage, low end (GHz)          3.708     3.676      3.554     3.866
+Coverage, high end (GHz)         4.319     4.248      4.134     4.442
+Least overlap (%)                130.5     136.4      134.0     145.8
+Least band width (steps)         2.30      2.36       2.36      2.47
 Bias i_cp (uA), start-up (us)    22.5,     27.5,      23.4,     27.7,
                                  0.156     0.142      0.166     0.135
-Static phase error at 0.35 V,    3.5,      25.8,      7.7,      24.9,
-gain over Icp (ps, ratio)        0.937     0.899      0.902     0.918
+Static phase error at 0.35 V,    3.4,      25.8,      7.6,      24.9,
+gain over Icp (ps, ratio)        0.934     0.89996    0.902     0.918
 Static phase error at 0.80 V,    17.0,     12.6,      0.5,      40.8,
-gain over Icp (ps, ratio)        0.925     0.907      0.939     0.935
+gain over Icp (ps, ratio)        0.925     0.908      0.938     0.935
 Preset settling (ns), hold (mV)  157, 2.03 108, 0.07  126, 0.22 104, 0.09
 R1 (kohm), C1 (pF)               20.4, 21  21.0, 21   22.5, 23  18.9, 19
 Prescaler q3 frequency (MHz),    125, 49.2 125, 49.6  125, 49.6 125, 49.2
@@ -528,10 +956,12 @@ Output buffer duty (%)           49.7      50.1       50.2      49.4
 
 Two cases miss and are listed in the pending list. At ss_bcs the static
 phase error at 0.80 V is 40.8 ps, over the 40 ps limit. At ff_hot_low the
-pump gain at 0.35 V is 0.899 of the static current, under the 0.9 of the
+pump gain at 0.35 V is 0.89996 of the static current, under the 0.9 of the
 pump_gain row. At ss_cold the ``pfdcp`` and pump preset decks first found
 no operating point. Both now give every node 1 Tohm to ground, and both
-benches run there within their rows.
+benches run there within their rows. Coverage holds at every crossing on the
+extracted bank, with the least margins at ff_wcs (4.134 GHz at the high end)
+and ss_bcs (3.866 GHz at the low end), 34 MHz beyond the limits.
 
 10. Changes from the original design
 ====================================
@@ -572,25 +1002,39 @@ are listed in the following table, each with the run that backs it.
      - Not built
      - Later work on the same oscillator.
 
-Area is not reported yet, because no analog block is laid out. The control
-logic takes 17,873 um2 of standard cells before placement.
+11. Area
+========
 
-11. Runs and CPU times
+The bank is the only drawn block. Its area is the bounding box of its layout,
+as its sign-off configuration reports it. Every other analog block is
+estimated from its device area (MOS W times L, MIM and resistor bodies) times
+a layout factor for each kind of device, and the coil from an assumed
+footprint. The estimates leave out the wiring between blocks, and the same
+factors give 7,882 um2 for the bank against the 8,968 um2 drawn, so they run
+about 12 % low. The control logic takes 17,873 um2 of standard cells before
+placement, and its routed area waits for the flow. The area table is given
+below (``make area``, generated from the circuits and the bank's GDS).
+
+.. include:: area_table.rst
+
+12. Runs and CPU times
 ======================
 
-The figures of this datasheet come from the sign-off run, ``signoff run
-signoff/sevtank.toml`` through ``.ci/run`` on a clean clone with an empty
-HOME, at the tt, slow and fast corners with 20 mismatch samples for the
-static phase error, and its three faults. Its table is
-``build/signoff/sevtank/spec/table.md``, and the plots come from its run
+The figures of this datasheet come from the sign-off run, ``signoff run``
+on ``signoff/bank.toml`` and then ``signoff/sevtank.toml`` through
+``.ci/run`` on a clean clone with an empty HOME, at the tt, slow and fast
+corners with 20 mismatch samples for the static phase error, and the faults
+of both configurations. Its tables are ``build/signoff/bank/spec/table.md``
+and ``build/signoff/sevtank/spec/table.md``, and the plots come from its run
 folders (``make plots-signoff``). The crossings of section 9 come from
-``make crossings`` on the same design. The clean-clone run ended SIGNOFF OPEN
-and took 87.9 minutes on 8 cores (spec check 3631 s, faults 1630 s), within
-the 120-minute limit and far over the 30-minute aim. Two other jobs of up to
-two ngspice processes each shared the machine for most of that run, so its
-wall and CPU times are high. The CPU times of each bench in that run are
-given below, beside those of the same benches run by hand on a less loaded
-machine.
+``make crossings`` on the same design. The bank's configuration ended
+SIGNOFF PASS in about 40 s. The main configuration ended SIGNOFF OPEN, with
+only the three flow rows failing, all on the pending list. The whole
+``.ci/run`` took 80.1 minutes on 8 cores (ci time 4804 s; the main
+configuration's spec check 3330 s and its faults 1436 s), over the
+30-minute aim. Nothing else ran on the machine during it, but the
+sign-off's own runs kept up to 12 ngspice processes on the 8 cores, so the
+CPU times below are those of a loaded machine.
 
 Before the work on the real loads, the model and the faults, each bench was
 budgeted in simulated nanoseconds times measured rates (about 1.1 s of one
@@ -598,7 +1042,9 @@ core per simulated ns for the VCO alone, 2.5 s with the prescaler and
 output buffer, 7 s for the whole PLL). The budget and the measured CPU times
 a corner are given in the following table. The measured rate with the real
 loads and the counter held in reset came to 1.5 to 1.7 s per ns, and the
-whole PLL with its reference held low to about 4.5 s per ns.
+whole PLL with its reference held low to about 4.5 s per ns. The noise
+bench's budget applies the rate with the real loads to its runs, four times
+over for the kicked run's finer step.
 
 ======================= ====================== ========== =========== =============
 Bench                   Simulated, budgeted    Aim (min)  Budget      Measured in the
@@ -606,19 +1052,26 @@ Bench                   Simulated, budgeted    Aim (min)  Budget      Measured i
                                                                       (min, tt /
                                                                       slow / fast)
 ======================= ====================== ========== =========== =============
-``vco``                 3 x 32-code runs and   20         38          15.9 / 12.8
-                        drift, 900 ns                                 / 14.0
-``blocks``              preset sweep and       15         55          19.3 / 18.5
-                        close curves 1260 ns,                         / 19.6
+``vco``                 3 x 32-code runs and   20         38          15.8 / 13.0
+                        drift, 900 ns                                 / 14.4
+``blocks``              preset sweep and       15         55          19.0 / 18.0
+                        close curves 1260 ns,                         / 17.7
                         chain 60 ns, pump and
                         model runs
-``loop``                close curves 564 ns,   30         71          59.8 / 57.9
-                        settling 1.76 us                              / 63.8
+``loop``                close curves 564 ns,   30         71          57.8 / 55.0
+                        settling 1.76 us                              / 59.1
                         fitted, probe 50 ns
                         and 2 x 144 ns whole
                         PLL
-``pfdcp``               69 runs of 70 ns       15 (all)   26          138 of wall
+``noise``               curves, pump and chain 15         21          23.5 / 22.4
+                        about 350 ns, kicked                          / 25.7
+                        run 79.5 ns at
+                        1.25 ps, pushing
+                        2 x 64 ns
+``pfdcp``               69 runs of 70 ns       15 (all)   26          87 of wall
                                                                       time (all)
+``bank_ac``             32-code AC run of the  none       none        0.31 / 0.30
+                        bank alone                                    / 0.29
 ``logic``               RTL only               none       none        about 0.4
                                                                       (by hand)
 ======================= ====================== ========== =========== =============
@@ -626,16 +1079,18 @@ Bench                   Simulated, budgeted    Aim (min)  Budget      Measured i
 The ``blocks`` figures leave out the Icarus runs of the model, about one
 minute a corner, and the ``pfdcp`` deck prints no CPU time, so its 69 runs
 are given as the sum of their wall times on the loaded machine. Run by hand
-beside three other benches, ``loop`` took 45 minutes of CPU and 27.8
-minutes of wall time at slow, and ``blocks`` 15.5 minutes of CPU at slow.
-``blocks``, ``loop`` and ``pfdcp`` are over their aims, and are recorded
-here as misses of the aim. The close-spaced curves of ``blocks`` and
-``loop`` are now 8 runs of about 30 ns each, read from 24 ns after the start.
-``loop`` has two whole-PLL probes (40 and 49.5 ns) and the two 12-cycle runs
-(about 144 ns each), each after a 40 ns lead that lets the oscillator settle.
-``pfdcp`` carries a second pump and the VCO's tuning input in each run. The
-close-spaced curves and the transistor runs run two at a time, and the
-settling run runs beside the probes.
+on the extracted bank, ``loop`` took 43.6 minutes of CPU at tt beside the
+noise bench's development runs, and ``noise`` 24.2 minutes at slow.
+``blocks``, ``loop``, ``noise`` and ``pfdcp`` are over their aims, and are
+recorded here as misses of the aim. The close-spaced curves of ``blocks``
+and ``loop`` are 8 runs of about 30 ns each, read from 24 ns after the
+start. ``loop`` has two whole-PLL probes (40 and 49.5 ns) and the two
+12-cycle runs (about 144 ns each), each after a 40 ns lead that lets the
+oscillator settle. ``pfdcp`` carries a second pump and the VCO's tuning
+input in each run. The close-spaced curves and the transistor runs run two
+at a time, and the settling run runs beside the probes. The VCO runs take
+the bank's reduced extracted netlist (section 4.1), because Magic's full
+netlist would make each of them about 40 times slower.
 
 Outside the sign-off, the crossings of section 9 were run by ``make
 crossings``.

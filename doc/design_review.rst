@@ -443,18 +443,32 @@ a figure of the benches named.
      - Known-answer tests of the reduction; the bench times of the
        datasheet.
    * - L4
-     - The pump's noise sits inside the loop bandwidth and dominates the
-       jitter at every corner. The reset pulse, which lets both currents
+     - The pump's noise sits inside the loop bandwidth and takes 23 to 84 %
+       of the jitter variance. The reset pulse, which lets both currents
        flow in every cycle, sets it.
      - minor
-     - None needed against the 1.5 ps limit. A shorter reset pulse is the
-       first change if the jitter must fall.
-     - jitter row of the ``noise`` bench.
+     - None needed against the 1.5 ps limit (0.53 ps worst). A shorter reset
+       pulse is the first change if the jitter must fall.
+     - jitter row of the ``noise`` bench (met).
    * - L5
-     - The VCO's flicker part rests on the mean of the tank nodes' impulse
-       sensitivity, where positive and negative halves largely cancel, so
-       its 1/f^3 corner is uncertain.
-     - minor
-     - Kicks at the tail node give the tail's own sensitivity, which the
-       budget reports beside the tank nodes' estimate.
-     - Tail sensitivity figures of the ``noise`` bench.
+     - The first budget took the tail path's noise through the tank nodes'
+       impulse sensitivity, whose mean over each half cycle nearly cancels,
+       and read the mirrored tail noise at 4.0 GHz, where the tail gate's
+       pole has removed it. That put the tail path at 3 to 35 % of the
+       variance.
+     - serious
+     - Kicks into the tail node give the tail's own sensitivity, and the
+       tail-path devices enter through it with their density at each
+       offset. The tail path now holds 11 to 75 % of the variance.
+     - Tail sensitivity figures and the jitter row of the ``noise`` bench
+       (met).
+   * - L6
+     - The kicks' mean of the tail sensitivity holds only 62 to 66 % of the
+       VCO's measured frequency pushing by its tail current, because part
+       of the response outlasts the 8 cycles between kicks.
+     - serious
+     - The bench measures the pushing with a 50 uA step into the tail node
+       against a run without it, and raises the mean to it where it is
+       larger. The jitter rose from 0.39 to 0.48 ps (kicks alone) to 0.49
+       to 0.53 ps.
+     - push figures and the jitter row of the ``noise`` bench (met).

@@ -15,39 +15,46 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run signoff/sevtank.toml` through `.ci/run` on a clean clone) of this landing. Schematic figures are simulated with the kit's models and estimated wire loads, and model figures come from the real-number model or the linear loop with parameters from block runs of the same corner. No figure comes from an extracted layout yet. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run` on both configurations through `.ci/run` on a clean clone) of this landing. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+
+![Capacitor bank layout](doc/plots/bank_layout.png)
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| Band coverage, low end | at most 3.90 GHz | 3.808 GHz (fast) | `vco` bench, schematic | met |
-| Band coverage, high end | at least 4.10 GHz | 4.259 GHz (slow) | `vco` bench, schematic | met |
-| Least band overlap | at least 25 % | 91.0 % (slow) | `vco` bench, schematic | met |
-| Bandwidth | 1.5 to 3.0 MHz | 2.11 (slow) to 2.60 MHz (fast) | `blocks` bench, model | met |
-| Phase margin | at least 50 deg | 57.9 deg (slow) | `blocks` bench, model | met |
-| Lock time, band search included | at most 15 us | 12.00 us (slow) | `blocks` bench, model | met |
-| Jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | | noise budget | not built yet |
-| Reference spur | at most -42 dBc | -83.9 dBc (tt) | `blocks` bench, schematic with Kvco | met |
+| Band coverage, low end | at most 3.90 GHz | 3.810 GHz (fast) | `vco` bench, extracted bank | met |
+| Band coverage, high end | at least 4.10 GHz | 4.195 GHz (slow) | `vco` bench, extracted bank | met |
+| Least band overlap | at least 25 % | 112.7 % (slow) | `vco` bench, extracted bank | met |
+| Bandwidth | 1.5 to 3.0 MHz | 1.98 (fast) to 2.68 MHz (fast) | `blocks` bench, model | met |
+| Phase margin | at least 50 deg | 57.5 deg (slow) | `blocks` bench, model | met |
+| Lock time, band search included | at most 15 us | 12.06 us (slow) | `blocks` bench, model | met |
+| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.528 ps (fast) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
+| Reference spur | at most -42 dBc | -84.8 dBc (fast) | `blocks` bench, schematic with Kvco | met |
 | Static phase error | at most 40 ps | 26.9 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples | at most 40 ps | 19.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
-| Lock, wander over the last 8 cycles | at most 10 ps | 0.046 ps (slow) | `loop` settling run, schematic | met |
-| Control voltage in lock | 0.35 to 0.80 V | 0.529 to 0.626 V | `loop` settling run, schematic | met |
+| Lock, wander over the last 8 cycles | at most 10 ps | 0.042 ps (slow) | `loop` settling run, schematic | met |
+| Control voltage in lock | 0.35 to 0.80 V | 0.507 to 0.580 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 9.0 % (fast) | `loop` bench, model and schematic | met |
+| Model against transistors | at most 20 % | 10.9 % (tt) | `loop` bench, model and schematic | met |
 | Power in lock, typical | at most 36 mW | 8.92 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, RTL and model | met |
 | Flow slack and routing | | | control logic through OpenROAD | not run yet |
+| Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
+| Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
 | Pump gain near lock over static current (project) | at least 0.9 | 0.913 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
-| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.62 MHz (fast) | `loop` probe, schematic | met |
-| Drift of the unstepped transistor run (project) | at most 20 ps | 9.7 ps (slow) | `loop` transistor run, schematic | met |
+| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.31 MHz (fast) | `loop` probe, schematic | met |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 14.5 ps (slow) | `loop` transistor run, schematic | met |
 | Preset settling (project) | at most 250 ns | 144 ns (slow) | `blocks` bench, schematic | met |
-| Decoupling pole over bandwidth (project) | at least 50 | 58.3 (slow) | `blocks` bench, schematic and model | met |
-| Kickback ripple at the pump's output (project) | at most 2 mV | 1.39 mV (fast) | `loop` transistor run, schematic | met |
+| Decoupling pole over bandwidth (project) | at least 50 | 56.8 (slow) | `blocks` bench, schematic and model | met |
+| Kickback ripple at the pump's output (project) | at most 2 mV | 1.51 mV (fast) | `loop` transistor run, schematic | met |
+| Least band width (project) | at least 1.6 steps | 2.14 (slow) | `vco` bench, extracted bank | met |
+
+The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
 ## Use
 
-sevtank needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice 45, Icarus Verilog 13, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, control, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+sevtank needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, control, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the typical-corner characterisation with the lock runs and the plots, is run by:
 
@@ -55,27 +62,30 @@ The main job, the typical-corner characterisation with the lock runs and the plo
 make characterise
 ```
 
-The tests, the known-answer tests of the measurement code, the synthesis of the control logic and then `signoff run` on every configuration in `signoff/`, are run by:
+The tests, the known-answer tests of the measurement code, the synthesis of the control logic, the layout of the capacitor bank with its extraction, and then `signoff run` on every configuration in `signoff/` (the bank alone in `signoff/bank.toml`, the whole IP in `signoff/sevtank.toml`), are run by:
 
 ```
 make test
 ```
 
-Other targets: `make logic` (logic bench and reset test alone), `make synth-logic`, `make crossings` (each block's shortest bench at the corner crossings, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+Other targets: `make logic` (logic bench and reset test alone), `make synth-logic`, `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `noise` bench combines the VCO's impulse sensitivity, measured with charge kicks in a noiseless transient, with `.noise` densities at bias points of the cycle and the pump's and R1's noise, and shapes them by the linear loop. No noiseless run's jitter is read as random jitter.
 
 ## Still open
 
-The noise budget and the jitter row, the layout of the capacitor bank with its extraction, the control logic through the kit's OpenROAD flow, and the rows listed in `signoff/pending`.
+The control logic through the kit's OpenROAD flow, and the rows listed in `signoff/pending`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf block a file, and the levels `vco`, `prescaler` and `sevtank_analog` |
+| `layout/` | Magic script of the capacitor bank |
 | `benches/` | ngspice decks |
-| `scripts/` | the `vco`, `blocks` and `loop` benches (`blocks.py` and one module for each job), measurement code, the linear loop, plots |
+| `scripts/` | the `vco`, `blocks`, `loop` and `noise` benches (`blocks.py` and one module for each job), the bank's code-step bench and netlist reduction, measurement code, the linear loop, area table, plots |
 | `rtl/` | control logic and its synthesis script |
-| `model/` | real-number model of the analog blocks |
+| `model/` | real-number model of the analog blocks, noise budget |
 | `tb/` | logic bench and reset test |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | datasheet, design review, design failure notes, plots |
