@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import loopmodel                                         # noqa: E402
+import measure                                           # noqa: E402
 from measure import MeasureError                         # noqa: E402
 
 BOLTZMANN   = 1.380649e-23
@@ -31,14 +32,7 @@ FINE_PHASES = 720
 # ----------------------------------------------------------------------------
 
 def _array(values, name, minimum=1, positive=False, nonnegative=False):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not numeric") from None
-    if array.ndim != 1 or array.size < minimum:
-        raise MeasureError(f"{name} needs at least {minimum} values in one dimension")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinity")
+    array = measure._vector(values, name, minimum)
     if positive and np.any(array <= 0):
         raise MeasureError(f"{name} must be positive")
     if nonnegative and np.any(array < 0):
@@ -58,12 +52,9 @@ def _phases(values, name, minimum):
 def _scalar(value, name):
     if isinstance(value, bool):
         raise MeasureError(f"{name} is not a number: {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise MeasureError(f"{name} must be positive and finite, not {value!r}")
+    number = measure._number(value, name)
+    if number <= 0:
+        raise MeasureError(f"{name} must be positive, not {value!r}")
     return number
 
 

@@ -462,6 +462,12 @@ def push_shifts(reference, pushed, before=PUSH_BEFORE, windows=PUSH_WINDOWS):
             for window in (before, *windows)]
 
 
+def larger_shift(shifts):
+    """The shift of largest magnitude, with its sign."""
+    shifts = measure._vector(shifts, "pushing shifts")
+    return float(shifts[np.argmax(np.abs(shifts))])
+
+
 def tail_mean(phases, sensitivity):
     """Mean over the cycle of the tail ISF (rad/C), given over half a cycle."""
     grid = (np.arange(noise_budget.FINE_PHASES) + 0.5) / noise_budget.FINE_PHASES
@@ -614,36 +620,12 @@ def push_run(folder, code, vctrl):
     report("push_before_khz", before / 1e3)
     for k, shift in enumerate(after):
         report(f"push_{k}_khz", shift / 1e3)
-    return max(after, key=abs)
+    return larger_shift(after)
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-
-def tuning(folder, vdd):
-    """Kvco and vctrl at 4.0 GHz of the bands that reach it, from the loop calibration's own runs.
-
-    The preset sweep and the close-spaced runs inside the control window
-    are those of vcoruns.blocks_vco, so the same band and vctrl are chosen.
-    The runs at the rails are left out, because no band's 4.0 GHz point is
-    read from them.
-    """
-    preset = round(vcoruns.PRESET * vdd, 3)
-    run = vcoruns.sweep(folder, preset, kind="preset")
-    report("f_preset_min_ghz", min(run.frequencies) / 1e9)
-    report("f_preset_max_ghz", max(run.frequencies) / 1e9)
-    codes = vcoruns.near_codes(run.frequencies)
-    if not codes:
-        raise MeasureError("no band lies near 4.0 GHz at the preset voltage")
-    low, high = vcoruns.WINDOW[0], vcoruns.WINDOW[2]
-    voltages = [v for v in vcoruns.fine_voltages(vdd) if low - 1e-9 <= v <= high + 1e-9]
-    first, count = min(codes), max(codes) - min(codes) + 1
-    runs = benchrun.side_by_side(*[(vcoruns.sweep, folder, vctrl, first, count, None, "fine", "short",
-                                    vcoruns.FINE_LEAD) for vctrl in voltages])
-    curves = {code: [(run.vctrl[code - first], run.frequencies[code - first]) for run in runs] for code in codes}
-    return vcoruns.tuning_figures(curves)
-
 
 def loop_parts(folder, code, vctrl):
     """Pump gain, vctrl node and divider delay at the chosen band's 4.0 GHz point."""
@@ -654,7 +636,8 @@ def loop_parts(folder, code, vctrl):
 
 
 def noise_bench(folder, vdd):
-    reaching = tuning(folder, vdd)
+    # the loop calibration's own runs, so the same band and vctrl are chosen
+    _, reaching = vcoruns.blocks_vco(folder, vdd, rails=False)
     code = vcoruns.chosen_band(reaching)
     vctrl, kvco = reaching[code]["vctrl"], reaching[code]["kvco"]
     report("band", code)

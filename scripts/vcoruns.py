@@ -148,11 +148,13 @@ def fine_voltages(vdd):
     return [0.0] + [float(v) for v in np.round(np.arange(WINDOW[0], WINDOW[2] + 1e-9, FINE_STEP), 3)] + [vdd]
 
 
-def fine_curves(folder, codes, vdd, ripple):
-    """f(vctrl) of the given codes at close spacing with both rails, one run a voltage, two at a time."""
+def fine_curves(folder, codes, vdd, ripple, rails=True):
+    """f(vctrl) of the given codes at close spacing, with both rails unless left out, one run a voltage, two at a time."""
     first, count = min(codes), max(codes) - min(codes) + 1
     curves = {code: [] for code in codes}
     voltages = fine_voltages(vdd)
+    if not rails:
+        voltages = voltages[1:-1]
     runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "fine", "short", FINE_LEAD)
                                    for vctrl in voltages])
     for run in runs:
@@ -246,8 +248,12 @@ def vco_bench(folder, vdd):
     return bands, code
 
 
-def blocks_vco(folder, vdd):
-    """Band table at the preset voltage and close-spaced curves of the bands near 4.0 GHz."""
+def blocks_vco(folder, vdd, rails=True):
+    """Band table at the preset voltage and close-spaced curves of the bands near 4.0 GHz.
+
+    Without the rails the curves hold the control window alone, which is
+    all that Kvco and vctrl at 4.0 GHz are read from.
+    """
     ripple = []
     preset = round(PRESET * vdd, 3)
     run = sweep(folder, preset, kind="preset")
@@ -258,7 +264,7 @@ def blocks_vco(folder, vdd):
     codes = near_codes(mid)
     if not codes:
         raise measure.MeasureError("no band lies near 4.0 GHz at the preset voltage")
-    curves = fine_curves(folder, codes, vdd, ripple)
+    curves = fine_curves(folder, codes, vdd, ripple, rails)
     reaching = tuning_figures(curves)
     report("ripple_pp_mv", max(ripple) * 1e3)
     save_bands(folder, [dict(f_preset=f) for f in mid], curves)

@@ -592,6 +592,18 @@ def test_push_shifts_read_the_step_with_its_sign():
     assert slower[1] == pytest.approx(-1e6, rel=1e-3, abs=0)
 
 
+@pytest.mark.parametrize("shifts, larger", [([1.1e6, 1.2e6], 1.2e6), ([1.2e6, 1.1e6], 1.2e6),
+                                            ([-0.5e6, -0.7e6], -0.7e6), ([0.6e6, -0.7e6], -0.7e6)])
+def test_larger_shift_in_both_orders_with_its_sign(shifts, larger):
+    assert noiseruns.larger_shift(shifts) == larger
+
+
+@pytest.mark.parametrize("shifts", [[], ["fast"], [1e6, float("nan")]])
+def test_larger_shift_refuses_bad_input(shifts):
+    with pytest.raises(MeasureError):
+        noiseruns.larger_shift(shifts)
+
+
 def test_pushed_sensitivity_raises_a_low_mean_only():
     phases = np.arange(10) / 10
     sensitivity = 1e9 + 2e9 * np.sin(2 * np.pi * phases)
