@@ -158,7 +158,8 @@ Largest step error (% of mean)   0.90      0.82      1.01
 
 DRC reports no errors, LVS matches, and the bank measures 64.8 um by
 138.4 um (8968 um2). The schematic without wire estimates reads 158 fF at
-code 0 and a mean step of 16.4 fF at typical. The layout adds the switches'
+code 0 and a mean step of 16.4 fF at typical (``bank_ac`` run by hand on the
+schematic). The layout adds the switches'
 drain and wiring capacitance to every unit, which raises code 0 by 118 fF
 and takes 12 % off the step.
 
@@ -167,7 +168,8 @@ times slower than on the schematic. The extracted view that the benches
 simulate (``scripts/bank_reduce.py``) merges the resistor chains and the
 switch fingers as LVS does and lumps the couplings under 0.1 fF to ground,
 half at each end. It keeps 902.6 of Magic's 936.3 fF, and a 5 ns VCO run
-on it read 3.9048 GHz against 3.9049 GHz on Magic's netlist.
+on it read 3.9048 GHz against 3.9049 GHz on Magic's netlist (two runs by
+hand at tt, 15.5 s and 411 s of CPU).
 
 4.2 Bands
 ---------
@@ -474,7 +476,7 @@ where S_2f is the white density at 8.0 GHz, near the tail ISF's first
 harmonic, and S(df) the whole density at the offset, flicker included.
 The mean of the effective ISF takes the noise at the offset and the rest of
 it the noise near the harmonics. At typical the two densities
-differ by 29 dB, because the 60 times mirror carries the noise of the
+differ by 29 dB (device noise runs of the bench by hand at tt), because the 60 times mirror carries the noise of the
 diode, the enable pass gate and the bias block's output mirror up to the
 pole at the tail gate (about 8 MHz).
 
@@ -657,10 +659,11 @@ The following are left out of the figure or only bounded.
   4kT of the gate resistors and Kvco gives about 0.03 ps outside the loop
   bandwidth.
 - Response tails longer than the 8 cycles between kicks. Part of a slow
-  recovery is taken up by the drift fit rather than by the step. A kick's
-  crossing error falls by about 0.6 a cycle at typical, but by only about
-  0.75 at slow, where it is still 6 fs at the sixth crossing and the fit
-  residual is 2.1 fs. The rms of the outp ISF is well defined at every
+  recovery is taken up by the drift fit rather than by the step. In the
+  kicked runs of the bench by hand, a kick's crossing error fell by about
+  0.6 a cycle at typical, but by only about 0.75 at slow, where it was
+  still 6 fs at the sixth crossing. The fit residual of the sign-off run is
+  2.1 fs at slow. The rms of the outp ISF is well defined at every
   corner, and its mean is not. With one crossing fewer left out it moves
   by 0.009 of its 0.038 at typical and by 0.020 of its 0.013 at slow. The
   flicker of the pairs, the bank and the loads rests on that mean, and it
@@ -1022,9 +1025,9 @@ below (``make area``, generated from the circuits and the bank's GDS).
 
 The figures of this datasheet come from the sign-off run, ``signoff run``
 on ``signoff/bank.toml`` and then ``signoff/sevtank.toml`` through
-``.ci/run`` on a clean clone with an empty HOME, at the tt, slow and fast
-corners with 20 mismatch samples for the static phase error, and the faults
-of both configurations. Its tables are ``build/signoff/bank/spec/table.md``
+``.ci/run`` on a clean clone of commit 271e27e with an empty HOME, at the
+tt, slow and fast corners with 20 mismatch samples for the static phase
+error, and the faults of both configurations. Its tables are ``build/signoff/bank/spec/table.md``
 and ``build/signoff/sevtank/spec/table.md``, and the plots come from its run
 folders (``make plots-signoff``). The crossings of section 9 come from
 ``make crossings`` on the same design. The bank's configuration ended

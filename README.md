@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run` on both configurations through `.ci/run` on a clean clone) of this landing. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run` on both configurations through `.ci/run` on a clean clone of commit 271e27e). The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
