@@ -149,6 +149,43 @@ def window_frequencies(t, v, level, windows):
     return [frequency(t, v, level, start, stop) for start, stop in windows]
 
 
+# -- Oscillator swing ---------------------------------------------------------
+
+# A code is dead when its differential amplitude is under SWING_MIN or falls
+# faster than DECAY_MAX across its read window. A stopped tank rings down at
+# 4 to 7 % a ns at ss and -40 C, while a running one settles to its new
+# amplitude after a code step within a fraction of a percent.
+SWING_MIN = 0.25
+DECAY_MAX = 0.02e9
+
+
+def swing(t, v, start, stop):
+    """Half the peak-to-peak of v in each half of [start, stop], and the envelope's rate (1/s, negative when it falls)."""
+    t, v = _waveform(t, v)
+    start, stop = _window(start, stop)
+    _covers(t, start, stop)
+    middle = (start + stop) / 2
+    halves = []
+    for low, high in ((start, middle), (middle, stop)):
+        inside = v[(t >= low) & (t <= high)]
+        if inside.size < 8:
+            raise MeasureError(f"{inside.size} samples in [{low:g}, {high:g}], needs 8")
+        halves.append(float(inside.max() - inside.min()) / 2)
+    first, second = halves
+    if first <= 0 or second <= 0:
+        return first, second, float("-inf")
+    return first, second, float(np.log(second / first) / (middle - start))
+
+
+def dead_swing(first, second, rate, minimum=SWING_MIN, decay=DECAY_MAX):
+    """Why a code's swing shows a stopped oscillator, or None when it runs."""
+    if min(first, second) < minimum:
+        return f"swing {first:.3f} then {second:.3f} V, under {minimum:.2f} V"
+    if rate < -decay:
+        return f"swing {first:.3f} then {second:.3f} V, falling {-rate / 1e9 * 100:.1f} % a ns"
+    return None
+
+
 def duty_cycle(t, v, level, start, stop):
     """Percent of time above level over the whole periods inside [start, stop]."""
     start, stop = _window(start, stop)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import benchrun                                          # noqa: E402
 import measure                                           # noqa: E402
+import settled                                           # noqa: E402
 import spicerun                                          # noqa: E402
 from benchrun import report, simulate                     # noqa: E402
 
@@ -30,21 +31,26 @@ DRIFT_V    = (0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
 
 # Code timing of the sweep deck, dwell and settling before the read window.
 # The band table takes longer dwells, because a code that switches off 15
-# units still moves by 1 MHz after 1 ns. After the start the tail gate, the
-# tank's common mode and with them the frequency creep with a time constant
-# of about 7 ns at typical (2.5 MHz from 12 ns on), so the close-spaced
-# curves come from runs of one length read from 24 ns on, and never from a
-# 32-code run.
+# units still moves by 1 MHz after 1 ns.
 LEAD       = 5e-9
-FINE_LEAD  = 24e-9
 GUARD      = 0.1e-9
 TIMING     = {"table": (3.0e-9, 1.6e-9), "short": (2.0e-9, 1.0e-9)}
+
+# Settled starts. After a plain start the tail gate and the varactors'
+# internal charge creep with time constants of 7 to 20 ns (5 MHz at
+# typical, still 0.4 MHz short of settled 30 ns in), so the close-spaced
+# curves and the drift runs start from the core's node voltages at the end
+# of a long priming run of the same bench. The varactor charge is internal
+# to the device model and can't be set, but with the nodes in place the
+# frequency is within 0.1 MHz of settled from 3 ns on.
+PRIME_LEAD   = 20e-9
+SETTLED_LEAD = 3e-9
 
 # Chain run: reset release and stop
 CHAIN_TREL  = 6e-9
 CHAIN_TSTOP = 46e-9
 
-Sweep = namedtuple("Sweep", "frequencies vctrl ripple_pp")
+Sweep = namedtuple("Sweep", "frequencies vctrl ripple_pp swing_min snapshot")
 
 
 # ----------------------------------------------------------------------------
@@ -106,30 +112,57 @@ def cause_delay(edge, stages):
 # Sweep runs
 # ----------------------------------------------------------------------------
 
-def sweep(folder, vctrl, first=0, count=32, temp=None, kind="sweep", timing="short", lead=LEAD):
-    """Frequency and vctrl of each code from first at one control voltage (and another temperature), with the ripple."""
+def sweep(folder, vctrl, first=0, count=32, temp=None, kind="sweep", timing="short", lead=LEAD, start=None,
+          capture=False):
+    """Frequency and vctrl of each code from first at one control voltage (and another temperature), with the ripple.
+
+    start is a snapshot of the core to begin from, and capture asks for one
+    at the end of the run. A code whose swing shows a stopped oscillator
+    fails the run.
+    """
     tcode, settle = TIMING[timing] if isinstance(timing, str) else timing
     tag = f"sweep_{vctrl:.3f}_{first}_{count}" + (f"_t{temp:g}" if temp is not None else "")
     tag += "" if isinstance(timing, str) else f"_{tcode * 1e9:g}ns"
+    tag += "_prime" if capture else "_settled" if start else ""
     extra = [f".temp {temp}"] if temp is not None else []
-    simulate("vco_sweep", folder / tag, dict(vctrl=vctrl, first=first, codes=count, tcode=tcode, lead=lead),
-             tag, kind, extra)
+    stop = lead + count * tcode
+    if start:
+        extra += settled.initial(start, "xvco")
+    if capture:
+        extra += settled.capture("xvco", stop)
+    log = simulate("vco_sweep", folder / tag, dict(vctrl=vctrl, first=first, codes=count, tcode=tcode, lead=lead),
+                   tag, kind, extra)
     wave = measure.read_wrdata(folder / tag / "sweep.txt")
     windows = code_windows(count, lead, tcode, settle)
+    swings = [measure.swing(wave["time"], wave["vdiff"], start_, stop_) for start_, stop_ in windows]
+    where = f" at {temp:g} C" if temp is not None else ""
+    dead = [f"code {first + k} at {vctrl:.3f} V{where}: {reason}"
+            for k, reason in enumerate(measure.dead_swing(*entry) for entry in swings) if reason]
+    if dead:
+        raise measure.MeasureError("no oscillation, " + "; ".join(dead))
     frequencies = measure.window_frequencies(wave["time"], wave["vdiff"], 0.0, windows)
     # The tank's start moves vctrl a few mV off the set level, and the filter
     # takes microseconds to return it, so the level read at the port is kept.
-    held = [measure.average(wave["time"], wave["v(vctrl)"], start, stop) for start, stop in windows]
-    return Sweep(frequencies, held, ripple_pp(wave["time"], wave["v(vctrl)"], windows))
+    held = [measure.average(wave["time"], wave["v(vctrl)"], start_, stop_) for start_, stop_ in windows]
+    return Sweep(frequencies, held, ripple_pp(wave["time"], wave["v(vctrl)"], windows),
+                 min(min(first_, second_) for first_, second_, _ in swings),
+                 settled.read(log) if capture else None)
 
 
-def band_table(folder, ripple):
+def prime(folder, code, vctrl, temp=None):
+    """Core snapshot after a long run of one code, for the settled starts that follow."""
+    return sweep(folder, vctrl, code, 1, temp, kind="prime", lead=PRIME_LEAD, capture=True).snapshot
+
+
+def band_table(folder, ripple, swings=None):
     """Band records (f_low_v, f_mid, f_high_v) of the 32 codes."""
     columns = {}
-    for vctrl in WINDOW:
-        run = sweep(folder, vctrl, kind="band", timing="table")
+    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, 0, 32, None, "band", "table") for vctrl in WINDOW])
+    for vctrl, run in zip(WINDOW, runs):
         columns[vctrl] = run.frequencies
         ripple.append(run.ripple_pp)
+        if swings is not None:
+            swings.append(run.swing_min)
     keys = measure.BAND_KEYS
     return [dict(zip(keys, (columns[vctrl][code] for vctrl in WINDOW))) for code in range(32)]
 
@@ -155,7 +188,8 @@ def fine_curves(folder, codes, vdd, ripple, rails=True):
     voltages = fine_voltages(vdd)
     if not rails:
         voltages = voltages[1:-1]
-    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "fine", "short", FINE_LEAD)
+    snapshot = prime(folder, codes[len(codes) // 2], round(PRESET * vdd, 3))
+    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "fine", "short", SETTLED_LEAD, snapshot)
                                    for vctrl in voltages])
     for run in runs:
         ripple.append(run.ripple_pp)
@@ -200,24 +234,53 @@ def band_figures(bands):
     report("f_code31_low_ghz", bands[31]["f_low_v"] / 1e9)
 
 
-def drift(folder, code, vdd):
-    """vctrl at 4.0 GHz in the chosen band after the die moves to the other temperature extreme."""
+def preset_step(bands, code):
+    """Band step at the middle of the window around code, from its neighbours in the band table."""
+    if not 0 <= code < len(bands):
+        raise measure.MeasureError(f"code {code} is not in the band table")
+    below, above = max(code - 1, 0), min(code + 1, len(bands) - 1)
+    step = abs(bands[below]["f_mid"] - bands[above]["f_mid"]) / (above - below)
+    if not step > 0:
+        raise measure.MeasureError(f"no band step around code {code}")
+    return step
+
+
+def placed_vctrl(points, target, vdd):
+    """vctrl at which the curve points reach target, or the rail it is driven to when they don't."""
+    moved = measure.vctrl_at(points, target)
+    if moved is None:
+        moved = 0.0 if min(f for _, f in points) > target else vdd
+    return moved
+
+
+def drift(folder, code, vdd, step):
+    """vctrl of the chosen band after the die moves to the other temperature extreme, at the worst placement.
+
+    A band is chosen when 4.0 GHz lies within half a step of its frequency
+    at the preset voltage, so both ends of that range are held against the
+    band's curve at the other temperature.
+    """
     here = spicerun.corner_temp()
+    preset = round(PRESET * vdd, 3)
+    snapshot = prime(folder, code, preset)
+    f_preset = sweep(folder, preset, code, 1, kind="drift", timing="table", lead=SETTLED_LEAD,
+                     start=snapshot).frequencies[0]
+    report("drift_f_preset_ghz", f_preset / 1e9)
+    report("drift_step_mhz", step / 1e6)
     worst = None
     for temp in (-40.0, 125.0):
         if abs(temp - here) < 1.0:
             continue
-        points = []
-        for vctrl in DRIFT_V + (vdd,):
-            run = sweep(folder, vctrl, code, 1, temp, kind="drift", timing="table")
-            points.append((run.vctrl[0], run.frequencies[0]))
-        moved = measure.vctrl_at(points, TARGET)
-        if moved is None:
-            moved = 0.0 if min(f for _, f in points) > TARGET else vdd
+        snapshot = prime(folder, code, preset, temp)
+        runs = benchrun.side_by_side(*[(sweep, folder, vctrl, code, 1, temp, "drift", "table", SETTLED_LEAD, snapshot)
+                                       for vctrl in DRIFT_V + (vdd,)])
+        points = [(run.vctrl[0], run.frequencies[0]) for run in runs]
         name = "cold" if temp < here else "hot"
-        report(f"drift_vctrl_{name}_v", moved)
-        margin = min(moved - WINDOW[0], WINDOW[2] - moved)
-        worst = margin if worst is None else min(worst, margin)
+        for side, target in (("low", f_preset - step / 2), ("high", f_preset + step / 2)):
+            moved = placed_vctrl(points, target, vdd)
+            report(f"drift_vctrl_{name}_{side}_v", moved)
+            margin = min(moved - WINDOW[0], WINDOW[2] - moved)
+            worst = margin if worst is None else min(worst, margin)
     report("drift_margin_mv", worst * 1e3)
 
 
@@ -232,8 +295,9 @@ def save_bands(folder, bands, curves):
 
 def vco_bench(folder, vdd):
     """Band table at the window ends and middle, coverage, overlap, width and drift of the chosen band."""
-    ripple = []
-    bands = band_table(folder, ripple)
+    ripple, swings = [], []
+    bands = band_table(folder, ripple, swings)
+    report("swing_min_v", min(swings))
     band_figures(bands)
     codes = near_codes(None, bands)
     if not codes:
@@ -242,7 +306,7 @@ def vco_bench(folder, vdd):
     reaching = {code: measure.vctrl_at(points, TARGET) for code, points in curves.items()}
     code = min((c for c in reaching if reaching[c] is not None), key=lambda c: abs(reaching[c] - WINDOW[1]))
     report("band", code)
-    drift(folder, code, vdd)
+    drift(folder, code, vdd, preset_step(bands, code))
     report("ripple_pp_mv", max(ripple) * 1e3)
     save_bands(folder, bands, curves)
     return bands, code

@@ -285,6 +285,66 @@ def test_kvco_refused():
         measure.kvco_at(tanh_band(1)[:1])
 
 
+# -- Oscillator swing ---------------------------------------------------------
+
+def ringing(tau, amplitude=0.37, stop=4 * NS, frequency=4.0 * GHZ):
+    """Differential tank voltage that rings down with time constant tau (None: a sustained tone)."""
+    t = np.arange(0, stop, 2 * PS)
+    envelope = amplitude * (np.exp(-t / tau) if tau else np.ones_like(t))
+    return t, envelope * np.sin(2 * np.pi * frequency * t + 0.4)
+
+
+def test_swing_of_a_sustained_tone():
+    t, v = ringing(None, amplitude=0.5)
+    first, second, rate = measure.swing(t, v, 1 * NS, 3 * NS)
+    assert first == pytest.approx(0.5, rel=2e-3)
+    assert second == pytest.approx(0.5, rel=2e-3)
+    assert abs(rate) < 1e6
+    assert measure.dead_swing(first, second, rate) is None
+
+
+def test_swing_of_a_ringing_tank():
+    # rings down from 0.37 V with a 16 ns time constant, as code 31 at ss and -40 C
+    t, v = ringing(16 * NS)
+    first, second, rate = measure.swing(t, v, 1.6 * NS, 2.9 * NS)
+    assert rate == pytest.approx(-1 / (16 * NS), rel=0.1)
+    assert second < first
+    assert "falling" in measure.dead_swing(first, second, rate)
+
+
+def test_ringing_and_tone_of_one_frequency_differ_only_in_swing():
+    t, dead = ringing(16 * NS)
+    _, alive = ringing(None)
+    assert measure.frequency(t, dead, 0.0, 1 * NS, 3 * NS) == pytest.approx(
+        measure.frequency(t, alive, 0.0, 1 * NS, 3 * NS), rel=1e-4)
+    assert measure.dead_swing(*measure.swing(t, dead, 1 * NS, 3 * NS)) is not None
+    assert measure.dead_swing(*measure.swing(t, alive, 1 * NS, 3 * NS)) is None
+
+
+def test_growing_swing_is_alive():
+    t, v = ringing(-16 * NS, amplitude=0.3)
+    first, second, rate = measure.swing(t, v, 1 * NS, 3 * NS)
+    assert rate == pytest.approx(1 / (16 * NS), rel=0.1)
+    assert measure.dead_swing(first, second, rate) is None
+
+
+@pytest.mark.parametrize("first, second", [(0.20, 0.60), (0.60, 0.20)])
+def test_small_swing_in_either_half_is_dead(first, second):
+    assert "under" in measure.dead_swing(first, second, 0.0)
+
+
+def test_swing_refuses_bad_input():
+    t, v = ringing(None)
+    with pytest.raises(MeasureError):
+        measure.swing(t, v, 3 * NS, 5 * NS)
+    with pytest.raises(MeasureError):
+        measure.swing(t, v[:-1], 1 * NS, 3 * NS)
+    with pytest.raises(MeasureError):
+        measure.swing(t, np.where(t > 2 * NS, np.nan, v), 1 * NS, 3 * NS)
+    with pytest.raises(MeasureError):
+        measure.swing(t[::200], v[::200], 1 * NS, 1.5 * NS)
+
+
 # -- Input checks -------------------------------------------------------------
 
 T = np.arange(10) * PS

@@ -106,3 +106,40 @@ def test_chosen_band_is_nearest_the_middle_in_both_orders():
 def test_fine_voltages_cover_the_window_and_rails():
     assert vcoruns.fine_voltages(1.2) == pytest.approx([0.0, 0.35, 0.44, 0.53, 0.62, 0.71, 0.8, 1.2])
     assert vcoruns.fine_voltages(1.14)[-1] == pytest.approx(1.14)
+
+
+# -- Drift at the worst placement ---------------------------------------------
+
+def mid_table(frequencies):
+    return [dict(f_low_v=f - 40e6, f_mid=f, f_high_v=f + 40e6) for f in frequencies]
+
+
+def test_preset_step_from_the_neighbours():
+    bands = mid_table([4.10e9, 4.08e9, 4.05e9, 4.03e9])
+    assert vcoruns.preset_step(bands, 1) == pytest.approx(25e6)
+    assert vcoruns.preset_step(bands, 0) == pytest.approx(20e6)
+    assert vcoruns.preset_step(bands, 3) == pytest.approx(20e6)
+
+
+@pytest.mark.parametrize("code", [-1, 4])
+def test_preset_step_refuses_a_code_outside_the_table(code):
+    with pytest.raises(MeasureError):
+        vcoruns.preset_step(mid_table([4.10e9, 4.08e9, 4.05e9, 4.03e9]), code)
+
+
+def test_preset_step_refuses_flat_bands():
+    with pytest.raises(MeasureError):
+        vcoruns.preset_step(mid_table([4.0e9, 4.0e9, 4.0e9]), 1)
+
+
+CURVE = [(0.0, 3.95e9), (0.35, 3.98e9), (0.575, 4.00e9), (0.80, 4.02e9), (1.2, 4.04e9)]
+
+
+@pytest.mark.parametrize("target, expected", [(4.01e9, 0.6875), (3.99e9, 0.4625)])
+def test_placed_vctrl_on_the_curve(target, expected):
+    assert vcoruns.placed_vctrl(CURVE, target, 1.2) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("target, rail", [(4.2e9, 1.2), (3.9e9, 0.0)])
+def test_placed_vctrl_off_the_curve_goes_to_the_rail(target, rail):
+    assert vcoruns.placed_vctrl(CURVE, target, 1.2) == rail

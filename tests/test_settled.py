@@ -1,0 +1,52 @@
+# ============================================================================
+# test_settled.py      known-answer tests of the settled starts
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+import settled
+from measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_internal_nodes_of_a_subcircuit():
+    assert settled.internal_nodes(CASES / "core_nodes.spice") == ["mid", "tail"]
+
+
+def test_core_nodes_leave_out_the_tuning_node():
+    nodes = settled.core_nodes()
+    assert "xcore.gate_t" in nodes and "xcore.source" in nodes
+    assert "xcore.tune" not in nodes
+    assert not any(node.split(".")[-1] in ("outp", "outn", "vctrl", "vdd", "vss") for node in nodes)
+
+
+def test_capture_and_read_round_trip():
+    nodes = ["xcore.gate_t", "xcore.source"]
+    lines = settled.capture("xvco", 30e-9, nodes)
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "avg v(xvco.xcore.source) from=2.800000e-08 to=3.000000e-08" in lines[2]
+    log = ("snap_0              =  4.684308e-01 from=  2.8e-08 to=  3.0e-08\n"
+           "snap_1              =  2.289094e-01 from=  2.8e-08 to=  3.0e-08\n")
+    assert settled.read(log, nodes) == {"xcore.gate_t": pytest.approx(0.4684308),
+                                        "xcore.source": pytest.approx(0.2289094)}
+
+
+def test_read_refuses_a_missing_mean():
+    with pytest.raises(MeasureError):
+        settled.read("snap_0 = 0.46 from= 1 to= 2\n", ["xcore.gate_t", "xcore.source"])
+
+
+def test_initial_lines():
+    lines = settled.initial({"xcore.gate_t": 0.4684308, "xcore.source": 0.2289094}, "xpll.xvco")
+    assert lines[0] == ".ic v(xpll.xvco.xcore.gate_t)=0.468431 v(xpll.xvco.xcore.source)=0.228909"
+    assert ".option gminsteps=0" in lines
+
+
+@pytest.mark.parametrize("snapshot", [{}, {"xcore.gate t": 0.4}, {"xcore.gate_t": 7.0},
+                                      {"xcore.gate_t": float("nan")}])
+def test_initial_refuses_a_bad_snapshot(snapshot):
+    with pytest.raises(MeasureError):
+        settled.initial(snapshot, "xvco")
