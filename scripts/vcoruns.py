@@ -40,11 +40,14 @@ TIMING     = {"table": (3.0e-9, 1.6e-9), "short": (2.0e-9, 1.0e-9)}
 # internal charge creep with time constants of 7 to 20 ns (5 MHz at
 # typical, still 0.4 MHz short of settled 30 ns in), so the close-spaced
 # curves and the drift runs start from the core's node voltages at the end
-# of a long priming run of the same bench. The varactor charge is internal
-# to the device model and can't be set, but with the nodes in place the
-# frequency is within 0.1 MHz of settled from 3 ns on.
-PRIME_LEAD   = 20e-9
+# of a long priming run of the same bench at the same band. The varactor
+# charge is internal to the device model and can't be set, but with the
+# nodes in place the frequency holds within 0.05 MHz from 3 ns on. Priming
+# runs of 12 and 22 ns left the tail gate short, and the settled runs 1.1
+# and 0.25 MHz low.
+PRIME_LEAD   = 30e-9
 SETTLED_LEAD = 3e-9
+PRESET_SPAN  = 0.045
 
 # Chain run: reset release and stop
 CHAIN_TREL  = 6e-9
@@ -245,6 +248,14 @@ def preset_step(bands, code):
     return step
 
 
+def frequency_at(points, vctrl):
+    """Frequency at vctrl between two (held vctrl, frequency) points that bracket it."""
+    (v1, f1), (v2, f2) = sorted(points)
+    if not v1 < vctrl < v2:
+        raise measure.MeasureError(f"runs held at {v1:.3f} and {v2:.3f} V do not bracket {vctrl:.3f} V")
+    return f1 + (f2 - f1) * (vctrl - v1) / (v2 - v1)
+
+
 def placed_vctrl(points, target, vdd):
     """vctrl at which the curve points reach target, or the rail it is driven to when they don't."""
     moved = measure.vctrl_at(points, target)
@@ -263,8 +274,9 @@ def drift(folder, code, vdd, step):
     here = spicerun.corner_temp()
     preset = round(PRESET * vdd, 3)
     snapshot = prime(folder, code, preset)
-    f_preset = sweep(folder, preset, code, 1, kind="drift", timing="table", lead=SETTLED_LEAD,
-                     start=snapshot).frequencies[0]
+    runs = benchrun.side_by_side(*[(sweep, folder, round(preset + offset, 3), code, 1, None, "drift", "table",
+                                    SETTLED_LEAD, snapshot) for offset in (-PRESET_SPAN, PRESET_SPAN)])
+    f_preset = frequency_at([(run.vctrl[0], run.frequencies[0]) for run in runs], preset)
     report("drift_f_preset_ghz", f_preset / 1e9)
     report("drift_step_mhz", step / 1e6)
     worst = None

@@ -143,3 +143,14 @@ def test_placed_vctrl_on_the_curve(target, expected):
 @pytest.mark.parametrize("target, rail", [(4.2e9, 1.2), (3.9e9, 0.0)])
 def test_placed_vctrl_off_the_curve_goes_to_the_rail(target, rail):
     assert vcoruns.placed_vctrl(CURVE, target, 1.2) == rail
+
+
+@pytest.mark.parametrize("points", [[(0.55, 4.000e9), (0.64, 4.009e9)], [(0.64, 4.009e9), (0.55, 4.000e9)]])
+def test_frequency_at_between_two_runs(points):
+    assert vcoruns.frequency_at(points, 0.575) == pytest.approx(4.0025e9, abs=1e3)
+
+
+@pytest.mark.parametrize("vctrl", [0.54, 0.65])
+def test_frequency_at_refuses_a_voltage_outside(vctrl):
+    with pytest.raises(MeasureError):
+        vcoruns.frequency_at([(0.55, 4.000e9), (0.64, 4.009e9)], vctrl)
