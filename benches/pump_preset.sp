@@ -8,7 +8,6 @@
 
 .param tper   = 8n
 .param tedge  = 80p
-.param vhold  = 0.575
 
 vsup     vdd      0        {vdd}
 
@@ -47,84 +46,109 @@ xvco     vdd      0        en_vco   vctrl    i_vco1   b0 b1 b2 b3 b4   outp outn
 
 .ic v(vctrl)=0 v(czero)=0 v(xvco.xcore.tune)=0
 
-* ============================================================================
-* Case 2, static steering into a held vctrl
-* ============================================================================
-* Each pump gets its own bias block. The held source is the ammeter.
-vhi      hi_src   0        {vdd}
-vlo      lo_src   0        0
-rup_hi   hi_src   up_on    50
-rup_lo   lo_src   up_off   50
-
-xbias2   vdd      0        vdd      i_cp2    i_vco2   i_cml2   i_buf2   bias
-xld_vco2 i_vco2   i_vco2   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
-xld_cml2 i_cml2   i_cml2   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
-xld_buf2 i_buf2   i_buf2   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
-xpump_up vdd      0        up_on    up_off   up_off   up_on    0        0        0        i_cp2    held_up  held_up  pump
-vheld_up held_up  0        {vhold}
-
-xbias3   vdd      0        vdd      i_cp3    i_vco3   i_cml3   i_buf3   bias
-xld_vco3 i_vco3   i_vco3   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
-xld_cml3 i_cml3   i_cml3   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
-xld_buf3 i_buf3   i_buf3   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
-xpump_dn vdd      0        up_off   up_on    up_on    up_off   0        0        0        i_cp3    held_dn  held_dn  pump
-vheld_dn held_dn  0        {vhold}
-
-* ============================================================================
-* Case 3, preset network current
-* ============================================================================
-* Unbiased pumps, so that their supply current is the preset network's
-* alone, once with preset low and once with it high.
-vsup_lo  vdd_lo   0        {vdd}
-vsup_hi  vdd_hi   0        {vdd}
-xpump_lo vdd_lo   0        0        vdd      0        vdd      0        0        0        0        idle_lo  czero_lo pump
-xpump_hi vdd_hi   0        0        vdd      0        vdd      0        0        vdd      0        idle_hi  czero_hi pump
-cidle_lo idle_lo  0        1p
-cidle_hi idle_hi  0        1p
-czlo     czero_lo 0        12p
-czhi     czero_hi 0        12p
-
 * At ss, 1.14 V and -40 C the operating point fails to converge (timestep
 * too small at the first point) without a path to ground at every node.
 * 1 Tohm adds 1 pA a volt, far below any current that this bench reads.
 .option rshunt=1e12
 
 * ============================================================================
-* Measurements
+* Runs and measurements
 * ============================================================================
 .control
+
+* ----------------------------------------------------------------------------
+* Case 1, transient
+* ----------------------------------------------------------------------------
 * A 50 ps print step stopped at the first step with timestep too small at
-* the VCO tuning node, so the first step is kept small.
-tran 5p 260n 0 50p
+* the VCO tuning node, so the first step is kept small. At tt, slow and
+* fast the 500 ps maximum step reads the settling time within 0.01 % and
+* the hold within 1 % of a run at 50 ps.
+tran 5p 260n 0 500p
 
 meas tran v_final  find v(vctrl) at=259n
+meas tran v_open   find v(vctrl) at=200n
 meas tran v_div    avg  v(xpump.preset_mid) from=200n to=260n
 meas tran dev_max  max  v(vctrl) from=200n to=260n
 meas tran dev_min  min  v(vctrl) from=200n to=260n
-meas tran i_up     avg  i(vheld_up) from=200n to=260n
-meas tran i_dn     avg  i(vheld_dn) from=200n to=260n
-meas tran i_idle   avg  i(vsup_lo) from=200n to=260n
-meas tran i_active avg  i(vsup_hi) from=200n to=260n
 
 * settling: last exit from the 5 mV band about the final value
 let settle_err = abs(v(vctrl) - v_final)
 meas tran t_settle when settle_err=5m cross=last
 let settle_ns = t_settle * 1e9
-let idle_ua   = -i_idle * 1e6
-let active_ua = -i_active * 1e6
+
+* A minimum reads timepoints alone, and vctrl still rises where the window
+* opens, so the value at 200 ns is taken as well.
+let low = dev_min
+if v_open < low
+  let low = v_open
+end
 
 let expected = 0.479 * v(vdd)[0]
 let dev_hi   = abs(dev_max - v_div)
-let dev_lo   = abs(dev_min - v_div)
+let dev_lo   = abs(low - v_div)
 let hold_mv  = 500 * (dev_hi + dev_lo + abs(dev_hi - dev_lo))
-let up_ua    = 1e6 * i_up
-let dn_ua    = -1e6 * i_dn
-let mean_ua  = (up_ua + dn_ua) / 2
 echo "preset_vctrl_v = $&v_final"
 echo "preset_expected_v = $&expected"
 echo "preset_divider_v = $&v_div"
 echo "preset_hold_mv = $&hold_mv"
 echo "preset_settle_ns = $&settle_ns"
+
+* ----------------------------------------------------------------------------
+* Cases 2 and 3, static and idle pumps
+* ----------------------------------------------------------------------------
+* These pumps draw constant currents, so they are built as a second circuit
+* and solved in one operating point. In the transient's circuit they cost
+* more CPU time than the preset path itself. The operating point gives the
+* currents of a transient average over 200 to 260 ns within 5e-5 of each.
+circbyline * pump_preset.sp  static and idle pumps
+circbyline .include header.spice
+circbyline .include cells.spice
+circbyline .param vhold = 0.575
+circbyline vsup     vdd      0        {vdd}
+
+* Case 2, static steering into a held vctrl. Each pump gets its own bias
+* block, with its unused outputs on diodes. The held source is the ammeter.
+circbyline vhi      hi_src   0        {vdd}
+circbyline vlo      lo_src   0        0
+circbyline rup_hi   hi_src   up_on    50
+circbyline rup_lo   lo_src   up_off   50
+
+circbyline xbias2   vdd      0        vdd      i_cp2    i_vco2   i_cml2   i_buf2   bias
+circbyline xld_vco2 i_vco2   i_vco2   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+circbyline xld_cml2 i_cml2   i_cml2   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+circbyline xld_buf2 i_buf2   i_buf2   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+circbyline xpump_up vdd      0        up_on    up_off   up_off   up_on    0        0        0        i_cp2    held_up  held_up  pump
+circbyline vheld_up held_up  0        {vhold}
+
+circbyline xbias3   vdd      0        vdd      i_cp3    i_vco3   i_cml3   i_buf3   bias
+circbyline xld_vco3 i_vco3   i_vco3   0        0        sg13_lv_nmos w=5u  l=0.5u  ; 50 uA
+circbyline xld_cml3 i_cml3   i_cml3   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA, both dividers
+circbyline xld_buf3 i_buf3   i_buf3   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
+circbyline xpump_dn vdd      0        up_off   up_on    up_on    up_off   0        0        0        i_cp3    held_dn  held_dn  pump
+circbyline vheld_dn held_dn  0        {vhold}
+
+* Case 3, preset network current. Unbiased pumps, so that their supply
+* current is the preset network's alone, once with preset low and once
+* with it high.
+circbyline vsup_lo  vdd_lo   0        {vdd}
+circbyline vsup_hi  vdd_hi   0        {vdd}
+circbyline xpump_lo vdd_lo   0        0        vdd      0        vdd      0        0        0        0        idle_lo  czero_lo pump
+circbyline xpump_hi vdd_hi   0        0        vdd      0        vdd      0        0        vdd      0        idle_hi  czero_hi pump
+circbyline cidle_lo idle_lo  0        1p
+circbyline cidle_hi idle_hi  0        1p
+circbyline czlo     czero_lo 0        12p
+circbyline czhi     czero_hi 0        12p
+
+* path to ground at every node, as above
+circbyline .option rshunt=1e12
+circbyline .end
+op
+
+let idle_ua   = -i(vsup_lo) * 1e6
+let active_ua = -i(vsup_hi) * 1e6
+let up_ua     = 1e6 * i(vheld_up)
+let dn_ua     = -1e6 * i(vheld_dn)
+let mean_ua   = (up_ua + dn_ua) / 2
 echo "preset_idle_ua = $&idle_ua"
 echo "preset_active_ua = $&active_ua"
 echo "icp_up_ua = $&up_ua"
