@@ -157,10 +157,21 @@ def prime(folder, code, vctrl, temp=None):
     return sweep(folder, vctrl, code, 1, temp, kind="prime", lead=PRIME_LEAD, capture=True).snapshot
 
 
+def _column(folder, vctrl):
+    """One column of the band table, or the error that stopped it, so that every dead code is named."""
+    try:
+        return sweep(folder, vctrl, kind="band", timing="table")
+    except measure.MeasureError as error:
+        return error
+
+
 def band_table(folder, ripple, swings=None):
     """Band records (f_low_v, f_mid, f_high_v) of the 32 codes."""
     columns = {}
-    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, 0, 32, None, "band", "table") for vctrl in WINDOW])
+    runs = benchrun.side_by_side(*[(_column, folder, vctrl) for vctrl in WINDOW])
+    failed = [str(run) for run in runs if isinstance(run, measure.MeasureError)]
+    if failed:
+        raise measure.MeasureError("; ".join(failed))
     for vctrl, run in zip(WINDOW, runs):
         columns[vctrl] = run.frequencies
         ripple.append(run.ripple_pp)
