@@ -472,3 +472,56 @@ a figure of the benches named.
        larger. The jitter rose from 0.39 to 0.48 ps (kicks alone) to 0.49
        to 0.53 ps.
      - push figures and the jitter row of the ``noise`` bench (met).
+
+7. Check time and bench readings
+================================
+
+The review of the landed design found that the check could not finish on a
+machine of the kind's nominal size, and that two bench readings were untrue.
+The cases, their fixes and what covers them are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - C1
+     - The whole check cost about 500 minutes of one core (``loop`` 55 to
+       60 a corner, ``noise`` 22 to 26, ``blocks`` 18 to 19 and again at
+       every corner for the bandwidth fault, ``vco`` 13 to 16, ``pfdcp``
+       about 40 over its runs). On two cores CI would take over four hours
+       against its 120 minutes, and the ``loop`` bench would pass its own
+       time-out.
+     - serious
+     - Settled VCO starts from a priming run of the same bench in place of
+       the 24 to 40 ns leads, ten transistor cycles in place of twelve, the
+       fixture pumps of the pump decks moved out of their transients, and
+       the further cuts listed in the datasheet's section on runs and CPU
+       times. No row, corner, sample count, fault or transistor block was
+       given up.
+     - The two-core run and the bench-time table of the datasheet.
+   * - D2
+     - The drift row read the VCO 6.6 to 7.9 ns after a plain start, inside
+       the creep (0.727 V at fast where a settled run gives 0.685 V), and
+       only at this corner's own placement of 4.0 GHz in the chosen band.
+     - serious
+     - Drift runs start settled, and both ends of the placement range (the
+       preset frequency less and plus half a band step) are held against
+       the curve at the other temperature extreme.
+     - drift_window row (missed at fast by 1.0 mV, in the pending list).
+   * - D4
+     - At ss devices, -40 C and 1.14 V the top codes do not sustain
+       oscillation, and the band table read the ringing of the stopped tank
+       as their frequency.
+     - serious
+     - Every VCO run that reads a band's frequency reads the code's swing
+       in both halves of its read window and fails a code under 0.25 V or
+       falling by more than 2 % a ns, naming code, voltage and swing.
+     - Known-answer test of a ringing against a tone; swing_min_v of the
+       ``vco`` bench; `make crossings` (codes 29 to 31 dead at ss_cold, in
+       the pending list).
