@@ -16,7 +16,7 @@
 .param vctrl  = 0.616
 .param code   = 15
 .param tstop  = 100n
-.param tstep  = 1.25p
+.param tstep  = 2.5p
 
 .csparam tstop = {tstop}
 
@@ -85,8 +85,13 @@ cq3      q3       0        10f
 
 .ic v(outp)=0.70 v(outn)=0.66 v(vctrl)={vctrl} v(czero)={vctrl}
 
-* A maximum step of T/200 for this run alone. The kick's phase shift is a
-* few hundred femtoseconds, so the crossings need the finer grid.
+* Maximum step T/100 for the kicked run and 5 ps for the pushing runs. The
+* kick's phase shift is a few hundred femtoseconds, so the crossings need
+* the finer grid.
+
+* KLU gives the kicked run's figures of the default solver to 6 digits.
+.option klu
+
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

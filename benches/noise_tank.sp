@@ -23,6 +23,10 @@
 * KLU breaks the noise analysis
 .option sparse
 
+* With both tank nodes held through 1 ohm, gmin stepping fails every time
+* before source stepping finds the operating point, so go there at once.
+.option gminsteps=0
+
 * ============================================================================
 * Supplies, enable, band code and bias
 * ============================================================================

@@ -23,6 +23,7 @@ import blockruns                                         # noqa: E402
 import loopmodel                                         # noqa: E402
 import measure                                           # noqa: E402
 import noise_budget                                      # noqa: E402
+import settled                                           # noqa: E402
 import spicerun                                          # noqa: E402
 import vcoruns                                           # noqa: E402
 from benchrun import report, simulate                    # noqa: E402
@@ -32,6 +33,7 @@ TARGET = 4.0e9
 F_REF  = 125e6
 T_REF  = 1 / F_REF
 N_DIV  = 32
+VCO    = "xvco"
 
 # ----------------------------------------------------------------------------
 # Kick plan
@@ -48,6 +50,11 @@ N_DIV  = 32
 # twentieths of a half cycle. The 2 tail checks carry twice the charge half
 # a cycle after tail kicks 0 and 5, so they test linearity and the
 # half-cycle symmetry together.
+#
+# The run takes a maximum step of T/100. Against T/200 at typical, the ISF
+# over the cycle read 0.6 % higher in rms at outp, 2.6 % higher in rms and
+# 3.4 % in mean at the tail, and the jitter 0.06 % higher. The coarser run
+# is also 1.2 MHz slower, so its kicks land on slightly other phases.
 
 KICK_CURRENT  = 4e-3
 KICK_EDGE     = 1.25e-12
@@ -64,19 +71,24 @@ SETTLE        = 6
 FIRST_KICK    = 5e-9
 FIT_START     = 2.5e-9
 TAIL_CYCLES   = 10
-STEPS         = 200
+STEPS         = 100
 DEGREE        = 8
 
 # Pushing: a steady current into the tail node against a run without it.
 # The tail path also has a slow part (swing and common mode through the
 # varactors) that outlasts the 8 cycles between kicks, so the kicks' mean
 # reads low. The measured pushing stands in for the mean where it is larger.
+# Both runs start from the core's voltages at the end of the kicked run, so
+# the step comes as soon as the tank has grown from its 40 mV start, and
+# the windows lie 14 to 24 ns and 24 to 44 ns after it. Such a start still
+# drifts down by about 2.5 MHz over the run at typical, which the run
+# without the current takes off.
 PUSH_CURRENT  = 50e-6
-PUSH_START    = 20e-9
-PUSH_STOP     = 64e-9
+PUSH_START    = 3e-9
 PUSH_STEP     = 5e-12
-PUSH_BEFORE   = (12e-9, 20e-9)
-PUSH_WINDOWS  = ((34e-9, 44e-9), (44e-9, 64e-9))
+PUSH_BEFORE   = (1.5e-9, 3e-9)
+PUSH_WINDOWS  = ((17e-9, 27e-9), (27e-9, 47e-9))
+PUSH_STOP     = 47e-9
 
 BIAS_POINTS   = 10
 RHOLD         = 1.0
@@ -456,6 +468,17 @@ def window_frequency(crossings, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def running(t, v, windows, run):
+    """Fails a run whose swing shows a stopped oscillator in any of the windows."""
+    dead = []
+    for start, stop in windows:
+        reason = measure.dead_swing(*measure.swing(t, v, start, stop))
+        if reason:
+            dead.append(f"{run}, {start * 1e9:g} to {stop * 1e9:g} ns: {reason}")
+    if dead:
+        raise MeasureError("no oscillation, " + "; ".join(dead))
+
+
 def push_shifts(reference, pushed, before=PUSH_BEFORE, windows=PUSH_WINDOWS):
     """Frequency of the pushed run less the reference, before the step and in each later window (Hz)."""
     return [window_frequency(pushed, *window) - window_frequency(reference, *window)
@@ -497,22 +520,28 @@ def pushed_sensitivity(phases, sensitivity, shift, current):
 # ----------------------------------------------------------------------------
 
 def isf_run(folder, code, vctrl):
-    """Kicked transient of the VCO on its loads; ISF samples of outp and the tail, linearity and bias points."""
+    """Kicked transient of the VCO on its loads; ISF samples, linearity, bias points and the core's final voltages."""
     period = 1 / TARGET
-    times, charges, nodes = kick_plan(period)
+    times, charges, nodes = kick_plan(period, FIRST_KICK)
     tstop = times[-1] + (SPACING + TAIL_CYCLES) * period
     run = folder / "noise_isf"
     run.mkdir(parents=True, exist_ok=True)
     (run / "kicks.spice").write_text(kick_source(times, charges, nodes))
-    simulate("noise_isf", run, dict(code=code, vctrl=vctrl, tstop=f"{tstop:.6e}", tstep=f"{period / STEPS:.6e}"),
-             kind="noise_isf")
-    wave = measure.read_wrdata(run / "isf.txt")
+    log = simulate("noise_isf", run, dict(code=code, vctrl=vctrl, tstop=f"{tstop:.6e}", tstep=f"{period / STEPS:.6e}"),
+                   kind="noise_isf", extra=settled.capture(VCO, tstop))
+    found = isf_figures(folder, measure.read_wrdata(run / "isf.txt"), times, charges, nodes)
+    return dict(found, snapshot=settled.read(log))
+
+
+def isf_figures(folder, wave, times, charges, nodes, fit_start=FIT_START):
+    """ISF figures of a kicked run's waveform, given its kick plan."""
     t, vp, vn = wave["time"], wave["v(outp)"], wave["v(outn)"]
     if f"v({TAIL_NODE})" not in wave:
         raise MeasureError(f"isf.txt holds no v({TAIL_NODE})")
     vs = wave[f"v({TAIL_NODE})"]
+    running(t, vp - vn, [(fit_start, float(t[-1]))], "kicked run")
     rising = measure.crossings(t, vp - vn, 0.0, "rise")
-    phases, steps, period, residual, covariance = isf_steps(rising, kick_centres(times), start=FIT_START,
+    phases, steps, period, residual, covariance = isf_steps(rising, kick_centres(times), start=fit_start,
                                                             covariance=True)
     sensitivity = isf_from_steps(phases, steps, charges, period)
     report("f_isf_ghz", 1 / period / 1e9)
@@ -526,7 +555,7 @@ def isf_run(folder, code, vctrl):
     report("q_max_fc", q_max * 1e15)
 
     # one crossing fewer left out after each kick shows how far the steps had settled
-    shorter = isf_from_steps(*isf_steps(rising, kick_centres(times), settle=SETTLE - 1, start=FIT_START)[:2],
+    shorter = isf_from_steps(*isf_steps(rising, kick_centres(times), settle=SETTLE - 1, start=fit_start)[:2],
                              charges, period)
 
     kicks = split_kicks(phases, sensitivity, charges, nodes)
@@ -603,19 +632,22 @@ def pump_run(folder, vctrl):
             for name, names in members.items()}
 
 
-def push_run(folder, code, vctrl):
+def push_run(folder, code, vctrl, snapshot):
     """Frequency shift (Hz) from a steady current into the tail node, in each window after the step."""
-    jobs = {}
+    calls = []
     for tag, current in (("ref", 0.0), ("step", PUSH_CURRENT)):
         run = folder / f"noise_push_{tag}"
         run.mkdir(parents=True, exist_ok=True)
         (run / "kicks.spice").write_text(push_source(current))
-        jobs[f"push_{tag}"] = (run, dict(code=code, vctrl=vctrl, tstop=f"{PUSH_STOP:.6e}", tstep=f"{PUSH_STEP:.6e}"))
-    benchrun.simulate_side_by_side("noise_isf", jobs, kind="noise_push")
+        params = dict(code=code, vctrl=vctrl, tstop=f"{PUSH_STOP:.6e}", tstep=f"{PUSH_STEP:.6e}")
+        calls.append((simulate, "noise_isf", run, params, f"push_{tag}", "noise_push", settled.initial(snapshot, VCO)))
+    benchrun.side_by_side(*calls)
     rising = {}
     for tag in ("ref", "step"):
         wave = measure.read_wrdata(folder / f"noise_push_{tag}" / "isf.txt")
-        rising[tag] = measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
+        vdiff = wave["v(outp)"] - wave["v(outn)"]
+        running(wave["time"], vdiff, (PUSH_BEFORE, *PUSH_WINDOWS), f"pushing run {tag}")
+        rising[tag] = measure.crossings(wave["time"], vdiff, 0.0, "rise")
     before, *after = push_shifts(rising["ref"], rising["step"])
     report("push_before_khz", before / 1e3)
     for k, shift in enumerate(after):
@@ -656,7 +688,7 @@ def noise_bench(folder, vdd):
 
     tank, tail = tank_runs(folder, code, vctrl, isf["points"], noise_budget.offsets())
     pump = pump_run(folder, vctrl)
-    shift = push_run(folder, code, vctrl)
+    shift = push_run(folder, code, vctrl, isf["snapshot"])
     raised, kicked, pushed = pushed_sensitivity(isf["tail_phases"], isf["tail_sensitivity"], shift, PUSH_CURRENT)
     report("push_predicted_khz", kicked * PUSH_CURRENT / (2 * np.pi) / 1e3)
     if kicked:

@@ -569,8 +569,37 @@ def test_raw_reader_refuses_garbled_files(tmp_path):
 def test_push_source_steps_the_tail_current():
     text = noiseruns.push_source(50e-6)
     assert text.split()[:3] == ["ikick_tail", "0", noiseruns.TAIL_NODE]
-    assert "5.000000e-05" in text and "2.000000e-08" in text
+    assert "5.000000e-05" in text and f"{noiseruns.PUSH_START:.6e}" in text
     assert "5.0" not in noiseruns.push_source(0.0).split("pwl")[1]
+
+
+def test_push_windows_follow_the_step():
+    assert noiseruns.PUSH_BEFORE[1] <= noiseruns.PUSH_START
+    assert [start - noiseruns.PUSH_START for start, _ in noiseruns.PUSH_WINDOWS] == pytest.approx([14 * NS, 24 * NS])
+    assert noiseruns.PUSH_WINDOWS[-1][1] <= noiseruns.PUSH_STOP
+
+
+def ringing(rate, amplitude=0.9, stop=20 * NS, dt=5 * PS):
+    t = np.arange(0, stop, dt)
+    return t, amplitude * np.exp(rate * t) * np.sin(2 * np.pi * F0 * t)
+
+
+def test_running_passes_a_steady_tank_and_fails_a_dead_one():
+    t, v = ringing(0.0)
+    noiseruns.running(t, v, [(2 * NS, 8 * NS), (8 * NS, 18 * NS)], "steady")
+    t, v = ringing(-0.1e9)
+    with pytest.raises(MeasureError, match="falling"):
+        noiseruns.running(t, v, [(2 * NS, 8 * NS)], "ringing down")
+    t, v = ringing(0.0, amplitude=0.1)
+    with pytest.raises(MeasureError, match="under"):
+        noiseruns.running(t, v, [(2 * NS, 8 * NS)], "small")
+    # only the late window is dead, and it is named
+    t, v = ringing(0.0)
+    v = np.where(t > 10 * NS, 0.05 * v, v)
+    with pytest.raises(MeasureError, match="12 to 18 ns"):
+        noiseruns.running(t, v, [(2 * NS, 8 * NS), (12 * NS, 18 * NS)], "stopped")
+    with pytest.raises(MeasureError):
+        noiseruns.running(t, v, [(15 * NS, 25 * NS)], "past the end")
 
 
 def test_window_frequency_of_known_crossings():
