@@ -52,9 +52,10 @@ VCO    = "xvco"
 # half-cycle symmetry together.
 #
 # The run takes a maximum step of T/100. Against T/200 at typical, the ISF
-# over the cycle read 0.6 % higher in rms at outp, 2.6 % higher in rms and
-# 3.4 % in mean at the tail, and the jitter 0.06 % higher. The coarser run
-# is also 1.2 MHz slower, so its kicks land on slightly other phases.
+# over the cycle read 0.8 % higher in rms at outp, 2.4 % higher in rms and
+# 3.5 % in mean at the tail, and the jitter 0.04 % higher; at slow all of
+# them within 2 %. The coarser run is also 1 MHz slower, so its kicks land
+# on slightly other phases.
 
 KICK_CURRENT  = 4e-3
 KICK_EDGE     = 1.25e-12
