@@ -14,10 +14,20 @@
 .csparam tfar  = {tfar}
 .csparam vsup  = {vdd}
 
+* The deck holds two circuits. With static_run = 1 it is the second pump on
+* its held source, for the static currents and the pin capacitance. The
+* control section then sets static_run = 0 and resets, and the transient
+* runs on the PFD, pump, filter and VCO alone. ngspice expands both parts
+* before it drops the unused one, so every instance draws the same mismatch
+* in both circuits and as in a single circuit.
+.param static_run = 1
+
 * ----------------------------------------------------------------------------
 * Supplies, split for power
 * ----------------------------------------------------------------------------
 vsup     vdd      0        {vdd}
+
+.if (static_run == 0)
 vam_pfd  vdd      vdd_pfd  0
 vam_cp   vdd      vdd_cp   0
 
@@ -25,8 +35,9 @@ vam_cp   vdd      vdd_cp   0
 * Reference and feedback through 50 ohm
 * ----------------------------------------------------------------------------
 * fb runs early (negative) by tnear in cycles 1 and 2, late by tnear in 3
-* and 4, and likewise by tfar in 5 and 6 and in 7 and 8. The second cycle
-* of each group is measured, after the dummy branch has taken up the step.
+* and 4, and likewise by tfar in 5 and 6 and late by tfar in 7. The windows
+* hold cycles 1, 3, 5 and 7, each the first cycle at a new offset. The run
+* ends with the window of cycle 7, so there is no cycle 8.
 vref     ref_src  0        pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
 rref     ref_src  ref      50
 
@@ -38,8 +49,7 @@ vfb      fb_src   0        pwl(0 0
 +  {tfirst+4*tper+(tnear)} 0 {tfirst+4*tper+(tnear)+tedge} {vdd} {tfirst+4*tper+(tnear)+tper/2} {vdd} {tfirst+4*tper+(tnear)+tper/2+tedge} 0
 +  {tfirst+5*tper+(-tfar)} 0 {tfirst+5*tper+(-tfar)+tedge} {vdd} {tfirst+5*tper+(-tfar)+tper/2} {vdd} {tfirst+5*tper+(-tfar)+tper/2+tedge} 0
 +  {tfirst+6*tper+(-tfar)} 0 {tfirst+6*tper+(-tfar)+tedge} {vdd} {tfirst+6*tper+(-tfar)+tper/2} {vdd} {tfirst+6*tper+(-tfar)+tper/2+tedge} 0
-+  {tfirst+7*tper+(tfar)} 0 {tfirst+7*tper+(tfar)+tedge} {vdd} {tfirst+7*tper+(tfar)+tper/2} {vdd} {tfirst+7*tper+(tfar)+tper/2+tedge} 0
-+  {tfirst+8*tper+(tfar)} 0 {tfirst+8*tper+(tfar)+tedge} {vdd} {tfirst+8*tper+(tfar)+tper/2} {vdd} {tfirst+8*tper+(tfar)+tper/2+tedge} 0)
++  {tfirst+7*tper+(tfar)} 0 {tfirst+7*tper+(tfar)+tedge} {vdd} {tfirst+7*tper+(tfar)+tper/2} {vdd} {tfirst+7*tper+(tfar)+tper/2+tedge} 0)
 rfb      fb_src   fb       50
 
 * rst clears both flip-flops for the first nanosecond
@@ -75,14 +85,15 @@ rb4      band_src b4       1k
 xvco     vdd      0        en_vco   vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
+.endif
 
 * ----------------------------------------------------------------------------
 * Static currents into a held vctrl
 * ----------------------------------------------------------------------------
 * A second pump with its own bias block steers one side into the held
 * source, up first and then down, in two operating points. Its pin
-* capacitance is read in an AC run, and all of this comes ahead of the
-* transient. The sources below are set by alter.
+* capacitance is read in an AC run. The sources below are set by alter.
+.if (static_run == 1)
 vs_up    s_up_src  0       0
 vs_upb   s_upb_src 0       0
 vs_dn    s_dn_src  0       0
@@ -98,20 +109,36 @@ xldc_s   icml_s   icml_s   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA,
 xldb_s   ibuf_s   ibuf_s   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpump_s  vdd      0        s_up     s_upb    s_dn     s_dnb    0        0        0        icp_s    held_s   held_s   pump
 vheld_s  held_s   0        dc {vctrl} ac 1
+.endif
 
 * ----------------------------------------------------------------------------
-* Charge of each probed cycle
+* Solver
 * ----------------------------------------------------------------------------
-* A tight truncation tolerance resolves the switch edges. With the default,
-* the 25 ps gain read 10 % above a run at a 3 ps maximum step. The 20 ps
-* maximum step reads it 1 % above a 4 ps run, and a 50 ps step with
-* trtol=1 read it 4 % above.
-.option trtol=0.5
+* Source stepping alone finds each operating point in under 100
+* iterations. Plain Newton from the initial guess gives NaN at its first
+* iteration here, and gmin stepping then took 650 to 1000 iterations.
+.option noopiter gminsteps=0
+
+* KLU gives the same operating points, AC result and transient as the
+* default solver, in less time.
+.option klu
 
 * At ss, 1.14 V and -40 C the operating point fails to converge (timestep
 * too small at the first point) without a path to ground at every node.
 * 1 Tohm adds 1 pA a volt, far below any current that this bench reads.
 .option rshunt=1e12
+
+* The charge error of the switch edges is held by chgtol, which tightens
+* the truncation control only where the device charges are a few fC. The
+* filter settles between the edges at steps of up to 500 ps. Against runs
+* at a 4 ps maximum step (tt, vctrl 0.35, 0.575 and 0.80 V), trtol=3 and
+* chgtol=1e-16 read the 25 ps gain 0.1 to 0.4 % high, the 100 ps gain
+* within 0.1 % and the phase error within 0.1 ps. At 0.35 V they read the
+* 25 ps gain 0.6 % high at the slow corner and 0.2 % at the fast one. The
+* default chgtol with trtol=0.5 and a 20 ps maximum step read it 0.8 to
+* 1.7 % high at tt and 1.8 % at slow. A 3 ps run at tt and 0.575 V agrees
+* with the 4 ps run within 0.01 %.
+.option trtol=3 chgtol=1e-16
 
 .control
 
@@ -137,18 +164,20 @@ ac lin 1 10meg 10meg
 let pin_pf = -imag(i(vheld_s)) / (2 * pi * 10e6) * 1e12
 set pin_pf = "$&pin_pf"
 
-* both sides into the held source for the transient, where it idles
-alter vs_up  = $&vsup
-alter vs_dnb = 0
-tran 1p 70n 0 20p
+* transient circuit, without the second pump, up to just after the last
+* window and ahead of the PFD's response to the next reference edge
+alterparam static_run = 0
+reset
+tran 1p 66.02n 0 500p
 
 * The ammeter misses the charge that stays on the pump's own vctrl
 * capacitance. After an offset step, vctrl moves against czero by the mean
 * pump current times R1 over about 20 ns, and the pin holds its share of
 * that move, which reaches the filter only cycles later. The loop sees the
 * node as a whole, so the pin's share is added back from the change of
-* vctrl over each window. Windows run from mid-cycle to mid-cycle, where
-* both sides sit on the dummy branch as in the capacitance run.
+* vctrl over each window. Windows run from just ahead of one reference
+* edge to just ahead of the next, where both sides sit on the dummy branch
+* as in the capacitance run.
 let pin      = $pin_pf * 1e-12
 let half     = v(vdd)[0] / 2
 meas tran q_early_near  integ i(vam_lpf) from=10n to=18n
@@ -165,8 +194,9 @@ meas tran v_58          find v(vctrl) at=58n
 meas tran v_66          find v(vctrl) at=66n
 * cycle 2, where up trails, gives the reset pulse
 meas tran up_width      trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
-meas tran i_pfd         avg  i(vam_pfd)  from=6n to=70n
-meas tran i_cp_supply   avg  i(vam_cp)   from=6n to=70n
+* supply currents over the eight whole cycles that are run
+meas tran i_pfd         avg  i(vam_pfd)  from=2n to=66n
+meas tran i_cp_supply   avg  i(vam_cp)   from=2n to=66n
 
 let node_early_near = q_early_near + pin * (v_18 - v_10)
 let node_late_near  = q_late_near  + pin * (v_34 - v_26)
