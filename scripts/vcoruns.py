@@ -43,15 +43,18 @@ TIMING     = {"table": (3.0e-9, 1.6e-9), "short": (2.0e-9, 1.0e-9)}
 # of a long priming run of the same bench at the same band. The varactor
 # charge is internal to the device model and can't be set, but with the
 # nodes in place the frequency holds within 0.05 MHz from 3 ns on. Priming
-# runs of 12 and 22 ns left the tail gate short, and the settled runs 1.1
-# and 0.25 MHz low.
-PRIME_LEAD   = 30e-9
+# runs of 12, 22 and 32 ns left the settled runs 1.1, 0.25 and 0.03 MHz
+# low, so the 26 ns used here leaves about 0.1 MHz. The priming run is read
+# as one of the points, since its frequency at the end is that of a
+# settled run.
+PRIME_LEAD   = 26e-9
 SETTLED_LEAD = 3e-9
 PRESET_SPAN  = 0.045
 
-# Chain run: reset release and stop
+# Chain run: reset release and stop. The ratio is read from the second q3
+# rise after release, and three rises come before the stop.
 CHAIN_TREL  = 6e-9
-CHAIN_TSTOP = 46e-9
+CHAIN_TSTOP = 38.5e-9
 
 Sweep = namedtuple("Sweep", "frequencies vctrl ripple_pp swing_min snapshot")
 
@@ -157,6 +160,20 @@ def prime(folder, code, vctrl, temp=None):
     return sweep(folder, vctrl, code, 1, temp, kind="prime", lead=PRIME_LEAD, capture=True).snapshot
 
 
+def primed_runs(folder, voltages, first, count, temp=None, kind="fine", timing="short"):
+    """Sweeps of the same codes at each voltage, in order, all read settled.
+
+    The run at the middle voltage takes the long lead and is read after it,
+    and its end state starts the others, two at a time.
+    """
+    anchor = voltages[len(voltages) // 2]
+    primed = sweep(folder, anchor, first, count, temp, kind, timing, PRIME_LEAD, capture=True)
+    others = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, temp, kind, timing, SETTLED_LEAD,
+                                      primed.snapshot) for vctrl in voltages if vctrl != anchor])
+    others.reverse()
+    return [primed if vctrl == anchor else others.pop() for vctrl in voltages]
+
+
 def _column(folder, vctrl):
     """One column of the band table, or the error that stopped it, so that every dead code is named."""
     try:
@@ -202,9 +219,7 @@ def fine_curves(folder, codes, vdd, ripple, rails=True):
     voltages = fine_voltages(vdd)
     if not rails:
         voltages = voltages[1:-1]
-    snapshot = prime(folder, codes[len(codes) // 2], round(PRESET * vdd, 3))
-    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "fine", "short", SETTLED_LEAD, snapshot)
-                                   for vctrl in voltages])
+    runs = primed_runs(folder, voltages, first, count)
     for run in runs:
         ripple.append(run.ripple_pp)
         for code in codes:
@@ -284,9 +299,8 @@ def drift(folder, code, vdd, step):
     """
     here = spicerun.corner_temp()
     preset = round(PRESET * vdd, 3)
-    snapshot = prime(folder, code, preset)
-    runs = benchrun.side_by_side(*[(sweep, folder, round(preset + offset, 3), code, 1, None, "drift", "table",
-                                    SETTLED_LEAD, snapshot) for offset in (-PRESET_SPAN, PRESET_SPAN)])
+    runs = primed_runs(folder, [round(preset + offset, 3) for offset in (-PRESET_SPAN, PRESET_SPAN)], code, 1,
+                       kind="drift", timing="table")
     f_preset = frequency_at([(run.vctrl[0], run.frequencies[0]) for run in runs], preset)
     report("drift_f_preset_ghz", f_preset / 1e9)
     report("drift_step_mhz", step / 1e6)
@@ -294,9 +308,7 @@ def drift(folder, code, vdd, step):
     for temp in (-40.0, 125.0):
         if abs(temp - here) < 1.0:
             continue
-        snapshot = prime(folder, code, preset, temp)
-        runs = benchrun.side_by_side(*[(sweep, folder, vctrl, code, 1, temp, "drift", "table", SETTLED_LEAD, snapshot)
-                                       for vctrl in DRIFT_V + (vdd,)])
+        runs = primed_runs(folder, list(DRIFT_V + (vdd,)), code, 1, temp, kind="drift", timing="table")
         points = [(run.vctrl[0], run.frequencies[0]) for run in runs]
         name = "cold" if temp < here else "hot"
         for side, target in (("low", f_preset - step / 2), ("high", f_preset + step / 2)):
@@ -382,7 +394,7 @@ def chain(folder, code, vctrl):
     q3 = measure.crossings(t, wave["v(q3)"], vdd / 2, "rise")
     report("release_delay_ns", (first_after(q3, release[0]) - release[0]) * 1e9)
 
-    start = values["trel"] + 2 * T_REF
+    start = values["trel"] + T_REF
     q3 = q3[q3 >= start]
     if len(q3) < 3:
         raise measure.MeasureError(f"chain: q3 gave {len(q3)} edges after reset release")
