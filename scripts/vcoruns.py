@@ -44,9 +44,8 @@ TIMING     = {"table": (3.0e-9, 1.6e-9), "short": (2.0e-9, 1.0e-9)}
 # charge is internal to the device model and can't be set, but with the
 # nodes in place the frequency holds within 0.05 MHz from 3 ns on. Priming
 # runs of 12, 22 and 32 ns left the settled runs 1.1, 0.25 and 0.03 MHz
-# low, so the 26 ns used here leaves about 0.1 MHz. The priming run is read
-# as one of the points, since its frequency at the end is that of a
-# settled run.
+# low, so the 26 ns used here leaves about 0.1 MHz, the same for every
+# run that starts from it.
 PRIME_LEAD   = 26e-9
 SETTLED_LEAD = 3e-9
 PRESET_SPAN  = 0.045
@@ -161,17 +160,15 @@ def prime(folder, code, vctrl, temp=None):
 
 
 def primed_runs(folder, voltages, first, count, temp=None, kind="fine", timing="short"):
-    """Sweeps of the same codes at each voltage, in order, all read settled.
+    """Sweeps of the same codes at each voltage, in order, all from the settled start of one priming run.
 
-    The run at the middle voltage takes the long lead and is read after it,
-    and its end state starts the others, two at a time.
+    The priming run holds the middle code at the middle voltage. It is not
+    read as a point, because its reading still carries 0.1 to 0.4 MHz of the
+    creep, which bent the local Kvco by 4 % when it was.
     """
-    anchor = voltages[len(voltages) // 2]
-    primed = sweep(folder, anchor, first, count, temp, kind, timing, PRIME_LEAD, capture=True)
-    others = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, temp, kind, timing, SETTLED_LEAD,
-                                      primed.snapshot) for vctrl in voltages if vctrl != anchor])
-    others.reverse()
-    return [primed if vctrl == anchor else others.pop() for vctrl in voltages]
+    snapshot = prime(folder, first + count // 2, voltages[len(voltages) // 2], temp)
+    return benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, temp, kind, timing, SETTLED_LEAD, snapshot)
+                                   for vctrl in voltages])
 
 
 def _column(folder, vctrl):

@@ -158,18 +158,18 @@ def test_frequency_at_refuses_a_voltage_outside(vctrl):
 
 # -- Settled runs -------------------------------------------------------------
 
-def test_primed_runs_read_the_middle_voltage_first_and_start_the_rest_from_it(monkeypatch, tmp_path):
+def test_primed_runs_start_every_voltage_from_one_priming_run(monkeypatch, tmp_path):
     calls = []
 
-    def fake_sweep(folder, vctrl, first, count, temp, kind, timing, lead, start=None, capture=False):
-        calls.append((vctrl, lead, start, capture))
+    def fake_sweep(folder, vctrl, first, count, temp=None, kind="sweep", timing="short", lead=0.0, start=None,
+                   capture=False):
+        calls.append((vctrl, first, count, lead, start, capture))
         return vcoruns.Sweep([4.0e9 + vctrl * 1e8], [vctrl], 1e-3, 0.8, {"xcore.gate_t": vctrl} if capture else None)
 
     monkeypatch.setattr(vcoruns, "sweep", fake_sweep)
     voltages = [0.0, 0.35, 0.44, 0.53, 0.62, 0.71, 0.80, 1.2]
-    runs = vcoruns.primed_runs(tmp_path, voltages, 13, 2)
+    runs = vcoruns.primed_runs(tmp_path, voltages, 12, 3)
     assert [run.vctrl[0] for run in runs] == voltages
-    assert calls[0] == (0.62, vcoruns.PRIME_LEAD, None, True)
-    assert sorted(call[0] for call in calls[1:]) == [v for v in voltages if v != 0.62]
-    assert all(call[1] == vcoruns.SETTLED_LEAD and call[2] == {"xcore.gate_t": 0.62} and not call[3]
-               for call in calls[1:])
+    assert calls[0] == (0.62, 13, 1, vcoruns.PRIME_LEAD, None, True)
+    assert sorted(call[0] for call in calls[1:]) == sorted(voltages)
+    assert all(call[1:] == (12, 3, vcoruns.SETTLED_LEAD, {"xcore.gate_t": 0.62}, False) for call in calls[1:])
