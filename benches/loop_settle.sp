@@ -60,7 +60,15 @@ cfb      fb       0        5f
 
 .ic v(vctrl)={vstart} v(czero)={vstart} v(dphase)=0
 
-.tran 20p {tstop} 0 20p
+* Between edges only the filter moves, so the step may grow to 100 ps, and
+* trtol=1 brings it back down at each edge. Over 120 cycles at typical the
+* offsets stay within 0.85 ps, and vctrl within 0.08 mV, of a run with
+* trtol=1 and 20 ps steps, where 20 ps steps at the default trtol were
+* 2.1 ps and 0.06 mV off with 2.4 times the time points. 250 ps steps lose
+* the feedback edge in the first cycles.
+.option trtol=1
+
+.tran 20p {tstop} 0 100p
 
 .control
 set wr_singlescale

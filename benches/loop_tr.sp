@@ -16,10 +16,18 @@
 .param code   = 16
 .param trel   = 8n
 .param tstop  = 120n
+.param tend   = {tstop}
+.param nsnap  = 0
+.param tsnap  = 0
+.param tgap   = 1n
 .param tedge  = 50p
 .param thold  = {trel - 2n}
 
 .csparam tstop = {tstop}
+.csparam tend  = {tend}
+.csparam nsnap = {nsnap}
+.csparam tsnap = {tsnap}
+.csparam tgap  = {tgap}
 .csparam trel  = {trel}
 .csparam vsup  = {vdd}
 
@@ -93,12 +101,44 @@ xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
 * oscillator's start-up history, and czero, behind R1, the frequency in lock.
 .ic v(vctrl)={vstart} v(xpll.czero)={vzero} v(xpll.outp)=0.70 v(xpll.outn)=0.66
 
+* No .option klu: a run continued from a snapshot of a KLU run crashes
+* ngspice 45 in its first step, and KLU saves only a few percent here,
+* where the devices' load takes nearly nine tenths of the time.
+
 .tran 5p {tstop} 0 5p
+
+* ============================================================================
+* Run, snapshots and stop
+* ============================================================================
+* Snapshot k (file snap_k) is saved at the first time point after
+* tsnap + k tgap, and the run stops after tend. loop_resume.sp continues a
+* run from a snapshot, and the snapshot holds tstop, so a run that will be
+* continued takes the tstop of the longest continuation.
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+let k = 0
+while k < nsnap
+  let at = tsnap + k*tgap
+  stop when time > $&at
+  if k = 0
+    run
+  else
+    resume
+  end
+  snsave snap_$&k
+  delete all
+  let k = k + 1
+end
+if tend < tstop
+  stop when time > $&tend
+end
+if nsnap = 0
+  run
+else
+  resume
+end
 let pll_mw = -i(vsup)*vsup*1000
 let vdiff = v(xpll.outp) - v(xpll.outn)
 wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff

@@ -140,21 +140,21 @@ def loop_bench(folder, vdd, full=False, cycles=70):
         loopruns.full_settle(folder, code, vstart, kvco, cycles)
         return
 
-    # the fitted settling run beside the two probes of the whole PLL
-    _, (f_probe, vstart_tr, vzero_tr, first) = benchrun.side_by_side(
-        (loopruns.settle, folder, points, vstart), (loopruns.start_point, folder, code, vstart, kvco))
-    f_sweep = float(np.interp(vstart, *zip(*sorted(points))))
-    report("probe_offset_signed_mhz", (f_probe - f_sweep) / 1e6)
-    report("probe_offset_mhz", abs(f_probe - f_sweep) / 1e6)
-    runs = loopruns.transistor_runs(folder, code, vstart_tr, vzero_tr, first)
+    # the fitted settling run beside the probes and transistor runs of the whole PLL
+    _, (probe, v_hold, runs) = benchrun.side_by_side(
+        (loopruns.settle, folder, points, vstart), (loopruns.lock_runs, folder, code, vstart, kvco))
+    offset = loopruns.probe_offset(probe, points)
+    report("probe_offset_signed_mhz", offset / 1e6)
+    report("probe_offset_mhz", abs(offset) / 1e6)
     ref = loopruns.lock_figures(runs)
     t_tr, dv_tr, start, stop = loopruns.step_response(runs, ref)
 
-    # model from the same start, with this corner's block parameters
+    # model from the same start, with this corner's block parameters, over
+    # the transistor runs' reference edges
     found = blockruns.filter_values(folder)
     found.update(blockruns.preset_values(folder))
-    gain = blockruns.pump_gain(folder, vzero_tr)
-    caps = blockruns.node_caps(folder, code, vzero_tr)
+    gain = blockruns.pump_gain(folder, v_hold)
+    caps = blockruns.node_caps(folder, code, v_hold)
     found["reset_pulse_ps"] = gain["reset_pulse_ps"]
     vcoruns.chain(folder, code, vstart)
     found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})
@@ -168,7 +168,7 @@ def loop_bench(folder, vdd, full=False, cycles=70):
     traces = {}
     for tag, step in (("plain", 0.0), ("stepped", loopruns.STEP * 1e12)):
         traces[tag] = model.step_run(image, params, run, code, v_model, step, loopruns.STEP_AT,
-                                     loopruns.CYCLES, tag=f"_{tag}")
+                                     loopruns.CYCLES + 1, tag=f"_{tag}")
     t_model, v_stepped, _ = traces["stepped"]
     dv_model = measure.difference(t_model, v_stepped, traces["plain"][0], traces["plain"][1])
     model_start = model.FIRST_EDGE + loopruns.STEP_AT * T_REF - loopruns.STEP - 0.5e-9

@@ -209,30 +209,3 @@ def test_difference_refused():
         measure.difference(t, t, t[::-1], t)
     with pytest.raises(MeasureError):
         measure.difference([], [], t, t)
-
-
-# ----------------------------------------------------------------------------
-# Lock voltage from two probes
-# ----------------------------------------------------------------------------
-
-import loopruns  # noqa: E402
-
-
-def test_lock_voltage_on_the_secant():
-    # 100 MHz/V through (0.60 V, 4.002 GHz): 4.0 GHz at 0.58 V, whatever kvco says
-    line = lambda v: 4.0e9 + 100e6 * (v - 0.58)
-    first, second = (0.60, line(0.60)), (0.59, line(0.59))
-    assert loopruns.lock_voltage(first, second, 200e6) == pytest.approx(0.58, abs=1e-9)
-    assert loopruns.lock_voltage(second, first, 200e6) == pytest.approx(0.58, abs=1e-9)
-
-
-def test_lock_voltage_takes_kvco_when_probes_coincide():
-    assert loopruns.lock_voltage((0.60, 4.001e9), (0.6004, 4.001e9), 50e6) == pytest.approx(0.5804, abs=1e-9)
-    assert loopruns.lock_voltage((0.60, 4.001e9), (0.6004, 4.001e9), 100e6) == pytest.approx(0.5904, abs=1e-9)
-
-
-def test_lock_voltage_fails_on_a_falling_slope_or_garbage():
-    with pytest.raises(measure.MeasureError):
-        loopruns.lock_voltage((0.60, 4.002e9), (0.59, 4.003e9), 100e6)
-    with pytest.raises(measure.MeasureError):
-        loopruns.lock_voltage((0.60, float("nan")), (0.59, 4.001e9), 100e6)

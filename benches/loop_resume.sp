@@ -1,0 +1,37 @@
+* loop_resume.sp  script: a loop_tr.sp run continued from a snapshot
+* ============================================================================
+* loop_resume.sp    continues a loop_tr.sp run from its snapshot
+* ============================================================================
+* The run folder holds circuit.sp, the loop deck without its control section
+* and with its own stimulus and stop parameters, and start.snap. snload
+* takes the circuit, then the node voltages, device states, time step and
+* tstop of the snapshot. snload refuses to run while a circuit is loaded,
+* and takes a deck whose title holds the word script for a control script.
+* quit ends the batch run, which would otherwise report an empty netlist.
+
+.control
+set wr_singlescale
+set wr_vecnames
+snload circuit.sp start.snap
+let k = 0
+while k < nsnap
+  let at = tsnap + k*tgap
+  stop when time > $&at
+  resume
+  snsave snap_$&k
+  delete all
+  let k = k + 1
+end
+if tend < tstop
+  stop when time > $&tend
+end
+resume
+let pll_mw = -i(vsup)*vsup*1000
+let vdiff = v(xpll.outp) - v(xpll.outn)
+wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff
+echo "tstop = $&tstop"
+rusage time
+quit
+.endc
+
+.end
