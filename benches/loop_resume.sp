@@ -8,11 +8,18 @@
 * tstop of the snapshot. snload refuses to run while a circuit is loaded,
 * and takes a deck whose title holds the word script for a control script.
 * quit ends the batch run, which would otherwise report an empty netlist.
+*
+* snload sets the devices up at 27 C, before the circuit's temperature is
+* read, and restores that temperature only with the snapshot. Altering a
+* model parameter (here to its own value) in a run past time zero sets every
+* device up again at the circuit's temperature. Without it the slow corner
+* continued at 27 C and read 174 mW in its first step.
 
 .control
 set wr_singlescale
 set wr_vecnames
 snload circuit.sp start.snap
+altermod cmim_core tnom = 27
 let k = 0
 while k < nsnap
   let at = tsnap + k*tgap
