@@ -228,6 +228,29 @@ keeps 95 MHz of margin at slow and the low end 90 MHz at fast. The
 downstream rows (bandwidth, margin, lock time and the loop's transistor
 runs) are given in section 8 from the same sign-off run.
 
+Every VCO run that reads a band's frequency also reads the code's
+differential amplitude, half the peak-to-peak of v(outp) - v(outn), in each
+half of its read window. A code whose amplitude is under 0.25 V or falls by
+more than 2 % a ns has a stopped oscillator, and the run fails with the
+code, the voltage and both amplitudes, and gives no frequency. Running codes
+fall by at most 0.3 % a ns after a code step at typical. The least amplitude
+over the band table is printed as swing_min_v and given in the table above.
+
+The drift margin is read at the worst placement of 4.0 GHz within the
+chosen band. The search keeps a band whenever 4.0 GHz lies within half a
+band step of the band's frequency at the preset voltage, so a die may lock
+anywhere in that range. The bench reads the chosen band's frequency at the
+preset voltage from two settled runs 45 mV either side, the band step from
+its neighbours in the band table, and the band's curve at the other
+temperature extreme from settled runs at 0, 0.35 to 0.80 V and the supply.
+Both ends of the range, the preset frequency less and plus half a step, are
+held against that curve, and the margin is the least distance of the vctrl
+they need from the window's ends. At fast the upper end needs 0.801 V at
+125 C, so the drift_window row is missed there by 1.0 mV, and it stands in
+the pending list. Before, the row read the chosen band 6.6 to 7.9 ns after a
+plain start, inside the VCO's creep, at this corner's own placement of
+4.0 GHz alone (73 to 183 mV, section 12).
+
 The tuning curves at typical are shown below.
 
 .. image:: plots/tuning_curves.png
@@ -322,16 +345,23 @@ allows where a settling run on transistors would take over 30 minutes. The
 settling run has the PFD, pump, filter, bias and the VCO's tuning input on
 transistors, with a behavioural oscillator and divide-by-32 fitted to the
 close-spaced curve of the chosen band, and starts with the reference 200 ps
-late. The transistor run has every analog block on transistors. Its vctrl is
-held through a transmission gate for a 40 ns lead, and preset is high for
-the first 0.2 ns, which resets the PFD as the control logic's preset does.
-A probe run with the reference held low gives the PLL's own frequency over
-the last 8 ns of the lead at the sweep's 4.0 GHz voltage, and a second probe
-at the voltage corrected by Kvco gives the first q3 rise after release. The
-run holds vctrl at the second probe's voltage, so its start-up and first q3
-rise are those of the probe, and starts czero at the secant through both
-probes. It then goes 12 reference cycles from lock, once plain and once
-with the reference stepped 50 ps early after two cycles.
+late, for 120 reference cycles at a 100 ps maximum step. The transistor run
+has every analog block on transistors. The whole PLL starts from the VCO
+core's node voltages at the end of a 26 ns priming run of the chosen band
+(section 12), so its lead is 8 ns where a plain start needed 40 ns. Its
+vctrl is held through a transmission gate during the lead, and preset is
+high for the first 0.2 ns, which resets the PFD as the control logic's
+preset does. A probe run with the reference held low gives the PLL's own
+frequency and its held vctrl over the last 3 ns of the lead, against the
+close-spaced curve at that vctrl. A second probe at the voltage corrected
+by Kvco releases the divider and gives the first q3 rise after release,
+and it leaves ngspice snapshots (``snsave``) 4 to 7 ns after release. The
+plain run continues the second probe from its last snapshot before the
+first reference edge (``snload``), so its start-up and first q3 rise are
+those of the probe, and it leaves a snapshot just before the stepped edge,
+from which the stepped run continues with the reference stepped 50 ps
+early. Both go ten reference cycles from lock, and the count, drift and
+power are read over those ten cycles from the first edge.
 
 The loop figures at each corner are given in the following table, from the
 ``loop`` bench of the sign-off run (schematic, model where marked).
@@ -400,7 +430,10 @@ The VCO's impulse sensitivity function (ISF) comes from one transient of the
 VCO on its real loads (``noise_isf`` deck): the prescaler with its counter
 held in reset, the output buffer into inv_16 and 20 fF, and vctrl fed
 through the loop filter from 100 kohm at the chosen band's 4.0 GHz value.
-The run uses trap with a maximum step of T/200 (1.25 ps). From 5 ns on, two
+The run uses trap with a maximum step of T/100 (2.5 ps) and KLU. At the
+same operating point a run at T/200 (1.25 ps) gave the cycle-averaged ISF
+rms 0.8 % (outp) and 2.4 % (tail) lower and the jitter 0.04 % lower, while
+T/50 raised the tail ISF by 15 to 23 % (runs by hand at tt). From 5 ns on, two
 bench current sources drive 36 trapezoid pulses of 15 fC or 30 fC (about
 1 % and 2 % of q_max), 8 cycles apart, as listed in the following table.
 
@@ -611,8 +644,9 @@ Part of the tail's response is slower than the 8 cycles between kicks, and
 the drift fit takes it up, so the tail ISF's mean reads low. The bench
 therefore measures the VCO's frequency pushing by its tail current as well.
 Two copies of the kicked run's deck without kicks, at a maximum step of 5 ps
-and side by side, run for 64 ns, one with a steady 50 uA into the tail node
-from 20 ns on and one without, which gives the drift to take off. The
+and side by side, start from the VCO core's node voltages at the end of the
+kicked run and run for 47 ns, one with a steady 50 uA into the tail node
+from 3 ns on and one without, which gives the drift to take off. The
 frequency step is read 14 to 24 ns and 24 to 44 ns after the current starts,
 and the larger of the two, turned into a mean sensitivity (2 pi times the
 step over the current), replaces the tail ISF's mean wherever it is larger.
@@ -962,9 +996,18 @@ phase error at 0.80 V is 40.8 ps, over the 40 ps limit. At ff_hot_low the
 pump gain at 0.35 V is 0.89996 of the static current, under the 0.9 of the
 pump_gain row. At ss_cold the ``pfdcp`` and pump preset decks first found
 no operating point. Both now give every node 1 Tohm to ground, and both
-benches run there within their rows. Coverage holds at every crossing on the
-extracted bank, with the least margins at ff_wcs (4.134 GHz at the high end)
-and ss_bcs (3.866 GHz at the low end), 34 MHz beyond the limits.
+benches run there within their rows. The coverage of that table was read
+before the VCO runs checked the swing of each code (section 4.2).
+
+With the swing check, the band table at ss_cold fails. Its run at 0.35 V
+(``vcoruns.band_table`` at that crossing, by hand on this design) names
+three codes whose oscillation has stopped: code 29 (0.555 V falling to
+0.547 V, 2.2 % a ns), code 30 (0.491 to 0.475 V, 5.1 % a ns) and code 31
+(0.399 to 0.372 V, 10.5 % a ns). ``make crossings`` now prints such a
+failure with the dead codes in place of the coverage figures. The case
+stands in the pending list until the VCO is mended. The other three
+crossings were not run again after the swing check was added, so their
+coverage figures above are those of the earlier run.
 
 10. Changes from the original design
 ====================================
