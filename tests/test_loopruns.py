@@ -105,3 +105,64 @@ def test_hold_level_from_the_read_vctrl():
 def test_hold_level_refused(frequency, vctrl, kvco):
     with pytest.raises(MeasureError):
         loopruns.hold_level(loopruns.Probe(frequency, vctrl, None), kvco)
+
+
+# -- Figures of the transistor runs -------------------------------------------
+
+import benchrun  # noqa: E402
+
+PS = 1e-12
+FIRST = 15.6 * NS
+T_REF = 8 * NS
+
+
+def square(t, rises, width, level=1.2, edge=40 * PS):
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        corners += [(rise - edge, 0.0), (rise + edge, level), (rise + width - edge, level), (rise + width + edge, 0.0)]
+    corners.append((t[-1] + 1, 0.0))
+    times, values = zip(*corners)
+    return np.interp(t, times, values)
+
+
+def transistor_runs(extra_q3=None, step_sign=+1):
+    # 11 reference edges from FIRST, q3 1 to 11 ps early, 2 mV of 8 GHz kickback,
+    # 9 mW in the runs' window and 14 mW before it, stepped vctrl 3 mV off from the third edge
+    t = np.arange(0, FIRST + 10 * T_REF + 0.2 * NS, 5 * PS)
+    ref = FIRST + T_REF * np.arange(11)
+    q3 = ref - (1 + np.arange(11)) * PS
+    if extra_q3 is not None:
+        q3 = np.sort(np.append(q3, extra_q3))
+    vctrl = 0.5 + 1e-3 * np.sin(2 * np.pi * 8e9 * t)
+    plain = {"time": t, "v(ref)": square(t, ref, T_REF / 2), "v(q3)": square(t, q3, 2 * NS),
+             "v(vctrl)": vctrl, "pll_mw": np.where(t < FIRST - 1 * NS, 14.0, 9.0)}
+    stepped = dict(plain, **{"v(vctrl)": vctrl + step_sign * 3e-3 * (t > ref[2])})
+    return {"plain": plain, "stepped": stepped}
+
+
+def test_lock_figures_known_runs():
+    ref = loopruns.lock_figures(transistor_runs())
+    assert len(ref) == 11 and ref[0] == pytest.approx(FIRST, abs=0.01 * PS)
+    found = benchrun.figures
+    assert found["count_error"] == 0
+    assert found["drift_ps"] == pytest.approx(10.0, abs=0.01)
+    assert found["offset_first_ps"] == pytest.approx(-1.0, abs=0.01)
+    assert found["power_mw"] == pytest.approx(9.0, abs=1e-6)
+    assert found["ripple_mv"] == pytest.approx(2.0, rel=0.01)
+    assert found["correction_sign"] == 1
+
+
+def test_lock_figures_slip_and_wrong_sign():
+    loopruns.lock_figures(transistor_runs(extra_q3=FIRST + 4.5 * T_REF, step_sign=-1))
+    assert benchrun.figures["count_error"] == 1
+    assert benchrun.figures["correction_sign"] == -1
+
+
+def test_lock_figures_refuse_a_run_of_other_length():
+    runs = transistor_runs()
+    for run in runs.values():
+        keep = run["time"] < FIRST + 9 * T_REF + 0.5 * NS
+        for name in run:
+            run[name] = run[name][keep]
+    with pytest.raises(MeasureError):
+        loopruns.lock_figures(runs)
