@@ -16,6 +16,13 @@ WINDOW    = 2e-9
 # operating point sets it from the run's own vctrl.
 FOLLOWERS = {"tune"}
 
+# The tank starts at its running common mode with a 40 mV kick across it.
+# With the decks' fixed 0.68 V the tail node's clamp at slow (common mode
+# 0.633 V) left the settled runs 2.2 MHz high 5 ns in, falling for tens of
+# nanoseconds; with the snapshot's common mode they sit within 0.15 MHz.
+TANK      = ("outp", "outn")
+TANK_KICK = 0.04
+
 _NAME = re.compile(r"^[A-Za-z_][\w.]*$")
 
 
@@ -63,36 +70,52 @@ def core_nodes(path=CORE_CELL):
     return [f"{CORE_PATH}.{node}" for node in internal_nodes(path) if node not in FOLLOWERS]
 
 
+def tank_nets(vco):
+    """The nets on the VCO instance's tank ports, which sit one level up from it."""
+    parent = vco.rpartition(".")[0]
+    return [f"{parent}.{port}" if parent else port for port in TANK]
+
+
 def capture(vco, stop, nodes=None, window=WINDOW):
-    """Deck lines that print each core node's mean over the last window before stop."""
+    """Deck lines that print each core node's and tank net's mean over the last window before stop."""
     nodes = core_nodes() if nodes is None else nodes
     lines = [".control"]
     for index, node in enumerate(nodes):
         lines.append(f"meas tran snap_{index} avg v({vco}.{node}) from={stop - window:.6e} to={stop:.6e}")
+    for port, net in zip(TANK, tank_nets(vco)):
+        lines.append(f"meas tran snap_{port} avg v({net}) from={stop - window:.6e} to={stop:.6e}")
     lines.append(".endc")
     return lines
 
 
+def _mean(log, name, what):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s", log)
+    if not match:
+        raise measure.MeasureError(f"settled start: no mean of {what} in the log")
+    return float(match.group(1))
+
+
 def read(log, nodes=None):
-    """Core node means printed by the capture lines, by node name."""
+    """Core node means printed by the capture lines, by node name, and the tank's common mode as "tank"."""
     nodes = core_nodes() if nodes is None else nodes
-    found = {}
-    for index, node in enumerate(nodes):
-        match = re.search(rf"(?m)^\s*snap_{index}\s*=\s*([-+0-9.eE]+)\s", log)
-        if not match:
-            raise measure.MeasureError(f"settled start: no mean of {node} in the log")
-        found[node] = float(match.group(1))
+    found = {node: _mean(log, f"snap_{index}", node) for index, node in enumerate(nodes)}
+    found["tank"] = sum(_mean(log, f"snap_{port}", port) for port in TANK) / len(TANK)
     return found
 
 
 def initial(snapshot, vco):
-    """.ic lines that start a deck's VCO instance vco at the snapshot's core voltages."""
-    if not snapshot:
-        raise measure.MeasureError("settled start: empty snapshot")
+    """.ic lines that start a deck's VCO instance vco at the snapshot's core voltages and tank common mode."""
+    if not snapshot or "tank" not in snapshot:
+        raise measure.MeasureError("settled start: no snapshot, or none of the tank")
     for node, value in snapshot.items():
         if not _NAME.match(node) or not -0.5 <= value <= 2.0:
             raise measure.MeasureError(f"settled start: bad entry {node} = {value}")
+    core = {node: value for node, value in snapshot.items() if node != "tank"}
+    plus, minus = tank_nets(vco)
+    middle = snapshot["tank"]
     # With the core clamped, gmin stepping fails after some seconds and the
-    # operating point is found by source stepping, so go there at once.
-    return [".ic " + " ".join(f"v({vco}.{node})={value:.6g}" for node, value in snapshot.items()),
+    # operating point is found by source stepping, so go there at once. The
+    # tank's line comes after the deck's own and takes its place.
+    return [".ic " + " ".join(f"v({vco}.{node})={value:.6g}" for node, value in core.items()),
+            f".ic v({plus})={middle + TANK_KICK / 2:.6g} v({minus})={middle - TANK_KICK / 2:.6g}",
             ".option gminsteps=0"]

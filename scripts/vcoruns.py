@@ -40,9 +40,10 @@ TIMING     = {"table": (3.0e-9, 1.6e-9), "short": (2.0e-9, 1.0e-9)}
 # internal charge creep with time constants of 7 to 20 ns (5 MHz at
 # typical, still 0.4 MHz short of settled 30 ns in), so the close-spaced
 # curves and the drift runs start from the core's node voltages at the end
-# of a long priming run of the same bench at the same band. The varactor
-# charge is internal to the device model and can't be set, but with the
-# nodes in place the frequency holds within 0.05 MHz from 3 ns on. Priming
+# of a long priming run of the same bench at the same band, with the tank
+# at its running common mode. The varactor charge is internal to the device
+# model and can't be set, but with the nodes in place the frequency holds
+# within 0.05 MHz at tt and 0.15 MHz at slow from 3 ns on. Priming
 # runs of 12, 22 and 32 ns left the settled runs 1.1, 0.25 and 0.03 MHz
 # low, so the 26 ns used here leaves about 0.1 MHz, the same for every
 # run that starts from it.

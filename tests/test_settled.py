@@ -23,30 +23,45 @@ def test_core_nodes_leave_out_the_tuning_node():
     assert not any(node.split(".")[-1] in ("outp", "outn", "vctrl", "vdd", "vss") for node in nodes)
 
 
+def test_tank_nets_sit_one_level_up():
+    assert settled.tank_nets("xvco") == ["outp", "outn"]
+    assert settled.tank_nets("xpll.xvco") == ["xpll.outp", "xpll.outn"]
+
+
 def test_capture_and_read_round_trip():
     nodes = ["xcore.gate_t", "xcore.source"]
-    lines = settled.capture("xvco", 30e-9, nodes)
+    lines = settled.capture("xpll.xvco", 30e-9, nodes)
     assert lines[0] == ".control" and lines[-1] == ".endc"
-    assert "avg v(xvco.xcore.source) from=2.800000e-08 to=3.000000e-08" in lines[2]
+    assert "avg v(xpll.xvco.xcore.source) from=2.800000e-08 to=3.000000e-08" in lines[2]
+    assert "snap_outn avg v(xpll.outn)" in lines[4]
     log = ("snap_0              =  4.684308e-01 from=  2.8e-08 to=  3.0e-08\n"
-           "snap_1              =  2.289094e-01 from=  2.8e-08 to=  3.0e-08\n")
+           "snap_1              =  2.289094e-01 from=  2.8e-08 to=  3.0e-08\n"
+           "snap_outp           =  6.4e-01 from=  2.8e-08 to=  3.0e-08\n"
+           "snap_outn           =  6.2e-01 from=  2.8e-08 to=  3.0e-08\n")
     assert settled.read(log, nodes) == {"xcore.gate_t": pytest.approx(0.4684308),
-                                        "xcore.source": pytest.approx(0.2289094)}
+                                        "xcore.source": pytest.approx(0.2289094),
+                                        "tank": pytest.approx(0.63)}
 
 
-def test_read_refuses_a_missing_mean():
+@pytest.mark.parametrize("log", [
+    "snap_0 = 0.46 from= 1 to= 2\nsnap_outp = 0.6 from= 1 to= 2\nsnap_outn = 0.6 from= 1 to= 2\n",
+    "snap_0 = 0.46 from= 1 to= 2\nsnap_1 = 0.22 from= 1 to= 2\nsnap_outp = 0.6 from= 1 to= 2\n",
+])
+def test_read_refuses_a_missing_mean(log):
     with pytest.raises(MeasureError):
-        settled.read("snap_0 = 0.46 from= 1 to= 2\n", ["xcore.gate_t", "xcore.source"])
+        settled.read(log, ["xcore.gate_t", "xcore.source"])
 
 
 def test_initial_lines():
-    lines = settled.initial({"xcore.gate_t": 0.4684308, "xcore.source": 0.2289094}, "xpll.xvco")
+    lines = settled.initial({"xcore.gate_t": 0.4684308, "xcore.source": 0.2289094, "tank": 0.633}, "xpll.xvco")
     assert lines[0] == ".ic v(xpll.xvco.xcore.gate_t)=0.468431 v(xpll.xvco.xcore.source)=0.228909"
+    assert lines[1] == ".ic v(xpll.outp)=0.653 v(xpll.outn)=0.613"
     assert ".option gminsteps=0" in lines
 
 
-@pytest.mark.parametrize("snapshot", [{}, {"xcore.gate t": 0.4}, {"xcore.gate_t": 7.0},
-                                      {"xcore.gate_t": float("nan")}])
+@pytest.mark.parametrize("snapshot", [{}, {"xcore.gate_t": 0.4}, {"xcore.gate t": 0.4, "tank": 0.6},
+                                      {"xcore.gate_t": 7.0, "tank": 0.6},
+                                      {"xcore.gate_t": float("nan"), "tank": 0.6}])
 def test_initial_refuses_a_bad_snapshot(snapshot):
     with pytest.raises(MeasureError):
         settled.initial(snapshot, "xvco")
