@@ -18,4 +18,4 @@ Each bench primes once at its band with a 30 ns run and takes the mean of every 
 
 At tt the curves moved as the creep predicts (``blocks`` bench by ``signoff sim``, old code against new). vctrl at 4.0 GHz went from 0.5071 to 0.5034 V in band 13 and from 0.6740 to 0.6695 V in band 14, and Kvco from 108.66 to 110.60 and from 97.77 to 96.79 MHz/V. The least bandwidth went from 2.332 to 2.313 MHz, the least phase margin from 58.2 to 57.9 degrees, and the model's lock time from 11.67 to 11.70 us.
 
-The first version of the settled start kept the decks' fixed tank start of 0.70 and 0.66 V. At tt, where the tank's running common mode is 0.689 V, that served. At slow the common mode is 0.633 V, and with the tail node clamped at its running mean the settled run of band 8 at 0.55 V read 2.2 MHz high 5 ns in and was still 0.8 MHz high at 15 ns, where a plain run had settled to within 0.05 MHz by 14 ns. Started without the tail node's clamp it read 1.2 MHz high at 3 ns. The snapshot now holds the tank's common mode as well, and the settled start puts outp and outn 20 mV either side of it. The same run then read 0.3 MHz high at 3 ns and 0.1 MHz at 5 ns, and at tt it is unchanged (runs by hand at slow and tt). The clean-clone run of the check recorded in the datasheet was made before this change, so its close-spaced curves at slow carry the 2 MHz offset (section 12).
+The first version of the settled start kept the decks' fixed tank start of 0.70 and 0.66 V. At tt, where the tank's running common mode is 0.689 V, that served. At slow the common mode is 0.633 V, and with the tail node clamped at its running mean the settled run of band 8 at 0.55 V read 2.2 MHz high 5 ns in and was still 0.8 MHz high at 15 ns, where a plain run had settled to within 0.05 MHz by 14 ns. Started without the tail node's clamp it read 1.2 MHz high at 3 ns. The snapshot now holds the tank's common mode as well, and the settled start puts outp and outn 20 mV either side of it. The same run then read 0.3 MHz high at 3 ns and 0.1 MHz at 5 ns, and at tt it is unchanged (runs by hand at slow and tt).
