@@ -180,8 +180,8 @@ the extracted view, and the other blocks are schematics with their estimated
 wire loads. The band figures at each corner are given in the following table,
 from the ``vco`` bench of the sign-off run (all 32 codes stepped inside one
 transient at 0.35, 0.575 and 0.80 V; trap with a 5 ps maximum step) and, for
-Kvco, the ``blocks`` bench (close-spaced curves of the bands near 4.0 GHz,
-Kvco as the local slope at the 4.0 GHz point).
+Kvco, the ``blocks`` bench (close-spaced curves of the bands near 4.0 GHz
+from settled starts, Kvco as the local slope at the 4.0 GHz point).
 
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
@@ -190,14 +190,34 @@ Coverage, low end (GHz)          3.702     3.578     3.810
 Coverage, high end (GHz)         4.278     4.195     4.342
 Least overlap of adjacent bands  137.8 %   112.7 %   151.1 %
 Least band width (steps)         2.40      2.14      2.57
+Least swing over the band table  0.773     0.487     0.933
+(V)
 Bands reaching 4.0 GHz           13, 14    7, 8      18, 19
-Kvco at 4.0 GHz (MHz/V)          108.7,    106.4,    75.4,
-                                 97.8      118.3     100.2
-vctrl at 4.0 GHz (V)             0.507,    0.370,    0.420,
-                                 0.674     0.549     0.579
-Drift margin, band kept at the   183       137       73
-other temperature extreme (mV)
+Kvco at 4.0 GHz (MHz/V)          110.8,    108.8,    80.7,
+                                 96.6      116.9     100.9
+vctrl at 4.0 GHz (V)             0.501,    0.369,    0.408,
+                                 0.668     0.547     0.570
+Chosen band's frequency at the   4.0081    3.9996    4.0036
+preset voltage (GHz)
+Band step there (MHz)            17.6      20.4      15.4
+vctrl at -40 C, low placement   0.474     0.406     none
+(V)
+vctrl at -40 C, high placement  0.632     0.564     none
+(V)
+vctrl at 125 C, low placement   0.570     none      0.630
+(V)
+vctrl at 125 C, high placement  0.751     none      0.801
+(V)
+Drift margin, worst placement    49.3      55.9      -0.9
+(mV)
 ================================ ========= ========= =========
+
+A corner at one temperature extreme is held only against the other, so
+"none" marks the extreme it sits at. The coverage, overlap, width and band
+figures are those of the previous sign-off run to every printed digit, because the band table's runs did not
+change. Kvco and vctrl at 4.0 GHz come from the settled curves and moved by
+up to 6 mV (section 12). The drift margin was 183, 137 and 73 mV at the
+chosen band's own placement, read during the creep.
 
 With the 0.79 pF fixed capacitor of the schematic design, the extracted bank
 moved the bands down by 45 MHz at the low end and 153 MHz at the high end at
@@ -369,23 +389,23 @@ The loop figures at each corner are given in the following table, from the
 ==================================== ========= ========= =========
 Figure                               tt        slow      fast
 ==================================== ========= ========= =========
-Band, start vctrl (V)                13, 0.507 8, 0.549  19, 0.579
-Settling run: wander over the last   0.027     0.042     0.021
+Band, start vctrl (V)                13, 0.501 8, 0.547  19, 0.570
+Settling run: wander over the last   0.387     0.202     0.251
 8 cycles (ps)
-Settling run: time to stay within    0.57      0.42      0.48
+Settling run: time to stay within    0.36      0.29      0.42
 10 ps of the final offset (us)
-Settling run: vctrl in lock (V)      0.507     0.550     0.580
-Probe against the VCO sweep (MHz)    +0.25     -0.13     +0.31
+Settling run: vctrl in lock (V)      0.502     0.547     0.570
+Probe against the VCO sweep (MHz)    +0.10     -0.11     +0.18
 Transistor run: count error          0         0         0
 Transistor run: correction sign      +1        +1        +1
-Transistor run: first offset (ps)    -1.06     -0.98     -1.19
-Transistor run: drift of the         8.0       14.5      0.4
-unstepped run, last 10 cycles (ps)
+Transistor run: first offset (ps)    -1.01     -1.00     -1.20
+Transistor run: drift of the         3.2       11.9      9.0
+unstepped run, ten cycles (ps)
 Transistor run: kickback ripple at   1.01      0.71      1.51
 the pump's output (mV)
 Transistor run: power (mW)           8.92      6.90      11.41
-Step response peak, mid-cycle (mV)   24.8      22.2      27.9
-Model against transistors (%)        10.9      9.8       8.2
+Step response peak, mid-cycle (mV)   25.0      22.2      28.0
+Model against transistors (%)        12.4      10.6      9.7
 ==================================== ========= ========= =========
 
 The model is compared with the transistors on the stepped run less the
@@ -394,6 +414,14 @@ step, between pump pulses. Every edge of the stepped run comes 50 ps early,
 so the difference of the two waveforms also holds each cycle's switching
 spike shifted by 50 ps, which the model's matched pump does not have. Read
 point by point the difference is 64 to 85 %, all of it in those spikes.
+
+Before this sign-off run the settling run went 220 cycles at a 20 ps step,
+and the wander over its last 8 cycles read 0.027, 0.042 and 0.021 ps. Over
+120 cycles the offset still follows the loop's R1 C1 tail toward its static
+phase error, by about 0.6 ps over the last 8 cycles at tt, and the old run
+cut at 120 cycles read 0.32 ps. The drift of the unstepped run now counts
+the first cycle after release, where twelve cycles started it at the third
+(8.0, 14.5 and 0.4 ps before).
 
 The first offset of the unstepped run is within about 1 ps of the aligned
 state at every corner. A loop run started aligned still drifts toward the
@@ -555,38 +583,38 @@ variance.
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Band, vctrl (V)                  13, 0.507 8, 0.549  19, 0.579
-Kvco (MHz/V)                     108.7     118.3     100.2
-Bandwidth (MHz)                  2.56      2.54      2.68
-Kicked run frequency (GHz)       4.0056    4.0053    4.0055
-Fit residual (fs)                0.59      2.12      0.78
-ISF of outp, rms                 0.363     0.332     0.396
-ISF of outp, mean                0.038     0.013     0.050
-ISF of the tail, rms             0.185     0.115     0.268
-ISF of the tail, mean (kicks)    0.141     0.067     0.217
-Tail mean, standard error        0.0061    0.0187    0.0089
-Pushing over the kicks' mean     1.62      1.51      1.59
-Shift of the outp mean with      0.0091    0.0201    -0.0020
+Band, vctrl (V)                  13, 0.501 8, 0.547  19, 0.570
+Kvco (MHz/V)                     110.8     116.9     100.9
+Bandwidth (MHz)                  2.57      2.49      2.67
+Kicked run frequency (GHz)       4.0040    4.0040    4.0035
+Fit residual (fs)                0.84      2.41      0.95
+ISF of outp, rms                 0.361     0.305     0.419
+ISF of outp, mean                0.027     -0.013    0.050
+ISF of the tail, rms             0.202     0.110     0.290
+ISF of the tail, mean (kicks)    0.142     0.073     0.196
+Tail mean, standard error        0.0086    0.0205    0.0109
+Pushing over the kicks' mean     1.59      1.42      1.60
+Shift of the outp mean with      -0.0006   0.0033    -0.0059
 5 crossings left out
-Shift of the tail mean           0.0043    0.0062    0.0002
-Linearity of outp, 30 fC over    1.051     1.092     1.015
+Shift of the tail mean           0.0036    0.0066    0.0002
+Linearity of outp, 30 fC over    1.073     1.210     0.962
 15 fC
-Linearity and symmetry of the    0.906     0.707     1.003
+Linearity and symmetry of the    0.995     0.854     1.048
 tail, 30 fC over 15 fC
-Pump on time per cycle (%)       4.12      5.78      2.99
-VCO free-running at 1 MHz        -101.9    -108.2    -99.0
+Pump on time per cycle (%)       4.11      5.77      2.99
+VCO free-running at 1 MHz        -101.9    -108.3    -99.0
 (dBc/Hz)
-VCO 1/f^3 corner (kHz)           526       367       632
-Closed loop at 1 MHz (dBc/Hz)    -107.2    -107.5    -106.3
-Share: pump (%)                  48.3      84.0      22.8
-Share: pump bias (%)             0.35      0.81      0.05
-Share: R1 (%)                    1.65      2.86      0.81
-Share: VCO tail path (%)         48.4      10.6      75.4
-Share: VCO pairs (%)             0.92      1.10      0.73
-Share: coil loss (%)             0.26      0.44      0.15
-Share: bank, varactor network,   0.12      0.20      0.07
+VCO 1/f^3 corner (kHz)           528       387       632
+Closed loop at 1 MHz (dBc/Hz)    -107.2    -107.4    -106.3
+Share: pump (%)                  49.2      84.1      23.0
+Share: pump bias (%)             0.36      0.80      0.06
+Share: R1 (%)                    1.68      2.86      0.82
+Share: VCO tail path (%)         47.5      10.8      75.1
+Share: VCO pairs (%)             0.87      0.97      0.79
+Share: coil loss (%)             0.24      0.36      0.16
+Share: bank, varactor network,   0.11      0.16      0.07
 prescaler and buffer inputs (%)
-Random jitter, 10 kHz to         0.489     0.493     0.528
+Random jitter, 10 kHz to         0.492     0.492     0.530
 62.5 MHz (ps rms)
 ================================ ========= ========= =========
 
@@ -594,7 +622,7 @@ The pump and the VCO's tail path share the variance at typical, the pump
 dominates at slow, where its reset pulse is longest, and the tail path at
 fast, where the tail ISF's mean and the pushing are largest. The pump's
 noise sits inside the loop bandwidth, where the loop passes it N times over.
-The worst corner is fast, at 0.528 ps against the limit of 1.5 ps and the
+The worst corner is fast, at 0.530 ps against the limit of 1.5 ps and the
 stretch goal of 1.2 ps. The phase noise by source at typical is shown below.
 
 .. image:: plots/phase_noise.png
@@ -611,13 +639,13 @@ Tail path                            tt        slow      fast
 ==================================== ========= ========= =========
 Free-running at 1 MHz, tail ISF      -102.0    -108.6    -99.0
 with the pushing (dBc/Hz)
-The same, tank nodes (dBc/Hz)        -108.3    -112.5    -106.1
+The same, tank nodes (dBc/Hz)        -109.0    -115.0    -106.0
 1/f^3 corner, tail ISF (kHz)         543       432       641
-1/f^3 corner, tank nodes (kHz)       101700    49100     132300
-Share, tail ISF (%)                  48.4      10.6      75.4
-Share, tank nodes (%)                14.8      3.8       30.8
-Jitter, tail ISF (ps rms)            0.489     0.493     0.528
-Jitter, tank nodes (ps rms)          0.380     0.475     0.315
+1/f^3 corner, tank nodes (kHz)       97200     36900     131300
+Share, tail ISF (%)                  47.5      10.8      75.1
+Share, tank nodes (%)                12.5      2.3       31.4
+Jitter, tail ISF (ps rms)            0.492     0.492     0.530
+Jitter, tank nodes (ps rms)          0.381     0.470     0.319
 ==================================== ========= ========= =========
 
 The budget uses the tail ISF. The tail path's noise matters at low offsets,
@@ -657,13 +685,13 @@ The figures are given in the following table (sign-off run).
 ==================================== ========= ========= =========
 Pushing by 50 uA into the tail       tt        slow      fast
 ==================================== ========= ========= =========
-From the kicks' mean (kHz)           744       431       1006
-Measured, 14 to 24 ns after (kHz)    1162      611       1565
-Measured, 24 to 44 ns after (kHz)    1209      650       1600
+From the kicks' mean (kHz)           759       455       998
+Measured, 14 to 24 ns after (kHz)    1160      608       1561
+Measured, 24 to 44 ns after (kHz)    1209      647       1596
 Before the step (kHz)                0         0         0
 Jitter with the kicks' mean alone    0.408     0.478     0.388
-(ps rms, by hand)
-Jitter with the pushing (ps rms)     0.489     0.493     0.528
+(ps rms, by hand, earlier design)
+Jitter with the pushing (ps rms)     0.492     0.492     0.530
 ==================================== ========= ========= =========
 
 The kicks' mean holds 62 to 66 % of the pushing, and the frequency is still
@@ -710,38 +738,34 @@ The following are left out of the figure or only bounded.
 ~~~~~~~~~~~~~~~~
 
 The CPU time of the ``noise`` bench at each corner, from the resource use
-of each ngspice run in the sign-off run, is given in the following table.
-Only the kicked transient runs at 1.25 ps, and every other transient runs at
-5 ps or coarser. The kicked run goes beside the pump, vctrl node and chain
-runs, and the close-spaced runs, the device noise runs and the two pushing
-runs go two at a time.
+of each ngspice run in the two-core sign-off run (section 12), is given in
+the following table. Only the kicked transient runs at 2.5 ps, and every
+other transient runs at 5 ps or coarser.
 
 ==================================== ======== ======== ========
 Run                                  tt       slow     fast
 ==================================== ======== ======== ========
-Preset sweep (s)                     93       83       135
-Close-spaced curves, 6 runs (s)      355      354      330
-Pump, vctrl node, filter (s)         62       54       90
-Chain run (s)                        91       72       101
-Kicked transient (s)                 535      534      532
-Device noise, 11 runs (s)            120      104      102
-Pushing, 2 runs (s)                  156      143      253
-All ngspice runs (s)                 1413     1343     1543
-Simulated transient (ns)             573      573      573
-Of it the kicked run (ns)            79.5     79.5     79.5
+Preset sweep (s)                     64       59       66
+Priming run and close-spaced         82       76       97
+curves, 7 runs (s)
+Pump, vctrl node, filter (s)         21       20       21
+Chain run (s)                        37       34       39
+Kicked transient (s)                 134      128      130
+Device noise, 10 runs, and the       21       20       21
+pump's noise run (s)
+Pushing, 2 runs (s)                  90       95       110
+All ngspice runs (s)                 449      433      486
 ==================================== ======== ======== ========
 
-The bench takes 22 to 26 minutes of one core a corner in the sign-off run,
-above the aim of 15, and is recorded as a miss of the aim. The sign-off run
-shared the machine's 8 cores with up to 12 ngspice processes, and the same
-bench without the pushing runs took 19 to 23 minutes by hand. The 12 tail
-kicks take 24 ns of the kicked run, and the pushing runs about 2.5 minutes.
-The close-spaced runs at 0 V and at the supply are not run, because no
-band's 4.0 GHz point is read from them. The kicks are not spaced closer,
-because 8 cycles are already short of the recovery at slow (section
-5.4.6). About half of the CPU time is the close-spaced curves, the pump and
-the chain run, which the noise bench measures itself because benches share
-no results.
+The bench took 22 to 26 minutes of one core a corner in the previous
+sign-off run and takes 7.2 to 8.1 now. The kicked run went from T/200 to
+T/100 with KLU, the device noise runs go to source stepping at once, and
+the pushing runs start from the kicked run's final core voltages with the
+step at 3 ns, so they take 47 ns where they took 64. The close-spaced runs
+start from a priming run (section 12). The close-spaced runs at 0 V and at
+the supply are not run, because no band's 4.0 GHz point is read from them.
+The kicks are not spaced closer, because 8 cycles are already short of the
+recovery at slow (section 5.4.6).
 
 6. Control logic
 ================
@@ -1066,77 +1090,100 @@ below (``make area``, generated from the circuits and the bank's GDS).
 12. Runs and CPU times
 ======================
 
-The figures of this datasheet come from the sign-off run, ``signoff run``
-on ``signoff/bank.toml`` and then ``signoff/sevtank.toml`` through
-``.ci/run`` on a clean clone of commit 271e27e with an empty HOME, at the
-tt, slow and fast corners with 20 mismatch samples for the static phase
-error, and the faults of both configurations. Its tables are ``build/signoff/bank/spec/table.md``
-and ``build/signoff/sevtank/spec/table.md``, and the plots come from its run
-folders (``make plots-signoff``). The crossings of section 9 come from
-``make crossings`` on the same design. The bank's configuration ended
-SIGNOFF PASS in about 40 s. The main configuration ended SIGNOFF OPEN, with
-only the three flow rows failing, all on the pending list. The whole
-``.ci/run`` took 80.1 minutes on 8 cores (ci time 4804 s; the main
-configuration's spec check 3330 s and its faults 1436 s), over the
-30-minute aim. Nothing else ran on the machine during it, but the
-sign-off's own runs kept up to 12 ngspice processes on the 8 cores, so the
-CPU times below are those of a loaded machine.
+The figures of this datasheet come from the sign-off run, ``.ci/run`` on a
+clean clone of commit 84c6808 with an empty HOME, pinned to two cores
+(``taskset -c 0,1 bash .ci/run``), which runs ``signoff run`` on
+``signoff/bank.toml`` and then ``signoff/sevtank.toml`` at the tt, slow and
+fast corners with 20 mismatch samples for the static phase error, and the
+faults of both configurations. Its tables are
+``build/signoff/bank/spec/table.md`` and
+``build/signoff/sevtank/spec/table.md``. The bank's configuration ended
+SIGNOFF PASS. The main configuration ended @VERDICT@. The whole ``.ci/run``
+took @WALL@ minutes of wall time on the two cores, and its processes @CPU@
+minutes of CPU (bash ``times`` of its children, which also holds the tests,
+the synthesis and the layout). The commits after it change only the
+documents, a known-answer test of the loop bench, and the bench runner,
+which runs a bench's ngspice processes one at a time on a machine of two
+cores (below).
 
-Before the work on the real loads, the model and the faults, each bench was
-budgeted in simulated nanoseconds times measured rates (about 1.1 s of one
-core per simulated ns for the VCO alone, 2.5 s with the prescaler and
-output buffer, 7 s for the whole PLL). The budget and the measured CPU times
-a corner are given in the following table. The measured rate with the real
-loads and the counter held in reset came to 1.5 to 1.7 s per ns, and the
-whole PLL with its reference held low to about 4.5 s per ns. The noise
-bench's budget applies the rate with the real loads to its runs, four times
-over for the kicked run's finer step.
+The whole check is budgeted at 180 minutes of one core on two cores, the
+machine kind's nominal size, with no command bench above 20 minutes of one
+core a corner. The CPU time of each command bench's ngspice runs a corner,
+before (the sign-off run of commit 271e27e on 8 cores, loaded with up to 12
+ngspice processes) and after (the two-core run), is given in the following
+table, in minutes of one core. The Icarus runs of the model and the bench's
+own Python add about a minute to ``blocks`` and ``loop``.
 
-======================= ====================== ========== =========== =============
-Bench                   Simulated, budgeted    Aim (min)  Budget      Measured in the
-                                                          (min)       sign-off run
-                                                                      (min, tt /
-                                                                      slow / fast)
-======================= ====================== ========== =========== =============
-``vco``                 3 x 32-code runs and   20         38          15.8 / 13.0
-                        drift, 900 ns                                 / 14.4
-``blocks``              preset sweep and       15         55          19.0 / 18.0
-                        close curves 1260 ns,                         / 17.7
-                        chain 60 ns, pump and
-                        model runs
-``loop``                close curves 564 ns,   30         71          57.8 / 55.0
-                        settling 1.76 us                              / 59.1
-                        fitted, probe 50 ns
-                        and 2 x 144 ns whole
-                        PLL
-``noise``               curves, pump and chain 15         21          23.5 / 22.4
-                        about 350 ns, kicked                          / 25.7
-                        run 79.5 ns at
-                        1.25 ps, pushing
-                        2 x 64 ns
-``pfdcp``               69 runs of 70 ns       15 (all)   26          87 of wall
-                                                                      time (all)
-``bank_ac``             32-code AC run of the  none       none        0.31 / 0.30
-                        bank alone                                    / 0.29
-``logic``               RTL only               none       none        about 0.4
-                                                                      (by hand)
-======================= ====================== ========== =========== =============
+============= ====================== ======================
+Bench         Before, tt / slow /    After, tt / slow /
+              fast                   fast
+============= ====================== ======================
+``vco``       15.8 / 13.0 / 14.4     11.7 / 7.1 / 7.6
+``blocks``    19.0 / 18.0 / 17.7     4.4 / 4.1 / 4.7
+``noise``     23.5 / 22.4 / 25.7     7.5 / 7.2 / 8.1
+``loop``      57.8 / 55.0 / 59.1     21.2 / 19.6 / 18.4
+``pfdcp``     87 of wall time, 69    @PFDCP@
+              runs
+============= ====================== ======================
 
-The ``blocks`` figures leave out the Icarus runs of the model, about one
-minute a corner, and the ``pfdcp`` deck prints no CPU time, so its 69 runs
-are given as the sum of their wall times on the loaded machine. Run by hand
-on the extracted bank, ``loop`` took 43.6 minutes of CPU at tt beside the
-noise bench's development runs, and ``noise`` 24.2 minutes at slow.
-``blocks``, ``loop``, ``noise`` and ``pfdcp`` are over their aims, and are
-recorded here as misses of the aim. The close-spaced curves of ``blocks``
-and ``loop`` are 8 runs of about 30 ns each, read from 24 ns after the
-start. ``loop`` has two whole-PLL probes (40 and 49.5 ns) and the two
-12-cycle runs (about 144 ns each), each after a 40 ns lead that lets the
-oscillator settle. ``pfdcp`` carries a second pump and the VCO's tuning
-input in each run. The close-spaced curves and the transistor runs run two
-at a time, and the settling run runs beside the probes. The VCO runs take
-the bank's reduced extracted netlist (section 4.1), because Magic's full
-netlist would make each of them about 40 times slower.
+The ``loop`` bench at tt is over the 20 minutes a corner. It ran first,
+beside the ``loop`` bench of the slow corner, and each of them runs two
+ngspice processes side by side, so four processes shared the two cores.
+Its preset sweep read 95 s where the same run took 62 s in the ``blocks``
+bench of the same sign-off run, which ran with less beside it. The bench
+runner now runs a bench's ngspice processes one at a time when the machine
+has two cores or fewer, since signoff already gives every bench a core of
+its own. Run so by hand on two other cores of the machine, beside the end of
+the sign-off run, the ``loop`` bench at tt took @LOOPW1@ (``signoff sim``).
 
-Outside the sign-off, the crossings of section 9 were run by ``make
-crossings``.
+Each run before and after at tt is given in the following table, with its
+simulated time and maximum step. The CPU times before come from ``signoff
+sim`` of each bench at tt on the commit of the previous sign-off run, run
+four benches at a time on this machine, and those after from the two-core
+run. CPU times on this machine move by up to a factor of two with what runs
+beside them, so the table compares what was simulated as much as the
+seconds.
+
+=========================== ============================ ====== ============================ ======
+Run (bench)                 Before                       CPU, s After                        CPU, s
+=========================== ============================ ====== ============================ ======
+Band table (vco)            3 x 101 ns, 5 ps             483    the same, with KLU           464
+Drift (vco)                 16 x 8 ns, 5 ps              306    3 priming runs of 28 ns, 18  238
+                                                                settled runs of 6 ns
+Preset sweep (blocks)       69 ns, 5 ps                  107    the same, with KLU           62
+Close-spaced curves         8 x 30 ns, 5 ps              428    priming run of 28 ns, 8      97
+(blocks)                                                        settled runs of 9 ns
+Chain (blocks)              46 ns, 5 ps                  93     38.5 ns, 5 ps, KLU           36
+Pump preset (blocks)        260 ns, 50 ps, five pumps    136    260 ns, 500 ps, fixture      13
+                                                                pumps in an operating point
+PFD and pump, two runs      2 x 70 ns, 20 ps             160    2 x 66 ns, 500 ps, trtol 3,  34
+(blocks)                                                        KLU, static pump in an
+                                                                operating point
+Kicked run (noise)          79.5 ns, 1.25 ps             488    79.5 ns, 2.5 ps, KLU         134
+Device noise, 11 runs       .noise at 10 bias points     113    the same, straight to        20
+(noise)                                                         source stepping
+Pushing (noise)             2 x 64 ns, 5 ps              189    2 x 47 ns, 5 ps, from the    90
+                                                                kicked run's end
+Whole PLL (loop)            probes 40 and 49.5 ns, two   1604   probes 8 and 17.5 ns, plain  614
+                            runs of 145 ns, 5 ps                run 81 ns and stepped run
+                                                                64 ns continued from
+                                                                snapshots, 5 ps
+Settling run (loop)         220 cycles, 20 ps            643    120 cycles, 100 ps, trtol 1  210
+=========================== ============================ ====== ============================ ======
+
+Each cut was checked against the old figure at tt, and the figures that
+moved are named in sections 4.2, 5.3 and 5.4 and in the failure notes. The
+largest cut is the settled start. A plain start leaves the VCO's frequency
+creeping for 20 to 30 ns, so every VCO and whole-PLL run carried a lead of
+24 to 40 ns. Each bench now primes once at its band with a 26 ns run and
+starts its other runs from the core's node voltages and the tank's common
+mode at the end of it, which holds the frequency within 0.05 MHz at tt and
+0.15 MHz at slow from 3 ns on. The transistor runs of the loop continue the
+second probe from ngspice snapshots, so the lead is simulated once. Ten
+reference cycles replace twelve. KLU, tried on every transient deck, is
+used where it read the same waveforms and ran faster. No row, corner,
+sample count, fault or transistor block was given up.
+
+Outside the sign-off, the band table at the ss_cold crossing of section 9
+was run by hand with the swing check. ``make crossings`` was not run in
+full on this design.

@@ -4,6 +4,8 @@
 """Figures printed for signoff, and deck runs with their CPU time."""
 
 from concurrent.futures import ThreadPoolExecutor
+import os
+import resource
 import sys
 import threading
 
@@ -49,9 +51,16 @@ def simulate(name, folder, params=None, run_name=None, kind=None, extra=()):
     return log
 
 
+# signoff gives every bench one core of its own. On a machine of two cores a
+# second ngspice of the same bench time-shares a core with another bench,
+# and the same runs read up to twice their CPU time, so there they run one
+# at a time.
+WORKERS = 2 if len(os.sched_getaffinity(0)) > 2 else 1
+
+
 def side_by_side(*calls, workers=2):
     """Run independent calls (function and arguments) in threads; their results in order."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:
         futures = [pool.submit(function, *args) for function, *args in calls]
         return [future.result() for future in futures]
 
@@ -67,3 +76,5 @@ def simulate_side_by_side(name, jobs, kind=None, workers=2):
 def report_cpu():
     for kind, seconds in cpu.items():
         report(f"cpu_{kind}_s", seconds)
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_bench_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
