@@ -200,13 +200,13 @@ vctrl at 4.0 GHz (V)             0.501,    0.369,    0.408,
 Chosen band's frequency at the   4.0081    3.9996    4.0036
 preset voltage (GHz)
 Band step there (MHz)            17.6      20.4      15.4
-vctrl at -40 C, low placement   0.474     0.406     none
+vctrl at -40 C, low placement    0.474     0.406     none
 (V)
-vctrl at -40 C, high placement  0.632     0.564     none
+vctrl at -40 C, high placement   0.632     0.564     none
 (V)
-vctrl at 125 C, low placement   0.570     none      0.630
+vctrl at 125 C, low placement    0.570     none      0.630
 (V)
-vctrl at 125 C, high placement  0.751     none      0.801
+vctrl at 125 C, high placement   0.751     none      0.801
 (V)
 Drift margin, worst placement    49.3      55.9      -0.9
 (mV)
@@ -921,38 +921,38 @@ its configuration on the extracted layout alone.
 ================================== ================= ============ =========================
 Row                                Limit             Worst        Status
 ================================== ================= ============ =========================
-lock_tt, lock (settling run)       10 ps             0.042 ps     met
-lock_window (settling run)         0.35 to 0.80 V    0.507 to     met
-                                                     0.580 V
+lock_tt, lock (settling run)       10 ps             0.387 ps     met
+lock_window (settling run)         0.35 to 0.80 V    0.502 to     met
+                                                     0.570 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              10.9 % (tt)  met
+model_agreement                    20 %              12.4 % (tt)  met
 power (tt)                         36 mW             8.92 mW      met (stretch 24 mW met)
 cover_low, cover_high (extracted   3.90, 4.10 GHz    3.810,       met
 bank)                                                4.195 GHz
 band_overlap (extracted bank)      25 %              112.7 %      met
-bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    1.98 to      met (model)
-                                                     2.68 MHz
-phase_margin                       50 deg            57.5 deg     met (model)
-lock_time                          15 us             12.06 us     met (model)
-jitter                             1.5 ps rms        0.528 ps     met (model, estimate;
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.08 to      met (model)
+                                                     2.67 MHz
+phase_margin                       50 deg            57.4 deg     met (model)
+lock_time                          15 us             12.09 us     met (model)
+jitter                             1.5 ps rms        0.530 ps     met (model, estimate;
                                                      (fast)       stretch 1.2 ps met)
 reference_spur                     -42 dBc           -84.8 dBc    met
-static_phase_error                 40 ps             26.9 ps      met
-static_phase_error_mismatch        40 ps             19.7 ps      met
+static_phase_error                 40 ps             27.2 ps      met
+static_phase_error_mismatch        40 ps             19.9 ps      met
 logic_bench, logic_reset           0, 0              0, 0         met
 flow_setup, flow_hold, flow_route  spec              none         open: flow not run
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
-pump_gain (P1)                     0.9               0.913        met
-probe_offset (P2)                  2 MHz             0.31 MHz     met
-lock_drift (P3)                    20 ps             14.5 ps      met
+pump_gain (P1)                     0.9               0.909        met
+probe_offset (P2)                  2 MHz             0.18 MHz     met
+lock_drift (P3)                    20 ps             11.9 ps      met
 preset_settle (P5)                 250 ns            144 ns       met
-decoupling_pole (P6)               50                56.8         met
+decoupling_pole (P6)               50                56.4         met
 kickback_ripple (P6)               2 mV              1.51 mV      met
 band_width (extracted bank)        1.6 steps         2.14         met
-drift_window (extracted bank)      0 mV              73 mV        met
+drift_window (extracted bank)      0 mV              -0.9 mV      missed (fast), pending
 preset_hold                        10 mV             0.65 mV      met
-divide_ratio                       32 +- 0.01        31.999 to    met
+divide_ratio                       32 +- 0.01        31.998 to    met
                                                      32.000
 output_duty                        45 to 55 %        49.5 to      met
                                                      50.3 %
@@ -1122,8 +1122,8 @@ Bench         Before, tt / slow /    After, tt / slow /
 ``blocks``    19.0 / 18.0 / 17.7     4.4 / 4.1 / 4.7
 ``noise``     23.5 / 22.4 / 25.7     7.5 / 7.2 / 8.1
 ``loop``      57.8 / 55.0 / 59.1     21.2 / 19.6 / 18.4
-``pfdcp``     87 of wall time, 69    @PFDCP@
-              runs
+``pfdcp``     87 of wall time, 69    22.3 of wall time, 69
+              runs                   runs (17 to 40 s each)
 ============= ====================== ======================
 
 The ``loop`` bench at tt is over the 20 minutes a corner. It ran first,
@@ -1133,8 +1133,13 @@ Its preset sweep read 95 s where the same run took 62 s in the ``blocks``
 bench of the same sign-off run, which ran with less beside it. The bench
 runner now runs a bench's ngspice processes one at a time when the machine
 has two cores or fewer, since signoff already gives every bench a core of
-its own. Run so by hand on two other cores of the machine, beside the end of
-the sign-off run, the ``loop`` bench at tt took @LOOPW1@ (``signoff sim``).
+its own. Run so on two other cores of the machine (``signoff sim`` pinned
+to them, beside the end of the sign-off run), the ``loop`` bench at tt took
+13.4 minutes of one core in all, its Python and Icarus runs included
+(cpu_bench_s), where its ngspice runs alone took 21.2 in the sign-off run,
+and printed every figure as the sign-off run did. The ``pfdcp`` deck prints
+no CPU time, so its runs are given as the sum of their wall times, which
+ran one on each core.
 
 Each run before and after at tt is given in the following table, with its
 simulated time and maximum step. The CPU times before come from ``signoff

@@ -29,8 +29,8 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Lock time, band search included | at most 15 us | 12.09 us (slow) | `blocks` bench, model | met |
 | Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.530 ps (fast) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
 | Reference spur | at most -42 dBc | -84.8 dBc (fast) | `blocks` bench, schematic with Kvco | met |
-| Static phase error | at most 40 ps | 26.9 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples | at most 40 ps | 19.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
+| Static phase error | at most 40 ps | 27.2 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples | at most 40 ps | 19.9 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
 | Lock, wander over the last 8 cycles | at most 10 ps | 0.387 ps (tt) | `loop` settling run, schematic | met |
 | Control voltage in lock | 0.35 to 0.80 V | 0.502 to 0.570 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
@@ -40,7 +40,7 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Flow slack and routing | | | control logic through OpenROAD | not run yet |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
-| Pump gain near lock over static current (project) | at least 0.9 | 0.913 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
+| Pump gain near lock over static current (project) | at least 0.9 | 0.909 (slow, 0.35 V) | `pfdcp` bench, schematic | met |
 | Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.18 MHz (fast) | `loop` probe, schematic | met |
 | Drift of the unstepped transistor run (project) | at most 20 ps | 11.9 ps (slow) | `loop` transistor run, schematic | met |
 | Preset settling (project) | at most 250 ns | 144 ns (slow) | `blocks` bench, schematic | met |
