@@ -965,10 +965,10 @@ units, which must fail bandwidth_low; the dummy-branch buffer fed from the
 preset divider, which must fail static_phase_error; and the wrapped phase
 difference taken as unsigned, which must fail the logic bench.
 Each was caught: with the pump mirror at half its units bandwidth_low read
-1.09 to 1.26 MHz at the three corners; with the dummy buffer fed from the
-preset divider static_phase_error read 63.7 to 160.7 ps at all nine corner
+1.15 to 1.23 MHz at the three corners; with the dummy buffer fed from the
+preset divider static_phase_error read 64.4 to 162.3 ps at all nine corner
 and vctrl points; with the unsigned phase difference the logic bench
-reported 6 failures. The faults took 1436 s of the run.
+reported 6 failures. The faults took 826 s of the run.
 
 The bank's configuration has a fault of its own, a patch to the layout
 script that leaves one unit of bit 4 with its switch and pull-down gates
@@ -1098,9 +1098,11 @@ fast corners with 20 mismatch samples for the static phase error, and the
 faults of both configurations. Its tables are
 ``build/signoff/bank/spec/table.md`` and
 ``build/signoff/sevtank/spec/table.md``. The bank's configuration ended
-SIGNOFF PASS. The main configuration ended @VERDICT@. The whole ``.ci/run``
-took @WALL@ minutes of wall time on the two cores, and its processes @CPU@
-minutes of CPU (bash ``times`` of its children, which also holds the tests,
+SIGNOFF PASS. The main configuration ended SIGNOFF OPEN. Its spec check passed 33 of 37
+items in 4367 s, and the four that failed (the three flow rows and
+drift_window) are on the pending list. Its three faults were caught, in
+826 s. The whole ``.ci/run`` took 87.7 minutes of wall time on the two
+cores (ci time 5259 s), and its processes 165.8 minutes of CPU (bash ``times`` of its children, which also holds the tests,
 the synthesis and the layout). The commits after it change only the
 documents, a known-answer test of the loop bench, and the bench runner,
 which runs a bench's ngspice processes one at a time on a machine of two

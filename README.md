@@ -53,7 +53,7 @@ The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `
 
 Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. The least swing of the band table is 0.487 V (slow). At ss devices, -40 C and 1.14 V the top three codes do not sustain oscillation, which is listed as pending.
 
-The whole check took the two-core run @WALL@ minutes of wall time and @CPU@ minutes of CPU. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+The whole check took 87.7 minutes of wall time and 165.8 minutes of CPU in `.ci/run` pinned to two cores. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
