@@ -992,22 +992,23 @@ ss_bcs       ss       1.14 V   125 C   bcs (against slow)
 ============ ======== ======== ======= ==================
 
 The results are given in the following table, from ``make crossings`` run
-once on this design (schematic, with the bank's extracted view in the VCO
-sweeps). The figures are read as the sign-off corners' rows read them.
+once on the final design of section 12 (schematic, with the bank's
+extracted view in the VCO sweeps). The figures are read as the sign-off
+corners' rows read them.
 
 ================================ ========= ========== ========= =========
 Figure                           ss_cold   ff_hot_low ff_wcs    ss_bcs
 ================================ ========= ========== ========= =========
-Coverage, low end (GHz)          3.708     3.676      3.554     3.866
-Coverage, high end (GHz)         4.319     4.248      4.134     4.442
-Least overlap (%)                130.5     136.4      134.0     145.8
-Least band width (steps)         2.30      2.36       2.36      2.47
+Coverage, low end (GHz)          failed    3.676      3.554     3.866
+Coverage, high end (GHz)         failed    4.248      4.134     4.442
+Least overlap (%)                failed    136.4      134.0     145.8
+Least band width (steps)         failed    2.36       2.36      2.47
 Bias i_cp (uA), start-up (us)    22.5,     27.5,      23.4,     27.7,
                                  0.156     0.142      0.166     0.135
-Static phase error at 0.35 V,    3.4,      25.8,      7.6,      24.9,
-gain over Icp (ps, ratio)        0.934     0.89996    0.902     0.918
-Static phase error at 0.80 V,    17.0,     12.6,      0.5,      40.8,
-gain over Icp (ps, ratio)        0.925     0.908      0.938     0.935
+Static phase error at 0.35 V,    3.4,      26.1,      7.6,      25.1,
+gain over Icp (ps, ratio)        0.927     0.899      0.902     0.912
+Static phase error at 0.80 V,    16.8,     12.9,      0.4,      40.9,
+gain over Icp (ps, ratio)        0.927     0.906      0.938     0.931
 Preset settling (ns), hold (mV)  157, 2.03 108, 0.07  126, 0.22 104, 0.09
 R1 (kohm), C1 (pF)               20.4, 21  21.0, 21   22.5, 23  18.9, 19
 Prescaler q3 frequency (MHz),    125, 49.2 125, 49.6  125, 49.6 125, 49.2
@@ -1015,23 +1016,25 @@ duty (%)
 Output buffer duty (%)           49.7      50.1       50.2      49.4
 ================================ ========= ========== ========= =========
 
-Two cases miss and are listed in the pending list. At ss_bcs the static
-phase error at 0.80 V is 40.8 ps, over the 40 ps limit. At ff_hot_low the
-pump gain at 0.35 V is 0.89996 of the static current, under the 0.9 of the
-pump_gain row. At ss_cold the ``pfdcp`` and pump preset decks first found
-no operating point. Both now give every node 1 Tohm to ground, and both
-benches run there within their rows. The coverage of that table was read
-before the VCO runs checked the swing of each code (section 4.2).
+The band table at ss_cold fails, because three codes do not sustain
+oscillation there. ``make crossings`` prints the failure with each dead
+code, its voltage and its swing in both halves of the read window: code 29
+(0.555 V falling to 0.547 V, 2.2 % a ns), code 30 (0.491 to 0.475 V, 5.1 %
+a ns) and code 31 (0.399 to 0.372 V, 10.5 % a ns), all at 0.35 V. Before
+the swing check the same table read coverage from 3.708 to 4.319 GHz, from
+the ringing of the stopped tank. The case stands in the pending list until
+the VCO is mended.
 
-With the swing check, the band table at ss_cold fails. Its run at 0.35 V
-(``vcoruns.band_table`` at that crossing, by hand on this design) names
-three codes whose oscillation has stopped: code 29 (0.555 V falling to
-0.547 V, 2.2 % a ns), code 30 (0.491 to 0.475 V, 5.1 % a ns) and code 31
-(0.399 to 0.372 V, 10.5 % a ns). ``make crossings`` now prints such a
-failure with the dead codes in place of the coverage figures. The case
-stands in the pending list until the VCO is mended. The other three
-crossings were not run again after the swing check was added, so their
-coverage figures above are those of the earlier run.
+Two other cases miss and are listed in the pending list. At ss_bcs the
+static phase error at 0.80 V is 40.9 ps, over the 40 ps limit. At
+ff_hot_low the pump gain at 0.35 V is 0.899 of the static current, under
+the 0.9 of the pump_gain row (0.89996 with the previous ``pfdcp`` deck,
+which read the 25 ps gain about 1 % high). At ss_cold the ``pfdcp`` and
+pump preset decks first found no operating point. Both now give every node
+1 Tohm to ground, the ``pfdcp`` deck also goes straight to source stepping,
+and both benches run there within their rows. Coverage holds at the other three crossings on the extracted
+bank, with the least margins at ff_wcs (4.134 GHz at the high end) and
+ss_bcs (3.866 GHz at the low end), 34 MHz beyond the limits.
 
 10. Changes from the original design
 ====================================
@@ -1191,6 +1194,5 @@ reference cycles replace twelve. KLU, tried on every transient deck, is
 used where it read the same waveforms and ran faster. No row, corner,
 sample count, fault or transistor block was given up.
 
-Outside the sign-off, the band table at the ss_cold crossing of section 9
-was run by hand with the swing check. ``make crossings`` was not run in
-full on this design.
+Outside the sign-off, ``make crossings`` ran once on the final design
+(section 9).
