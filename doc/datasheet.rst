@@ -297,18 +297,18 @@ run are given in the following table (schematic).
 Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static Icp
                        error (ps) 25 ps      100 ps     (uA)
 ============ ========= ========== ========== ========== ==========
-tt           0.35      -11.6      0.952      0.929      250.1
-tt           0.575     -3.7       1.005      0.986      252.6
-tt           0.80      +5.2       0.946      0.941      251.4
-slow         0.35      -26.9      0.921      0.928      211.1
-slow         0.575     -5.2       0.967      0.968      214.3
-slow         0.80      +23.3      0.922      0.932      210.7
-fast         0.35      -6.2       0.959      0.913      304.6
-fast         0.575     -3.7       1.033      0.987      306.5
-fast         0.80      -0.0       0.989      0.963      306.0
+tt           0.35      -11.7      0.939      0.928      250.1
+tt           0.575     -3.6       0.994      0.985      252.6
+tt           0.80      +5.3       0.940      0.940      251.4
+slow         0.35      -27.2      0.909      0.926      211.2
+slow         0.575     -5.3       0.958      0.966      214.3
+slow         0.80      +23.5      0.922      0.928      210.7
+fast         0.35      -6.2       0.958      0.915      304.6
+fast         0.575     -3.7       1.022      0.987      306.5
+fast         0.80      +0.0       0.985      0.963      306.0
 ============ ========= ========== ========== ========== ==========
 
-Over 20 mismatch samples at tt the worst static phase error is 19.7 ps at
+Over 20 mismatch samples at tt the worst static phase error is 19.9 ps at
 0.35 V (sample 16). The pin correction may read up to 5 % high: with series
 ammeters in the output switches a scratch run read 4 to 5 % less than the
 corrected bench on an earlier pump.
@@ -330,14 +330,14 @@ is given beside it.
 ================================= ============= ============= =============
 Figure                            tt            slow          fast
 ================================= ============= ============= =============
-Bandwidth (MHz), by band          2.56 (13),    2.17 (7),     1.98 (18),
-                                  2.33 (14)     2.54 (8)      2.68 (19)
-Phase margin (deg), least         58.2          57.5          59.2
-Closed-loop -3 dB (MHz), range    3.88 to 4.39  3.71 to 4.38  3.25 to 4.55
-Decoupling pole over bandwidth,   62.2          56.8          73.5
+Bandwidth (MHz), by band          2.57 (13),    2.18 (7),     2.08 (18),
+                                  2.33 (14)     2.49 (8)      2.67 (19)
+Phase margin (deg), least         58.0          57.4          59.0
+Closed-loop -3 dB (MHz), range    3.88 to 4.42  3.74 to 4.28  3.44 to 4.52
+Decoupling pole over bandwidth,   61.2          56.4          72.5
 least
-Lock time, worst of 32 (us)       11.67         12.06         11.48
-Reference spur (dBc)              -87.4         -87.3         -84.8
+Lock time, worst of 32 (us)       11.73         12.09         11.45
+Reference spur (dBc)              -87.4         -87.4         -84.8
 Model assertions fired            0             0             0
 ================================= ============= ============= =============
 
