@@ -81,9 +81,9 @@ DEGREE        = 8
 # reads low. The measured pushing stands in for the mean where it is larger.
 # Both runs start from the core's voltages at the end of the kicked run, so
 # the step comes as soon as the tank has grown from its 40 mV start, and
-# the windows lie 14 to 24 ns and 24 to 44 ns after it. Such a start still
-# drifts down by about 2.5 MHz over the run at typical, which the run
-# without the current takes off.
+# the windows lie 14 to 24 ns and 24 to 44 ns after it. Whatever the start
+# still drifts is common to both runs, and the run without the current
+# takes it off.
 PUSH_CURRENT  = 50e-6
 PUSH_START    = 3e-9
 PUSH_STEP     = 5e-12
