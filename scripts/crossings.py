@@ -6,6 +6,7 @@
 import argparse
 from concurrent.futures import ProcessPoolExecutor
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,14 +45,35 @@ def one(corner, deck, params, names, folder):
 def bands(corner, folder):
     """Band coverage of the VCO, its real loads and the filter at one crossing."""
     os.environ["SIGNOFF_CORNER"] = corner
-    names = ["cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "width_min_steps"]
+    names = ["cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "width_min_steps", "swing_min_v"]
+    swings = []
     try:
-        table = vcoruns.band_table(folder / corner / "vco", [])
+        table = vcoruns.band_table(folder / corner / "vco", [], swings)
         low, high = measure.coverage(table, 4.0e9)
-        values = [low / 1e9, high / 1e9, measure.overlap_min_pct(table), measure.width_min_steps(table)]
+        values = [low / 1e9, high / 1e9, measure.overlap_min_pct(table), measure.width_min_steps(table),
+                  min(swings)]
     except (spicerun.SpiceError, measure.MeasureError) as error:
         return corner, "vco_sweep", {name: f"failed: {error}" for name in names}
     return corner, "vco_sweep", dict(zip(names, values))
+
+
+# figures of the blocks bench: the linear loop of every band that reaches
+# 4.0 GHz, built from this crossing's own VCO, pump, filter and node runs
+LOOP = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "dec_pole_ratio_min", "spur_dbc", "lock_time_us"]
+
+
+def loop(corner, folder):
+    """The blocks bench at one crossing, run as its own process."""
+    run = folder / corner / "blocks"
+    run.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(ROOT / "scripts" / "blocks.py"), "blocks", "--corner", corner, "--dir", str(run)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (run / "blocks.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        reason = (done.stderr.strip().splitlines() or ["no message"])[-1]
+        return corner, "blocks", {name: f"failed: {reason}" for name in LOOP}
+    values = spicerun.values(done.stdout)
+    return corner, "blocks", {name: values.get(name, "not printed") for name in LOOP}
 
 
 def main():
@@ -70,7 +92,8 @@ def main():
 
     # one process a run, since the corner travels in the environment
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = [pool.submit(bands, corner, folder) for corner in spicerun.CROSSINGS]
+        results = [pool.submit(loop, corner, folder) for corner in spicerun.CROSSINGS]
+        results += [pool.submit(bands, corner, folder) for corner in spicerun.CROSSINGS]
         results += [pool.submit(one, corner, deck, params, names, folder) for corner, deck, params, names in work]
     failed = 0
     for future in results:
