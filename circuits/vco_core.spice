@@ -12,28 +12,45 @@ xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $
 xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
 * The tail drain kicks gate_t through Cgd while the oscillation builds up,
 * and the amplitude, and with it the frequency, follows gate_t back. The
-* filter is kept short (a pole near 8 MHz with the diode and the tail gate,
-* as the mirrored noise in the noise bench shows it), so the kick has mostly
-* gone 25 ns after the start. A capacitor here would lower the pole and
-* stretch the creep further.
+* filter is kept short (its pole with the diode and the tail gate sits at a
+* few MHz), so the kick has mostly gone 25 ns after the start. A capacitor
+* here would lower the pole and stretch the creep further.
 xfilt_r   gate_f   gate_t   vss      rppd     w=1u    l=1.8u                   $ 500 ohm, isolates gate_t from xpass
 xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
 xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
 xinv_n    en_b     en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
 
-* x60 (3.0 mA, above the 2.5 mA budget) keeps the swing above 0.5 V at the
-* slow corner with the whole bank switched in
-xtail     source   gate_t   vss      vss  sg13_lv_nmos w=240u  l=0.5u  ng=60   $ x60 mirror
+* The tail runs at the edge of saturation at slow and at ss, -40 C, so it
+* gives 2.6 to 2.9 mA there at the balanced point against 4.0 mA nominal.
+* x80 holds the start-up margin above 2 at code 31 in both.
+xtail     source   gate_t   vss      vss  sg13_lv_nmos w=320u  l=0.5u  ng=80   $ x80 mirror
 xtail_c   source   vss      cap_cmim w=25u    l=25u                            $ 0.94 pF, shorts the tail at 2f
 
 * ----------------------------------------------------------------------------
 * cross-coupled pairs
 * ----------------------------------------------------------------------------
 
-xn_p      outp     outn     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ wide, low Vgs for slow-corner headroom
-xn_n      outn     outp     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ wide, low Vgs for slow-corner headroom
-xp_p      outp     outn     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM at vdd minus its Vsg
-xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=100u  l=0.13u ng=40   $ sets tank CM at vdd minus its Vsg
+* The NMOS gates are coupled through capacitors and biased from vb_n, so
+* their Vgs no longer stacks on the PMOS Vsg. With DC-coupled gates the two
+* took all but 17 mV of 1.14 V at ss and -40 C, the tail fell into deep
+* triode at 0.5 mA and the top codes could not start.
+
+xn_p      outp     gn_p     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ wide, gm at low overdrive
+xn_n      outn     gn_n     source   vss  sg13_lv_nmos w=100u  l=0.13u ng=40   $ wide, gm at low overdrive
+xp_p      outp     outn     vdd      vdd  sg13_lv_pmos w=150u  l=0.13u ng=60   $ low Vsg, keeps the tank CM up for the NMOS drains
+xp_n      outn     outp     vdd      vdd  sg13_lv_pmos w=150u  l=0.13u ng=60   $ low Vsg, keeps the tank CM up for the NMOS drains
+
+xn_cc_p   outn     gn_p     cap_cmim w=30u    l=30u                            $ 1.35 pF, passes 89 % of the swing to the gate
+xn_cc_n   outp     gn_n     cap_cmim w=30u    l=30u                            $ 1.35 pF, as xn_cc_p
+xn_rg_p   gn_p     vb_n     vss      rppd     w=0.5u  l=9.5u                   $ 5 k, 0.1 mS on the tank, gates settle in 8 ns
+xn_rg_n   gn_n     vb_n     vss      rppd     w=0.5u  l=9.5u                   $ 5 k, as xn_rg_p
+
+* vb_n is a pair replica's Vgs over a resistor share of vdd, so the tail
+* keeps 0.16 to 0.25 V over corners and supply and stays near saturation.
+xn_feed   vdd      vb_n     vss      rhigh    w=1u    l=8.7u                   $ 16 to 35 uA over corners
+xn_rep    vb_n     vb_n     rep_s    vss  sg13_lv_nmos w=2.5u  l=0.13u ng=1    $ one pair finger, near the pair's current density
+xn_rs     rep_s    vss      vss      rhigh    w=1u    l=6.1u                   $ 0.7 of xn_feed, sets the tail's drain voltage
+xn_bias_c vb_n     vss      cap_cmim w=10u    l=10u                            $ 150 fF, holds vb_n against the gates' 2f
 
 * ----------------------------------------------------------------------------
 * varactor gate bias
@@ -94,7 +111,7 @@ xdec_c    tune     vss      cap_cmim w=14u    l=14u                            $
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
 
-xfix      outp     outn     cap_cmim w=22.2u  l=22.2u                          $ 0.74 pF, re-centred for the extracted bank
+xfix      outp     outn     cap_cmim w=20.6u  l=20.6u                          $ 0.64 pF, re-centred for the new pairs and swing
 
 * ----------------------------------------------------------------------------
 * routing

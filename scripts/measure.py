@@ -186,6 +186,36 @@ def dead_swing(first, second, rate, minimum=SWING_MIN, decay=DECAY_MAX):
     return None
 
 
+# -- Start-up margin ----------------------------------------------------------
+
+def resonance(f, g, b):
+    """Frequency where the susceptance b first rises through zero, and the conductance g there."""
+    f = _increasing(f, "frequency", 2)
+    g = _vector(g, "conductance", 2)
+    b = _vector(b, "susceptance", 2)
+    if not g.size == b.size == f.size:
+        raise MeasureError(f"frequency has {f.size} points, conductance {g.size}, susceptance {b.size}")
+    index = np.flatnonzero((b[:-1] < 0) & (b[1:] >= 0))
+    if index.size == 0:
+        raise MeasureError(f"no resonance in [{f[0]:g}, {f[-1]:g}] Hz")
+    k = index[0]
+    share = -b[k] / (b[k + 1] - b[k])
+    return float(f[k] + share * (f[k + 1] - f[k])), float(g[k] + share * (g[k + 1] - g[k]))
+
+
+def start_margin(g_tank, g_net):
+    """Core's negative conductance over the coil and bank loss, from both at the resonance.
+
+    g_net is the whole oscillator's conductance across the tank and g_tank
+    that of the coil and bank alone, so the core's own losses (varactors,
+    pair output conductance, gate bias, loads) come off its gain.
+    """
+    g_tank, g_net = _number(g_tank, "g_tank"), _number(g_net, "g_net")
+    if g_tank <= 0:
+        raise MeasureError(f"coil and bank conductance {g_tank:g} S is not positive")
+    return (g_tank - g_net) / g_tank
+
+
 def duty_cycle(t, v, level, start, stop):
     """Percent of time above level over the whole periods inside [start, stop]."""
     start, stop = _window(start, stop)

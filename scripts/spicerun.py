@@ -24,6 +24,7 @@ CORNERS = {
 # Crossings that the supply and temperature ranges allow, run outside sign-off
 CROSSINGS = {
     "ss_cold":    dict(process="ss", vdd=1.14, temp=-40, res="typ", cap="typ", hbt="typ", dio="ss"),
+    "ss_cold_wcs": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
     "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="typ", cap="typ", hbt="typ", dio="ff"),
     "ff_wcs":     dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs", dio="ff"),
     "ss_bcs":     dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs", dio="ss"),

@@ -317,6 +317,38 @@ def drift(folder, code, vdd, step):
     report("drift_margin_mv", worst * 1e3)
 
 
+# ----------------------------------------------------------------------------
+# Start-up margin
+# ----------------------------------------------------------------------------
+
+OPERATING = ("itail_ma", "vds_tail", "vdss_tail", "vcm", "vb_n", "gm_n_ms", "gm_p_ms", "ivdd_ma")
+
+
+def startup_code(folder, code, vctrl):
+    """Operating point and small-signal start-up margin of one code at one control voltage."""
+    tag = f"startup_{vctrl:.3f}_{code}"
+    log = simulate("vco_startup", folder / tag, dict(code=code, vctrl=vctrl), tag, "startup")
+    values = spicerun.values(log)
+    missing = [name for name in OPERATING if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{tag} printed no {', '.join(missing)}")
+    wave = measure.read_wrdata(folder / tag / "startup.txt")
+    f0, g_net = measure.resonance(wave["fhz"], wave["gnet"], wave["bnet"])
+    _, g_tank = measure.resonance(wave["fhz"], wave["gtank"], wave["bnet"])
+    return dict(code=code, vctrl=vctrl, f0_ghz=f0 / 1e9, g_neg_ms=(g_tank - g_net) * 1e3, g_tank_ms=g_tank * 1e3,
+                margin=measure.start_margin(g_tank, g_net), **{name: values[name] for name in OPERATING})
+
+
+def startup(folder, vctrl, codes=range(32)):
+    """Start-up margin of each code at one control voltage, two runs at a time; the rows, worst reported."""
+    rows = benchrun.side_by_side(*[(startup_code, folder, code, vctrl) for code in codes])
+    worst = min(rows, key=lambda row: row["margin"])
+    report("start_margin_min", worst["margin"])
+    report("start_margin_code", worst["code"])
+    report("start_itail_min_ma", min(row["itail_ma"] for row in rows))
+    return rows
+
+
 def save_bands(folder, bands, curves):
     (folder / "bands.json").write_text(json.dumps(dict(bands=bands, curves={str(k): v for k, v in curves.items()}),
                                                   indent=1))
@@ -426,7 +458,7 @@ def chain(folder, code, vctrl):
 
 def main():
     parser = argparse.ArgumentParser(description="VCO runs at one corner, by hand")
-    parser.add_argument("part", choices=("vco", "blocks", "chain"))
+    parser.add_argument("part", choices=("vco", "blocks", "chain", "startup"))
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--code", type=int, default=15)
@@ -440,6 +472,12 @@ def main():
         vco_bench(folder, vdd)
     elif args.part == "blocks":
         blocks_vco(folder, vdd)
+    elif args.part == "startup":
+        rows = startup(folder, args.vctrl)
+        columns = ("code", "f0_ghz", "g_neg_ms", "g_tank_ms", "margin", *OPERATING)
+        print(" ".join(f"{name:>9.9}" for name in columns))
+        for row in rows:
+            print(" ".join(f"{row[name]:9.4g}" for name in columns))
     else:
         chain(folder, args.code, args.vctrl)
     benchrun.report_cpu()

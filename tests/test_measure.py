@@ -345,6 +345,61 @@ def test_swing_refuses_bad_input():
         measure.swing(t[::200], v[::200], 1 * NS, 1.5 * NS)
 
 
+# -- Start-up margin ----------------------------------------------------------
+
+def tank_admittance(conductance, henry=1.0e-9, farad=1.6e-12, start=3.0 * GHZ, stop=5.0 * GHZ):
+    """Admittance of a parallel tank with a net conductance, on a frequency grid."""
+    f = np.linspace(start, stop, 401)
+    omega = 2 * np.pi * f
+    return f, conductance * np.ones_like(f), omega * farad - 1 / (omega * henry)
+
+
+@pytest.mark.parametrize("conductance", [-2e-3, 3e-3])
+def test_resonance_of_a_parallel_tank(conductance):
+    f, g, b = tank_admittance(conductance)
+    f0, g0 = measure.resonance(f, g, b)
+    assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(1.0e-9 * 1.6e-12)), rel=1e-4)
+    assert g0 == pytest.approx(conductance)
+
+
+def test_resonance_reads_the_conductance_there():
+    f, _, b = tank_admittance(0.0)
+    g = (f - 3.0 * GHZ) * 1e-12
+    f0, g0 = measure.resonance(f, g, b)
+    assert g0 == pytest.approx((f0 - 3.0 * GHZ) * 1e-12, rel=1e-3)
+
+
+def test_resonance_takes_the_rising_crossing():
+    f, g, b = tank_admittance(1e-3)
+    with pytest.raises(MeasureError):
+        measure.resonance(f, g, -b)
+
+
+@pytest.mark.parametrize("case", ["above", "short", "nan"])
+def test_resonance_refuses_bad_input(case):
+    f, g, b = tank_admittance(1e-3, start=4.5 * GHZ)
+    if case == "short":
+        g = g[:-1]
+    if case == "nan":
+        b = np.where(f > 4.8 * GHZ, np.nan, b)
+    with pytest.raises(MeasureError):
+        measure.resonance(f, g, b)
+
+
+def test_start_margin_of_known_conductances():
+    # coil and bank 4 mS, whole oscillator -4 mS: the core gives 8 mS, twice the loss
+    assert measure.start_margin(4e-3, -4e-3) == pytest.approx(2.0)
+    assert measure.start_margin(5e-3, 2.5e-3) == pytest.approx(0.5)
+    assert measure.start_margin(2.5e-3, 5e-3) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("g_tank, g_net", [(None, 1e-3), ("", 1e-3), (4e-3, float("nan")), (0.0, -1e-3),
+                                           (-2e-3, -4e-3)])
+def test_start_margin_refuses(g_tank, g_net):
+    with pytest.raises(MeasureError):
+        measure.start_margin(g_tank, g_net)
+
+
 # -- Input checks -------------------------------------------------------------
 
 T = np.arange(10) * PS

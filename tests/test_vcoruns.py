@@ -173,3 +173,50 @@ def test_primed_runs_start_every_voltage_from_one_priming_run(monkeypatch, tmp_p
     assert calls[0] == (0.62, 13, 1, vcoruns.PRIME_LEAD, None, True)
     assert sorted(call[0] for call in calls[1:]) == sorted(voltages)
     assert all(call[1:] == (12, 3, vcoruns.SETTLED_LEAD, {"xcore.gate_t": 0.62}, False) for call in calls[1:])
+
+
+# -- Start-up margin ----------------------------------------------------------
+
+OPERATING_LOG = ("itail_ma = 3.5\nvds_tail = 0.21\nvdss_tail = 0.20\nvcm = 0.61\nvb_n = 0.83\n"
+                 "gm_n_ms = 18.9\ngm_p_ms = 16.7\nivdd_ma = 6.9\n")
+
+
+def fake_startup(monkeypatch, log, g_net, g_tank):
+    """A start-up run that prints log and writes a 1 nH, 1.6 pF tank of the given conductances."""
+    def simulate(name, folder, params, tag, kind):
+        folder.mkdir(parents=True, exist_ok=True)
+        f = np.linspace(3.0e9, 5.0e9, 201)
+        b = 2 * np.pi * f * 1.6e-12 - 1 / (2 * np.pi * f * 1.0e-9)
+        rows = "".join(f"{x:.9e} {g_net:.9e} {y:.9e} {g_tank:.9e}\n" for x, y in zip(f, b))
+        (folder / "startup.txt").write_text("fhz gnet bnet gtank\n" + rows)
+        return log
+    monkeypatch.setattr(vcoruns, "simulate", simulate)
+
+
+@pytest.mark.parametrize("g_net, g_tank, margin", [(-4e-3, 4e-3, 2.0), (1e-3, 5e-3, 0.8)])
+def test_startup_code_reads_margin_at_resonance(monkeypatch, tmp_path, g_net, g_tank, margin):
+    fake_startup(monkeypatch, OPERATING_LOG, g_net, g_tank)
+    row = vcoruns.startup_code(tmp_path, 31, 0.35)
+    assert row["margin"] == pytest.approx(margin)
+    assert row["f0_ghz"] == pytest.approx(1 / (2 * np.pi * np.sqrt(1.6e-21)) / 1e9, rel=1e-3)
+    assert row["g_neg_ms"] == pytest.approx((g_tank - g_net) * 1e3)
+    assert row["itail_ma"] == pytest.approx(3.5)
+
+
+def test_startup_code_refuses_a_log_without_the_operating_point(monkeypatch, tmp_path):
+    fake_startup(monkeypatch, OPERATING_LOG.replace("itail_ma = 3.5\n", ""), -4e-3, 4e-3)
+    with pytest.raises(MeasureError, match="itail_ma"):
+        vcoruns.startup_code(tmp_path, 31, 0.35)
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 2], [2, 1, 0]])
+def test_startup_takes_the_worst_code(monkeypatch, tmp_path, codes):
+    margins = {0: 3.0, 1: 1.5, 2: 2.5}
+    monkeypatch.setattr(vcoruns, "startup_code", lambda folder, code, vctrl: dict(code=code, margin=margins[code],
+                                                                                 itail_ma=3.0 - code))
+    monkeypatch.setattr(vcoruns, "report", lambda name, value: reported.__setitem__(name, value))
+    reported = {}
+    vcoruns.startup(tmp_path, 0.35, codes=codes)
+    assert reported["start_margin_min"] == 1.5
+    assert reported["start_margin_code"] == 1
+    assert reported["start_itail_min_ma"] == 1.0
