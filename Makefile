@@ -8,7 +8,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings clean
+.PHONY: all test unit synth-logic logic layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples clean
 
 all: characterise
 
@@ -79,6 +79,13 @@ loop-full:
 crossings: layout
 	mkdir -p build/crossings
 	$(PYTHON) scripts/crossings.py --dir build/crossings | tee build/crossings/table.txt
+
+# PFD and pump deck at the crossings, with 20 mismatch samples wherever the
+# nominal static phase error is above 20 ps, outside sign-off
+crossings-samples: layout
+	mkdir -p build/crossing_samples
+	$(PYTHON) scripts/crossing_samples.py --dir build/crossing_samples > build/crossing_samples/table.txt; \
+	    status=$$?; cat build/crossing_samples/table.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -114,10 +114,11 @@ vheld_s  held_s   0        dc {vctrl} ac 1
 * ----------------------------------------------------------------------------
 * Solver
 * ----------------------------------------------------------------------------
-* Source stepping alone finds each operating point in under 100
-* iterations. Plain Newton from the initial guess gives NaN at its first
-* iteration here, and gmin stepping then took 650 to 1000 iterations.
-.option noopiter gminsteps=0
+* Plain Newton from the initial guess gives NaN at its first iteration
+* here, so it is skipped. Source stepping alone failed at some corners once
+* the pump's servo integrates, so gmin stepping runs first and source
+* stepping is kept behind it, which costs about 2 s a run.
+.option noopiter
 
 * KLU gives the same operating points, AC result and transient as the
 * default solver, in less time.

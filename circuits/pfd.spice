@@ -88,25 +88,25 @@ xand_pb  both_b   q_dn       vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; e
 xand_na  both_b   q_up       and_mid    vss  sg13_lv_nmos w=2u  l=0.13u      ; stacked, twice the inverter
 xand_nb  and_mid  q_dn       vss        vss  sg13_lv_nmos w=2u  l=0.13u      ; stacked, twice the inverter
 
-* Four inverters set the reset pulse to about 300 ps typical and 420 ps at
-* the slow corner, so the steering switches settle fully on. Two gave a
-* wider mismatch spread.
+* The reset pulse is sized from the steering switches at the slow corner,
+* where each reaches 90 % of its current 77 to 80 ps after the PFD outputs
+* cross mid-supply. The pulse must be at least 4.5 times that, 360 ps at
+* slow, so the current is fully on for most of the pulse in every sample.
+* Two inverters give 367 ps at slow, 261 ps at tt and 190 ps at fast. Four
+* gave 456 ps at slow, which only adds pump noise and reference spur once
+* the pump's servo matches the up and down currents.
 xdl1_p   delay1   both_b     vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; delay stage
 xdl1_n   delay1   both_b     vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; delay stage
 xdl2_p   delay2   delay1     vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; delay stage
 xdl2_n   delay2   delay1     vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; delay stage
-xdl3_p   delay3   delay2     vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; delay stage
-xdl3_n   delay3   delay2     vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; delay stage
-xdl4_p   delay4   delay3     vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; delay stage
-xdl4_n   delay4   delay3     vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; delay stage
 
 xrsi_p   rstb     rst        vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; static input, small
 xrsi_n   rstb     rst        vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; static input, small
 
 * reset = delayed (q_up and q_dn) or rst
-xrs_pa   reset    delay4     vdd        vdd  sg13_lv_pmos w=4u  l=0.13u      ; drives both flip-flops
+xrs_pa   reset    delay2     vdd        vdd  sg13_lv_pmos w=4u  l=0.13u      ; drives both flip-flops
 xrs_pb   reset    rstb       vdd        vdd  sg13_lv_pmos w=4u  l=0.13u      ; drives both flip-flops
-xrs_na   reset    delay4     rs_mid     vss  sg13_lv_nmos w=4u  l=0.13u      ; stacked, twice the inverter
+xrs_na   reset    delay2     rs_mid     vss  sg13_lv_nmos w=4u  l=0.13u      ; stacked, twice the inverter
 xrs_nb   rs_mid   rstb       vss        vss  sg13_lv_nmos w=4u  l=0.13u      ; stacked, twice the inverter
 xrb_p    resetb   reset      vdd        vdd  sg13_lv_pmos w=4u  l=0.13u      ; drives both flip-flops
 xrb_n    resetb   reset      vss        vss  sg13_lv_nmos w=2u  l=0.13u      ; drives both flip-flops
@@ -119,8 +119,6 @@ cw_rsb   resetb     vss      3f                                          ; wire 
 cw_bb    both_b     vss      1f                                          ; wire estimate, 6 um
 cw_d1    delay1     vss      1f                                          ; wire estimate, 6 um
 cw_d2    delay2     vss      1f                                          ; wire estimate, 6 um
-cw_d3    delay3     vss      1f                                          ; wire estimate, 6 um
-cw_d4    delay4     vss      1f                                          ; wire estimate, 6 um
 cw_up    up         vss      6f                                          ; wire estimate, 40 um to the pump
 cw_upb   upb        vss      6f                                          ; wire estimate, 40 um to the pump
 cw_dn    dn         vss      6f                                          ; wire estimate, 40 um to the pump

@@ -28,12 +28,13 @@ xrc_n    gate_n   i_cp     ref_n    vss      sg13_lv_nmos w=3u    l=0.25u ng=2  
 xrs_n    ref_n    gate_n   vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4   ; 4 of 10 unit fingers: 25 uA
 
 * ----------------------------------------------------------------------------
-* PMOS reference, fed by an NMOS copy
+* PMOS reference, fed by an NMOS copy and the servo
 * ----------------------------------------------------------------------------
-* The copy runs at a whole unit (62.5 uA), because its mismatch sets the
-* up to down ratio directly.
-xps_n    sink_n   gate_n   vss      vss      sg13_lv_nmos w=20u   l=0.5u  ng=10  ; a whole unit, less mismatch
+* The copy gives 0.8 of a unit and the servo's trim device the rest, 12.5 uA
+* nominal, so the up cells can follow the down cells over -20 to +40 %.
+xps_n    sink_n   gate_n   vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8   ; 8 of 10 unit fingers: 50 uA
 xpc_n    casc_p   i_cp     sink_n   vss      sg13_lv_nmos w=7.5u  l=0.25u ng=5   ; a whole unit
+xtrim    casc_p   servo    vss      vss      sg13_lv_nmos w=3u    l=2u           ; 12.5 uA at 0.35 to 0.55 V, inside the amplifier's swing
 xr_p     gate_p   casc_p   vss      rppd         w=1u    l=12.1u                 ; 3.2 kohm: 0.2 V at 62.5 uA
 xrc_p    gate_p   casc_p   ref_p    vdd      sg13_lv_pmos w=15u   l=0.25u ng=5   ; a whole unit
 xrs_p    ref_p    gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10  ; a whole unit, less mismatch
@@ -186,6 +187,63 @@ xbk_n2   dummy    i_cp     load_n2  vss      sg13_lv_nmos w=8u    l=0.25u ng=4  
 xdc_dum  dummy    vss      cap_cmim     w=36.5u l=36.5u                          ; 2 pF: dummy holds within 3 mV over a 25 ps skew
 
 * ----------------------------------------------------------------------------
+* Up current servo
+* ----------------------------------------------------------------------------
+* A replica of 0.6 of a cell, its switches held on, drives rep alone, so rep
+* sits where its up and down currents are equal. A folded cascode amplifier
+* with NMOS and PMOS pairs compares rep with vctrl over the whole window and
+* sets the trim device of the PMOS reference, so the up cells match the down
+* cells at the operating vctrl. The replica is off the steered nodes, so the
+* servo keeps its state whichever way the cells are steered, in lock and in
+* every static run. Its switches carry the current density of four cells
+* (trim code 00), so at the other codes the match at the window ends is
+* slightly worse.
+xrp_s    rep_sp   gate_p   vdd      vdd      sg13_lv_pmos w=36u   l=0.5u  ng=6   ; 6 unit fingers, 37.5 uA
+xrp_c    rep_up   casc_p   rep_sp   vdd      sg13_lv_pmos w=9u    l=0.25u ng=3   ; unit cascode density
+xrp_w    rep      vss      rep_up   vdd      sg13_lv_pmos w=1.4u  l=0.13u        ; 0.15 of xsw_uo less the narrow-width gain: drop of four cells
+xrn_s    rep_sn   gate_n   vss      vss      sg13_lv_nmos w=12u   l=0.5u  ng=6   ; 6 unit fingers, 37.5 uA
+xrn_c    rep_dn   i_cp     rep_sn   vss      sg13_lv_nmos w=4.5u  l=0.25u ng=3   ; unit cascode density
+xrn_w    rep      vdd      rep_dn   vss      sg13_lv_nmos w=0.8u  l=0.13u        ; 0.15 of xsw_do and the narrow-width loss: drop of four cells
+xdc_rep  rep      vss      cap_cmim     w=58u   l=58u                            ; 5 pF: holds rep against the bias lines' kicks
+
+* The amplifier reads vctrl through a 4 us low-pass, so the servo holds
+* still over the pulses and the loop's own steps. A 1 % move of the up
+* current shifts the static phase error by 3 to 4 ps, and with a 1 us
+* low-pass the servo's drift over the PFD and pump bench cost 1 to 3 % of
+* pump gain. The pass gates short the resistor during preset, so the servo
+* follows the preset ramp. The resistor also keeps the pairs' gate charge
+* off vctrl.
+xrf      vctrl    vflt     vss      rhigh        w=0.5u  l=368u                  ; 1 Mohm, 50 times R1: no load on the filter
+xdc_flt  vflt     vss      cap_cmim     w=52u   l=52u                            ; 4 pF: 4 us with xrf
+xrfb_n   vctrl    preset   vflt     vss      sg13_lv_nmos w=1u    l=0.13u        ; preset bypass, a few kohm
+xrfb_p   vctrl    presetb  vflt     vdd      sg13_lv_pmos w=2u    l=0.13u        ; twin of xrfb_n
+
+* amplifier pairs
+xva_tn   vtail_n  gate_n   vss      vss      sg13_lv_nmos w=0.5u  l=0.5u         ; 1.6 uA, a quarter finger: low servo gain
+xva_n1   vfold_a  vflt     vtail_n  vss      sg13_lv_nmos w=6u    l=1u    ng=2   ; quarter of xbi_n1: gate charge on vctrl
+xva_n2   vfold_b  rep      vtail_n  vss      sg13_lv_nmos w=6u    l=1u    ng=2   ; twin of xva_n1
+xva_tp   vtail_p  gate_p   vdd      vdd      sg13_lv_pmos w=1.5u  l=0.5u         ; 1.6 uA, a quarter finger
+xva_p1   vfold_c  vflt     vtail_p  vdd      sg13_lv_pmos w=18u   l=1u    ng=3   ; quarter of xbi_p1: gate charge on vctrl
+xva_p2   vfold_d  rep      vtail_p  vdd      sg13_lv_pmos w=18u   l=1u    ng=3   ; twin of xva_p1
+
+* folded cascode
+xvs_a    vfold_a  gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=1u           ; 3.1 uA, twice the NMOS tail; long against offset
+xvs_b    vfold_b  gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=1u           ; twin of xvs_a
+xvk_a    vmir     casc_p   vfold_a  vdd      sg13_lv_pmos w=6u    l=0.25u        ; 2.5 times the unit width a uA: 0.2 V on xvs_a
+xvk_b    servo    casc_p   vfold_b  vdd      sg13_lv_pmos w=6u    l=0.25u        ; twin of xvk_a
+xvm_c    vfold_c  vmir     vss      vss      sg13_lv_nmos w=2u    l=1u           ; 3.1 uA mirror, long against offset
+xvm_d    vfold_d  vmir     vss      vss      sg13_lv_nmos w=2u    l=1u           ; twin of xvm_c
+xvc_c    vmir     i_cp     vfold_c  vss      sg13_lv_nmos w=3u    l=0.25u        ; 8 times the unit width a uA: 0.2 V on xvm_c
+xvc_d    servo    i_cp     vfold_d  vss      sg13_lv_nmos w=3u    l=0.25u        ; twin of xvc_c
+
+* The amplifier integrates on servo, so rep meets vflt whatever the
+* replica's output resistance, which falls to a few kohm at the window
+* ends. rep and servo both integrate, and the resistor in series with the
+* integrating capacitor gives the zero below the loop's crossing.
+xrz      servo    servo_z  vss      rhigh        w=0.5u  l=37u                   ; 100 kohm: the servo loop's zero
+xdc_sv   servo_z  vss      cap_cmim     w=20u   l=20u                            ; 0.6 pF: zero at 2.7 MHz
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 cw_upn   up_node  vss      9f                                                    ; wire estimate, 60 um bus over six cells
@@ -200,6 +258,8 @@ cw_tn    tail_n   vss      1.5f                                                 
 cw_tp    tail_p   vss      1.5f                                                  ; wire estimate, 10 um
 cw_mp    mir_p    vss      1.5f                                                  ; wire estimate, 10 um
 cw_mn    mir_n    vss      1.5f                                                  ; wire estimate, 10 um
+cw_sv    servo    vss      1.5f                                                  ; wire estimate, 10 um
+cw_rep   rep      vss      1.5f                                                  ; wire estimate, 10 um
 
 * ----------------------------------------------------------------------------
 * Preset divider
