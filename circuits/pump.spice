@@ -204,7 +204,7 @@ xrp_w    rep      vss      rep_up   vdd      sg13_lv_pmos w=1.4u  l=0.13u       
 xrn_s    rep_sn   gate_n   vss      vss      sg13_lv_nmos w=12u   l=0.5u  ng=6   ; 6 unit fingers, 37.5 uA
 xrn_c    rep_dn   i_cp     rep_sn   vss      sg13_lv_nmos w=4.5u  l=0.25u ng=3   ; unit cascode density
 xrn_w    rep      vdd      rep_dn   vss      sg13_lv_nmos w=0.8u  l=0.13u        ; 0.15 of xsw_do and the narrow-width loss: drop of four cells
-xdc_rep  rep      vss      cap_cmim     w=58u   l=58u                            ; 5 pF: holds rep against the bias lines' kicks
+xdc_rep  rep      vss      cap_cmim     w=38u   l=38u                            ; 2.2 pF: rep integrates the replica's difference
 
 * The amplifier reads vctrl through a 4 us low-pass, so the servo holds
 * still over the pulses and the loop's own steps. A 1 % move of the up
@@ -215,33 +215,35 @@ xdc_rep  rep      vss      cap_cmim     w=58u   l=58u                           
 * off vctrl.
 xrf      vctrl    vflt     vss      rhigh        w=0.5u  l=368u                  ; 1 Mohm, 50 times R1: no load on the filter
 xdc_flt  vflt     vss      cap_cmim     w=52u   l=52u                            ; 4 pF: 4 us with xrf
-xrfb_n   vctrl    preset   vflt     vss      sg13_lv_nmos w=1u    l=0.13u        ; preset bypass, a few kohm
-xrfb_p   vctrl    presetb  vflt     vdd      sg13_lv_pmos w=2u    l=0.13u        ; twin of xrfb_n
+xrfb_n   vctrl    preset   vflt     vss      sg13_lv_nmos w=4u    l=0.13u        ; preset bypass, about 1 kohm
+xrfb_p   vctrl    presetb  vflt     vdd      sg13_lv_pmos w=8u    l=0.13u        ; twin of xrfb_n
 
 * amplifier pairs
-xva_tn   vtail_n  gate_n   vss      vss      sg13_lv_nmos w=0.5u  l=0.5u         ; 1.6 uA, a quarter finger: low servo gain
+xva_tn   vtail_n  gate_n   vss      vss      sg13_lv_nmos w=2u    l=0.5u         ; 6.25 uA, one reference finger
 xva_n1   vfold_a  vflt     vtail_n  vss      sg13_lv_nmos w=6u    l=1u    ng=2   ; quarter of xbi_n1: gate charge on vctrl
 xva_n2   vfold_b  rep      vtail_n  vss      sg13_lv_nmos w=6u    l=1u    ng=2   ; twin of xva_n1
-xva_tp   vtail_p  gate_p   vdd      vdd      sg13_lv_pmos w=1.5u  l=0.5u         ; 1.6 uA, a quarter finger
+xva_tp   vtail_p  gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=0.5u         ; 6.25 uA, one unit finger
 xva_p1   vfold_c  vflt     vtail_p  vdd      sg13_lv_pmos w=18u   l=1u    ng=3   ; quarter of xbi_p1: gate charge on vctrl
 xva_p2   vfold_d  rep      vtail_p  vdd      sg13_lv_pmos w=18u   l=1u    ng=3   ; twin of xva_p1
 
 * folded cascode
-xvs_a    vfold_a  gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=1u           ; 3.1 uA, twice the NMOS tail; long against offset
-xvs_b    vfold_b  gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=1u           ; twin of xvs_a
-xvk_a    vmir     casc_p   vfold_a  vdd      sg13_lv_pmos w=6u    l=0.25u        ; 2.5 times the unit width a uA: 0.2 V on xvs_a
-xvk_b    servo    casc_p   vfold_b  vdd      sg13_lv_pmos w=6u    l=0.25u        ; twin of xvk_a
-xvm_c    vfold_c  vmir     vss      vss      sg13_lv_nmos w=2u    l=1u           ; 3.1 uA mirror, long against offset
-xvm_d    vfold_d  vmir     vss      vss      sg13_lv_nmos w=2u    l=1u           ; twin of xvm_c
-xvc_c    vmir     i_cp     vfold_c  vss      sg13_lv_nmos w=3u    l=0.25u        ; 8 times the unit width a uA: 0.2 V on xvm_c
-xvc_d    servo    i_cp     vfold_d  vss      sg13_lv_nmos w=3u    l=0.25u        ; twin of xvc_c
+xvs_a    vfold_a  gate_p   vdd      vdd      sg13_lv_pmos w=24u   l=1u    ng=4   ; 12.5 uA, twice the NMOS tail; long against offset
+xvs_b    vfold_b  gate_p   vdd      vdd      sg13_lv_pmos w=24u   l=1u    ng=4   ; twin of xvs_a
+xvk_a    vmir     casc_p   vfold_a  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; 2.5 times the unit width a uA: 0.2 V on xvs_a
+xvk_b    servo    casc_p   vfold_b  vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; twin of xvk_a
+xvm_c    vfold_c  vmir     vss      vss      sg13_lv_nmos w=8u    l=1u    ng=2   ; 12.5 uA mirror, long against offset
+xvm_d    vfold_d  vmir     vss      vss      sg13_lv_nmos w=8u    l=1u    ng=2   ; twin of xvm_c
+xvc_c    vmir     i_cp     vfold_c  vss      sg13_lv_nmos w=12u   l=0.25u ng=2   ; 8 times the unit width a uA: 0.2 V on xvm_c
+xvc_d    servo    i_cp     vfold_d  vss      sg13_lv_nmos w=12u   l=0.25u ng=2   ; twin of xvc_c
 
 * The amplifier integrates on servo, so rep meets vflt whatever the
 * replica's output resistance, which falls to a few kohm at the window
 * ends. rep and servo both integrate, and the resistor in series with the
-* integrating capacitor gives the zero below the loop's crossing.
-xrz      servo    servo_z  vss      rhigh        w=0.5u  l=37u                   ; 100 kohm: the servo loop's zero
-xdc_sv   servo_z  vss      cap_cmim     w=20u   l=20u                            ; 0.6 pF: zero at 2.7 MHz
+* integrating capacitor gives the zero below the loop's crossing. A zero at
+* 8 MHz rang at 7 MHz through the preset ramp. At 2 MHz the servo settles
+* within 2 mV some 250 ns into preset at the slow corner.
+xrz      servo    servo_z  vss      rhigh        w=0.5u  l=7.4u                  ; 20 kohm: the zero; its pole with the trim gate near 100 MHz
+xdc_sv   servo_z  vss      cap_cmim     w=52u   l=52u                            ; 4 pF: zero at 2 MHz
 
 * ----------------------------------------------------------------------------
 * Wire loads
