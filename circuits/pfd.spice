@@ -89,9 +89,10 @@ xand_na  both_b   q_up       and_mid    vss  sg13_lv_nmos w=2u  l=0.13u      ; s
 xand_nb  and_mid  q_dn       vss        vss  sg13_lv_nmos w=2u  l=0.13u      ; stacked, twice the inverter
 
 * The reset pulse is sized from the steering switches at the slow corner,
-* where each reaches 90 % of its current 77 to 80 ps after the PFD outputs
-* cross mid-supply. The pulse must be at least 4.5 times that, 360 ps at
-* slow, so the current is fully on for most of the pulse in every sample.
+* where each reaches 90 % of its current 74 to 89 ps after the PFD outputs
+* cross mid-supply (ammeters in the switches, 0.575 V). The pulse must be at
+* least four times the slowest, 356 ps at slow, so the current is fully on
+* for most of the pulse in every sample.
 * Two inverters give 367 ps at slow, 261 ps at tt and 190 ps at fast. Four
 * gave 456 ps at slow, which only adds pump noise and reference spur once
 * the pump's servo matches the up and down currents.

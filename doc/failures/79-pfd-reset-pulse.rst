@@ -14,4 +14,4 @@ Four delay inverters were chosen when the up and down currents were 6 % apart, t
 Fix
 ---
 
-The reset pulse is sized to at least 4.5 times the switches' 90 % time at slow, 360 ps. Two inverters give 367 ps at slow, 261 ps at tt and 190 ps at fast, now that the servo matches the currents. The least pump gain near lock over tt, slow and fast is 0.910, at fast and 0.35 V.
+The reset pulse is sized to at least four times the slowest switch's 90 % time at slow, which ammeters in the switches read as 74 to 89 ps at 0.575 V, so 356 ps. Two inverters give 367 ps at slow, 261 ps at tt and 190 ps at fast, now that the servo matches the currents. The least pump gain near lock over tt, slow and fast is 0.910, at fast and 0.35 V.
