@@ -85,7 +85,7 @@ rb4      band_src b4       1k
 xvco     vdd      0        en_vco   vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
-.nodeset v(xpump.rep)={vctrl} v(xpump.vflt)={vctrl} v(xpump.servo)=0.45 v(xpump.servo_z)=0.45
+.nodeset v(xpump.rep)={vctrl} v(xpump.vflt)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------
@@ -111,10 +111,11 @@ xldb_s   ibuf_s   ibuf_s   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpump_s  vdd      0        s_up     s_upb    s_dn     s_dnb    0        0        0        icp_s    held_s   held_s   pump
 vheld_s  held_s   0        dc {vctrl} ac 1
 
-* The pump's servo integrates, so both circuits start their operating
-* point from a guess of rep and servo. Without it the static operating
-* point failed at ss devices, 1.14 V, -40 C and 0.80 V.
-.nodeset v(xpump_s.rep)={vctrl} v(xpump_s.vflt)={vctrl} v(xpump_s.servo)=0.45 v(xpump_s.servo_z)=0.45
+* Both circuits start their operating point with the pump's replica node
+* and servo input at vctrl. Without the guess the static operating point
+* failed at ss devices, 1.14 V, -40 C and 0.80 V, and a guess of the servo
+* node as well made it fail at 0.35 V.
+.nodeset v(xpump_s.rep)={vctrl} v(xpump_s.vflt)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------

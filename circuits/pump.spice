@@ -241,8 +241,12 @@ xvc_d    servo    i_cp     vfold_d  vss      sg13_lv_nmos w=12u   l=0.25u ng=2  
 * ends. rep and servo both integrate, and the resistor in series with the
 * integrating capacitor gives the zero below the loop's crossing. A zero at
 * 8 MHz rang at 7 MHz through the preset ramp. At 2 MHz the servo settles
-* within 2 mV some 250 ns into preset at the slow corner.
+* within 2 mV some 250 ns into preset at the slow corner. The leak to vmir
+* limits the DC gain to about 100, which leaves under 0.1 % of the
+* mismatch and gives the operating point a well-posed solution: without it
+* the servo's DC value moved by millivolts between solver settings.
 xrz      servo    servo_z  vss      rhigh        w=0.5u  l=7.4u                  ; 20 kohm: the zero; its pole with the trim gate near 100 MHz
+xrl      servo_z  vmir     vss      rhigh        w=0.5u  l=368u                  ; 1 Mohm: DC gain near 100, a well-posed operating point
 xdc_sv   servo_z  vss      cap_cmim     w=52u   l=52u                            ; 4 pF: zero at 2 MHz
 
 * ----------------------------------------------------------------------------
