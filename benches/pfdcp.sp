@@ -85,6 +85,7 @@ rb4      band_src b4       1k
 xvco     vdd      0        en_vco   vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
+.nodeset v(xpump.rep)={vctrl} v(xpump.vflt)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------
@@ -109,15 +110,22 @@ xldc_s   icml_s   icml_s   0        0        sg13_lv_nmos w=4u  l=0.5u  ; 40 uA,
 xldb_s   ibuf_s   ibuf_s   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpump_s  vdd      0        s_up     s_upb    s_dn     s_dnb    0        0        0        icp_s    held_s   held_s   pump
 vheld_s  held_s   0        dc {vctrl} ac 1
+
+* Both circuits start their operating point with the pump's replica node
+* and servo input at vctrl. Without the guess the static operating point
+* failed at ss devices, 1.14 V, -40 C and 0.80 V, and a guess of the servo
+* node as well made it fail at 0.35 V.
+.nodeset v(xpump_s.rep)={vctrl} v(xpump_s.vflt)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------
 * Solver
 * ----------------------------------------------------------------------------
-* Source stepping alone finds each operating point in under 100
-* iterations. Plain Newton from the initial guess gives NaN at its first
-* iteration here, and gmin stepping then took 650 to 1000 iterations.
-.option noopiter gminsteps=0
+* Plain Newton from the initial guess gives NaN at its first iteration
+* here, so it is skipped. Source stepping alone failed at some corners once
+* the pump's servo integrates, so gmin stepping runs first and source
+* stepping is kept behind it, which costs about 2 s a run.
+.option noopiter
 
 * KLU gives the same operating points, AC result and transient as the
 * default solver, in less time.
