@@ -47,9 +47,13 @@ xn_rg_n   gn_n     vb_n     vss      rppd     w=0.5u  l=9.5u                   $
 
 * vb_n is a pair replica's Vgs over a resistor share of vdd, so the tail
 * keeps 0.16 to 0.25 V over corners and supply and stays near saturation.
-xn_feed   vdd      vb_n     vss      rhigh    w=1u    l=8.7u                   $ 16 to 35 uA over corners
-xn_rep    vb_n     vb_n     rep_s    vss  sg13_lv_nmos w=2.5u  l=0.13u ng=1    $ one pair finger, near the pair's current density
-xn_rs     rep_s    vss      vss      rhigh    w=1u    l=6.1u                   $ 0.7 of xn_feed, sets the tail's drain voltage
+* The gates' charge settles through vb_n after every change of swing, and
+* the swing and the frequency follow it, so vb_n is fed hard to keep its
+* impedance low. With a one-finger replica the loop's offset drifted 22 ps
+* over ten cycles.
+xn_feed   vdd      vb_n     vss      rhigh    w=8u    l=8.7u                   $ 130 to 280 uA over corners, low vb_n impedance
+xn_rep    vb_n     vb_n     rep_s    vss  sg13_lv_nmos w=20u   l=0.13u ng=8    $ 8 pair fingers, near the pair's current density
+xn_rs     rep_s    vss      vss      rhigh    w=8u    l=6.1u                   $ 0.7 of xn_feed, sets the tail's drain voltage
 xn_bias_c vb_n     vss      cap_cmim w=10u    l=10u                            $ 150 fF, holds vb_n against the gates' 2f
 
 * ----------------------------------------------------------------------------

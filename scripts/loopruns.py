@@ -21,13 +21,14 @@ CYCLES  = 10
 STEP    = 50e-12
 STEP_AT = 2
 
-# Whole-PLL timing. The runs start from a snapshot of the VCO core, so the
-# oscillator is settled to 0.1 MHz from 3 ns on. Up to about 6 ns the tank's
-# start still moves vctrl, by 7 mV at 1 ns and 0.4 mV at 6 ns, against its
-# hold, so the probes read the frequency and the held vctrl together over
-# the last 3 ns of the lead.
+# Whole-PLL timing. The runs start from a snapshot of the VCO core, but the
+# tank still starts from a small swing, and the charge of the varactors and
+# of the capacitor-coupled NMOS gates settles for tens of ns as the swing
+# grows. vctrl is held through the first 14 ns of it, and the probes read
+# the frequency and the held vctrl together over the last 3 ns of the lead.
+# With an 8 ns lead the plain run's offset drifted 23 ps over ten cycles.
 VCO        = "xpll.xvco"
-LEAD       = 8e-9
+LEAD       = 16e-9
 READ       = 3e-9
 FIND       = 9.5e-9
 SAVE_FIRST = 4e-9

@@ -57,16 +57,17 @@ def test_joined_refused(case):
 # -- Snapshot choice ----------------------------------------------------------
 
 def test_latest_snapshot_before_an_edge():
-    # snapshots at 12, 13, 14 and 15 ns with the 8 ns lead
-    assert loopruns.latest_snapshot(15.65 * NS - 40e-12) == 3
-    assert loopruns.latest_snapshot(15.05 * NS) == 2
-    assert loopruns.latest_snapshot(12.1 * NS) == 0
-    assert loopruns.latest_snapshot(30 * NS) == 3
+    # snapshots 4, 5, 6 and 7 ns after the end of the lead
+    lead = loopruns.LEAD
+    assert loopruns.latest_snapshot(lead + 7.65 * NS - 40e-12) == 3
+    assert loopruns.latest_snapshot(lead + 7.05 * NS) == 2
+    assert loopruns.latest_snapshot(lead + 4.1 * NS) == 0
+    assert loopruns.latest_snapshot(lead + 22 * NS) == 3
 
 
 def test_latest_snapshot_refused_before_the_first():
     with pytest.raises(MeasureError):
-        loopruns.latest_snapshot(12.05 * NS)
+        loopruns.latest_snapshot(loopruns.LEAD + 4.05 * NS)
 
 
 # -- Probe against the sweep --------------------------------------------------
