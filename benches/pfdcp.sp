@@ -133,8 +133,10 @@ vheld_s  held_s   0        dc {vctrl} ac 1
 
 * At ss, 1.14 V and -40 C the operating point fails to converge (timestep
 * too small at the first point) without a path to ground at every node.
-* 1 Tohm adds 1 pA a volt, far below any current that this bench reads.
-.option rshunt=1e12
+* With the servo, 1 Tohm still left the idle operating point of one
+* mismatch sample at fast without a solution. 10 Gohm adds 0.1 nA a volt,
+* far below any current that this bench reads.
+.option rshunt=1e10
 
 * The charge error of the switch edges is held by chgtol, which tightens
 * the truncation control only where the device charges are a few fC. The

@@ -27,9 +27,12 @@ STEP_AT = 2
 # grows. vctrl is held through the first 14 ns of it, and the probes read
 # the frequency and the held vctrl together over the last 3 ns of the lead.
 # With an 8 ns lead the plain run's offset drifted 23 ps over ten cycles.
+# The VCO sweep reads its curves as early after its own settled start, so
+# the first probe is also read over 5 to 8 ns for the offset against them.
 VCO        = "xpll.xvco"
 LEAD       = 16e-9
 READ       = 3e-9
+EARLY      = 8e-9
 FIND       = 9.5e-9
 SAVE_FIRST = 4e-9
 SAVE_GAP   = 1e-9
@@ -185,8 +188,7 @@ def probe(folder, code, vhold, start, name, horizon=None):
     dead = measure.dead_swing(*measure.swing(t, wave["vdiff"], *window))
     if dead:
         raise measure.MeasureError(f"{name}: no oscillation, {dead}")
-    found = Probe(measure.frequency(t, wave["vdiff"], 0.0, *window), measure.average(t, wave["v(vctrl)"], *window),
-                  None)
+    found = reading(wave, window)
     if not horizon:
         return found, wave
     q3 = measure.crossings(t, wave["v(q3)"], vdd / 2, "rise")
@@ -194,6 +196,16 @@ def probe(folder, code, vhold, start, name, horizon=None):
     if len(q3) == 0:
         raise measure.MeasureError(f"{name}: the divider gave no q3 rise after release")
     return found._replace(first=float(q3[0])), wave
+
+
+def reading(wave, window):
+    """Frequency and mean vctrl of a probe's waveforms over one window."""
+    t = wave["time"]
+    if not t[0] <= window[0] < window[1] <= t[-1]:
+        raise measure.MeasureError(f"probe window {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns "
+                                   f"lies outside the run")
+    return Probe(measure.frequency(t, wave["vdiff"], 0.0, *window), measure.average(t, wave["v(vctrl)"], *window),
+                 None)
 
 
 def _finite(*values):
@@ -229,19 +241,22 @@ def hold_level(found, kvco):
 def start_point(folder, code, vstart, kvco, start, cycles=CYCLES):
     """First probe, hold level and second probe of the transistor runs.
 
-    The first probe at the sweep's voltage gives the frequency error, and
-    the hold level is the voltage corrected by Kvco from the vctrl it read.
+    The first probe at the sweep's voltage gives the frequency error over
+    its early window, and the hold level is the voltage corrected by Kvco
+    from what it read at the end of its lead.
     The second probe holds vctrl there, with czero at the same level, and
     gives the first q3 rise after release. Before release the divider's CML
     stages run free, so the first q3 rise depends on the whole start-up at
     that hold level, and the transistor runs continue the second probe from
-    its snapshots, for cycles reference cycles. Returns the first probe,
-    the hold level, the second probe and its waveforms.
+    its snapshots, for cycles reference cycles. Returns the first probe's
+    early reading, the hold level, the second probe and its waveforms.
     """
-    first, _ = probe(folder, code, vstart, start, "probe")
+    late, wave = probe(folder, code, vstart, start, "probe")
+    first = reading(wave, (EARLY - READ, EARLY))
     report("probe_fvco_ghz", first.frequency / 1e9)
     report("probe_vctrl_v", first.vctrl)
-    v_hold = hold_level(first, kvco)
+    report("probe_late_fvco_ghz", late.frequency / 1e9)
+    v_hold = hold_level(late, kvco)
     second, wave = probe(folder, code, v_hold, start, "probe2", horizon(cycles))
     report("probe2_fvco_ghz", second.frequency / 1e9)
     report("vstart_tr_v", v_hold)

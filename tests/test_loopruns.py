@@ -95,6 +95,29 @@ def test_probe_offset_refused(found, curve):
         loopruns.probe_offset(found, curve)
 
 
+def chirp_probe():
+    # 4.002 GHz for the first 10 ns, then 3.999 GHz, vctrl at 0.60 then 0.61 V
+    t = np.arange(0, 16 * NS, 2e-12)
+    f = np.where(t < 10 * NS, 4.002e9, 3.999e9)
+    phase = 2 * np.pi * np.cumsum(f) * 2e-12
+    return {"time": t, "vdiff": np.sin(phase), "v(vctrl)": np.where(t < 10 * NS, 0.60, 0.61)}
+
+
+def test_reading_early_and_late_windows():
+    wave = chirp_probe()
+    early = loopruns.reading(wave, (5 * NS, 8 * NS))
+    late = loopruns.reading(wave, (13 * NS, 16 * NS))
+    assert early.frequency == pytest.approx(4.002e9, abs=0.05e6)
+    assert late.frequency == pytest.approx(3.999e9, abs=0.05e6)
+    assert (early.vctrl, late.vctrl) == pytest.approx((0.60, 0.61), abs=1e-6)
+
+
+@pytest.mark.parametrize("window", [(13 * NS, 17 * NS), (-1 * NS, 2 * NS), (8 * NS, 5 * NS)])
+def test_reading_refused_outside_the_run(window):
+    with pytest.raises(MeasureError):
+        loopruns.reading(chirp_probe(), window)
+
+
 def test_hold_level_from_the_read_vctrl():
     # 0.4 MHz high at 0.5087 V with 100 MHz/V: 4.0 GHz at 0.5047 V
     assert loopruns.hold_level(loopruns.Probe(4.0004e9, 0.5087, None), 100e6) == pytest.approx(0.5047, abs=1e-9)

@@ -15,3 +15,5 @@ Fix
 ---
 
 The vb_n replica runs eight fingers at eight times the feed (130 to 280 uA), which cuts its impedance, and the loop bench holds vctrl for 14 ns of a 16 ns lead in place of 6 of 8. The drift at tt is then 9.8 ps, and the probe reads 1.03 MHz off the sweep's curve (0.07 MHz before), because the curves are read earlier in the settling. The 16 ns lead alone gave 13.6 ps, and the stiffer replica alone 22.8 ps.
+
+With the 16 ns lead the first probe read 2.48 MHz off the sweep's curve at fast, over the 2 MHz of the probe_offset row, because the sweep reads its curves a few ns after its own settled start. The first probe is therefore read over 5 to 8 ns for the offset, as before, and over its last 3 ns for the hold level of the second probe.
