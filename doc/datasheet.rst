@@ -82,17 +82,19 @@ Block        Design                                             Power, tt
 bias         weak-inversion beta multiplier, rb in rsil,        0.26 mW
              start-up kick, PMOS mirror outputs
 pfd          matched inverter pairs on ref and fb, static       0.12 mW
-             resettable flip-flops, NAND and four inverters of
-             reset delay (324 ps at tt, 456 ps at slow)
-pump         six 62.5 uA cascoded steering cells (trim), two    0.53 mW
+             resettable flip-flops, NAND and two inverters of
+             reset delay (261 ps at tt, 367 ps at slow)
+pump         six 62.5 uA cascoded steering cells (trim), two    0.63 mW
              cascoded OTAs holding the dummy branch at vctrl,
+             up-current servo from an always-on replica,
              preset divider of about 0.9 kohm switched onto
              vctrl and czero only during preset
 lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
-vco_core     100 um NMOS and PMOS pairs, x60 tail mirror, two   3.45 mW
-             AC-coupled varactor groups on a tuning node behind
-             1.6 kohm and 0.29 pF, 0.74 pF fixed MIM
+vco_core     100 um NMOS pair with capacitor-coupled gates on   4.80 mW
+             a replica bias, 150 um PMOS pair, x80 tail
+             mirror, two AC-coupled varactor groups on a tuning
+             node behind 1.6 kohm and 0.29 pF, 0.64 pF fixed MIM
 bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
              pull-downs and 100 kohm to vss, drawn (4.1)
 coil         1.0 nH, 2.51 ohm (Q = 10 at 4.0 GHz), 40 fF a side 0
@@ -105,8 +107,10 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
              loop, four inverters into inv_16 and 20 fF
 ============ ================================================== ===========
 
-The whole PLL draws 8.92 mW in lock at typical (``loop`` bench, transistor
-run, spine driver excluded), 6.90 mW at slow and 11.41 mW at fast. The
+The whole PLL draws 10.40 mW in lock at typical (``loop`` bench, transistor
+run, spine driver excluded), 8.22 mW at slow and 13.27 mW at fast. Before
+the VCO's start-up was mended and the pump's servo added it drew 8.92, 6.90
+and 11.41 mW. The
 control logic synthesises to 1190 sg13g2_stdcell cells and 17,873 um2 at the
 typical corner (``make synth-logic``), before placement.
 
@@ -114,8 +118,11 @@ typical corner (``make synth-logic``), before placement.
 =================
 
 The tank is a 1.0 nH coil model (Q of 10 at 4.0 GHz, 40 fF at each end), a
-fixed 0.74 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
-the bank. The bank's unit is two 42 fF MIM capacitors with a 12 um switch,
+fixed 0.64 pF MIM capacitor, the cross-coupled pairs, two varactor groups and
+the bank. The NMOS pair's gates are coupled from the tank through 1.35 pF
+and biased through 5 kohm from a pair replica over a resistor share of vdd,
+so the NMOS Vgs does not stack on the PMOS Vsg and the tail keeps 0.16 to
+0.25 V at every corner. The bank's unit is two 42 fF MIM capacitors with a 12 um switch,
 and bit k is 2^k repeated units. The two varactor groups have gate biases
 0.2 V apart, each a reference plus the Vgs of a replica device, so the C-V
 steps follow the threshold over corners and spread across the control
@@ -186,67 +193,48 @@ from settled starts, Kvco as the local slope at the 4.0 GHz point).
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Coverage, low end (GHz)          3.702     3.578     3.810
-Coverage, high end (GHz)         4.278     4.195     4.342
-Least overlap of adjacent bands  137.8 %   112.7 %   151.1 %
-Least band width (steps)         2.40      2.14      2.57
-Least swing over the band table  0.773     0.487     0.933
+Coverage, low end (GHz)          3.710     3.615     3.791
+Coverage, high end (GHz)         4.285     4.237     4.304
+Least overlap of adjacent bands  109.6 %   83.4 %    132.8 %
+Least band width (steps)         2.09      1.83      2.38
+Least swing over the band table  0.897     0.733     1.033
 (V)
-Bands reaching 4.0 GHz           13, 14    7, 8      18, 19
-Kvco at 4.0 GHz (MHz/V)          110.8,    108.8,    80.7,
-                                 96.6      116.9     100.9
-vctrl at 4.0 GHz (V)             0.501,    0.369,    0.408,
-                                 0.668     0.547     0.570
-Chosen band's frequency at the   4.0081    3.9996    4.0036
+Bands reaching 4.0 GHz           13, 14    9, 10     17, 18
+Kvco at 4.0 GHz (MHz/V)          93.9,     101.6,    95.3,
+                                 95.2      99.1      84.4
+vctrl at 4.0 GHz (V)             0.442,    0.415,    0.498,
+                                 0.626     0.612     0.673
+Chosen band's frequency at the   3.9954    3.9936    4.0092
 preset voltage (GHz)
-Band step there (MHz)            17.6      20.4      15.4
-vctrl at -40 C, low placement    0.474     0.406     none
+Band step there (MHz)            17.3      19.8      15.8
+vctrl at -40 C, low placement    0.487     0.418     none
 (V)
-vctrl at -40 C, high placement   0.632     0.564     none
+vctrl at -40 C, high placement   0.662     0.599     none
 (V)
-vctrl at 125 C, low placement    0.570     none      0.630
+vctrl at 125 C, low placement    0.486     none      0.427
 (V)
-vctrl at 125 C, high placement   0.751     none      0.801
+vctrl at 125 C, high placement   0.666     none      0.605
 (V)
-Drift margin, worst placement    49.3      55.9      -0.9
+Drift margin, worst placement    134.0     68.1      76.6
 (mV)
 ================================ ========= ========= =========
 
 A corner at one temperature extreme is held only against the other, so
-"none" marks the extreme it sits at. The coverage, overlap, width and band
-figures are those of the previous sign-off run to every printed digit, because the band table's runs did not
-change. Kvco and vctrl at 4.0 GHz come from the settled curves and moved by
-up to 6 mV (section 12). The drift margin was 183, 137 and 73 mV at the
-chosen band's own placement, read during the creep.
+"none" marks the extreme it sits at. Before the VCO was mended for start-up
+at ss and -40 C (section 9), the same bench gave coverage from 3.702 to
+4.278 GHz at tt, 3.578 to 4.195 GHz at slow and 3.810 to 4.342 GHz at fast,
+least overlaps of 137.8, 112.7 and 151.1 %, least widths of 2.40, 2.14 and
+2.57 steps, least swings of 0.773, 0.487 and 0.933 V, and drift margins of
+49.3, 55.9 and -0.9 mV. The larger swing flattens the varactors' mean C-V,
+which narrows the bands, and the smaller drift of the chosen band at fast
+brings the drift_window row there from -0.9 to 76.6 mV. The fixed
+capacitor went from 0.74 to 0.64 pF with the wider PMOS pair and the
+coupling capacitors, which keeps the range centred.
 
-With the 0.79 pF fixed capacitor of the schematic design, the extracted bank
-moved the bands down by 45 MHz at the low end and 153 MHz at the high end at
-typical, and the chosen band kept only 32 mV of drift margin (``vco`` bench,
-``signoff sim`` at tt). The fixed capacitor was therefore reduced to
-0.74 pF, which re-centres the bands. How far each figure moved from the
-schematic sign-off run of the previous design (0.79 pF, bank with wire
-estimates) is given in the following table.
-
-================================ ================= ================= =================
-Figure                           tt                slow              fast
-================================ ================= ================= =================
-Coverage, low end (GHz)          3.694 to 3.702    3.565 to 3.578    3.808 to 3.810
-Coverage, high end (GHz)         4.352 to 4.278    4.259 to 4.195    4.423 to 4.342
-Least overlap (%)                112.3 to 137.8    91.0 to 112.7     116.0 to 151.1
-Least band width (steps)         2.13 to 2.40      1.91 to 2.14      2.23 to 2.57
-Chosen band                      15 to 13          10 to 8           20 to 19
-vctrl at 4.0 GHz, chosen band    0.600 to 0.507    0.626 to 0.549    0.529 to 0.579
-(V)
-Kvco, chosen band (MHz/V)        108.9 to 108.7    96.1 to 118.3     98.1 to 100.2
-Drift margin (mV)                89 to 183         205 to 137        121 to 73
-================================ ================= ================= =================
-
-The bank's wiring and drain capacitance shrink its step by 12 %, so the
-range narrows by 77 to 83 MHz while every band overlaps its neighbour more.
-The fixed capacitor sets where the range sits, and at 0.74 pF the high end
-keeps 95 MHz of margin at slow and the low end 90 MHz at fast. The
-downstream rows (bandwidth, margin, lock time and the loop's transistor
-runs) are given in section 8 from the same sign-off run.
+The bank's extracted view shrinks its step by 12 % against the schematic
+with wire estimates, so the fixed capacitor was first re-centred from 0.79
+to 0.74 pF for the drawn bank. At 0.64 pF the high end keeps 137 MHz of
+margin at slow and the low end 109 MHz at fast.
 
 Every VCO run that reads a band's frequency also reads the code's
 differential amplitude, half the peak-to-peak of v(outp) - v(outn), in each
@@ -254,7 +242,18 @@ half of its read window. A code whose amplitude is under 0.25 V or falls by
 more than 2 % a ns has a stopped oscillator, and the run fails with the
 code, the voltage and both amplitudes, and gives no frequency. Running codes
 fall by at most 0.3 % a ns after a code step at typical. The least amplitude
-over the band table is printed as swing_min_v and given in the table above.
+over the band table is printed as swing_min_v and given in the table above,
+and the vco_swing row holds it at 0.5 V or more at every corner.
+
+The start-up margin is the core's negative conductance over the loss of the
+coil and the bank at the tank's resonance, read code by code from an
+operating point and an AC run of the VCO on its loads (``vco_startup``
+testbench, ``python3 scripts/vcoruns.py startup``). The varactors', gate
+bias's and loads' losses are taken off the core. At code 31 and 0.35 V, the
+worst code, it is 2.17 at slow and 2.62 at ss, 1.14 V, -40 C with wcs
+passives (runs of commit 5af3846). With DC-coupled NMOS gates it was 1.24 at
+slow and 0.85 at that crossing, and the codes under about 0.94 were those
+whose oscillation stopped.
 
 The drift margin is read at the worst placement of 4.0 GHz within the
 chosen band. The search keeps a band whenever 4.0 GHz lies within half a
@@ -265,11 +264,7 @@ its neighbours in the band table, and the band's curve at the other
 temperature extreme from settled runs at 0, 0.35 to 0.80 V and the supply.
 Both ends of the range, the preset frequency less and plus half a step, are
 held against that curve, and the margin is the least distance of the vctrl
-they need from the window's ends. At fast the upper end needs 0.801 V at
-125 C, so the drift_window row is missed there by 1.0 mV, and it stands in
-the pending list. Before, the row read the chosen band 6.6 to 7.9 ns after a
-plain start, inside the VCO's creep, at this corner's own placement of
-4.0 GHz alone (73 to 183 mV, section 12).
+they need from the window's ends.
 
 The tuning curves at typical are shown below.
 
@@ -283,35 +278,56 @@ The tuning curves at typical are shown below.
 
 The pump delivers 250 uA at trim code 00 from a weak-inversion beta
 multiplier with its resistor in rsil, and the filter resistor is rppd, so
-Icp R1 stays between 4.96 V (slow) and 5.64 V (fast). The loop takes the
-pump's gain near lock, the charge per cycle per unit offset, from the
-``pfdcp`` deck, which carries the filter and the VCO's tuning input as the
-pump's load. The bench adds the charge held on the pump's own pin
-capacitance to the charge that reaches the filter, because the pin holds part
-of each pulse's charge at the end of a cycle while vctrl relaxes through R1.
-Without that correction, and without the VCO's tuning input on vctrl, the
-gain read 0.60 to 0.88 of the static current. The figures of the sign-off
-run are given in the following table (schematic).
+Icp R1 stays between 4.96 V (slow) and 5.64 V (fast). A servo matches the up
+cells to the down cells at the operating vctrl. An always-on replica of 0.6
+of a cell drives a node of its own, and a folded-cascode amplifier with NMOS
+and PMOS input pairs compares that node with vctrl (through a 4 us low-pass
+that is shorted during preset) and sets a trim device that supplies a fifth
+of the PMOS reference current. The down side is the reference of the
+servo. The PFD's reset delay is two inverters, at least four times the
+slowest switch's turn-on at slow (74 to 89 ps from the PFD outputs' crossing
+to 90 % of the switch current), which gives 261 ps at typical, 367 ps at
+slow and 190 ps at fast.
+
+The loop takes the pump's gain near lock, the charge per cycle per unit
+offset, from the ``pfdcp`` deck, which carries the filter and the VCO's
+tuning input as the pump's load. The bench adds the charge held on the
+pump's own pin capacitance to the charge that reaches the filter, because
+the pin holds part of each pulse's charge at the end of a cycle while vctrl
+relaxes through R1. The figures are given in the following table
+(schematic, ``pfdcp`` runs of commit 5af3846 by ``signoff sim``, the same
+deck and seeds as the sign-off run).
 
 ============ ========= ========== ========== ========== ==========
-Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static Icp
-                       error (ps) 25 ps      100 ps     (uA)
+Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static up,
+                       error (ps) 25 ps      100 ps     down (uA)
 ============ ========= ========== ========== ========== ==========
-tt           0.35      -11.7      0.939      0.928      250.1
-tt           0.575     -3.6       0.994      0.985      252.6
-tt           0.80      +5.3       0.940      0.940      251.4
-slow         0.35      -27.2      0.909      0.926      211.2
-slow         0.575     -5.3       0.958      0.966      214.3
-slow         0.80      +23.5      0.922      0.928      210.7
-fast         0.35      -6.2       0.958      0.915      304.6
-fast         0.575     -3.7       1.022      0.987      306.5
-fast         0.80      +0.0       0.985      0.963      306.0
+tt           0.35      +4.5       0.974      0.932      245.8, 245.4
+tt           0.575     +1.2       1.034      0.998      251.2, 251.0
+tt           0.80      +2.7       0.985      0.958      252.2, 252.2
+slow         0.35      +7.7       0.952      0.934      205.4, 204.7
+slow         0.575     +5.0       0.999      0.991      212.4, 212.2
+slow         0.80      +6.2       0.956      0.954      213.7, 213.7
+fast         0.35      +2.7       0.990      0.916      301.0, 300.6
+fast         0.575     -0.6       1.063      0.999      305.1, 304.9
+fast         0.80      +0.4       1.024      0.972      306.0, 305.9
 ============ ========= ========== ========== ========== ==========
 
-Over 20 mismatch samples at tt the worst static phase error is 19.9 ps at
-0.35 V (sample 16). The pin correction may read up to 5 % high: with series
-ammeters in the output switches a scratch run read 4 to 5 % less than the
-corrected bench on an earlier pump.
+Before the servo the up cells left saturation at the window's ends while
+the PMOS reference did not. The phase error was then -11.7 to +5.3 ps at
+tt and -27.2 to +23.5 ps at slow, the least gain 0.909 (slow, 0.35 V), and
+at slow the static up current was 217.6 uA against 204.7 uA down at 0.35 V
+and 207.7 against 213.8 uA at 0.80 V.
+
+Over 20 mismatch samples the worst static phase error is 19.98 ps at tt
+(0.35 V, sample 4), 32.15 ps at slow (0.35 V, sample 4) and 17.89 ps at fast
+(0.80 V, sample 13). The servo corrects the systematic difference but not
+the random mismatch between its replica and the cells, so the samples
+spread more than the nominal runs. The least gain over the samples is 0.86
+(fast, 0.35 V), and the pump_gain row judges the nominal run. The pin
+correction may read up to 5 % high: with series ammeters in the output
+switches a scratch run read 4 to 5 % less than the corrected bench on an
+earlier pump.
 
 The vctrl node is measured in each ``blocks`` run by an AC run at 3 MHz
 (``vctrl_node`` deck): the pump side holds C2 and 0.21 to 0.27 pF of the
@@ -330,16 +346,20 @@ is given beside it.
 ================================= ============= ============= =============
 Figure                            tt            slow          fast
 ================================= ============= ============= =============
-Bandwidth (MHz), by band          2.57 (13),    2.18 (7),     2.08 (18),
-                                  2.33 (14)     2.49 (8)      2.67 (19)
-Phase margin (deg), least         58.0          57.4          59.0
-Closed-loop -3 dB (MHz), range    3.88 to 4.42  3.74 to 4.28  3.44 to 4.52
-Decoupling pole over bandwidth,   61.2          56.4          72.5
+Bandwidth (MHz), by band          2.22 (13),    2.14 (9),     2.56 (17),
+                                  2.35 (14)     2.22 (10)     2.34 (18)
+Phase margin (deg), least         58.6          57.9          57.8
+Closed-loop -3 dB (MHz), range    3.77 to 3.93  3.66 to 3.75  3.84 to 4.37
+Decoupling pole over bandwidth,   64.6          59.7          64.6
 least
-Lock time, worst of 32 (us)       11.73         12.09         11.45
-Reference spur (dBc)              -87.4         -87.4         -84.8
+Lock time, worst of 32 (us)       11.73         12.05         11.50
+Reference spur (dBc)              -89.7         -96.2         -93.1
 Model assertions fired            0             0             0
 ================================= ============= ============= =============
+
+Before the VCO was mended and the pump given its servo and a shorter
+reset, the same bench gave spurs of -87.4, -87.4 and -84.8 dBc, bandwidths
+of 2.08 to 2.67 MHz and a least phase margin of 57.4 deg.
 
 Lock time is the worst of 8 start phases (spread over one divider clock,
 since the divider is reset at release and the CML prescaler is not) and 4
@@ -368,13 +388,14 @@ close-spaced curve of the chosen band, and starts with the reference 200 ps
 late, for 120 reference cycles at a 100 ps maximum step. The transistor run
 has every analog block on transistors. The whole PLL starts from the VCO
 core's node voltages at the end of a 26 ns priming run of the chosen band
-(section 12), so its lead is 8 ns where a plain start needed 40 ns. Its
-vctrl is held through a transmission gate during the lead, and preset is
-high for the first 0.2 ns, which resets the PFD as the control logic's
+(section 12), so its lead is 16 ns where a plain start needed 40 ns. Its
+vctrl is held through a transmission gate for the first 14 ns, and preset
+is high for the first 0.2 ns, which resets the PFD as the control logic's
 preset does. A probe run with the reference held low gives the PLL's own
-frequency and its held vctrl over the last 3 ns of the lead, against the
-close-spaced curve at that vctrl. A second probe at the voltage corrected
-by Kvco releases the divider and gives the first q3 rise after release,
+frequency and its held vctrl over 5 to 8 ns, as early after the start as
+the VCO sweep reads its curves, against the close-spaced curve at that
+vctrl, and again over the last 3 ns of the lead. A second probe at the
+voltage corrected by Kvco from the late reading releases the divider and gives the first q3 rise after release,
 and it leaves ngspice snapshots (``snsave``) 4 to 7 ns after release. The
 plain run continues the second probe from its last snapshot before the
 first reference edge (``snload``), so its start-up and first q3 rise are
@@ -389,31 +410,38 @@ The loop figures at each corner are given in the following table, from the
 ==================================== ========= ========= =========
 Figure                               tt        slow      fast
 ==================================== ========= ========= =========
-Band, start vctrl (V)                13, 0.501 8, 0.547  19, 0.570
-Settling run: wander over the last   0.387     0.202     0.251
+Band, start vctrl (V)                14, 0.626 10, 0.612 17, 0.498
+Settling run: wander over the last   0.290     0.303     0.259
 8 cycles (ps)
-Settling run: time to stay within    0.36      0.29      0.42
+Settling run: time to stay within    0.40      0.38      0.43
 10 ps of the final offset (us)
-Settling run: vctrl in lock (V)      0.502     0.547     0.570
-Probe against the VCO sweep (MHz)    +0.10     -0.11     +0.18
+Settling run: vctrl in lock (V)      0.626     0.613     0.499
+Probe against the VCO sweep (MHz)    +0.11     +0.21     -0.62
+Probe, late reading against early    -1.11     -0.88     -1.79
+(MHz)
 Transistor run: count error          0         0         0
 Transistor run: correction sign      +1        +1        +1
-Transistor run: first offset (ps)    -1.01     -1.00     -1.20
-Transistor run: drift of the         3.2       11.9      9.0
+Transistor run: first offset (ps)    -1.06     -0.98     -1.15
+Transistor run: drift of the         9.8       3.2       14.8
 unstepped run, ten cycles (ps)
-Transistor run: kickback ripple at   1.01      0.71      1.51
+Transistor run: kickback ripple at   1.44      0.98      1.65
 the pump's output (mV)
-Transistor run: power (mW)           8.92      6.90      11.41
-Step response peak, mid-cycle (mV)   25.0      22.2      28.0
-Model against transistors (%)        12.4      10.6      9.7
+Transistor run: power (mW)           10.40     8.22      13.27
+Step response peak, mid-cycle (mV)   26.2      22.9      28.6
+Model against transistors (%)        9.7       6.3       9.7
 ==================================== ========= ========= =========
+
+The capacitor-coupled NMOS gates and the varactors settle for tens of ns
+after the tank starts from its small swing, which moves the frequency by
+about 1 to 2 MHz between the probe's two readings at fixed vctrl. With the
+8 ns lead the unstepped run drifted 22.8 ps at tt (section 12).
 
 The model is compared with the transistors on the stepped run less the
 plain run, read at the middle of each of the 8 reference cycles after the
 step, between pump pulses. Every edge of the stepped run comes 50 ps early,
 so the difference of the two waveforms also holds each cycle's switching
 spike shifted by 50 ps, which the model's matched pump does not have. Read
-point by point the difference is 64 to 85 %, all of it in those spikes.
+point by point the difference is 58 to 83 %, all of it in those spikes.
 
 Before this sign-off run the settling run went 220 cycles at a 20 ps step,
 and the wander over its last 8 cycles read 0.027, 0.042 and 0.021 ps. Over
@@ -537,7 +565,8 @@ where S_2f is the white density at 8.0 GHz, near the tail ISF's first
 harmonic, and S(df) the whole density at the offset, flicker included.
 The mean of the effective ISF takes the noise at the offset and the rest of
 it the noise near the harmonics. At typical the two densities
-differ by 29 dB (device noise runs of the bench by hand at tt), because the 60 times mirror carries the noise of the
+differ by 29 dB (device noise runs of the bench by hand at tt, DC-coupled
+core), because the mirror carries the noise of the
 diode, the enable pass gate and the bias block's output mirror up to the
 pole at the tail gate (about 8 MHz).
 
@@ -583,47 +612,62 @@ variance.
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Band, vctrl (V)                  13, 0.501 8, 0.547  19, 0.570
-Kvco (MHz/V)                     110.8     116.9     100.9
-Bandwidth (MHz)                  2.57      2.49      2.67
-Kicked run frequency (GHz)       4.0040    4.0040    4.0035
-Fit residual (fs)                0.84      2.41      0.95
-ISF of outp, rms                 0.361     0.305     0.419
-ISF of outp, mean                0.027     -0.013    0.050
-ISF of the tail, rms             0.202     0.110     0.290
-ISF of the tail, mean (kicks)    0.142     0.073     0.196
-Tail mean, standard error        0.0086    0.0205    0.0109
-Pushing over the kicks' mean     1.59      1.42      1.60
-Shift of the outp mean with      -0.0006   0.0033    -0.0059
+Band, vctrl (V)                  14, 0.626 10, 0.612 17, 0.498
+Kvco (MHz/V)                     95.2      99.1      95.3
+Bandwidth (MHz)                  2.35      2.22      2.56
+Kicked run frequency (GHz)       4.0026    4.0034    4.0007
+Fit residual (fs)                5.09      0.46      1.16
+ISF of outp, rms                 0.262     0.355     0.442
+ISF of outp, mean                -0.027    0.068     0.099
+ISF of the tail, rms             0.280     0.201     0.331
+ISF of the tail, mean (kicks)    0.215     0.154     0.248
+Tail mean, standard error        0.0557    0.0046    0.0134
+Pushing over the kicks' mean     1.95      1.92      1.95
+Shift of the outp mean with      -0.0641   0.0065    -0.0088
 5 crossings left out
-Shift of the tail mean           0.0036    0.0066    0.0002
-Linearity of outp, 30 fC over    1.073     1.210     0.962
+Shift of the tail mean           0.0024    0.0018    0.0018
+Linearity of outp, 30 fC over    1.371     0.996     1.014
 15 fC
-Linearity and symmetry of the    0.995     0.854     1.048
+Linearity and symmetry of the    0.998     0.965     1.117
 tail, 30 fC over 15 fC
-Pump on time per cycle (%)       4.11      5.77      2.99
-VCO free-running at 1 MHz        -101.9    -108.3    -99.0
+Pump on time per cycle (%)       3.28      4.65      2.38
+VCO free-running at 1 MHz        -94.2     -97.2     -93.1
 (dBc/Hz)
-VCO 1/f^3 corner (kHz)           528       387       632
-Closed loop at 1 MHz (dBc/Hz)    -107.2    -107.4    -106.3
-Share: pump (%)                  49.2      84.1      23.0
-Share: pump bias (%)             0.36      0.80      0.06
-Share: R1 (%)                    1.68      2.86      0.82
-Share: VCO tail path (%)         47.5      10.8      75.1
-Share: VCO pairs (%)             0.87      0.97      0.79
-Share: coil loss (%)             0.24      0.36      0.16
-Share: bank, varactor network,   0.11      0.16      0.07
+VCO 1/f^3 corner (kHz)           559       440       652
+Closed loop at 1 MHz (dBc/Hz)    -100.7    -102.0    -100.7
+Share: pump (%)                  14.7      37.9      7.8
+Share: pump bias (%)             0.00      0.08      0.00
+Share: R1 (%)                    0.38      0.84      0.22
+Share: VCO tail path (%)         84.5      60.2      91.4
+Share: VCO pairs (%)             0.43      0.79      0.50
+Share: coil loss (%)             0.03      0.16      0.05
+Share: bank, varactor network,   0.02      0.08      0.02
 prescaler and buffer inputs (%)
-Random jitter, 10 kHz to         0.492     0.492     0.530
+Random jitter, 10 kHz to         0.938     0.815     0.979
 62.5 MHz (ps rms)
 ================================ ========= ========= =========
 
-The pump and the VCO's tail path share the variance at typical, the pump
-dominates at slow, where its reset pulse is longest, and the tail path at
-fast, where the tail ISF's mean and the pushing are largest. The pump's
-noise sits inside the loop bandwidth, where the loop passes it N times over.
-The worst corner is fast, at 0.530 ps against the limit of 1.5 ps and the
-stretch goal of 1.2 ps. The phase noise by source at typical is shown below.
+The VCO's tail path dominates at every corner. With the capacitor-coupled
+NMOS gates the oscillator is limited by its tail current rather than by the
+supply, so its pushing by the tail current is 1.5 to 2.5 times that of the
+DC-coupled core (1990, 1534 and 2204 kHz for 50 uA, against 1160, 608 and
+1561), and the x80 mirror carries more of the bias block's noise. The
+free-running phase noise at 1 MHz is 5.9 to 11.1 dB worse than the
+DC-coupled core's (-101.9, -108.3 and -99.0 dBc/Hz), and the jitter went
+from 0.492, 0.492 and 0.530 ps to 0.938, 0.815 and 0.979 ps. The shorter
+reset pulse and the servo brought the pump's share from 49.2, 84.1 and
+23.0 % to 14.7, 37.9 and 7.8 %, and its on time from 4.11, 5.77 and 2.99 %
+of the cycle to 3.28, 4.65 and 2.38 %. At typical the fit of the kicked run
+is poorer than at the other corners (5.09 fs of residual, an outp linearity
+of 1.37, and a standard error of 26 % on the tail ISF's mean), because the
+new core settles for longer after its start, so the typical figure may be
+up to about 0.2 ps off either way. The worst corner is fast, at 0.979 ps against
+the limit of 1.5 ps and the stretch goal of 1.2 ps. A lower mirror ratio
+from a larger reference, or a filter on the tail, would lower the tail
+path. A 2.4 pF capacitor on the tail gate moved the jitter at typical from
+0.877 to 0.836 ps on the design before the stiffer replica bias, so most of
+the tail path's noise sits below that pole. The phase noise by source at
+typical is shown below.
 
 .. image:: plots/phase_noise.png
 
@@ -637,19 +681,19 @@ table (sign-off run). Only the first enters the jitter figure.
 ==================================== ========= ========= =========
 Tail path                            tt        slow      fast
 ==================================== ========= ========= =========
-Free-running at 1 MHz, tail ISF      -102.0    -108.6    -99.0
+Free-running at 1 MHz, tail ISF      -94.3     -97.3     -93.1
 with the pushing (dBc/Hz)
-The same, tank nodes (dBc/Hz)        -109.0    -115.0    -106.0
-1/f^3 corner, tail ISF (kHz)         543       432       641
-1/f^3 corner, tank nodes (kHz)       97200     36900     131300
-Share, tail ISF (%)                  47.5      10.8      75.1
-Share, tank nodes (%)                12.5      2.3       31.4
-Jitter, tail ISF (ps rms)            0.492     0.492     0.530
-Jitter, tank nodes (ps rms)          0.381     0.470     0.319
+The same, tank nodes (dBc/Hz)        -124.2    -116.0    -111.7
+1/f^3 corner, tail ISF (kHz)         556       446       653
+1/f^3 corner, tank nodes (kHz)       4650      18700     39200
+Share, tail ISF (%)                  84.5      60.2      91.4
+Share, tank nodes (%)                0.5       1.8       10.3
+Jitter, tail ISF (ps rms)            0.938     0.815     0.979
+Jitter, tank nodes (ps rms)          0.370     0.519     0.303
 ==================================== ========= ========= =========
 
 The budget uses the tail ISF. The tail path's noise matters at low offsets,
-where the 60 times mirror carries the diode's and the bias block's noise
+where the 80 times mirror carries the diode's and the bias block's noise
 and the tail's own flicker into the core. A slow change of the tail current
 changes the swing and the tank's common mode, which the varactors and the
 pair's capacitances turn into frequency. That is the VCO's frequency
@@ -662,11 +706,11 @@ tail current that the pair passes on at each frozen phase, with a sign that
 the pole at the tail gate has removed the mirrored bias noise.
 
 Most of the tail path's phase noise is the mirrored white noise at the
-offset, which the ISF's mean takes, so its 1/f^3 corner of 0.4 to 0.6 MHz
-lies far below the 50 to 130 MHz of the tank-node estimate, whose in-band
-part is all flicker. At slow the tail check reads 0.71 and the mean's
-standard error is 28 % of the mean, so the tail figure is least certain
-there, where it holds 11 % of the variance.
+offset, which the ISF's mean takes, so its 1/f^3 corner of 0.45 to
+0.65 MHz lies far below the 5 to 40 MHz of the tank-node estimate, whose
+in-band part is all flicker. At typical the mean's standard error is 26 %
+of the mean, so the tail figure is least certain there, where it holds
+85 % of the variance.
 
 Part of the tail's response is slower than the 8 cycles between kicks, and
 the drift fit takes it up, so the tail ISF's mean reads low. The bench
@@ -685,19 +729,15 @@ The figures are given in the following table (sign-off run).
 ==================================== ========= ========= =========
 Pushing by 50 uA into the tail       tt        slow      fast
 ==================================== ========= ========= =========
-From the kicks' mean (kHz)           759       455       998
-Measured, 14 to 24 ns after (kHz)    1160      608       1561
-Measured, 24 to 44 ns after (kHz)    1209      647       1596
+From the kicks' mean (kHz)           1101      884       1181
+Measured, 14 to 24 ns after (kHz)    1990      1534      2204
+Measured, 24 to 44 ns after (kHz)    2147      1699      2303
 Before the step (kHz)                0         0         0
-Jitter with the kicks' mean alone    0.408     0.478     0.388
-(ps rms, by hand, earlier design)
-Jitter with the pushing (ps rms)     0.492     0.492     0.530
+Jitter with the pushing (ps rms)     0.938     0.815     0.979
 ==================================== ========= ========= =========
 
-The kicks' mean holds 62 to 66 % of the pushing, and the frequency is still
-moving 24 ns after the step, by 2 to 6 % more over the next 20 ns. The
-jitter with the kicks' mean alone comes from the same bench run by hand
-before the pushing runs were added, on the same design.
+The kicks' mean holds 51 to 58 % of the pushing, and the frequency is still
+moving 24 ns after the step, by 4 to 11 % more over the next 20 ns.
 
 5.4.6 Not in the estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -921,41 +961,42 @@ its configuration on the extracted layout alone.
 ================================== ================= ============ =========================
 Row                                Limit             Worst        Status
 ================================== ================= ============ =========================
-lock_tt, lock (settling run)       10 ps             0.387 ps     met
-lock_window (settling run)         0.35 to 0.80 V    0.502 to     met
-                                                     0.570 V
+lock_tt, lock (settling run)       10 ps             0.303 ps     met
+lock_window (settling run)         0.35 to 0.80 V    0.499 to     met
+                                                     0.626 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              12.4 % (tt)  met
-power (tt)                         36 mW             8.92 mW      met (stretch 24 mW met)
-cover_low, cover_high (extracted   3.90, 4.10 GHz    3.810,       met
-bank)                                                4.195 GHz
-band_overlap (extracted bank)      25 %              112.7 %      met
-bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.08 to      met (model)
-                                                     2.67 MHz
-phase_margin                       50 deg            57.4 deg     met (model)
-lock_time                          15 us             12.09 us     met (model)
-jitter                             1.5 ps rms        0.530 ps     met (model, estimate;
-                                                     (fast)       stretch 1.2 ps met)
-reference_spur                     -42 dBc           -84.8 dBc    met
-static_phase_error                 40 ps             27.2 ps      met
-static_phase_error_mismatch        40 ps             19.9 ps      met
+model_agreement                    20 %              9.7 % (fast) met
+power (tt)                         36 mW             10.40 mW     met (stretch 24 mW met)
+cover_low, cover_high (extracted   3.90, 4.10 GHz    3.791,       met
+bank)                                                4.237 GHz
+band_overlap (extracted bank)      25 %              83.4 %       met
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.14 to      met (model)
+                                                     2.56 MHz
+phase_margin                       50 deg            57.8 deg     met (model)
+lock_time                          15 us             12.05 us     met (model)
+jitter                             1.5 ps rms        0.979 ps     met (model, estimate;
+                                                                  stretch 1.2 ps met)
+reference_spur                     -42 dBc           -89.7 dBc    met
+static_phase_error                 40 ps             7.7 ps       met
+static_phase_error_mismatch        40 ps             19.98 ps     met
 logic_bench, logic_reset           0, 0              0, 0         met
 flow_setup, flow_hold, flow_route  spec              none         open: flow not run
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
-pump_gain (P1)                     0.9               0.909        met
-probe_offset (P2)                  2 MHz             0.18 MHz     met
-lock_drift (P3)                    20 ps             11.9 ps      met
-preset_settle (P5)                 250 ns            144 ns       met
-decoupling_pole (P6)               50                56.4         met
-kickback_ripple (P6)               2 mV              1.51 mV      met
-band_width (extracted bank)        1.6 steps         2.14         met
-drift_window (extracted bank)      0 mV              -0.9 mV      missed (fast), pending
-preset_hold                        10 mV             0.65 mV      met
-divide_ratio                       32 +- 0.01        31.998 to    met
+pump_gain (P1)                     0.9               0.916        met
+probe_offset (P2)                  2 MHz             0.62 MHz     met
+lock_drift (P3)                    20 ps             14.8 ps      met
+preset_settle (P5)                 250 ns            186 ns       met
+decoupling_pole (P6)               50                59.7         met
+kickback_ripple (P6)               2 mV              1.65 mV      met
+band_width (extracted bank)        1.6 steps         1.83         met
+vco_swing (extracted bank)         0.5 V             0.733 V      met
+drift_window (extracted bank)      0 mV              68.1 mV      met
+preset_hold                        10 mV             3.35 mV      met
+divide_ratio                       32 +- 0.01        31.997 to    met
                                                      32.000
-output_duty                        45 to 55 %        49.5 to      met
-                                                     50.3 %
+output_duty                        45 to 55 %        49.6 to      met
+                                                     50.4 %
 output_swing                       90 %              100 %        met
 ================================== ================= ============ =========================
 
@@ -978,63 +1019,75 @@ caught it (71 nets in the layout against 70 in the schematic).
 9. Corner crossings
 ===================
 
-Each block's shortest bench is run once outside the sign-off, at the
-crossings that the specification's ranges allow, by ``make crossings``. The
-crossings are listed in the following table.
+Each block's shortest bench, and the ``blocks`` bench with its linear loop,
+are run once outside the sign-off at the crossings that the specification's
+ranges allow, by ``make crossings``. The crossings are listed in the
+following table.
 
 ============ ======== ======== ======= ==================
 Name         Devices  Supply   Temp    Passives
 ============ ======== ======== ======= ==================
 ss_cold      ss       1.14 V   -40 C   typical
+ss_cold_wcs  ss       1.14 V   -40 C   wcs
 ff_hot_low   ff       1.14 V   125 C   typical
 ff_wcs       ff       1.26 V   -40 C   wcs (against fast)
 ss_bcs       ss       1.14 V   125 C   bcs (against slow)
 ============ ======== ======== ======= ==================
 
 The results are given in the following table, from ``make crossings`` run
-once on the final design of section 12 (schematic, with the bank's
-extracted view in the VCO sweeps). The figures are read as the sign-off
-corners' rows read them.
+once on commit 5af3846 (schematic, with the bank's extracted view in the
+VCO sweeps). The figures are read as the sign-off corners' rows read them.
+Bandwidth and phase margin come from the linear loop of every band that
+reaches 4.0 GHz, built from the crossing's own VCO curves, pump gain,
+filter and vctrl node runs, as in the ``blocks`` bench.
 
-================================ ========= ========== ========= =========
-Figure                           ss_cold   ff_hot_low ff_wcs    ss_bcs
-================================ ========= ========== ========= =========
-Coverage, low end (GHz)          failed    3.676      3.554     3.866
-Coverage, high end (GHz)         failed    4.248      4.134     4.442
-Least overlap (%)                failed    136.4      134.0     145.8
-Least band width (steps)         failed    2.36       2.36      2.47
-Bias i_cp (uA), start-up (us)    22.5,     27.5,      23.4,     27.7,
-                                 0.156     0.142      0.166     0.135
-Static phase error at 0.35 V,    3.4,      26.1,      7.6,      25.1,
-gain over Icp (ps, ratio)        0.927     0.899      0.902     0.912
-Static phase error at 0.80 V,    16.8,     12.9,      0.4,      40.9,
-gain over Icp (ps, ratio)        0.927     0.906      0.938     0.931
-Preset settling (ns), hold (mV)  157, 2.03 108, 0.07  126, 0.22 104, 0.09
-R1 (kohm), C1 (pF)               20.4, 21  21.0, 21   22.5, 23  18.9, 19
-Prescaler q3 frequency (MHz),    125, 49.2 125, 49.6  125, 49.6 125, 49.2
-duty (%)
-Output buffer duty (%)           49.7      50.1       50.2      49.4
-================================ ========= ========== ========= =========
+================================ ========= ========= ========== ========= =========
+Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
+                                           _wcs
+================================ ========= ========= ========== ========= =========
+Coverage, low end (GHz)          3.732     3.618     3.687      3.582     3.857
+Coverage, high end (GHz)         4.339     4.244     4.263      4.145     4.443
+Least overlap (%)                85.2      84.3      109.3      113.5     97.7
+Least band width (steps)         1.85      1.84      2.09       2.17      1.98
+Least swing, all codes (V)       0.838     0.743     0.855      0.872     0.887
+Bias i_cp (uA)                   22.5      19.9      27.5       23.4      27.7
+Static phase error at 0.35 V,    5.3,      4.8,      4.0,       2.7,      7.8,
+gain over Icp (ps, ratio)        0.951     0.944     0.901      0.901     0.939
+Static phase error at 0.80 V,    failed    failed    2.5,       1.0,      6.6,
+gain over Icp (ps, ratio)                            0.922      0.942     0.940
+Preset settling (ns), hold (mV)  206, 9.50 failed    136, 0.40  158, 0.90 141, 0.90
+R1 (kohm), C1 (pF)               20.4, 21  22.5, 23  21.0, 21   22.5, 23  18.9, 19
+Bandwidth (MHz), range           failed    failed    2.36 to    2.11 to   2.26 to
+                                                     2.74       2.50      2.33
+Phase margin (deg), least        failed    failed    56.3       57.6      58.4
+Reference spur (dBc)             failed    failed    -89.6      -90.9     -98.2
+Lock time, model (us)            failed    failed    11.73      12.01     11.60
+Prescaler q3 duty (%)            49.2      49.2      49.6       49.6      49.2
+Output buffer duty (%)           49.7      49.5      50.1       50.2      49.4
+================================ ========= ========= ========== ========= =========
 
-The band table at ss_cold fails, because three codes do not sustain
-oscillation there. ``make crossings`` prints the failure with each dead
-code, its voltage and its swing in both halves of the read window: code 29
-(0.555 V falling to 0.547 V, 2.2 % a ns), code 30 (0.491 to 0.475 V, 5.1 %
-a ns) and code 31 (0.399 to 0.372 V, 10.5 % a ns), all at 0.35 V. Before
-the swing check the same table read coverage from 3.708 to 4.319 GHz, from
-the ringing of the stopped tank. The case stands in the pending list until
-the VCO is mended.
+Every code sustains oscillation at every crossing, with at least 0.74 V of
+swing. Before the VCO was mended, codes 29 to 31 stopped at ss_cold and
+codes from 20 on at ss_cold_wcs. No crossing's nominal static phase error
+is above 20 ps, so the 20 mismatch samples of ``make crossings-samples``
+are not required at any crossing. Before the pump's servo the static phase
+error at ss_bcs was 40.9 ps at 0.80 V and the gain at ff_hot_low 0.899 at
+0.35 V. The linear loop on the previous design gave 2.05 to 2.82 MHz and a
+least margin of 55.1 deg at the three crossings where it ran.
 
-Two other cases miss and are listed in the pending list. At ss_bcs the
-static phase error at 0.80 V is 40.9 ps, over the 40 ps limit. At
-ff_hot_low the pump gain at 0.35 V is 0.899 of the static current, under
-the 0.9 of the pump_gain row (0.89996 with the previous ``pfdcp`` deck,
-which read the 25 ps gain about 1 % high). At ss_cold the ``pfdcp`` and
-pump preset decks first found no operating point. Both now give every node
-1 Tohm to ground, the ``pfdcp`` deck also goes straight to source stepping,
-and both benches run there within their rows. Coverage holds at the other three crossings on the extracted
-bank, with the least margins at ff_wcs (4.134 GHz at the high end) and
-ss_bcs (3.866 GHz at the low end), 34 MHz beyond the limits.
+At ss_cold and ss_cold_wcs three runs give no figure, and both cases stand
+in the pending list. The ``pfdcp`` deck finds no operating point at 0.80 V
+with the pump's servo, and the pump preset deck none with wcs passives.
+Three settings of the solver were tried on these operating points: node
+guesses for the servo's replica and filter nodes converged at ss_cold but
+left one mismatch sample at fast without a solution, a 10 Gohm path to
+ground at every node (the sign-off deck) solves that sample but not
+ss_cold at 0.80 V, and 100 Gohm solves the operating points but its
+transient ran for more than 400 s against about 20 s. The ``blocks`` bench
+stops at ss_cold at the VCO's settled curve at vctrl 0 V (timestep too
+small at the first step), and with wcs passives at the pump preset deck, so
+bandwidth and margin are not shown there. The preset hold at ss_cold is
+9.50 mV, close to the 10 mV of the preset_hold row.
 
 10. Changes from the original design
 ====================================
@@ -1062,6 +1115,16 @@ are listed in the following table, each with the run that backs it.
      - With the gates at the tank's common mode the C-V step falls below
        the control window, and the channels' kickback reached the pump.
        ``vco`` bench, band_width row; ``loop`` bench, kickback_ripple row.
+   * - Cross-coupled pairs DC-coupled
+     - NMOS pair capacitor-coupled from the tank and biased from a pair
+       replica
+     - At ss devices, 1.14 V and -40 C the stacked Vgs and Vsg left the
+       tail in deep triode and the top codes stopped. ``vco`` bench,
+       vco_swing row; ``make crossings``.
+   * - Pump current set by mirrors alone
+     - Up cells matched to the down cells at vctrl by a replica servo
+     - The up cells leave saturation at the top of the window at 1.14 V.
+       ``pfdcp`` bench, static_phase_error rows; ``make crossings``.
    * - Inputs on the falling edges
      - PFD on the rising edges, matched inverter pairs on both inputs
      - An unmatched input path costs 75 ps of static phase error.

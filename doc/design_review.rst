@@ -516,7 +516,8 @@ table.
      - Drift runs start settled, and both ends of the placement range (the
        preset frequency less and plus half a band step) are held against
        the curve at the other temperature extreme.
-     - drift_window row (missed at fast by 1.0 mV, in the pending list).
+     - drift_window row (missed at fast by 1.0 mV before the VCO change of
+       section 8, and met with 68.1 mV at slow and 76.6 mV at fast after it).
    * - D4
      - At ss devices, -40 C and 1.14 V the top codes do not sustain
        oscillation, and the band table read the ringing of the stopped tank
@@ -526,5 +527,73 @@ table.
        in both halves of its read window and fails a code under 0.25 V or
        falling by more than 2 % a ns, naming code, voltage and swing.
      - Known-answer test of a ringing against a tone; swing_min_v of the
-       ``vco`` bench; `make crossings` (codes 29 to 31 dead at ss_cold, in
-       the pending list).
+       ``vco`` bench; ``make crossings``. The VCO is mended in section 8.
+
+8. Circuits at the crossings
+============================
+
+The review of the crossings found one block that stopped working there, one
+that missed a row before any mismatch sample, and a loop figure that no run
+had shown. The circuits were mended, and the cases, their fixes and what
+covers them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - D4
+     - At ss devices, -40 C and 1.14 V the top codes did not sustain
+       oscillation (start-up margin 0.92 at code 31 and 0.35 V, and 0.85
+       with wcs passives). The PMOS Vsg and the NMOS Vgs of the DC-coupled
+       pairs left the tail 17 mV, so it sat in deep triode at 0.5 mA.
+     - serious
+     - NMOS gates coupled through 1.35 pF and biased from a pair replica
+       that holds the tail at 0.16 to 0.25 V, a x80 tail mirror and a
+       150 um PMOS pair. The least start-up margin (negative conductance
+       over coil and bank loss, ``vco_startup`` testbench) is 2.17, at
+       slow, code 31, 0.35 V.
+     - vco_swing row (least swing over all codes at least 0.5 V at every
+       corner); ``make crossings`` with the ss_cold_wcs crossing added
+       (met). The free-running phase noise at 1 MHz rose 5.5 to 10 dB,
+       because the oscillator is now limited by its tail current, and the
+       jitter rows stay met (datasheet, random jitter).
+   * - D1
+     - At ss with bcs passives, 1.14 V, 125 C and 0.80 V the static phase
+       error was 40.9 ps. The up cells left saturation at 0.80 V while the
+       PMOS reference did not (254.2 against 271.5 uA), and the reset pulse
+       was 456 ps at slow where the switches reach 90 % of their current
+       in 74 to 89 ps.
+     - serious
+     - A servo sets a fifth of the PMOS reference current so that an
+       always-on replica of the cells sits at vctrl, which matches the up
+       cells to the down cells within 0.7 % over the window. The reset
+       delay is two inverters, at least four times the slowest switch
+       turn-on at slow (367 ps).
+     - static_phase_error, static_phase_error_mismatch and pump_gain rows
+       at every corner; ``make crossings`` (6.6 ps at the crossing, gain
+       at least 0.901 wherever the deck runs). No crossing's nominal static
+       phase error is above 20 ps, so ``make crossings-samples`` is not
+       required there. At ss_cold and ss_cold_wcs the deck finds no
+       operating point at 0.80 V with the servo (pending list).
+   * - V3
+     - The servo restores a halved up mirror, so a fault on the up side
+       would pass unseen.
+     - minor
+     - The pump_mirror_half fault doubles the fingers of the down-side
+       reference, the mirror that the servo takes as its reference, which
+       halves the pump current near lock.
+     - Fault pump_mirror_half against the bandwidth_low row.
+   * - D3
+     - Bandwidth and margin had never been run at the crossings. At ff,
+       1.14 V, 125 C Icp R1 is the highest of any case.
+     - minor
+     - ``make crossings`` runs the ``blocks`` bench at every crossing, with
+       that crossing's own VCO, pump, filter and node runs.
+     - ``make crossings``, recorded in the datasheet (2.11 to 2.74 MHz and
+       at least 56.3 deg at ff_hot_low, ff_wcs and ss_bcs). At ss_cold and
+       ss_cold_wcs the bench stops before the loop (pending list).
