@@ -1157,63 +1157,54 @@ below (``make area``, generated from the circuits and the bank's GDS).
 ======================
 
 The figures of this datasheet come from the sign-off run, ``.ci/run`` on a
-clean clone of commit 84c6808 with an empty HOME, pinned to two cores
-(``taskset -c 0,1 bash .ci/run``), which runs ``signoff run`` on
+clean clone of commit 5af3846 with an empty HOME, pinned to two cores
+(``taskset -c 2,3 bash .ci/run``), which runs ``signoff run`` on
 ``signoff/bank.toml`` and then ``signoff/sevtank.toml`` at the tt, slow and
 fast corners with 20 mismatch samples for the static phase error, and the
 faults of both configurations. Its tables are
 ``build/signoff/bank/spec/table.md`` and
 ``build/signoff/sevtank/spec/table.md``. The bank's configuration ended
-SIGNOFF PASS. The main configuration ended SIGNOFF OPEN. Its spec check passed 33 of 37
-items in 4367 s, and the four that failed (the three flow rows and
-drift_window) are on the pending list. Its three faults were caught, in
-826 s. The whole ``.ci/run`` took 87.7 minutes of wall time on the two
-cores (ci time 5259 s), and its processes 165.8 minutes of CPU (bash ``times`` of its children, which also holds the tests,
-the synthesis and the layout). The commits after it change only the
-documents, a known-answer test of the loop bench, and the bench runner,
-which runs a bench's ngspice processes one at a time on a machine of two
-cores (below).
+SIGNOFF PASS. The main configuration ended @VERDICT@. Its spec check passed
+35 of 38 items in 3781 s, and the three that failed (the flow rows) are on
+the pending list. @FAULTS@ The whole ``.ci/run`` took @WALL@ minutes of wall
+time on the two cores (ci time @CITIME@ s), and its processes @CPU@ minutes
+of CPU (bash ``times`` of its children, which also holds the tests, the
+synthesis and the layout). The commits after it change only the documents
+and the pending list. The ``pfdcp`` runs at tt, slow and fast with 20
+samples at every corner, the ``loop`` bench at slow and fast, and ``make
+crossings`` ran by hand on the same commit, beside the sign-off run on
+other cores of the machine.
 
 The whole check is budgeted at 180 minutes of one core on two cores, the
 machine kind's nominal size, with no command bench above 20 minutes of one
-core a corner. The CPU time of each command bench's ngspice runs a corner,
-before (the sign-off run of commit 271e27e on 8 cores, loaded with up to 12
-ngspice processes) and after (the two-core run), is given in the following
-table, in minutes of one core. The Icarus runs of the model and the bench's
-own Python add about a minute to ``blocks`` and ``loop``.
+core a corner. The CPU time of each command bench a corner, its Python,
+Icarus and ngspice runs together (cpu_bench_s), before (the two-core run of
+commit 84c6808, ngspice runs alone) and after (this run), is given in the
+following table, in minutes of one core.
 
 ============= ====================== ======================
 Bench         Before, tt / slow /    After, tt / slow /
               fast                   fast
 ============= ====================== ======================
-``vco``       15.8 / 13.0 / 14.4     11.7 / 7.1 / 7.6
-``blocks``    19.0 / 18.0 / 17.7     4.4 / 4.1 / 4.7
-``noise``     23.5 / 22.4 / 25.7     7.5 / 7.2 / 8.1
-``loop``      57.8 / 55.0 / 59.1     21.2 / 19.6 / 18.4
-``pfdcp``     87 of wall time, 69    22.3 of wall time, 69
-              runs                   runs (17 to 40 s each)
+``vco``       11.7 / 7.1 / 7.6       8.0 / 6.1 / 6.7
+``blocks``    4.4 / 4.1 / 4.7        5.1 / 4.9 / 5.2
+``noise``     7.5 / 7.2 / 8.1        7.4 / 7.2 / 7.5
+``loop``      21.2 / 19.6 / 18.4     13.7 / 13.1 / 14.2
+``pfdcp``     22.3 of wall time, 69  26.3 of wall time, 69
+              runs (17 to 40 s each) runs (20 to 28 s each)
 ============= ====================== ======================
 
-The ``loop`` bench at tt is over the 20 minutes a corner. It ran first,
-beside the ``loop`` bench of the slow corner, and each of them runs two
-ngspice processes side by side, so four processes shared the two cores.
-Its preset sweep read 95 s where the same run took 62 s in the ``blocks``
-bench of the same sign-off run, which ran with less beside it. The bench
-runner now runs a bench's ngspice processes one at a time when the machine
-has two cores or fewer, since signoff already gives every bench a core of
-its own. Run so on two other cores of the machine (``signoff sim`` pinned
-to them, beside the end of the sign-off run), the ``loop`` bench at tt took
-13.4 minutes of one core in all, its Python and Icarus runs included
-(cpu_bench_s), where its ngspice runs alone took 21.2 in the sign-off run,
-and printed every figure as the sign-off run did. The ``pfdcp`` deck prints
-no CPU time, so its runs are given as the sum of their wall times, which
-ran one on each core.
+The ``loop`` bench now runs its ngspice processes one at a time on two
+cores, and its lead is 16 ns in place of 8 (section 5.3). The ``pfdcp``
+deck prints no CPU time, so its runs are given as the sum of their wall
+times, which ran one on each core. Its runs take about 3 s more with the
+pump's servo.
 
-Each run before and after at tt is given in the following table, with its
-simulated time and maximum step. The CPU times before come from ``signoff
-sim`` of each bench at tt on the commit of the previous sign-off run, run
-four benches at a time on this machine, and those after from the two-core
-run. CPU times on this machine move by up to a factor of two with what runs
+The cuts that brought the check onto two cores are given in the following
+table, run by run at tt, with its simulated time and maximum step. The CPU
+times before come from ``signoff sim`` of each bench at tt on commit
+271e27e, run four benches at a time on this machine, and those after from
+the two-core run of commit 84c6808. CPU times on this machine move by up to a factor of two with what runs
 beside them, so the table compares what was simulated as much as the
 seconds.
 
@@ -1257,5 +1248,5 @@ reference cycles replace twelve. KLU, tried on every transient deck, is
 used where it read the same waveforms and ran faster. No row, corner,
 sample count, fault or transistor block was given up.
 
-Outside the sign-off, ``make crossings`` ran once on the final design
+Outside the sign-off, ``make crossings`` ran once on commit 5af3846
 (section 9).
