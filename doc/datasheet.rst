@@ -1001,15 +1001,16 @@ output_swing                       90 %              100 %        met
 ================================== ================= ============ =========================
 
 The three faults of the sign-off configuration were run by the same sign-off
-run, each on a patched copy: a pump output mirror with half its nominal
-units, which must fail bandwidth_low; the dummy-branch buffer fed from the
+run, each on a patched copy: the pump's down-side reference with twice its
+fingers, which the servo follows and which halves the pump current near
+lock, and must fail bandwidth_low; the dummy-branch buffer fed from the
 preset divider, which must fail static_phase_error; and the wrapped phase
-difference taken as unsigned, which must fail the logic bench.
-Each was caught: with the pump mirror at half its units bandwidth_low read
-1.15 to 1.23 MHz at the three corners; with the dummy buffer fed from the
-preset divider static_phase_error read 64.4 to 162.3 ps at all nine corner
-and vctrl points; with the unsigned phase difference the logic bench
-reported 6 failures. The faults took 826 s of the run.
+difference taken as unsigned, which must fail the logic bench. Each was
+caught: with the pump current halved bandwidth_low read 1.12 to 1.21 MHz at
+the three corners; with the dummy buffer fed from the preset divider
+static_phase_error read 87.2 to 153.6 ps at all nine corner and vctrl
+points; with the unsigned phase difference the logic bench reported 6
+failures. The faults took 924 s of the run.
 
 The bank's configuration has a fault of its own, a patch to the layout
 script that leaves one unit of bit 4 with its switch and pull-down gates
@@ -1164,10 +1165,11 @@ fast corners with 20 mismatch samples for the static phase error, and the
 faults of both configurations. Its tables are
 ``build/signoff/bank/spec/table.md`` and
 ``build/signoff/sevtank/spec/table.md``. The bank's configuration ended
-SIGNOFF PASS. The main configuration ended @VERDICT@. Its spec check passed
+SIGNOFF PASS. The main configuration ended SIGNOFF OPEN. Its spec check passed
 35 of 38 items in 3781 s, and the three that failed (the flow rows) are on
-the pending list. @FAULTS@ The whole ``.ci/run`` took @WALL@ minutes of wall
-time on the two cores (ci time @CITIME@ s), and its processes @CPU@ minutes
+the pending list. Its three faults were caught, in 924 s. The whole
+``.ci/run`` took 79.2 minutes of wall time on the two cores (ci time
+4752 s), and its processes 146.3 minutes
 of CPU (bash ``times`` of its children, which also holds the tests, the
 synthesis and the layout). The commits after it change only the documents
 and the pending list. The ``pfdcp`` runs at tt, slow and fast with 20

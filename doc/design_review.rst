@@ -504,10 +504,12 @@ table.
        the further cuts listed in the datasheet's section on runs and CPU
        times. No row, corner, sample count, fault or transistor block was
        given up.
-     - The two-core run (87.7 minutes of wall time, 165.8 minutes of CPU)
-       and the bench-time table of the datasheet. The ``loop`` bench took
-       21.2 minutes at tt there, beside a second bench on the same core,
-       which the bench runner now avoids (pending list).
+     - The two-core runs (87.7 minutes of wall time and 165.8 minutes of
+       CPU, then 79.2 and 146.3 with the mended VCO and pump) and the
+       bench-time table of the datasheet. The ``loop`` bench took 21.2
+       minutes at tt in the first, beside a second bench on the same core,
+       and 13.7 to 14.2 a corner in the second, with its ngspice runs one
+       at a time.
    * - D2
      - The drift row read the VCO 6.6 to 7.9 ns after a plain start, inside
        the creep (0.727 V at fast where a settled run gives 0.685 V), and
