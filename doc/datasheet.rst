@@ -92,9 +92,9 @@ pump         six 62.5 uA cascoded steering cells (trim), two    0.63 mW
 lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.80 mW
-             a replica bias, 150 um PMOS pair, x80 tail
-             mirror, two AC-coupled varactor groups on a tuning
-             node behind 1.6 kohm and 0.29 pF, 0.64 pF fixed MIM
+             a replica bias, 150 um PMOS pair, x80 tail mirror,
+             two AC-coupled varactor groups on a tuning node
+             behind 1.6 kohm and 0.29 pF, 0.64 pF fixed MIM
 bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
              pull-downs and 100 kohm to vss, drawn (4.1)
 coil         1.0 nH, 2.51 ohm (Q = 10 at 4.0 GHz), 40 fF a side 0
