@@ -108,10 +108,7 @@ def main():
                         help="one crossing (repeat); all by default")
     parser.add_argument("--bank", default="build/layout/bank_reduced.spice")
     args = parser.parse_args()
-    if not spicerun.by_hand():
-        sys.exit("crossing_samples.py runs outside sign-off")
-    os.environ["SEVTANK_EXTRACTED"] = f"bank={args.bank}"
-    spicerun.extracted_views()
+    spicerun.crossing_bank(args.bank, "crossing_samples.py")
     folder = Path(args.dir)
     crossings = args.crossing or list(spicerun.CROSSINGS)
 

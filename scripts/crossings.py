@@ -83,10 +83,7 @@ def main():
     parser.add_argument("--bank", default="build/layout/bank_reduced.spice",
                         help="the bank's extracted view (make layout)")
     args = parser.parse_args()
-    if not spicerun.by_hand():
-        sys.exit("crossings.py runs outside sign-off")
-    os.environ["SEVTANK_EXTRACTED"] = f"bank={args.bank}"
-    spicerun.extracted_views()
+    spicerun.crossing_bank(args.bank, "crossings.py")
     folder = Path(args.dir)
     work = [(corner, deck, params, names) for corner in spicerun.CROSSINGS for deck, params, names in RUNS]
 

@@ -84,6 +84,14 @@ def extracted_views():
     return views
 
 
+def crossing_bank(bank, script):
+    """Set a by-hand crossing script on the bank's extracted view; refuses to run inside sign-off."""
+    if not by_hand():
+        sys.exit(f"{script} runs outside sign-off")
+    os.environ["SEVTANK_EXTRACTED"] = f"bank={bank}"
+    extracted_views()
+
+
 def prepare(folder):
     """Fill a run folder with header.spice, cells.spice and a link to circuits/."""
     folder = Path(folder)
