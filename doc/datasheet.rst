@@ -221,7 +221,8 @@ Drift margin, worst placement    134.0     68.1      76.6
 
 A corner at one temperature extreme is held only against the other, so
 "none" marks the extreme it sits at. Before the VCO was mended for start-up
-at ss and -40 C (section 9), the same bench gave coverage from 3.702 to
+at ss and -40 C (section 9), the same bench in the two-core sign-off run of
+commit 84c6808 gave coverage from 3.702 to
 4.278 GHz at tt, 3.578 to 4.195 GHz at slow and 3.810 to 4.342 GHz at fast,
 least overlaps of 137.8, 112.7 and 151.1 %, least widths of 2.40, 2.14 and
 2.57 steps, least swings of 0.773, 0.487 and 0.933 V, and drift margins of
@@ -314,10 +315,12 @@ fast         0.80      +0.4       1.024      0.972      306.0, 305.9
 ============ ========= ========== ========== ========== ==========
 
 Before the servo the up cells left saturation at the window's ends while
-the PMOS reference did not. The phase error was then -11.7 to +5.3 ps at
+the PMOS reference did not. In the two-core sign-off run of commit 84c6808
+the phase error was then -11.7 to +5.3 ps at
 tt and -27.2 to +23.5 ps at slow, the least gain 0.909 (slow, 0.35 V), and
 at slow the static up current was 217.6 uA against 204.7 uA down at 0.35 V
-and 207.7 against 213.8 uA at 0.80 V.
+and 207.7 against 213.8 uA at 0.80 V (``pfdcp`` runs by hand at slow on the
+previous pump).
 
 Over 20 mismatch samples the worst static phase error is 19.98 ps at tt
 (0.35 V, sample 4), 32.15 ps at slow (0.35 V, sample 4) and 17.89 ps at fast
@@ -358,7 +361,7 @@ Model assertions fired            0             0             0
 ================================= ============= ============= =============
 
 Before the VCO was mended and the pump given its servo and a shorter
-reset, the same bench gave spurs of -87.4, -87.4 and -84.8 dBc, bandwidths
+reset, the same bench in the two-core sign-off run of commit 84c6808 gave spurs of -87.4, -87.4 and -84.8 dBc, bandwidths
 of 2.08 to 2.67 MHz and a least phase margin of 57.4 deg.
 
 Lock time is the worst of 8 start phases (spread over one divider clock,
@@ -654,7 +657,9 @@ DC-coupled core (1990, 1534 and 2204 kHz for 50 uA, against 1160, 608 and
 1561), and the x80 mirror carries more of the bias block's noise. The
 free-running phase noise at 1 MHz is 5.9 to 11.1 dB worse than the
 DC-coupled core's (-101.9, -108.3 and -99.0 dBc/Hz), and the jitter went
-from 0.492, 0.492 and 0.530 ps to 0.938, 0.815 and 0.979 ps. The shorter
+from 0.492, 0.492 and 0.530 ps to 0.938, 0.815 and 0.979 ps. The figures
+before come from the two-core sign-off run of commit 84c6808, those after
+from the sign-off run of section 12. The shorter
 reset pulse and the servo brought the pump's share from 49.2, 84.1 and
 23.0 % to 14.7, 37.9 and 7.8 %, and its on time from 4.11, 5.77 and 2.99 %
 of the cycle to 3.28, 4.65 and 2.38 %. At typical the fit of the kicked run
@@ -665,7 +670,8 @@ up to about 0.2 ps off either way. The worst corner is fast, at 0.979 ps against
 the limit of 1.5 ps and the stretch goal of 1.2 ps. A lower mirror ratio
 from a larger reference, or a filter on the tail, would lower the tail
 path. A 2.4 pF capacitor on the tail gate moved the jitter at typical from
-0.877 to 0.836 ps on the design before the stiffer replica bias, so most of
+0.877 to 0.836 ps (``noise`` bench by hand at tt, on the design before the
+stiffer replica bias), so most of
 the tail path's noise sits below that pole. The phase noise by source at
 typical is shown below.
 
