@@ -84,7 +84,7 @@ xhold_p  hold_in  hold_p   vctrl    vddl     sg13_lv_pmos w=8u  l=0.13u
 * ============================================================================
 
 xpll     vdd 0 ref en en div_rst preset trim0 trim1 b0 b1 b2 b3 b4
-+        clk_out vctrl q0 q1 q2 q3 sevtank_analog
++        clk_out vctrl q0 q1 q2 q3 above below sevtank_analog
 
 * spine driver and its wire
 xspine   spine    clk_out  vddl     0        sg13g2_inv_16
@@ -96,6 +96,12 @@ xsync0   s0 s0n ref q0 vddl vddl 0 sg13g2_dfrbp_1
 xsync1   s1 s1n ref q1 vddl vddl 0 sg13g2_dfrbp_1
 xsync2   s2 s2n ref q2 vddl vddl 0 sg13g2_dfrbp_1
 xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
+
+* window monitor outputs into their synchronisers, over 10 fF of wire each
+xsynca   sa san ref above vddl vddl 0 sg13g2_dfrbp_1
+xsyncb   sb sbn ref below vddl vddl 0 sg13g2_dfrbp_1
+cabove   above    0        10f
+cbelow   below    0        10f
 
 * vctrl starts at the hold level, czero at vzero: the hold fixes the
 * oscillator's start-up history, and czero, behind R1, the frequency in lock.

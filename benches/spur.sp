@@ -3,6 +3,7 @@
 * spur.sp         vctrl ripple at zero net charge
 * ============================================================================
 .include circuits/vco.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vctrl  = 0.575
 .param tskew  = -3.67p
@@ -46,6 +47,14 @@ xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpfd     vdd      0        rst      ref      fb       up       upb      dn       dnb      pfd
 xpump    vdd      0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    czero    pump
 xlpf     vctrl    czero    0        lpf
+
+* The window monitor decides on the falling reference edge, and its kick
+* lands on vctrl at the reference rate.
+xvmon    vdd      0        vdd      ref      vctrl    above    below    vmon
+xsynca   sa       san      ref      above    vdd      vdd      0        sg13g2_dfrbp_1
+xsyncb   sb       sbn      ref      below    vdd      vdd      0        sg13g2_dfrbp_1
+cabove   above    0        10f
+cbelow   below    0        10f
 
 ven      en_src   0        0
 ren      en_src   en_vco   1k

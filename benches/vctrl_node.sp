@@ -51,6 +51,14 @@ vam_pump pump_src vpump_n  0
 vzero    czero    0        {vctrl}
 xpump    vdd      0        sw_lo    sw_hi    sw_lo    sw_hi    0        0        0        i_cp     vpump_n  czero  pump
 
+* The window monitor's input network hangs on the pump's side of the node,
+* so its share of the capacitance at flow goes into c_pump.
+vclk     clk_src  0        {vdd}
+rclk     clk_src  clk      50
+xvmon    vdd      0        en       clk      vpump_n  above    below    vmon
+cabove   above    0        10f
+cbelow   below    0        10f
+
 * ----------------------------------------------------------------------------
 * VCO side: core at its operating point with bank and coil
 * ----------------------------------------------------------------------------

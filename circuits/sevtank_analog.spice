@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt sevtank_analog vdd vss ref en_bias en_vco div_rst preset trim0 trim1
-+ b0 b1 b2 b3 b4 clk_out vctrl q0 q1 q2 q3
++ b0 b1 b2 b3 b4 clk_out vctrl q0 q1 q2 q3 above below
 
 * bias
 xbias  vdd vss en_bias i_cp i_vco i_cml i_buf                  bias
@@ -12,6 +12,9 @@ xbias  vdd vss en_bias i_cp i_vco i_cml i_buf                  bias
 xpfd   vdd vss preset ref q3 up upb dn dnb                      pfd
 xpump  vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl czero  pump
 xlpf   vctrl czero vss                                          lpf
+
+* window monitor
+xvmon  vdd vss en_bias ref vctrl above below                    vmon
 
 * oscillator
 xvco   vdd vss en_vco vctrl i_vco b0 b1 b2 b3 b4 outp outn      vco

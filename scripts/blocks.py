@@ -104,15 +104,15 @@ def blocks_bench(folder, vdd):
     report("dec_pole_ratio_min", min(entry[2] for entry in loops))
 
     blockruns.spur(folder, vstart, skew, [entry["kvco"] for entry in reaching.values()])
-    lock_times(folder, values, mid, reaching, vdd)
+    lock_times(folder, values, mid, reaching, vdd, vcoruns.window_ends(folder))
 
 
-def lock_times(folder, values, mid, reaching, vdd):
+def lock_times(folder, values, mid, reaching, vdd, ends):
     """Worst lock time of the model over 8 start phases and 4 positions of 4.0 GHz within a band step."""
     run = folder / "model"
     image = model.compile_top(run, "lock")
     voltages, table = model.band_table({code: entry["points"] for code, entry in reaching.items()}, vdd,
-                                       reference=mid, v_reference=values["v_preset"])
+                                       reference=mid, v_reference=values["v_preset"], ends=ends)
     worst, asserts = None, 0
     for quarter in QUARTERS:
         params = model.write_params(run / f"params_q{quarter}.txt", values, voltages, model.shifted(table, quarter))
@@ -160,7 +160,7 @@ def loop_bench(folder, vdd, full=False, cycles=70):
     found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})
     values = model_values(found, gain, caps, vdd)
     voltages, table = model.band_table({band: entry["points"] for band, entry in reaching.items()}, vdd,
-                                       reference=mid, v_reference=values["v_preset"])
+                                       reference=mid, v_reference=values["v_preset"], ends=ends)
     run = folder / "model"
     image = model.compile_top(run, "step")
     params = model.write_params(run / "params.txt", values, voltages, table)

@@ -26,22 +26,37 @@ def _on_grid(points, voltages):
     return np.interp(voltages, table[:, 0], table[:, 1])
 
 
-def band_table(curves, vdd, reference=None, v_reference=None):
+def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
     """A 32-code table of frequencies on the model's grid.
 
     curves holds the measured f(vctrl) points of some codes. Every other code takes
     the curve of the nearest measured code, scaled to its own frequency at
     v_reference (reference[code]), or by the mean ratio between adjacent measured
-    codes where no reference is given.
+    codes where no reference is given. ends maps further control voltages (the
+    window's ends) to all 32 frequencies there; with it the scale is read at each
+    of those voltages as well, and is linear in vctrl between them and held
+    beyond, so a band that reaches less far on one side of its preset point
+    than its neighbour keeps that in the table.
     """
     voltages = grid(vdd)
     if not curves:
         raise measure.MeasureError("no measured tuning curve for the model")
+    if ends and reference is None:
+        raise measure.MeasureError("frequencies at the window's ends need the reference column too")
     measured = {int(code): _on_grid(points, voltages) for code, points in curves.items()}
     codes = sorted(measured)
     if reference is None and len(codes) > 1:
         ratios = [measured[b][5] / measured[a][5] for a, b in zip(codes, codes[1:]) if b == a + 1]
         ratio = float(np.mean(ratios)) if ratios else None
+    columns = {}
+    if reference is not None:
+        columns[float(v_reference)] = np.asarray(reference, dtype=float)
+    for volts, column in (ends or {}).items():
+        column = np.asarray(column, dtype=float)
+        if column.shape != (32,) or not np.all(np.isfinite(column)) or np.any(column <= 0):
+            raise measure.MeasureError(f"the column at {volts} V is not 32 positive frequencies")
+        columns[float(volts)] = column
+    at = sorted(columns)
     table = []
     for code in range(32):
         if code in measured:
@@ -49,8 +64,8 @@ def band_table(curves, vdd, reference=None, v_reference=None):
             continue
         near = min(codes, key=lambda known: abs(known - code))
         if reference is not None:
-            at = float(np.interp(v_reference, voltages, measured[near]))
-            table.append(measured[near] * reference[code] / at)
+            scale = [columns[v][code] / float(np.interp(v, voltages, measured[near])) for v in at]
+            table.append(measured[near] * np.interp(voltages, at, scale))
         elif len(codes) > 1 and ratio is not None:
             table.append(measured[near] * ratio ** (code - near))
         else:

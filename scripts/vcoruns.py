@@ -400,6 +400,12 @@ def blocks_vco(folder, vdd, rails=True):
     return mid, reaching
 
 
+def window_ends(folder):
+    """All 32 codes at both ends of the control window, for the model's band table."""
+    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, 0, 32, None, "ends") for vctrl in (WINDOW[0], WINDOW[2])])
+    return {WINDOW[0]: runs[0].frequencies, WINDOW[2]: runs[1].frequencies}
+
+
 def loop_vco(folder, vdd):
     """Close-spaced curves of the bands near 4.0 GHz, found by a short preset-voltage sweep."""
     return blocks_vco(folder, vdd)

@@ -97,3 +97,40 @@ def test_model_values_fail_on_missing_figure():
     del found["preset_settle_ns"]
     with pytest.raises(KeyError):
         blocks.model_values(found, dict(cp_gain_ua=250.0), CAPS, VDD)
+
+
+def test_window_ends_keep_unequal_reach():
+    # code 15 measured; code 16 is one step slower at the preset point, but
+    # reaches 2 MHz less far at 0.80 V and 3 MHz further at 0.35 V
+    curves = {15: line(4.00e9, 100e6)}
+    reference = [4.00e9 * (1 + 0.005 * (15 - code)) for code in range(32)]
+    low = [f - 100e6 * (0.575 - 0.35) for f in reference]
+    high = [f + 100e6 * (0.80 - 0.575) for f in reference]
+    low[16] -= 3e6
+    high[16] -= 2e6
+    voltages, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575,
+                                       ends={0.35: low, 0.80: high})
+    assert table[16][1] == pytest.approx(low[16], rel=1e-9)
+    assert table[16][10] == pytest.approx(high[16], rel=1e-9)
+    # between the ends the scale is linear in vctrl through the preset point
+    own = 4.00e9 + 100e6 * (0.55 - 0.575)
+    scale = reference[16] / 4.00e9 + (low[16] / table[15][1] - reference[16] / 4.00e9) * (0.575 - 0.55) / 0.225
+    assert voltages[5] == pytest.approx(0.55)
+    assert table[16][5] == pytest.approx(own * scale, rel=1e-9)
+    # the measured code keeps its own curve, and code 14 scales evenly
+    assert table[15][1] == pytest.approx(4.00e9 + 100e6 * (0.35 - 0.575))
+    assert table[14][10] / table[15][10] == pytest.approx(high[14] / high[15], rel=1e-9)
+    # held beyond the ends: the rails take the scale of the nearest end
+    assert table[16][0] / table[15][0] == pytest.approx(low[16] / table[15][1], rel=1e-9)
+    assert table[16][-1] / table[15][-1] == pytest.approx(high[16] / table[15][10], rel=1e-9)
+
+
+def test_window_ends_need_whole_columns():
+    curves = {15: line(4.00e9, 100e6)}
+    reference = [4.00e9] * 32
+    with pytest.raises(MeasureError):
+        model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: [4.0e9] * 31})
+    with pytest.raises(MeasureError):
+        model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: [4.0e9] * 31 + [-1.0]})
+    with pytest.raises(MeasureError):
+        model.band_table(curves, VDD, ends={0.35: [4.0e9] * 32})
