@@ -71,6 +71,15 @@ def node_caps(folder, code, vctrl, tag=""):
     return found
 
 
+def monitor(folder):
+    """Thresholds of the window monitor at this corner's supply, for the model."""
+    names = ("th_high_v", "th_high_fall_v", "th_low_v", "th_low_rise_v")
+    found = _figures(simulate("vmon", folder / "vmon"), "vmon", names)
+    for name, value in found.items():
+        report(f"vmon_{name}", value)
+    return found
+
+
 def spur(folder, vctrl, skew_ps, kvcos):
     """Reference sideband of the pump's ripple at zero net charge, with the largest Kvco."""
     run = folder / "spur"

@@ -31,6 +31,12 @@ N_DIV  = 32
 PHASES = [k / 64 for k in range(8)]
 QUARTERS = range(4)
 
+# The model's comparators take the monitor's nominal thresholds at this
+# corner, moved inward by their 3 sigma offset with mismatch (vmon bench,
+# 20 samples at tt), which narrows the inside region as far as it can go.
+VMON_OFFSET = 15e-3
+VMON_TAU    = 100e-9
+
 
 # ----------------------------------------------------------------------------
 # Model parameters
@@ -52,6 +58,15 @@ def model_values(found, gain, caps, vdd):
                 r1=found["r1_kohm"] * 1e3, c1=c1, c_node=c_node,
                 r_dec=caps["r_dec_ohm"], c_dec=c_dec,
                 t_div=found["div_delay_ps"] * 1e-12, t_release=found["release_delay_ns"] * 1e-9)
+
+
+def monitor_values(thresholds):
+    """The model's comparator entries, thresholds moved inward by the offset."""
+    return dict(vmon_high=thresholds["th_high_v"] - VMON_OFFSET,
+                vmon_high_fall=thresholds["th_high_fall_v"] - VMON_OFFSET,
+                vmon_low=thresholds["th_low_v"] + VMON_OFFSET,
+                vmon_low_rise=thresholds["th_low_rise_v"] + VMON_OFFSET,
+                vmon_tau=VMON_TAU)
 
 
 def linear(values, kvco):
@@ -104,6 +119,7 @@ def blocks_bench(folder, vdd):
     report("dec_pole_ratio_min", min(entry[2] for entry in loops))
 
     blockruns.spur(folder, vstart, skew, [entry["kvco"] for entry in reaching.values()])
+    values.update(monitor_values(blockruns.monitor(folder)))
     lock_times(folder, values, mid, reaching, vdd, vcoruns.window_ends(folder))
 
 

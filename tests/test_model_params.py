@@ -134,3 +134,16 @@ def test_window_ends_need_whole_columns():
         model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: [4.0e9] * 31 + [-1.0]})
     with pytest.raises(MeasureError):
         model.band_table(curves, VDD, ends={0.35: [4.0e9] * 32})
+
+
+def test_monitor_thresholds_move_inward():
+    found = dict(th_high_v=0.740, th_high_fall_v=0.728, th_low_v=0.396, th_low_rise_v=0.408)
+    values = blocks.monitor_values(found)
+    offset = blocks.VMON_OFFSET
+    assert values["vmon_high"] == pytest.approx(0.740 - offset)
+    assert values["vmon_high_fall"] == pytest.approx(0.728 - offset)
+    assert values["vmon_low"] == pytest.approx(0.396 + offset)
+    assert values["vmon_low_rise"] == pytest.approx(0.408 + offset)
+    assert values["vmon_high"] > values["vmon_high_fall"] > values["vmon_low_rise"] > values["vmon_low"]
+    with pytest.raises(KeyError):
+        blocks.monitor_values(dict(th_high_v=0.74, th_low_v=0.40))
