@@ -175,8 +175,9 @@ def loop_bench(folder, vdd, full=False, cycles=70):
     vcoruns.chain(folder, code, vstart)
     found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})
     values = model_values(found, gain, caps, vdd)
+    values.update(monitor_values(blockruns.monitor(folder)))
     voltages, table = model.band_table({band: entry["points"] for band, entry in reaching.items()}, vdd,
-                                       reference=mid, v_reference=values["v_preset"], ends=ends)
+                                       reference=mid, v_reference=values["v_preset"])
     run = folder / "model"
     image = model.compile_top(run, "step")
     params = model.write_params(run / "params.txt", values, voltages, table)
