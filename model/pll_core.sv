@@ -30,6 +30,7 @@ module pll_core (
     // ------------------------------------------------------------------------
     real f_ref, n_div, vdd, v_preset, r_preset, i_up, i_dn, i_offset;
     real r1, c1, c_node, r_dec, c_dec, t_div, t_release;
+    real vmon_high, vmon_high_fall, vmon_low, vmon_low_rise, vmon_tau;
     real grid [GRID_MAX];
     real table_hz [BANDS][GRID_MAX];
     int  grid_points;
@@ -92,14 +93,19 @@ module pll_core (
             13: return "c_dec";
             14: return "t_div";
             15: return "t_release";
-            default: return "vgrid";
+            16: return "vgrid";
+            17: return "vmon_high";
+            18: return "vmon_high_fall";
+            19: return "vmon_low";
+            20: return "vmon_low_rise";
+            default: return "vmon_tau";
         endcase
     endfunction
 
     task automatic read_params(input string path);
         int    file, status, missing, index, code;
         string line, name, body;
-        bit [16:0] seen;
+        bit [21:0] seen;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "pll_core: cannot open parameter file '%s'", path);
         grid_points = 0;
@@ -151,6 +157,16 @@ module pll_core (
                 t_div     = field(body, 1); seen[14] = 1;
             end else if (name == "t_release") begin
                 t_release = field(body, 1); seen[15] = 1;
+            end else if (name == "vmon_high") begin
+                vmon_high      = field(body, 1); seen[17] = 1;
+            end else if (name == "vmon_high_fall") begin
+                vmon_high_fall = field(body, 1); seen[18] = 1;
+            end else if (name == "vmon_low") begin
+                vmon_low       = field(body, 1); seen[19] = 1;
+            end else if (name == "vmon_low_rise") begin
+                vmon_low_rise  = field(body, 1); seen[20] = 1;
+            end else if (name == "vmon_tau") begin
+                vmon_tau       = field(body, 1); seen[21] = 1;
             end else if (name == "vgrid") begin
                 seen[16]    = 1;
                 grid_points = fields(body) - 1;
@@ -178,7 +194,7 @@ module pll_core (
         $fclose(file);
 
         missing = 0;
-        for (index = 0; index < 17; index++)
+        for (index = 0; index < 22; index++)
             if (!seen[index]) begin
                 $display("pll_core: parameter %s is missing", parameter_name(index));
                 missing++;
@@ -193,6 +209,9 @@ module pll_core (
         if (f_ref <= 0 || vdd <= 0 || r1 <= 0 || c1 <= 0 || c_node <= 0 || r_preset <= 0
             || r_dec < 0 || (r_dec > 0 && c_dec <= 0) || t_reset < 0 || t_div < 0)
             $fatal(1, "pll_core: f_ref, vdd, filter values and delays must be positive");
+        if (!(vmon_low < vmon_low_rise && vmon_low_rise < vmon_high_fall && vmon_high_fall < vmon_high)
+            || vmon_tau <= 0)
+            $fatal(1, "pll_core: vmon thresholds must rise as low, low_rise, high_fall, high, and vmon_tau be positive");
         for (code = 0; code < BANDS; code++)
             for (index = 0; index < grid_points; index++)
                 if (table_hz[code][index] <= 0) $fatal(1, "pll_core: band %0d has a frequency of zero", code);

@@ -11,7 +11,7 @@ module pll_lock_tb;
     logic       ref_clk, rst_n;
     logic [3:0] q;
     logic [7:0] reg_rdata;
-    logic       bias_en, vco_en, div_rst, preset, lock;
+    logic       bias_en, vco_en, div_rst, preset, lock, above, below;
     logic [4:0] band;
     logic [1:0] trim;
     real        vctrl;
@@ -20,6 +20,8 @@ module pll_lock_tb;
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .q         (q),
+        .above     (above),
+        .below     (below),
         .reg_addr  (3'd0),
         .reg_wdata (8'h00),
         .reg_we    (1'b0),
@@ -46,6 +48,8 @@ module pll_lock_tb;
         .div_stop (1'b0),
         .f_scale  (1.0),
         .q        (q),
+        .above    (above),
+        .below    (below),
         .vctrl    (vctrl)
     );
 

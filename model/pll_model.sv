@@ -17,6 +17,8 @@ module pll_model (
     input  logic       div_stop,
     input  real        f_scale,
     output logic [3:0] q,
+    output logic       above,
+    output logic       below,
     output real        vctrl
 );
 
@@ -53,6 +55,40 @@ module pll_model (
         .vtune    (vtune),
         .t_reset  (t_reset)
     );
+
+    // ------------------------------------------------------------------------
+    // Window monitor
+    // ------------------------------------------------------------------------
+    // vctrl reaches the comparators through a first-order lag. The lag is
+    // stepped at every falling reference edge with the mean of vctrl at both
+    // ends of the period, and the outputs hold until the next falling edge.
+    real vmon_in, vctrl_last, t_last, monitor_step;
+
+    initial begin
+        above = 1'b0;
+        below = 1'b0;
+        wait (core.started);
+        vmon_in    = vctrl;
+        vctrl_last = vctrl;
+        t_last     = 0.0;
+    end
+
+    always @(negedge ref_clk) if (core.started) begin
+        core.probe();
+        monitor_step = 1.0 - $exp(-($realtime * 1e-12 - t_last) / core.vmon_tau);
+        vmon_in      = vmon_in + (0.5 * (vctrl + vctrl_last) - vmon_in) * monitor_step;
+        vctrl_last   = vctrl;
+        t_last       = $realtime * 1e-12;
+        if (bias_en !== 1'b1) begin
+            above = 1'b0;
+            below = 1'b0;
+        end else begin
+            if (!above && vmon_in > core.vmon_high) above = 1'b1;
+            else if (above && vmon_in < core.vmon_high_fall) above = 1'b0;
+            if (!below && vmon_in < core.vmon_low) below = 1'b1;
+            else if (below && vmon_in > core.vmon_low_rise) below = 1'b0;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Assertions

@@ -26,6 +26,8 @@ module pll_step_tb;
         .div_stop (1'b0),
         .f_scale  (1.0),
         .q        (q),
+        .above    (),
+        .below    (),
         .vctrl    (vctrl)
     );
 

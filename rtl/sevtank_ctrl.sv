@@ -8,6 +8,8 @@ module sevtank_ctrl (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic [3:0] q,
+    input  logic       above,
+    input  logic       below,
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
@@ -29,11 +31,22 @@ module sevtank_ctrl (
     localparam int PRESET_CYCLES    = 64;
     localparam int AMPLITUDE_CYCLES = 32;
     localparam int SETTLE_CYCLES    = 8;
-    localparam int SEARCH_CYCLES    = 128;
+    localparam int SEARCH_CYCLES    = 64;
     localparam int CHECK_CYCLES     = 256;
     localparam int ALIGN_CYCLES     = 8;
     localparam int LOCK_CYCLES      = 64;
     localparam int LOCK_WINDOWS     = 4;
+
+    // The waits cover the slowest settling of the model to 10 ps after the
+    // release (1.56 us) and after a band step taken with vctrl at a rail
+    // (3.19 us), both at the slow corner. A reference gap leaves vctrl at a
+    // rail as well, so its return takes the longer wait.
+    localparam int WAIT_CYCLES      = 200;
+    localparam int STEP_WAIT_CYCLES = 424;
+    localparam int CONFIRM_STEPS    = 2;
+
+    // q3 cycles without a reference edge before the reference counts as lost
+    localparam int WATCHDOG_CYCLES  = 4;
 
     localparam logic [4:0] BAND_START = 5'd16;
 
@@ -84,6 +97,14 @@ module sevtank_ctrl (
 
     assign toggled = toggle_pipe[2] ^ toggle_pipe[1];
 
+    // reference cycles since the latest q3 toggle, saturating
+    logic [6:0] quiet;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n)            quiet <= '0;
+        else if (toggled)        quiet <= '0;
+        else if (quiet != 7'h7f) quiet <= quiet + 7'd1;
+
     // Johnson state to phase in eighths
     function automatic logic [2:0] johnson_phase(input logic [3:0] state);
         case ({state[0], state[1], state[2], state[3]})
@@ -116,13 +137,91 @@ module sevtank_ctrl (
     assign phase_aligned = (phase == 3'd3) || (phase == 3'd4);
 
     // ------------------------------------------------------------------------
+    // Window monitor
+    // ------------------------------------------------------------------------
+    logic [1:0] above_pipe, below_pipe;
+    logic       vctrl_high, vctrl_low, in_window, was_in_window;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            above_pipe    <= 2'b00;
+            below_pipe    <= 2'b00;
+            was_in_window <= 1'b1;
+        end else begin
+            above_pipe    <= {above_pipe[0], above};
+            below_pipe    <= {below_pipe[0], below};
+            was_in_window <= in_window;
+        end
+
+    assign vctrl_high = above_pipe[1];
+    assign vctrl_low  = below_pipe[1];
+    assign in_window  = !vctrl_high && !vctrl_low;
+
+    // ------------------------------------------------------------------------
+    // Reference watchdog
+    // ------------------------------------------------------------------------
+    // The reference toggle is sampled on the falling q3 edge, half a cycle
+    // away from the reference edge it follows in lock.
+    logic       ref_toggle;
+    logic [2:0] watch_pipe;
+    logic [2:0] idle;
+    logic       timeout;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) ref_toggle <= 1'b0;
+        else          ref_toggle <= ~ref_toggle;
+
+    always_ff @(negedge q[3] or negedge reset_n)
+        if (!reset_n) begin
+            watch_pipe <= 3'b000;
+            idle       <= '0;
+            timeout    <= 1'b0;
+        end else begin
+            watch_pipe <= {watch_pipe[1:0], ref_toggle};
+            if (watch_pipe[2] != watch_pipe[1]) begin
+                idle    <= '0;
+                timeout <= 1'b0;
+            end else if (idle != 3'(WATCHDOG_CYCLES)) begin
+                idle <= idle + 3'd1;
+            end else begin
+                timeout <= 1'b1;
+            end
+        end
+
+    // The flag is set at once by the timeout (or by reset) and released on
+    // the reference only after the timeout has been seen low through two
+    // stages. Its release therefore comes with a stable input and cannot go
+    // metastable.
+    logic       lost_set, ref_missing;
+    logic [1:0] timeout_pipe, missing_pipe;
+    logic       ref_lost_now;
+
+    assign lost_set = timeout || !reset_n;
+
+    always_ff @(posedge ref_clk or posedge lost_set)
+        if (lost_set) timeout_pipe <= 2'b11;
+        else          timeout_pipe <= {timeout_pipe[0], timeout};
+
+    always_ff @(posedge ref_clk or posedge lost_set)
+        if (lost_set)             ref_missing <= 1'b1;
+        else if (!timeout_pipe[1]) ref_missing <= 1'b0;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) missing_pipe <= 2'b11;
+        else          missing_pipe <= {missing_pipe[0], ref_missing};
+
+    assign ref_lost_now = missing_pipe[1];
+
+    // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
-    logic       restart, override_en;
+    logic       restart, override_en, step_en;
     logic [4:0] band_override;
-    logic       lock_lost, search_fail, searching;
+    logic       locked, lock_lost, search_fail, searching, crossed, ref_lost;
     logic [7:0] freq_err;
     logic       write_ctrl, write_band_override, write_status;
+
+    assign lock = locked && !ref_missing;
 
     assign write_ctrl          = reg_we && reg_addr == 3'd0;
     assign write_band_override = reg_we && reg_addr == 3'd1;
@@ -133,12 +232,14 @@ module sevtank_ctrl (
             restart       <= 1'b0;
             override_en   <= 1'b0;
             trim          <= 2'b00;
+            step_en       <= 1'b0;
             band_override <= BAND_START;
         end else begin
             restart <= write_ctrl && reg_wdata[0];
             if (write_ctrl) begin
                 override_en <= reg_wdata[1];
                 trim        <= reg_wdata[3:2];
+                step_en     <= reg_wdata[4];
             end
             if (write_band_override)
                 band_override <= reg_wdata[4:0];
@@ -147,9 +248,9 @@ module sevtank_ctrl (
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) reg_rdata <= 8'h00;
         else case (reg_addr)
-            3'd0:    reg_rdata <= {4'h0, trim, override_en, restart};
+            3'd0:    reg_rdata <= {3'h0, step_en, trim, override_en, restart};
             3'd1:    reg_rdata <= {3'h0, band_override};
-            3'd2:    reg_rdata <= {4'h0, searching, search_fail, lock_lost, lock};
+            3'd2:    reg_rdata <= {2'h0, ref_lost, crossed, searching, search_fail, lock_lost, lock};
             3'd3:    reg_rdata <= {3'h0, band};
             3'd4:    reg_rdata <= freq_err;
             default: reg_rdata <= 8'h00;
@@ -163,13 +264,14 @@ module sevtank_ctrl (
     logic signed [11:0] window_sum, sum_next;
     logic               toggle_seen, toggle_next;
     logic               window_end, measuring;
+    logic [2:0]         bit_index;
     int unsigned        window_cycles;
 
     always_comb begin
         case (step)
-            SEARCH:                       window_cycles = SETTLE_CYCLES + SEARCH_CYCLES;
+            SEARCH:                        window_cycles = SETTLE_CYCLES + SEARCH_CYCLES;
             CHECK_CHOSEN, CHECK_NEIGHBOUR: window_cycles = SETTLE_CYCLES + CHECK_CYCLES;
-            default:                      window_cycles = LOCK_CYCLES;
+            default:                       window_cycles = LOCK_CYCLES;
         endcase
     end
 
@@ -194,14 +296,22 @@ module sevtank_ctrl (
     // Sequencer and band search
     // ------------------------------------------------------------------------
     logic [4:0]         code, neighbour;
-    logic [2:0]         bit_index;
     logic signed [11:0] chosen_err;
     logic [4:0]         trial;
     logic [11:0]        chosen_mag, neighbour_mag, step_size;
+    logic               keep_neighbour, beyond_end;
+    logic [4:0]         kept;
+    logic signed [11:0] kept_err;
 
-    assign chosen_mag    = magnitude(chosen_err);
-    assign neighbour_mag = magnitude(sum_next);
-    assign step_size     = magnitude(chosen_err - sum_next);
+    assign chosen_mag     = magnitude(chosen_err);
+    assign neighbour_mag  = magnitude(sum_next);
+    assign step_size      = magnitude(chosen_err - sum_next);
+    assign keep_neighbour = neighbour_mag < chosen_mag;
+    assign kept           = keep_neighbour ? neighbour : code;
+    assign kept_err       = keep_neighbour ? sum_next : chosen_err;
+
+    // the kept band is code 31 and still fast, or code 0 and still slow
+    assign beyond_end     = (kept == 5'd31 && kept_err > 0) || (kept == 5'd0 && kept_err < 0);
 
     always_comb begin
         trial = code;
@@ -220,30 +330,49 @@ module sevtank_ctrl (
     assign lock_next = step == RUN && windows == 3'(LOCK_WINDOWS) && phase_aligned
                        && movement >= -12'sd1 && movement <= 12'sd1;
 
-    // a window without a q3 toggle clears lock at its end
-    assign lock_hold = lock_next && !(window_end && !toggle_next);
+    // a window's length without a q3 toggle clears lock
+    assign lock_hold = lock_next && quiet < 7'(LOCK_CYCLES);
+
+    // confirmation and band steps in lock
+    logic [8:0] wait_count;
+    logic [1:0] confirm_steps;
+    logic       confirmed, settled, step_down, step_up, lock_drop, crossing;
+    logic [4:0] band_down, band_up;
+
+    assign settled   = wait_count == 9'd0;
+    assign band_down = band - 5'd1;
+    assign band_up   = band + 5'd1;
+    assign step_down = vctrl_high && band != 5'd0;
+    assign step_up   = vctrl_low && band != 5'd31;
+    assign lock_drop = step == RUN && locked && (ref_lost_now || !lock_hold);
+    assign crossing  = step == RUN && locked && was_in_window && !in_window;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            step        <= PRESET;
-            count       <= '0;
-            bias_en     <= 1'b0;
-            vco_en      <= 1'b0;
-            div_rst     <= 1'b1;
-            preset      <= 1'b1;
-            band        <= BAND_START;
-            code        <= BAND_START;
-            neighbour   <= BAND_START;
-            bit_index   <= 3'd4;
-            chosen_err  <= '0;
-            window_sum  <= '0;
-            toggle_seen <= 1'b0;
-            freq_err    <= '0;
-            search_fail <= 1'b0;
-            searching   <= 1'b0;
-            lock        <= 1'b0;
-            lock_lost   <= 1'b0;
-            windows     <= '0;
+            step          <= PRESET;
+            count         <= '0;
+            bias_en       <= 1'b0;
+            vco_en        <= 1'b0;
+            div_rst       <= 1'b1;
+            preset        <= 1'b1;
+            band          <= BAND_START;
+            code          <= BAND_START;
+            neighbour     <= BAND_START;
+            bit_index     <= 3'd4;
+            chosen_err    <= '0;
+            window_sum    <= '0;
+            toggle_seen   <= 1'b0;
+            freq_err      <= '0;
+            search_fail   <= 1'b0;
+            searching     <= 1'b0;
+            locked        <= 1'b0;
+            lock_lost     <= 1'b0;
+            crossed       <= 1'b0;
+            ref_lost      <= 1'b0;
+            windows       <= '0;
+            wait_count    <= '0;
+            confirm_steps <= '0;
+            confirmed     <= 1'b0;
             for (int i = 0; i < LOCK_WINDOWS; i++) history[i] <= '0;
         end else if (restart) begin
             step        <= PRESET;
@@ -256,10 +385,11 @@ module sevtank_ctrl (
             toggle_seen <= 1'b0;
             search_fail <= 1'b0;
             searching   <= 1'b0;
-            lock        <= 1'b0;
+            locked      <= 1'b0;
             windows     <= '0;
         end else begin
             count <= count + 9'd1;
+            if (!settled) wait_count <= wait_count - 9'd1;
 
             // window sums
             if (measuring) begin
@@ -272,7 +402,9 @@ module sevtank_ctrl (
             if (measuring && window_end)
                 freq_err <= saturate(sum_next);
 
-            case (step)
+            // no search window may span a reference gap
+            if (ref_lost_now && searching) count <= '0;
+            else case (step)
                 PRESET: begin
                     bias_en <= 1'b1;
                     if (count == 9'(PRESET_CYCLES - 1)) begin
@@ -336,14 +468,10 @@ module sevtank_ctrl (
                 CHECK_NEIGHBOUR:
                     if (window_end) begin
                         count <= '0;
-                        if (neighbour_mag < chosen_mag) begin
-                            code <= neighbour;
-                            band <= neighbour;
-                        end else begin
-                            band <= code;
-                        end
-                        if (!toggle_next || 5 * (neighbour_mag < chosen_mag ? neighbour_mag : chosen_mag)
-                                            > 3 * step_size) begin
+                        code  <= kept;
+                        band  <= kept;
+                        if (!toggle_next || beyond_end
+                            || 5 * (keep_neighbour ? neighbour_mag : chosen_mag) > 3 * step_size) begin
                             step        <= FAIL;
                             search_fail <= 1'b1;
                         end else begin
@@ -355,12 +483,15 @@ module sevtank_ctrl (
                 ALIGN: begin
                     div_rst <= 1'b1;
                     if (count == 9'(ALIGN_CYCLES - 1)) begin
-                        step      <= RUN;
-                        count     <= '0;
-                        div_rst   <= 1'b0;
-                        preset    <= 1'b0;
-                        searching <= 1'b0;
-                        windows   <= '0;
+                        step          <= RUN;
+                        count         <= '0;
+                        div_rst       <= 1'b0;
+                        preset        <= 1'b0;
+                        searching     <= 1'b0;
+                        windows       <= '0;
+                        wait_count    <= 9'(WAIT_CYCLES);
+                        confirm_steps <= '0;
+                        confirmed     <= 1'b0;
                     end
                 end
 
@@ -374,25 +505,68 @@ module sevtank_ctrl (
                         else if (windows != 3'(LOCK_WINDOWS))
                             windows <= windows + 3'd1;
                     end
-                    lock <= lock_hold;
-                    if (lock && !lock_hold) begin
-                        lock_lost <= 1'b1;
-                        windows   <= '0;
+
+                    // A reference gap leaves the phase history meaningless,
+                    // so lock is qualified afresh once the reference is back.
+                    if (ref_lost_now) begin
+                        locked     <= 1'b0;
+                        windows    <= '0;
+                        wait_count <= 9'(STEP_WAIT_CYCLES);
+                    end else if (locked) begin
+                        locked <= lock_hold;
+                        if (!lock_hold)
+                            windows <= '0;
+                        else if (!in_window && settled && step_en && !override_en
+                                 && (step_down || step_up)) begin
+                            band       <= step_down ? band_down : band_up;
+                            code       <= step_down ? band_down : band_up;
+                            wait_count <= 9'(STEP_WAIT_CYCLES);
+                        end
+                    end else if (settled && in_window) begin
+                        if (lock_next) begin
+                            locked    <= 1'b1;
+                            confirmed <= 1'b1;
+                        end
+                    end else if (settled && !confirmed && !override_en) begin
+                        // vctrl outside after the wait: one band toward it
+                        if (confirm_steps == 2'(CONFIRM_STEPS) || !(step_down || step_up)) begin
+                            step        <= FAIL;
+                            search_fail <= 1'b1;
+                        end else begin
+                            band          <= step_down ? band_down : band_up;
+                            code          <= step_down ? band_down : band_up;
+                            confirm_steps <= confirm_steps + 2'd1;
+                            wait_count    <= 9'(STEP_WAIT_CYCLES);
+                            windows       <= '0;
+                        end
                     end
                 end
 
                 FAIL: begin
                     searching <= 1'b0;
                     div_rst   <= 1'b1;
+                    preset    <= 1'b1;
                     band      <= code;
                 end
 
                 default: step <= FAIL;
             endcase
 
-            // a loss in the same cycle wins over the clear
-            if (write_status && reg_wdata[1] && !(step == RUN && lock && !lock_hold))
+            // sticky flags, a set in the same cycle wins over the clear
+            if (write_status && reg_wdata[1] && !lock_drop)
                 lock_lost <= 1'b0;
+            else if (lock_drop)
+                lock_lost <= 1'b1;
+
+            if (write_status && reg_wdata[4] && !crossing)
+                crossed <= 1'b0;
+            else if (crossing)
+                crossed <= 1'b1;
+
+            if (write_status && reg_wdata[5] && !(ref_lost_now && step != PRESET))
+                ref_lost <= 1'b0;
+            else if (ref_lost_now && step != PRESET)
+                ref_lost <= 1'b1;
         end
 
 endmodule

@@ -8,6 +8,8 @@ module logic_tb;
 
     localparam real US            = 1e6;      // ps
     localparam real LOCK_LIMIT_US = 15.0;     // lock after each reset release
+    localparam real BUDGET_US     = 13.5;     // lock of the start-up sequence
+    localparam real WAIT_US       = 3.39;     // settling wait of the logic from a rail
     localparam int  WINDOW        = 64;       // lock detector window, cycles
 
     // ------------------------------------------------------------------------
@@ -18,16 +20,20 @@ module logic_tb;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata, reg_rdata;
     logic       reg_we;
-    logic       bias_en, vco_en, div_rst, preset, lock;
+    logic       bias_en, vco_en, div_rst, preset, lock, above, below;
+    logic       ref_dut;
+    logic [3:0] q_dut;
     logic [4:0] band;
     logic [1:0] trim;
     logic       vco_stop, div_stop;
     real        f_scale, vctrl;
 
     sevtank_ctrl dut (
-        .ref_clk   (ref_clk),
+        .ref_clk   (ref_dut),
         .rst_n     (rst_n),
-        .q         (q),
+        .q         (q_dut),
+        .above     (above),
+        .below     (below),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
         .reg_we    (reg_we),
@@ -54,21 +60,52 @@ module logic_tb;
         .div_stop (div_stop),
         .f_scale  (f_scale),
         .q        (q),
+        .above    (above),
+        .below    (below),
         .vctrl    (vctrl)
     );
 
     // ------------------------------------------------------------------------
-    // Reference
+    // Skew between the model and the control logic
     // ------------------------------------------------------------------------
-    // The period can be changed between edges to step the reference.
-    real period;
+    // A positive skew delays the logic's reference, a negative one the
+    // divider outputs it samples, so the sampling edge moves to either side
+    // of the q3 rise.
+    int  skew_ps;
+    real ref_delay, q_delay;
 
     initial begin
-        ref_clk = 1'b0;
+        if (!$value$plusargs("skew_ps=%d", skew_ps)) skew_ps = 0;
+        if (skew_ps < -1000 || skew_ps > 1000) $fatal(1, "logic_tb: +skew_ps must lie in -1000 to 1000");
+        ref_delay = skew_ps > 0 ? skew_ps : 0.0;
+        q_delay   = skew_ps < 0 ? -skew_ps : 0.0;
+    end
+
+    always @(ref_clk) ref_dut <= #(ref_delay) ref_clk;
+    always @(q) q_dut <= #(q_delay) q;
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+    // The period can be changed between edges to step the reference, and a
+    // gap holds it low before the next rising edge.
+    real period, gap_ps, stop_time, return_time;
+
+    initial begin
+        ref_clk     = 1'b0;
+        gap_ps      = 0.0;
+        stop_time   = -1.0;
+        return_time = -1.0;
         wait (model.core.started);
         period = 1.0 / model.core.f_ref;
         #(0.5 * period * 1e12);
         forever begin
+            if (gap_ps > 0.0) begin
+                stop_time = $realtime - 0.5 * period * 1e12;
+                #(gap_ps);
+                gap_ps      = 0.0;
+                return_time = $realtime;
+            end
             ref_clk = 1'b1;
             #(0.5 * period * 1e12);
             ref_clk = 1'b0;
@@ -130,7 +167,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Verdicts
     // ------------------------------------------------------------------------
-    string case_name, seen;
+    string case_name, label, seen, expectation;
     int    problems, window_expected;
 
     task automatic expect_true(input bit condition, input string what);
@@ -148,9 +185,9 @@ module logic_tb;
                               model.overlap_failures, model.window_failures - window_expected)};
         end
         if (problems == 0)
-            $display("case %-16s PASS  %s", case_name, summary);
+            $display("case %-22s PASS  expects %s: %s", label, expectation, summary);
         else
-            $display("case %-16s FAIL  %s (%s)", case_name, seen, summary);
+            $display("case %-22s FAIL  %s (expects %s: %s)", label, seen, expectation, summary);
         $finish;
     endtask
 
@@ -159,6 +196,22 @@ module logic_tb;
             return $sformatf("band %0d, no lock, search_fail %0b", band, dut.search_fail);
         return $sformatf("band %0d, lock %.2f us after release, %0d lock drops, vctrl %.3f V",
                          band, (lock_time - release_time) / US, lock_falls, vctrl);
+    endfunction
+
+    // 4.0 GHz inside the monitor thresholds of a band
+    function automatic bit holds_target(input int code);
+        real target;
+        target = model.core.f_ref * model.core.n_div;
+        return model.core.frequency_at(code, model.core.vmon_low) <= target
+               && model.core.frequency_at(code, model.core.vmon_high) >= target;
+    endfunction
+
+    function automatic bit vctrl_inside();
+        return vctrl > model.core.vmon_low && vctrl < model.core.vmon_high;
+    endfunction
+
+    function automatic real lock_after_release();
+        return lock_time < 0 ? -1.0 : (lock_time - release_time) / US;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -195,9 +248,9 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
-    int          expected_band;
+    int          expected_band, held_band, windows_before;
     logic [7:0]  data;
-    real         step_time, scale, phase;
+    real         step_time, scale, phase, drift_end, gap_us;
 
     initial begin
         vco_stop        = 1'b0;
@@ -208,6 +261,9 @@ module logic_tb;
         problems        = 0;
         window_expected = 0;
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: +case=NAME is missing");
+        #0;
+        label = $sformatf("%s%s%0d", case_name, skew_ps < 0 ? "-" : "+", skew_ps < 0 ? -skew_ps : skew_ps);
+        expectation = "";
         wait (model.core.started);
 
         // oscillator start phase in reference cycles, 0 unless given
@@ -215,29 +271,63 @@ module logic_tb;
         #1;
 
         // 4.0 GHz next to a decision boundary of the search
-        if (case_name == "edge_8_up" || case_name == "edge_8_dn" || case_name == "edge_16_up"
-            || case_name == "edge_16_dn" || case_name == "edge_24_up" || case_name == "edge_24_dn") begin
-            expected_band = (case_name.substr(5, 5) == "8") ? 8 : (case_name.substr(5, 6) == "16" ? 16 : 24);
+        if (case_name.substr(0, 4) == "edge_") begin
+            if ($sscanf(case_name, "edge_%d_", expected_band) != 1 || expected_band < 0 || expected_band > 31)
+                $fatal(1, "logic_tb: no band in '%s'", case_name);
+            expectation = $sformatf("band %0d, lock within %.1f us, no drop", expected_band, BUDGET_US);
             start();
             wait_lock();
             run_us(2.0);
             expect_true(lock_time >= 0, "no lock");
+            expect_true(lock_after_release() <= BUDGET_US, "lock after the budget");
             expect_true(band == expected_band, $sformatf("band %0d, not %0d", band, expected_band));
             expect_true(lock_falls == 0, "lock dropped");
             expect_true(!dut.search_fail, "search_fail raised");
             verdict(lock_summary());
 
+        // the band kept by the search cannot hold 4.0 GHz inside the thresholds
+        end else if (case_name.substr(0, 7) == "unequal_" || case_name.substr(0, 9) == "band_edge_"
+                     || case_name.substr(0, 10) == "near_search" || case_name == "overlap") begin
+            expectation = $sformatf("lock within %.1f us in a band holding 4.0 GHz inside %.3f to %.3f V",
+                                    BUDGET_US, model.core.vmon_low, model.core.vmon_high);
+            start();
+            wait_lock();
+            run_us(3.0);
+            expect_true(lock_time >= 0, "no lock");
+            expect_true(lock_after_release() <= BUDGET_US, "lock after the budget");
+            expect_true(holds_target(band), $sformatf("band %0d does not hold 4.0 GHz inside", band));
+            expect_true(vctrl_inside(), "vctrl outside the thresholds");
+            expect_true(lock_falls == 0, "lock dropped");
+            expect_true(!dut.search_fail, "search_fail raised");
+            verdict(lock_summary());
+
+        // band held by override just beyond the reach of band 18 at a rail
+        end else if (case_name.substr(0, 8) == "near_high" || case_name.substr(0, 7) == "near_low") begin
+            expectation = "band 18, vctrl at a rail, lock never asserted over 160 us";
+            start();
+            write_reg(3'd1, 8'd18);
+            write_reg(3'd0, 8'h02);
+            run_us(160.0);
+            expect_true(band == 18, $sformatf("band %0d, not 18", band));
+            expect_true(searching_seen == 0, "search ran");
+            expect_true(lock_rises == 0, $sformatf("lock asserted %0d times", lock_rises));
+            expect_true(vctrl < 0.05 || vctrl > model.core.vdd - 0.05, "vctrl off the rails");
+            verdict($sformatf("band %0d, lock asserted %0d times, vctrl %.3f V", band, lock_rises, vctrl));
+
         // 4.0 GHz beyond an end of the bank
         end else if (case_name == "end_high" || case_name == "end_low") begin
+            expected_band = case_name == "end_high" ? 31 : 0;
+            expectation = $sformatf("search_fail, band %0d, no lock", expected_band);
             start();
             run_us(LOCK_LIMIT_US + 3.0);
             expect_true(dut.search_fail, "search_fail not raised");
             expect_true(lock_rises == 0, "lock asserted");
-            expect_true(band == (case_name == "end_high" ? 31 : 0), $sformatf("band %0d", band));
+            expect_true(band == expected_band, $sformatf("band %0d", band));
             verdict(lock_summary());
 
         // oscillator or divider that never runs
         end else if (case_name == "vco_stopped" || case_name == "div_stopped") begin
+            expectation = "search_fail, no lock";
             if (case_name == "vco_stopped") vco_stop = 1'b1;
             else div_stop = 1'b1;
             start();
@@ -248,6 +338,7 @@ module logic_tb;
 
         // divider stops after lock
         end else if (case_name == "div_stop_lock") begin
+            expectation = "lock cleared within two windows, lock lost set, no new lock";
             start();
             wait_lock();
             expect_true(lock_time >= 0, "no lock");
@@ -255,6 +346,11 @@ module logic_tb;
             step_time = $realtime;
             div_stop  = 1'b1;
             cycles(3 * WINDOW);
+
+            // Nothing clears lock before a window has passed without a q3
+            // toggle, and vctrl reaches a rail long before, so the window
+            // assertions up to the fall are expected.
+            window_expected = model.window_failures;
             expect_true(lock_falls == 1 && drop_time > step_time
                         && drop_time - step_time <= 2 * WINDOW * period * 1e12 + 1.0,
                         "lock not cleared within two windows");
@@ -264,9 +360,48 @@ module logic_tb;
             verdict($sformatf("lock cleared %.2f us after the divider stopped",
                               drop_time > 0 ? (drop_time - step_time) / US : -1.0));
 
+        // The reference stops low after lock. Lock must fall before it comes
+        // back, and vctrl leaves the window within that time, so the window
+        // assertions up to the fall are expected.
+        end else if (case_name == "ref_gap_short" || case_name == "ref_gap_long") begin
+            gap_us = case_name == "ref_gap_short" ? 0.1 : 20.0;
+            expectation = $sformatf({"lock cleared within 0.1 us of a %.1f us gap, lock lost and reference lost set, ",
+                                     "lock again no sooner than %.1f us after the return"}, gap_us, WAIT_US);
+            start();
+            held_band = -1;
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            held_band = band;
+            run_us(1.0);
+            @(negedge ref_clk);
+            gap_ps = gap_us * US;
+            wait (return_time > 0);
+            window_expected = model.window_failures;
+            expect_true(lock_falls == 1 && drop_time > stop_time && drop_time < return_time
+                        && drop_time - stop_time <= 0.1 * US, "lock not cleared within 0.1 us of the stop");
+            step_time = drop_time;
+            clear_watchers();
+            release_time = return_time;
+            cycles(3);
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock after the return");
+            expect_true(lock_time - return_time >= WAIT_US * US, "lock back before the wait");
+            read_reg(3'd2, data);
+            expect_true(data[5] && data[1] && data[0], $sformatf("STATUS %02h after the return", data));
+            write_reg(3'd2, 8'h22);
+            read_reg(3'd2, data);
+            expect_true(data == 8'h01, $sformatf("STATUS %02h after clearing", data));
+            run_us(2.0);
+            expect_true(lock && lock_falls == 0, "lock dropped after the return");
+            expect_true(band == held_band && searching_seen == 0, $sformatf("band %0d after the return", band));
+            verdict($sformatf({"lock cleared %.3f us after the stop, back %.2f us after the return, band %0d, ",
+                               "%0d window assertions in the gap"},
+                              (step_time - stop_time) / US, lock_after_release(), band, window_expected));
+
         // band override out of reach
         end else if (case_name == "override_far" || case_name == "override_near") begin
             expected_band = (case_name == "override_far") ? 24 : 18;
+            expectation = $sformatf("band %0d, no search, no lock", expected_band);
             start();
             write_reg(3'd1, 8'(expected_band));
             write_reg(3'd0, 8'h02);
@@ -278,6 +413,7 @@ module logic_tb;
 
         // reference 0.1 % fast after lock, within the band's reach
         end else if (case_name == "ref_step") begin
+            expectation = "lock held through a 0.1 % reference step";
             start();
             wait_lock();
             expect_true(lock_time >= 0, "no lock");
@@ -289,8 +425,42 @@ module logic_tb;
             expect_true(!dut.lock_lost, "lock lost set");
             verdict($sformatf("%s, reference stepped 0.1 %%", lock_summary()));
 
+        // Bands drift slowly after lock until 4.0 GHz needs 0.775 V in band
+        // 16, beyond the upper threshold and inside the window.
+        end else if (case_name == "drift_hold" || case_name == "drift_step") begin
+            expected_band = case_name == "drift_hold" ? 16 : 15;
+            expectation = case_name == "drift_hold"
+                          ? "lock held, threshold bit set, band 16, vctrl beyond the threshold inside the window"
+                          : "lock held, threshold bit set, band stepped to 15, vctrl back inside the thresholds";
+            start();
+            if (case_name == "drift_step") write_reg(3'd0, 8'h10);
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            read_reg(3'd2, data);
+            expect_true(data == 8'h01, $sformatf("STATUS %02h before the drift", data));
+            scale = model.core.frequency_at(16, model.core.v_preset) / model.core.frequency_at(16, 0.775);
+            for (int k = 1; k <= 200; k++) begin
+                f_scale = 1.0 + (scale - 1.0) * k / 200.0;
+                run_us(0.1);
+            end
+            run_us(4.0);
+            read_reg(3'd2, data);
+            expect_true(data[4] && data[0], $sformatf("STATUS %02h after the drift", data));
+            expect_true(lock && lock_falls == 0, "lock dropped");
+            expect_true(band == expected_band, $sformatf("band %0d, not %0d", band, expected_band));
+            if (case_name == "drift_hold")
+                expect_true(vctrl > model.core.vmon_high_fall && vctrl < 0.80, "vctrl not between threshold and window end");
+            else
+                expect_true(vctrl_inside(), "vctrl outside the thresholds");
+            write_reg(3'd2, 8'h10);
+            read_reg(3'd2, data);
+            expect_true(!data[4], $sformatf("STATUS %02h after clearing the threshold bit", data));
+            verdict($sformatf("band %0d, %0d lock drops, vctrl %.3f V after the drift", band, lock_falls, vctrl));
+
         // band held by override, 4.0 GHz drifts 0.15 % beyond its reach
         end else if (case_name == "drift_beyond") begin
+            expectation = "lock lost within four windows, no new lock";
             start();
             write_reg(3'd0, 8'h02);
             wait_lock();
@@ -319,11 +489,18 @@ module logic_tb;
             verdict($sformatf("lock lost %.2f us after the drift, %0d window assertions before it",
                               drop_time > 0 ? (drop_time - step_time) / US : -1.0, window_expected));
 
-        // reset during the band search
-        end else if (case_name == "reset_search") begin
+        // reset during the band search or in lock
+        end else if (case_name == "reset_search" || case_name == "reset_lock") begin
+            expectation = "reset values at once, lock in band 16 after the second release";
             start();
-            run_us(4.0);
-            expect_true(dut.searching, "search not running");
+            if (case_name == "reset_search") begin
+                run_us(4.0);
+                expect_true(dut.searching, "search not running");
+            end else begin
+                wait_lock();
+                expect_true(lock_time >= 0, "no lock before the reset");
+                run_us(1.0);
+            end
             #(0.37 * period * 1e12);
             rst_n = 1'b0;
             #1;
@@ -342,6 +519,7 @@ module logic_tb;
 
         // pump trim changes in lock
         end else if (case_name == "trim_lock") begin
+            expectation = "lock held through trims 01, 10, 11, 00";
             start();
             wait_lock();
             expect_true(lock_time >= 0, "no lock");
@@ -357,6 +535,7 @@ module logic_tb;
 
         // register map
         end else if (case_name == "registers") begin
+            expectation = "reset values, masks, W1C and restart";
             start();
             read_reg(3'd0, data); expect_true(data == 8'h00, $sformatf("CTRL %02h at reset", data));
             read_reg(3'd1, data); expect_true(data == 8'h10, $sformatf("BAND_OVR %02h at reset", data));
@@ -373,10 +552,11 @@ module logic_tb;
             read_reg(3'd3, data); expect_true(data == 8'h10, $sformatf("BAND %02h after a write", data));
             write_reg(3'd2, 8'hff);
             read_reg(3'd2, data); expect_true(data == 8'h00, $sformatf("STATUS %02h after ff", data));
-            write_reg(3'd0, 8'h0c);
-            read_reg(3'd0, data); expect_true(data == 8'h0c, $sformatf("CTRL %02h after 0c", data));
-            expect_true(trim == 2'b11, $sformatf("trim %b after 0c", trim));
+            write_reg(3'd0, 8'hfc);
+            read_reg(3'd0, data); expect_true(data == 8'h1c, $sformatf("CTRL %02h after fc", data));
+            expect_true(trim == 2'b11, $sformatf("trim %b after fc", trim));
             write_reg(3'd0, 8'h00);
+            read_reg(3'd0, data); expect_true(data == 8'h00, $sformatf("CTRL %02h after 00", data));
 
             run_us(3.0);
             read_reg(3'd2, data); expect_true(data == 8'h08, $sformatf("STATUS %02h while searching", data));
@@ -398,7 +578,7 @@ module logic_tb;
             lock_time    = -1.0;
             wait_lock();
             expect_true(lock_time >= 0, "no lock after restart");
-            verdict($sformatf("reset values, masks, W1C, restart; %s", lock_summary()));
+            verdict($sformatf("%s", lock_summary()));
 
         end else begin
             $fatal(1, "logic_tb: unknown case '%s'", case_name);

@@ -12,6 +12,7 @@ module reset_tb;
 
     logic       ref_clk, rst_n, drive_x;
     logic [3:0] q, q_model;
+    logic       above, below, above_model, below_model;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata, reg_rdata;
     logic       reg_we;
@@ -20,12 +21,16 @@ module reset_tb;
     logic [1:0] trim;
     real        vctrl;
 
-    assign q = drive_x ? 4'bxxxx : q_model;
+    assign q     = drive_x ? 4'bxxxx : q_model;
+    assign above = drive_x ? 1'bx : above_model;
+    assign below = drive_x ? 1'bx : below_model;
 
     sevtank_ctrl dut (
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .q         (q),
+        .above     (above),
+        .below     (below),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
         .reg_we    (reg_we),
@@ -52,6 +57,8 @@ module reset_tb;
         .div_stop (1'b0),
         .f_scale  (1.0),
         .q        (q_model),
+        .above    (above_model),
+        .below    (below_model),
         .vctrl    (vctrl)
     );
 

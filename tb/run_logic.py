@@ -23,27 +23,43 @@ SOURCES = [
     "model/pll_model.sv",
 ]
 
-# case name and band table
-BENCH_CASES = [
-    ("edge_8_up",     "logic_edge_8_up.txt"),
-    ("edge_8_dn",     "logic_edge_8_dn.txt"),
-    ("edge_16_up",    "logic_edge_16_up.txt"),
-    ("edge_16_dn",    "logic_edge_16_dn.txt"),
-    ("edge_24_up",    "logic_edge_24_up.txt"),
-    ("edge_24_dn",    "logic_edge_24_dn.txt"),
+# case name and band table, run at every skew
+LOCK_CASES = [
+    *[(f"edge_{code}_{side}", f"logic_edge_{code}_{side}.txt")
+      for code in (6, 8, 12, 15, 16, 17, 24) for side in ("up", "dn")],
+    *[(f"unequal_{corner}_{seed}", f"logic_unequal_{corner}_{seed}.txt")
+      for corner in ("tt", "slow", "fast") for seed in (1, 2, 3)],
+    ("band_edge_low",  "logic_band_edge_low.txt"),
+    ("band_edge_high", "logic_band_edge_high.txt"),
+    ("overlap",        "logic_overlap.txt"),
+    ("near_search_low",  "logic_near_search_low.txt"),
+    ("near_search_high", "logic_near_search_high.txt"),
+    *[(f"near_{end}_{short}", f"logic_near_{end}_{short}.txt") for end in ("high", "low") for short in (100, 250)],
+    ("ref_gap_short", "logic_nominal.txt"),
+    ("ref_gap_long",  "logic_nominal.txt"),
+    ("div_stop_lock", "logic_nominal.txt"),
+    ("ref_step",      "logic_nominal.txt"),
+    ("drift_hold",    "logic_nominal.txt"),
+    ("drift_step",    "logic_nominal.txt"),
+    ("drift_beyond",  "logic_nominal.txt"),
+    ("reset_search",  "logic_nominal.txt"),
+    ("reset_lock",    "logic_nominal.txt"),
+    ("trim_lock",     "logic_nominal.txt"),
+]
+
+# run at zero skew only
+OTHER_CASES = [
     ("end_high",      "logic_end_high.txt"),
     ("end_low",       "logic_end_low.txt"),
     ("vco_stopped",   "logic_nominal.txt"),
     ("div_stopped",   "logic_nominal.txt"),
-    ("div_stop_lock", "logic_nominal.txt"),
     ("override_far",  "logic_nominal.txt"),
     ("override_near", "logic_near_miss.txt"),
-    ("ref_step",      "logic_nominal.txt"),
-    ("drift_beyond",  "logic_nominal.txt"),
-    ("reset_search",  "logic_nominal.txt"),
-    ("trim_lock",     "logic_nominal.txt"),
     ("registers",     "logic_nominal.txt"),
 ]
+
+# DUT reference against the model's, ps
+SKEWS = (300, 0, -300)
 
 TIME_LIMIT_S = 120
 PARALLEL     = 2
@@ -83,9 +99,15 @@ def simulate(image, folder, name, arguments):
     return output, None
 
 
+def label(name, skew):
+    """Case name with its skew, as the testbench prints it."""
+    return f"{name}{'-' if skew < 0 else '+'}{abs(skew)}"
+
+
 def case_verdict(name, output):
     """PASS or FAIL line of a case, or None when the run printed none."""
-    lines = [line for line in output.splitlines() if re.match(rf"case\s+{name}\s+(PASS|FAIL)\b", line)]
+    lines = [line for line in output.splitlines()
+             if re.match(rf"case\s+{re.escape(name)}\s+(PASS|FAIL)\b", line)]
     return lines[0] if len(lines) == 1 else None
 
 
@@ -109,13 +131,16 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    cases = [case for case in BENCH_CASES if not args.case or case[0] in args.case]
-    if not cases:
+    runs = [(name, table, skew) for name, table in LOCK_CASES for skew in SKEWS]
+    runs += [(name, table, 0) for name, table in OTHER_CASES]
+    runs = [run for run in runs if not args.case or run[0] in args.case]
+    if not runs:
         print("error: no case selected", file=sys.stderr)
         return 1
 
     # every case and the reset test, two simulations at a time
-    jobs = [(name, logic_image, [f"+params={CASES / table}", f"+case={name}"]) for name, table in cases]
+    jobs = [(label(name, skew), logic_image, [f"+params={CASES / table}", f"+case={name}", f"+skew_ps={skew}"])
+            for name, table, skew in runs]
     jobs.append(("reset", reset_image, [f"+params={CASES / 'logic_nominal.txt'}"]))
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(lambda job: simulate(job[1], folder, job[0], job[2]), jobs))
@@ -126,7 +151,7 @@ def main():
         line = case_verdict(name, output)
         if error or line is None:
             broken.append(error or f"{name}: no verdict printed")
-            print(f"case {name:<16} FAIL  did not run to a verdict")
+            print(f"case {name:<22} FAIL  did not run to a verdict")
             failures += 1
             continue
         print(line)
