@@ -817,12 +817,15 @@ recovery at slow (section 5.4.6).
 ================
 
 The control logic ``sevtank_ctrl`` is synthesisable SystemVerilog clocked by
-the reference. Reset asserts asynchronously and is released through a
-two-flop synchroniser. Each bit of the Johnson state q[3:0] is sampled through
-its own two-stage synchroniser, which is safe because one bit changes at a
-time. The sampled state gives the feedback phase in eighths of a reference
-cycle, and the wrapped difference of consecutive samples (-4 to +3) summed
-over M cycles is 8 M times the relative frequency error.
+the reference, with a reference watchdog clocked by q3. Reset asserts
+asynchronously and is released through a two-flop synchroniser. Each bit of
+the Johnson state q[3:0] is sampled through its own two-stage synchroniser,
+which is safe because one bit changes at a time. The sampled state gives the
+feedback phase in eighths of a reference cycle, and the wrapped difference of
+consecutive samples (-4 to +3) summed over M cycles is 8 M times the relative
+frequency error. The window monitor's outputs ``above`` and ``below`` settle
+after the falling reference edge and are taken through two-stage
+synchronisers as well.
 
 6.1 Start-up sequence
 ---------------------
@@ -834,60 +837,159 @@ Step                         Cycles    Outputs and action
 ============================ ========= =======================================
 Bias and preset              64        bias_en, preset, div_rst, band 16
 VCO amplitude                32        vco_en added
-Band search, 5 bits          5 x 136   divider freed; 8 cycles of settling,
-                                       then a 128-cycle sum for each bit,
+Band search, 5 bits          5 x 72    divider freed; 8 cycles of settling,
+                                       then a 64-cycle sum for each bit,
                                        most significant first
 Band and neighbour check     2 x 264   the chosen band and its neighbour
                                        toward 4.0 GHz, 256-cycle sums; the
                                        smaller error is kept
 Alignment                    8         divider held at 1111, then preset and
                                        div_rst released on one reference edge
-Run                          -         loop closed, lock detector active
+Settling wait                200       loop closed, window monitor ignored
+Confirmation                 0 to 2    with vctrl above the upper threshold
+                             x 424     the band is stepped one code down,
+                                       below the lower threshold one code up,
+                                       and the loop settles again
+Run                          -         lock detector active
 ============================ ========= =======================================
 
 The preset wait is 64 cycles (0.51 us) because the bias must start before the
 preset network can settle C1, and the settling itself takes up to 0.25 us at
-the slow corner. The loop is released 1312 cycles (10.5 us) after reset
-release. search_fail is raised when the kept band's error exceeds 0.6 of the
-step measured between the two checked bands, when the search ends at code 31
-still fast or at code 0 still slow, and when the divider stops. With
-search_fail the loop is not released.
+the slow corner. The loop is released 992 cycles (7.94 us) after reset
+release. A 64-cycle sum resolves the frequency to +-0.78 band step. A wrong
+decision is possible only with 4.0 GHz within that distance of a boundary,
+and it ends the search at the code next to the boundary, which the check of
+the chosen band and its neighbour and the confirmation correct. A scan of
+4.0 GHz over 241 positions from code 0.5 to 30.5 at two start phases ended
+at the nearest band every time. search_fail is raised when the kept band's
+error exceeds 0.6 of the step measured between the two checked bands, when
+the kept band is code 31 still fast or code 0 still slow, when the divider
+stops during the search, and when the confirmation would step off the bank
+or takes two steps without bringing vctrl inside. With search_fail the loop
+is not released, or is returned to the preset voltage.
 
-A flip-flop toggled by q3 and sampled by the reference shows that the divider
-runs. No toggle within a window raises search_fail during the search and
-clears lock after release.
+The error at the preset voltage alone cannot tell whether a band reaches
+4.0 GHz inside the window, because a band's tuning curve need not reach
+equally far on both sides of its preset point. The confirmation settles this
+in closed loop. The wait after release, 200 cycles (1.6 us), covers the
+model's slowest settling to 10 ps after release, 1.56 us at the slow corner.
+The wait after a band step, 424 cycles (3.39 us), covers the slowest settling
+after a step taken with vctrl at a rail, 3.19 us. One step always suffices
+when adjacent bands overlap, and a step clears the lock detector's window
+history.
 
 6.2 Lock detector
 -----------------
 
-Lock is asserted and held only while the sampled phase is within one eighth
-of the aligned state (sampled phase 3 or 4, q = 1110 or 1111) and the
-unwrapped phase has moved at most one eighth over the last four 64-cycle
-windows. Loss of lock clears lock and sets the sticky lock-lost bit. The
-slowest slip that is still reported as lock is 977 ppm (2 eighths in 256
-cycles) on and off, and every slip under 488 ppm is reported as lock while the
-phase stays inside the window. A loop that tracks a 0.1 % reference step holds
-lock, and a band held 0.15 % beyond its reach loses lock within four windows.
+Lock rises only when every condition below holds on one reference edge:
 
-6.3 Register map
+* the settling wait after release, after the last band step or after the
+  reference's return has passed,
+* vctrl lies inside the window monitor's thresholds (neither ``above`` nor
+  ``below``),
+* the sampled phase is within one eighth of the aligned state (q = 0111 or
+  1111, the states on either side of q3's rise at the reference edge), and
+* the unwrapped phase has moved at most one eighth over the last four
+  64-cycle windows.
+
+Once set, lock is cleared by the phase conditions, by 64 reference cycles
+without a q3 toggle (a stopped divider), and by the reference watchdog. Loss
+of lock by the phase conditions or the divider sets the sticky lock-lost
+bit. A threshold crossing in lock does not clear lock, because the loop is
+still locked and vctrl may lie anywhere between a threshold and the end of
+the window as the die warms or cools. It sets the sticky threshold bit
+(STATUS[4]), and with CTRL[4] set the band is stepped one code toward the
+middle of the window in closed loop with lock held. A step moves vctrl by
+0.19 to 0.25 V and the phase by about a quarter of an eighth, and no second step is
+taken before the 424-cycle wait has passed. The slowest slip that is still
+reported as lock is 977 ppm (2 eighths in 256 cycles) on and off, and every
+slip under 488 ppm is reported as lock while the phase stays inside the
+window. A loop that tracks a 0.1 % reference step holds lock, and a band
+held 0.15 % beyond its reach loses lock within four windows.
+
+6.3 Reference watchdog
+----------------------
+
+The lock pin is the registered lock gated by the watchdog's flag, so it
+falls without a reference edge. A flip-flop toggled by the reference is
+sampled on the falling edge of q3, half a cycle away from the reference edge
+in lock, through a two-stage synchroniser in the q3 domain. After four q3
+cycles without a toggle the q3 domain raises a timeout, which sets the flag
+asynchronously and clears the lock pin, 56 ns after the last reference edge
+in the logic bench. The flag is released on the reference only after the
+timeout has been seen low through two stages, so its release never meets a
+changing input. When the reference returns, the registered lock is cleared,
+the sticky reference-lost bit (STATUS[5]) is set and the 424-cycle wait
+starts, so lock returns only after a new qualification (3.46 us after the
+return in the logic bench). A stopped divider is covered by the lock
+detector, because q3 then clocks nothing.
+
+6.4 Register map
 ----------------
 
 The register map is given in the following table. Read data is registered one
 cycle after the address. Writes are taken from the third reference edge after
 rst_n rises. A band override is read at the start of the search, so a change
-takes effect at the next restart.
+takes effect at the next restart. With the override there is no
+confirmation step, and lock still requires vctrl inside the thresholds.
 
 ======= ========== ================================================ ======== =====
 Address Name       Bits                                             Access   Reset
 ======= ========== ================================================ ======== =====
 0       CTRL       0 restart (self-clearing), 1 band override       RW       0
-                   enable, 3:2 pump trim (00 nominal)
+                   enable, 3:2 pump trim (00 nominal), 4 band step
+                   toward the middle on a threshold crossing in
+                   lock
 1       BAND_OVR   4:0 band used when override is enabled           RW       16
 2       STATUS     0 lock, 1 lock lost (sticky, write 1 to clear),  R, W1C   0
-                   2 search_fail, 3 searching
+                   2 search_fail, 3 searching, 4 threshold crossed
+                   in lock (sticky, W1C), 5 reference lost (sticky,
+                   W1C)
 3       BAND       4:0 band in use                                  R        16
 4       FREQ_ERR   last measured sum, signed eighths, saturated     R        0
 ======= ========== ================================================ ======== =====
+
+6.5 Logic bench
+---------------
+
+The ``logic`` bench closes the control logic around the real-number model in
+Icarus. The cases that end in lock run three times, with the logic's
+reference 300 ps behind the model's, aligned with it and 300 ps ahead, so
+that the sampled Johnson state falls on either side of q3's rise. Each case
+prints what it expects and what it saw. The classes of case are given in the
+following table, with the lock time from reset release.
+
+========================== ===================================== ==============
+Case                       Expectation                           Lock (us)
+========================== ===================================== ==============
+4.0 GHz 0.05 step either   the band next to 4.0 GHz, no drop     10.01 (7.89
+side of the boundaries of                                        once)
+bits 4 to 0 (14 tables)
+Unequal reach either side  lock in a band that holds 4.0 GHz     12.96
+of the preset point (3     inside the thresholds, one
+seeds at tt, slow and fast confirmation step
+figures)
+4.0 GHz at a band's edge,  as above                              10.01 to 12.96
+in an overlap, a near miss
+of the search
+Near miss with the         vctrl at a rail, lock never           none
+override, 100 and 250 ppm  asserted over 160 us
+at both ends
+Reference stopped for      lock cleared within a few q3 cycles,  back 3.46
+about 100 ns and 20 us     reference-lost set, lock back after   after the
+                           a new qualification                   return
+Divider stopped in lock    lock cleared within two windows,      cleared after
+                           lock lost set                         0.54
+Slow drift across a        lock held and the threshold bit set;  held
+threshold, band step off   with the step on the band moves one
+and on                     code and vctrl returns inside
+0.1 % reference step, a    lock held or regained as stated;      10.01
+reset in the search and    trim codes in lock
+in lock, trims
+End of the bank, stopped   search_fail, no lock                  none
+VCO or divider, override
+out of reach
+========================== ===================================== ==============
 
 7. Real-number model
 ====================
@@ -901,8 +1003,11 @@ The oscillator and the divide-by-32 are one phase accumulator. The
 frequency of code k is linear in the tuning-node voltage between the points
 of a grid (0 V, 0.35 to 0.80 V every 50 mV, vdd) and clamped at the values
 measured at 0 V and vdd. The bands near 4.0 GHz take their close-spaced
-curves, and every other band takes the nearest measured curve scaled to its
-own frequency at the preset voltage. The Johnson state q[3:0] follows the
+curves. Every other band takes the nearest measured curve, scaled to its own
+frequency at 0.35 V, at the preset voltage and at 0.80 V (the ``blocks``
+bench sweeps all 32 codes at each), with the scale linear in vctrl between
+these points and held beyond them. A band that reaches less far on one side
+of its preset point than its neighbour therefore does so in the model too. The Johnson state q[3:0] follows the
 phase, with the divider delay t_div after each divider clock, and div_rst
 holds it at 1111, so the first q3 rise comes t_release after release.
 
@@ -920,6 +1025,15 @@ state moves exactly by the network's modes (C^-1/2 G C^-1/2 diagonalised
 once for each preset state). During preset vctrl and czero are pulled to
 v_preset through r_preset, the preset network's resistance that gives the
 measured settling time.
+
+The window monitor is two comparators sampled on the falling reference
+edge. Each sees vctrl through a first-order lag of vmon_tau (200 ns, the
+cell's input network) and has two thresholds, so that ``above`` rises at
+vmon_high and falls at vmon_high_fall, and ``below`` rises at vmon_low and
+falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
+monitor's deck at their corner and supply and move each threshold inward by
+15 mV, the 3 sigma offset over the mismatch samples of the sign-off run, so
+the model's inside region is the narrowest one the monitor gives.
 
 Assertions count an adjacent band pair overlapping by less than 25 % of its
 step, and vctrl leaving 0.35 to 0.80 V while lock is asserted. The ``blocks``
