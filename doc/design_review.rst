@@ -599,3 +599,108 @@ covers them are listed in the following table.
      - ``make crossings``, recorded in the datasheet (2.11 to 2.74 MHz and
        at least 56.3 deg at ff_hot_low, ff_wcs and ss_bcs). At ss_cold and
        ss_cold_wcs the bench stops before the loop (pending list).
+
+9. Window monitor and reference watchdog
+========================================
+
+The control logic and the model were run against cases that the logic bench
+had not held: band tables whose tuning curves reach unequally far either side
+of the preset point, 4.0 GHz at a band's edge, stopped references, near
+misses and drifting bands. Each failing class was fixed with the window
+monitor ``vmon`` on vctrl and a watchdog clocked by q3, and each has its own
+cases in the logic bench. The findings, their fixes and what covers them are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - W1
+     - The search kept the band with the smaller error at the preset
+       voltage. With one band reaching 4.0019 to 4.0414 GHz and its
+       neighbour 3.9771 to 4.0159 GHz the first was kept, vctrl went to
+       0 V, search_fail stayed low and lock rose at -560 ps.
+     - serious
+     - The band is confirmed in closed loop by the window monitor and
+       stepped toward the window, with search_fail after two steps.
+     - Logic bench cases unequal_tt, unequal_slow and unequal_fast, three
+       seeds each at three skews (pass, one confirmation step, lock
+       12.96 us after release); lock_time row (met).
+   * - W2
+     - With 4.0 GHz at a band's edge the kept band held it at the window's
+       end (mean vctrl 0.797 or 0.347 V), the window assertion fired and
+       settling took up to 14.4 us.
+     - serious
+     - As W1.
+     - Logic bench cases band_edge_low, band_edge_high, overlap,
+       near_search_low and near_search_high (pass); lock_time row (met).
+   * - W3
+     - With the reference stopped lock stayed asserted until the first
+       returning edge.
+     - serious
+     - A watchdog clocked by q3 clears the lock pin after four q3 cycles
+       without a reference toggle and sets the sticky reference-lost bit.
+     - Logic bench cases ref_gap_short and ref_gap_long (pass, lock
+       cleared 56 ns after the last edge, back 3.46 us after the return).
+   * - W4
+     - On a near miss of 100 to 250 ppm with vctrl at a rail lock toggled
+       (about 16 us in every 76 us), and lock rose at a fixed 12.566 us
+       where the phase settled to 10 ps only at 13.8 to 14.4 us.
+     - serious
+     - Lock requires vctrl inside the monitor's thresholds and a fixed wait
+       after release and after each band step that covers the model's
+       slowest settling.
+     - Logic bench cases near_high and near_low at 100 and 250 ppm, 160 us
+       each (pass, no lock rise).
+   * - W5
+     - A slow drift of the bands in lock carried vctrl out of the window
+       with lock held and nothing flagged.
+     - minor
+     - A threshold crossing in lock sets a sticky bit and, with CTRL[4],
+       steps the band toward the middle with lock held.
+     - Logic bench cases drift_hold and drift_step (pass); drift_window row
+       (met).
+   * - V1
+     - A threshold crossing that cleared lock would report loss of lock on
+       a loop that is still locked after a warm-up, and without hysteresis
+       noise flips a comparator about every 6 us.
+     - serious
+     - A crossing in lock never clears lock. The comparators have
+       hysteresis from two ladder taps each.
+     - Logic bench drift cases and ref_step (pass); vmon_hysteresis row.
+   * - V2
+     - A rule that rejected a sampled phase at the one-eighth edge would
+       reject lock itself, because in lock the reference samples q[3:0] at
+       q3's rise.
+     - serious
+     - 0111 and 1111 both count as aligned, and lock waits a fixed time
+       after release and after each band step.
+     - Every lock case of the logic bench at skews of +300, 0 and -300 ps
+       (pass).
+   * - V4
+     - A lock pin synchronous to the reference cannot be cleared while the
+       reference is stopped.
+     - serious
+     - The pin is the registered lock gated by the watchdog's flag, set
+       asynchronously and released on the reference through a synchroniser.
+     - Logic bench cases ref_gap_short and ref_gap_long (pass); the reset
+       test (no unknown output).
+   * - V5
+     - A 0.625 vdd tap is 0.7875 V at 1.26 V, which leaves 12.5 mV for
+       offset below the window's top, and an input pair small enough for a
+       1 mV kick has about 23 mV of 3 sigma offset.
+     - serious
+     - Taps at 0.615 and 0.33 of vdd, inputs through a series rppd and a
+       local 1 pF, each threshold's supply spread and 3 sigma offset held
+       inside 0.35 to 0.80 V.
+     - vmon_high, vmon_low, vmon_high_mismatch, vmon_low_mismatch and
+       vmon_kick rows of the ``vmon`` bench.
+
+A planted case guards the monitor's connection to the logic. The fault
+vmon_swapped swaps ``above`` and ``below`` at the logic's input, and the logic
+bench must fail with it.
