@@ -1,6 +1,6 @@
 # sevtank
 
-sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop and reports lock.
+sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop, confirms the band with a window monitor on the control voltage and reports lock. A watchdog clocked by the feedback clears lock when the reference stops.
 
 Every analog block is a hand-written SPICE subcircuit on transistors, kit resistors and MIM capacitors. The control logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes its loops in Icarus.
 
@@ -9,7 +9,9 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
                       │     ^              ^  ^       lpf          ^ band[4:0]        │
                       │     │ fb           │  trim, preset         │                  v
                       │     └─── q3 ── tspc_div8 <── cml2cmos <── cml_div2 <── cml_div2
-                      └─> sevtank_ctrl <── q[3:0]   (bias_en, vco_en, div_rst, preset, band, trim, lock, registers)
+                      ├─> vmon (vctrl window, falling ref edge) ──above/below──┐
+                      └─> sevtank_ctrl <── q[3:0] <─────────────────────────────┘
+                          (bias_en, vco_en, div_rst, preset, band, trim, lock, registers; q3 watchdog)
  bias ──> i_cp, i_vco, i_cml, i_buf
 ```
 
