@@ -1004,9 +1004,10 @@ frequency of code k is linear in the tuning-node voltage between the points
 of a grid (0 V, 0.35 to 0.80 V every 50 mV, vdd) and clamped at the values
 measured at 0 V and vdd. The bands near 4.0 GHz take their close-spaced
 curves. Every other band takes the nearest measured curve, scaled to its own
-frequency at 0.35 V, at the preset voltage and at 0.80 V (the ``blocks``
-bench sweeps all 32 codes at each), with the scale linear in vctrl between
-these points and held beyond them. A band that reaches less far on one side
+frequency at the preset voltage. The codes within two of the bands that
+reach 4.0 GHz, where the loop can be released or stepped, are swept at
+0.35 and 0.80 V as well, and their scale is linear in vctrl between the
+three points and held beyond them. A band that reaches less far on one side
 of its preset point than its neighbour therefore does so in the model too. The Johnson state q[3:0] follows the
 phase, with the divider delay t_div after each divider clock, and div_rst
 holds it at 1111, so the first q3 rise comes t_release after release.

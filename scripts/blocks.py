@@ -120,7 +120,7 @@ def blocks_bench(folder, vdd):
 
     blockruns.spur(folder, vstart, skew, [entry["kvco"] for entry in reaching.values()])
     values.update(monitor_values(blockruns.monitor(folder)))
-    lock_times(folder, values, mid, reaching, vdd, vcoruns.window_ends(folder))
+    lock_times(folder, values, mid, reaching, vdd, vcoruns.window_ends(folder, sorted(reaching)))
 
 
 def lock_times(folder, values, mid, reaching, vdd, ends):

@@ -33,10 +33,10 @@ def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
     the curve of the nearest measured code, scaled to its own frequency at
     v_reference (reference[code]), or by the mean ratio between adjacent measured
     codes where no reference is given. ends maps further control voltages (the
-    window's ends) to all 32 frequencies there; with it the scale is read at each
-    of those voltages as well, and is linear in vctrl between them and held
-    beyond, so a band that reaches less far on one side of its preset point
-    than its neighbour keeps that in the table.
+    window's ends) to the frequencies of some codes there ({code: Hz}); a code
+    found there is scaled at those voltages as well, linearly in vctrl between
+    them and held beyond, so a band that reaches less far on one side of its
+    preset point than its neighbour keeps that in the table.
     """
     voltages = grid(vdd)
     if not curves:
@@ -48,15 +48,12 @@ def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
     if reference is None and len(codes) > 1:
         ratios = [measured[b][5] / measured[a][5] for a, b in zip(codes, codes[1:]) if b == a + 1]
         ratio = float(np.mean(ratios)) if ratios else None
-    columns = {}
-    if reference is not None:
-        columns[float(v_reference)] = np.asarray(reference, dtype=float)
     for volts, column in (ends or {}).items():
-        column = np.asarray(column, dtype=float)
-        if column.shape != (32,) or not np.all(np.isfinite(column)) or np.any(column <= 0):
-            raise measure.MeasureError(f"the column at {volts} V is not 32 positive frequencies")
-        columns[float(volts)] = column
-    at = sorted(columns)
+        if not column:
+            raise measure.MeasureError(f"no code at {volts} V")
+        for code, f in column.items():
+            if not 0 <= int(code) < 32 or not np.isfinite(f) or f <= 0:
+                raise measure.MeasureError(f"code {code} at {volts} V: {f} is not a frequency")
     table = []
     for code in range(32):
         if code in measured:
@@ -64,7 +61,10 @@ def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
             continue
         near = min(codes, key=lambda known: abs(known - code))
         if reference is not None:
-            scale = [columns[v][code] / float(np.interp(v, voltages, measured[near])) for v in at]
+            points = {float(v_reference): reference[code]}
+            points.update({float(v): column[code] for v, column in (ends or {}).items() if code in column})
+            at = sorted(points)
+            scale = [points[v] / float(np.interp(v, voltages, measured[near])) for v in at]
             table.append(measured[near] * np.interp(voltages, at, scale))
         elif len(codes) > 1 and ratio is not None:
             table.append(measured[near] * ratio ** (code - near))

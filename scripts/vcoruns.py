@@ -400,10 +400,18 @@ def blocks_vco(folder, vdd, rails=True):
     return mid, reaching
 
 
-def window_ends(folder):
-    """All 32 codes at both ends of the control window, for the model's band table."""
-    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, 0, 32, None, "ends") for vctrl in (WINDOW[0], WINDOW[2])])
-    return {WINDOW[0]: runs[0].frequencies, WINDOW[2]: runs[1].frequencies}
+def window_ends(folder, codes, reach=2):
+    """The codes within reach of the given ones at both ends of the control window, for the model's band table.
+
+    The model's loop is released only into a band next to 4.0 GHz, and a
+    confirmation step moves it one further, so the other codes keep the
+    preset column's scale.
+    """
+    first = max(min(codes) - reach, 0)
+    count = min(max(codes) + reach, 31) - first + 1
+    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "ends") for vctrl in (WINDOW[0], WINDOW[2])])
+    return {vctrl: dict(zip(range(first, first + count), run.frequencies))
+            for vctrl, run in zip((WINDOW[0], WINDOW[2]), runs)}
 
 
 def loop_vco(folder, vdd):

@@ -109,7 +109,7 @@ def test_window_ends_keep_unequal_reach():
     low[16] -= 3e6
     high[16] -= 2e6
     voltages, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575,
-                                       ends={0.35: low, 0.80: high})
+                                       ends={0.35: dict(enumerate(low)), 0.80: dict(enumerate(high))})
     assert table[16][1] == pytest.approx(low[16], rel=1e-9)
     assert table[16][10] == pytest.approx(high[16], rel=1e-9)
     # between the ends the scale is linear in vctrl through the preset point
@@ -125,15 +125,24 @@ def test_window_ends_keep_unequal_reach():
     assert table[16][-1] / table[15][-1] == pytest.approx(high[16] / table[15][10], rel=1e-9)
 
 
-def test_window_ends_need_whole_columns():
+def test_window_ends_cover_some_codes():
+    # only codes 14 to 16 are known at the ends; code 20 keeps the preset scale
+    curves = {15: line(4.00e9, 100e6)}
+    reference = [4.00e9 * (1 + 0.005 * (15 - code)) for code in range(32)]
+    low = {code: reference[code] - 30e6 for code in (14, 15, 16)}
+    _, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: low})
+    assert table[16][1] == pytest.approx(low[16], rel=1e-9)
+    assert table[20][1] / table[15][1] == pytest.approx(reference[20] / 4.00e9, rel=1e-9)
+
+
+def test_window_ends_refuse_garbled_columns():
     curves = {15: line(4.00e9, 100e6)}
     reference = [4.00e9] * 32
+    for column in ({}, {32: 4.0e9}, {16: -1.0}, {16: float("nan")}):
+        with pytest.raises(MeasureError):
+            model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: column})
     with pytest.raises(MeasureError):
-        model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: [4.0e9] * 31})
-    with pytest.raises(MeasureError):
-        model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: [4.0e9] * 31 + [-1.0]})
-    with pytest.raises(MeasureError):
-        model.band_table(curves, VDD, ends={0.35: [4.0e9] * 32})
+        model.band_table(curves, VDD, ends={0.35: {16: 4.0e9}})
 
 
 def test_monitor_thresholds_move_inward():
