@@ -40,7 +40,8 @@ ref                       in        125 MHz reference, 50 ohm source, 80 ps
 rst_n                     in        reset, active low, asynchronous assert,
                                     synchronous release
 clk_out                   out       4.0 GHz CMOS clock into the spine driver
-lock                      out       lock flag
+lock                      out       lock flag; cleared without a reference
+                                    edge when the reference stops
 reg_addr[2:0]             in        register address
 reg_wdata[7:0], reg_we    in        register write data and strobe
 reg_rdata[7:0]            out       register read data, one cycle after the
@@ -66,6 +67,10 @@ b0 to b4     in        band code; a higher code adds capacitance and
                        lowers the frequency
 vctrl        analog    control voltage, 0.35 to 0.80 V in lock
 q0 to q3     out       Johnson state of tspc_div8; q3 is the feedback clock
+above        out       vctrl above the window monitor's upper threshold,
+                       decided at the falling reference edge
+below        out       vctrl below the window monitor's lower threshold,
+                       decided at the falling reference edge
 ============ ========= =====================================================
 
 3. Blocks
