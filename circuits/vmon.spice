@@ -1,0 +1,152 @@
+* ============================================================================
+* vmon.spice      vctrl window monitor, two clocked comparators
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Upper comparator, NMOS input
+* ----------------------------------------------------------------------------
+* StrongARM latch that evaluates while ck is high, then a NAND latch that
+* holds its decision while it precharges. q is high while inp is above inn.
+.subckt vmon_cmp_n vdd vss ck inp inn q qb
+xtail    tail     ck       vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; a few uA a decision, 4 ns to settle
+xin_p    dp       inp      tail     vss  sg13_lv_nmos w=6u    l=1u     ; 1.6 mV sigma a device, kick near that of the PMOS pair
+xin_n    dn       inn      tail     vss  sg13_lv_nmos w=6u    l=1u     ; twin of xin_p
+xln_p    outn     outp     dp       vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
+xln_n    outp     outn     dn       vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
+xlp_p    outn     outp     vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
+xlp_n    outp     outn     vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
+xpo_p    outn     ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
+xpo_n    outp     ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
+xpd_p    dp       ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
+xpd_n    dn       ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
+
+* hold latch
+xsa_p    q        outn     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
+xsb_p    q        qb       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xsa_n    q        outn     sa_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xsb_n    sa_mid   qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xra_p    qb       outp     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsa_p
+xrb_p    qb       q        vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsb_p
+xra_n    qb       outp     ra_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
+xrb_n    ra_mid   q        vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
+.ends vmon_cmp_n
+
+* ----------------------------------------------------------------------------
+* Lower comparator, PMOS input
+* ----------------------------------------------------------------------------
+* Mirror of vmon_cmp_n. It evaluates while ckb is low, is reset low while
+* ckb is high and holds in a NOR latch. q is high while inp is below inn.
+.subckt vmon_cmp_p vdd vss ckb inp inn q qb
+xtail    tail     ckb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u  ; as xtail of vmon_cmp_n, hole mobility
+xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; 1.1 mV sigma a device, Avt 2.2 mV um
+xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; twin of xin_p
+xlp_p    outn     outp     dp       vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
+xlp_n    outp     outn     dn       vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
+xln_p    outn     outp     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
+xln_n    outp     outn     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
+xro_p    outn     ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
+xro_n    outp     ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
+xrd_p    dp       ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
+xrd_n    dn       ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
+
+* hold latch
+xsa_n    qb       outn     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
+xsb_n    qb       q        vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xsa_p    sa_mid   outn     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xsb_p    qb       q        sa_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xra_n    q        outp     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
+xrb_n    q        qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
+xra_p    ra_mid   outp     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsa_p
+xrb_p    q        qb       ra_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsb_p
+.ends vmon_cmp_p
+
+* ----------------------------------------------------------------------------
+* Transmission gate
+* ----------------------------------------------------------------------------
+.subckt vmon_tg vdd vss a b on onb
+xsw_n    a        on       b        vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum, in series with 100 kohm
+xsw_p    a        onb      b        vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; passes the upper taps near 0.75 V
+.ends vmon_tg
+
+.subckt vmon vdd vss en clk vctrl above below
+
+* ----------------------------------------------------------------------------
+* Clock and enable
+* ----------------------------------------------------------------------------
+* ck_n is high and ck_p low while clk is low and en is high, so both
+* comparators decide at the falling edge of clk, half a cycle away from the
+* pump pulses. With en low both stay in precharge and draw no current.
+xenb_p   enb      en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xenb_n   enb      en       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xckn_pa  ckn_mid  clk      vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; stacked, drives four precharge gates and a tail
+xckn_pb  ck_n     enb      ckn_mid  vdd  sg13_lv_pmos w=1u    l=0.13u  ; stacked, drives four precharge gates and a tail
+xckn_na  ck_n     clk      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; nor pull-down
+xckn_nb  ck_n     enb      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; nor pull-down
+xckp_p   ck_p     ck_n     vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; drives four reset gates and a tail
+xckp_n   ck_p     ck_n     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; drives four reset gates and a tail
+
+* ----------------------------------------------------------------------------
+* Threshold ladder, 480 kohm
+* ----------------------------------------------------------------------------
+* 2.5 uA at 1.2 V. Taps from the top: 0.615, 0.607, 0.338 and 0.330 of vdd,
+* the two 4 kohm pieces giving 10 mV of hysteresis at 1.2 V. The enable
+* switch sits at the bottom, so its few hundred ohms shift the taps by less
+* than 1 mV.
+xr_top   vdd      top_mid  vss      rppd     w=1u     l=357.2u   ; 92.4 kohm, half of the top piece
+xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=357.2u   ; 92.4 kohm
+xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=15.2u    ; 4 kohm, upper hysteresis step
+xr_mid   tap_hl   mid      vss      rppd     w=1u     l=248.8u   ; 64.4 kohm, half of the middle piece
+xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=248.8u   ; 64.4 kohm
+xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=15.2u    ; 4 kohm, lower hysteresis step
+xr_bot   tap_ll   bot      vss      rppd     w=1u     l=306.1u   ; 79.2 kohm, half of the bottom piece
+xr_bot2  bot      ladder_en vss     rppd     w=1u     l=306.1u   ; 79.2 kohm
+xen_lad  ladder_en en      vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; ladder switch, well under 1 kohm
+
+* ----------------------------------------------------------------------------
+* Hysteresis, tap chosen by the held decision
+* ----------------------------------------------------------------------------
+* A comparator that reads above takes the lower tap of its pair, and one
+* that reads below the upper tap. The switches sit ahead of the filters, so
+* the kick of each comparator lands on its own 1 pF and not on a switch.
+xsel_hh  vdd vss  tap_hh   tap_h    q_hb     q_h      vmon_tg
+xsel_hl  vdd vss  tap_hl   tap_h    q_h      q_hb     vmon_tg
+xsel_lh  vdd vss  tap_lh   tap_l    q_l      q_lb     vmon_tg
+xsel_ll  vdd vss  tap_ll   tap_l    q_lb     q_l      vmon_tg
+
+* ----------------------------------------------------------------------------
+* Input filters, 100 kohm and 1 pF
+* ----------------------------------------------------------------------------
+* Both inputs of a comparator see the same network, so its kick is alike
+* on the two and their difference stays small. The kicks of the NMOS and
+* the PMOS pair are of opposite sign and partly cancel on vctrl.
+xf_inh   vctrl    vin_h    vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, keeps the kick off vctrl
+xc_inh   vin_h    vss      cap_cmim          w=25.8u  l=25.8u    ; 1 pF
+xf_refh  tap_h    ref_h    vss      rppd     w=0.5u   l=194.3u   ; as xf_inh
+xc_refh  ref_h    vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
+xf_inl   vctrl    vin_l    vss      rppd     w=0.5u   l=194.3u   ; as xf_inh
+xc_inl   vin_l    vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
+xf_refl  tap_l    ref_l    vss      rppd     w=0.5u   l=194.3u   ; as xf_inh
+xc_refl  ref_l    vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
+
+* ----------------------------------------------------------------------------
+* Comparators
+* ----------------------------------------------------------------------------
+xcmp_h   vdd vss  ck_n     vin_h    ref_h    q_h      q_hb     vmon_cmp_n
+xcmp_l   vdd vss  ck_p     vin_l    ref_l    q_l      q_lb     vmon_cmp_p
+
+* ----------------------------------------------------------------------------
+* Outputs, low while en is low
+* ----------------------------------------------------------------------------
+xah_pa   above_b  q_h      vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xah_pb   above_b  en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xah_na   above_b  q_h      ah_mid   vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xah_nb   ah_mid   en       vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xao_p    above    above_b  vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; flip-flop input and 10 fF of wire
+xao_n    above    above_b  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; flip-flop input and 10 fF of wire
+xbl_pa   below_b  q_l      vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xah_pa
+xbl_pb   below_b  en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xah_pb
+xbl_na   below_b  q_l      bl_mid   vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of xah_na
+xbl_nb   bl_mid   en       vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of xah_nb
+xbo_p    below    below_b  vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; twin of xao_p
+xbo_n    below    below_b  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; twin of xao_n
+.ends vmon
