@@ -10,13 +10,13 @@
 
 * ladder taps as shares of vdd
 .param share_hh = 0.615
-.param share_hl = 0.6067
-.param share_lh = 0.3383
+.param share_hl = 0.6025
+.param share_lh = 0.3425
 .param share_ll = 0.33
 
-* The deck holds two circuits. With kick_run = 0 vctrl is ramped through a
-* low impedance for the thresholds and the power. The control section then
-* sets kick_run = 1 and resets, and vctrl sits on the loop filter behind
+* The deck holds two circuits. With kick_run = 0 vctrl is swept through
+* 1 kohm for the thresholds and the power. The control section then sets
+* kick_run = 1 and resets, and vctrl sits on the loop filter behind
 * 10 Mohm at a measured threshold. xdut is common to both, so it keeps its
 * mismatch sample across the reset.
 .param kick_run = 0
@@ -28,9 +28,16 @@
 vsup     vdd      0        {vdd}
 vam      vdd      vdd_mon  0
 
-* clk starts high, so both comparators start in precharge
-vclk     clk_src  0        pulse({vdd} 0 {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
-rclk     clk_src  clk      50
+* clk starts high, so both comparators start in precharge. It is held high
+* while vctrl crosses from the upper to the lower windows: vclk stops after
+* n_run pulses, and vclk2 in series takes over at the edge t_resume. The
+* driver is 1 kohm into the clock wire. Through 50 ohm the clock net was
+* far stiffer than the steps between edges, and trapezoidal integration
+* rang on it until the run stopped with a timestep too small.
+vclk     clk_a    0        pulse({vdd} 0 {tfirst} {tedge} {tedge} {tper/2-tedge} {tper} {n_run})
+vclk2    clk_src  clk_a    pulse(0 {-vdd} {t_resume} {tedge} {tedge} {tper/2-tedge} {tper})
+rclk     clk_src  clk      1k
+cw_clk   clk      0        50f
 
 ven      en_src   0        {vdd}
 ren      en_src   en       1k
@@ -45,44 +52,92 @@ xsync_b  sync_b   sync_bn  clk      below    vdd      vdd      0        sg13g2_d
 cw_a     above    0        10f
 cw_b     below    0        10f
 
-* The hold latches are bistable, so the operating point is held at the
-* state of a vctrl below the window. A latch left midway leaves both tap
-* switches open, and a reference filter that starts at the wrong tap
-* charges from the ladder for several hundred ns.
-.ic v(xdut.q_h)=0 v(xdut.q_hb)={vdd} v(xdut.q_l)={vdd} v(xdut.q_lb)=0
+* The run starts between the windows, so neither output is asserted. A
+* latch left midway at the operating point would leave both tap switches
+* half on.
+.ic v(xdut.q_h)=0 v(xdut.q_hb)={vdd} v(xdut.q_l)=0 v(xdut.q_lb)={vdd}
 
 * ----------------------------------------------------------------------------
-* Steps through both thresholds
+* Sweeps through the four thresholds
 * ----------------------------------------------------------------------------
-* vctrl steps to marg beyond each threshold in turn, and the filtered input
-* of vmon runs into it exponentially. It crosses the threshold at about
-* marg / tau, 1.6 mV a cycle, or slower where the threshold lies further
-* out. Each level is held long enough for a threshold 12 mV beyond its
-* tap at tau 25 % above the typical value.
-.param marg   = 20m
-.param lev_lo = {share_ll*vdd - marg}
-.param lev_lh = {share_lh*vdd + marg}
-.param lev_hh = {share_hh*vdd + marg}
-.param lev_hl = {share_hl*vdd - marg}
-.param t_1    = 10n
-.param t_2    = {t_1 + 220n}
-.param t_3    = {t_2 + 220n}
-.param t_4    = {t_3 + 400n}
-.param t_5    = {t_4 + 220n}
-.param t_step = 1n
-.csparam tper  = {tper}
-.csparam tfall = {tfirst}
-.csparam t_1   = {t_1}
-.csparam t_2   = {t_2}
-.csparam t_3   = {t_3}
-.csparam t_4   = {t_4}
-.csparam t_5   = {t_5}
+* The filtered input of each comparator (fil_inh, fil_inl) ramps through a
+* window of marg either side of each tap, by fine_step a cycle within
+* fine_half of the tap and by coarse_step a cycle further out. vctrl leads
+* the filtered node by its time constant times the slope, so the node
+* follows the ramp from the first cycle. The time constants, tau_h and
+* tau_l, are read from an AC run ahead of the sweep, as the corners move
+* them by up to 20 %. Between the upper and the lower windows vctrl sits at
+* 0 V for the time the filter takes to reach the next window.
+.param tau_h       = 200n
+.param tau_l       = 200n
+.param fine_step   = 2.5m
+.param coarse_step = 10m
+.param fine_half   = 8m
+.param marg        = 40m
+.param fine        = {fine_step/tper}
+.param coarse      = {coarse_step/tper}
+.param t_fine      = {2*fine_half/fine}
+.param t_coarse    = {(marg - fine_half)/coarse}
+
+.param v_hh = {share_hh*vdd}
+.param v_hl = {share_hl*vdd}
+.param v_lh = {share_lh*vdd}
+.param v_ll = {share_ll*vdd}
+
+* upper windows: up through v_hh, then down through v_hl
+.param t_1  = {tfirst + tper}
+.param t_1a = {t_1 + t_coarse}
+.param t_1b = {t_1a + t_fine}
+.param t_2  = {t_1b + t_coarse}
+.param t_2a = {t_2 + (v_hh - v_hl)/coarse + t_coarse}
+.param t_2b = {t_2a + t_fine}
+.param t_3  = {t_2b + t_coarse}
+
+* crossing with the clock held, then down through v_ll and up through v_lh
+.param n_run    = {ceil((t_3 - tfirst)/tper) + 1}
+.param t_hold   = {tfirst + (n_run - 1)*tper + tper/2}
+.param t_4      = {t_3 + tau_l*ln((v_hl - marg)/(v_ll + marg))}
+.param t_resume = {tfirst + floor((t_4 - tfirst)/tper)*tper}
+.param t_4a = {t_4 + t_coarse}
+.param t_4b = {t_4a + t_fine}
+.param t_5  = {t_4b + t_coarse}
+.param t_5a = {t_5 + (v_lh - v_ll)/coarse + t_coarse}
+.param t_5b = {t_5a + t_fine}
+.param t_6  = {t_5b + t_coarse}
+.param t_step = 100p
+
+* kick runs: two cycles to settle, then three read
+.param t_kick      = {tfirst + 5*tper}
+.param t_kick_from = {tfirst + 2*tper}
+
+.csparam tper   = {tper}
+.csparam tfall  = {tfirst}
+.csparam t_1    = {t_1}
+.csparam t_2    = {t_2}
+.csparam t_3    = {t_3}
+.csparam t_hold = {t_hold}
+.csparam t_4    = {t_4}
+.csparam t_5    = {t_5}
+.csparam t_6    = {t_6}
+.csparam t_kick      = {t_kick}
+.csparam t_kick_from = {t_kick_from}
 
 .if (kick_run == 0)
-vramp    ramp_src 0        pwl(0 {lev_lo} {t_1} {lev_lo} {t_1+t_step} {lev_lh} {t_2} {lev_lh}
-+  {t_2+t_step} {lev_lo} {t_3} {lev_lo} {t_3+t_step} {lev_hh} {t_4} {lev_hh}
-+  {t_4+t_step} {lev_hl} {t_5} {lev_hl})
-rramp    ramp_src vctrl    50
+vramp    ramp_src 0        dc {v_hh - marg} ac 1 pwl(0 {v_hh-marg} {t_1} {v_hh-marg}
++  {t_1+t_step}  {v_hh-marg+tau_h*coarse}     {t_1a} {v_hh-fine_half+tau_h*coarse}
++  {t_1a+t_step} {v_hh-fine_half+tau_h*fine}  {t_1b} {v_hh+fine_half+tau_h*fine}
++  {t_1b+t_step} {v_hh+fine_half+tau_h*coarse} {t_2} {v_hh+marg+tau_h*coarse}
++  {t_2+t_step}  {v_hh+marg-tau_h*coarse}     {t_2a} {v_hl+fine_half-tau_h*coarse}
++  {t_2a+t_step} {v_hl+fine_half-tau_h*fine}  {t_2b} {v_hl-fine_half-tau_h*fine}
++  {t_2b+t_step} {v_hl-fine_half-tau_h*coarse} {t_3} {v_hl-marg-tau_h*coarse}
++  {t_3+t_step}  0                            {t_4} 0
++  {t_4+t_step}  {v_ll+marg-tau_l*coarse}     {t_4a} {v_ll+fine_half-tau_l*coarse}
++  {t_4a+t_step} {v_ll+fine_half-tau_l*fine}  {t_4b} {v_ll-fine_half-tau_l*fine}
++  {t_4b+t_step} {v_ll-fine_half-tau_l*coarse} {t_5} {v_ll-marg-tau_l*coarse}
++  {t_5+t_step}  {v_ll-marg+tau_l*coarse}     {t_5a} {v_lh-fine_half+tau_l*coarse}
++  {t_5a+t_step} {v_lh-fine_half+tau_l*fine}  {t_5b} {v_lh+fine_half+tau_l*fine}
++  {t_5b+t_step} {v_lh+fine_half+tau_l*coarse} {t_6} {v_lh+marg+tau_l*coarse})
+rramp    ramp_src vctrl    1k
 .endif
 
 * ----------------------------------------------------------------------------
@@ -95,41 +150,56 @@ xlpf     vctrl    czero    0        lpf
 .ic v(vctrl)={vkick} v(czero)={vkick}
 .endif
 
-.option klu
+
 
 .control
 
-* steps
-tran 20p $&t_5 0 1n
+* time constants of the two input filters
+ac lin 1 100k 100k
+let tau_h = -imag(v(xdut.fil_inh)) / real(v(xdut.fil_inh)) / (2*pi*100e3)
+let tau_l = -imag(v(xdut.fil_inl)) / real(v(xdut.fil_inl)) / (2*pi*100e3)
+set tau_h = "$&tau_h"
+set tau_l = "$&tau_l"
+alterparam tau_h = $tau_h
+alterparam tau_l = $tau_l
+reset
+
+* sweeps
+tran 20p $&t_6 0 100p
 
 let vsup = v(vdd)[0]
 let half = vsup / 2
-meas tran t_below_off when v(below)=$&half fall=1 td=$&t_1
-meas tran t_below_on  when v(below)=$&half rise=1 td=$&t_2
-meas tran t_above_on  when v(above)=$&half rise=1 td=$&t_3
-meas tran t_above_off when v(above)=$&half fall=1 td=$&t_4
+meas tran t_above_on  when v(above)=$&half rise=1 td=$&t_1
+meas tran t_above_off when v(above)=$&half fall=1 td=$&t_2
+meas tran t_below_on  when v(below)=$&half rise=1 td=$&t_4
+meas tran t_below_off when v(below)=$&half fall=1 td=$&t_5
 
-* Each threshold lies between the filtered vctrl at the last falling clock
+* Each threshold lies between the filtered input at the last falling clock
 * edge that left the output alone and at the edge that flipped it, so it is
 * read as the mean over the cycle between the two. The mean leaves out the
-* comparators' own kick, which the filtered node carries at 125 MHz.
-let flip = floor((t_below_off - tfall) / tper) * tper + tfall
-let flip_before = flip - tper
-meas tran lr_mean avg v(xdut.vin_l) from=$&flip_before to=$&flip
-let flip = floor((t_below_on - tfall) / tper) * tper + tfall
-let flip_before = flip - tper
-meas tran lf_mean avg v(xdut.vin_l) from=$&flip_before to=$&flip
+* comparator's own kick, which the filtered node carries at 125 MHz. A flip
+* outside its window gives no reading, so its figures are not printed.
 let flip = floor((t_above_on - tfall) / tper) * tper + tfall
 let flip_before = flip - tper
-meas tran hr_mean avg v(xdut.vin_h) from=$&flip_before to=$&flip
+let in_window = (flip_before >= t_1) & (flip <= t_2)
+meas tran hr_mean avg v(xdut.fil_inh) from=$&flip_before to=$&flip
 let flip = floor((t_above_off - tfall) / tper) * tper + tfall
 let flip_before = flip - tper
-meas tran hf_mean avg v(xdut.vin_h) from=$&flip_before to=$&flip
+let in_window = in_window & (flip_before >= t_2) & (flip <= t_3 + tper)
+meas tran hf_mean avg v(xdut.fil_inh) from=$&flip_before to=$&flip
+let flip = floor((t_below_on - tfall) / tper) * tper + tfall
+let flip_before = flip - tper
+let in_window = in_window & (flip_before >= t_4 - tper) & (flip <= t_5)
+meas tran lf_mean avg v(xdut.fil_inl) from=$&flip_before to=$&flip
+let flip = floor((t_below_off - tfall) / tper) * tper + tfall
+let flip_before = flip - tper
+let in_window = in_window & (flip_before >= t_5) & (flip <= t_6)
+meas tran lr_mean avg v(xdut.fil_inl) from=$&flip_before to=$&flip
 
-let th_low_rise  = lr_mean
-let th_low       = lf_mean
 let th_high      = hr_mean
 let th_high_fall = hf_mean
+let th_low       = lf_mean
+let th_low_rise  = lr_mean
 let hyst_high    = (th_high - th_high_fall) * 1e3
 let hyst_low     = (th_low_rise - th_low) * 1e3
 let hyst         = hyst_high
@@ -137,8 +207,8 @@ if hyst_low < hyst_high
   let hyst       = hyst_low
 end
 
-* power over whole cycles
-let t_power = floor((t_5 - tfall) / tper) * tper + tfall
+* power over the whole cycles ahead of the held clock
+let t_power = floor((t_hold - tfall) / tper) * tper + tfall
 meas tran i_mon avg i(vam) from=$&tfall to=$&t_power
 let power = i_mon * vsup * 1e6
 
@@ -149,30 +219,35 @@ set th_low       = "$&th_low"
 set th_low_rise  = "$&th_low_rise"
 set hyst         = "$&hyst"
 set power        = "$&power"
+set in_window    = "$&in_window"
 
 * kick, at the upper and then the lower threshold
 alterparam kick_run = 1
 alterparam vkick = $th_high
 reset
-tran 20p 120n 0 1n
-meas tran kick_high pp v(vctrl) from=80n to=120n
+tran 20p $&t_kick 0 100p
+meas tran kick_high pp v(vctrl) from=$&t_kick_from to=$&t_kick
 
 set kick_high = "$&kick_high"
 alterparam vkick = $th_low
 reset
-tran 20p 120n 0 1n
-meas tran kick_low pp v(vctrl) from=80n to=120n
+tran 20p $&t_kick 0 100p
+meas tran kick_low pp v(vctrl) from=$&t_kick_from to=$&t_kick
 
 let kick = $kick_high * 1e3
 if kick_low > $kick_high
   let kick = kick_low * 1e3
 end
 
-echo "th_high_v = $th_high"
-echo "th_high_fall_v = $th_high_fall"
-echo "th_low_v = $th_low"
-echo "th_low_rise_v = $th_low_rise"
-echo "hyst_mv = $hyst"
+if $in_window
+  echo "th_high_v = $th_high"
+  echo "th_high_fall_v = $th_high_fall"
+  echo "th_low_v = $th_low"
+  echo "th_low_rise_v = $th_low_rise"
+  echo "hyst_mv = $hyst"
+else
+  echo "Error: a threshold flip fell outside its window"
+end
 echo "kick_mv = $&kick"
 echo "power_uw = $power"
 .endc

@@ -5,12 +5,12 @@
 * ----------------------------------------------------------------------------
 * Upper comparator, NMOS input
 * ----------------------------------------------------------------------------
-* StrongARM latch that evaluates while ck is high, then a NAND latch that
+* StrongARM latch that evaluates while ck is high, then a NOR latch that
 * holds its decision while it precharges. q is high while inp is above inn.
 .subckt vmon_cmp_n vdd vss ck inp inn q qb
 xtail    tail     ck       vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; a few uA a decision, 4 ns to settle
-xin_p    dp       inp      tail     vss  sg13_lv_nmos w=6u    l=1u     ; 1.6 mV sigma a device, kick near that of the PMOS pair
-xin_n    dn       inn      tail     vss  sg13_lv_nmos w=6u    l=1u     ; twin of xin_p
+xin_p    dp       inp      tail     vss  sg13_lv_nmos w=2u    l=1u     ; 2.8 mV sigma a device
+xin_n    dn       inn      tail     vss  sg13_lv_nmos w=2u    l=1u     ; twin of xin_p
 xln_p    outn     outp     dp       vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
 xln_n    outp     outn     dn       vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
 xlp_p    outn     outp     vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
@@ -20,26 +20,41 @@ xpo_n    outp     ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; prechar
 xpd_p    dp       ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
 xpd_n    dn       ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
 
-* hold latch
-xsa_p    q        outn     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
-xsb_p    q        qb       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
-xsa_n    q        outn     sa_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
-xsb_n    sa_mid   qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
-xra_p    qb       outp     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsa_p
-xrb_p    qb       q        vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsb_p
-xra_n    qb       outp     ra_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
-xrb_n    ra_mid   q        vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
+* Inverters between the latch and the hold latch. The hold latch loads its
+* inputs differently in its two states, and driven straight from the latch
+* that gave an offset of a few mV that changed sign with each decision.
+xbn_p    set      outn     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xbn_n    set      outn     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xbp_p    rst      outp     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xbn_p
+xbp_n    rst      outp     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xbn_n
+
+* Once decided, dp and dn are tied, so both input devices end the cycle in
+* the same state. Otherwise the winner draws more gate charge than the
+* loser, and the difference, left on the filters, favoured the other
+* decision at the next edge.
+xeq_s    dp       set      dn       vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xeq_r    dp       rst      dn       vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+
+* hold latch, NOR
+xsa_n    qb       set      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
+xsb_n    qb       q        vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xsa_p    sa_mid   set      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xsb_p    qb       q        sa_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xra_n    q        rst      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
+xrb_n    q        qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
+xra_p    ra_mid   rst      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsa_p
+xrb_p    q        qb       ra_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsb_p
 .ends vmon_cmp_n
 
 * ----------------------------------------------------------------------------
 * Lower comparator, PMOS input
 * ----------------------------------------------------------------------------
 * Mirror of vmon_cmp_n. It evaluates while ckb is low, is reset low while
-* ckb is high and holds in a NOR latch. q is high while inp is below inn.
+* ckb is high and holds in a NAND latch. q is high while inp is below inn.
 .subckt vmon_cmp_p vdd vss ckb inp inn q qb
 xtail    tail     ckb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u  ; as xtail of vmon_cmp_n, hole mobility
-xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; 1.1 mV sigma a device, Avt 2.2 mV um
-xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; twin of xin_p
+xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=2u    l=1u     ; 1.6 mV sigma a device
+xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=2u    l=1u     ; twin of xin_p
 xlp_p    outn     outp     dp       vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
 xlp_n    outp     outn     dn       vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
 xln_p    outn     outp     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
@@ -49,23 +64,33 @@ xro_n    outp     ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 
 xrd_p    dp       ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
 xrd_n    dn       ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
 
-* hold latch
-xsa_n    qb       outn     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
-xsb_n    qb       q        vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
-xsa_p    sa_mid   outn     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
-xsb_p    qb       q        sa_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
-xra_n    q        outp     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
-xrb_n    q        qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
-xra_p    ra_mid   outp     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsa_p
-xrb_p    q        qb       ra_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsb_p
+* inverters ahead of the hold latch, as in vmon_cmp_n
+xbn_p    setb     outn     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xbn_n    setb     outn     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xbp_p    rstb     outp     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xbn_p
+xbp_n    rstb     outp     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xbn_n
+
+* dp and dn tied once decided, as in vmon_cmp_n
+xeq_s    dp       setb     dn       vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xeq_r    dp       rstb     dn       vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+
+* hold latch, NAND
+xsa_p    q        setb     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
+xsb_p    q        qb       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xsa_n    sa_mid   setb     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xsb_n    q        qb       sa_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xra_p    qb       rstb     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsa_p
+xrb_p    qb       q        vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsb_p
+xra_n    ra_mid   rstb     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
+xrb_n    qb       q        ra_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
 .ends vmon_cmp_p
 
 * ----------------------------------------------------------------------------
 * Transmission gate
 * ----------------------------------------------------------------------------
 .subckt vmon_tg vdd vss a b on onb
-xsw_n    a        on       b        vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum, in series with 100 kohm
-xsw_p    a        onb      b        vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; passes the upper taps near 0.75 V
+xsw_n    a        on       b        vss  sg13_lv_nmos w=1u    l=0.13u  ; ties the gate to its 1 pF within the kick
+xsw_p    a        onb      b        vdd  sg13_lv_pmos w=1u    l=0.13u  ; passes the upper taps near 0.75 V
 .ends vmon_tg
 
 .subckt vmon vdd vss en clk vctrl above below
@@ -88,45 +113,57 @@ xckp_n   ck_p     ck_n     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; drives 
 * ----------------------------------------------------------------------------
 * Threshold ladder, 480 kohm
 * ----------------------------------------------------------------------------
-* 2.5 uA at 1.2 V. Taps from the top: 0.615, 0.607, 0.338 and 0.330 of vdd,
-* the two 4 kohm pieces giving 10 mV of hysteresis at 1.2 V. The enable
+* 2.5 uA at 1.2 V. Taps from the top: 0.615, 0.6025, 0.3425 and 0.330 of
+* vdd, the two 6 kohm pieces giving 15 mV of hysteresis at 1.2 V. The enable
 * switch sits at the bottom, so its few hundred ohms shift the taps by less
 * than 1 mV.
 xr_top   vdd      top_mid  vss      rppd     w=1u     l=357.2u   ; 92.4 kohm, half of the top piece
 xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=357.2u   ; 92.4 kohm
-xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=15.2u    ; 4 kohm, upper hysteresis step
-xr_mid   tap_hl   mid      vss      rppd     w=1u     l=248.8u   ; 64.4 kohm, half of the middle piece
-xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=248.8u   ; 64.4 kohm
-xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=15.2u    ; 4 kohm, lower hysteresis step
+xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=22.9u    ; 6 kohm, upper hysteresis step
+xr_mid   tap_hl   mid      vss      rppd     w=1u     l=241.1u   ; 62.4 kohm, half of the middle piece
+xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=241.1u   ; 62.4 kohm
+xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=22.9u    ; 6 kohm, lower hysteresis step
 xr_bot   tap_ll   bot      vss      rppd     w=1u     l=306.1u   ; 79.2 kohm, half of the bottom piece
 xr_bot2  bot      ladder_en vss     rppd     w=1u     l=306.1u   ; 79.2 kohm
 xen_lad  ladder_en en      vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; ladder switch, well under 1 kohm
 
 * ----------------------------------------------------------------------------
+* Tap filters
+* ----------------------------------------------------------------------------
+* Every tap has its own filter, always connected, so a tap is settled when
+* the hysteresis selects it and a kick on one tap stays off the others.
+xf_hh    tap_hh   fil_hh   vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, with the ladder near the input's 200 kohm
+xc_hh    fil_hh   vss      cap_cmim          w=25.8u  l=25.8u    ; 1 pF
+xf_hl    tap_hl   fil_hl   vss      rppd     w=0.5u   l=194.3u   ; as xf_hh
+xc_hl    fil_hl   vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_hh
+xf_lh    tap_lh   fil_lh   vss      rppd     w=0.5u   l=194.3u   ; as xf_hh
+xc_lh    fil_lh   vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_hh
+xf_ll    tap_ll   fil_ll   vss      rppd     w=0.5u   l=194.3u   ; as xf_hh
+xc_ll    fil_ll   vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_hh
+
+* ----------------------------------------------------------------------------
+* Input filters, 200 kohm and 1 pF
+* ----------------------------------------------------------------------------
+xf_inh   vctrl    fil_inh  vss      rppd     w=0.5u   l=388.6u   ; 200 kohm, keeps the kick off vctrl
+xc_inh   fil_inh  vss      cap_cmim          w=25.8u  l=25.8u    ; 1 pF
+xf_inl   vctrl    fil_inl  vss      rppd     w=0.5u   l=388.6u   ; as xf_inh
+xc_inl   fil_inl  vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
+
+* ----------------------------------------------------------------------------
 * Hysteresis, tap chosen by the held decision
 * ----------------------------------------------------------------------------
 * A comparator that reads above takes the lower tap of its pair, and one
-* that reads below the upper tap. The switches sit ahead of the filters, so
-* the kick of each comparator lands on its own 1 pF and not on a switch.
-xsel_hh  vdd vss  tap_hh   tap_h    q_hb     q_h      vmon_tg
-xsel_hl  vdd vss  tap_hl   tap_h    q_h      q_hb     vmon_tg
-xsel_lh  vdd vss  tap_lh   tap_l    q_l      q_lb     vmon_tg
-xsel_ll  vdd vss  tap_ll   tap_l    q_lb     q_l      vmon_tg
-
-* ----------------------------------------------------------------------------
-* Input filters, 100 kohm and 1 pF
-* ----------------------------------------------------------------------------
-* Both inputs of a comparator see the same network, so its kick is alike
-* on the two and their difference stays small. The kicks of the NMOS and
-* the PMOS pair are of opposite sign and partly cancel on vctrl.
-xf_inh   vctrl    vin_h    vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, keeps the kick off vctrl
-xc_inh   vin_h    vss      cap_cmim          w=25.8u  l=25.8u    ; 1 pF
-xf_refh  tap_h    ref_h    vss      rppd     w=0.5u   l=194.3u   ; as xf_inh
-xc_refh  ref_h    vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
-xf_inl   vctrl    vin_l    vss      rppd     w=0.5u   l=194.3u   ; as xf_inh
-xc_inl   vin_l    vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
-xf_refl  tap_l    ref_l    vss      rppd     w=0.5u   l=194.3u   ; as xf_inh
-xc_refl  ref_l    vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_inh
+* that reads below the upper tap. The input side has the same two gates, one
+* always on and one always off, so both gates of a pair sit behind the same
+* switch and filter and take the same kick.
+xsel_hh  vdd vss  fil_hh   ref_h    q_hb     q_h      vmon_tg
+xsel_hl  vdd vss  fil_hl   ref_h    q_h      q_hb     vmon_tg
+xsel_lh  vdd vss  fil_lh   ref_l    q_l      q_lb     vmon_tg
+xsel_ll  vdd vss  fil_ll   ref_l    q_lb     q_l      vmon_tg
+xon_h    vdd vss  fil_inh  vin_h    vdd      vss      vmon_tg
+xoff_h   vdd vss  fil_inh  vin_h    vss      vdd      vmon_tg
+xon_l    vdd vss  fil_inl  vin_l    vdd      vss      vmon_tg
+xoff_l   vdd vss  fil_inl  vin_l    vss      vdd      vmon_tg
 
 * ----------------------------------------------------------------------------
 * Comparators
