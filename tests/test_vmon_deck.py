@@ -1,0 +1,63 @@
+# ============================================================================
+# test_vmon_deck.py      window monitor deck on a behavioural monitor
+# ============================================================================
+
+import math
+
+import pytest
+
+import spicerun
+
+FAKE = spicerun.ROOT / "tests" / "cases" / "vmon_fake.spice"
+DECK = spicerun.ROOT / "benches" / "vmon.sp"
+INCLUDES = (".include header.spice", ".include cells.spice")
+
+# vctrl at the loop filter, 125 MHz: R1 (20.6 kohm) beside the two 200 kohm
+# inputs, on C2 and its wire (0.215 pF); peak to peak of a square current
+R_NODE = 1 / (1 / 20.6e3 + 2 / 200e3)
+TAU_NODE = R_NODE * 0.215e-12
+PP_PER_AMP = 2 * R_NODE * math.tanh(8e-9 / (4 * TAU_NODE))
+
+BASE = dict(fake_th_high=0.736, fake_th_high_fall=0.724, fake_th_low=0.399, fake_th_low_rise=0.409,
+            fake_kick_high=60e-9, fake_kick_low=30e-9, fake_rload=48e3)
+
+
+def _run(monkeypatch, tmp_path, **changes):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SEVTANK_EXTRACTED", f"vmon={FAKE}")
+    log = spicerun.run(DECK, tmp_path / "run", {**BASE, **changes}, extra=INCLUDES)
+    return spicerun.values(log)
+
+
+def test_thresholds_hysteresis_and_power(monkeypatch, tmp_path):
+    figures = _run(monkeypatch, tmp_path)
+    assert figures["th_high_v"] == pytest.approx(0.736, abs=1.5e-3)
+    assert figures["th_high_fall_v"] == pytest.approx(0.724, abs=1.5e-3)
+    assert figures["th_low_v"] == pytest.approx(0.399, abs=1.5e-3)
+    assert figures["th_low_rise_v"] == pytest.approx(0.409, abs=1.5e-3)
+    assert figures["hyst_mv"] == pytest.approx(10, abs=2.5)
+    assert figures["power_uw"] == pytest.approx(1.2 ** 2 / 48e3 * 1e6, rel=0.03)
+    assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
+
+
+def test_least_hysteresis_and_largest_kick_the_other_way(monkeypatch, tmp_path):
+    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.728, fake_th_low_rise=0.413,
+                   fake_kick_high=30e-9, fake_kick_low=60e-9)
+    assert figures["hyst_mv"] == pytest.approx(8, abs=2.5)
+    assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
+
+
+@pytest.mark.parametrize("changes", [dict(fake_th_high=0.80, fake_th_high_fall=0.79),
+                                     dict(fake_th_low=0.45, fake_th_low_rise=0.46)])
+def test_threshold_outside_its_window_fails(monkeypatch, tmp_path, changes):
+    with pytest.raises(spicerun.SpiceError):
+        _run(monkeypatch, tmp_path, **changes)
+
+
+def test_swapped_output_fails(monkeypatch, tmp_path):
+    fake = tmp_path / "swapped.spice"
+    fake.write_text(FAKE.read_text().replace("v(q_h) : 0", "v(q_hb) : 0"))
+    monkeypatch.setattr(f"{__name__}.FAKE", fake)
+    with pytest.raises(spicerun.SpiceError):
+        _run(monkeypatch, tmp_path)
