@@ -9,9 +9,9 @@
 .param tfirst = 2n
 
 * ladder taps as shares of vdd
-.param share_hh = 0.615
-.param share_hl = 0.6025
-.param share_lh = 0.3425
+.param share_hh = 0.608
+.param share_hl = 0.59133
+.param share_lh = 0.34667
 .param share_ll = 0.33
 
 * The deck holds two circuits. With kick_run = 0 vctrl is swept through
@@ -72,7 +72,7 @@ cw_b     below    0        10f
 .param tau_l       = 200n
 .param fine_step   = 2.5m
 .param coarse_step = 10m
-.param fine_half   = 8m
+.param fine_half   = 12m
 .param marg        = 40m
 .param fine        = {fine_step/tper}
 .param coarse      = {coarse_step/tper}

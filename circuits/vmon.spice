@@ -9,12 +9,12 @@
 * holds its decision while it precharges. q is high while inp is above inn.
 .subckt vmon_cmp_n vdd vss ck inp inn q qb
 xtail    tail     ck       vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; a few uA a decision, 4 ns to settle
-xin_p    dp       inp      tail     vss  sg13_lv_nmos w=2u    l=1u     ; 2.8 mV sigma a device
-xin_n    dn       inn      tail     vss  sg13_lv_nmos w=2u    l=1u     ; twin of xin_p
-xln_p    outn     outp     dp       vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
-xln_n    outp     outn     dn       vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
-xlp_p    outn     outp     vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
-xlp_n    outp     outn     vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
+xin_p    dp       inp      tail     vss  sg13_lv_nmos w=4u    l=1u     ; 2.0 mV sigma a device, gain over the latch's offset
+xin_n    dn       inn      tail     vss  sg13_lv_nmos w=4u    l=1u     ; twin of xin_p
+xln_p    outn     outp     dp       vss  sg13_lv_nmos w=1u    l=0.5u   ; latch, 5.5 mV sigma before the pair's gain
+xln_n    outp     outn     dn       vss  sg13_lv_nmos w=1u    l=0.5u   ; twin of xln_p
+xlp_p    outn     outp     vdd      vdd  sg13_lv_pmos w=1u    l=0.5u   ; latch, 3.1 mV sigma
+xlp_n    outp     outn     vdd      vdd  sg13_lv_pmos w=1u    l=0.5u   ; twin of xlp_p
 xpo_p    outn     ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
 xpo_n    outp     ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
 xpd_p    dp       ck       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; precharge, 4 ns available
@@ -53,12 +53,12 @@ xrb_p    q        qb       ra_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of
 * ckb is high and holds in a NAND latch. q is high while inp is below inn.
 .subckt vmon_cmp_p vdd vss ckb inp inn q qb
 xtail    tail     ckb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u  ; as xtail of vmon_cmp_n, hole mobility
-xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=2u    l=1u     ; 1.6 mV sigma a device
-xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=2u    l=1u     ; twin of xin_p
-xlp_p    outn     outp     dp       vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
-xlp_n    outp     outn     dn       vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; latch, small for power
-xln_p    outn     outp     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
-xln_n    outp     outn     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; latch, small for power
+xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; 1.1 mV sigma a device, gain over the latch's offset
+xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; twin of xin_p
+xlp_p    outn     outp     dp       vdd  sg13_lv_pmos w=1u    l=0.5u   ; latch, 3.1 mV sigma
+xlp_n    outp     outn     dn       vdd  sg13_lv_pmos w=1u    l=0.5u   ; twin of xlp_p
+xln_p    outn     outp     vss      vss  sg13_lv_nmos w=1u    l=0.5u   ; latch, 5.5 mV sigma
+xln_n    outp     outn     vss      vss  sg13_lv_nmos w=1u    l=0.5u   ; twin of xln_p
 xro_p    outn     ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
 xro_n    outp     ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
 xrd_p    dp       ckb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; reset, 4 ns available
@@ -113,16 +113,18 @@ xckp_n   ck_p     ck_n     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; drives 
 * ----------------------------------------------------------------------------
 * Threshold ladder, 480 kohm
 * ----------------------------------------------------------------------------
-* 2.5 uA at 1.2 V. Taps from the top: 0.615, 0.6025, 0.3425 and 0.330 of
-* vdd, the two 6 kohm pieces giving 15 mV of hysteresis at 1.2 V. The enable
+* 2.5 uA at 1.2 V. Taps from the top: 0.608, 0.5913, 0.3467 and 0.330 of
+* vdd, the two 8 kohm pieces giving 20 mV of hysteresis at 1.2 V. The upper
+* tap sits 24 mV under 0.80 V at 1.26 V, for three sigma of the comparator's
+* mismatch. The enable
 * switch sits at the bottom, so its few hundred ohms shift the taps by less
 * than 1 mV.
-xr_top   vdd      top_mid  vss      rppd     w=1u     l=357.2u   ; 92.4 kohm, half of the top piece
-xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=357.2u   ; 92.4 kohm
-xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=22.9u    ; 6 kohm, upper hysteresis step
-xr_mid   tap_hl   mid      vss      rppd     w=1u     l=241.1u   ; 62.4 kohm, half of the middle piece
-xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=241.1u   ; 62.4 kohm
-xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=22.9u    ; 6 kohm, lower hysteresis step
+xr_top   vdd      top_mid  vss      rppd     w=1u     l=363.7u   ; 94.1 kohm, half of the top piece
+xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=363.7u   ; 94.1 kohm
+xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=30.5u    ; 8 kohm, upper hysteresis step
+xr_mid   tap_hl   mid      vss      rppd     w=1u     l=226.9u   ; 58.7 kohm, half of the middle piece
+xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=226.9u   ; 58.7 kohm
+xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=30.5u    ; 8 kohm, lower hysteresis step
 xr_bot   tap_ll   bot      vss      rppd     w=1u     l=306.1u   ; 79.2 kohm, half of the bottom piece
 xr_bot2  bot      ladder_en vss     rppd     w=1u     l=306.1u   ; 79.2 kohm
 xen_lad  ladder_en en      vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; ladder switch, well under 1 kohm
