@@ -18,7 +18,7 @@ R_NODE = 1 / (1 / 20.6e3 + 2 / 200e3)
 TAU_NODE = R_NODE * 0.215e-12
 PP_PER_AMP = 2 * R_NODE * math.tanh(8e-9 / (4 * TAU_NODE))
 
-BASE = dict(fake_th_high=0.736, fake_th_high_fall=0.724, fake_th_low=0.399, fake_th_low_rise=0.409,
+BASE = dict(fake_th_high=0.733, fake_th_high_fall=0.715, fake_th_low=0.399, fake_th_low_rise=0.413,
             fake_kick_high=60e-9, fake_kick_low=30e-9, fake_rload=48e3)
 
 
@@ -32,19 +32,19 @@ def _run(monkeypatch, tmp_path, **changes):
 
 def test_thresholds_hysteresis_and_power(monkeypatch, tmp_path):
     figures = _run(monkeypatch, tmp_path)
-    assert figures["th_high_v"] == pytest.approx(0.736, abs=1.5e-3)
-    assert figures["th_high_fall_v"] == pytest.approx(0.724, abs=1.5e-3)
+    assert figures["th_high_v"] == pytest.approx(0.733, abs=1.5e-3)
+    assert figures["th_high_fall_v"] == pytest.approx(0.715, abs=1.5e-3)
     assert figures["th_low_v"] == pytest.approx(0.399, abs=1.5e-3)
-    assert figures["th_low_rise_v"] == pytest.approx(0.409, abs=1.5e-3)
-    assert figures["hyst_mv"] == pytest.approx(10, abs=2.5)
+    assert figures["th_low_rise_v"] == pytest.approx(0.413, abs=1.5e-3)
+    assert figures["hyst_mv"] == pytest.approx(14, abs=2.5)
     assert figures["power_uw"] == pytest.approx(1.2 ** 2 / 48e3 * 1e6, rel=0.03)
     assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
 
 
 def test_least_hysteresis_and_largest_kick_the_other_way(monkeypatch, tmp_path):
-    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.728, fake_th_low_rise=0.413,
+    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.720, fake_th_low_rise=0.419,
                    fake_kick_high=30e-9, fake_kick_low=60e-9)
-    assert figures["hyst_mv"] == pytest.approx(8, abs=2.5)
+    assert figures["hyst_mv"] == pytest.approx(13, abs=2.5)
     assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
 
 

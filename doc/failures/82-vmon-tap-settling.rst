@@ -14,4 +14,4 @@ The tap switches sat ahead of one 100 kohm and 1 pF filter for each comparator, 
 Fix
 ---
 
-Every tap has its own filter (100 kohm of rppd and 1 pF), always connected, and the transmission gates select after the filters. The vctrl side of each comparator has the same two gates, one always on and one always off, so both gates of a pair sit behind the same switch and 1 pF and take the same kick. The hysteresis step of the ladder is 6 kohm, 15 mV at 1.2 V. At tt the bench reads 10.1 mV, 7.7 to 11.7 mV over the corners at 1.14 and 1.26 V.
+Every tap has its own filter (100 kohm of rppd and 1 pF), always connected, and the transmission gates select after the filters. The vctrl side of each comparator has the same two gates, one always on and one always off, so both gates of a pair sit behind the same switch and 1 pF and take the same kick. The hysteresis step of the ladder is 8 kohm, 20 mV at 1.2 V, of which the comparators' kick takes 5 to 8 mV. At tt the bench reads 13.9 mV, and 11.3 to 13.4 mV at the slow and fast corners.

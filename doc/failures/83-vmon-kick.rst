@@ -14,4 +14,4 @@ The input pairs were 6 um by 1 um, and their common-source nodes swing 0.3 to 0.
 Fix
 ---
 
-The pairs are 2 um by 1 um, 2.8 mV sigma a device for the NMOS pair and 1.6 mV for the PMOS pair, which is what the thresholds' margins at 1.14 and 1.26 V allow. The input resistors are 200 kohm, which also cuts the monitor's load on vctrl to 0.17 pF at 3 MHz. The kick reads 0.25 mV at tt and at most 0.36 mV at the fast corner.
+The input resistors are 200 kohm, which also cuts the monitor's load on vctrl to 0.17 pF at 3 MHz, and the pairs are 4 um by 1 um. The kick reads 0.46 mV at tt and at most 0.66 mV, at the fast corner and 1.26 V.
