@@ -168,6 +168,20 @@ xon_l    vdd vss  fil_inl  vin_l    vdd      vss      vmon_tg
 xoff_l   vdd vss  fil_inl  vin_l    vss      vdd      vmon_tg
 
 * ----------------------------------------------------------------------------
+* Gate capacitors
+* ----------------------------------------------------------------------------
+* Each comparator input gets 0.5 pF after its switches. When the tail turns
+* on, the source node falls by 0.3 to 0.4 V and pulls both gates down
+* through Cgs. On the gate alone that dip recovered through the selecting
+* switch within the decision, so the mismatch of xsel_hh against xsel_hl
+* gave each sample its own offset in each state, and hysteresis from -11 to
+* +19 mV. With the capacitors the dip is set by matched capacitive dividers.
+xc_vinh  vin_h    vss      cap_cmim          w=18.2u  l=18.2u    ; 0.5 pF
+xc_refh  ref_h    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
+xc_vinl  vin_l    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
+xc_refl  ref_l    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
+
+* ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
 xcmp_h   vdd vss  ck_n     vin_h    ref_h    q_h      q_hb     vmon_cmp_n
