@@ -2,7 +2,6 @@
 .include header.spice
 .include cells.spice
 .include circuits/vco.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include stim.spice
 .include vcofit.spice
 
@@ -39,12 +38,9 @@ xpfd     vdd      0        preset   ref      fb       up       upb      dn  dnb 
 xpump    vdd      0        up       upb      dn       dnb      trim0    trim1    preset   i_cp   vctrl   czero   pump
 xlpf     vctrl    czero    0        lpf
 
-* window monitor, its outputs into the control logic's synchronisers
-xvmon    vdd      0        en       ref      vctrl    above    below    vmon
-xsynca   sa       san      ref      above    vdd      vdd      0        sg13g2_dfrbp_1
-xsyncb   sb       sbn      ref      below    vdd      vdd      0        sg13g2_dfrbp_1
-cabove   above    0        10f
-cbelow   below    0        10f
+* The window monitor is left out of this run, whose oscillator and divider
+* are a fit. The whole-PLL transistor runs carry it, and with it this run
+* took 207 s of CPU against 128 s at tt for a kick of under 0.2 mV.
 
 * The VCO core stays on vctrl, disabled, so the node carries its tuning
 * network and varactors. The bias mirrors of the other blocks stay on.

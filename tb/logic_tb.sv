@@ -250,7 +250,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
     int          expected_band, held_band, windows_before;
     logic [7:0]  data;
-    real         step_time, scale, phase, drift_end, gap_us;
+    real         step_time, scale, phase, drift_end, gap_us, near_us;
 
     initial begin
         vco_stop        = 1'b0;
@@ -303,11 +303,13 @@ module logic_tb;
 
         // band held by override just beyond the reach of band 18 at a rail
         end else if (case_name.substr(0, 8) == "near_high" || case_name.substr(0, 7) == "near_low") begin
-            expectation = "band 18, vctrl at a rail, lock never asserted over 160 us";
+            // two beat periods of the slip (80 us at 100 ppm, 32 us at 250 ppm)
+            near_us = case_name.substr(case_name.len() - 3, case_name.len() - 1) == "100" ? 160.0 : 80.0;
+            expectation = $sformatf("band 18, vctrl at a rail, lock never asserted over %.0f us", near_us);
             start();
             write_reg(3'd1, 8'd18);
             write_reg(3'd0, 8'h02);
-            run_us(160.0);
+            run_us(near_us);
             expect_true(band == 18, $sformatf("band %0d, not 18", band));
             expect_true(searching_seen == 0, "search ran");
             expect_true(lock_rises == 0, $sformatf("lock asserted %0d times", lock_rises));
