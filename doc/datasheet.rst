@@ -1033,13 +1033,14 @@ v_preset through r_preset, the preset network's resistance that gives the
 measured settling time.
 
 The window monitor is two comparators sampled on the falling reference
-edge. Each sees vctrl through a first-order lag of vmon_tau (200 ns, the
-cell's input network) and has two thresholds, so that ``above`` rises at
-vmon_high and falls at vmon_high_fall, and ``below`` rises at vmon_low and
-falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
-monitor's deck at their corner and supply and move each threshold inward by
-15 mV, the 3 sigma offset over the mismatch samples of the sign-off run, so
-the model's inside region is the narrowest one the monitor gives.
+edge. Each sees vctrl through a first-order lag of vmon_tau (300 ns, the
+cell's 200 kohm into 1.5 pF) and has two thresholds, so that ``above`` rises
+at vmon_high and falls at vmon_high_fall, and ``below`` rises at vmon_low
+and falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
+monitor's deck at their corner and supply and move the upper thresholds
+down by 14 mV and the lower ones up by 21 mV, the 3 sigma offsets over the
+mismatch samples of the ``vmon`` bench, so the model's inside region is the
+narrowest one the monitor gives.
 
 Assertions count an adjacent band pair overlapping by less than 25 % of its
 step, and vctrl leaving 0.35 to 0.80 V while lock is asserted. The ``blocks``

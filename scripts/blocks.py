@@ -33,9 +33,12 @@ QUARTERS = range(4)
 
 # The model's comparators take the monitor's nominal thresholds at this
 # corner, moved inward by their 3 sigma offset with mismatch (vmon bench,
-# 20 samples at tt), which narrows the inside region as far as it can go.
-VMON_OFFSET = 15e-3
-VMON_TAU    = 100e-9
+# 20 samples at tt, 4.6 and 7.0 mV sigma at worst), which narrows the
+# inside region as far as it can go. The input filter is 200 kohm into
+# 1 pF and the gate's own 0.5 pF.
+VMON_OFFSET_HIGH = 14e-3
+VMON_OFFSET_LOW  = 21e-3
+VMON_TAU         = 300e-9
 
 
 # ----------------------------------------------------------------------------
@@ -62,10 +65,10 @@ def model_values(found, gain, caps, vdd):
 
 def monitor_values(thresholds):
     """The model's comparator entries, thresholds moved inward by the offset."""
-    return dict(vmon_high=thresholds["th_high_v"] - VMON_OFFSET,
-                vmon_high_fall=thresholds["th_high_fall_v"] - VMON_OFFSET,
-                vmon_low=thresholds["th_low_v"] + VMON_OFFSET,
-                vmon_low_rise=thresholds["th_low_rise_v"] + VMON_OFFSET,
+    return dict(vmon_high=thresholds["th_high_v"] - VMON_OFFSET_HIGH,
+                vmon_high_fall=thresholds["th_high_fall_v"] - VMON_OFFSET_HIGH,
+                vmon_low=thresholds["th_low_v"] + VMON_OFFSET_LOW,
+                vmon_low_rise=thresholds["th_low_rise_v"] + VMON_OFFSET_LOW,
                 vmon_tau=VMON_TAU)
 
 

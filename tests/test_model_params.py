@@ -148,11 +148,12 @@ def test_window_ends_refuse_garbled_columns():
 def test_monitor_thresholds_move_inward():
     found = dict(th_high_v=0.740, th_high_fall_v=0.728, th_low_v=0.396, th_low_rise_v=0.408)
     values = blocks.monitor_values(found)
-    offset = blocks.VMON_OFFSET
-    assert values["vmon_high"] == pytest.approx(0.740 - offset)
-    assert values["vmon_high_fall"] == pytest.approx(0.728 - offset)
-    assert values["vmon_low"] == pytest.approx(0.396 + offset)
-    assert values["vmon_low_rise"] == pytest.approx(0.408 + offset)
+    high, low = blocks.VMON_OFFSET_HIGH, blocks.VMON_OFFSET_LOW
+    assert high > 0 and low > 0
+    assert values["vmon_high"] == pytest.approx(0.740 - high)
+    assert values["vmon_high_fall"] == pytest.approx(0.728 - high)
+    assert values["vmon_low"] == pytest.approx(0.396 + low)
+    assert values["vmon_low_rise"] == pytest.approx(0.408 + low)
     assert values["vmon_high"] > values["vmon_high_fall"] > values["vmon_low_rise"] > values["vmon_low"]
     with pytest.raises(KeyError):
         blocks.monitor_values(dict(th_high_v=0.74, th_low_v=0.40))
