@@ -81,6 +81,7 @@ ROWS = [
     dict(title="Phase detector",                     stem="pfd"),
     dict(title="Charge pump",                        stem="pump"),
     dict(title="Loop filter",                        stem="lpf"),
+    dict(title="Window monitor",                     stem="vmon"),
     dict(title="VCO core",                           stem="vco_core"),
     dict(title="Varactors and fixed tank capacitor", stem="vco_core",
          names=("xvar_*", "xcc_*", "xfix")),
