@@ -96,6 +96,14 @@ pump         six 62.5 uA cascoded steering cells (trim), two    0.63 mW
              vctrl and czero only during preset
 lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
+vmon         two StrongARM comparators (NMOS input for the      0.027 mW
+             upper threshold, PMOS for the lower) deciding at
+             the falling reference edge, hold latches, rppd
+             ladder of 480 kohm with taps at 0.608, 0.591,
+             0.347 and 0.330 of vdd, each tap and vctrl behind
+             its own rppd and 1 pF, tap chosen by the held
+             decision for 20 mV of hysteresis, 0.5 pF on each
+             comparator gate
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.80 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror,
              two AC-coupled varactor groups on a tuning node
