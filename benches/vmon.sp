@@ -15,10 +15,9 @@
 .param share_ll = 0.33
 
 * The deck holds two circuits. With kick_run = 0 vctrl is swept through
-* 1 kohm for the thresholds and the power. The control section then sets
-* kick_run = 1 and resets, and vctrl sits on the loop filter behind
-* 10 Mohm at a measured threshold. xdut is common to both, so it keeps its
-* mismatch sample across the reset.
+* 1 kohm for the thresholds and the power. With kick_run = 1 vctrl sits on
+* the loop filter behind 10 Mohm at a tap, for the kick alone, so the
+* mismatch samples, which judge no kick, skip those runs.
 .param kick_run = 0
 .param vkick    = 0.6
 
@@ -121,6 +120,9 @@ cw_b     below    0        10f
 .csparam t_6    = {t_6}
 .csparam t_kick      = {t_kick}
 .csparam t_kick_from = {t_kick_from}
+.csparam kick_run    = {kick_run}
+.csparam v_hh        = {v_hh}
+.csparam v_ll        = {v_ll}
 
 .if (kick_run == 0)
 vramp    ramp_src 0        dc {v_hh - marg} ac 1 pwl(0 {v_hh-marg} {t_1} {v_hh-marg}
@@ -153,103 +155,104 @@ xlpf     vctrl    czero    0        lpf
 
 
 .control
-
-* time constants of the two input filters
-ac lin 1 100k 100k
-let tau_h = -imag(v(xdut.fil_inh)) / real(v(xdut.fil_inh)) / (2*pi*100e3)
-let tau_l = -imag(v(xdut.fil_inl)) / real(v(xdut.fil_inl)) / (2*pi*100e3)
-set tau_h = "$&tau_h"
-set tau_l = "$&tau_l"
-alterparam tau_h = $tau_h
-alterparam tau_l = $tau_l
-reset
-
-* sweeps
-tran 20p $&t_6 0 100p
-
-let vsup = v(vdd)[0]
-let half = vsup / 2
-meas tran t_above_on  when v(above)=$&half rise=1 td=$&t_1
-meas tran t_above_off when v(above)=$&half fall=1 td=$&t_2
-meas tran t_below_on  when v(below)=$&half rise=1 td=$&t_4
-meas tran t_below_off when v(below)=$&half fall=1 td=$&t_5
-
-* Each threshold lies between the filtered input at the last falling clock
-* edge that left the output alone and at the edge that flipped it, so it is
-* read as the mean over the cycle between the two. The mean leaves out the
-* comparator's own kick, which the filtered node carries at 125 MHz. A flip
-* outside its window gives no reading, so its figures are not printed.
-let flip = floor((t_above_on - tfall) / tper) * tper + tfall
-let flip_before = flip - tper
-let in_window = (flip_before >= t_1) & (flip <= t_2)
-meas tran hr_mean avg v(xdut.fil_inh) from=$&flip_before to=$&flip
-let flip = floor((t_above_off - tfall) / tper) * tper + tfall
-let flip_before = flip - tper
-let in_window = in_window & (flip_before >= t_2) & (flip <= t_3 + tper)
-meas tran hf_mean avg v(xdut.fil_inh) from=$&flip_before to=$&flip
-let flip = floor((t_below_on - tfall) / tper) * tper + tfall
-let flip_before = flip - tper
-let in_window = in_window & (flip_before >= t_4 - tper) & (flip <= t_5)
-meas tran lf_mean avg v(xdut.fil_inl) from=$&flip_before to=$&flip
-let flip = floor((t_below_off - tfall) / tper) * tper + tfall
-let flip_before = flip - tper
-let in_window = in_window & (flip_before >= t_5) & (flip <= t_6)
-meas tran lr_mean avg v(xdut.fil_inl) from=$&flip_before to=$&flip
-
-let th_high      = hr_mean
-let th_high_fall = hf_mean
-let th_low       = lf_mean
-let th_low_rise  = lr_mean
-let hyst_high    = (th_high - th_high_fall) * 1e3
-let hyst_low     = (th_low_rise - th_low) * 1e3
-let hyst         = hyst_high
-if hyst_low < hyst_high
-  let hyst       = hyst_low
-end
-
-* power over the whole cycles ahead of the held clock
-let t_power = floor((t_hold - tfall) / tper) * tper + tfall
-meas tran i_mon avg i(vam) from=$&tfall to=$&t_power
-let power = i_mon * vsup * 1e6
-
-* the next runs make a plot of their own, so the figures are kept as text
-set th_high      = "$&th_high"
-set th_high_fall = "$&th_high_fall"
-set th_low       = "$&th_low"
-set th_low_rise  = "$&th_low_rise"
-set hyst         = "$&hyst"
-set power        = "$&power"
-set in_window    = "$&in_window"
-
-* kick, at the upper and then the lower threshold
-alterparam kick_run = 1
-alterparam vkick = $th_high
-reset
-tran 20p $&t_kick 0 100p
-meas tran kick_high pp v(vctrl) from=$&t_kick_from to=$&t_kick
-
-set kick_high = "$&kick_high"
-alterparam vkick = $th_low
-reset
-tran 20p $&t_kick 0 100p
-meas tran kick_low pp v(vctrl) from=$&t_kick_from to=$&t_kick
-
-let kick = $kick_high * 1e3
-if kick_low > $kick_high
-  let kick = kick_low * 1e3
-end
-
-if $in_window
-  echo "th_high_v = $th_high"
-  echo "th_high_fall_v = $th_high_fall"
-  echo "th_low_v = $th_low"
-  echo "th_low_rise_v = $th_low_rise"
-  echo "hyst_mv = $hyst"
+if kick_run = 1
+  * kick at the rising upper and the falling lower tap, where each
+  * comparator is near balance
+  alterparam vkick = $&v_hh
+  reset
+  tran 20p $&t_kick 0 100p
+  meas tran kick_high pp v(vctrl) from=$&t_kick_from to=$&t_kick
+  set kick_high = "$&kick_high"
+  alterparam vkick = $&v_ll
+  reset
+  tran 20p $&t_kick 0 100p
+  meas tran kick_low pp v(vctrl) from=$&t_kick_from to=$&t_kick
+  let kick = $kick_high * 1e3
+  if kick_low > $kick_high
+    let kick = kick_low * 1e3
+  end
+  echo "kick_mv = $&kick"
 else
-  echo "Error: a threshold flip fell outside its window"
+
+  * time constants of the two input filters
+  ac lin 1 100k 100k
+  let tau_h = -imag(v(xdut.fil_inh)) / real(v(xdut.fil_inh)) / (2*pi*100e3)
+  let tau_l = -imag(v(xdut.fil_inl)) / real(v(xdut.fil_inl)) / (2*pi*100e3)
+  set tau_h = "$&tau_h"
+  set tau_l = "$&tau_l"
+  alterparam tau_h = $tau_h
+  alterparam tau_l = $tau_l
+  reset
+
+  * sweeps; 150 ps steps between the clock edges read within 0.1 mV of
+  * 100 ps at tt, slow and fast, where 200 ps upset the lower comparator
+  tran 20p $&t_6 0 150p
+
+  let vsup = v(vdd)[0]
+  let half = vsup / 2
+  meas tran t_above_on  when v(above)=$&half rise=1 td=$&t_1
+  meas tran t_above_off when v(above)=$&half fall=1 td=$&t_2
+  meas tran t_below_on  when v(below)=$&half rise=1 td=$&t_4
+  meas tran t_below_off when v(below)=$&half fall=1 td=$&t_5
+
+  * Each threshold lies between the filtered input at the last falling clock
+  * edge that left the output alone and at the edge that flipped it, so it is
+  * read as the mean over the cycle between the two. The mean leaves out the
+  * comparator's own kick, which the filtered node carries at 125 MHz. A flip
+  * outside its window gives no reading, so its figures are not printed.
+  let flip = floor((t_above_on - tfall) / tper) * tper + tfall
+  let flip_before = flip - tper
+  let in_window = (flip_before >= t_1) & (flip <= t_2)
+  meas tran hr_mean avg v(xdut.fil_inh) from=$&flip_before to=$&flip
+  let flip = floor((t_above_off - tfall) / tper) * tper + tfall
+  let flip_before = flip - tper
+  let in_window = in_window & (flip_before >= t_2) & (flip <= t_3 + tper)
+  meas tran hf_mean avg v(xdut.fil_inh) from=$&flip_before to=$&flip
+  let flip = floor((t_below_on - tfall) / tper) * tper + tfall
+  let flip_before = flip - tper
+  let in_window = in_window & (flip_before >= t_4 - tper) & (flip <= t_5)
+  meas tran lf_mean avg v(xdut.fil_inl) from=$&flip_before to=$&flip
+  let flip = floor((t_below_off - tfall) / tper) * tper + tfall
+  let flip_before = flip - tper
+  let in_window = in_window & (flip_before >= t_5) & (flip <= t_6)
+  meas tran lr_mean avg v(xdut.fil_inl) from=$&flip_before to=$&flip
+
+  let th_high      = hr_mean
+  let th_high_fall = hf_mean
+  let th_low       = lf_mean
+  let th_low_rise  = lr_mean
+  let hyst_high    = (th_high - th_high_fall) * 1e3
+  let hyst_low     = (th_low_rise - th_low) * 1e3
+  let hyst         = hyst_high
+  if hyst_low < hyst_high
+    let hyst       = hyst_low
+  end
+
+  * power over the whole cycles ahead of the held clock
+  let t_power = floor((t_hold - tfall) / tper) * tper + tfall
+  meas tran i_mon avg i(vam) from=$&tfall to=$&t_power
+  let power = i_mon * vsup * 1e6
+
+  * the next runs make a plot of their own, so the figures are kept as text
+  set th_high      = "$&th_high"
+  set th_high_fall = "$&th_high_fall"
+  set th_low       = "$&th_low"
+  set th_low_rise  = "$&th_low_rise"
+  set hyst         = "$&hyst"
+  set power        = "$&power"
+  set in_window    = "$&in_window"
+
+  if $in_window
+    echo "th_high_v = $th_high"
+    echo "th_high_fall_v = $th_high_fall"
+    echo "th_low_v = $th_low"
+    echo "th_low_rise_v = $th_low_rise"
+    echo "hyst_mv = $hyst"
+  else
+    echo "Error: a threshold flip fell outside its window"
+  end
+  echo "power_uw = $power"
 end
-echo "kick_mv = $&kick"
-echo "power_uw = $power"
 .endc
 
 .end

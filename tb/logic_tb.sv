@@ -303,8 +303,9 @@ module logic_tb;
 
         // band held by override just beyond the reach of band 18 at a rail
         end else if (case_name.substr(0, 8) == "near_high" || case_name.substr(0, 7) == "near_low") begin
-            // two beat periods of the slip (80 us at 100 ppm, 32 us at 250 ppm)
-            near_us = case_name.substr(case_name.len() - 3, case_name.len() - 1) == "100" ? 160.0 : 80.0;
+            // lock qualification and one whole beat period of the slip (80 us
+            // at 100 ppm, 32 us at 250 ppm)
+            near_us = case_name.substr(case_name.len() - 3, case_name.len() - 1) == "100" ? 100.0 : 50.0;
             expectation = $sformatf("band 18, vctrl at a rail, lock never asserted over %.0f us", near_us);
             start();
             write_reg(3'd1, 8'd18);

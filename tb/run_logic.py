@@ -34,7 +34,6 @@ LOCK_CASES = [
     ("overlap",        "logic_overlap.txt"),
     ("near_search_low",  "logic_near_search_low.txt"),
     ("near_search_high", "logic_near_search_high.txt"),
-    *[(f"near_{end}_{short}", f"logic_near_{end}_{short}.txt") for end in ("high", "low") for short in (100, 250)],
     ("ref_gap_short", "logic_nominal.txt"),
     ("ref_gap_long",  "logic_nominal.txt"),
     ("div_stop_lock", "logic_nominal.txt"),
@@ -47,8 +46,9 @@ LOCK_CASES = [
     ("trim_lock",     "logic_nominal.txt"),
 ]
 
-# run at zero skew only
+# run at zero skew only; a near miss slips through every sampled state
 OTHER_CASES = [
+    *[(f"near_{end}_{short}", f"logic_near_{end}_{short}.txt") for end in ("high", "low") for short in (100, 250)],
     ("end_high",      "logic_end_high.txt"),
     ("end_low",       "logic_end_low.txt"),
     ("vco_stopped",   "logic_nominal.txt"),

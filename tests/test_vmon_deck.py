@@ -38,13 +38,19 @@ def test_thresholds_hysteresis_and_power(monkeypatch, tmp_path):
     assert figures["th_low_rise_v"] == pytest.approx(0.413, abs=1.5e-3)
     assert figures["hyst_mv"] == pytest.approx(14, abs=2.5)
     assert figures["power_uw"] == pytest.approx(1.2 ** 2 / 48e3 * 1e6, rel=0.03)
+    assert "kick_mv" not in figures
+
+
+def test_kick_alone(monkeypatch, tmp_path):
+    figures = _run(monkeypatch, tmp_path, kick_run=1)
     assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
+    assert "th_high_v" not in figures and "power_uw" not in figures
 
 
 def test_least_hysteresis_and_largest_kick_the_other_way(monkeypatch, tmp_path):
-    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.720, fake_th_low_rise=0.419,
-                   fake_kick_high=30e-9, fake_kick_low=60e-9)
+    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.720, fake_th_low_rise=0.419)
     assert figures["hyst_mv"] == pytest.approx(13, abs=2.5)
+    figures = _run(monkeypatch, tmp_path, kick_run=1, fake_kick_high=30e-9, fake_kick_low=60e-9)
     assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
 
 
