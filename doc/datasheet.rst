@@ -1272,13 +1272,6 @@ are listed in the following table, each with the run that backs it.
      - No fast counter is needed in the reference domain, and the error at
        the preset voltage cannot tell whether a band reaches 4.0 GHz inside
        the window. Logic bench, lock_time row (model) and ``vmon`` bench.
-   * - Lock flag from the phase detector's output
-     - Lock from the sampled phase, vctrl inside the monitor's thresholds
-       and a settling wait, cleared by a watchdog clocked by the feedback
-       when the reference stops
-     - A flag clocked by the reference cannot fall while the reference is
-       stopped, and a near miss with vctrl at a rail passed the phase rule.
-       Logic bench.
    * - Fractional-N option
      - Not built
      - Later work on the same oscillator.
