@@ -120,12 +120,14 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
              loop, four inverters into inv_16 and 20 fF
 ============ ================================================== ===========
 
-The whole PLL draws 10.40 mW in lock at typical (``loop`` bench, transistor
-run, spine driver excluded), 8.22 mW at slow and 13.27 mW at fast. Before
-the VCO's start-up was mended and the pump's servo added it drew 8.92, 6.90
-and 11.41 mW. The
-control logic synthesises to 1190 sg13g2_stdcell cells and 17,873 um2 at the
-typical corner (``make synth-logic``), before placement.
+The whole PLL draws 10.43 mW in lock at typical (``loop`` bench, transistor
+run with the window monitor, spine driver excluded), 8.24 mW at slow and
+13.30 mW at fast. The window monitor draws 23.6 to 31.7 uW (``vmon`` bench,
+1.14 and 1.26 V at every corner). Before the VCO's start-up was mended and
+the pump's servo added the PLL drew 8.92, 6.90 and 11.41 mW. The control
+logic synthesises to 1453 sg13g2_stdcell cells and 21,592 um2 at the
+typical corner (``make synth-logic``), before placement, against 1190 cells
+and 17,873 um2 before the confirmation, the watchdog and the new registers.
 
 4. Frequency plan
 =================
@@ -346,9 +348,10 @@ switches a scratch run read 4 to 5 % less than the corrected bench on an
 earlier pump.
 
 The vctrl node is measured in each ``blocks`` run by an AC run at 3 MHz
-(``vctrl_node`` deck): the pump side holds C2 and 0.21 to 0.27 pF of the
-pump, and the VCO side 0.49 to 0.73 pF behind the 1.42 to 1.77 kohm
-decoupling resistor. The model and the linear loop take these values at the
+(``vctrl_node`` deck): the pump side holds C2, 0.21 to 0.27 pF of the
+pump and 0.10 to 0.16 pF of the window monitor's two input networks, and
+the VCO side 0.49 to 0.73 pF behind the 1.42 to 1.77 kohm decoupling
+resistor. The model and the linear loop take these values at the
 vctrl of each band.
 
 5.2 Bandwidth, margin, lock time and spur
@@ -362,26 +365,38 @@ is given beside it.
 ================================= ============= ============= =============
 Figure                            tt            slow          fast
 ================================= ============= ============= =============
-Bandwidth (MHz), by band          2.22 (13),    2.14 (9),     2.56 (17),
-                                  2.35 (14)     2.22 (10)     2.34 (18)
-Phase margin (deg), least         58.6          57.9          57.8
-Closed-loop -3 dB (MHz), range    3.77 to 3.93  3.66 to 3.75  3.84 to 4.37
-Decoupling pole over bandwidth,   64.6          59.7          64.6
+Bandwidth (MHz), by band          2.19 (13),    2.12 (9),     2.51 (17),
+                                  2.31 (14)     2.19 (10)     2.30 (18)
+Phase margin (deg), least         57.0          56.6          55.8
+Closed-loop -3 dB (MHz), range    3.76 to 3.93  3.64 to 3.74  3.87 to 4.34
+Decoupling pole over bandwidth,   65.5          60.4          65.8
 least
-Lock time, worst of 32 (us)       11.73         12.05         11.50
-Reference spur (dBc)              -89.7         -96.2         -93.1
+Lock time, worst of 32 (us)       9.15          9.51          8.94
+Reference spur (dBc)              -88.7         -99.5         -94.6
 Model assertions fired            0             0             0
 ================================= ============= ============= =============
 
-Before the VCO was mended and the pump given its servo and a shorter
-reset, the same bench in the two-core sign-off run of commit 84c6808 gave spurs of -87.4, -87.4 and -84.8 dBc, bandwidths
-of 2.08 to 2.67 MHz and a least phase margin of 57.4 deg.
+The window monitor's input networks add 0.10 to 0.16 pF to the pump side
+of vctrl, which lowered the bandwidth by 1 to 2 % and the least phase
+margin by 1.3 to 2.0 deg against the two-core sign-off run of commit
+5af3846 (2.14 to 2.56 MHz, 57.8 deg). Its kick at the falling reference
+edge moved the spur by +1.1 dB at tt and -3.3 and -1.6 dB at slow and
+fast. The confirmation, the shorter search windows and the lock rules
+brought the lock time from 11.73, 12.05 and 11.50 us in that run to 9.15,
+9.51 and 8.94 us. Before the VCO was mended and the pump given its servo
+and a shorter reset, the same bench in the two-core sign-off run of commit
+84c6808 gave spurs of -87.4, -87.4 and -84.8 dBc, bandwidths of 2.08 to
+2.67 MHz and a least phase margin of 57.4 deg.
 
 Lock time is the worst of 8 start phases (spread over one divider clock,
 since the divider is reset at release and the CML prescaler is not) and 4
 positions of 4.0 GHz within a band step (the band table shifted by quarter
 steps), from reset release to the offset settled within 10 ps of its final
-value. The spur comes from the vctrl ripple of the PFD, pump and filter at
+value. The window monitor's thresholds are those of the ``vmon`` deck at
+the corner, moved inward by their 3 sigma offsets (section 7). No position
+needed a confirmation step, so the figure is the search and the settling
+alone; the logic bench's cases with one step lock 12.96 us after release
+(section 6.5). The spur comes from the vctrl ripple of the PFD, pump and filter at
 zero net charge (``spur`` deck at the static phase error of that vctrl), read
 at 125 MHz with the largest Kvco of the corner. The decoupling pole is at
 least 50 times the bandwidth at every corner with the 1.6 kohm resistor.
@@ -432,20 +447,26 @@ Settling run: wander over the last   0.290     0.303     0.259
 Settling run: time to stay within    0.40      0.38      0.43
 10 ps of the final offset (us)
 Settling run: vctrl in lock (V)      0.626     0.613     0.499
-Probe against the VCO sweep (MHz)    +0.11     +0.21     -0.62
+Probe against the VCO sweep (MHz)    +0.11     +0.21     -0.61
 Probe, late reading against early    -1.11     -0.88     -1.79
 (MHz)
 Transistor run: count error          0         0         0
 Transistor run: correction sign      +1        +1        +1
-Transistor run: first offset (ps)    -1.06     -0.98     -1.15
-Transistor run: drift of the         9.8       3.2       14.8
+Transistor run: first offset (ps)    -1.46     -1.35     -1.57
+Transistor run: drift of the         10.5      3.9       16.1
 unstepped run, ten cycles (ps)
-Transistor run: kickback ripple at   1.44      0.98      1.65
+Transistor run: kickback ripple at   1.37      0.93      1.57
 the pump's output (mV)
-Transistor run: power (mW)           10.40     8.22      13.27
-Step response peak, mid-cycle (mV)   26.2      22.9      28.6
-Model against transistors (%)        9.7       6.3       9.7
+Transistor run: power (mW)           10.43     8.24      13.30
+Step response peak, mid-cycle (mV)   23.2      20.4      25.2
+Model against transistors (%)        2.6       6.5       6.9
 ==================================== ========= ========= =========
+
+The transistor runs carry the window monitor with its two synchroniser
+loads, and the settling run does not, because its oscillator and divider
+are a fit (its wander is the same as before to the fs). Against the two-core
+sign-off run of commit 5af3846 the monitor moved the drift from 9.8, 3.2
+and 14.8 ps to 10.5, 3.9 and 16.1 ps and the power up by 0.03 mW.
 
 The capacitor-coupled NMOS gates and the varactors settle for tens of ns
 after the tank starts from its small swing, which moves the frequency by
@@ -621,7 +642,7 @@ R1                          the same, for 4kT R1 / abs(R1 + 1/(s C1))^2
 ~~~~~~~~~~~~~
 
 The figures of the ``noise`` bench at each corner are given in the
-following table, from the sign-off run (model from schematic runs with the
+following table, from the two-core sign-off run of commit 5af3846 (model from schematic runs with the
 bank's extracted view). A share is that source's part of the jitter
 variance.
 
@@ -663,6 +684,12 @@ Random jitter, 10 kHz to         0.938     0.815     0.979
 62.5 MHz (ps rms)
 ================================ ========= ========= =========
 
+The window monitor's load on vctrl lowered the loop bandwidth by 1 to
+2 % (section 5.2), and in the sign-off run of section 12 the jitter read
+0.954, 0.824 and 1.003 ps at tt, slow and fast, with the pump's share at
+14.2, 37.1 and 7.5 % and the tail path's at 85.0, 60.9 and 91.8 %. The
+other figures of the table were not read again.
+
 The VCO's tail path dominates at every corner. With the capacitor-coupled
 NMOS gates the oscillator is limited by its tail current rather than by the
 supply, so its pushing by the tail current is 1.5 to 2.5 times that of the
@@ -672,7 +699,7 @@ free-running phase noise at 1 MHz is 5.9 to 11.1 dB worse than the
 DC-coupled core's (-101.9, -108.3 and -99.0 dBc/Hz), and the jitter went
 from 0.492, 0.492 and 0.530 ps to 0.938, 0.815 and 0.979 ps. The figures
 before come from the two-core sign-off run of commit 84c6808, those after
-from the sign-off run of section 12. The shorter
+from the two-core sign-off run of commit 5af3846. The shorter
 reset pulse and the servo brought the pump's share from 49.2, 84.1 and
 23.0 % to 14.7, 37.9 and 7.8 %, and its on time from 4.11, 5.77 and 2.99 %
 of the cycle to 3.28, 4.65 and 2.38 %. At typical the fit of the kicked run
@@ -695,7 +722,7 @@ typical is shown below.
 
 The tail path is estimated twice at every corner, from the tail ISF and
 from its currents into the held tank nodes, as compared in the following
-table (sign-off run). Only the first enters the jitter figure.
+table (the two-core sign-off run of commit 5af3846). Only the first enters the jitter figure.
 
 ==================================== ========= ========= =========
 Tail path                            tt        slow      fast
@@ -743,7 +770,7 @@ and the larger of the two, turned into a mean sensitivity (2 pi times the
 step over the current), replaces the tail ISF's mean wherever it is larger.
 The rest of the tail ISF is kept. The pushing is measured only at dc, so
 above the slow part's corner the budget overstates the tail path's noise.
-The figures are given in the following table (sign-off run).
+The figures are given in the following table (the two-core sign-off run of commit 5af3846).
 
 ==================================== ========= ========= =========
 Pushing by 50 uA into the tail       tt        slow      fast
@@ -783,7 +810,7 @@ The following are left out of the figure or only bounded.
   recovery is taken up by the drift fit rather than by the step. In the
   kicked runs of the bench by hand, a kick's crossing error fell by about
   0.6 a cycle at typical, but by only about 0.75 at slow, where it was
-  still 6 fs at the sixth crossing. The fit residual of the sign-off run is
+  still 6 fs at the sixth crossing. The fit residual in the two-core sign-off run of commit 5af3846 is
   2.1 fs at slow. The rms of the outp ISF is well defined at every
   corner, and its mean is not. With one crossing fewer left out it moves
   by 0.009 of its 0.038 at typical and by 0.020 of its 0.013 at slow. The
@@ -797,7 +824,7 @@ The following are left out of the figure or only bounded.
 ~~~~~~~~~~~~~~~~
 
 The CPU time of the ``noise`` bench at each corner, from the resource use
-of each ngspice run in the two-core sign-off run (section 12), is given in
+of each ngspice run in the two-core sign-off run of commit 5af3846, is given in
 the following table. Only the kicked transient runs at 2.5 ps, and every
 other transient runs at 5 ps or coarser.
 
@@ -825,6 +852,58 @@ start from a priming run (section 12). The close-spaced runs at 0 V and at
 the supply are not run, because no band's 4.0 GHz point is read from them.
 The kicks are not spaced closer, because 8 cycles are already short of the
 recovery at slow (section 5.4.6).
+
+5.5 Window monitor
+------------------
+
+The window monitor ``vmon`` tells the control logic whether vctrl lies
+above or below two thresholds inside the control window. Two StrongARM
+comparators decide at the falling reference edge, half a cycle away from
+the pump's pulses, and hold latches keep each decision until the next one.
+The upper comparator has an NMOS input pair and the lower a PMOS pair, for
+the input common mode near each end of the window at 1.14 V. The
+thresholds come from an rppd ladder from vdd with taps at 0.608, 0.591,
+0.347 and 0.330 of vdd, and each comparator takes the upper or lower tap of
+its pair by its held decision, which gives about 20 mV of hysteresis at the
+ladder. Every tap and vctrl reach the comparators through their own rppd
+and 1 pF (200 kohm on the vctrl side), so the input pairs can be sized for
+offset while their kick stays off vctrl, and a 0.5 pF capacitor on every
+comparator gate holds the gate's dip at the decision to a matched
+capacitive divider.
+
+The window is absolute while the ladder moves with the supply, so the
+thresholds are read at 1.14 and 1.26 V at every corner, and their offset
+over 20 mismatch samples at tt. The figures of the ``vmon`` bench of the
+sign-off run are given in the following table (schematic). A threshold is
+read from the comparator's own filtered input over the cycle before its
+output flips, with vctrl swept at 2.5 mV a cycle within 12 mV of each tap.
+
+================================ ============= ============= =============
+Figure, 1.14 / 1.26 V            tt            slow          fast
+================================ ============= ============= =============
+Upper threshold, vctrl rising    0.691 / 0.763 0.691 / 0.763 0.690 / 0.762
+(V)
+Lower threshold, vctrl falling   0.380 / 0.419 0.379 / 0.418 0.380 / 0.419
+(V)
+Hysteresis, least (mV)           12.0 / 14.2   13.8 / 13.0   12.2 / 14.9
+Kick on vctrl behind 10 Mohm,    0.12 / 0.18   0.09 / 0.11   0.22 / 0.31
+peak to peak (mV)
+Power (uW)                       23.6 / 30.2   23.5 / 30.1   24.9 / 31.7
+================================ ============= ============= =============
+
+Over the 20 samples the upper threshold has a sigma of 4.6 and 4.3 mV at
+1.14 and 1.26 V, and the lower one 6.4 and 7.0 mV. The upper threshold's
+mean plus 3 sigma is 0.772 V at 1.26 V, 28 mV inside the window, and the
+lower threshold's mean less 3 sigma is 0.358 V at 1.14 V, 8 mV inside. The
+least hysteresis of any sample is 8.9 mV. The inside region, from the lower
+rising to the upper falling threshold, is 0.28 V wide at 1.14 V, more than
+the largest band step of vctrl (0.25 V at slow), so a confirmation step
+always lands inside when adjacent bands overlap. Before a capacitor sat on
+each comparator gate, single samples had hysteresis from -11 to +19 mV,
+because each gate's dip at the decision recovered through the tap switch
+in its path, and the two switches of a pair differ from sample to sample.
+At 3 MHz the monitor adds 0.10 to 0.16 pF to the pump side of vctrl
+(``vctrl_node`` deck).
 
 6. Control logic
 ================
@@ -968,7 +1047,9 @@ Address Name       Bits                                             Access   Res
 The ``logic`` bench closes the control logic around the real-number model in
 Icarus. The cases that end in lock run three times, with the logic's
 reference 300 ps behind the model's, aligned with it and 300 ps ahead, so
-that the sampled Johnson state falls on either side of q3's rise. Each case
+that the sampled Johnson state falls on either side of q3's rise. The near
+misses run aligned only, because their phase slips through every sampled
+state. Each case
 prints what it expects and what it saw. The classes of case are given in the
 following table, with the lock time from reset release.
 
@@ -986,8 +1067,8 @@ figures)
 in an overlap, a near miss
 of the search
 Near miss with the         vctrl at a rail, lock never           none
-override, 100 and 250 ppm  asserted over 160 us
-at both ends
+override, 100 and 250 ppm  asserted over one whole slip
+at both ends               (100 and 50 us)
 Reference stopped for      lock cleared within a few q3 cycles,  back 3.46
 about 100 ns and 20 us     reference-lost set, lock back after   after the
                            a new qualification                   return
@@ -1066,22 +1147,28 @@ frequency.
 
 The model's parameters for the chosen band at each corner are given in the
 following table, from the ``blocks`` bench of the sign-off run (schematic
-block runs with the bank's extracted view).
+block runs with the bank's extracted view). The monitor's thresholds are the
+deck's at the corner's supply, moved inward by 14 and 21 mV.
 
 ======================================= ========= ========= =========
 Parameter                               tt        slow      fast
 ======================================= ========= ========= =========
-Band                                    13        8         19
-i_up, i_dn: pump gain near lock (uA)    253.1     207.7     316.6
-t_reset: PFD reset pulse (ps)           324       456       236
+Band                                    14        10        17
+i_up, i_dn: pump gain near lock (uA)    259.6     212.8     320.8
+t_reset: PFD reset pulse (ps)           261       367       190
 r1 (kohm), c1 (pF)                      20.62,    23.13,    18.39,
                                         21.02     23.12     18.92
-c_node: C2 and pump at 3 MHz (pF)       0.438     0.483     0.414
-r_dec (kohm), c_dec (pF)                1.59,     1.76,     1.42,
-                                        0.629     0.580     0.567
+c_node: C2, pump and monitor at 3 MHz   0.611     0.641     0.599
+(pF)
+r_dec (kohm), c_dec (pF)                1.58,     1.76,     1.43,
+                                        0.526     0.531     0.674
 t_div: divider delay (ps)               508       674       391
-t_release: release to first q3 (ns)     7.61      8.26      7.49
-v_preset (V)                            0.574     0.545     0.604
+t_release: release to first q3 (ns)     7.59      8.24      7.50
+v_preset (V)                            0.574     0.544     0.604
+vmon_high, vmon_high_fall (V)           0.713,    0.677,    0.748,
+                                        0.698     0.662     0.733
+vmon_low, vmon_low_rise (V)             0.419,    0.400,    0.440,
+                                        0.432     0.413     0.455
 ======================================= ========= ========= =========
 
 8. Results against the specification
@@ -1100,18 +1187,18 @@ lock_tt, lock (settling run)       10 ps             0.303 ps     met
 lock_window (settling run)         0.35 to 0.80 V    0.499 to     met
                                                      0.626 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              9.7 % (fast) met
-power (tt)                         36 mW             10.40 mW     met (stretch 24 mW met)
+model_agreement                    20 %              6.9 % (fast) met
+power (tt)                         36 mW             10.43 mW     met (stretch 24 mW met)
 cover_low, cover_high (extracted   3.90, 4.10 GHz    3.791,       met
 bank)                                                4.237 GHz
 band_overlap (extracted bank)      25 %              83.4 %       met
-bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.14 to      met (model)
-                                                     2.56 MHz
-phase_margin                       50 deg            57.8 deg     met (model)
-lock_time                          15 us             12.05 us     met (model)
-jitter                             1.5 ps rms        0.979 ps     met (model, estimate;
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.12 to      met (model)
+                                                     2.51 MHz
+phase_margin                       50 deg            55.8 deg     met (model)
+lock_time                          15 us             9.51 us      met (model)
+jitter                             1.5 ps rms        1.003 ps     met (model, estimate;
                                                                   stretch 1.2 ps met)
-reference_spur                     -42 dBc           -89.7 dBc    met
+reference_spur                     -42 dBc           -88.7 dBc    met
 static_phase_error                 40 ps             7.7 ps       met
 static_phase_error_mismatch        40 ps             19.98 ps     met
 logic_bench, logic_reset           0, 0              0, 0         met
@@ -1119,11 +1206,11 @@ flow_setup, flow_hold, flow_route  spec              none         open: flow not
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
 pump_gain (P1)                     0.9               0.916        met
-probe_offset (P2)                  2 MHz             0.62 MHz     met
-lock_drift (P3)                    20 ps             14.8 ps      met
+probe_offset (P2)                  2 MHz             0.61 MHz     met
+lock_drift (P3)                    20 ps             16.1 ps      met
 preset_settle (P5)                 250 ns            186 ns       met
-decoupling_pole (P6)               50                59.7         met
-kickback_ripple (P6)               2 mV              1.65 mV      met
+decoupling_pole (P6)               50                60.4         met
+kickback_ripple (P6)               2 mV              1.57 mV      met
 band_width (extracted bank)        1.6 steps         1.83         met
 vco_swing (extracted bank)         0.5 V             0.733 V      met
 drift_window (extracted bank)      0 mV              68.1 mV      met
@@ -1133,19 +1220,34 @@ divide_ratio                       32 +- 0.01        31.997 to    met
 output_duty                        45 to 55 %        49.6 to      met
                                                      50.4 %
 output_swing                       90 %              100 %        met
+vmon_high (1.14, 1.26 V)           0.80 V            0.763 V      met
+vmon_low (1.14, 1.26 V)            0.35 V            0.379 V      met
+vmon_high_mismatch, mean + 3       0.80 V            0.772 V      met
+sigma of 20 samples
+vmon_low_mismatch, mean - 3        0.35 V            0.358 V      met
+sigma of 20 samples
+vmon_hysteresis, every corner      5 mV              12.0 mV      met
+and supply
+vmon_hysteresis_mismatch, every    5 mV              8.9 mV       met
+sample
+vmon_kick                          1 mV              0.31 mV      met
+vmon_power                         50 uW             31.7 uW      met
 ================================== ================= ============ =========================
 
-The three faults of the sign-off configuration were run by the same sign-off
+The four faults of the sign-off configuration were run by the same sign-off
 run, each on a patched copy: the pump's down-side reference with twice its
 fingers, which the servo follows and which halves the pump current near
 lock, and must fail bandwidth_low; the dummy-branch buffer fed from the
-preset divider, which must fail static_phase_error; and the wrapped phase
-difference taken as unsigned, which must fail the logic bench. Each was
-caught: with the pump current halved bandwidth_low read 1.12 to 1.21 MHz at
-the three corners; with the dummy buffer fed from the preset divider
-static_phase_error read 87.2 to 153.6 ps at all nine corner and vctrl
-points; with the unsigned phase difference the logic bench reported 6
-failures. The faults took 924 s of the run.
+preset divider, which must fail static_phase_error; the wrapped phase
+difference taken as unsigned, which must fail the logic bench; and the
+window monitor's two outputs swapped at the logic's input, which must fail
+the logic bench. Each was caught: with the pump current halved
+bandwidth_low read 1.11 to 1.20 MHz at the three corners; with the dummy
+buffer fed from the preset divider static_phase_error read 87.2 to
+153.6 ps at all nine corner and vctrl points; with the unsigned phase
+difference the logic bench reported 82 failures, and with the swapped
+monitor outputs 38 (the unequal-reach, band-edge, near-search and
+band-step cases). The faults took 646 s of the run's wall time.
 
 The bank's configuration has a fault of its own, a patch to the layout
 script that leaves one unit of bit 4 with its switch and pull-down gates
@@ -1285,7 +1387,7 @@ estimated from its device area (MOS W times L, MIM and resistor bodies) times
 a layout factor for each kind of device, and the coil from an assumed
 footprint. The estimates leave out the wiring between blocks, and the same
 factors give 7,882 um2 for the bank against the 8,968 um2 drawn, so they run
-about 12 % low. The control logic takes 17,873 um2 of standard cells before
+about 12 % low. The control logic takes 21,592 um2 of standard cells before
 placement, and its routed area waits for the flow. The area table is given
 below (``make area``, generated from the circuits and the bank's GDS).
 
@@ -1295,43 +1397,65 @@ below (``make area``, generated from the circuits and the bank's GDS).
 ======================
 
 The figures of this datasheet come from the sign-off run, ``.ci/run`` on a
-clean clone of commit 5af3846 with an empty HOME, pinned to two cores
-(``taskset -c 2,3 bash .ci/run``), which runs ``signoff run`` on
-``signoff/bank.toml`` and then ``signoff/sevtank.toml`` at the tt, slow and
-fast corners with 20 mismatch samples for the static phase error, and the
-faults of both configurations. Its tables are
+clean clone of commit 659db06 with an empty HOME, on the machine's eight
+cores, which runs ``signoff run`` on ``signoff/bank.toml`` and then
+``signoff/sevtank.toml`` at the tt, slow and fast corners with 20 mismatch
+samples for the static phase error and the window monitor, and the faults
+of both configurations. Where a section names another run, its figures come
+from that run. The sign-off run's tables are
 ``build/signoff/bank/spec/table.md`` and
 ``build/signoff/sevtank/spec/table.md``. The bank's configuration ended
 SIGNOFF PASS. The main configuration ended SIGNOFF OPEN. Its spec check passed
-35 of 38 items in 3781 s, and the three that failed (the flow rows) are on
-the pending list. Its three faults were caught, in 924 s. The whole
-``.ci/run`` took 79.2 minutes of wall time on the two cores (ci time
-4752 s), and its processes 146.3 minutes
-of CPU (bash ``times`` of its children, which also holds the tests, the
-synthesis and the layout). The commits after it change only the documents
-and the pending list. The ``pfdcp`` runs at tt, slow and fast with 20
-samples at every corner, the ``loop`` bench at slow and fast, and ``make
-crossings`` ran by hand on the same commit, beside the sign-off run on
-other cores of the machine.
+43 of 46 items in 1198 s of wall time, and the three that failed (the flow
+rows) are on the pending list. Its four faults were caught, in 646 s. The
+whole ``.ci/run`` took 31.8 minutes of wall time (ci time 1907 s), and its
+processes 187.0 minutes of CPU (bash ``times`` of its children, which also
+holds the tests, the synthesis and the layout). The commits after it change
+the documents, the plots, the lock plot's time axis and the pending list.
+The two-core sign-off run of commit 5af3846, which earlier sections name
+for figures that the monitor did not change, took 79.2 minutes of wall time
+pinned to two cores and 146.3 minutes of CPU.
 
 The whole check is budgeted at 180 minutes of one core on two cores, the
 machine kind's nominal size, with no command bench above 20 minutes of one
-core a corner. The CPU time of each command bench a corner, its Python,
-Icarus and ngspice runs together (cpu_bench_s), before (the two-core run of
-commit 84c6808, ngspice runs alone) and after (this run), is given in the
-following table, in minutes of one core.
+core a corner. At 187.0 minutes it is over that budget, which stands in the
+pending list with the cuts made so far. The same run before those cuts
+(commit 0485dd4) took 193.8 minutes. CPU times on this machine move by
+up to 7 % from run to run with nothing else running: the unchanged ``vco``
+bench read 486 s at tt in the one run and 520 s in the other. The CPU time
+of each command bench a corner, its Python, Icarus and ngspice runs
+together (cpu_bench_s), before (the two-core run of commit 5af3846) and
+after (this run), is given in the following table, in minutes of one core.
 
 ============= ====================== ======================
 Bench         Before, tt / slow /    After, tt / slow /
               fast                   fast
 ============= ====================== ======================
-``vco``       11.7 / 7.1 / 7.6       8.0 / 6.1 / 6.7
-``blocks``    4.4 / 4.1 / 4.7        5.1 / 4.9 / 5.2
-``noise``     7.5 / 7.2 / 8.1        7.4 / 7.2 / 7.5
-``loop``      21.2 / 19.6 / 18.4     13.7 / 13.1 / 14.2
-``pfdcp``     22.3 of wall time, 69  26.3 of wall time, 69
-              runs (17 to 40 s each) runs (20 to 28 s each)
+``vco``       8.0 / 6.1 / 6.7        8.7 / 6.9 / 7.6
+``blocks``    5.1 / 4.9 / 5.2        7.0 / 6.6 / 6.6
+``noise``     7.4 / 7.2 / 7.5        7.8 / 7.5 / 7.8
+``loop``      13.7 / 13.1 / 14.2     17.2 / 16.6 / 17.8
+``pfdcp``     26.3 of wall time, 69  28.2 of wall time, 69
+              runs (20 to 28 s each) runs (20 to 36 s each)
+``vmon``      none                   12.5 of wall time, 52
+                                     runs (14 to 18 s a sweep,
+                                     3 s a kick run)
+``logic``     0.2                    2.1 (by hand at tt)
 ============= ====================== ======================
+
+The ``blocks`` bench gained the monitor's deck (15 s), the sweeps of the
+codes next to 4.0 GHz at the window's ends (33 s) and the monitor in its
+spur and node decks. The ``loop`` bench's transistor runs carry the
+monitor and its two synchroniser loads, about 190 devices beside the
+PLL's, which costs 2 to 2.5 minutes a corner at a 5 ps step; its settling
+run does not (it took 207 s at tt with the monitor and 128 s without).
+The logic bench runs 35 lock cases at three skews and 12 other cases. The
+cuts made for the budget were the window-end sweeps of the codes next to
+4.0 GHz only (123 s a corner before), the settling run without the
+monitor, the near-miss cases at zero skew over one beat period (they
+slip through every sampled state, and took 125 s of 227 s before), the
+monitor's kick in runs of its own so that the mismatch samples skip it,
+and 150 ps steps in its sweeps (100 ps before, within 0.1 mV).
 
 The ``loop`` bench now runs its ngspice processes one at a time on two
 cores, and its lead is 16 ns in place of 8 (section 5.3). The ``pfdcp``

@@ -630,7 +630,7 @@ listed in the following table.
        stepped toward the window, with search_fail after two steps.
      - Logic bench cases unequal_tt, unequal_slow and unequal_fast, three
        seeds each at three skews (pass, one confirmation step, lock
-       12.96 us after release); lock_time row (met).
+       12.96 us after release); lock_time row (met, 9.51 us at worst).
    * - W2
      - With 4.0 GHz at a band's edge the kept band held it at the window's
        end (mean vctrl 0.797 or 0.347 V), the window assertion fired and
@@ -655,8 +655,9 @@ listed in the following table.
      - Lock requires vctrl inside the monitor's thresholds and a fixed wait
        after release and after each band step that covers the model's
        slowest settling.
-     - Logic bench cases near_high and near_low at 100 and 250 ppm, 160 us
-       each (pass, no lock rise).
+     - Logic bench cases near_high and near_low at 100 and 250 ppm, over
+       one whole slip of 80 and 32 us after the lock qualification (pass,
+       no lock rise).
    * - W5
      - A slow drift of the bands in lock carried vctrl out of the window
        with lock held and nothing flagged.
@@ -672,7 +673,8 @@ listed in the following table.
      - serious
      - A crossing in lock never clears lock. The comparators have
        hysteresis from two ladder taps each.
-     - Logic bench drift cases and ref_step (pass); vmon_hysteresis row.
+     - Logic bench drift cases and ref_step (pass); vmon_hysteresis and
+       vmon_hysteresis_mismatch rows (met, at least 8.9 mV).
    * - V2
      - A rule that rejected a sampled phase at the one-eighth edge would
        reject lock itself, because in lock the reference samples q[3:0] at
@@ -695,11 +697,14 @@ listed in the following table.
        offset below the window's top, and an input pair small enough for a
        1 mV kick has about 23 mV of 3 sigma offset.
      - serious
-     - Taps at 0.615 and 0.33 of vdd, inputs through a series rppd and a
-       local 1 pF, each threshold's supply spread and 3 sigma offset held
-       inside 0.35 to 0.80 V.
-     - vmon_high, vmon_low, vmon_high_mismatch, vmon_low_mismatch and
-       vmon_kick rows of the ``vmon`` bench.
+     - Rising upper tap at 0.608 and falling lower tap at 0.33 of vdd,
+       inputs through a series rppd of 200 kohm and a local 1 pF, and
+       0.5 pF on each comparator gate, so each threshold's supply spread
+       and 3 sigma offset stay inside 0.35 to 0.80 V.
+     - vmon_high, vmon_low, vmon_high_mismatch, vmon_low_mismatch,
+       vmon_hysteresis_mismatch and vmon_kick rows of the ``vmon`` bench
+       (met: 0.358 to 0.772 V with 3 sigma, least sample hysteresis 8.9 mV,
+       kick 0.31 mV).
 
 A planted case guards the monitor's connection to the logic. The fault
 vmon_swapped swaps ``above`` and ``below`` at the logic's input, and the logic

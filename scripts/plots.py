@@ -63,7 +63,8 @@ def lock_transient(runs, out):
     band.set_ylabel("band", color="tab:orange")
     model_v.set_ylabel("vctrl (V)")
     model_v.set_title("Model from reset release, worst case at typical", fontsize=8)
-    after = time > 10.0
+    # the loop is released 992 reference cycles (7.94 us) after reset release
+    after = time > 7.9
     model_offset.plot(time[after], model[after, 1] * 1e12, lw=0.8, marker=".", ms=2)
     model_offset.set_ylim(-150, 150)
     model_offset.set_ylabel("fb - ref (ps)")

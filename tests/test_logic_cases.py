@@ -60,11 +60,11 @@ def test_every_table_has_the_monitor_entries():
     for name, text in cases.tables().items():
         values, _, _ = parse(text)
         vdd = values["vdd"]
-        assert values["vmon_high"] == pytest.approx(0.615 * vdd, abs=1e-3), name
-        assert values["vmon_high_fall"] == pytest.approx(0.605 * vdd, abs=1e-3), name
+        assert values["vmon_high"] == pytest.approx(0.608 * vdd, abs=1e-3), name
+        assert values["vmon_high_fall"] == pytest.approx(0.5913 * vdd, abs=1e-3), name
         assert values["vmon_low"] == pytest.approx(0.33 * vdd, abs=1e-3), name
-        assert values["vmon_low_rise"] == pytest.approx(0.34 * vdd, abs=1e-3), name
-        assert values["vmon_tau"] == 100e-9, name
+        assert values["vmon_low_rise"] == pytest.approx(0.3467 * vdd, abs=1e-3), name
+        assert values["vmon_tau"] == 300e-9, name
 
 
 # ----------------------------------------------------------------------------

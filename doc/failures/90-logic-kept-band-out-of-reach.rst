@@ -14,4 +14,4 @@ The error at one voltage says nothing about how far a band reaches in the direct
 Fix
 ---
 
-A window monitor reports vctrl above or below its thresholds (0.615 and 0.33 of vdd). After the settling wait the logic steps the band one code toward the window in closed loop and waits again, and it raises search_fail after two steps without vctrl inside or at an end of the bank. Lock is not asserted while vctrl lies outside the thresholds. Every table of this kind in the logic bench now locks in the neighbour within 12.96 us of reset release.
+A window monitor reports vctrl above or below its thresholds (taps at 0.608 and 0.33 of vdd). After the settling wait the logic steps the band one code toward the window in closed loop and waits again, and it raises search_fail after two steps without vctrl inside or at an end of the bank. Lock is not asserted while vctrl lies outside the thresholds. Every table of this kind in the logic bench now locks in the neighbour within 12.96 us of reset release.

@@ -14,4 +14,4 @@ The slow slip of the phase brought it into the one-eighth window for a while in 
 Fix
 ---
 
-Lock requires vctrl inside the monitor thresholds as well as the phase conditions, and it waits a fixed time after the release (200 cycles) and after each band step (424 cycles) that covers the model's slowest settling to 10 ps. The near-miss cases at both rails run 160 us without a lock rise.
+Lock requires vctrl inside the monitor thresholds as well as the phase conditions, and it waits a fixed time after the release (200 cycles) and after each band step (424 cycles) that covers the model's slowest settling to 10 ps. The near-miss cases at both rails run over one whole slip (100 us at 100 ppm, 50 us at 250 ppm) without a lock rise.

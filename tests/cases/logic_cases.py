@@ -35,11 +35,11 @@ LOOP = [
     ("c_dec",     "0.5e-12"),
     ("t_div",     "200e-12"),
     ("t_release", "8.1e-9"),
-    ("vmon_high",      "0.738"),
-    ("vmon_high_fall", "0.726"),
+    ("vmon_high",      "0.7296"),
+    ("vmon_high_fall", "0.70956"),
     ("vmon_low",       "0.396"),
-    ("vmon_low_rise",  "0.408"),
-    ("vmon_tau",       "100e-9"),
+    ("vmon_low_rise",  "0.41604"),
+    ("vmon_tau",       "300e-9"),
 ]
 
 
@@ -120,9 +120,10 @@ CORNERS = {
                1.003091, 1.004040, 1.007997]),
 }
 
-# monitor thresholds as fractions of vdd, and the comparator lag
-VMON_FRACTIONS = [("vmon_high", 0.615), ("vmon_high_fall", 0.605), ("vmon_low", 0.33), ("vmon_low_rise", 0.34)]
-VMON_TAU       = "100e-9"
+# monitor thresholds as fractions of vdd (the ladder's taps), and the
+# comparator lag (200 kohm into 1.5 pF)
+VMON_FRACTIONS = [("vmon_high", 0.608), ("vmon_high_fall", 0.5913), ("vmon_low", 0.33), ("vmon_low_rise", 0.3467)]
+VMON_TAU       = "300e-9"
 
 
 def corner_grid(corner):

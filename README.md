@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run` on both configurations through `.ci/run` on a clean clone of commit 5af3846, pinned to two cores). The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run` on both configurations through `.ci/run` on a clean clone of commit 659db06, on the machine's eight cores); the VCO, pump and settling rows read the same as in the two-core run of commit 5af3846 before it. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
@@ -26,37 +26,42 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Band coverage, low end | at most 3.90 GHz | 3.791 GHz (fast) | `vco` bench, extracted bank | met |
 | Band coverage, high end | at least 4.10 GHz | 4.237 GHz (slow) | `vco` bench, extracted bank | met |
 | Least band overlap | at least 25 % | 83.4 % (slow) | `vco` bench, extracted bank | met |
-| Bandwidth | 1.5 to 3.0 MHz | 2.14 (slow) to 2.56 MHz (fast) | `blocks` bench, model | met |
-| Phase margin | at least 50 deg | 57.8 deg (fast) | `blocks` bench, model | met |
-| Lock time, band search included | at most 15 us | 12.05 us (slow) | `blocks` bench, model | met |
-| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.979 ps (fast) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
-| Reference spur | at most -42 dBc | -89.7 dBc (tt) | `blocks` bench, schematic with Kvco | met |
+| Bandwidth | 1.5 to 3.0 MHz | 2.12 (slow) to 2.51 MHz (fast) | `blocks` bench, model | met |
+| Phase margin | at least 50 deg | 55.8 deg (fast) | `blocks` bench, model | met |
+| Lock time, band search included | at most 15 us | 9.51 us (slow) | `blocks` bench, model | met |
+| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 1.003 ps (fast) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
+| Reference spur | at most -42 dBc | -88.7 dBc (tt) | `blocks` bench, schematic with Kvco | met |
 | Static phase error | at most 40 ps | 7.7 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples | at most 40 ps | 19.98 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
 | Lock, wander over the last 8 cycles | at most 10 ps | 0.303 ps (slow) | `loop` settling run, schematic | met |
 | Control voltage in lock | 0.35 to 0.80 V | 0.499 to 0.626 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 9.7 % (fast) | `loop` bench, model and schematic | met |
-| Power in lock, typical | at most 36 mW | 10.40 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
+| Model against transistors | at most 20 % | 6.9 % (fast) | `loop` bench, model and schematic | met |
+| Power in lock, typical | at most 36 mW | 10.43 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, RTL and model | met |
 | Flow slack and routing | | | control logic through OpenROAD | not run yet |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
 | Pump gain near lock over static current (project) | at least 0.9 | 0.916 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
-| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.62 MHz (fast) | `loop` probe, schematic | met |
-| Drift of the unstepped transistor run (project) | at most 20 ps | 14.8 ps (fast) | `loop` transistor run, schematic | met |
+| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.61 MHz (fast) | `loop` probe, schematic | met |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 16.1 ps (fast) | `loop` transistor run, schematic | met |
 | Preset settling (project) | at most 250 ns | 186 ns (slow) | `blocks` bench, schematic | met |
-| Decoupling pole over bandwidth (project) | at least 50 | 59.7 (slow) | `blocks` bench, schematic and model | met |
-| Kickback ripple at the pump's output (project) | at most 2 mV | 1.65 mV (fast) | `loop` transistor run, schematic | met |
+| Decoupling pole over bandwidth (project) | at least 50 | 60.4 (slow) | `blocks` bench, schematic and model | met |
+| Kickback ripple at the pump's output (project) | at most 2 mV | 1.57 mV (fast) | `loop` transistor run, schematic | met |
 | Least band width (project) | at least 1.6 steps | 1.83 (slow) | `vco` bench, extracted bank | met |
 | Least VCO swing over all codes (project) | at least 0.5 V | 0.733 V (slow) | `vco` bench, extracted bank | met |
 | Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 68.1 mV (slow) | `vco` bench, extracted bank | met |
+| Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.379 to 0.763 V (slow) | `vmon` bench, schematic | met |
+| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.358 to 0.772 V (tt) | `vmon` bench, schematic | met |
+| Monitor hysteresis, every sample (project) | at least 5 mV | 8.9 mV (tt, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor kick on vctrl (project) | at most 1 mV | 0.31 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor power (project) | at most 50 uW | 31.7 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
 
 The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
 Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo. At ss devices, 1.14 V and -40 C two pump decks and the `blocks` bench find no operating point or time step, which is listed as pending (datasheet, corner crossings).
 
-The whole check took 79.2 minutes of wall time and 146.3 minutes of CPU in `.ci/run` pinned to two cores. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+The whole check took 31.8 minutes of wall time on eight cores and 187.0 minutes of CPU, over its budget of 180 minutes of one core, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
