@@ -1411,7 +1411,11 @@ rows) are on the pending list. Its four faults were caught, in 646 s. The
 whole ``.ci/run`` took 31.8 minutes of wall time (ci time 1907 s), and its
 processes 187.0 minutes of CPU (bash ``times`` of its children, which also
 holds the tests, the synthesis and the layout). The commits after it change
-the documents, the plots, the lock plot's time axis and the pending list.
+the documents, the plots, the lock plot's time axis, the pending list and
+the logic bench's case tables, whose thresholds now sit at the monitor's
+ladder taps (0.608, 0.591, 0.347 and 0.330 of vdd, where they were 0.615,
+0.605, 0.34 and 0.33); the logic bench's figures of section 6.5 are from
+a run by hand on the final tables, and every case passed there.
 The two-core sign-off run of commit 5af3846, which earlier sections name
 for figures that the monitor did not change, took 79.2 minutes of wall time
 pinned to two cores and 146.3 minutes of CPU.
