@@ -1450,8 +1450,8 @@ Bench         Before, tt / slow /    After, tt / slow /
 The ``blocks`` bench gained the monitor's deck (15 s), the sweeps of the
 codes next to 4.0 GHz at the window's ends (33 s) and the monitor in its
 spur and node decks. The ``loop`` bench's transistor runs carry the
-monitor and its two synchroniser loads, about 190 devices beside the
-PLL's, which costs 2 to 2.5 minutes a corner at a 5 ps step; its settling
+monitor and its two synchroniser loads, 155 transistors (87 and 68)
+beside the PLL's, which costs 2 to 2.5 minutes a corner at a 5 ps step; its settling
 run does not (it took 207 s at tt with the monitor and 128 s without).
 The logic bench runs 35 lock cases at three skews and 12 other cases. The
 cuts made for the budget were the window-end sweeps of the codes next to
