@@ -15,7 +15,9 @@ binary-weighted switched capacitor bank. Two CML dividers, a CML-to-CMOS
 converter and a TSPC Johnson counter divide the tank by 32, and a CML buffer
 with an inverter chain drives the clock spine. A control block clocked by the
 reference presets the filter, finds the band by counting the divider's phase
-against the reference, releases the loop and reports lock.
+against the reference, releases the loop, confirms the band with a window
+monitor on vctrl and reports lock, and a watchdog clocked by the feedback
+clears lock when the reference stops.
 
 Every figure below names its run and whether it comes from the schematic, the
 model or an extracted layout. The capacitor bank is drawn, and every bench
