@@ -180,6 +180,10 @@ else
   let tau_l = -imag(v(xdut.fil_inl)) / real(v(xdut.fil_inl)) / (2*pi*100e3)
   set tau_h = "$&tau_h"
   set tau_l = "$&tau_l"
+  let tau_h_ns = tau_h * 1e9
+  let tau_l_ns = tau_l * 1e9
+  set tau_h_ns = "$&tau_h_ns"
+  set tau_l_ns = "$&tau_l_ns"
   alterparam tau_h = $tau_h
   alterparam tau_l = $tau_l
   reset
@@ -252,6 +256,8 @@ else
     echo "Error: a threshold flip fell outside its window"
   end
   echo "power_uw = $power"
+  echo "tau_high_ns = $tau_h_ns"
+  echo "tau_low_ns = $tau_l_ns"
 end
 .endc
 

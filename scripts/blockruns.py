@@ -72,8 +72,8 @@ def node_caps(folder, code, vctrl, tag=""):
 
 
 def monitor(folder):
-    """Thresholds of the window monitor at this corner's supply, for the model."""
-    names = ("th_high_v", "th_high_fall_v", "th_low_v", "th_low_rise_v")
+    """Thresholds and input time constants of the window monitor at this corner's supply, for the model."""
+    names = ("th_high_v", "th_high_fall_v", "th_low_v", "th_low_rise_v", "tau_high_ns", "tau_low_ns")
     found = _figures(simulate("vmon", folder / "vmon"), "vmon", names)
     for name, value in found.items():
         report(f"vmon_{name}", value)

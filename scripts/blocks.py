@@ -33,12 +33,11 @@ QUARTERS = range(4)
 
 # The model's comparators take the monitor's nominal thresholds at this
 # corner, moved inward by their 3 sigma offset with mismatch (vmon bench,
-# 20 samples at tt, 4.6 and 7.0 mV sigma at worst), which narrows the
-# inside region as far as it can go. The input filter is 200 kohm into
-# 1 pF and the gate's own 0.5 pF.
+# 20 samples at tt in the sign-off run of 659db06, 4.6 and 7.0 mV sigma at
+# worst), which narrows the inside region as far as it can go. Mismatch
+# samples run only in sign-off, so the offsets are carried here.
 VMON_OFFSET_HIGH = 14e-3
 VMON_OFFSET_LOW  = 21e-3
-VMON_TAU         = 300e-9
 
 
 # ----------------------------------------------------------------------------
@@ -64,12 +63,12 @@ def model_values(found, gain, caps, vdd):
 
 
 def monitor_values(thresholds):
-    """The model's comparator entries, thresholds moved inward by the offset."""
+    """The model's comparator entries: thresholds moved inward by the offset, and the slower input lag."""
     return dict(vmon_high=thresholds["th_high_v"] - VMON_OFFSET_HIGH,
                 vmon_high_fall=thresholds["th_high_fall_v"] - VMON_OFFSET_HIGH,
                 vmon_low=thresholds["th_low_v"] + VMON_OFFSET_LOW,
                 vmon_low_rise=thresholds["th_low_rise_v"] + VMON_OFFSET_LOW,
-                vmon_tau=VMON_TAU)
+                vmon_tau=max(thresholds["tau_high_ns"], thresholds["tau_low_ns"]) * 1e-9)
 
 
 def linear(values, kvco):

@@ -146,8 +146,12 @@ def test_window_ends_refuse_garbled_columns():
 
 
 def test_monitor_thresholds_move_inward():
-    found = dict(th_high_v=0.740, th_high_fall_v=0.728, th_low_v=0.396, th_low_rise_v=0.408)
+    found = dict(th_high_v=0.740, th_high_fall_v=0.728, th_low_v=0.396, th_low_rise_v=0.408,
+                 tau_high_ns=310.0, tau_low_ns=290.0)
     values = blocks.monitor_values(found)
+    assert values["vmon_tau"] == pytest.approx(310e-9)
+    assert blocks.monitor_values({**found, "tau_high_ns": 290.0, "tau_low_ns": 310.0})["vmon_tau"] == \
+        pytest.approx(310e-9)
     high, low = blocks.VMON_OFFSET_HIGH, blocks.VMON_OFFSET_LOW
     assert high > 0 and low > 0
     assert values["vmon_high"] == pytest.approx(0.740 - high)
@@ -157,3 +161,5 @@ def test_monitor_thresholds_move_inward():
     assert values["vmon_high"] > values["vmon_high_fall"] > values["vmon_low_rise"] > values["vmon_low"]
     with pytest.raises(KeyError):
         blocks.monitor_values(dict(th_high_v=0.74, th_low_v=0.40))
+    with pytest.raises(KeyError):
+        blocks.monitor_values({name: value for name, value in found.items() if name != "tau_low_ns"})

@@ -12,14 +12,14 @@ FAKE = spicerun.ROOT / "tests" / "cases" / "vmon_fake.spice"
 DECK = spicerun.ROOT / "benches" / "vmon.sp"
 INCLUDES = (".include header.spice", ".include cells.spice")
 
-# vctrl at the loop filter, 125 MHz: R1 (20.6 kohm) beside the two 200 kohm
+# vctrl at the loop filter, 125 MHz: R1 (20.6 kohm) beside the 200 and 300 kohm
 # inputs, on C2 and its wire (0.215 pF); peak to peak of a square current
-R_NODE = 1 / (1 / 20.6e3 + 2 / 200e3)
+R_NODE = 1 / (1 / 20.6e3 + 1 / 200e3 + 1 / 300e3)
 TAU_NODE = R_NODE * 0.215e-12
 PP_PER_AMP = 2 * R_NODE * math.tanh(8e-9 / (4 * TAU_NODE))
 
 BASE = dict(fake_th_high=0.733, fake_th_high_fall=0.715, fake_th_low=0.399, fake_th_low_rise=0.413,
-            fake_kick_high=60e-9, fake_kick_low=30e-9, fake_rload=48e3)
+            fake_kick_high=60e-9, fake_kick_low=30e-9, fake_rload=48e3, fake_r_high=200e3, fake_r_low=300e3)
 
 
 def _run(monkeypatch, tmp_path, **changes):
@@ -38,6 +38,8 @@ def test_thresholds_hysteresis_and_power(monkeypatch, tmp_path):
     assert figures["th_low_rise_v"] == pytest.approx(0.413, abs=1.5e-3)
     assert figures["hyst_mv"] == pytest.approx(14, abs=2.5)
     assert figures["power_uw"] == pytest.approx(1.2 ** 2 / 48e3 * 1e6, rel=0.03)
+    assert figures["tau_high_ns"] == pytest.approx(200, rel=0.01)
+    assert figures["tau_low_ns"] == pytest.approx(300, rel=0.01)
     assert "kick_mv" not in figures
 
 

@@ -29,9 +29,9 @@ cqb      qb       vss      10f
 * ----------------------------------------------------------------------------
 * Input filters and load
 * ----------------------------------------------------------------------------
-rf_inh   vctrl    fil_inh  200k
+rf_inh   vctrl    fil_inh  {fake_r_high}
 cf_inh   fil_inh  vss      1p
-rf_inl   vctrl    fil_inl  200k
+rf_inl   vctrl    fil_inl  {fake_r_low}
 cf_inl   fil_inl  vss      1p
 rload    vdd      vss      {fake_rload}
 
