@@ -900,12 +900,16 @@ lower threshold's mean less 3 sigma is 0.358 V at 1.14 V, 8 mV inside. The
 least hysteresis of any sample is 8.9 mV. The inside region, from the lower
 rising to the upper falling threshold, is 0.28 V wide at 1.14 V, more than
 the largest band step of vctrl (0.25 V at slow), so a confirmation step
-always lands inside when adjacent bands overlap. Before a capacitor sat on
-each comparator gate, single samples had hysteresis from -11 to +19 mV,
+always lands inside when adjacent bands overlap (the band step is the
+0.45 V window over the least band width of 1.83 steps, ``vco`` bench).
+Before a capacitor sat on each comparator gate, single samples had
+hysteresis from -11 to +19 mV (``signoff sim`` of the ``vmon`` bench with
+20 samples at tt on that design),
 because each gate's dip at the decision recovered through the tap switch
 in its path, and the two switches of a pair differ from sample to sample.
 At 3 MHz the monitor adds 0.10 to 0.16 pF to the pump side of vctrl
-(``vctrl_node`` deck).
+(``vctrl_node`` deck in the ``blocks`` bench, the sign-off run against the
+two-core run of commit 5af3846).
 
 6. Control logic
 ================
@@ -1124,8 +1128,10 @@ v_preset through r_preset, the preset network's resistance that gives the
 measured settling time.
 
 The window monitor is two comparators sampled on the falling reference
-edge. Each sees vctrl through a first-order lag of vmon_tau (300 ns, the
-cell's 200 kohm into 1.5 pF) and has two thresholds, so that ``above`` rises
+edge. Each sees vctrl through a first-order lag of vmon_tau, the slower of
+the two input time constants that the monitor's deck reads from an AC run
+at the corner (307, 378 and 247 ns at tt, slow and fast by hand; 200 kohm
+into the filter's 1 pF and the gate's 0.5 pF), and has two thresholds, so that ``above`` rises
 at vmon_high and falls at vmon_high_fall, and ``below`` rises at vmon_low
 and falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
 monitor's deck at their corner and supply and move the upper thresholds
@@ -1454,14 +1460,16 @@ codes next to 4.0 GHz at the window's ends (33 s) and the monitor in its
 spur and node decks. The ``loop`` bench's transistor runs carry the
 monitor and its two synchroniser loads, 155 transistors (87 and 68)
 beside the PLL's, which costs 2 to 2.5 minutes a corner at a 5 ps step; its settling
-run does not (it took 207 s at tt with the monitor and 128 s without).
+run does not (by hand at tt, the settling deck took 207 s of CPU with the
+monitor and 128 s without).
 The logic bench runs 35 lock cases at three skews and 12 other cases. The
 cuts made for the budget were the window-end sweeps of the codes next to
 4.0 GHz only (123 s a corner before), the settling run without the
 monitor, the near-miss cases at zero skew over one beat period (they
 slip through every sampled state, and took 125 s of 227 s before), the
 monitor's kick in runs of its own so that the mismatch samples skip it,
-and 150 ps steps in its sweeps (100 ps before, within 0.1 mV).
+and 150 ps steps in its sweeps (100 ps before; by hand at tt, slow and
+fast the thresholds moved by under 0.1 mV).
 
 The ``loop`` bench now runs its ngspice processes one at a time on two
 cores, and its lead is 16 ns in place of 8 (section 5.3). The ``pfdcp``
