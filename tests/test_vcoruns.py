@@ -175,6 +175,40 @@ def test_primed_runs_start_every_voltage_from_one_priming_run(monkeypatch, tmp_p
     assert all(call[1:] == (12, 3, vcoruns.SETTLED_LEAD, {"xcore.gate_t": 0.62}, False) for call in calls[1:])
 
 
+def fake_end_sweeps(monkeypatch, calls):
+    def fake_sweep(folder, vctrl, first, count, temp=None, kind="sweep", *rest):
+        calls.append((vctrl, first, count, kind))
+        return vcoruns.Sweep([4.0e9 + vctrl * 1e9 - code * 2e7 for code in range(first, first + count)],
+                             [vctrl] * count, 1e-3, 0.8, None)
+    monkeypatch.setattr(vcoruns, "sweep", fake_sweep)
+
+
+def test_window_ends_keep_each_voltage_and_code(monkeypatch, tmp_path):
+    calls = []
+    fake_end_sweeps(monkeypatch, calls)
+    ends = vcoruns.window_ends(tmp_path, [14, 13])
+    assert sorted(calls) == [(0.35, 11, 6, "ends"), (0.80, 11, 6, "ends")]
+    assert sorted(ends) == [0.35, 0.80]
+    assert list(ends[0.35]) == [11, 12, 13, 14, 15, 16]
+    assert ends[0.35][13] == pytest.approx(4.0e9 + 0.35e9 - 13 * 2e7)
+    assert ends[0.80][16] == pytest.approx(4.0e9 + 0.80e9 - 16 * 2e7)
+
+
+@pytest.mark.parametrize("codes, first, last", [([0, 1], 0, 3), ([30, 31], 28, 31)])
+def test_window_ends_stop_at_the_ends_of_the_bank(monkeypatch, tmp_path, codes, first, last):
+    calls = []
+    fake_end_sweeps(monkeypatch, calls)
+    ends = vcoruns.window_ends(tmp_path, codes)
+    assert list(ends[0.80]) == list(range(first, last + 1))
+    assert all(call[1] == first and call[2] == last - first + 1 for call in calls)
+
+
+def test_window_ends_need_a_code(monkeypatch, tmp_path):
+    fake_end_sweeps(monkeypatch, [])
+    with pytest.raises(ValueError):
+        vcoruns.window_ends(tmp_path, [])
+
+
 # -- Start-up margin ----------------------------------------------------------
 
 OPERATING_LOG = ("itail_ma = 3.5\nvds_tail = 0.21\nvdss_tail = 0.20\nvcm = 0.61\nvb_n = 0.83\n"
