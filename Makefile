@@ -8,7 +8,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples clean
+.PHONY: all test unit synth-logic logic flow layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples clean
 
 all: characterise
 
@@ -26,6 +26,10 @@ synth-logic:
 logic:
 	$(PYTHON) tb/run_logic.py --dir build/logic
 
+# the control logic through the kit's OpenROAD flow, slow and fast corners
+flow:
+	$(PYTHON) flow/run.py --dir build/flow
+
 # drawn capacitor bank: the GDS, then its extraction, which refuses a layout
 # that does not match the schematic
 layout-gds:
@@ -42,9 +46,10 @@ layout: layout-gds
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/bank.gds doc/plots/bank_layout.png
 
-# area table of the datasheet, from the circuits and the drawn bank
-area: layout
-	$(PYTHON) scripts/area.py > doc/area_table.rst
+# area table of the datasheet, from the circuits, the drawn bank and the
+# routed logic
+area: layout flow
+	$(PYTHON) scripts/area.py --flow build/flow/orfs > doc/area_table.rst
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -111,6 +111,16 @@ def test_table_of_present_circuits():
     assert "not routed yet" in text
 
 
+def test_routed_logic_row():
+    flow = dict(routed_area_um2=32383.0, die_area_um2=94543.95, routed_cells=2499, utilisation_pct=44.0)
+    paths = sorted((ROOT / "circuits").glob("*.spice"))
+    text = area.render(area.rows(area.read_files(paths), 8968.32), "given", flow)
+    row = text.split("   * - Control logic\n")[1].split("   * -")[0].splitlines()
+    assert row == ["     - 1", "     -", "     -", "     -", "     - 32,383.0", "     - 94,544",
+                   "     - routed, 2,499 cells at 44 % of the core"]
+    assert "the flow's reports" in text.splitlines()[0]
+
+
 # ----------------------------------------------------------------------------
 # Coil and bank layout
 # ----------------------------------------------------------------------------
