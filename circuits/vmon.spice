@@ -44,6 +44,14 @@ xra_n    q        rst      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of
 xrb_n    q        qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
 xra_p    ra_mid   rst      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsa_p
 xrb_p    q        qb       ra_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsb_p
+
+* wire loads
+cw_outp  outp     vss      1f                                          ; wire estimate, 6 um
+cw_outn  outn     vss      1f                                          ; wire estimate, 6 um
+cw_set   set    vss      1f                                          ; wire estimate, 6 um
+cw_rst   rst    vss      1f                                          ; wire estimate, 6 um
+cw_q     q        vss      2f                                          ; wire estimate, 12 um to two switches and the output
+cw_qb    qb       vss      2f                                          ; wire estimate, 12 um to two switches
 .ends vmon_cmp_n
 
 * ----------------------------------------------------------------------------
@@ -83,6 +91,14 @@ xra_p    qb       rstb     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of
 xrb_p    qb       q        vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsb_p
 xra_n    ra_mid   rstb     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
 xrb_n    qb       q        ra_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
+
+* wire loads
+cw_outp  outp     vss      1f                                          ; wire estimate, 6 um
+cw_outn  outn     vss      1f                                          ; wire estimate, 6 um
+cw_set   setb    vss      1f                                          ; wire estimate, 6 um
+cw_rst   rstb    vss      1f                                          ; wire estimate, 6 um
+cw_q     q        vss      2f                                          ; wire estimate, 12 um to two switches and the output
+cw_qb    qb       vss      2f                                          ; wire estimate, 12 um to two switches
 .ends vmon_cmp_p
 
 * ----------------------------------------------------------------------------
@@ -202,4 +218,11 @@ xbl_na   below_b  q_l      bl_mid   vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of
 xbl_nb   bl_mid   en       vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of xah_nb
 xbo_p    below    below_b  vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; twin of xao_p
 xbo_n    below    below_b  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; twin of xao_n
+
+* wire loads
+cw_ckn   ck_n     vss      3f                                          ; wire estimate, 20 um to the upper comparator
+cw_ckp   ck_p     vss      3f                                          ; wire estimate, 20 um to the lower comparator
+cw_enb   enb      vss      1f                                          ; wire estimate, 6 um
+cw_ahb   above_b  vss      1f                                          ; wire estimate, 6 um
+cw_blb   below_b  vss      1f                                          ; wire estimate, 6 um
 .ends vmon

@@ -98,7 +98,7 @@ pump         six 62.5 uA cascoded steering cells (trim), two    0.63 mW
              vctrl and czero only during preset
 lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
-vmon         two StrongARM comparators (NMOS input for the      0.027 mW
+vmon         two StrongARM comparators (NMOS input for the      0.029 mW
              upper threshold, PMOS for the lower) deciding at
              the falling reference edge, hold latches, rppd
              ladder of 480 kohm with taps at 0.608, 0.591,
@@ -124,8 +124,15 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
 
 The whole PLL draws 10.43 mW in lock at typical (``loop`` bench, transistor
 run with the window monitor, spine driver excluded), 8.24 mW at slow and
-13.30 mW at fast. The window monitor draws 23.6 to 31.7 uW (``vmon`` bench,
-1.14 and 1.26 V at every corner). Before the VCO's start-up was mended and
+13.30 mW at fast. The window monitor draws 25.2 to 33.9 uW (``vmon`` bench,
+1.14 and 1.26 V at every corner, with its wire estimates). The control
+logic is not in the whole-PLL figure. The flow's power report of the routed
+logic, with OpenSTA's default activity on every input, gives 7.4 mW at the
+slow library corner and 11.4 mW at the fast one, of which the clock trees
+take 0.53 and 0.84 mW. The default activity overstates the logic in lock,
+where the band and the registers hold and only the counters, the
+synchronisers and the clock trees switch, so the logic adds between the
+clock trees' figure and the whole report's to the PLL's power. Before the VCO's start-up was mended and
 the pump's servo added the PLL drew 8.92, 6.90 and 11.41 mW. The control
 logic synthesises to 1453 sg13g2_stdcell cells and 21,592 um2 at the
 typical corner (``make synth-logic``), before placement, against 1190 cells
@@ -875,8 +882,9 @@ capacitive divider.
 
 The window is absolute while the ladder moves with the supply, so the
 thresholds are read at 1.14 and 1.26 V at every corner, and their offset
-over 20 mismatch samples at tt. The figures of the ``vmon`` bench of the
-sign-off run are given in the following table (schematic). A threshold is
+over 20 mismatch samples at tt. The figures of the ``vmon`` bench with the
+leaf's wire estimates, ``signoff sim`` at each corner, are given in the
+following table (schematic). A threshold is
 read from the comparator's own filtered input over the cycle before its
 output flips, with vctrl swept at 2.5 mV a cycle within 12 mV of each tap.
 
@@ -885,19 +893,24 @@ Figure, 1.14 / 1.26 V            tt            slow          fast
 ================================ ============= ============= =============
 Upper threshold, vctrl rising    0.691 / 0.763 0.691 / 0.763 0.690 / 0.762
 (V)
-Lower threshold, vctrl falling   0.380 / 0.419 0.379 / 0.418 0.380 / 0.419
+Lower threshold, vctrl falling   0.379 / 0.419 0.378 / 0.418 0.380 / 0.419
 (V)
-Hysteresis, least (mV)           12.0 / 14.2   13.8 / 13.0   12.2 / 14.9
-Kick on vctrl behind 10 Mohm,    0.12 / 0.18   0.09 / 0.11   0.22 / 0.31
+Hysteresis, least (mV)           12.0 / 14.2   13.7 / 13.0   12.1 / 12.8
+Kick on vctrl behind 10 Mohm,    0.12 / 0.18   0.09 / 0.12   0.22 / 0.31
 peak to peak (mV)
-Power (uW)                       23.6 / 30.2   23.5 / 30.1   24.9 / 31.7
+Power (uW)                       25.2 / 32.2   25.2 / 32.0   26.4 / 33.9
 ================================ ============= ============= =============
 
-Over the 20 samples the upper threshold has a sigma of 4.6 and 4.3 mV at
-1.14 and 1.26 V, and the lower one 6.4 and 7.0 mV. The upper threshold's
-mean plus 3 sigma is 0.772 V at 1.26 V, 28 mV inside the window, and the
-lower threshold's mean less 3 sigma is 0.358 V at 1.14 V, 8 mV inside. The
-least hysteresis of any sample is 8.9 mV. The inside region, from the lower
+Over the 20 samples at tt the upper threshold has a sigma of 4.6 and
+4.0 mV at 1.14 and 1.26 V, and the lower one 6.3 and 6.5 mV. The upper
+threshold's mean plus 3 sigma is 0.771 V at 1.26 V, 29 mV inside the
+window, and the lower threshold's mean less 3 sigma is 0.359 V at 1.14 V,
+9 mV inside. The least hysteresis of any sample is 9.8 mV. The same 20
+samples at slow and fast, which ``signoff sim`` runs at the corner it is
+given, read a mean plus 3 sigma of 0.773 and 0.772 V, a mean less 3 sigma
+of 0.364 and 0.360 V and a least hysteresis of 11.0 and 8.7 mV. Before the
+wire estimates (failure note 98) the sign-off run read 0.772 V, 0.358 V
+and 8.9 mV at tt and 23.5 to 31.7 uW. The inside region, from the lower
 rising to the upper falling threshold, is 0.28 V wide at 1.14 V, more than
 the largest band step of vctrl (0.25 V at slow), so a confirmation step
 always lands inside when adjacent bands overlap (the band step is the
@@ -1091,6 +1104,57 @@ VCO or divider, override
 out of reach
 ========================== ===================================== ==============
 
+6.6 Routed logic
+----------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow with
+sg13g2_stdcell (``make flow``, and the ``flow`` bench of the sign-off
+configuration). The flow repairs and times the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) library corners together, with a 5 % derate on every delay
+(late paths 1.05, early paths 0.95) and 0.1 ns of clock uncertainty. The
+constraints are given in the following table.
+
+=============================== ==============================================
+Constraint                      Value
+=============================== ==============================================
+ref_clk                         8.0 ns (125 MHz)
+q3                              7.4 ns, the highest band at the fast corner
+                                (4.304 GHz / 32) with margin
+ref_clk and q3                  asynchronous groups, every crossing through a
+                                synchroniser
+rst_n, register bus, q[2:0]     input delay 1.6 ns after the reference edge
+above, below                    input delay 1.0 ns after the falling
+                                reference edge
+Outputs                         output delay 1.6 ns, 20 fF load
+Inputs                          driven by sg13g2_buf_2
+=============================== ==============================================
+
+Synthesis inside the flow gives about 1,450 cells. The clock tree keeps
+clusters of 8 sinks at most, the fanout limit of the library. Hold is
+repaired to 50 ps beyond zero at the fast corner with the derate and
+uncertainty, which adds about 500 buffers on the short register-to-register
+paths of the synchronisers and shift registers. The routed figures are given
+in the following table (``make flow``, commit 9fa314e, eight cores, and the
+same in the ``flow`` bench of the release run in section 12).
+
+=============================== ==============================================
+Figure                          Value
+=============================== ==============================================
+Setup slack, worse corner       0.26 ns (slow), q_sync[0] to step[1]
+Hold slack, worse corner        0.05 ns (fast), the q3 toggle register
+Routing violations              0
+Cells, fill left out            2,499
+Cell area                       32,383 um2, 44 % of the core
+Block outline                   307.5 by 307.5 um (94,544 um2), power ring
+                                included
+=============================== ==============================================
+
+The flow writes the q3 tree's buffer nets with escaped names that its own
+parasitics reader does not match (warning STA-1650), so the final timing
+leaves out the wire parasitics of those nets. Every q3 path keeps over 6 ns
+of setup slack, and the hold figure above is the q3 toggle register's path
+from its own output to its own input, which has no clock skew. The flow's LVS step is left out because it fails as installed.
+
 7. Real-number model
 ====================
 
@@ -1210,7 +1274,9 @@ reference_spur                     -42 dBc           -88.7 dBc    met
 static_phase_error                 40 ps             7.7 ps       met
 static_phase_error_mismatch        40 ps             19.98 ps     met
 logic_bench, logic_reset           0, 0              0, 0         met
-flow_setup, flow_hold, flow_route  spec              none         open: flow not run
+flow_setup, flow_hold (routed)     0 ns              0.26, 0.05   met
+                                                     ns
+flow_route (routed)                0 violations      0            met
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
 pump_gain (P1)                     0.9               0.916        met
@@ -1229,18 +1295,23 @@ output_duty                        45 to 55 %        49.6 to      met
                                                      50.4 %
 output_swing                       90 %              100 %        met
 vmon_high (1.14, 1.26 V)           0.80 V            0.763 V      met
-vmon_low (1.14, 1.26 V)            0.35 V            0.379 V      met
-vmon_high_mismatch, mean + 3       0.80 V            0.772 V      met
+vmon_low (1.14, 1.26 V)            0.35 V            0.378 V      met
+vmon_high_mismatch, mean + 3       0.80 V            0.771 V      met
 sigma of 20 samples
-vmon_low_mismatch, mean - 3        0.35 V            0.358 V      met
+vmon_low_mismatch, mean - 3        0.35 V            0.359 V      met
 sigma of 20 samples
 vmon_hysteresis, every corner      5 mV              12.0 mV      met
 and supply
-vmon_hysteresis_mismatch, every    5 mV              8.9 mV       met
+vmon_hysteresis_mismatch, every    5 mV              9.8 mV       met
 sample
 vmon_kick                          1 mV              0.31 mV      met
-vmon_power                         50 uW             31.7 uW      met
+vmon_power                         50 uW             33.9 uW      met
 ================================== ================= ============ =========================
+
+The window monitor's rows are read with the leaf's wire estimates
+(section 5.5), and every other row comes from the sign-off run. The release run of
+section 12 read the same figure as the sign-off run in every row, the flow
+rows included.
 
 The four faults of the sign-off configuration were run by the same sign-off
 run, each on a patched copy: the pump's down-side reference with twice its
@@ -1281,8 +1352,8 @@ ss_bcs       ss       1.14 V   125 C   bcs (against slow)
 ============ ======== ======== ======= ==================
 
 The results are given in the following table, from ``make crossings`` run
-once on commit 5af3846 (schematic, with the bank's extracted view in the
-VCO sweeps). The figures are read as the sign-off corners' rows read them.
+once on commit 6e1b771, whose circuits are those of the sign-off run
+(schematic, with the bank's extracted view in the VCO sweeps). The figures are read as the sign-off corners' rows read them.
 Bandwidth and phase margin come from the linear loop of every band that
 reaches 4.0 GHz, built from the crossing's own VCO curves, pump gain,
 filter and vctrl node runs, as in the ``blocks`` bench.
@@ -1303,11 +1374,12 @@ Static phase error at 0.80 V,    failed    failed    2.5,       1.0,      6.6,
 gain over Icp (ps, ratio)                            0.922      0.942     0.940
 Preset settling (ns), hold (mV)  206, 9.50 failed    136, 0.40  158, 0.90 141, 0.90
 R1 (kohm), C1 (pF)               20.4, 21  22.5, 23  21.0, 21   22.5, 23  18.9, 19
-Bandwidth (MHz), range           failed    failed    2.36 to    2.11 to   2.26 to
-                                                     2.74       2.50      2.33
-Phase margin (deg), least        failed    failed    56.3       57.6      58.4
-Reference spur (dBc)             failed    failed    -89.6      -90.9     -98.2
-Lock time, model (us)            failed    failed    11.73      12.01     11.60
+Bandwidth (MHz), range           failed    failed    2.33 to    2.09 to   2.23 to
+                                                     2.69       2.47      2.29
+Phase margin (deg), least        failed    failed    54.6       56.4      56.6
+Decoupling pole over bandwidth   failed    failed    57.7       55.5      75.3
+Reference spur (dBc)             failed    failed    -93.6      -88.2     -92.0
+Lock time, model (us)            failed    failed    9.16       9.45      8.93
 Prescaler q3 duty (%)            49.2      49.2      49.6       49.6      49.2
 Output buffer duty (%)           49.7      49.5      50.1       50.2      49.4
 ================================ ========= ========= ========== ========= =========
@@ -1318,8 +1390,11 @@ codes from 20 on at ss_cold_wcs. No crossing's nominal static phase error
 is above 20 ps, so the 20 mismatch samples of ``make crossings-samples``
 are not required at any crossing. Before the pump's servo the static phase
 error at ss_bcs was 40.9 ps at 0.80 V and the gain at ff_hot_low 0.899 at
-0.35 V. The linear loop on the previous design gave 2.05 to 2.82 MHz and a
-least margin of 55.1 deg at the three crossings where it ran.
+0.35 V. The same command on commit 5af3846, before the window monitor and
+its confirmation, gave the same block figures, 2.11 to 2.74 MHz, a least
+margin of 56.3 deg, spurs of -89.6 to -98.2 dBc and lock times of 11.60 to
+12.01 us at the three crossings where the loop ran. The window monitor,
+its load on vctrl and the band confirmation came between the two runs.
 
 At ss_cold and ss_cold_wcs three runs give no figure, and both cases stand
 in the pending list. The ``pfdcp`` deck finds no operating point at 0.80 V
@@ -1395,9 +1470,12 @@ estimated from its device area (MOS W times L, MIM and resistor bodies) times
 a layout factor for each kind of device, and the coil from an assumed
 footprint. The estimates leave out the wiring between blocks, and the same
 factors give 7,882 um2 for the bank against the 8,968 um2 drawn, so they run
-about 12 % low. The control logic takes 21,592 um2 of standard cells before
-placement, and its routed area waits for the flow. The area table is given
-below (``make area``, generated from the circuits and the bank's GDS).
+about 12 % low. The control logic takes 21,592 um2 of standard cells in
+the synthesis of ``make synth-logic`` at the typical corner, and 32,383 um2
+of 2,499 cells once routed, with the clock tree and the hold buffers of
+section 6.6, in a block of 94,544 um2. The area table is given below
+(``make area``, generated from the circuits, the bank's GDS and the flow's
+reports).
 
 .. include:: area_table.rst
 
@@ -1414,24 +1492,38 @@ from that run. The sign-off run's tables are
 ``build/signoff/bank/spec/table.md`` and
 ``build/signoff/sevtank/spec/table.md``. The bank's configuration ended
 SIGNOFF PASS. The main configuration ended SIGNOFF OPEN. Its spec check passed
-43 of 46 items in 1198 s of wall time, and the three that failed (the flow
-rows) are on the pending list. Its four faults were caught, in 646 s. The
-whole ``.ci/run`` took 31.8 minutes of wall time (ci time 1907 s), and its
-processes 187.0 minutes of CPU (bash ``times`` of its children, which also
-holds the tests, the synthesis and the layout). The commits after it change
-the documents, the plots, the lock plot's time axis, the pending list and
-the logic bench's case tables, whose thresholds now sit at the monitor's
-ladder taps (0.608, 0.591, 0.347 and 0.330 of vdd, where they were 0.615,
-0.605, 0.34 and 0.33); the logic bench's figures of section 6.5 are from
-a run by hand on the final tables, and every case passed there.
-The two-core sign-off run of commit 5af3846, which earlier sections name
-for figures that the monitor did not change, took 79.2 minutes of wall time
-pinned to two cores and 146.3 minutes of CPU.
+43 of 46 items in 1198 s of wall time, and the three that failed were the
+flow rows, whose bench did not exist yet. Its four faults were caught, in
+646 s. The whole ``.ci/run`` took 31.8 minutes of wall time (ci time
+1907 s), and its processes 187.0 minutes of CPU (bash ``times`` of its
+children, which also holds the tests, the synthesis and the layout).
+
+The release run is ``signoff run --release`` on both configurations of a
+clean clone of commit 3b4acd1, which adds the ``flow`` bench, after
+``make unit synth-logic layout``, with an empty HOME, on five of the
+machine's eight cores. Both configurations ended SIGNOFF PASS, and neither
+printed an open item. The main configuration passed 46 of 46 spec items in
+1406 s and caught its four faults in 712 s, and every row read the same
+figure as in the sign-off run. The whole run took 36.6 minutes of wall time
+and 207.8 minutes of CPU. The items of the pending list are the project's
+own and outside the sign-off's checks, so the release run does not list
+them.
+
+The commits after the release run add the window monitor's wire estimates
+(failure note 98), whose figures in section 5.5 are from ``signoff sim`` of
+the ``vmon`` bench at each corner, and change the documents. The logic
+bench's figures of section 6.5 are from a run by hand on the final case
+tables, and every case passed there. The two-core sign-off run of commit
+5af3846, which earlier sections name for figures that the monitor did not
+change, took 79.2 minutes of wall time pinned to two cores and 146.3
+minutes of CPU.
 
 The whole check is budgeted at 180 minutes of one core on two cores, the
 machine kind's nominal size, with no command bench above 20 minutes of one
 core a corner. At 187.0 minutes it is over that budget, which stands in the
-pending list with the cuts made so far. The same run before those cuts
+pending list with the cuts made so far, and the ``flow`` bench adds about
+11 minutes more (the sum of its steps' CPU times in the release run, of which
+detailed routing takes 5.5 and global routing with its repair 1.6). The same run before those cuts
 (commit 0485dd4) took 193.8 minutes. CPU times on this machine move by
 up to 7 % from run to run with nothing else running: the unchanged ``vco``
 bench read 486 s at tt in the one run and 520 s in the other. The CPU time
@@ -1453,6 +1545,9 @@ Bench         Before, tt / slow /    After, tt / slow /
                                      runs (14 to 18 s a sweep,
                                      3 s a kick run)
 ``logic``     0.2                    2.1 (by hand at tt)
+``flow``      none                   10.9 in the release run,
+                                     one run of 270 s of wall
+                                     time
 ============= ====================== ======================
 
 The ``blocks`` bench gained the monitor's deck (15 s), the sweeps of the

@@ -7,8 +7,13 @@ sevtank design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the specification and the limits. Each finding below was
-fixed in the plan. The last column says which test or run covers it and whether
-that test exists in the project yet.
+fixed in the plan. The last column of every table in this review names the
+test, row or run that covers the finding and ends with its status: exists,
+met, pending (with its key in the pending list of the sign-off
+configuration) or not covered. A row marked met was met in the release run
+of commit 3b4acd1 (datasheet, section 12), which read the same figures as
+the sign-off run of commit 659db06, and its figures are quoted from there
+unless the cell names another run.
 
 1.1 Serious findings
 --------------------
@@ -32,8 +37,9 @@ The serious findings and their coverage are listed in the following table.
      - serious
      - Preset holds the PFD in reset and steers both pump currents into the
        dummy branch while vctrl is switched to the divider.
-     - Preset case of the ``blocks`` bench (reference running, feedback
-       stopped, vctrl within 10 mV of the divider), every corner (exists).
+     - preset_hold row of the ``blocks`` bench (reference running, feedback
+       stopped, vctrl within 10 mV of the divider), every corner (met,
+       3.35 mV at worst).
    * - R2
      - Search windows of 8 to 64 cycles left bit 4 uncertain over six band
        steps, so the search could end two bands away and never lock.
@@ -80,14 +86,16 @@ The serious findings and their coverage are listed in the following table.
      - serious
      - Weak-inversion multiplier with Rb in rsil, filter resistor in rppd.
      - Icp and Icp R printed by the ``blocks`` bench at every corner (exists);
-       bandwidth rows (model not built yet, pending).
+       bandwidth_low and bandwidth_high rows (met, 2.12 to 2.51 MHz).
    * - R8
      - The loop bench repeated the full VCO sweep, so one corner took about
        37 minutes and CI missed its 30-minute aim.
      - serious
      - All 32 codes are stepped inside one transient per control voltage, and
        ``loop`` measures only the bands near 4.0 GHz.
-     - Bench and CI times recorded with each landing (exists).
+     - Bench CPU table of the datasheet, section 12 (exists, ``loop`` 16.6 to
+       17.8 minutes of one core a corner). The whole check is over its
+       budget (pending: cpu_budget).
    * - R9
      - Trap at 50 steps a cycle runs the tank 0.13 % slow, so the 12-cycle
        transistor run does not start exactly in lock.
@@ -160,9 +168,9 @@ shortest run that shows it where the part exists.
      - The varactor gate biases are a reference plus the Vgs of a replica
        device, so the C-V steps follow the threshold. The shift measured at
        typical is about 30 mV for 100 K, a sixth of a band step.
-     - drift_window row (band chosen at the corner's temperature, vctrl at
-       4.0 GHz at the other extreme, exists). It checks the chosen band,
-       not the worst placement of 4.0 GHz within the band.
+     - drift_window row (band chosen at the corner's temperature, both ends
+       of its placement range held at the other extreme, see D2), every
+       corner (met, 68.1 mV at worst).
    * - B2
      - A stopped VCO or prescaler leaves the Johnson state constant, which the
        wrapped phase difference reads as an exact lock.
@@ -228,7 +236,7 @@ touches.
        static Icp would overstate the bandwidth.
      - serious
      - The model takes the pump gain from the ``pfdcp`` bench, not from Icp.
-     - Superseded by P1.
+     - Superseded by P1, pump_gain row (met).
    * - S3
      - Charging C1 from 0 V to the preset divider through R1 and the
        divider's 7.5 kohm takes about 390 ns a time constant, longer than
@@ -236,7 +244,7 @@ touches.
      - minor
      - The control logic's preset wait must cover several time constants,
        or the divider must be stiffer.
-     - Superseded by P5.
+     - Superseded by P5, preset_settle row (met).
    * - S4
      - The VCO bench loads the tank with estimated capacitors, and the
        whole PLL runs 5 MHz (typical) to 22 MHz (fast) away from the bench's
@@ -244,7 +252,7 @@ touches.
      - minor
      - The transistor run corrects its start voltage by the frequency of a
        probe run of the whole PLL.
-     - Superseded by P2.
+     - Superseded by P2, probe_offset row (met).
 
 4. Review of the logic, model and corner steps
 ==============================================
@@ -282,7 +290,8 @@ below changed the work.
        ``blocks`` (model parameters, bandwidth, margin, lock time, spur),
        ``loop`` (settling and transistor runs) and later ``noise``. Each
        bench is budgeted before the work, in the datasheet.
-     - Bench times in the datasheet (exist).
+     - Bench CPU table of the datasheet, section 12 (exists). The whole
+       check is over its budget (pending: cpu_budget).
    * - N3
      - Lock within one eighth of the aligned phase still toggles on a near
        miss. With the band's reach 0.15 % short of 4.0 GHz every window sum
@@ -327,7 +336,7 @@ kept as a project row of the sign-off configuration.
        nodes share charge. The bench now carries the VCO's tuning input as
        the pump's real load, and the dummy branch was made faster.
      - pump_gain row of the ``pfdcp`` bench at 0.35, 0.575 and 0.80 V, 25 and
-       100 ps (met, least 0.913).
+       100 ps (met, least 0.916).
    * - P2
      - The VCO sweep loaded the tank with 30 fF estimates and held vctrl on
        C1, so the whole PLL ran 5 to 22 MHz off the band table.
@@ -336,12 +345,12 @@ kept as a project row of the sign-off configuration.
        output buffer into its real load, and feeds vctrl through the filter
        with a high source impedance.
      - probe_offset row of the ``loop`` bench (transistor probe against the
-       sweep at the same band and vctrl): met at every corner after two
-       repairs. The loop deck now resets the PFD through preset at the
-       start, as the control logic does (at ss the operating point had left
-       the up output set, which pulled vctrl to 0.835 V against the hold),
-       and the close-spaced curves are read from 24 ns on, after the tail
-       gate and the tank's common mode have settled.
+       sweep at the same band and vctrl), every corner (met, 0.61 MHz at
+       worst). The loop deck resets the PFD through preset at the start, as
+       the control logic does (at ss the operating point had left the up
+       output set, which pulled vctrl to 0.835 V against the hold), and the
+       close-spaced curves are read from settled starts after a priming
+       run.
    * - P3
      - The unstepped 12-cycle transistor run drifted -118, -51 and -168 ps,
        more than the 50 ps step it is compared with.
@@ -361,15 +370,17 @@ kept as a project row of the sign-off configuration.
      - Only the bank, coil and CML blocks carried wire estimates.
      - minor
      - Estimated wire capacitors in every leaf, marked as estimates.
-     - Every bench (met). The PFD's reset pulse moved from 306 to 327 ps
-       at tt (``pfdcp`` run by hand before and after).
+     - Every bench simulates the leaves with their estimates (exists). The
+       PFD's reset pulse moved from 306 to 327 ps at tt (``pfdcp`` run by
+       hand before and after). The window monitor's leaf, added later,
+       was first without them and has them now (failure note 98, exists).
    * - P5
      - Preset charged C1 through R1 and a 7.5 kohm divider, about 390 ns a
        time constant, against 0.25 us in the lock budget.
      - serious
      - A divider of about 0.9 kohm, switched on only during preset, drives
        both vctrl and czero, so R1 is bypassed. It draws no current in lock.
-     - preset_settle row of the ``blocks`` bench (met, 144 ns at slow).
+     - preset_settle row of the ``blocks`` bench (met, 186 ns at worst).
    * - P6
      - The tank's kickback through the varactor channels left 16 mV peak to
        peak at 8 GHz on vctrl.
@@ -390,8 +401,8 @@ kept as a project row of the sign-off configuration.
      - Filter resized with the node's measured capacitance (0.9 to 1.2 pF
        with the VCO's tuning input and the pump): R1 20.6 kohm, C1 21 pF,
        C2 0.2 pF. The pump stays at 250 uA.
-     - bandwidth_low, bandwidth_high and phase_margin rows (met, 1.95 to
-       2.70 MHz, at least 57.3 degrees).
+     - bandwidth_low, bandwidth_high and phase_margin rows (met, 2.12 to
+       2.51 MHz, at least 55.8 degrees).
 
 6. Bank layout and noise budget
 ===============================
@@ -420,7 +431,7 @@ a figure of the benches named.
        alone and joined on Metal3 through single via stacks. Code 0 fell to
        276 fF and the mean step rose to 14.4 fF.
      - bank_step row of the bank's configuration (met, 0.82 to 1.01 %);
-       coverage rows on the extracted bank.
+       cover_low and cover_high rows on the extracted bank (met).
    * - L2
      - With the extracted bank and the 0.79 pF fixed capacitor the bands
        moved down by 45 MHz at the low end and 153 MHz at the high end at
@@ -440,8 +451,8 @@ a figure of the benches named.
        and fingers as LVS does and lumps couplings under 0.1 fF to ground.
        It keeps 902.6 of Magic's 936.3 fF and moves a 5 ns VCO run by
        0.1 MHz.
-     - Known-answer tests of the reduction; the bench times of the
-       datasheet.
+     - Known-answer tests of the reduction (exist); the bench CPU times of
+       the datasheet, section 12 (exist).
    * - L4
      - The pump's noise sits inside the loop bandwidth and takes 23 to 84 %
        of the jitter variance. The reset pulse, which lets both currents
@@ -504,12 +515,10 @@ table.
        the further cuts listed in the datasheet's section on runs and CPU
        times. No row, corner, sample count, fault or transistor block was
        given up.
-     - The two-core runs (87.7 minutes of wall time and 165.8 minutes of
-       CPU, then 79.2 and 146.3 with the mended VCO and pump) and the
-       bench-time table of the datasheet. The ``loop`` bench took 21.2
-       minutes at tt in the first, beside a second bench on the same core,
-       and 13.7 to 14.2 a corner in the second, with its ngspice runs one
-       at a time.
+     - Bench CPU table of the datasheet, section 12. The two-core run of
+       commit 5af3846 took 146.3 minutes of CPU. With the window monitor and
+       the logic bench's skews the sign-off run took 187.0 minutes against
+       the budget of 180 (pending: cpu_budget).
    * - D2
      - The drift row read the VCO 6.6 to 7.9 ns after a plain start, inside
        the creep (0.727 V at fast where a settled run gives 0.685 V), and
@@ -528,8 +537,9 @@ table.
      - Every VCO run that reads a band's frequency reads the code's swing
        in both halves of its read window and fails a code under 0.25 V or
        falling by more than 2 % a ns, naming code, voltage and swing.
-     - Known-answer test of a ringing against a tone; swing_min_v of the
-       ``vco`` bench; ``make crossings``. The VCO is mended in section 8.
+     - Known-answer tests of a ringing tank against a tone (exist);
+       vco_swing row on swing_min_v of the ``vco`` bench (met);
+       ``make crossings`` (see D4 of section 8).
 
 8. Circuits at the crossings
 ============================
@@ -559,11 +569,12 @@ covers them are listed in the following table.
        150 um PMOS pair. The least start-up margin (negative conductance
        over coil and bank loss, ``vco_startup`` testbench) is 2.17, at
        slow, code 31, 0.35 V.
-     - vco_swing row (least swing over all codes at least 0.5 V at every
-       corner); ``make crossings`` with the ss_cold_wcs crossing added
-       (met). The free-running phase noise at 1 MHz rose 5.5 to 10 dB,
-       because the oscillator is now limited by its tail current, and the
-       jitter rows stay met (datasheet, random jitter).
+     - vco_swing row (least swing over all codes at least 0.5 V), every
+       corner (met, 0.733 V at worst); ``make crossings`` on commit 6e1b771
+       with the ss_cold_wcs crossing added (every code oscillates, at
+       least 0.74 V). The free-running phase noise at 1 MHz rose 5.9 to
+       11.1 dB, because the oscillator is now limited by its tail current,
+       and the jitter rows stay met (datasheet, section 5.4).
    * - D1
      - At ss with bcs passives, 1.14 V, 125 C and 0.80 V the static phase
        error was 40.9 ps. The up cells left saturation at 0.80 V while the
@@ -576,12 +587,13 @@ covers them are listed in the following table.
        cells to the down cells within 0.7 % over the window. The reset
        delay is two inverters, at least four times the slowest switch
        turn-on at slow (367 ps).
-     - static_phase_error, static_phase_error_mismatch and pump_gain rows
-       at every corner; ``make crossings`` (6.6 ps at the crossing, gain
-       at least 0.901 wherever the deck runs). No crossing's nominal static
-       phase error is above 20 ps, so ``make crossings-samples`` is not
-       required there. At ss_cold and ss_cold_wcs the deck finds no
-       operating point at 0.80 V with the servo (pending list).
+     - static_phase_error, static_phase_error_mismatch and pump_gain rows,
+       every corner (met); ``make crossings`` on commit 6e1b771 (6.6 ps at
+       ss_bcs and 0.80 V, gain at least 0.901 wherever the deck runs). No
+       crossing's nominal static phase error is above 20 ps, so
+       ``make crossings-samples`` is not required there. At ss_cold and
+       ss_cold_wcs the deck finds no operating point at 0.80 V with the
+       servo (pending: crossing_ss_cold_pump).
    * - V3
      - The servo restores a halved up mirror, so a fault on the up side
        would pass unseen.
@@ -589,16 +601,18 @@ covers them are listed in the following table.
      - The pump_mirror_half fault doubles the fingers of the down-side
        reference, the mirror that the servo takes as its reference, which
        halves the pump current near lock.
-     - Fault pump_mirror_half against the bandwidth_low row.
+     - Fault pump_mirror_half against the bandwidth_low row (met, caught
+       with bandwidth_low at 1.11 to 1.20 MHz).
    * - D3
      - Bandwidth and margin had never been run at the crossings. At ff,
        1.14 V, 125 C Icp R1 is the highest of any case.
      - minor
      - ``make crossings`` runs the ``blocks`` bench at every crossing, with
        that crossing's own VCO, pump, filter and node runs.
-     - ``make crossings``, recorded in the datasheet (2.11 to 2.74 MHz and
-       at least 56.3 deg at ff_hot_low, ff_wcs and ss_bcs). At ss_cold and
-       ss_cold_wcs the bench stops before the loop (pending list).
+     - ``make crossings`` on commit 6e1b771 (2.09 to 2.69 MHz and at least
+       54.6 deg at ff_hot_low, ff_wcs and ss_bcs). At ss_cold and
+       ss_cold_wcs the bench stops before the loop (pending:
+       crossing_ss_cold_loop).
 
 9. Window monitor and reference watchdog
 ========================================

@@ -1,21 +1,10 @@
 # ============================================================================
-# flowreport.py      figures of the routed control logic from the flow's reports
+# flowreport.py      routed logic figures from the flow's reports
 # ============================================================================
-"""Reads what the kit's OpenROAD flow wrote for sevtank_ctrl and returns the
-flow bench's figures:
-
-    setup_slack_ns    least slack of the late checks (setup, recovery)
-    hold_slack_ns     least slack of the early checks (hold, removal)
-    route_violations  the detailed router's last count of violations
-    routed_cells      standard cells placed, fill cells left out
-    routed_area_um2   their area
-    die_area_um2      the routed block's outline, power ring included
-
-The slacks are those of the final report, timed with the slow and fast
-library corners loaded together, so each is the worse of the two corners.
-The report must name both corners, and the final constraints must carry the
-5 % derate; anything missing or unreadable raises FlowReportError.
-"""
+"""The slacks are those of the final report, timed with the slow and fast
+library corners loaded together, so each is the worse of the two. The
+report must name both corners and the final constraints must carry the 5 %
+derate, or FlowReportError is raised."""
 
 import re
 from pathlib import Path

@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run (`signoff run` on both configurations through `.ci/run` on a clean clone of commit 659db06, on the machine's eight cores); the VCO, pump and settling rows read the same as in the two-core run of commit 5af3846 before it. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the release run (`signoff run --release` on both configurations of a clean clone of commit 3b4acd1), which passed both configurations and read the same figure in every row as the sign-off run of commit 659db06 before the flow bench existed. The window monitor's rows are from `signoff sim` of its bench at each corner with the wire estimates that came after the release run. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
@@ -39,7 +39,9 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Model against transistors | at most 20 % | 6.9 % (fast) | `loop` bench, model and schematic | met |
 | Power in lock, typical | at most 36 mW | 10.43 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, RTL and model | met |
-| Flow slack and routing | | | control logic through OpenROAD | not run yet |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.26 ns (slow) | `flow` bench, routed logic | met |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.05 ns (fast) | `flow` bench, routed logic | met |
+| Routing violations | 0 | 0 | `flow` bench, routed logic | met |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
 | Pump gain near lock over static current (project) | at least 0.9 | 0.916 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
@@ -51,23 +53,23 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Least band width (project) | at least 1.6 steps | 1.83 (slow) | `vco` bench, extracted bank | met |
 | Least VCO swing over all codes (project) | at least 0.5 V | 0.733 V (slow) | `vco` bench, extracted bank | met |
 | Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 68.1 mV (slow) | `vco` bench, extracted bank | met |
-| Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.379 to 0.763 V (slow) | `vmon` bench, schematic | met |
-| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.358 to 0.772 V (tt) | `vmon` bench, schematic | met |
-| Monitor hysteresis, every sample (project) | at least 5 mV | 8.9 mV (tt, 1.26 V) | `vmon` bench, schematic | met |
+| Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.378 to 0.763 V (slow) | `vmon` bench, schematic | met |
+| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.359 to 0.771 V (tt) | `vmon` bench, schematic | met |
+| Monitor hysteresis, every sample (project) | at least 5 mV | 9.8 mV (tt, 1.14 V) | `vmon` bench, schematic | met |
 | Monitor kick on vctrl (project) | at most 1 mV | 0.31 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
-| Monitor power (project) | at most 50 uW | 31.7 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor power (project) | at most 50 uW | 33.9 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
 
 The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
 Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo. At ss devices, 1.14 V and -40 C two pump decks and the `blocks` bench find no operating point or time step, which is listed as pending (datasheet, corner crossings).
 
-The whole check took 31.8 minutes of wall time on eight cores and 187.0 minutes of CPU, over its budget of 180 minutes of one core, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+The whole check took 31.8 minutes of wall time on eight cores and 187.0 minutes of CPU before the flow bench, and the release run 36.6 minutes on five cores and 207.8 minutes of CPU with it, over the budget of 180 minutes of one core, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
 ## Use
 
-sevtank needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, control, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+sevtank needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic, OpenROAD with the kit's stock flow under `$FLOW_HOME`, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, control, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the typical-corner characterisation with the lock runs and the plots, is run by:
 
@@ -81,13 +83,13 @@ The tests, the known-answer tests of the measurement code, the synthesis of the 
 make test
 ```
 
-Other targets: `make logic` (logic bench and reset test alone), `make synth-logic`, `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+Other targets: `make logic` (logic bench and reset test alone), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `noise` bench combines the VCO's impulse sensitivity, measured with charge kicks in a noiseless transient, with `.noise` densities at bias points of the cycle and the pump's and R1's noise, and shapes them by the linear loop. No noiseless run's jitter is read as random jitter.
 
 ## Still open
 
-The control logic through the kit's OpenROAD flow, the pump decks and the `blocks` bench at ss devices, 1.14 V and -40 C, and the rows listed in `signoff/pending`.
+Three items stand in `signoff/pending`, so no release is cut yet. At ss devices, 1.14 V and -40 C the pump decks find no operating point at the top of the window and the `blocks` bench stops before its loop (`crossing_ss_cold_pump`, `crossing_ss_cold_loop`). The whole check costs more CPU than its budget of 180 minutes of one core (`cpu_budget`). They are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
 
 ## Layout of the project
 
@@ -98,6 +100,7 @@ The control logic through the kit's OpenROAD flow, the pump decks and the `block
 | `benches/` | ngspice decks |
 | `scripts/` | the `vco`, `blocks`, `loop` and `noise` benches (`blocks.py` and one module for each job), the bank's code-step bench and netlist reduction, measurement code, the linear loop, area table, plots |
 | `rtl/` | control logic and its synthesis script |
+| `flow/` | the control logic's configuration and constraints for the kit's OpenROAD flow, and its run script |
 | `model/` | real-number model of the analog blocks, noise budget |
 | `tb/` | logic bench and reset test |
 | `signoff/` | sign-off configuration, locked limits, pending list |
