@@ -1414,7 +1414,8 @@ bandwidth and margin are not shown there. The preset hold at ss_cold is
 ====================================
 
 The design carries a published wide-range synthesizer to SG13G2. The changes
-are listed in the following table, each with the run that backs it.
+are listed in the following table, each with the run that backs it. The
+figures are from the release run (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -1425,17 +1426,23 @@ are listed in the following table, each with the run that backs it.
    * - VCO range 1 to 4 GHz
      - Bands cover 3.90 to 4.10 GHz at every corner with a 5-bit bank
      - The corners move the tank by about +-4 %, which uses most of the
-       bank. ``vco`` bench, coverage rows.
+       bank. ``vco`` bench, coverage rows: 3.710 to 4.285, 3.615 to 4.237
+       and 3.791 to 4.304 GHz at tt, slow and fast. The low end moves by
+       176 MHz between slow and fast, and 3.90 to 4.10 GHz stays inside
+       at each.
    * - Selectable prescaler (divide by 4, 16 or 32) and programmable counter
      - Fixed divide-by-32: two CML dividers and a TSPC Johnson counter
      - The core clock has one frequency. ``blocks`` bench, chain run
-       (divide_ratio rows).
+       (divide_ratio rows): 31.9998, 31.9968 and 32.000 at tt, slow and
+       fast on the VCO's own swing.
    * - Varactors tied to the tank
      - Varactors AC-coupled through MIM capacitors, gates biased at a
        reference plus a replica Vgs, on a decoupled tuning node
      - With the gates at the tank's common mode the C-V step falls below
        the control window, and the channels' kickback reached the pump.
-       ``vco`` bench, band_width row; ``loop`` bench, kickback_ripple row.
+       ``vco`` bench, band_width row (least 2.09, 1.83 and 2.38 steps at
+       tt, slow and fast); ``loop`` bench, kickback_ripple row (1.37, 0.93
+       and 1.57 mV).
    * - Cross-coupled pairs DC-coupled
      - NMOS pair capacitor-coupled from the tank and biased from a pair
        replica
@@ -1449,7 +1456,9 @@ are listed in the following table, each with the run that backs it.
    * - Inputs on the falling edges
      - PFD on the rising edges, matched inverter pairs on both inputs
      - An unmatched input path costs 75 ps of static phase error.
-       ``pfdcp`` bench.
+       ``pfdcp`` bench, static_phase_error row: 4.5, 7.7 and 2.7 ps at
+       worst over 0.35 to 0.80 V at tt, slow and fast, and 19.98 ps over
+       20 mismatch samples at tt.
    * - Band selection by an external counter
      - Binary band search on the sampled Johnson phase, with a check of the
        chosen band and its neighbour, confirmed in closed loop by a window
@@ -1459,7 +1468,10 @@ are listed in the following table, each with the run that backs it.
        the window. Logic bench, lock_time row (model) and ``vmon`` bench.
    * - Fractional-N option
      - Not built
-     - Later work on the same oscillator.
+     - Later work on the same oscillator. A fractional divider needs no
+       change to the VCO, the bank or the band search, which the runs above
+       characterise, but it needs a modulator and a pump linear around
+       zero phase error (section 5.1 gives its gain near lock).
 
 11. Area
 ========
