@@ -1129,11 +1129,13 @@ Outputs                         output delay 1.6 ns, 20 fF load
 Inputs                          driven by sg13g2_buf_2
 =============================== ==============================================
 
-Synthesis inside the flow gives about 1,450 cells. The clock tree keeps
-clusters of 8 sinks at most, the fanout limit of the library. Hold is
-repaired to 50 ps beyond zero at the fast corner with the derate and
-uncertainty, which adds about 500 buffers on the short register-to-register
-paths of the synchronisers and shift registers. The routed figures are given
+The flow's own synthesis, which maps for the reference period, gives
+2,224 cells and 29,697 um2, where ``make synth-logic``, mapped without a
+clock target, gives 1,453 cells and 21,592 um2. The clock tree keeps
+clusters of 8 sinks at most, the fanout limit of the library, and takes 61
+buffers and inverters. Hold is repaired to 50 ps beyond zero with the
+derate and uncertainty, which adds 507 buffers, most of them on the short
+register-to-register paths of the synchronisers and shift registers. The routed figures are given
 in the following table (``make flow``, commit 9fa314e, eight cores, and the
 same in the ``flow`` bench of the release run in section 12).
 
