@@ -1133,9 +1133,10 @@ The flow's own synthesis, which maps for the reference period, gives
 2,224 cells and 29,697 um2, where ``make synth-logic``, mapped without a
 clock target, gives 1,453 cells and 21,592 um2. The clock tree keeps
 clusters of 8 sinks at most, the fanout limit of the library, and takes 61
-buffers and inverters. Hold is repaired to 50 ps beyond zero with the
-derate and uncertainty, which adds 507 buffers, most of them on the short
-register-to-register paths of the synchronisers and shift registers. The routed figures are given
+buffers and inverters. Timing repair adds 507 buffers: 405 while the
+cells are placed and 53 rebuffers for setup and slew, 36 on the ports, and
+13 for hold, which is repaired to 50 ps beyond zero with the derate and
+uncertainty. The routed figures are given
 in the following table (``make flow``, commit 9fa314e, eight cores, and the
 same in the ``flow`` bench of the release run in section 12).
 
