@@ -1526,7 +1526,14 @@ them.
 
 The commits after the release run add the window monitor's wire estimates
 (failure note 98), whose figures in section 5.5 are from ``signoff sim`` of
-the ``vmon`` bench at each corner, and change the documents. The logic
+the ``vmon`` bench at each corner, and change the documents. The two-core
+run, ``.ci/run`` on a clean clone of commit cff9afc with an empty HOME,
+pinned to two cores, read the same window monitor figures, moved no other
+row by more than its last printed digit, and ended SIGNOFF PASS on both
+configurations. Its spec check took 5793 s and its faults 1278 s. The
+whole ``.ci/run`` took 119.3 minutes of wall time (ci time 7160 s) and
+223.7 minutes of CPU, and its ``flow`` bench 469 s of wall time on two
+cores. The logic
 bench's figures of section 6.5 are from a run by hand on the final case
 tables, and every case passed there. The two-core sign-off run of commit
 5af3846, which earlier sections name for figures that the monitor did not
@@ -1535,10 +1542,15 @@ minutes of CPU.
 
 The whole check is budgeted at 180 minutes of one core on two cores, the
 machine kind's nominal size, with no command bench above 20 minutes of one
-core a corner. At 187.0 minutes it is over that budget, which stands in the
-pending list with the cuts made so far, and the ``flow`` bench adds about
-11 minutes more (the sum of its steps' CPU times in the release run, of which
-detailed routing takes 5.5 and global routing with its repair 1.6). The same run before those cuts
+core a corner, and at 110 minutes of wall time pinned to two cores. At
+187.0 minutes the sign-off run was over that budget, which stands in the
+pending list with the cuts made so far. The ``flow`` bench adds 8 to 11
+minutes (the sum of its steps' CPU times, 7.9 in the two-core run and 10.9
+in the release run, of which detailed routing takes about half). The
+two-core run took 223.7 minutes of CPU and 119.3 of wall time, and its
+``loop`` bench 20.4, 19.8 and 22.9 minutes a corner, above the 20 at tt
+and fast. Pinned to two cores, every command bench read 3 to 29 % more CPU
+a corner than in the eight-core sign-off run. The same run before those cuts
 (commit 0485dd4) took 193.8 minutes. CPU times on this machine move by
 up to 7 % from run to run with nothing else running: the unchanged ``vco``
 bench read 486 s at tt in the one run and 520 s in the other. The CPU time
@@ -1564,6 +1576,11 @@ Bench         Before, tt / slow /    After, tt / slow /
                                      one run of 270 s of wall
                                      time
 ============= ====================== ======================
+
+The same figures of the two-core run of commit cff9afc are ``vco`` 10.2 /
+7.9 / 9.5, ``blocks`` 8.3 / 6.8 / 6.9, ``noise`` 8.2 / 8.2 / 8.7,
+``loop`` 20.4 / 19.8 / 22.9, ``pfdcp`` 30.5 of wall time over its 69
+runs, ``vmon`` 14.7 over its 52 runs and ``flow`` 7.9.
 
 The ``blocks`` bench gained the monitor's deck (15 s), the sweeps of the
 codes next to 4.0 GHz at the window's ends (33 s) and the monitor in its
