@@ -98,8 +98,8 @@ pump         six 62.5 uA cascoded steering cells (trim), two    0.63 mW
              vctrl and czero only during preset
 lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
-vmon         two StrongARM comparators (NMOS input for the      0.029 mW
-             upper threshold, PMOS for the lower) deciding at
+vmon         two StrongARM comparators (NMOS input for the      0.025 to
+             upper threshold, PMOS for the lower) deciding at   0.032 mW
              the falling reference edge, hold latches, rppd
              ladder of 480 kohm with taps at 0.608, 0.591,
              0.347 and 0.330 of vdd, each tap and vctrl behind

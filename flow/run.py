@@ -42,7 +42,7 @@ def main():
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    cores = os.cpu_count() if not hasattr(os, "sched_getaffinity") else len(os.sched_getaffinity(0))
+    cores = len(os.sched_getaffinity(0))
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", f"SEVTANK_ROOT={ROOT}", f"NUM_CORES={cores}", "finish"]
     start = time.time()
