@@ -9,8 +9,8 @@
 .param tfirst = 2n
 
 * ladder taps as shares of vdd
-.param share_hh = 0.608
-.param share_hl = 0.59133
+.param share_hh = 0.615
+.param share_hl = 0.59833
 .param share_lh = 0.34667
 .param share_ll = 0.33
 

@@ -129,17 +129,18 @@ xckp_n   ck_p     ck_n     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; drives 
 * ----------------------------------------------------------------------------
 * Threshold ladder, 480 kohm
 * ----------------------------------------------------------------------------
-* 2.5 uA at 1.2 V. Taps from the top: 0.608, 0.5913, 0.3467 and 0.330 of
-* vdd, the two 8 kohm pieces giving 20 mV of hysteresis at 1.2 V. The upper
-* tap sits 24 mV under 0.80 V at 1.26 V, for three sigma of the comparator's
-* mismatch. The enable
-* switch sits at the bottom, so its few hundred ohms shift the taps by less
-* than 1 mV.
-xr_top   vdd      top_mid  vss      rppd     w=1u     l=363.7u   ; 94.1 kohm, half of the top piece
-xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=363.7u   ; 94.1 kohm
+* 2.5 uA at 1.2 V. Taps from the top: 0.615, 0.5983, 0.3467 and 0.330 of
+* vdd, the two 8 kohm pieces giving 20 mV of hysteresis at 1.2 V. The
+* thresholds are the lock window, so each sits as far out as the supply
+* and three sigma of the comparator's mismatch allow: the rising upper
+* threshold stays 20 mV under 0.80 V at 1.26 V, the falling lower one
+* 9 mV over 0.35 V at 1.14 V. The enable switch sits at the bottom, so its
+* few hundred ohms shift the taps by less than 1 mV.
+xr_top   vdd      top_mid  vss      rppd     w=1u     l=357.1u   ; 92.4 kohm, half of the top piece
+xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=357.1u   ; 92.4 kohm
 xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=30.5u    ; 8 kohm, upper hysteresis step
-xr_mid   tap_hl   mid      vss      rppd     w=1u     l=226.9u   ; 58.7 kohm, half of the middle piece
-xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=226.9u   ; 58.7 kohm
+xr_mid   tap_hl   mid      vss      rppd     w=1u     l=233.3u   ; 60.4 kohm, half of the middle piece
+xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=233.3u   ; 60.4 kohm
 xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=30.5u    ; 8 kohm, lower hysteresis step
 xr_bot   tap_ll   bot      vss      rppd     w=1u     l=306.1u   ; 79.2 kohm, half of the bottom piece
 xr_bot2  bot      ladder_en vss     rppd     w=1u     l=306.1u   ; 79.2 kohm

@@ -101,7 +101,7 @@ lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
 vmon         two StrongARM comparators (NMOS input for the      0.025 to
              upper threshold, PMOS for the lower) deciding at   0.032 mW
              the falling reference edge, hold latches, rppd
-             ladder of 480 kohm with taps at 0.608, 0.591,
+             ladder of 480 kohm with taps at 0.615, 0.598,
              0.347 and 0.330 of vdd, each tap and vctrl behind
              its own rppd and 1 pF, tap chosen by the held
              decision for 20 mV of hysteresis, 0.5 pF on each
@@ -124,19 +124,21 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
 
 The whole PLL draws 10.43 mW in lock at typical (``loop`` bench, transistor
 run with the window monitor, spine driver excluded), 8.24 mW at slow and
-13.30 mW at fast. The window monitor draws 25.2 to 33.9 uW (``vmon`` bench,
-1.14 and 1.26 V at every corner, with its wire estimates). The control
+13.30 mW at fast. The window monitor draws 25.3 to 34.0 uW (``vmon`` bench,
+1.14 and 1.26 V at every corner, with its wire estimates, ``signoff sim``
+at each corner on the taps of section 5.5). The control
 logic is not in the whole-PLL figure. The flow's power report of the routed
-logic, with OpenSTA's default activity on every input, gives 7.4 mW at the
-slow library corner and 11.4 mW at the fast one, of which the clock trees
-take 0.53 and 0.84 mW. The default activity overstates the logic in lock,
+logic, with OpenSTA's default activity on every input, gives 5.8 mW at the
+slow library corner and 8.8 mW at the fast one, of which the clock group
+takes 1.1 and 1.8 mW (``make flow`` on the logic of section 6). The default activity overstates the logic in lock,
 where the band and the registers hold and only the counters, the
 synchronisers and the clock trees switch, so the logic adds between the
-clock trees' figure and the whole report's to the PLL's power. Before the VCO's start-up was mended and
+clock group's figure and the whole report's to the PLL's power. Before the VCO's start-up was mended and
 the pump's servo added the PLL drew 8.92, 6.90 and 11.41 mW. The control
-logic synthesises to 1453 sg13g2_stdcell cells and 21,592 um2 at the
-typical corner (``make synth-logic``), before placement, against 1190 cells
-and 17,873 um2 before the confirmation, the watchdog and the new registers.
+logic synthesises to 1523 sg13g2_stdcell cells and 22,833 um2 at the
+typical corner (``make synth-logic``), before placement, against 1453 cells
+and 21,592 um2 before the thresholds became the lock window (section 6.2),
+and 1190 cells and 17,873 um2 before the confirmation and the watchdog.
 
 4. Frequency plan
 =================
@@ -866,12 +868,14 @@ recovery at slow (section 5.4.6).
 ------------------
 
 The window monitor ``vmon`` tells the control logic whether vctrl lies
-above or below two thresholds inside the control window. Two StrongARM
+above or below two thresholds inside the control window. The thresholds are
+the lock window (section 6.2), so each sits as far out as the supply spread
+and three sigma of the comparator's offset allow. Two StrongARM
 comparators decide at the falling reference edge, half a cycle away from
 the pump's pulses, and hold latches keep each decision until the next one.
 The upper comparator has an NMOS input pair and the lower a PMOS pair, for
 the input common mode near each end of the window at 1.14 V. The
-thresholds come from an rppd ladder from vdd with taps at 0.608, 0.591,
+thresholds come from an rppd ladder from vdd with taps at 0.615, 0.598,
 0.347 and 0.330 of vdd, and each comparator takes the upper or lower tap of
 its pair by its held decision, which gives about 20 mV of hysteresis at the
 ladder. Every tap and vctrl reach the comparators through their own rppd
@@ -891,30 +895,39 @@ output flips, with vctrl swept at 2.5 mV a cycle within 12 mV of each tap.
 ================================ ============= ============= =============
 Figure, 1.14 / 1.26 V            tt            slow          fast
 ================================ ============= ============= =============
-Upper threshold, vctrl rising    0.691 / 0.763 0.691 / 0.763 0.690 / 0.762
+Upper threshold, vctrl rising    0.699 / 0.772 0.699 / 0.772 0.698 / 0.771
 (V)
-Lower threshold, vctrl falling   0.379 / 0.419 0.378 / 0.418 0.380 / 0.419
+Upper threshold, vctrl falling   0.684 / 0.756 0.684 / 0.756 0.684 / 0.756
 (V)
-Hysteresis, least (mV)           12.0 / 14.2   13.7 / 13.0   12.1 / 12.8
-Kick on vctrl behind 10 Mohm,    0.12 / 0.18   0.09 / 0.12   0.22 / 0.31
+Lower threshold, vctrl falling   0.378 / 0.420 0.380 / 0.420 0.378 / 0.420
+(V)
+Lower threshold, vctrl rising    0.390 / 0.432 0.391 / 0.432 0.391 / 0.433
+(V)
+Hysteresis, least (mV)           12.2 / 11.9   10.8 / 12.5   12.9 / 13.0
+Kick on vctrl behind 10 Mohm,    0.13 / 0.19   0.09 / 0.12   0.23 / 0.32
 peak to peak (mV)
-Power (uW)                       25.2 / 32.2   25.2 / 32.0   26.4 / 33.9
+Power (uW)                       25.3 / 32.3   25.3 / 32.1   26.5 / 34.0
 ================================ ============= ============= =============
 
-Over the 20 samples at tt the upper threshold has a sigma of 4.6 and
-4.0 mV at 1.14 and 1.26 V, and the lower one 6.3 and 6.5 mV. The upper
-threshold's mean plus 3 sigma is 0.771 V at 1.26 V, 29 mV inside the
-window, and the lower threshold's mean less 3 sigma is 0.359 V at 1.14 V,
-9 mV inside. The least hysteresis of any sample is 9.8 mV. The same 20
+Over the 20 samples at tt the upper threshold has a sigma of 5.1 and
+4.2 mV at 1.14 and 1.26 V, and the lower one 5.0 and 6.3 mV. The upper
+threshold's mean plus 3 sigma is 0.780 V at 1.26 V, 20 mV inside the
+window, and the lower threshold's mean less 3 sigma is 0.363 V at 1.14 V,
+13 mV inside. The least hysteresis of any sample is 9.7 mV. The same 20
 samples at slow and fast, which ``signoff sim`` runs at the corner it is
-given, read a mean plus 3 sigma of 0.773 and 0.772 V, a mean less 3 sigma
-of 0.364 and 0.360 V and a least hysteresis of 11.0 and 8.7 mV. Before the
-wire estimates (failure note 98) the sign-off run read 0.772 V, 0.358 V
-and 8.9 mV at tt and 23.5 to 31.7 uW. The inside region, from the lower
-rising to the upper falling threshold, is 0.28 V wide at 1.14 V, more than
-the largest band step of vctrl (0.25 V at slow), so a confirmation step
-always lands inside when adjacent bands overlap (the band step is the
-0.45 V window over the least band width of 1.83 steps, ``vco`` bench).
+given, read a mean plus 3 sigma of 0.782 and 0.782 V, a mean less 3 sigma
+of 0.361 and 0.361 V and a least hysteresis of 8.7 and 9.3 mV. The upper
+taps moved from 0.608 and 0.591 of vdd to 0.615 and 0.598 when the
+thresholds became the lock window (failure note 99); with the old taps the
+sign-off run read an upper mean plus 3 sigma of 0.772 V. The inside region,
+from the lower rising to the upper falling threshold, is 0.29 V wide at
+1.14 V, more than the largest band step of vctrl in the bank as drawn
+(0.25 V at slow), so a confirmation step lands inside when adjacent bands
+overlap as drawn (the band step is the 0.45 V window over the least band
+width of 1.83 steps, ``vco`` bench). The specification allows bands that
+overlap by only 25 %, whose step moves vctrl by about 0.35 V; at 1.14 V
+there are positions of 4.0 GHz where neither neighbour then settles between
+the thresholds (section 6.5).
 Before a capacitor sat on each comparator gate, single samples had
 hysteresis from -11 to +19 mV (``signoff sim`` of the ``vmon`` bench with
 20 samples at tt on that design),
@@ -936,7 +949,9 @@ feedback phase in eighths of a reference cycle, and the wrapped difference of
 consecutive samples (-4 to +3) summed over M cycles is 8 M times the relative
 frequency error. The window monitor's outputs ``above`` and ``below`` settle
 after the falling reference edge and are taken through two-stage
-synchronisers as well.
+synchronisers as well. Each comparator state counts only once it has held
+for consecutive reference samples: four beyond a threshold clear lock,
+eight beyond a threshold step the band, and eight inside allow lock.
 
 6.1 Start-up sequence
 ---------------------
@@ -957,7 +972,7 @@ Band and neighbour check     2 x 264   the chosen band and its neighbour
 Alignment                    8         divider held at 1111, then preset and
                                        div_rst released on one reference edge
 Settling wait                200       loop closed, window monitor ignored
-Confirmation                 0 to 2    with vctrl above the upper threshold
+Confirmation                 0 to 4    with vctrl above the upper threshold
                              x 424     the band is stepped one code down,
                                        below the lower threshold one code up,
                                        and the loop settles again
@@ -972,51 +987,77 @@ decision is possible only with 4.0 GHz within that distance of a boundary,
 and it ends the search at the code next to the boundary, which the check of
 the chosen band and its neighbour and the confirmation correct. A scan of
 4.0 GHz over 241 positions from code 0.5 to 30.5 at two start phases ended
-at the nearest band every time. search_fail is raised when the kept band's
-error exceeds 0.6 of the step measured between the two checked bands, when
-the kept band is code 31 still fast or code 0 still slow, when the divider
-stops during the search, and when the confirmation would step off the bank
-or takes two steps without bringing vctrl inside. With search_fail the loop
-is not released, or is returned to the preset voltage.
+at the nearest band every time. search_fail is raised when the divider
+stops during the search, when the kept band's error exceeds 0.6 of the step
+measured between the two checked bands inside the bank, and by the
+confirmation. With search_fail the loop is not released, or is returned to
+the preset voltage.
 
 The error at the preset voltage alone cannot tell whether a band reaches
 4.0 GHz inside the window, because a band's tuning curve need not reach
 equally far on both sides of its preset point. The confirmation settles this
-in closed loop. The wait after release, 200 cycles (1.6 us), covers the
-model's slowest settling to 10 ps after release, 1.56 us at the slow corner.
-The wait after a band step, 424 cycles (3.39 us), covers the slowest settling
-after a step taken with vctrl at a rail, 3.19 us. One step always suffices
-when adjacent bands overlap, and a step clears the lock detector's window
-history.
+in closed loop. After the wait it steps the band toward vctrl's side while
+vctrl stays beyond a threshold, and it raises search_fail when vctrl asks
+for the band it came from (both neighbours tried, neither holds 4.0 GHz
+between the thresholds), when it asks for a code beyond the bank, or after
+four steps. At an end of the bank with 4.0 GHz beyond the kept band's
+preset point the loop is released, and the confirmation decides there as
+well: the end band is kept when vctrl settles inside. The wait after
+release, 200 cycles (1.6 us), covers the model's slowest settling to 10 ps
+after release, 1.56 us at the slow corner. The wait after a band step, 424
+cycles (3.39 us), covers the slowest settling after a step taken with vctrl
+at a rail, 3.19 us. A step clears the lock detector's window history. The
+confirmation runs after the first release, again after the reference
+returns from a loss, and, with CTRL[4] set, after lock falls at a
+threshold.
 
 6.2 Lock detector
 -----------------
 
-Lock rises only when every condition below holds on one reference edge:
+The window monitor's thresholds are the lock window. Lock rises only when
+every condition below holds on one reference edge:
 
 * the settling wait after release, after the last band step or after the
   reference's return has passed,
-* vctrl lies inside the window monitor's thresholds (neither ``above`` nor
-  ``below``),
+* vctrl has been inside the thresholds (neither ``above`` nor ``below``)
+  for eight reference samples,
 * the sampled phase is within one eighth of the aligned state (q = 0111 or
   1111, the states on either side of q3's rise at the reference edge), and
 * the unwrapped phase has moved at most one eighth over the last four
   64-cycle windows.
 
-Once set, lock is cleared by the phase conditions, by 64 reference cycles
-without a q3 toggle (a stopped divider), and by the reference watchdog. Loss
-of lock by the phase conditions or the divider sets the sticky lock-lost
-bit. A threshold crossing in lock does not clear lock, because the loop is
-still locked and vctrl may lie anywhere between a threshold and the end of
-the window as the die warms or cools. It sets the sticky threshold bit
-(STATUS[4]), and with CTRL[4] set the band is stepped one code toward the
-middle of the window in closed loop with lock held. A step moves vctrl by
-0.19 to 0.25 V and the phase by about a quarter of an eighth, and no second step is
-taken before the 424-cycle wait has passed. The slowest slip that is still
-reported as lock is 977 ppm (2 eighths in 256 cycles) on and off, and every
-slip under 488 ppm is reported as lock while the phase stays inside the
-window. A loop that tracks a 0.1 % reference step holds lock, and a band
-held 0.15 % beyond its reach loses lock within four windows.
+Once set, lock is cleared for one of three reasons, each with its sticky
+bit in STATUS besides lock lost (bit 1):
+
+* the window (bit 4): a comparator has held a decision beyond its threshold
+  for four samples, 52 ns after that decision in the logic bench;
+* the reference (bit 5): the watchdog of section 6.3;
+* the phase (bit 6): the phase conditions fail, or 64 reference cycles pass
+  without a q3 toggle (a stopped divider).
+
+A band is never stepped with lock held. After lock falls at a threshold,
+the band is kept while CTRL[4] is clear and lock returns once vctrl is back
+inside; with CTRL[4] set the confirmation of section 6.1 runs again from
+the band in use, and lock returns after its wait. The thresholds are taps
+of a ladder from vdd and stay inside 0.35 to 0.80 V at every supply with
+three sigma of offset, so lock never stays high with vctrl outside the
+window for longer than the monitor's lag and a few samples: in the logic
+bench the longest such time is 13 ns, in the reference gaps before the lock
+pin falls. The same taps leave a guard band inside the window where
+lock falls although the loop is locked: above 0.738 V or below 0.396 V at
+1.2 V with the nominal taps (0.701 and 0.376 V at 1.14 V, 0.775 and 0.416 V
+at 1.26 V). With the band kept after a move to the other temperature
+extreme, vctrl lies 0.418 to 0.666 V (``vco`` bench, drift runs), inside
+the thresholds at tt and slow; at fast it reaches 0.427 V, 7 mV above the
+lower threshold at 1.26 V (0.420 V, ``vmon`` bench at fast) and less than
+three sigma of its offset (19 mV), so on such a die lock falls after
+warming, and with CTRL[4] set the band steps once.
+
+The slowest slip that is still reported as lock is 977 ppm (2 eighths in
+256 cycles) on and off, and every slip under 488 ppm is reported as lock
+while the phase stays inside the window. A loop that tracks a 0.1 % reference
+step holds lock, and a band held 0.15 % beyond its reach loses lock within
+four windows.
 
 6.3 Reference watchdog
 ----------------------
@@ -1024,15 +1065,22 @@ held 0.15 % beyond its reach loses lock within four windows.
 The lock pin is the registered lock gated by the watchdog's flag, so it
 falls without a reference edge. A flip-flop toggled by the reference is
 sampled on the falling edge of q3, half a cycle away from the reference edge
-in lock, through a two-stage synchroniser in the q3 domain. After four q3
-cycles without a toggle the q3 domain raises a timeout, which sets the flag
-asynchronously and clears the lock pin, 56 ns after the last reference edge
-in the logic bench. The flag is released on the reference only after the
-timeout has been seen low through two stages, so its release never meets a
-changing input. When the reference returns, the registered lock is cleared,
-the sticky reference-lost bit (STATUS[5]) is set and the 424-cycle wait
-starts, so lock returns only after a new qualification (3.46 us after the
-return in the logic bench). A stopped divider is covered by the lock
+in lock, through a two-stage synchroniser in the q3 domain. While the
+registered lock, taken into the q3 domain through two stages, is set, the
+first falling q3 edge that finds no new toggle raises a timeout; while
+unlocked, when q3 may run up to 10 % faster than the reference, four q3
+cycles without a toggle do. The timeout sets the flag asynchronously and
+clears the lock pin 24.1 to 24.4 ns after the last reference edge when the
+reference stops low and 28.1 to 28.4 ns when it stops high (logic bench),
+within four reference periods (32 ns); before, four q3 cycles were needed
+in lock as well and the pin fell 56 ns after the last edge. The flag is
+released on the reference only after the timeout has been seen low through
+two stages, so its release never meets a changing input. When the reference
+returns, the registered lock is cleared, the sticky reference-lost bit
+(STATUS[5]) is set, the confirmation is armed again and the 424-cycle wait
+starts, so lock returns only after a new qualification: 3.46 us after a
+return at the same frequency, and 10.15 to 10.36 us after a return 1 % off,
+two bands away (logic bench). A stopped divider is covered by the lock
 detector, because q3 then clocks nothing.
 
 6.4 Register map
@@ -1048,14 +1096,15 @@ confirmation step, and lock still requires vctrl inside the thresholds.
 Address Name       Bits                                             Access   Reset
 ======= ========== ================================================ ======== =====
 0       CTRL       0 restart (self-clearing), 1 band override       RW       0
-                   enable, 3:2 pump trim (00 nominal), 4 band step
-                   toward the middle on a threshold crossing in
-                   lock
+                   enable, 3:2 pump trim (00 nominal), 4 band
+                   confirmed again after lock falls at a
+                   threshold
 1       BAND_OVR   4:0 band used when override is enabled           RW       16
 2       STATUS     0 lock, 1 lock lost (sticky, write 1 to clear),  R, W1C   0
-                   2 search_fail, 3 searching, 4 threshold crossed
-                   in lock (sticky, W1C), 5 reference lost (sticky,
-                   W1C)
+                   2 search_fail, 3 searching, 4 lock lost at a
+                   threshold (sticky, W1C), 5 reference lost
+                   (sticky, W1C), 6 lock lost by the phase
+                   conditions or a stopped divider (sticky, W1C)
 3       BAND       4:0 band in use                                  R        16
 4       FREQ_ERR   last measured sum, signed eighths, saturated     R        0
 ======= ========== ================================================ ======== =====
@@ -1085,24 +1134,53 @@ figures)
 4.0 GHz at a band's edge,  as above                              10.01 to 12.96
 in an overlap, a near miss
 of the search
+Least overlap at slow      as above, band 18 at 0.693 V after    12.96
+(least_overlap)            band 17 below the lower threshold
+4.0 GHz in the end band's  as above, band 31 at 0.473 V and      7.89 (band 0
+reach (end_reach_high and  band 0 at 0.722 V                     at +300 ps:
+end_reach_low)                                                   listed miss)
 Near miss with the         vctrl at a rail, lock never           none
 override, 100 and 250 ppm  asserted over one whole slip
 at both ends               (100 and 50 us)
-Reference stopped for      lock cleared within a few q3 cycles,  back 3.46
-about 100 ns and 20 us     reference-lost set, lock back after   after the
-                           a new qualification                   return
+Reference stopped low for  lock pin low within 4 periods of the  back 3.46
+0.1 and 20 us, high for    last edge, reference-lost set, lock   after the
+2 us                       back after a new qualification        return
+Reference back 1 % fast or lock in a band that holds it, or      10.15 and
+slow after 2 us            search_fail, within 23 us             10.36 after
+                                                                 the return
 Divider stopped in lock    lock cleared within two windows,      cleared after
-                           lock lost set                         0.54
-Slow drift across a        lock held and the threshold bit set;  held
-threshold, band step off   with the step on the band moves one
-and on                     code and vctrl returns inside
+                           lock lost and phase bits set          0.23
+Slow drift past a          lock falls within 8 periods of the    falls 52 ns
+threshold, band step off   decision, window bit set; step off:   after the
+and on                     band kept, lock back when the drift   decision
+                           returns; step on: band 15, lock again
+Reference drift of 1 % in  lock never held outside the window;   step on: band
+20 us, step off and on;    lock low at the end with the step     14 at the end
+supply ramp 1.26 to        off and in the ramp, search_fail at
+1.14 V; step asked at      band 31, lock or search_fail after
+band 31; step landing      the step that lands beyond
+beyond (least overlap)
+6 ns pulse on ``above`` in band 16 and lock held, STATUS 01      held
+lock, step on
 0.1 % reference step, a    lock held or regained as stated;      10.01
 reset in the search and    trim codes in lock
 in lock, trims
-End of the bank, stopped   search_fail, no lock                  none
+End of the bank (4.0 GHz   search_fail, no lock                  none
+1.5 steps beyond), stopped
 VCO or divider, override
 out of reach
 ========================== ===================================== ==============
+
+In the supply ramp the monitor's taps follow the supply in the model, and
+the oscillator is pushed with it by an assumed 5 % per volt, a test figure
+chosen to carry vctrl beyond the window, not a measured one. Two runs fail
+and stay in the bench as listed misses, counted apart from the failures and
+carried in the pending list: least_overlap_gap, where with the least overlap
+at 1.14 V band 18 holds 4.0 GHz at 0.710 V, above the upper threshold, and
+band 17 below the lower one, so search_fail is raised though both hold it
+inside 0.35 to 0.80 V (failure note 99); and end_reach_low at +300 ps,
+where the settling after release leaves the upper comparator high inside
+its hysteresis at the bank's end (failure note 100).
 
 6.6 Routed logic
 ----------------
@@ -1130,33 +1208,37 @@ Inputs                          driven by sg13g2_buf_2
 =============================== ==============================================
 
 The flow's own synthesis, which maps for the reference period, gives
-2,224 cells and 29,697 um2, where ``make synth-logic``, mapped without a
-clock target, gives 1,453 cells and 21,592 um2. The clock tree keeps
-clusters of 8 sinks at most, the fanout limit of the library, and takes 61
-buffers and inverters. Timing repair adds 507 buffers: 405 while the
-cells are placed and 53 rebuffers for setup and slew, 36 on the ports, and
-13 for hold, which is repaired to 50 ps beyond zero with the derate and
-uncertainty. The routed figures are given
-in the following table (``make flow``, commit 9fa314e, eight cores, and the
-same in the ``flow`` bench of the release run in section 12).
+2,291 cells and 30,951 um2, where ``make synth-logic``, mapped without a
+clock target, gives 1,523 cells and 22,833 um2. The clock tree keeps
+clusters of 8 sinks at most, the fanout limit of the library, and takes 70
+buffers and inverters. Timing repair adds 384 buffers (the final report's
+cell types): 37 on the ports, 168 while the cells are placed, 17 for hold,
+which is repaired to 50 ps beyond zero with the derate and uncertainty, 40
+after global routing, and the rest in the placement's own repair. The
+routed figures are given in the following table (``make flow`` on the logic
+of this section, eight cores; the ``flow`` bench of a sign-off run gives
+the same).
 
 =============================== ==============================================
 Figure                          Value
 =============================== ==============================================
-Setup slack, worse corner       0.26 ns (slow), q_sync[0] to step[1]
-Hold slack, worse corner        0.05 ns (fast), the q3 toggle register
+Setup slack, worse corner       0.66 ns (slow), q_sync[0] to step[1]
+Hold slack, worse corner        0.06 ns (fast), freq_err[7] to reg_rdata[7]
 Routing violations              0
-Cells, fill left out            2,499
-Cell area                       32,383 um2, 44 % of the core
-Block outline                   307.5 by 307.5 um (94,544 um2), power ring
+Cells, fill left out            2,438
+Cell area                       33,902 um2, 44 % of the core
+Block outline                   313.2 by 313.2 um (98,082 um2), power ring
                                 included
 =============================== ==============================================
+
+Before the thresholds became the lock window the routed logic read 0.26
+and 0.05 ns, 2,499 cells, 32,383 um2 and a block of 94,544 um2 (commit
+9fa314e).
 
 The flow writes the q3 tree's buffer nets with escaped names that its own
 parasitics reader does not match (warning STA-1650), so the final timing
 leaves out the wire parasitics of those nets. Every q3 path keeps over 6 ns
-of setup slack, and the hold figure above is the q3 toggle register's path
-from its own output to its own input, which has no clock skew. The flow's LVS step is left out because it fails as installed.
+of setup slack, and the worst hold path is in the reference domain. The flow's LVS step is left out because it fails as installed.
 
 7. Real-number model
 ====================
@@ -1204,11 +1286,15 @@ and falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
 monitor's deck at their corner and supply and move the upper thresholds
 down by 14 mV and the lower ones up by 21 mV, the 3 sigma offsets over the
 mismatch samples of the ``vmon`` bench, so the model's inside region is the
-narrowest one the monitor gives.
+narrowest one the monitor gives. The thresholds are multiplied by a supply
+ratio, 1 unless a logic-bench case ramps the supply, since they are taps of a
+ladder from vdd.
 
 Assertions count an adjacent band pair overlapping by less than 25 % of its
-step, and vctrl leaving 0.35 to 0.80 V while lock is asserted. The ``blocks``
-bench prints their sum over its 32 lock runs as model_assertions.
+step, and vctrl leaving 0.35 to 0.80 V while lock is asserted; the model
+also keeps the longest time that lock stays asserted with vctrl outside. The
+``blocks`` bench prints the sum of the counts over its 32 lock runs as
+model_assertions.
 
 The linear loop for the bandwidth and phase-margin rows uses the same
 parameters:
@@ -1589,7 +1675,8 @@ monitor and its two synchroniser loads, 155 transistors (87 and 68)
 beside the PLL's, which costs 2 to 2.5 minutes a corner at a 5 ps step; its settling
 run does not (by hand at tt, the settling deck took 207 s of CPU with the
 monitor and 128 s without).
-The logic bench runs 35 lock cases at three skews and 12 other cases. The
+The logic bench runs 50 lock cases at three skews, 12 other cases and the
+reset test (35 lock cases before the cases of section 6.5's last rows). The
 cuts made for the budget were the window-end sweeps of the codes next to
 4.0 GHz only (123 s a corner before), the settling run without the
 monitor, the near-miss cases at zero skew over one beat period (they

@@ -688,7 +688,9 @@ listed in the following table.
      - A crossing in lock never clears lock. The comparators have
        hysteresis from two ladder taps each.
      - Logic bench drift cases and ref_step (pass); vmon_hysteresis and
-       vmon_hysteresis_mismatch rows (met, at least 8.9 mV).
+       vmon_hysteresis_mismatch rows (met, at least 8.9 mV). The first half
+       of the fix is withdrawn by L4 of section 10: lock now falls at a
+       threshold, and the guard band this leaves is stated there.
    * - V2
      - A rule that rejected a sampled phase at the one-eighth edge would
        reject lock itself, because in lock the reference samples q[3:0] at
@@ -711,7 +713,7 @@ listed in the following table.
        offset below the window's top, and an input pair small enough for a
        1 mV kick has about 23 mV of 3 sigma offset.
      - serious
-     - Rising upper tap at 0.608 and falling lower tap at 0.33 of vdd,
+     - Rising upper tap at 0.608 (0.615 since L1 of section 10) and falling lower tap at 0.33 of vdd,
        inputs through a series rppd of 200 kohm and a local 1 pF, and
        0.5 pF on each comparator gate, so each threshold's supply spread
        and 3 sigma offset stay inside 0.35 to 0.80 V.
@@ -723,3 +725,110 @@ listed in the following table.
 A planted case guards the monitor's connection to the logic. The fault
 vmon_swapped swaps ``above`` and ``below`` at the logic's input, and the logic
 bench must fail with it.
+
+10. Band search and lock at the window's edges
+==============================================
+
+A second set of band tables and events, run against the logic and the
+model, found six classes wrong. They are numbered L1 to L6 as they were
+found; they are the control logic's, not the layout findings of section 6.
+Each has its own case in the logic bench, whose tables are written by the
+generator of the bench's cases. The figures are from the logic bench on
+the logic of this section (every case at the skews of its class). The
+findings, their fixes and what covers them are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - L1
+     - With the least overlap (25 to 27 %) at slow, band 17 settled below
+       the lower threshold, band 18 holds 4.0 GHz at 0.693 V, 2 mV above
+       the upper threshold at 1.14 V; the logic stepped back to band 17
+       and raised search_fail at 16.4 us.
+     - serious
+     - The thresholds are the lock window, each as far out as the supply
+       spread and 3 sigma of offset allow (upper tap 0.608 to 0.615 of
+       vdd). The confirmation steps toward vctrl's side until vctrl is
+       inside, and fails when asked back to the band it came from, off
+       the bank, or after four steps.
+     - Case least_overlap at three skews (pass, band 18 at 0.693 V, lock
+       12.96 us after release); vmon_high_mismatch row (0.782 V by hand
+       at slow and fast). Residual: the ladder's thresholds at 1.14 V
+       (0.376 to 0.701 V) are narrower than the least overlap's 0.35 V
+       step, so where neither neighbour settles between them search_fail
+       is raised; case least_overlap_gap, a listed miss (pending:
+       logic_least_overlap_gap). The bank as drawn steps vctrl by 0.19 to
+       0.25 V.
+   * - L2
+     - With 4.0 GHz within 0.1 % of an end band's reach, the end rule read
+       at the preset voltage raised search_fail at 5.8 us, though band 0
+       holds 4.0 GHz at 0.722 V and band 31 at 0.473 V.
+     - serious
+     - At an end of the bank the loop is released and the closed-loop
+       confirmation decides; the 0.6-step rule applies inside the bank
+       only.
+     - Cases end_reach_high and end_reach_low (pass, 7.89 us after
+       release), end_high and end_low with 4.0 GHz 1.5 steps beyond the
+       bank (pass, search_fail). Residual: end_reach_low at +300 ps, where
+       0.722 V lies in the upper comparator's hysteresis and the settling
+       leaves it high, a listed miss (pending: logic_end_reach_low_300).
+   * - L3
+     - Lock stayed asserted 60 ns (7.5 periods) after the reference
+       stopped, low or high.
+     - serious
+     - In lock the first q3 cycle without a reference toggle raises the
+       watchdog's timeout; while unlocked four cycles still do.
+     - Cases ref_gap_short, ref_gap_long (stopped low) and ref_gap_high
+       (stopped high) at three skews (pass, lock pin low 24.1 to 28.4 ns
+       after the last reference edge, against 32 ns).
+   * - L4
+     - A reference drift of 1 %, a supply ramp from 1.26 to 1.14 V and a
+       band step asked for at band 31 left lock high with vctrl from 0.19
+       to 1.15 V; a band step landed vctrl at 0.18 to 0.21 V with lock
+       high.
+     - serious
+     - Lock falls once a comparator has held a decision beyond its
+       threshold for four samples, and STATUS says why (bit 4 window, 5
+       reference, 6 phase or divider). No band step is taken with lock
+       held; with CTRL[4] the confirmation runs again after the fall. The
+       model records the longest time with lock high outside the window.
+     - Cases ref_drift, ref_drift_step, supply_ramp, step_at_end and
+       step_lands_beyond at three skews (pass, lock never held outside
+       the window), drift_hold and drift_step (pass, lock falls 52 ns after
+       the comparator's decision). Residual: the ladder's taps leave a
+       guard band inside the window where lock falls (above 0.738 V or
+       below 0.396 V at 1.2 V); after a move to the other temperature
+       extreme at fast vctrl reaches 0.427 V, 7 mV above the lower
+       threshold at 1.26 V and inside its 3 sigma offset.
+   * - L5
+     - A single 6 ns pulse on ``above`` with the band step enabled stepped
+       band 16 to 15 and left vctrl at 0.27 V with lock high for 3.4 us.
+     - serious
+     - Comparator states count over consecutive samples: four beyond to
+       clear lock, eight beyond to step, eight inside to lock.
+     - Case above_pulse at three skews (pass, band 16 and lock held,
+       STATUS 01).
+   * - L6
+     - After a 2 us loss the reference returned 1 % off; the band was
+       kept, vctrl sat past a threshold or at a rail and lock never
+       returned over 23 us, with no step, search or search_fail.
+     - serious
+     - The confirmation is armed again when the reference returns, and
+       the loop locks in a band that holds the new frequency or raises
+       search_fail.
+     - Cases ref_return_fast and ref_return_slow at three skews (pass,
+       bands 14 and 18, lock 10.15 and 10.36 us after the return).
+
+The supply ramp case moves the model's thresholds with the supply and
+pushes the oscillator by an assumed 5 % per volt, a test figure, not a
+measured one. The routed logic of this section meets the flow rows: 0.66 ns
+of setup slack at slow, 0.06 ns of hold slack at fast and no routing
+violation (datasheet, section 6.6). The faults phase_unsigned and
+vmon_swapped still make the logic bench fail.

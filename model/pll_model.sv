@@ -62,11 +62,14 @@ module pll_model (
     // vctrl reaches the comparators through a first-order lag. The lag is
     // stepped at every falling reference edge with the mean of vctrl at both
     // ends of the period, and the outputs hold until the next falling edge.
-    real vmon_in, vctrl_last, t_last, monitor_step;
+    // The thresholds are taps of a ladder from vdd: supply_scale, the supply
+    // over the table's vdd, moves them with it.
+    real vmon_in, vctrl_last, t_last, monitor_step, supply_scale;
 
     initial begin
-        above = 1'b0;
-        below = 1'b0;
+        above        = 1'b0;
+        below        = 1'b0;
+        supply_scale = 1.0;
         wait (core.started);
         vmon_in    = vctrl;
         vctrl_last = vctrl;
@@ -83,19 +86,20 @@ module pll_model (
             above = 1'b0;
             below = 1'b0;
         end else begin
-            if (!above && vmon_in > core.vmon_high) above = 1'b1;
-            else if (above && vmon_in < core.vmon_high_fall) above = 1'b0;
-            if (!below && vmon_in < core.vmon_low) below = 1'b1;
-            else if (below && vmon_in > core.vmon_low_rise) below = 1'b0;
+            if (!above && vmon_in > supply_scale * core.vmon_high) above = 1'b1;
+            else if (above && vmon_in < supply_scale * core.vmon_high_fall) above = 1'b0;
+            if (!below && vmon_in < supply_scale * core.vmon_low) below = 1'b1;
+            else if (below && vmon_in > supply_scale * core.vmon_low_rise) below = 1'b0;
         end
     end
 
     // ------------------------------------------------------------------------
     // Assertions
     // ------------------------------------------------------------------------
-    int overlap_failures;
-    int window_failures;
-    bit outside, overlap_checked;
+    int  overlap_failures;
+    int  window_failures;
+    bit  outside, overlap_checked;
+    real outside_since, outside_longest;
 
     // reach of a band inside the control window, at the grid points and ends
     task automatic band_reach(input int code, output real low, output real high);
@@ -119,6 +123,7 @@ module pll_model (
         overlap_failures = 0;
         window_failures  = 0;
         outside          = 0;
+        outside_longest  = 0.0;
         overlap_checked  = 0;
         wait (core.started);
         for (int code = 0; code < 31; code++) begin
@@ -136,19 +141,30 @@ module pll_model (
         overlap_checked = 1;
     end
 
-    // each excursion out of the control window while lock is asserted
+    // each excursion out of the control window while lock is asserted, and
+    // the longest of them, ps
     always @(vctrl or lock) begin
         if (lock && (vctrl < WINDOW_LOW || vctrl > WINDOW_HIGH)) begin
             if (!outside) begin
                 window_failures++;
+                outside_since = $realtime;
                 $display("assertion: vctrl %.3f V outside the control window with lock at %.3f us",
                          vctrl, $realtime * 1e-6);
             end
             outside = 1;
         end else begin
+            if (outside && $realtime - outside_since > outside_longest)
+                outside_longest = $realtime - outside_since;
             outside = 0;
         end
     end
+
+    // longest time with lock asserted and vctrl outside the window so far, ps
+    function automatic real longest_outside();
+        if (outside && $realtime - outside_since > outside_longest)
+            return $realtime - outside_since;
+        return outside_longest;
+    endfunction
 
     // no counts from a run that never read its table
     final

@@ -43,9 +43,22 @@ module sevtank_ctrl (
     // rail as well, so its return takes the longer wait.
     localparam int WAIT_CYCLES      = 200;
     localparam int STEP_WAIT_CYCLES = 424;
-    localparam int CONFIRM_STEPS    = 2;
 
-    // q3 cycles without a reference edge before the reference counts as lost
+    // Band steps of the closed-loop confirmation. A reference that returns
+    // 1 % off needs two to three steps.
+    localparam int CONFIRM_STEPS    = 4;
+
+    // Consecutive comparator samples beyond a threshold before lock falls,
+    // and before a band step. A single sample (a glitch, or a decision
+    // taken with the input at the threshold) does neither.
+    localparam int DROP_SAMPLES     = 4;
+    localparam int STEP_SAMPLES     = 8;
+
+    // q3 cycles without a reference edge before the reference counts as
+    // lost while unlocked. During the search q3 may run up to 10 % faster
+    // than the reference, and then a q3 cycle without a reference edge
+    // comes every ten cycles or so. In lock q3 and the reference are one
+    // frequency, and the first q3 cycle without a reference edge counts.
     localparam int WATCHDOG_CYCLES  = 4;
 
     localparam logic [4:0] BAND_START = 5'd16;
@@ -139,33 +152,58 @@ module sevtank_ctrl (
     // ------------------------------------------------------------------------
     // Window monitor
     // ------------------------------------------------------------------------
+    // The thresholds are the lock window: lock is held only while vctrl is
+    // between them. Each comparator state counts only once it has held for
+    // a number of consecutive samples.
     logic [1:0] above_pipe, below_pipe;
-    logic       vctrl_high, vctrl_low, in_window, was_in_window;
+    logic       vctrl_high, vctrl_low, in_window;
+    logic [3:0] high_run, low_run, inside_run;
+    logic       high_drop, low_drop, beyond_drop, high_step, low_step, inside_held;
+
+    function automatic logic [3:0] run_count(input logic state, input logic [3:0] count);
+        if (!state)                         return 4'd0;
+        else if (count == 4'(STEP_SAMPLES)) return count;
+        else                                return count + 4'd1;
+    endfunction
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            above_pipe    <= 2'b00;
-            below_pipe    <= 2'b00;
-            was_in_window <= 1'b1;
+            above_pipe <= 2'b00;
+            below_pipe <= 2'b00;
+            high_run   <= '0;
+            low_run    <= '0;
+            inside_run <= '0;
         end else begin
-            above_pipe    <= {above_pipe[0], above};
-            below_pipe    <= {below_pipe[0], below};
-            was_in_window <= in_window;
+            above_pipe <= {above_pipe[0], above};
+            below_pipe <= {below_pipe[0], below};
+            high_run   <= run_count(vctrl_high, high_run);
+            low_run    <= run_count(vctrl_low, low_run);
+            inside_run <= run_count(in_window, inside_run);
         end
 
-    assign vctrl_high = above_pipe[1];
-    assign vctrl_low  = below_pipe[1];
-    assign in_window  = !vctrl_high && !vctrl_low;
+    assign vctrl_high  = above_pipe[1];
+    assign vctrl_low   = below_pipe[1];
+    assign in_window   = !vctrl_high && !vctrl_low;
+    assign high_drop   = high_run >= 4'(DROP_SAMPLES);
+    assign low_drop    = low_run >= 4'(DROP_SAMPLES);
+    assign beyond_drop = high_drop || low_drop;
+    assign high_step   = high_run == 4'(STEP_SAMPLES);
+    assign low_step    = low_run == 4'(STEP_SAMPLES);
+    assign inside_held = inside_run == 4'(STEP_SAMPLES);
 
     // ------------------------------------------------------------------------
     // Reference watchdog
     // ------------------------------------------------------------------------
     // The reference toggle is sampled on the falling q3 edge, half a cycle
-    // away from the reference edge it follows in lock.
+    // away from the reference edge it follows in lock. In lock the first
+    // falling q3 edge that finds no new toggle sets the timeout, 24 ns
+    // after the falling q3 edge that took in the last one, so the lock pin
+    // falls 28 ns after the last rising reference edge.
     logic       ref_toggle;
     logic [2:0] watch_pipe;
     logic [2:0] idle;
-    logic       timeout;
+    logic [1:0] locked_q3;
+    logic       timeout, locked;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) ref_toggle <= 1'b0;
@@ -174,17 +212,19 @@ module sevtank_ctrl (
     always_ff @(negedge q[3] or negedge reset_n)
         if (!reset_n) begin
             watch_pipe <= 3'b000;
+            locked_q3  <= 2'b00;
             idle       <= '0;
             timeout    <= 1'b0;
         end else begin
             watch_pipe <= {watch_pipe[1:0], ref_toggle};
+            locked_q3  <= {locked_q3[0], locked};
             if (watch_pipe[2] != watch_pipe[1]) begin
                 idle    <= '0;
                 timeout <= 1'b0;
-            end else if (idle != 3'(WATCHDOG_CYCLES)) begin
-                idle <= idle + 3'd1;
-            end else begin
+            end else if (locked_q3[1] || idle == 3'(WATCHDOG_CYCLES)) begin
                 timeout <= 1'b1;
+            end else begin
+                idle <= idle + 3'd1;
             end
         end
 
@@ -217,7 +257,7 @@ module sevtank_ctrl (
     // ------------------------------------------------------------------------
     logic       restart, override_en, step_en;
     logic [4:0] band_override;
-    logic       locked, lock_lost, search_fail, searching, crossed, ref_lost;
+    logic       lock_lost, search_fail, searching, crossed, ref_lost, phase_lost;
     logic [7:0] freq_err;
     logic       write_ctrl, write_band_override, write_status;
 
@@ -250,7 +290,7 @@ module sevtank_ctrl (
         else case (reg_addr)
             3'd0:    reg_rdata <= {3'h0, step_en, trim, override_en, restart};
             3'd1:    reg_rdata <= {3'h0, band_override};
-            3'd2:    reg_rdata <= {2'h0, ref_lost, crossed, searching, search_fail, lock_lost, lock};
+            3'd2:    reg_rdata <= {1'b0, phase_lost, ref_lost, crossed, searching, search_fail, lock_lost, lock};
             3'd3:    reg_rdata <= {3'h0, band};
             3'd4:    reg_rdata <= freq_err;
             default: reg_rdata <= 8'h00;
@@ -301,17 +341,16 @@ module sevtank_ctrl (
     logic [11:0]        chosen_mag, neighbour_mag, step_size;
     logic               keep_neighbour, beyond_end;
     logic [4:0]         kept;
-    logic signed [11:0] kept_err;
 
     assign chosen_mag     = magnitude(chosen_err);
     assign neighbour_mag  = magnitude(sum_next);
     assign step_size      = magnitude(chosen_err - sum_next);
     assign keep_neighbour = neighbour_mag < chosen_mag;
     assign kept           = keep_neighbour ? neighbour : code;
-    assign kept_err       = keep_neighbour ? sum_next : chosen_err;
 
     // the kept band is code 31 and still fast, or code 0 and still slow
-    assign beyond_end     = (kept == 5'd31 && kept_err > 0) || (kept == 5'd0 && kept_err < 0);
+    assign beyond_end     = (kept == 5'd31 && (keep_neighbour ? sum_next : chosen_err) > 0)
+                            || (kept == 5'd0 && (keep_neighbour ? sum_next : chosen_err) < 0);
 
     always_comb begin
         trial = code;
@@ -333,19 +372,33 @@ module sevtank_ctrl (
     // a window's length without a q3 toggle clears lock
     assign lock_hold = lock_next && quiet < 7'(LOCK_CYCLES);
 
-    // confirmation and band steps in lock
+    // Closed-loop confirmation. vctrl beyond a threshold after the wait
+    // steps the band one code toward the window: down (less capacitance)
+    // for a high vctrl, up for a low one. The band steps on until vctrl is
+    // inside. It fails when vctrl asks to go back to the band it came
+    // from, as both neighbours have then been tried and neither holds
+    // 4.0 GHz between the thresholds, when it asks for a code beyond the
+    // bank, or after CONFIRM_STEPS steps.
     logic [8:0] wait_count;
-    logic [1:0] confirm_steps;
-    logic       confirmed, settled, step_down, step_up, lock_drop, crossing;
+    logic [2:0] confirm_steps;
+    logic [1:0] last_step;          // 01 down, 10 up, 00 none yet
+    logic       confirmed, settled, ask_down, ask_up, reversal, at_end;
+    logic       lock_drop, window_drop, phase_drop;
     logic [4:0] band_down, band_up;
 
-    assign settled   = wait_count == 9'd0;
-    assign band_down = band - 5'd1;
-    assign band_up   = band + 5'd1;
-    assign step_down = vctrl_high && band != 5'd0;
-    assign step_up   = vctrl_low && band != 5'd31;
-    assign lock_drop = step == RUN && locked && (ref_lost_now || !lock_hold);
-    assign crossing  = step == RUN && locked && was_in_window && !in_window;
+    assign settled     = wait_count == 9'd0;
+    assign band_down   = band - 5'd1;
+    assign band_up     = band + 5'd1;
+    assign ask_down    = high_step;
+    assign ask_up      = low_step;
+    assign reversal    = (ask_down && last_step == 2'b10) || (ask_up && last_step == 2'b01);
+    assign at_end      = (ask_down && band == 5'd0) || (ask_up && band == 5'd31);
+
+    // why lock falls, one reason a cycle: the reference first, then the
+    // phase conditions, then the window
+    assign lock_drop   = step == RUN && locked && (ref_lost_now || !lock_hold || beyond_drop);
+    assign phase_drop  = lock_drop && !ref_lost_now && !lock_hold;
+    assign window_drop = lock_drop && !ref_lost_now && lock_hold;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
@@ -369,9 +422,11 @@ module sevtank_ctrl (
             lock_lost     <= 1'b0;
             crossed       <= 1'b0;
             ref_lost      <= 1'b0;
+            phase_lost    <= 1'b0;
             windows       <= '0;
             wait_count    <= '0;
             confirm_steps <= '0;
+            last_step     <= 2'b00;
             confirmed     <= 1'b0;
             for (int i = 0; i < LOCK_WINDOWS; i++) history[i] <= '0;
         end else if (restart) begin
@@ -446,16 +501,19 @@ module sevtank_ctrl (
                         end
                     end
 
-                // chosen band, then its neighbour toward 4.0 GHz
+                // Chosen band, then its neighbour toward 4.0 GHz. At an end
+                // of the bank with no neighbour that way, the closed-loop
+                // confirmation decides, since the band may still hold
+                // 4.0 GHz inside the window.
                 CHECK_CHOSEN:
                     if (window_end) begin
                         count      <= '0;
                         chosen_err <= sum_next;
-                        if (!toggle_next || (code == 5'd31 && sum_next > 0)
-                                         || (code == 5'd0 && sum_next < 0)) begin
+                        if (!toggle_next) begin
                             step        <= FAIL;
                             search_fail <= 1'b1;
-                        end else if (sum_next == 0) begin
+                        end else if (sum_next == 0 || (code == 5'd31 && sum_next > 0)
+                                                   || (code == 5'd0 && sum_next < 0)) begin
                             step <= ALIGN;
                         end else begin
                             step      <= CHECK_NEIGHBOUR;
@@ -464,14 +522,17 @@ module sevtank_ctrl (
                         end
                     end
 
-                // keep the smaller error, fail beyond 0.6 step
+                // Keep the smaller error. Inside the bank a kept error beyond
+                // 0.6 step means a search gone wrong and fails; at an end
+                // with 4.0 GHz beyond the kept band's preset point it is
+                // left to the closed-loop confirmation.
                 CHECK_NEIGHBOUR:
                     if (window_end) begin
                         count <= '0;
                         code  <= kept;
                         band  <= kept;
-                        if (!toggle_next || beyond_end
-                            || 5 * (keep_neighbour ? neighbour_mag : chosen_mag) > 3 * step_size) begin
+                        if (!toggle_next
+                            || (!beyond_end && 5 * (keep_neighbour ? neighbour_mag : chosen_mag) > 3 * step_size)) begin
                             step        <= FAIL;
                             search_fail <= 1'b1;
                         end else begin
@@ -491,6 +552,7 @@ module sevtank_ctrl (
                         windows       <= '0;
                         wait_count    <= 9'(WAIT_CYCLES);
                         confirm_steps <= '0;
+                        last_step     <= 2'b00;
                         confirmed     <= 1'b0;
                     end
                 end
@@ -507,35 +569,43 @@ module sevtank_ctrl (
                     end
 
                     // A reference gap leaves the phase history meaningless,
-                    // so lock is qualified afresh once the reference is back.
+                    // and the reference may come back at another frequency,
+                    // so the band is confirmed again and lock qualified
+                    // afresh once the reference is back.
                     if (ref_lost_now) begin
-                        locked     <= 1'b0;
-                        windows    <= '0;
-                        wait_count <= 9'(STEP_WAIT_CYCLES);
+                        locked        <= 1'b0;
+                        windows       <= '0;
+                        wait_count    <= 9'(STEP_WAIT_CYCLES);
+                        confirmed     <= 1'b0;
+                        confirm_steps <= '0;
+                        last_step     <= 2'b00;
                     end else if (locked) begin
-                        locked <= lock_hold;
-                        if (!lock_hold)
+                        // Lock falls with the phase conditions, and with
+                        // vctrl beyond a threshold. Where CTRL[4] allows it
+                        // the band is then confirmed again.
+                        if (!lock_hold || beyond_drop) begin
+                            locked  <= 1'b0;
                             windows <= '0;
-                        else if (!in_window && settled && step_en && !override_en
-                                 && (step_down || step_up)) begin
-                            band       <= step_down ? band_down : band_up;
-                            code       <= step_down ? band_down : band_up;
-                            wait_count <= 9'(STEP_WAIT_CYCLES);
                         end
-                    end else if (settled && in_window) begin
+                        if (lock_hold && beyond_drop && step_en && !override_en) begin
+                            confirmed     <= 1'b0;
+                            confirm_steps <= '0;
+                            last_step     <= 2'b00;
+                        end
+                    end else if (settled && inside_held) begin
                         if (lock_next) begin
                             locked    <= 1'b1;
                             confirmed <= 1'b1;
                         end
-                    end else if (settled && !confirmed && !override_en) begin
-                        // vctrl outside after the wait: one band toward it
-                        if (confirm_steps == 2'(CONFIRM_STEPS) || !(step_down || step_up)) begin
+                    end else if (settled && !confirmed && !override_en && (ask_down || ask_up)) begin
+                        if (reversal || at_end || confirm_steps == 3'(CONFIRM_STEPS)) begin
                             step        <= FAIL;
                             search_fail <= 1'b1;
                         end else begin
-                            band          <= step_down ? band_down : band_up;
-                            code          <= step_down ? band_down : band_up;
-                            confirm_steps <= confirm_steps + 2'd1;
+                            band          <= ask_down ? band_down : band_up;
+                            code          <= ask_down ? band_down : band_up;
+                            last_step     <= ask_down ? 2'b01 : 2'b10;
+                            confirm_steps <= confirm_steps + 3'd1;
                             wait_count    <= 9'(STEP_WAIT_CYCLES);
                             windows       <= '0;
                         end
@@ -558,10 +628,15 @@ module sevtank_ctrl (
             else if (lock_drop)
                 lock_lost <= 1'b1;
 
-            if (write_status && reg_wdata[4] && !crossing)
+            if (write_status && reg_wdata[4] && !window_drop)
                 crossed <= 1'b0;
-            else if (crossing)
+            else if (window_drop)
                 crossed <= 1'b1;
+
+            if (write_status && reg_wdata[6] && !phase_drop)
+                phase_lost <= 1'b0;
+            else if (phase_drop)
+                phase_lost <= 1'b1;
 
             if (write_status && reg_wdata[5] && !(ref_lost_now && step != PRESET))
                 ref_lost <= 1'b0;

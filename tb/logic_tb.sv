@@ -11,6 +11,9 @@ module logic_tb;
     localparam real BUDGET_US     = 13.5;     // lock of the start-up sequence
     localparam real WAIT_US       = 3.39;     // settling wait of the logic from a rail
     localparam int  WINDOW        = 64;       // lock detector window, cycles
+    localparam int  FALL_PERIODS  = 4;        // lock pin fall after the last reference edge
+    localparam int  LAG_PERIODS   = 8;        // lock with vctrl outside the window, beyond the lag
+    localparam real PUSH_PER_V    = 0.05;     // assumed supply pushing of the oscillator, relative
 
     // ------------------------------------------------------------------------
     // Control logic and model
@@ -87,20 +90,24 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Reference
     // ------------------------------------------------------------------------
-    // The period can be changed between edges to step the reference, and a
-    // gap holds it low before the next rising edge.
+    // The period can be changed between edges to step the reference. A gap
+    // holds it low before the next rising edge, or high before the next
+    // falling edge with gap_high. stop_time is the last edge before the
+    // gap, return_time the first after it.
     real period, gap_ps, stop_time, return_time;
+    bit  gap_high;
 
     initial begin
         ref_clk     = 1'b0;
         gap_ps      = 0.0;
+        gap_high    = 1'b0;
         stop_time   = -1.0;
         return_time = -1.0;
         wait (model.core.started);
         period = 1.0 / model.core.f_ref;
         #(0.5 * period * 1e12);
         forever begin
-            if (gap_ps > 0.0) begin
+            if (gap_ps > 0.0 && !gap_high) begin
                 stop_time = $realtime - 0.5 * period * 1e12;
                 #(gap_ps);
                 gap_ps      = 0.0;
@@ -108,6 +115,12 @@ module logic_tb;
             end
             ref_clk = 1'b1;
             #(0.5 * period * 1e12);
+            if (gap_ps > 0.0 && gap_high) begin
+                stop_time = $realtime - 0.5 * period * 1e12;
+                #(gap_ps);
+                gap_ps      = 0.0;
+                return_time = $realtime;
+            end
             ref_clk = 1'b0;
             #(0.5 * period * 1e12);
         end
@@ -141,7 +154,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Watchers
     // ------------------------------------------------------------------------
-    real release_time, lock_time, drop_time;
+    real release_time, lock_time, drop_time, first_drop, decision_time;
     int  lock_rises, lock_falls, searching_seen;
 
     always @(posedge lock) begin
@@ -152,13 +165,20 @@ module logic_tb;
     always @(negedge lock) begin
         lock_falls++;
         drop_time = $realtime;
+        if (first_drop < 0) first_drop = $realtime;
     end
+
+    // the first comparator decision beyond a threshold
+    always @(posedge model.above or posedge model.below)
+        if (decision_time < 0) decision_time = $realtime;
 
     always @(posedge dut.searching) searching_seen++;
 
     task automatic clear_watchers();
         lock_time      = -1.0;
         drop_time      = -1.0;
+        first_drop     = -1.0;
+        decision_time  = -1.0;
         lock_rises     = 0;
         lock_falls     = 0;
         searching_seen = 0;
@@ -167,7 +187,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Verdicts
     // ------------------------------------------------------------------------
-    string case_name, label, seen, expectation;
+    string case_name, label, seen, expectation, seen_what;
     int    problems, window_expected;
 
     task automatic expect_true(input bit condition, input string what);
@@ -206,8 +226,35 @@ module logic_tb;
                && model.core.frequency_at(code, model.core.vmon_high) >= target;
     endfunction
 
+    // the reference of the present period, times N, inside the thresholds
+    function automatic bit holds_reference(input int code);
+        real target;
+        target = model.core.n_div / period / f_scale;
+        return model.core.frequency_at(code, model.supply_scale * model.core.vmon_low) <= target
+               && model.core.frequency_at(code, model.supply_scale * model.core.vmon_high) >= target;
+    endfunction
+
     function automatic bit vctrl_inside();
-        return vctrl > model.core.vmon_low && vctrl < model.core.vmon_high;
+        return vctrl > model.supply_scale * model.core.vmon_low && vctrl < model.supply_scale * model.core.vmon_high;
+    endfunction
+
+    // Lock asserted with vctrl outside the window no longer than the
+    // monitor's lag and a few reference periods. The excursions are counted
+    // by the model's window assertion, so they are expected here and judged
+    // by their length.
+    function automatic real lag_limit_ps();
+        return (model.core.vmon_tau + LAG_PERIODS * period) * 1e12;
+    endfunction
+
+    task automatic expect_window_kept();
+        window_expected = model.window_failures;
+        expect_true(model.longest_outside() <= lag_limit_ps(),
+                    $sformatf("lock held %.0f ns with vctrl outside the window, over %.0f ns",
+                              model.longest_outside() * 1e-3, lag_limit_ps() * 1e-3));
+    endtask
+
+    function automatic string window_summary();
+        return $sformatf("longest lock outside the window %.0f ns", model.longest_outside() * 1e-3);
     endfunction
 
     function automatic real lock_after_release();
@@ -287,7 +334,8 @@ module logic_tb;
 
         // the band kept by the search cannot hold 4.0 GHz inside the thresholds
         end else if (case_name.substr(0, 7) == "unequal_" || case_name.substr(0, 9) == "band_edge_"
-                     || case_name.substr(0, 10) == "near_search" || case_name == "overlap") begin
+                     || case_name.substr(0, 10) == "near_search" || case_name == "overlap"
+                     || case_name == "least_overlap" || case_name.substr(0, 8) == "end_reach") begin
             expectation = $sformatf("lock within %.1f us in a band holding 4.0 GHz inside %.3f to %.3f V",
                                     BUDGET_US, model.core.vmon_low, model.core.vmon_high);
             start();
@@ -298,6 +346,20 @@ module logic_tb;
             expect_true(holds_target(band), $sformatf("band %0d does not hold 4.0 GHz inside", band));
             expect_true(vctrl_inside(), "vctrl outside the thresholds");
             expect_true(lock_falls == 0, "lock dropped");
+            expect_true(!dut.search_fail, "search_fail raised");
+            verdict(lock_summary());
+
+        // Both neighbours hold 4.0 GHz inside the control window, band 18
+        // above the upper threshold and band 17 below the lower one.
+        end else if (case_name == "least_overlap_gap") begin
+            expectation = $sformatf("lock within %.1f us in band 17 or 18 with vctrl inside 0.35 to 0.80 V", BUDGET_US);
+            start();
+            wait_lock();
+            run_us(3.0);
+            expect_true(lock_time >= 0, "no lock");
+            expect_true(lock_after_release() <= BUDGET_US, "lock after the budget");
+            expect_true(band == 17 || band == 18, $sformatf("band %0d", band));
+            expect_true(vctrl > 0.35 && vctrl < 0.80, "vctrl outside the window");
             expect_true(!dut.search_fail, "search_fail raised");
             verdict(lock_summary());
 
@@ -363,13 +425,16 @@ module logic_tb;
             verdict($sformatf("lock cleared %.2f us after the divider stopped",
                               drop_time > 0 ? (drop_time - step_time) / US : -1.0));
 
-        // The reference stops low after lock. Lock must fall before it comes
-        // back, and vctrl leaves the window within that time, so the window
-        // assertions up to the fall are expected.
-        end else if (case_name == "ref_gap_short" || case_name == "ref_gap_long") begin
-            gap_us = case_name == "ref_gap_short" ? 0.1 : 20.0;
-            expectation = $sformatf({"lock cleared within 0.1 us of a %.1f us gap, lock lost and reference lost set, ",
-                                     "lock again no sooner than %.1f us after the return"}, gap_us, WAIT_US);
+        // The reference stops after lock, low or high. The lock pin must fall
+        // within FALL_PERIODS periods of the last reference edge, and vctrl
+        // leaves the window during the gap, so the window assertions up to
+        // the fall are expected. The reference returns at its frequency.
+        end else if (case_name == "ref_gap_short" || case_name == "ref_gap_long" || case_name == "ref_gap_high") begin
+            gap_us = case_name == "ref_gap_short" ? 0.1 : case_name == "ref_gap_long" ? 20.0 : 2.0;
+            seen_what = case_name == "ref_gap_high" ? "high" : "low";
+            expectation = $sformatf({"lock pin low within %0d periods of the last edge before a %.1f us gap (held %s), ",
+                                     "lock lost and reference lost set, lock again no sooner than %.1f us after the return"},
+                                    FALL_PERIODS, gap_us, seen_what, WAIT_US);
             start();
             held_band = -1;
             wait_lock();
@@ -377,11 +442,13 @@ module logic_tb;
             held_band = band;
             run_us(1.0);
             @(negedge ref_clk);
-            gap_ps = gap_us * US;
+            gap_high = case_name == "ref_gap_high";
+            gap_ps   = gap_us * US;
             wait (return_time > 0);
             window_expected = model.window_failures;
             expect_true(lock_falls == 1 && drop_time > stop_time && drop_time < return_time
-                        && drop_time - stop_time <= 0.1 * US, "lock not cleared within 0.1 us of the stop");
+                        && drop_time - stop_time <= FALL_PERIODS * period * 1e12,
+                        $sformatf("lock pin fell %.1f ns after the last edge", (drop_time - stop_time) * 1e-3));
             step_time = drop_time;
             clear_watchers();
             release_time = return_time;
@@ -390,16 +457,51 @@ module logic_tb;
             expect_true(lock_time >= 0, "no lock after the return");
             expect_true(lock_time - return_time >= WAIT_US * US, "lock back before the wait");
             read_reg(3'd2, data);
-            expect_true(data[5] && data[1] && data[0], $sformatf("STATUS %02h after the return", data));
+            expect_true(data[5] && data[1] && data[0] && !data[4] && !data[6], $sformatf("STATUS %02h after the return", data));
             write_reg(3'd2, 8'h22);
             read_reg(3'd2, data);
             expect_true(data == 8'h01, $sformatf("STATUS %02h after clearing", data));
             run_us(2.0);
             expect_true(lock && lock_falls == 0, "lock dropped after the return");
             expect_true(band == held_band && searching_seen == 0, $sformatf("band %0d after the return", band));
-            verdict($sformatf({"lock cleared %.3f us after the stop, back %.2f us after the return, band %0d, ",
+            verdict($sformatf({"lock pin fell %.1f ns after the last edge, back %.2f us after the return, band %0d, ",
                                "%0d window assertions in the gap"},
-                              (step_time - stop_time) / US, lock_after_release(), band, window_expected));
+                              (step_time - stop_time) * 1e-3, lock_after_release(), band, window_expected));
+
+        // The reference returns 1 % off after a 2 us loss. The band is
+        // confirmed again and the loop locks in a band that holds the new
+        // frequency, or search_fail is raised.
+        end else if (case_name == "ref_return_fast" || case_name == "ref_return_slow") begin
+            scale = case_name == "ref_return_fast" ? 1.01 : 1.0 / 1.01;
+            expectation = $sformatf({"after a 2 us loss and a return %s by 1 %%: lock within 23 us in a band that ",
+                                     "holds it inside the thresholds, or search_fail; lock never held outside the window"},
+                                    scale > 1.0 ? "fast" : "slow");
+            start();
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            held_band = band;
+            run_us(1.0);
+            @(negedge ref_clk);
+            gap_ps = 2.0 * US;
+            #1;
+            period = period / scale;
+            wait (return_time > 0);
+            clear_watchers();
+            release_time = return_time;
+            fork
+                wait (lock || dut.search_fail);
+                run_us(23.0);
+            join_any
+            disable fork;
+            run_us(1.0);
+            expect_true((lock && holds_reference(band) && vctrl_inside()) || (dut.search_fail && !lock),
+                        $sformatf("neither lock nor search_fail 23 us after the return, band %0d", band));
+            expect_window_kept();
+            read_reg(3'd2, data);
+            expect_true(data[5], $sformatf("STATUS %02h after the return", data));
+            if (lock_time >= 0) seen_what = $sformatf("lock %.2f us after the return", lock_after_release());
+            else                seen_what = dut.search_fail ? "search_fail" : "no lock";
+            verdict($sformatf("%s, band %0d to %0d, %s", seen_what, held_band, band, window_summary()));
 
         // band override out of reach
         end else if (case_name == "override_far" || case_name == "override_near") begin
@@ -429,12 +531,16 @@ module logic_tb;
             verdict($sformatf("%s, reference stepped 0.1 %%", lock_summary()));
 
         // Bands drift slowly after lock until 4.0 GHz needs 0.775 V in band
-        // 16, beyond the upper threshold and inside the window.
+        // 16, beyond the upper threshold and inside the window. Lock falls
+        // once the comparator has held its decision, and STATUS says why.
+        // Without the band step the band is kept and lock returns when the
+        // drift goes back; with it the band steps to 15 and the loop locks
+        // again there.
         end else if (case_name == "drift_hold" || case_name == "drift_step") begin
             expected_band = case_name == "drift_hold" ? 16 : 15;
             expectation = case_name == "drift_hold"
-                          ? "lock held, threshold bit set, band 16, vctrl beyond the threshold inside the window"
-                          : "lock held, threshold bit set, band stepped to 15, vctrl back inside the thresholds";
+                          ? "lock falls within 8 periods of the comparator's decision, window bit set, band 16, lock back after the drift returns"
+                          : "lock falls within 8 periods of the comparator's decision, window bit set, band stepped to 15, lock again inside the thresholds";
             start();
             if (case_name == "drift_step") write_reg(3'd0, 8'h10);
             wait_lock();
@@ -442,24 +548,148 @@ module logic_tb;
             run_us(1.0);
             read_reg(3'd2, data);
             expect_true(data == 8'h01, $sformatf("STATUS %02h before the drift", data));
+            decision_time = -1.0;
             scale = model.core.frequency_at(16, model.core.v_preset) / model.core.frequency_at(16, 0.775);
             for (int k = 1; k <= 200; k++) begin
                 f_scale = 1.0 + (scale - 1.0) * k / 200.0;
                 run_us(0.1);
             end
             run_us(4.0);
-            read_reg(3'd2, data);
-            expect_true(data[4] && data[0], $sformatf("STATUS %02h after the drift", data));
-            expect_true(lock && lock_falls == 0, "lock dropped");
+            expect_true(first_drop > 0 && decision_time > 0 && first_drop - decision_time <= 8 * period * 1e12,
+                        $sformatf("lock fell %.1f ns after the decision", (first_drop - decision_time) * 1e-3));
             expect_true(band == expected_band, $sformatf("band %0d, not %0d", band, expected_band));
-            if (case_name == "drift_hold")
-                expect_true(vctrl > model.core.vmon_high_fall && vctrl < 0.80, "vctrl not between threshold and window end");
-            else
-                expect_true(vctrl_inside(), "vctrl outside the thresholds");
-            write_reg(3'd2, 8'h10);
+            expect_window_kept();
             read_reg(3'd2, data);
-            expect_true(!data[4], $sformatf("STATUS %02h after clearing the threshold bit", data));
-            verdict($sformatf("band %0d, %0d lock drops, vctrl %.3f V after the drift", band, lock_falls, vctrl));
+            if (case_name == "drift_hold") begin
+                expect_true(data == 8'h12, $sformatf("STATUS %02h after the drift", data));
+                expect_true(!lock, "lock with vctrl beyond the threshold");
+                write_reg(3'd2, 8'h12);
+                for (int k = 199; k >= 0; k--) begin
+                    f_scale = 1.0 + (scale - 1.0) * k / 200.0;
+                    run_us(0.05);
+                end
+                run_us(4.0);
+                expect_true(lock && vctrl_inside(), "no lock after the drift went back");
+                read_reg(3'd2, data);
+                expect_true(data == 8'h01, $sformatf("STATUS %02h after the drift went back", data));
+            end else begin
+                expect_true(data == 8'h13, $sformatf("STATUS %02h after the drift", data));
+                expect_true(lock && vctrl_inside(), "no lock inside the thresholds after the step");
+            end
+            verdict($sformatf("lock fell %.1f ns after the decision, band %0d, %0d lock drops, vctrl %.3f V at the end",
+                              (first_drop - decision_time) * 1e-3, band, lock_falls, vctrl));
+
+        // The reference drifts 1 % fast over 20 us after lock. Without the
+        // band step lock falls as vctrl leaves the thresholds and stays low;
+        // with it the band follows and the loop locks again.
+        end else if (case_name == "ref_drift" || case_name == "ref_drift_step") begin
+            expectation = case_name == "ref_drift"
+                          ? "lock falls, window bit set, lock never held outside the window, no lock at the end"
+                          : "lock never held outside the window, lock at the end in a band that holds the reference";
+            start();
+            if (case_name == "ref_drift_step") write_reg(3'd0, 8'h10);
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            held_band = band;
+            phase = period;
+            for (int k = 1; k <= 200; k++) begin
+                period = phase / (1.0 + 0.01 * k / 200.0);
+                run_us(0.1);
+            end
+            run_us(12.0);
+            expect_window_kept();
+            read_reg(3'd2, data);
+            expect_true(data[4] && data[1], $sformatf("STATUS %02h after the drift", data));
+            if (case_name == "ref_drift")
+                expect_true(!lock && band == held_band, $sformatf("lock %0b in band %0d at the end", lock, band));
+            else
+                expect_true(lock && holds_reference(band) && vctrl_inside(), $sformatf("no lock at the end, band %0d", band));
+            verdict($sformatf("band %0d to %0d, %0d lock drops, lock %0b at the end, %s",
+                              held_band, band, lock_falls, lock, window_summary()));
+
+        // The supply ramps from 1.26 to 1.14 V at 50 mV in 10 us after lock.
+        // The monitor's taps follow it, and the oscillator is pushed with it
+        // (an assumed 5 % per volt), so vctrl rises toward the falling upper
+        // threshold and beyond the window.
+        end else if (case_name == "supply_ramp") begin
+            expectation = "lock falls, window bit set, lock never held outside the window";
+            model.supply_scale = 1.26 / model.core.vdd;
+            f_scale = 1.0 + PUSH_PER_V * (1.26 - model.core.vdd);
+            start();
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            for (int k = 1; k <= 240; k++) begin
+                model.supply_scale = (1.26 - 0.0005 * k) / model.core.vdd;
+                f_scale = 1.0 + PUSH_PER_V * (1.26 - 0.0005 * k - model.core.vdd);
+                run_us(0.1);
+            end
+            run_us(4.0);
+            expect_window_kept();
+            read_reg(3'd2, data);
+            expect_true(data[4] && data[1], $sformatf("STATUS %02h after the ramp", data));
+            expect_true(!lock, "lock at 1.14 V with vctrl beyond the threshold");
+            verdict($sformatf("band %0d, %0d lock drops, vctrl %.3f V at 1.14 V, %s", band, lock_falls, vctrl, window_summary()));
+
+        // Band step enabled in band 31 as 4.0 GHz drifts below its reach:
+        // there is no band below, lock falls and search_fail is raised.
+        end else if (case_name == "step_at_end") begin
+            expectation = "lock falls, no band beyond 31, search_fail, lock never held outside the window";
+            start();
+            write_reg(3'd0, 8'h10);
+            wait_lock();
+            expect_true(lock_time >= 0 && band == 31, $sformatf("no lock in band 31 (band %0d)", band));
+            run_us(1.0);
+            for (int k = 1; k <= 100; k++) begin
+                f_scale = 1.0 + 0.004 * k / 100.0;
+                run_us(0.1);
+            end
+            run_us(6.0);
+            expect_window_kept();
+            expect_true(!lock && band == 31 && dut.search_fail, $sformatf("lock %0b, band %0d, search_fail %0b",
+                                                                    lock, band, dut.search_fail));
+            verdict($sformatf("band %0d, search_fail %0b, %s", band, dut.search_fail, window_summary()));
+
+        // Least overlap at slow: a band step from band 18 lands below the
+        // lower threshold of band 17.
+        end else if (case_name == "step_lands_beyond") begin
+            expectation = "lock never held outside the window, then lock inside the thresholds or search_fail";
+            start();
+            write_reg(3'd0, 8'h10);
+            wait_lock();
+            expect_true(lock_time >= 0 && band == 18, $sformatf("no lock in band 18 (band %0d)", band));
+            run_us(1.0);
+            for (int k = 1; k <= 50; k++) begin
+                f_scale = 1.0 - 0.001 * k / 50.0;
+                run_us(0.1);
+            end
+            run_us(12.0);
+            expect_window_kept();
+            expect_true((lock && vctrl_inside()) || (!lock && dut.search_fail),
+                        $sformatf("lock %0b, search_fail %0b, vctrl %.3f V", lock, dut.search_fail, vctrl));
+            verdict($sformatf("band %0d, lock %0b, search_fail %0b, %s", band, lock, dut.search_fail, window_summary()));
+
+        // A single 6 ns pulse on the upper comparator's output in lock, band
+        // step enabled
+        end else if (case_name == "above_pulse") begin
+            expectation = "band 16 and lock held, STATUS 01";
+            start();
+            write_reg(3'd0, 8'h10);
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock");
+            run_us(1.0);
+            @(posedge ref_clk);
+            #(0.25 * period * 1e12);
+            force above = 1'b1;
+            #6000;
+            release above;
+            run_us(5.0);
+            expect_true(band == 16, $sformatf("band %0d", band));
+            expect_true(lock && lock_falls == 0, "lock dropped");
+            read_reg(3'd2, data);
+            expect_true(data == 8'h01, $sformatf("STATUS %02h", data));
+            verdict(lock_summary());
 
         // band held by override, 4.0 GHz drifts 0.15 % beyond its reach
         end else if (case_name == "drift_beyond") begin

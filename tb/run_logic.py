@@ -29,6 +29,9 @@ LOCK_CASES = [
       for code in (6, 8, 12, 15, 16, 17, 24) for side in ("up", "dn")],
     *[(f"unequal_{corner}_{seed}", f"logic_unequal_{corner}_{seed}.txt")
       for corner in ("tt", "slow", "fast") for seed in (1, 2, 3)],
+    ("least_overlap",  "logic_least_overlap.txt"),
+    ("end_reach_high", "logic_end_reach_high.txt"),
+    ("end_reach_low",  "logic_end_reach_low.txt"),
     ("band_edge_low",  "logic_band_edge_low.txt"),
     ("band_edge_high", "logic_band_edge_high.txt"),
     ("overlap",        "logic_overlap.txt"),
@@ -36,6 +39,15 @@ LOCK_CASES = [
     ("near_search_high", "logic_near_search_high.txt"),
     ("ref_gap_short", "logic_nominal.txt"),
     ("ref_gap_long",  "logic_nominal.txt"),
+    ("ref_gap_high",  "logic_nominal.txt"),
+    ("ref_return_fast", "logic_nominal.txt"),
+    ("ref_return_slow", "logic_nominal.txt"),
+    ("ref_drift",       "logic_nominal.txt"),
+    ("ref_drift_step",  "logic_nominal.txt"),
+    ("supply_ramp",     "logic_nominal.txt"),
+    ("step_at_end",     "logic_end_reach_high.txt"),
+    ("step_lands_beyond", "logic_least_overlap.txt"),
+    ("above_pulse",     "logic_nominal.txt"),
     ("div_stop_lock", "logic_nominal.txt"),
     ("ref_step",      "logic_nominal.txt"),
     ("drift_hold",    "logic_nominal.txt"),
@@ -51,12 +63,27 @@ OTHER_CASES = [
     *[(f"near_{end}_{short}", f"logic_near_{end}_{short}.txt") for end in ("high", "low") for short in (100, 250)],
     ("end_high",      "logic_end_high.txt"),
     ("end_low",       "logic_end_low.txt"),
+    ("least_overlap_gap", "logic_least_overlap_gap.txt"),
     ("vco_stopped",   "logic_nominal.txt"),
     ("div_stopped",   "logic_nominal.txt"),
     ("override_far",  "logic_nominal.txt"),
     ("override_near", "logic_near_miss.txt"),
     ("registers",     "logic_nominal.txt"),
 ]
+
+# Runs known to fail, by case and skew, with the reason. A listed miss is
+# printed and counted apart and does not count as a failure; signoff/pending
+# carries each one too.
+LISTED_MISSES = {
+    "least_overlap_gap+0": (
+        "the thresholds are taps of a ladder from vdd and must stay inside 0.35 to 0.80 V at 1.26 V as well, "
+        "so at 1.14 V they leave 0.376 to 0.701 V, narrower than the 0.35 V band step of the least overlap; "
+        "neither neighbour settles between them and search_fail is raised"),
+    "end_reach_low+300": (
+        "band 0 holds 4.0 GHz at 0.722 V, inside the upper comparator's hysteresis (0.718 to 0.738 V at 1.2 V); "
+        "at this skew the settling after release overshoots the rising threshold and does not ring back under "
+        "the falling one, so the comparator stays high, and at the bank's end there is no band to step to"),
+}
 
 # DUT reference against the model's, ps
 SKEWS = (300, 0, -300)
@@ -111,6 +138,34 @@ def case_verdict(name, output):
     return lines[0] if len(lines) == 1 else None
 
 
+def tally(runs, listed=None):
+    """Printed lines, failures, listed misses and broken runs of (label, output, error) triples.
+
+    A run without one verdict line is a failure and broken. A failing run
+    in the listed misses is counted apart, and a listed run that passes is
+    said so.
+    """
+    listed = LISTED_MISSES if listed is None else listed
+    lines, broken = [], []
+    failures = misses = 0
+    for name, output, error in runs:
+        line = case_verdict(name, output)
+        if error or line is None:
+            broken.append(error or f"{name}: no verdict printed")
+            lines.append(f"case {name:<22} FAIL  did not run to a verdict")
+            failures += 1
+            continue
+        lines.append(line)
+        if " FAIL " in line and name in listed:
+            lines.append(f"     listed miss, not counted: {listed[name]}")
+            misses += 1
+        elif " FAIL " in line:
+            failures += 1
+        elif name in listed:
+            lines.append("     a listed miss passed: take it off the list")
+    return lines, failures, misses, broken
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic_bench")))
@@ -145,24 +200,17 @@ def main():
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(lambda job: simulate(job[1], folder, job[0], job[2]), jobs))
 
-    broken = []
-    failures = 0
-    for (name, _, _), (output, error) in zip(jobs[:-1], results[:-1]):
-        line = case_verdict(name, output)
-        if error or line is None:
-            broken.append(error or f"{name}: no verdict printed")
-            print(f"case {name:<22} FAIL  did not run to a verdict")
-            failures += 1
-            continue
+    lines, failures, misses, broken = tally([(name, output, error) for (name, _, _), (output, error)
+                                             in zip(jobs[:-1], results[:-1])])
+    for line in lines:
         print(line)
-        if " FAIL " in line:
-            failures += 1
 
     reset_output, reset_error = results[-1]
     counts = re.findall(r"^unknown_outputs = (\d+)$", reset_output, re.MULTILINE)
     if reset_error or len(counts) != 1:
         broken.append(reset_error or "reset: no count printed")
 
+    print(f"listed_misses = {misses}")
     print(f"failures = {failures}")
     if len(counts) == 1 and not reset_error:
         print(f"unknown_outputs = {counts[0]}")

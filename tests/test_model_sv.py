@@ -170,6 +170,45 @@ def test_verdict_lines():
     assert runner.case_verdict("edge_8_up", "case edge_8_up garbled\n") is None
 
 
+LISTED = {"gap+0": "reason"}
+
+
+def test_tally_counts_a_listed_miss_apart():
+    runner = load_runner()
+    runs = [("gap+0", "case gap+0  FAIL  no lock\n", None),
+            ("edge+0", "case edge+0  FAIL  band 7\n", None),
+            ("edge-300", "case edge-300  PASS  band 8\n", None)]
+    lines, failures, misses, broken = runner.tally(runs, LISTED)
+    assert (failures, misses, broken) == (1, 1, [])
+    assert "listed miss, not counted: reason" in lines[1]
+
+
+def test_tally_counts_an_unlisted_failure_in_either_order():
+    runner = load_runner()
+    runs = [("edge+0", "case edge+0  FAIL  band 7\n", None), ("gap+0", "case gap+0  PASS  lock\n", None)]
+    lines, failures, misses, broken = runner.tally(runs, LISTED)
+    assert (failures, misses) == (1, 0)
+    assert lines[-1].endswith("a listed miss passed: take it off the list")
+    lines, failures, misses, _ = runner.tally(list(reversed(runs)), LISTED)
+    assert (failures, misses) == (1, 0)
+
+
+@pytest.mark.parametrize("output, error", [("", None), ("case gap+0 garbled\n", None),
+                                           ("case gap+0  FAIL  x\n", "gap+0: time-out after 120 s")])
+def test_tally_fails_a_run_without_a_verdict_even_when_listed(output, error):
+    runner = load_runner()
+    lines, failures, misses, broken = runner.tally([("gap+0", output, error)], LISTED)
+    assert (failures, misses, len(broken)) == (1, 0, 1)
+    assert "did not run to a verdict" in lines[0]
+
+
+def test_listed_misses_name_runs_of_the_bench():
+    runner = load_runner()
+    labels = {runner.label(name, skew) for name, _ in runner.LOCK_CASES for skew in runner.SKEWS}
+    labels |= {runner.label(name, 0) for name, _ in runner.OTHER_CASES}
+    assert set(runner.LISTED_MISSES) <= labels
+
+
 def test_case_tables_match_generator():
     spec = importlib.util.spec_from_file_location("logic_cases", CASES / "logic_cases.py")
     cases = importlib.util.module_from_spec(spec)

@@ -118,7 +118,7 @@ CORNERS = {
 
 # monitor thresholds as fractions of vdd (the ladder's taps), and the
 # comparator lag (200 kohm into 1.5 pF)
-VMON_FRACTIONS = [("vmon_high", 0.608), ("vmon_high_fall", 0.5913), ("vmon_low", 0.33), ("vmon_low_rise", 0.3467)]
+VMON_FRACTIONS = [("vmon_high", 0.615), ("vmon_high_fall", 0.5983), ("vmon_low", 0.33), ("vmon_low_rise", 0.3467)]
 VMON_TAU       = "300e-9"
 
 
@@ -194,8 +194,8 @@ CASES = {
     "edge_16_dn": (16.05, "4.0 GHz 0.05 step below band 16"),
     "edge_24_up": (23.95, "4.0 GHz 0.05 step above band 24, next to the boundary of bands 23 and 24"),
     "edge_24_dn": (24.05, "4.0 GHz 0.05 step below band 24"),
-    "end_high":   (31.3, "4.0 GHz 0.3 step below band 31, beyond the slow end of the bank"),
-    "end_low":    (-0.3, "4.0 GHz 0.3 step above band 0, beyond the fast end of the bank"),
+    "end_high":   (32.5, "4.0 GHz 1.5 steps below band 31, beyond the slow end of the bank even at a rail"),
+    "end_low":    (-1.5, "4.0 GHz 1.5 steps above band 0, beyond the fast end of the bank even at a rail"),
     "near_miss":  (18.0 - reach_steps() - 0.3, "band 18 reaches 0.3 step short of 4.0 GHz at vdd"),
 }
 
@@ -210,6 +210,15 @@ for short in (100, 250):
                                    f"band 18 reaches {short} ppm short of 4.0 GHz at vdd")
     CASES[f"near_low_{short}"] = (rail_position(18, 0.0, short),
                                   f"band 18 stays {short} ppm above 4.0 GHz at 0 V")
+
+# 4.0 GHz within the reach of an end band, away from its preset point
+def end_reach_position(code, volts):
+    """Position of 4.0 GHz that band `code` holds at `volts`."""
+    return code + math.log(1 + relative_tuning(volts)) / math.log(STEP_RATIO)
+
+
+CASES["end_reach_high"] = (end_reach_position(31, 0.473), "band 31, the slow end of the bank, holds 4.0 GHz at 0.473 V")
+CASES["end_reach_low"] = (end_reach_position(0, 0.722), "band 0, the fast end of the bank, holds 4.0 GHz at 0.722 V")
 
 # Curves with unequal reach, position, tilt and comment. Band 16 is kept by
 # the search in each.
@@ -230,6 +239,48 @@ for side, volts, name in ((1, 0.0, "low"), (-1, GRID[-1], "high")):
                                      f"band 16, nearest at the preset point, ends 100 ppm short of 4.0 GHz "
                                      f"at {volts:g} V, band {16 + side} holds it")
 
+# ----------------------------------------------------------------------------
+# The specification's least overlap at the slow corner
+# ----------------------------------------------------------------------------
+# The band step is set so that neighbours overlap by 26 % of a step inside
+# the control window, and one step moves vctrl by about 0.35 V, more than
+# the distance between the monitor's thresholds at 1.14 V.
+LEAST_OVERLAP = 0.26
+
+
+def least_overlap_case(tilt, volts):
+    """Step ratio and position for which band 18 holds 4.0 GHz at `volts`, slow figures."""
+    grid, curve = corner_grid("slow"), corner_curve("slow", tilt)
+
+    def shape(v):
+        for k in range(len(grid) - 1):
+            if v <= grid[k + 1]:
+                return curve[k] + (v - grid[k]) / (grid[k + 1] - grid[k]) * (curve[k + 1] - curve[k])
+        return curve[-1]
+
+    ratio = math.exp(-math.log(shape(0.80) / shape(0.35)) / (1 + LEAST_OVERLAP))
+    return ratio, 18 + math.log(shape(volts)) / math.log(ratio)
+
+
+def least_overlap_table(tilt, volts, comment):
+    ratio, position = least_overlap_case(tilt, volts)
+    saved = CORNERS["slow"]["ratio"]
+    CORNERS["slow"]["ratio"] = ratio
+    try:
+        return corner_table("slow", position, tilt, comment)
+    finally:
+        CORNERS["slow"]["ratio"] = saved
+
+
+LEAST = {
+    # band 17 is nearest at the preset point and settles below the lower threshold
+    "least_overlap":     (0.3, 0.693, "slow figures, least overlap: band 17 is kept by the search and settles below "
+                                      "the lower threshold, band 18 holds 4.0 GHz at 0.693 V"),
+    # band 18 is nearest and settles above the upper threshold, band 17 below the lower
+    "least_overlap_gap": (0.0, 0.710, "slow figures, least overlap: band 18 holds 4.0 GHz at 0.710 V, above the "
+                                      "upper threshold, and band 17 below the lower one"),
+}
+
 UNEQUAL_SEEDS = (1, 2, 3)
 UNEQUAL = {f"unequal_{corner}_{seed}": (corner, seed) for corner in CORNERS for seed in UNEQUAL_SEEDS}
 
@@ -246,6 +297,7 @@ def tables():
     texts = {name: table(position, comment) for name, (position, comment) in CASES.items()}
     texts.update({name: table(position, comment, tilt) for name, (position, tilt, comment) in SHAPED.items()})
     texts.update({name: unequal_text(*case) for name, case in UNEQUAL.items()})
+    texts.update({name: least_overlap_table(*case) for name, case in LEAST.items()})
     return texts
 
 
