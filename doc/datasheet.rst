@@ -1117,8 +1117,9 @@ Icarus. The cases that end in lock run three times, with the logic's
 reference 300 ps behind the model's, aligned with it and 300 ps ahead, so
 that the sampled Johnson state falls on either side of q3's rise. The near
 misses run aligned only, because their phase slips through every sampled
-state. Each case
-prints what it expects and what it saw. The classes of case are given in the
+state, and so do the reference drift without the band step, the supply
+ramp, the step asked at band 31 and the step landing beyond, which end
+without lock. Each case prints what it expects and what it saw. The classes of case are given in the
 following table, with the lock time from reset release.
 
 ========================== ===================================== ==============
@@ -1155,7 +1156,7 @@ threshold, band step off   decision, window bit set; step off:   after the
 and on                     band kept, lock back when the drift   decision
                            returns; step on: band 15, lock again
 Reference drift of 1 % in  lock never held outside the window;   step on: band
-20 us, step off and on;    lock low at the end with the step     14 at the end
+10 us, step off and on;    lock low at the end with the step     14 at the end
 supply ramp 1.26 to        off and in the ramp, search_fail at
 1.14 V; step asked at      band 31, lock or search_fail after
 band 31; step landing      the step that lands beyond
@@ -1675,8 +1676,10 @@ monitor and its two synchroniser loads, 155 transistors (87 and 68)
 beside the PLL's, which costs 2 to 2.5 minutes a corner at a 5 ps step; its settling
 run does not (by hand at tt, the settling deck took 207 s of CPU with the
 monitor and 128 s without).
-The logic bench runs 50 lock cases at three skews, 12 other cases and the
-reset test (35 lock cases before the cases of section 6.5's last rows). The
+The logic bench runs 46 lock cases at three skews, 16 other cases at zero
+skew and the reset test (35 lock cases and 11 others before the cases of
+section 6.5's new rows), in 2.8 minutes of CPU by hand against 2.2 before.
+The
 cuts made for the budget were the window-end sweeps of the codes next to
 4.0 GHz only (123 s a corner before), the settling run without the
 monitor, the near-miss cases at zero skew over one beat period (they

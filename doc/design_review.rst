@@ -799,10 +799,10 @@ table.
        reference, 6 phase or divider). No band step is taken with lock
        held; with CTRL[4] the confirmation runs again after the fall. The
        model records the longest time with lock high outside the window.
-     - Cases ref_drift, ref_drift_step, supply_ramp, step_at_end and
-       step_lands_beyond at three skews (pass, lock never held outside
-       the window), drift_hold and drift_step (pass, lock falls 52 ns after
-       the comparator's decision). Residual: the ladder's taps leave a
+     - Cases ref_drift_step at three skews and ref_drift, supply_ramp,
+       step_at_end and step_lands_beyond at zero skew (pass, lock never
+       held outside the window), drift_hold and drift_step at three skews
+       (pass, lock falls 52 ns after the comparator's decision). Residual: the ladder's taps leave a
        guard band inside the window where lock falls (above 0.738 V or
        below 0.396 V at 1.2 V); after a move to the other temperature
        extreme at fast vctrl reaches 0.427 V, 7 mV above the lower

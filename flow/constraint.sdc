@@ -32,8 +32,9 @@ set_clock_uncertainty 0.10 [all_clocks]
 #               asynchronous set of timeout_pipe and ref_missing, released
 #               on the reference through two stages
 #   ref -> q3   ref_toggle into watch_pipe (two stages before the compare),
-#               and the reset's release into the q3 registers, which count
-#               only after a q3 toggle has passed through the synchroniser
+#               the registered lock into locked_q3 (two stages), and the
+#               reset's release into the q3 registers, which count only
+#               after a q3 toggle has passed through the synchroniser
 set_clock_groups -asynchronous -group {ref_clk} -group {q3}
 
 # ----------------------------------------------------------------------------

@@ -564,8 +564,8 @@ module logic_tb;
                 expect_true(data == 8'h12, $sformatf("STATUS %02h after the drift", data));
                 expect_true(!lock, "lock with vctrl beyond the threshold");
                 write_reg(3'd2, 8'h12);
-                for (int k = 199; k >= 0; k--) begin
-                    f_scale = 1.0 + (scale - 1.0) * k / 200.0;
+                for (int k = 99; k >= 0; k--) begin
+                    f_scale = 1.0 + (scale - 1.0) * k / 100.0;
                     run_us(0.05);
                 end
                 run_us(4.0);
@@ -579,7 +579,7 @@ module logic_tb;
             verdict($sformatf("lock fell %.1f ns after the decision, band %0d, %0d lock drops, vctrl %.3f V at the end",
                               (first_drop - decision_time) * 1e-3, band, lock_falls, vctrl));
 
-        // The reference drifts 1 % fast over 20 us after lock. Without the
+        // The reference drifts 1 % fast over 10 us after lock. Without the
         // band step lock falls as vctrl leaves the thresholds and stays low;
         // with it the band follows and the loop locks again.
         end else if (case_name == "ref_drift" || case_name == "ref_drift_step") begin
@@ -593,11 +593,11 @@ module logic_tb;
             run_us(1.0);
             held_band = band;
             phase = period;
-            for (int k = 1; k <= 200; k++) begin
-                period = phase / (1.0 + 0.01 * k / 200.0);
+            for (int k = 1; k <= 100; k++) begin
+                period = phase / (1.0 + 0.01 * k / 100.0);
                 run_us(0.1);
             end
-            run_us(12.0);
+            run_us(10.0);
             expect_window_kept();
             read_reg(3'd2, data);
             expect_true(data[4] && data[1], $sformatf("STATUS %02h after the drift", data));

@@ -42,11 +42,7 @@ LOCK_CASES = [
     ("ref_gap_high",  "logic_nominal.txt"),
     ("ref_return_fast", "logic_nominal.txt"),
     ("ref_return_slow", "logic_nominal.txt"),
-    ("ref_drift",       "logic_nominal.txt"),
     ("ref_drift_step",  "logic_nominal.txt"),
-    ("supply_ramp",     "logic_nominal.txt"),
-    ("step_at_end",     "logic_end_reach_high.txt"),
-    ("step_lands_beyond", "logic_least_overlap.txt"),
     ("above_pulse",     "logic_nominal.txt"),
     ("div_stop_lock", "logic_nominal.txt"),
     ("ref_step",      "logic_nominal.txt"),
@@ -58,8 +54,14 @@ LOCK_CASES = [
     ("trim_lock",     "logic_nominal.txt"),
 ]
 
-# run at zero skew only; a near miss slips through every sampled state
+# Run at zero skew only. A near miss slips through every sampled state, and
+# the window cases below end without lock, so no lock qualification depends
+# on the sampled state's side of q3's rise.
 OTHER_CASES = [
+    ("ref_drift",         "logic_nominal.txt"),
+    ("supply_ramp",       "logic_nominal.txt"),
+    ("step_at_end",       "logic_end_reach_high.txt"),
+    ("step_lands_beyond", "logic_least_overlap.txt"),
     *[(f"near_{end}_{short}", f"logic_near_{end}_{short}.txt") for end in ("high", "low") for short in (100, 250)],
     ("end_high",      "logic_end_high.txt"),
     ("end_low",       "logic_end_low.txt"),

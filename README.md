@@ -1,6 +1,6 @@
 # sevtank
 
-sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop, confirms the band with a window monitor on the control voltage and reports lock. A watchdog clocked by the feedback clears lock when the reference stops.
+sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop, confirms the band with a window monitor on the control voltage and reports lock, which it holds only while the control voltage lies between the monitor's thresholds. A watchdog clocked by the feedback clears lock within four reference periods when the reference stops.
 
 Every analog block is a hand-written SPICE subcircuit on transistors, kit resistors and MIM capacitors. The control logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes its loops in Icarus.
 
@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the release run (`signoff run --release` on both configurations of a clean clone of commit 3b4acd1), which passed both configurations and read the same figure in every row as the sign-off run of commit 659db06 before the flow bench existed. The window monitor's rows are from `signoff sim` of its bench at each corner with the wire estimates that came after the release run. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 96bf05e, which passed both configurations. Every row that the control logic and the window monitor's taps do not reach reads the same figure as the release run of commit 3b4acd1 (`signoff run --release` on both configurations). The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
@@ -36,11 +36,11 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Lock, wander over the last 8 cycles | at most 10 ps | 0.303 ps (slow) | `loop` settling run, schematic | met |
 | Control voltage in lock | 0.35 to 0.80 V | 0.499 to 0.626 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 6.9 % (fast) | `loop` bench, model and schematic | met |
+| Model against transistors | at most 20 % | 6.85 % (fast) | `loop` bench, model and schematic | met |
 | Power in lock, typical | at most 36 mW | 10.43 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, RTL and model | met |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.26 ns (slow) | `flow` bench, routed logic | met |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.05 ns (fast) | `flow` bench, routed logic | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (2 listed misses apart, pending) | `logic` bench, RTL and model | met |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.66 ns (slow) | `flow` bench, routed logic | met |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.06 ns (fast) | `flow` bench, routed logic | met |
 | Routing violations | 0 | 0 | `flow` bench, routed logic | met |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
@@ -53,11 +53,11 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Least band width (project) | at least 1.6 steps | 1.83 (slow) | `vco` bench, extracted bank | met |
 | Least VCO swing over all codes (project) | at least 0.5 V | 0.733 V (slow) | `vco` bench, extracted bank | met |
 | Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 68.1 mV (slow) | `vco` bench, extracted bank | met |
-| Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.378 to 0.763 V (slow) | `vmon` bench, schematic | met |
-| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.359 to 0.771 V (tt) | `vmon` bench, schematic | met |
-| Monitor hysteresis, every sample (project) | at least 5 mV | 9.8 mV (tt, 1.14 V) | `vmon` bench, schematic | met |
-| Monitor kick on vctrl (project) | at most 1 mV | 0.31 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
-| Monitor power (project) | at most 50 uW | 33.9 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.378 to 0.772 V (fast, slow) | `vmon` bench, schematic | met |
+| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.363 to 0.780 V (tt) | `vmon` bench, schematic | met |
+| Monitor hysteresis, every sample (project) | at least 5 mV | 9.7 mV (tt, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor kick on vctrl (project) | at most 1 mV | 0.32 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor power (project) | at most 50 uW | 34.0 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
 
 The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
@@ -89,7 +89,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 ## Still open
 
-Three items stand in `signoff/pending`, so no release is cut yet. At ss devices, 1.14 V and -40 C the pump decks find no operating point at the top of the window and the `blocks` bench stops before its loop (`crossing_ss_cold_pump`, `crossing_ss_cold_loop`). The whole check costs more CPU than its budget of 180 minutes of one core (`cpu_budget`). They are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
+Five items stand in `signoff/pending`, so no release is cut yet. Two runs of the logic bench fail and are counted apart as listed misses (`logic_least_overlap_gap`, `logic_end_reach_low_300`): with the specification's least band overlap at 1.14 V a band step is wider than the monitor's thresholds, whose ladder follows the supply, so at some positions of 4.0 GHz neither neighbour settles between them; and a band at the end of the bank that holds 4.0 GHz inside the upper comparator's hysteresis is refused when the settling leaves the comparator high (datasheet, logic bench). At ss devices, 1.14 V and -40 C the pump decks find no operating point at the top of the window and the `blocks` bench stops before its loop (`crossing_ss_cold_pump`, `crossing_ss_cold_loop`). The whole check costs more CPU than its budget of 180 minutes of one core (`cpu_budget`). All five are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
 
 ## Layout of the project
 
