@@ -253,6 +253,14 @@ module logic_tb;
                               model.longest_outside() * 1e-3, lag_limit_ps() * 1e-3));
     endtask
 
+    // lock fell at a threshold: the window and lock-lost bits are set
+    task automatic expect_window_fall(input string when);
+        logic [7:0] status;
+        expect_window_kept();
+        read_reg(3'd2, status);
+        expect_true(status[4] && status[1], $sformatf("STATUS %02h %s", status, when));
+    endtask
+
     function automatic string window_summary();
         return $sformatf("longest lock outside the window %.0f ns", model.longest_outside() * 1e-3);
     endfunction
@@ -290,6 +298,15 @@ module logic_tb;
 
     task automatic run_us(input real time_us);
         #(time_us * US);
+    endtask
+
+    // start, lock with the band step on or off, then 1 us in lock
+    task automatic start_and_lock(input bit step_on);
+        start();
+        if (step_on) write_reg(3'd0, 8'h10);
+        wait_lock();
+        expect_true(lock_time >= 0, "no lock");
+        run_us(1.0);
     endtask
 
     // ------------------------------------------------------------------------
@@ -541,11 +558,7 @@ module logic_tb;
             expectation = case_name == "drift_hold"
                           ? "lock falls within 8 periods of the comparator's decision, window bit set, band 16, lock back after the drift returns"
                           : "lock falls within 8 periods of the comparator's decision, window bit set, band stepped to 15, lock again inside the thresholds";
-            start();
-            if (case_name == "drift_step") write_reg(3'd0, 8'h10);
-            wait_lock();
-            expect_true(lock_time >= 0, "no lock");
-            run_us(1.0);
+            start_and_lock(case_name == "drift_step");
             read_reg(3'd2, data);
             expect_true(data == 8'h01, $sformatf("STATUS %02h before the drift", data));
             decision_time = -1.0;
@@ -586,11 +599,7 @@ module logic_tb;
             expectation = case_name == "ref_drift"
                           ? "lock falls, window bit set, lock never held outside the window, no lock at the end"
                           : "lock never held outside the window, lock at the end in a band that holds the reference";
-            start();
-            if (case_name == "ref_drift_step") write_reg(3'd0, 8'h10);
-            wait_lock();
-            expect_true(lock_time >= 0, "no lock");
-            run_us(1.0);
+            start_and_lock(case_name == "ref_drift_step");
             held_band = band;
             phase = period;
             for (int k = 1; k <= 100; k++) begin
@@ -598,9 +607,7 @@ module logic_tb;
                 run_us(0.1);
             end
             run_us(10.0);
-            expect_window_kept();
-            read_reg(3'd2, data);
-            expect_true(data[4] && data[1], $sformatf("STATUS %02h after the drift", data));
+            expect_window_fall("after the drift");
             if (case_name == "ref_drift")
                 expect_true(!lock && band == held_band, $sformatf("lock %0b in band %0d at the end", lock, band));
             else
@@ -616,19 +623,14 @@ module logic_tb;
             expectation = "lock falls, window bit set, lock never held outside the window";
             model.supply_scale = 1.26 / model.core.vdd;
             f_scale = 1.0 + PUSH_PER_V * (1.26 - model.core.vdd);
-            start();
-            wait_lock();
-            expect_true(lock_time >= 0, "no lock");
-            run_us(1.0);
+            start_and_lock(1'b0);
             for (int k = 1; k <= 240; k++) begin
                 model.supply_scale = (1.26 - 0.0005 * k) / model.core.vdd;
                 f_scale = 1.0 + PUSH_PER_V * (1.26 - 0.0005 * k - model.core.vdd);
                 run_us(0.1);
             end
             run_us(4.0);
-            expect_window_kept();
-            read_reg(3'd2, data);
-            expect_true(data[4] && data[1], $sformatf("STATUS %02h after the ramp", data));
+            expect_window_fall("after the ramp");
             expect_true(!lock, "lock at 1.14 V with vctrl beyond the threshold");
             verdict($sformatf("band %0d, %0d lock drops, vctrl %.3f V at 1.14 V, %s", band, lock_falls, vctrl, window_summary()));
 
@@ -636,11 +638,8 @@ module logic_tb;
         // there is no band below, lock falls and search_fail is raised.
         end else if (case_name == "step_at_end") begin
             expectation = "lock falls, no band beyond 31, search_fail, lock never held outside the window";
-            start();
-            write_reg(3'd0, 8'h10);
-            wait_lock();
-            expect_true(lock_time >= 0 && band == 31, $sformatf("no lock in band 31 (band %0d)", band));
-            run_us(1.0);
+            start_and_lock(1'b1);
+            expect_true(band == 31, $sformatf("lock in band %0d, not 31", band));
             for (int k = 1; k <= 100; k++) begin
                 f_scale = 1.0 + 0.004 * k / 100.0;
                 run_us(0.1);
@@ -655,11 +654,8 @@ module logic_tb;
         // lower threshold of band 17.
         end else if (case_name == "step_lands_beyond") begin
             expectation = "lock never held outside the window, then lock inside the thresholds or search_fail";
-            start();
-            write_reg(3'd0, 8'h10);
-            wait_lock();
-            expect_true(lock_time >= 0 && band == 18, $sformatf("no lock in band 18 (band %0d)", band));
-            run_us(1.0);
+            start_and_lock(1'b1);
+            expect_true(band == 18, $sformatf("lock in band %0d, not 18", band));
             for (int k = 1; k <= 50; k++) begin
                 f_scale = 1.0 - 0.001 * k / 50.0;
                 run_us(0.1);
@@ -674,11 +670,7 @@ module logic_tb;
         // step enabled
         end else if (case_name == "above_pulse") begin
             expectation = "band 16 and lock held, STATUS 01";
-            start();
-            write_reg(3'd0, 8'h10);
-            wait_lock();
-            expect_true(lock_time >= 0, "no lock");
-            run_us(1.0);
+            start_and_lock(1'b1);
             @(posedge ref_clk);
             #(0.25 * period * 1e12);
             force above = 1'b1;
