@@ -679,7 +679,8 @@ listed in the following table.
      - A threshold crossing in lock sets a sticky bit and, with CTRL[4],
        steps the band toward the middle with lock held.
      - Logic bench cases drift_hold and drift_step (pass); drift_window row
-       (met).
+       (met). Since L4 of section 10 the crossing clears lock and the step
+       is taken with lock low; the cases were rewritten to that.
    * - V1
      - A threshold crossing that cleared lock would report loss of lock on
        a loop that is still locked after a warm-up, and without hysteresis

@@ -15,3 +15,5 @@ Fix
 ---
 
 A copy of the registered lock is taken into the q3 domain through two stages. While it is set, the first falling q3 edge that finds no new reference toggle raises the timeout, which clears the lock pin asynchronously. In the logic bench the lock pin falls 24.1 to 24.4 ns after the last reference edge when the reference stops low and 28.1 ns when it stops high, within the 32 ns (four periods) required. While unlocked the four-cycle count stays.
+
+The figures are from the sign-off run of commit 9597ebb (datasheet, section 12), whose logic bench read every case as above.

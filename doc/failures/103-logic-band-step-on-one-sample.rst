@@ -15,3 +15,5 @@ Fix
 ---
 
 Each comparator state is counted over consecutive reference samples. Lock falls after four samples beyond a threshold, a band step needs eight, and lock needs eight samples inside. The case above_pulse holds lock and band 16 through a 6 ns pulse with the band step enabled, and STATUS stays 01.
+
+The figures are from the sign-off run of commit 9597ebb (datasheet, section 12), whose logic bench read every case as above.

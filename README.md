@@ -63,7 +63,7 @@ The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `
 
 Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo. At ss devices, 1.14 V and -40 C two pump decks and the `blocks` bench find no operating point or time step, which is listed as pending (datasheet, corner crossings).
 
-The whole check took 31.8 minutes of wall time on eight cores and 187.0 minutes of CPU before the flow bench, and the release run 36.6 minutes on five cores and 207.8 minutes of CPU with it. Pinned to two cores, the machine kind's nominal size, `.ci/run` took 119.3 minutes of wall time and 223.7 minutes of CPU (commit cff9afc). That is over the budget of 180 minutes of one core and 110 minutes of wall time, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+Pinned to two cores, the machine kind's nominal size, `.ci/run` took 108.6 minutes of wall time and 202.5 minutes of CPU (commit 9597ebb; 119.3 and 223.7 minutes on commit cff9afc), and on six cores 49.7 minutes and 214.6 minutes of CPU. That is over the budget of 180 minutes of one core, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
