@@ -133,8 +133,8 @@ xckp_n   ck_p     ck_n     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; drives 
 * vdd, the two 8 kohm pieces giving 20 mV of hysteresis at 1.2 V. The
 * thresholds are the lock window, so each sits as far out as the supply
 * and three sigma of the comparator's mismatch allow: the rising upper
-* threshold stays 20 mV under 0.80 V at 1.26 V, the falling lower one
-* 9 mV over 0.35 V at 1.14 V. The enable switch sits at the bottom, so its
+* threshold stays 18 mV under 0.80 V at 1.26 V, the falling lower one
+* 11 mV over 0.35 V at 1.14 V. The enable switch sits at the bottom, so its
 * few hundred ohms shift the taps by less than 1 mV.
 xr_top   vdd      top_mid  vss      rppd     w=1u     l=357.1u   ; 92.4 kohm, half of the top piece
 xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=357.1u   ; 92.4 kohm

@@ -1050,7 +1050,8 @@ pin falls. The same taps leave a guard band inside the window where
 lock falls although the loop is locked: above 0.738 V or below 0.396 V at
 1.2 V with the nominal taps (0.701 and 0.376 V at 1.14 V, 0.775 and 0.416 V
 at 1.26 V). With the band kept after a move to the other temperature
-extreme, vctrl lies 0.418 to 0.666 V (``vco`` bench, drift runs), inside
+extreme, vctrl lies 0.418 to 0.666 V (``vco`` bench, drift runs of the
+sign-off run of commit 9597ebb, schematic with the extracted bank), inside
 the thresholds at tt and slow; at fast it reaches 0.427 V, 7 mV above the
 lower threshold at 1.26 V (0.420 V, ``vmon`` bench at fast) and less than
 three sigma of its offset (19 mV), so on such a die lock falls after
@@ -1123,7 +1124,9 @@ misses run aligned only, because their phase slips through every sampled
 state, and so do the reference drift without the band step, the supply
 ramp, the step asked at band 31 and the step landing beyond, which end
 without lock. Each case prints what it expects and what it saw. The classes of case are given in the
-following table, with the lock time from reset release.
+following table, with the lock time from reset release. The figures of
+sections 6.1 to 6.5 are from the logic bench of the sign-off run of commit
+9597ebb (section 12).
 
 ========================== ===================================== ==============
 Case                       Expectation                           Lock (us)
@@ -1220,8 +1223,8 @@ cell types): 37 on the ports, 168 while the cells are placed, 17 for hold,
 which is repaired to 50 ps beyond zero with the derate and uncertainty, 40
 after global routing, and the rest in the placement's own repair. The
 routed figures are given in the following table (``make flow`` on the logic
-of this section, eight cores; the ``flow`` bench of a sign-off run gives
-the same).
+of this section, eight cores; the ``flow`` bench of the sign-off run of
+commit 9597ebb read the same).
 
 =============================== ==============================================
 Figure                          Value

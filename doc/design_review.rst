@@ -734,8 +734,8 @@ A second set of band tables and events, run against the logic and the
 model, found six classes wrong. They are numbered L1 to L6 as they were
 found; they are the control logic's, not the layout findings of section 6.
 Each has its own case in the logic bench, whose tables are written by the
-generator of the bench's cases. The figures are from the logic bench on
-the logic of this section (every case at the skews of its class). The
+generator of the bench's cases. The figures are from the logic bench of
+the sign-off run of commit 9597ebb (every case at the skews of its class). The
 findings, their fixes and what covers them are listed in the following
 table.
 

@@ -218,15 +218,8 @@ module logic_tb;
                          band, (lock_time - release_time) / US, lock_falls, vctrl);
     endfunction
 
-    // 4.0 GHz inside the monitor thresholds of a band
-    function automatic bit holds_target(input int code);
-        real target;
-        target = model.core.f_ref * model.core.n_div;
-        return model.core.frequency_at(code, model.core.vmon_low) <= target
-               && model.core.frequency_at(code, model.core.vmon_high) >= target;
-    endfunction
-
-    // the reference of the present period, times N, inside the thresholds
+    // the reference of the present period times N (4.0 GHz unless a case
+    // moves the reference) inside the thresholds of a band
     function automatic bit holds_reference(input int code);
         real target;
         target = model.core.n_div / period / f_scale;
@@ -360,7 +353,7 @@ module logic_tb;
             run_us(3.0);
             expect_true(lock_time >= 0, "no lock");
             expect_true(lock_after_release() <= BUDGET_US, "lock after the budget");
-            expect_true(holds_target(band), $sformatf("band %0d does not hold 4.0 GHz inside", band));
+            expect_true(holds_reference(band), $sformatf("band %0d does not hold 4.0 GHz inside", band));
             expect_true(vctrl_inside(), "vctrl outside the thresholds");
             expect_true(lock_falls == 0, "lock dropped");
             expect_true(!dut.search_fail, "search_fail raised");
