@@ -8,7 +8,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic flow layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples clean
+.PHONY: all test unit synth-logic logic flow layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples vmon-samples clean
 
 all: characterise
 
@@ -91,6 +91,13 @@ crossings-samples: layout
 	mkdir -p build/crossing_samples
 	$(PYTHON) scripts/crossing_samples.py --dir build/crossing_samples > build/crossing_samples/table.txt; \
 	    status=$$?; cat build/crossing_samples/table.txt; exit $$status
+
+# window monitor deck with 20 mismatch samples at slow and ss cold, each at
+# 1.14 and 1.26 V, outside sign-off
+vmon-samples:
+	mkdir -p build/vmon_samples
+	$(PYTHON) scripts/vmon_samples.py --dir build/vmon_samples > build/vmon_samples/table.txt; \
+	    status=$$?; cat build/vmon_samples/table.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -21,6 +21,13 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
 }
 
+# Slow and ss cold at the high supply end, for the monitor's mismatch samples
+# (vmon_samples.py). They stay out of CROSSINGS, which crossings.py runs whole.
+CORNERS.update({
+    "slow_1v26":    dict(process="ss", vdd=1.26, temp=125, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
+    "ss_cold_1v26": dict(process="ss", vdd=1.26, temp=-40, res="typ", cap="typ", hbt="typ", dio="ss"),
+})
+
 # Crossings that the supply and temperature ranges allow, run outside sign-off
 CROSSINGS = {
     "ss_cold":    dict(process="ss", vdd=1.14, temp=-40, res="typ", cap="typ", hbt="typ", dio="ss"),
@@ -92,19 +99,24 @@ def crossing_bank(bank, script):
     extracted_views()
 
 
-def prepare(folder):
-    """Fill a run folder with header.spice, cells.spice and a link to circuits/."""
+def prepare(folder, header=None):
+    """Fill a run folder with header.spice, cells.spice and a link to circuits/.
+
+    A header text given by hand replaces that of the corner in the environment.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("header.spice", "cells.spice", "circuits"):
         (folder / name).unlink(missing_ok=True)
     if by_hand():
-        (folder / "header.spice").write_text(_hand_header(corner_name()))
+        (folder / "header.spice").write_text(header or _hand_header(corner_name()))
         views = extracted_views()
         text = [views.get(leaf, ROOT / "circuits" / f"{leaf}.spice").read_text()
                 for leaf in LEAVES if leaf in views or (ROOT / "circuits" / f"{leaf}.spice").exists()]
         (folder / "cells.spice").write_text("\n".join(text))
         _hand_init(folder)
+    elif header:
+        raise SpiceError("a header by hand inside sign-off")
     else:
         (folder / "header.spice").symlink_to(os.environ["SIGNOFF_HEADER"])
         (folder / "cells.spice").symlink_to(os.environ["SIGNOFF_NETLIST"])
@@ -127,13 +139,13 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\
                     r"no such command|Unable to open input file|^Too (few|many) parameters|IC on non-existent node")
 
 
-def run_timed(template, folder, params=None, name=None, extra=()):
+def run_timed(template, folder, params=None, name=None, extra=(), header=None):
     """Run one deck; return the log text and the run's CPU seconds. Any ngspice error raises.
 
     The CPU time is that of this ngspice process alone, read when it is
     reaped, so runs side by side in threads are each counted once.
     """
-    folder = prepare(folder)
+    folder = prepare(folder, header)
     name = name or Path(template).stem
     deck = folder / f"{name}.sp"
     deck.write_text(render(template, params, extra))

@@ -38,3 +38,20 @@ def test_bad_view_fails(monkeypatch, tmp_path, setting):
     monkeypatch.setenv("SEVTANK_EXTRACTED", setting)
     with pytest.raises(spicerun.SpiceError):
         spicerun.prepare(tmp_path / "run")
+
+
+def test_header_by_hand_replaces_the_corner(monkeypatch, tmp_path):
+    _clear(monkeypatch)
+    monkeypatch.delenv("SEVTANK_EXTRACTED", raising=False)
+    folder = spicerun.prepare(tmp_path / "run", header="* own header\n.temp -40\n")
+    assert (folder / "header.spice").read_text() == "* own header\n.temp -40\n"
+    folder = spicerun.prepare(tmp_path / "run")
+    assert "corner tt" in (folder / "header.spice").read_text()
+
+
+def test_header_by_hand_inside_signoff_fails(monkeypatch, tmp_path):
+    _clear(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "signoff_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "signoff_cells.spice"))
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.prepare(tmp_path / "run", header="* own header\n")
