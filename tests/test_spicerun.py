@@ -1,6 +1,8 @@
-# ============================================================================
+# =====================================================================
+
 # test_spicerun.py      by-hand run folders and extracted views
-# ============================================================================
+# =====================================================================
+
 
 import pytest
 
@@ -155,3 +157,20 @@ def test_reached_cells_skip_comments_and_follow_includes(tmp_path):
     finally:
         spicerun.ROOT = monkeypatch_root
     assert ".subckt top" in text and ".subckt inner" in text and ".subckt spare" not in text
+
+
+def test_header_by_hand_replaces_the_corner(monkeypatch, tmp_path):
+    _clear(monkeypatch)
+    monkeypatch.delenv("SEVTANK_EXTRACTED", raising=False)
+    folder = spicerun.prepare(tmp_path / "run", header="* own header\n.temp -40\n")
+    assert (folder / "header.spice").read_text() == "* own header\n.temp -40\n"
+    folder = spicerun.prepare(tmp_path / "run")
+    assert "corner tt" in (folder / "header.spice").read_text()
+
+
+def test_header_by_hand_inside_signoff_fails(monkeypatch, tmp_path):
+    _clear(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "signoff_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "signoff_cells.spice"))
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.prepare(tmp_path / "run", header="* own header\n")
