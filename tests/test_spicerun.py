@@ -145,17 +145,13 @@ def test_reached_cells_ignore_comments_outside_cells():
     assert first == second
 
 
-def test_reached_cells_skip_comments_and_follow_includes(tmp_path):
+def test_reached_cells_skip_comments_and_follow_includes(monkeypatch, tmp_path):
     assert ".subckt" not in spicerun.reached_cells(NETLIST, "* top\nr1 a 0 1k ; top\nr2 a 0 1k $ top\n")
     (tmp_path / "circuits").mkdir()
     (tmp_path / "circuits" / "wrap.spice").write_text(".subckt wrap a b\nxin a b top\n.ends wrap\n")
     deck = ".include circuits/wrap.spice\nxdut n1 0 wrap\n"
-    monkeypatch_root = spicerun.ROOT
-    try:
-        spicerun.ROOT = tmp_path
-        text = spicerun.reached_cells(NETLIST, spicerun.included_text(tmp_path, deck))
-    finally:
-        spicerun.ROOT = monkeypatch_root
+    monkeypatch.setattr(spicerun, "ROOT", tmp_path)
+    text = spicerun.reached_cells(NETLIST, spicerun.included_text(tmp_path, deck))
     assert ".subckt top" in text and ".subckt inner" in text and ".subckt spare" not in text
 
 
