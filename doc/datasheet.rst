@@ -1291,9 +1291,10 @@ into the filter's 1 pF and the gate's 0.5 pF), and has two thresholds, so that `
 at vmon_high and falls at vmon_high_fall, and ``below`` rises at vmon_low
 and falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
 monitor's deck at their corner and supply and move the upper thresholds
-down by 14 mV and the lower ones up by 21 mV, the 3 sigma offsets over the
-mismatch samples of the ``vmon`` bench, so the model's inside region is the
-narrowest one the monitor gives. The thresholds are multiplied by a supply
+down by 19 mV and the lower ones up by 21 mV, the largest inward moves to
+the 3 sigma end of the mismatch samples (``make vmon-samples`` at slow and
+ss cold at both supply ends, section 5.5), so the model's inside region is
+the narrowest one the monitor gives. The thresholds are multiplied by a supply
 ratio, 1 unless a logic-bench case ramps the supply, since they are taps of a
 ladder from vdd.
 
