@@ -88,14 +88,16 @@ xand_pb  both_b   q_dn       vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; e
 xand_na  both_b   q_up       and_mid    vss  sg13_lv_nmos w=2u  l=0.13u      ; stacked, twice the inverter
 xand_nb  and_mid  q_dn       vss        vss  sg13_lv_nmos w=2u  l=0.13u      ; stacked, twice the inverter
 
-* The reset pulse is sized from the steering switches at the slow corner,
-* where each reaches 90 % of its current 74 to 89 ps after the PFD outputs
-* cross mid-supply (ammeters in the switches, 0.575 V). The pulse must be at
-* least four times the slowest, 356 ps at slow, so the current is fully on
-* for most of the pulse in every sample.
-* Two inverters give 367 ps at slow, 261 ps at tt and 190 ps at fast. Four
-* gave 456 ps at slow, which only adds pump noise and reference spur once
-* the pump's servo matches the up and down currents.
+* The pulse must outlast the settling of the trailing output as well as the
+* steering switches' turn-on. The switches reach 90 % of their current 38
+* to 78 ps after the PFD outputs cross mid-supply, and the pulse is 4.1 to
+* 4.9 times that over the corners and crossings (pfd_timing deck by hand).
+* Loops without the two inverters, 187 to 254 ps at slow and 92 to 168 ps
+* at ff devices, cut the trailing output while it still rose. The pump gain
+* at a 25 ps offset then read up to 1.10 with buffered outputs and 1.88
+* without, and the gain at 100 ps and 0.35 V at ff_wcs fell to 0.892
+* (pfdcp deck by hand). Four inverters gave 456 ps at slow, which only adds
+* pump noise and reference spur.
 xdl1_p   delay1   both_b     vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; delay stage
 xdl1_n   delay1   both_b     vss        vss  sg13_lv_nmos w=1u  l=0.13u      ; delay stage
 xdl2_p   delay2   delay1     vdd        vdd  sg13_lv_pmos w=2u  l=0.13u      ; delay stage
