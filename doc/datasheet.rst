@@ -314,10 +314,16 @@ of a cell drives a node of its own, and a folded-cascode amplifier with NMOS
 and PMOS input pairs compares that node with vctrl (through a 4 us low-pass
 that is shorted during preset) and sets a trim device that supplies a fifth
 of the PMOS reference current. The down side is the reference of the
-servo. The PFD's reset delay is two inverters, at least four times the
-slowest switch's turn-on at slow (74 to 89 ps from the PFD outputs' crossing
-to 90 % of the switch current), which gives 261 ps at typical, 367 ps at
-slow and 190 ps at fast.
+servo. The PFD's reset delay is two inverters, which gives 261 ps at
+typical, 367 ps at slow and 190 ps at fast. The switches reach 90 % of
+their current 38 to 78 ps after the PFD outputs cross mid-supply (52 to
+56 ps at tt, 73 to 76 ps at slow, 41 to 43 ps at fast, ``pfd_timing`` deck
+by hand at the corners and crossings of section 9), so the pulse is 4.1 to
+4.9 times the turn-on. A shorter pulse would halve the pump's on time, but
+the pulse must also outlast the trailing output's rise. Loops of 187 to
+254 ps at slow cut that rise short, and the gain at a 25 ps offset then
+read up to 1.88, or the gain at 100 ps and 0.35 V at ff_wcs fell to 0.892
+against the pump_gain row's 0.9 (failure notes 111 to 113).
 
 The loop takes the pump's gain near lock, the charge per cycle per unit
 offset, from the ``pfdcp`` deck, which carries the filter and the VCO's
@@ -889,7 +895,7 @@ capacitive divider.
 
 The window is absolute while the ladder moves with the supply, so the
 thresholds are read at 1.14 and 1.26 V at every corner, and their offset
-over 20 mismatch samples at tt. The figures of the ``vmon`` bench with the
+over 20 mismatch samples at each corner. The figures of the ``vmon`` bench with the
 leaf's wire estimates, ``signoff sim`` at each corner, are given in the
 following table (schematic). A threshold is
 read from the comparator's own filtered input over the cycle before its
@@ -931,6 +937,27 @@ width of 1.83 steps, ``vco`` bench). The specification allows bands that
 overlap by only 25 %, whose step moves vctrl by about 0.35 V; at 1.14 V
 there are positions of 4.0 GHz where neither neighbour then settles between
 the thresholds (section 6.5).
+The same 20 samples run at slow and at ss cold (ss devices, -40 C,
+typical passives), each at both supply ends, by ``make vmon-samples``
+outside the sign-off. Its figures on commit 35eb2da, whose monitor is the
+sign-off run's, are given in the following table (V, 3 sigma ends of the
+samples).
+
+============================ =============== =============== =============== ===============
+Threshold                    slow, 1.14 V    slow, 1.26 V    ss cold, 1.14 V ss cold, 1.26 V
+============================ =============== =============== =============== ===============
+Upper, rising, mean + 3 sig  0.711           0.782           0.708           0.784
+Upper, falling, mean - 3 sig 0.667           0.740           0.671           0.739
+Lower, falling, mean - 3 sig 0.361           0.399           0.367           0.408
+Lower, rising, mean + 3 sig  0.405           0.452           0.399           0.442
+Least hysteresis (mV)        10.6            8.7             12.6            11.9
+============================ =============== =============== =============== ===============
+
+No threshold leaves the window. The lower threshold is closest at slow
+and 1.14 V (0.361 V, 11 mV inside) and the upper one at ss cold and 1.26 V
+(0.784 V, 16 mV inside), so the ladder is unchanged. The 84 runs took
+24.6 minutes of one core.
+
 Before a capacitor sat on each comparator gate, single samples had
 hysteresis from -11 to +19 mV (``signoff sim`` of the ``vmon`` bench with
 20 samples at tt on that design),
