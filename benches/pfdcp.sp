@@ -85,7 +85,6 @@ rb4      band_src b4       1k
 xvco     vdd      0        en_vco   vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
-.nodeset v(xpump.rep)={vctrl} v(xpump.vflt)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------
@@ -111,11 +110,6 @@ xldb_s   ibuf_s   ibuf_s   0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 xpump_s  vdd      0        s_up     s_upb    s_dn     s_dnb    0        0        0        icp_s    held_s   held_s   pump
 vheld_s  held_s   0        dc {vctrl} ac 1
 
-* Both circuits start their operating point with the pump's replica node
-* and servo input at vctrl. Without the guess the static operating point
-* failed at ss devices, 1.14 V, -40 C and 0.80 V, and a guess of the servo
-* node as well made it fail at 0.35 V.
-.nodeset v(xpump_s.rep)={vctrl} v(xpump_s.vflt)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------
@@ -127,16 +121,10 @@ vheld_s  held_s   0        dc {vctrl} ac 1
 * stepping is kept behind it, which costs about 2 s a run.
 .option noopiter
 
-* KLU gives the same operating points, AC result and transient as the
-* default solver, in less time.
-.option klu
-
-* At ss, 1.14 V and -40 C the operating point fails to converge (timestep
-* too small at the first point) without a path to ground at every node.
-* With the servo, 1 Tohm still left the idle operating point of one
-* mismatch sample at fast without a solution. 10 Gohm adds 0.1 nA a volt,
-* far below any current that this bench reads.
-.option rshunt=1e10
+* The default sparse solver is kept. At -40 C the internal noise node of a
+* device held far off has next to no conductance, and KLU then stopped
+* gmin stepping on a singular matrix at some vctrl points of ss_cold,
+* ss_cold_wcs and ff_wcs, where the default solver converges.
 
 * The charge error of the switch edges is held by chgtol, which tightens
 * the truncation control only where the device charges are a few fC. The

@@ -46,10 +46,9 @@ xvco     vdd      0        en_vco   vctrl    i_vco1   b0 b1 b2 b3 b4   outp outn
 
 .ic v(vctrl)=0 v(czero)=0 v(xvco.xcore.tune)=0
 
-* At ss, 1.14 V and -40 C the operating point fails to converge (timestep
-* too small at the first point) without a path to ground at every node.
-* 1 Tohm adds 1 pA a volt, far below any current that this bench reads.
-.option rshunt=1e12
+* Plain Newton from the initial state is skipped, as in the pfdcp deck. With
+* it the operating point at ss_cold_wcs failed (timestep too small at preset).
+.option noopiter
 
 * ============================================================================
 * Runs and measurements
@@ -139,8 +138,6 @@ circbyline cidle_hi idle_hi  0        1p
 circbyline czlo     czero_lo 0        12p
 circbyline czhi     czero_hi 0        12p
 
-* path to ground at every node, as above
-circbyline .option rshunt=1e12
 circbyline .end
 op
 

@@ -32,9 +32,13 @@ xrs_n    ref_n    gate_n   vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4  
 * ----------------------------------------------------------------------------
 * The copy gives 0.8 of a unit and the servo's trim device the rest, 12.5 uA
 * nominal, so the up cells can follow the down cells over -20 to +40 %.
+* The trim device's source goes to vss through a reference copy. Without
+* i_cp the servo could otherwise bias the PMOS reference through it and
+* hold the pump on, 125 to 900 uA with the bias block off.
 xps_n    sink_n   gate_n   vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8   ; 8 of 10 unit fingers: 50 uA
 xpc_n    casc_p   i_cp     sink_n   vss      sg13_lv_nmos w=7.5u  l=0.25u ng=5   ; a whole unit
-xtrim    casc_p   servo    vss      vss      sg13_lv_nmos w=3u    l=2u           ; 12.5 uA at 0.35 to 0.55 V, inside the amplifier's swing
+xtrim    casc_p   servo    trim_s   vss      sg13_lv_nmos w=3u    l=2u           ; 12.5 uA at 0.35 to 0.55 V, inside the amplifier's swing
+xtrim_g  trim_s   gate_n   vss      vss      sg13_lv_nmos w=24u   l=0.5u  ng=12  ; 12 reference fingers, 75 uA: twice the largest trim current
 xr_p     gate_p   casc_p   vss      rppd         w=1u    l=12.1u                 ; 3.2 kohm: 0.2 V at 62.5 uA
 xrc_p    gate_p   casc_p   ref_p    vdd      sg13_lv_pmos w=15u   l=0.25u ng=5   ; a whole unit
 xrs_p    ref_p    gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10  ; a whole unit, less mismatch
@@ -43,15 +47,16 @@ xrs_p    ref_p    gate_p   vdd      vdd      sg13_lv_pmos w=60u   l=0.5u  ng=10 
 * Trim decode
 * ----------------------------------------------------------------------------
 * Cell 4 is on except at code 10, cell 5 at codes 01 and 11, cell 6 at 11.
-xt0i_p   trim0b   trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
-xt0i_n   trim0b   trim0    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
+* Cells 4 and 6 take trim0 through a pass gate that trim1 opens, so the
+* decode holds no series stack. The middle node of a stack floats when
+* both of its devices are off, and at -40 C that left the operating point
+* without a solution.
 xt1i_p   trim1b   trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
 xt1i_n   trim1b   trim1    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
-xe4a_p   en4      trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
-xe4b_p   en4      trim0b   vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
-xe4a_n   en4      trim1    e4_mid   vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
-xe4b_n   e4_mid   trim0b   vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe4t_n   en4      trim1    trim0    vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe4t_p   en4      trim1b   trim0    vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe4h_p   en4      trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; en4 high while trim1 is low
 xe4i_p   en4b     en4      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
 xe4i_n   en4b     en4      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
@@ -60,12 +65,11 @@ xe5i_n   en5b     trim0    vss      vss      sg13_lv_nmos w=0.5u  l=0.13u       
 xe5o_p   en5      en5b     vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
 xe5o_n   en5      en5b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
-xe6a_p   en6b     trim1    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
-xe6b_p   en6b     trim0    vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
-xe6a_n   en6b     trim1    e6_mid   vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
-xe6b_n   e6_mid   trim0    vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
-xe6o_p   en6      en6b     vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
-xe6o_n   en6      en6b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
+xe6t_n   en6      trim1    trim0    vss      sg13_lv_nmos w=1u    l=0.13u        ; static trim logic, small
+xe6t_p   en6      trim1b   trim0    vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe6l_n   en6      trim1b   vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; en6 low while trim1 is low
+xe6i_p   en6b     en6      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u        ; static trim logic, small
+xe6i_n   en6b     en6      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; static trim logic, small
 
 * ----------------------------------------------------------------------------
 * Cascode gate gating, cells 4 to 6
@@ -116,29 +120,35 @@ xpri_n   presetb  preset   vss      vss      sg13_lv_nmos w=1u    l=0.13u       
 
 * PMOS switch gates fall fast and rise slowly, NMOS switch gates the reverse,
 * so each pair crosses with both switches partly on and the cell never starves.
+* In preset each gate's stack has both devices off, so a minimum keeper
+* holds its middle node, which would otherwise float.
 * up to vctrl: nand(up, presetb)
 xsuo_pa  up_out   up       vdd      vdd      sg13_lv_pmos w=1.5u  l=0.13u        ; weak pull-up, about 3x slower rise
 xsuo_pb  up_out   presetb  vdd      vdd      sg13_lv_pmos w=1.5u  l=0.13u        ; twin of xsuo_pa
 xsuo_na  up_out   up       suo_mid  vss      sg13_lv_nmos w=4u    l=0.13u ng=2   ; strong stacked pull-down
 xsuo_nb  suo_mid  presetb  vss      vss      sg13_lv_nmos w=4u    l=0.13u ng=2   ; twin of xsuo_na
+xsuo_k   suo_mid  presetb  vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u        ; holds suo_mid in preset
 
 * up to dummy: nor(upb, preset)
 xsud_pa  sud_mid  upb      vdd      vdd      sg13_lv_pmos w=3u    l=0.13u        ; weak stacked pull-up
 xsud_pb  up_dum   preset   sud_mid  vdd      sg13_lv_pmos w=3u    l=0.13u        ; twin of xsud_pa
 xsud_na  up_dum   upb      vss      vss      sg13_lv_nmos w=2u    l=0.13u        ; strong pull-down
 xsud_nb  up_dum   preset   vss      vss      sg13_lv_nmos w=2u    l=0.13u        ; twin of xsud_na
+xsud_k   sud_mid  preset   vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; holds sud_mid in preset
 
 * down to vctrl: nor(dnb, preset)
 xsdo_pa  sdo_mid  dnb      vdd      vdd      sg13_lv_pmos w=8u    l=0.13u ng=4   ; strong stacked pull-up
 xsdo_pb  dn_out   preset   sdo_mid  vdd      sg13_lv_pmos w=8u    l=0.13u ng=4   ; twin of xsdo_pa
 xsdo_na  dn_out   dnb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; weak pull-down, about 3x slower fall
 xsdo_nb  dn_out   preset   vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; twin of xsdo_na
+xsdo_k   sdo_mid  preset   vss      vss      sg13_lv_nmos w=0.5u  l=0.13u        ; holds sdo_mid in preset
 
 * down to dummy: nand(dn, presetb)
 xsdd_pa  dn_dum   dn       vdd      vdd      sg13_lv_pmos w=4u    l=0.13u ng=2   ; strong pull-up
 xsdd_pb  dn_dum   presetb  vdd      vdd      sg13_lv_pmos w=4u    l=0.13u ng=2   ; twin of xsdd_pa
 xsdd_na  dn_dum   dn       sdd_mid  vss      sg13_lv_nmos w=1u    l=0.13u        ; weak stacked pull-down
 xsdd_nb  sdd_mid  presetb  vss      vss      sg13_lv_nmos w=1u    l=0.13u        ; twin of xsdd_na
+xsdd_k   sdd_mid  presetb  vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u        ; holds sdd_mid in preset
 
 * ----------------------------------------------------------------------------
 * Steering switches
@@ -184,7 +194,59 @@ xbk_n1   mir_n    i_cp     load_n1  vss      sg13_lv_nmos w=8u    l=0.25u ng=4  
 xbl_n2   load_n2  mir_n    vss      vss      sg13_lv_nmos w=8u    l=0.5u  ng=4   ; twin of xbl_n1
 xbk_n2   dummy    i_cp     load_n2  vss      sg13_lv_nmos w=8u    l=0.25u ng=4   ; twin of xbk_n1
 
-xdc_dum  dummy    vss      cap_cmim     w=36.5u l=36.5u                          ; 2 pF: dummy holds within 3 mV over a 25 ps skew
+xdc_dum  dummy    vss      cap_cmim     w=25.8u l=25.8u                          ; 1 pF, 2 pF with the clamps' Miller capacitors: dummy holds within 3 mV over a 25 ps skew
+
+* ----------------------------------------------------------------------------
+* Dummy branch clamps
+* ----------------------------------------------------------------------------
+* With one side steered to vctrl, the other side's whole current lands on
+* the dummy (up to 460 uA, six cells at fast), far beyond the OTAs above.
+* Two clamp loops carry it. The PMOS output holds the dummy no lower than
+* about 30 mV below vctrl and the NMOS output no higher than about 30 mV
+* above it (21 to 61 mV over every corner and crossing). Inside that band
+* both outputs are off, so in lock the OTAs alone set the dummy. The band
+* is built into each amplifier as a 1.5 to 1 pair width, which keeps it
+* clear of the pairs' mismatch and inside 0.1 V at 125 C. Each amplifier
+* is the servo's folded cascode with NMOS and PMOS pairs, so the clamps
+* hold over 0.35 to 0.80 V. The pairs hold 3.75 um2 of gate on vctrl.
+
+* source clamp
+xsa_tn   sa_tn    gate_n   vss      vss      sg13_lv_nmos w=2u    l=0.5u         ; 6.25 uA, one reference finger: small idle current
+xsa_n1   sa_fa    dummy    sa_tn    vss      sg13_lv_nmos w=1.5u  l=0.5u         ; 1.5 times xsa_n2: balance below vctrl
+xsa_n2   sa_fb    vctrl    sa_tn    vss      sg13_lv_nmos w=1u    l=0.5u         ; 0.5 um2 on vctrl
+xsa_tp   sa_tp    gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=0.5u         ; 6.25 uA, one reference finger
+xsa_p1   sa_fc    dummy    sa_tp    vdd      sg13_lv_pmos w=2u    l=0.5u         ; 1/1.5 of xsa_p2: balance below vctrl
+xsa_p2   sa_fd    vctrl    sa_tp    vdd      sg13_lv_pmos w=3u    l=0.5u         ; 1.5 um2 on vctrl
+xsa_sa   sa_fa    gate_p   vdd      vdd      sg13_lv_pmos w=24u   l=1u    ng=4   ; 12.5 uA, twice the NMOS tail
+xsa_sb   sa_fb    gate_p   vdd      vdd      sg13_lv_pmos w=24u   l=1u    ng=4   ; twin of xsa_sa
+xsa_ka   sa_m     casc_p   sa_fa    vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; as the servo's xvk_a
+xsa_kb   gate_up  casc_p   sa_fb    vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; twin of xsa_ka
+xsa_mc   sa_fc    sa_m     vss      vss      sg13_lv_nmos w=8u    l=1u    ng=2   ; 12.5 uA mirror
+xsa_md   sa_fd    sa_m     vss      vss      sg13_lv_nmos w=8u    l=1u    ng=2   ; twin of xsa_mc
+xsa_cc   sa_m     i_cp     sa_fc    vss      sg13_lv_nmos w=12u   l=0.25u ng=2   ; as the servo's xvc_c
+xsa_cd   gate_up  i_cp     sa_fd    vss      sg13_lv_nmos w=12u   l=0.25u ng=2   ; twin of xsa_cc
+xso      dummy    gate_up  vdd      vdd      sg13_lv_pmos w=24u   l=0.13u ng=4   ; 460 uA with 0.36 V across at 1.14 V
+xsa_cm   gate_up  dummy    cap_cmim     w=18u   l=18u                            ; 0.5 pF Miller: loop well below the output pole at 2 pF
+xsa_rl   gate_up  vdd      vss      rhigh        w=0.5u  l=368u                  ; 1 Mohm: finite DC gain, a well-posed operating point
+
+* sink clamp
+xsb_tn   sb_tn    gate_n   vss      vss      sg13_lv_nmos w=2u    l=0.5u         ; 6.25 uA, one reference finger
+xsb_n1   sb_fa    dummy    sb_tn    vss      sg13_lv_nmos w=1u    l=0.5u         ; 1/1.5 of xsb_n2: balance above vctrl
+xsb_n2   sb_fb    vctrl    sb_tn    vss      sg13_lv_nmos w=1.5u  l=0.5u         ; 0.75 um2 on vctrl
+xsb_tp   sb_tp    gate_p   vdd      vdd      sg13_lv_pmos w=6u    l=0.5u         ; 6.25 uA, one reference finger
+xsb_p1   sb_fc    dummy    sb_tp    vdd      sg13_lv_pmos w=3u    l=0.5u         ; 1.5 times xsb_p2: balance above vctrl
+xsb_p2   sb_fd    vctrl    sb_tp    vdd      sg13_lv_pmos w=2u    l=0.5u         ; 1 um2 on vctrl
+xsb_sa   sb_fa    gate_p   vdd      vdd      sg13_lv_pmos w=24u   l=1u    ng=4   ; 12.5 uA, twice the NMOS tail
+xsb_sb   sb_fb    gate_p   vdd      vdd      sg13_lv_pmos w=24u   l=1u    ng=4   ; twin of xsb_sa
+xsb_ka   sb_m     casc_p   sb_fa    vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; as the servo's xvk_a
+xsb_kb   gate_dn  casc_p   sb_fb    vdd      sg13_lv_pmos w=24u   l=0.25u ng=4   ; twin of xsb_ka
+xsb_mc   sb_fc    sb_m     vss      vss      sg13_lv_nmos w=8u    l=1u    ng=2   ; 12.5 uA mirror
+xsb_md   sb_fd    sb_m     vss      vss      sg13_lv_nmos w=8u    l=1u    ng=2   ; twin of xsb_mc
+xsb_cc   sb_m     i_cp     sb_fc    vss      sg13_lv_nmos w=12u   l=0.25u ng=2   ; as the servo's xvc_c
+xsb_cd   gate_dn  i_cp     sb_fd    vss      sg13_lv_nmos w=12u   l=0.25u ng=2   ; twin of xsb_cc
+xsk      dummy    gate_dn  vss      vss      sg13_lv_nmos w=12u   l=0.13u ng=2   ; 460 uA with 0.37 V across
+xsb_cm   gate_dn  dummy    cap_cmim     w=18u   l=18u                            ; 0.5 pF Miller, as xsa_cm
+xsb_rl   gate_dn  vss      vss      rhigh        w=0.5u  l=368u                  ; 1 Mohm, as xsa_rl
 
 * ----------------------------------------------------------------------------
 * Up current servo
