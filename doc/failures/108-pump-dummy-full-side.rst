@@ -14,7 +14,7 @@ With one side steered to vctrl, the other side's whole current (250 uA at trim c
 Fix
 ---
 
-Two clamp loops share the dummy with the OTAs. A PMOS output holds the dummy no lower than about 30 mV below vctrl and an NMOS output no higher than about 30 mV above it. Each output is driven by a copy of the servo's folded-cascode amplifier with NMOS and PMOS pairs, whose pair widths are 1.5 to 1, so both outputs are off in a band around vctrl and the OTAs alone set the dummy in lock. With a whole side on the dummy the ``pump_dummy`` deck reads 21 to 59 mV at every corner and crossing over 0.35 to 0.80 V, and 26 to 61 mV with six cells on (by hand, each). The clamps add 3.75 um2 of gate on vctrl and 77 uA of idle supply current at tt, 0.35 V (780 against 703 uA).
+Two clamp loops share the dummy with the OTAs. A PMOS output holds the dummy no lower than about 30 mV below vctrl and an NMOS output no higher than about 30 mV above it. Each output is driven by a copy of the servo's folded-cascode amplifier with NMOS and PMOS pairs, whose pair widths are 1.5 to 1, so both outputs are off in a band around vctrl and the OTAs alone set the dummy in lock. With a whole side on the dummy the ``pump_dummy`` deck reads 21 to 59 mV at every corner and crossing over 0.35 to 0.80 V, and 26 to 61 mV with six cells on (by hand, each). The clamps add 3.75 um2 of gate on vctrl and 71 uA of idle supply current at tt, 0.80 V (774 against 703 uA).
 
 In a 100 ns one-sided pulse (``pump_dummy_pulse`` deck, by hand at tt, slow, fast, ss_cold and ss_bcs, 0.35 and 0.80 V) the dummy still leaves vctrl by 249 to 443 mV at the start, because each clamp's output gate sits at its rail inside the band and its amplifier must slew it over the Miller capacitor. At every one of these points the dummy is at its static figure by the end of the pulse. At ss_cold and 0.35 V, the one point whose waveform was read, it is back within 0.1 V of vctrl 42 ns into the pulse and does not ring.
 
