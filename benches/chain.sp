@@ -34,6 +34,8 @@ vam_bias vdd      vdd_bias 0
 
 ven      ens      0        {vdd}
 ren      ens      en       1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 rrst     rsts     rst      1k
 
@@ -59,7 +61,7 @@ cpump    vctrl    0        0.3p                  ; pump output at 8 GHz, estimat
 * ============================================================================
 
 xbias    vdd_bias 0        en       i_cp     i_vco    i_cml    i_buf    bias
-xvco     vdd_vco  0        en       vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd_vco  0        en       fast     vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
 xdiv     vdd_div  0        i_cml    rst      outp     outn     q0 q1 q2 q3  prescaler
 xbuf     vdd_buf  0        en       i_buf    outp     outn     clk_out  outbuf
 

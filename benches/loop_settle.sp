@@ -46,7 +46,7 @@ xlpf     vctrl    czero    0        lpf
 * network and varactors. The bias mirrors of the other blocks stay on.
 voff     offs     0        0
 roff     offs     vco_off  1k
-xvco     vdd      0        vco_off  vctrl    i_vco    vco_off vco_off vco_off vco_off vco_off  outp outn  vco
+xvco     vdd      0        vco_off  vco_off  vctrl    i_vco    vco_off vco_off vco_off vco_off vco_off  outp outn  vco
 xld_cma  i_cml    i_cml    0        0        sg13_lv_nmos w=2u   l=0.5u
 xld_cmb  i_cml    i_cml    0        0        sg13_lv_nmos w=2u   l=0.5u
 xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u   l=0.5u

@@ -28,6 +28,8 @@ vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 
 * counter held in reset, its clock and both CML stages running
 vrst     rsts     0        {vdd}
@@ -60,7 +62,7 @@ cpump    vctrl    0        0.3p                  ; pump output at 8 GHz, estimat
 * Oscillator and its loads
 * ============================================================================
 
-xvco     vdd      0        en       vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd      0        en       fast     vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
 xdiv     vdd      0        i_cml    rst      outp     outn     q0 q1 q2 q3  prescaler
 xbuf     vdd      0        en       i_buf    outp     outn     clk_out  outbuf
 

@@ -76,13 +76,15 @@ xlpf     vctrl_f  czero    0        lpf
 
 ven      en_src   0        0
 ren      en_src   en_vco   1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 vband    band_src 0        0
 rb0      band_src b0       1k
 rb1      band_src b1       1k
 rb2      band_src b2       1k
 rb3      band_src b3       1k
 rb4      band_src b4       1k
-xvco     vdd      0        en_vco   vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd      0        en_vco   fast     vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
 .nodeset v(xpump.rep)={vctrl} v(xpump.vflt)={vctrl}

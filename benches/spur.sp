@@ -58,13 +58,15 @@ cbelow   below    0        10f
 
 ven      en_src   0        0
 ren      en_src   en_vco   1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 vband    band_src 0        0
 rb0      band_src b0       1k
 rb1      band_src b1       1k
 rb2      band_src b2       1k
 rb3      band_src b3       1k
 rb4      band_src b4       1k
-xvco     vdd      0        en_vco   vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd      0        en_vco   fast     vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 .ic v(vctrl)={vctrl} v(czero)={vctrl}
 

@@ -31,6 +31,8 @@ vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 vrst     rsts     0        {vdd}
 rrst     rsts     rst      1k
 
@@ -46,18 +48,28 @@ rb3      bs3      b3       1k
 rb4      bs4      b4       1k
 
 xbias    vdd      0        en       i_cp     i_vco    i_cml    i_buf    bias
-xcp_load i_cp     i_cp     0        0        sg13_lv_nmos w=2.5u l=0.5u
 
 vtune    tunes    0        {vctrl}
 xrtune   tunes    vctrl    0        rppd     w=0.5u   l=192u
 xlpf     vctrl    czero    0        lpf
-cpump    vctrl    0        0.3p                  ; pump output at 8 GHz, estimate
+
+* pump idle, both sides and the preset off, on its own supply
+vsup_cp  vdd_cp   0        {vdd}
+vidle_lo idle_lo  0        0
+vidle_hi idle_hi  0        {vdd}
+rup      idle_lo  up       1k
+rupb     idle_hi  upb      1k
+rdn      idle_lo  dn       1k
+rdnb     idle_hi  dnb      1k
+rpreset  idle_lo  preset   1k
+xpump    vdd_cp   0        up       upb      dn       dnb      0        0        preset   i_cp     vctrl    czero    pump
+.nodeset v(xpump.rep)={vctrl} v(xpump.vflt)={vctrl}
 
 * ============================================================================
 * Oscillator and its loads, as in the band sweep
 * ============================================================================
 
-xvco     vdd      0        en       vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd      0        en       fast     vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
 xdiv     vdd      0        i_cml    rst      outp     outn     q0 q1 q2 q3  prescaler
 xbuf     vdd      0        en       i_buf    outp     outn     clk_out  outbuf
 xspine   spine    clk_out  vddl     0        sg13g2_inv_16

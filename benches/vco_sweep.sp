@@ -34,6 +34,8 @@ vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 
 * The counter is held in reset. Its clock and the CML stages still run, so
 * the tank sees the prescaler as in the loop before release.
@@ -82,7 +84,7 @@ rb4  bit4 b4 1k
 * Oscillator and its loads
 * ============================================================================
 
-xvco     vdd      0        en       vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd      0        en       fast     vctrl    i_vco    b0 b1 b2 b3 b4   outp outn  vco
 xdiv     vdd      0        i_cml    rst      outp     outn     q0 q1 q2 q3  prescaler
 xbuf     vdd      0        en       i_buf    outp     outn     clk_out  outbuf
 

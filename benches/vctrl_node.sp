@@ -16,6 +16,8 @@
 vsup     vdd      0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
+vfast    fasts    0        0
+rfast    fasts    fast     1k
 
 * ----------------------------------------------------------------------------
 * Band code
@@ -64,7 +66,7 @@ cbelow   below    0        10f
 * ----------------------------------------------------------------------------
 vvco     vco_src  0        dc {vctrl} ac 1
 vam_vco  vco_src  vvco_n   0
-xvco     vdd      0        en       vvco_n   i_vco    b0 b1 b2 b3 b4   outp outn  vco
+xvco     vdd      0        en       fast     vvco_n   i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
 * ----------------------------------------------------------------------------
 * Admittances

@@ -17,7 +17,11 @@ xlpf   vctrl czero vss                                          lpf
 xvmon  vdd vss en_bias ref vctrl above below                    vmon
 
 * oscillator
-xvco   vdd vss en_vco vctrl i_vco b0 b1 b2 b3 b4 outp outn      vco
+* div_rst is high from reset through the preset wait and the 32-cycle
+* amplitude wait, and again for the 8-cycle align step, and low in the
+* search and in lock. It closes the tail filter's bypass, so the tail
+* settles at the diode's speed while the loop does not yet count edges.
+xvco   vdd vss en_vco div_rst vctrl i_vco b0 b1 b2 b3 b4 outp outn  vco
 
 * feedback divider
 xdiv   vdd vss i_cml div_rst outp outn q0 q1 q2 q3              prescaler

@@ -2,27 +2,50 @@
 * vco_core.spice      complementary LC oscillator core, MOS varactors
 * ============================================================================
 
-.subckt vco_core vdd vss en vctrl i_vco outp outn
+.subckt vco_core vdd vss en fast vctrl i_vco outp outn
 
 * ----------------------------------------------------------------------------
 * tail bias and enable
 * ----------------------------------------------------------------------------
 
-xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=4u    l=0.5u  ng=1    $ 50 uA unit, 4u fingers as the tail
-xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ carries no DC
-* The tail drain kicks gate_t through Cgd while the oscillation builds up,
-* and the amplitude, and with it the frequency, follows gate_t back. The
-* filter is kept short (its pole with the diode and the tail gate sits at a
-* few MHz), so the kick has mostly gone 25 ns after the start. A capacitor
-* here would lower the pole and stretch the creep further.
-xfilt_r   gate_f   gate_t   vss      rppd     w=1u    l=1.8u                   $ 500 ohm, isolates gate_t from xpass
-xoff      gate_t   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off
+xdiode    i_vco    i_vco    vss      vss  sg13_lv_nmos w=3.99u l=0.5u  ng=1    $ 50 uA unit, 0.25 % under a tail finger
+xpass     i_vco    en       gate_f   vss  sg13_lv_nmos w=8u    l=0.13u ng=2    $ wide for the filter charge, noise filtered
 xinv_p    en_b     en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
 xinv_n    en_b     en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
 
-* The tail runs at the edge of saturation at slow and at ss, -40 C, so it
-* gives 2.6 to 2.9 mA there at the balanced point against 4.0 mA nominal.
-* x80 holds the start-up margin above 2 at code 31 in both.
+* xoff pulls gate_f, and the bypass is closed whenever en is low, so its
+* leakage at 125 C (3.4 nA) lands on the diode's node and not across the
+* filter resistor.
+xoff      gate_f   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $ holds the tail off through the bypass
+
+* tail gate filter
+* The x80 mirror copies the noise of the bias output, the diode and xpass to
+* the tank, where it set the phase noise through the pushing. The pole at
+* about 20 kHz removes it, and the resistor's own noise left over falls as
+* C sqrt(R). The capacitor is MIM because a MOS capacitor's gate leakage
+* put 2.9 mV across the resistor at tt, which fast would then step.
+xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=67u   b=9              $ 2 Mohm, tail gate leakage 1 nA gives 2 mV at 125 C
+xfilt_c   gate_t   vss      cap_cmim w=45u    l=45u                            $ 3.0 pF, 4 pF with the tail gate
+
+* filter bypass
+* Closed while fast is high or en is low. fast is high through reset and
+* the amplitude wait, so the filter charges at the diode's speed. The
+* transmission gate conducts at the 0.5 to 0.7 V gate level at every
+* corner, where one NMOS alone would not.
+xbyp_pa   byp_m    fast     vdd      vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
+xbyp_pb   byp_b    en_b     byp_m    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
+xbyp_na   byp_b    fast     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
+xbyp_nb   byp_b    en_b     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
+xbyp_p    byp      byp_b    vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
+xbyp_n    byp      byp_b    vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
+xfast_n   gate_f   byp      gate_t   vss  sg13_lv_nmos w=8u    l=0.13u ng=2    $ about 1 k at ss, -40 C
+xfast_p   gate_f   byp_b    gate_t   vdd  sg13_lv_pmos w=16u   l=0.13u ng=4    $ twice the NMOS, balances the injection
+
+* At the balanced point the tail carries 3.52 mA at tt, 18 mV above
+* saturation, and 2.58 mA at ss, -40 C with wcs passives, 7 mV above it.
+* x80 holds the start-up margin at code 31 and 0.35 V at 2.61 there. The
+* tail's gate leakage drops 0.2 to 0.6 mV across the filter resistor below
+* 125 C, and xdiode is 0.25 % narrower than a tail finger to make it up.
 xtail     source   gate_t   vss      vss  sg13_lv_nmos w=320u  l=0.5u  ng=80   $ x80 mirror
 xtail_c   source   vss      cap_cmim w=25u    l=25u                            $ 0.94 pF, shorts the tail at 2f
 

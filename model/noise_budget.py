@@ -14,6 +14,7 @@ from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import nnls
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
@@ -168,15 +169,23 @@ def across_tank(isf_phases, sensitivity, density, f):
 
 
 def flicker_corner(f, density):
-    """Offset (Hz) where the 1/f^3 part of a free-running phase noise meets its 1/f^2 part."""
+    """Offset (Hz) where the 1/f^3 part of a free-running phase noise meets its 1/f^2 part.
+
+    The fit also holds a 1/f^4 part, which the tail gate filter's resistor
+    gives below the filter's pole. Each point is weighted by its own size
+    and no part may be negative.
+    """
     f = _array(f, "offset frequencies", 2, positive=True)
     density = _array(density, "phase noise density", f.size, positive=True)
     if density.size != f.size:
         raise MeasureError(f"{f.size} frequencies but {density.size} densities")
     scaled = density * (2 * np.pi * f) ** 2
-    (white, flicker), *_ = np.linalg.lstsq(np.column_stack([np.ones(f.size), 1 / f]), scaled, rcond=None)
-    if white <= 0 or flicker < 0:
-        raise MeasureError("phase noise is not a 1/f^2 and a 1/f^3 part")
+    columns = np.column_stack([np.ones(f.size), 1 / f, 1 / f**2]) / scaled[:, None]
+    norms = np.max(columns, axis=0)
+    parts, _ = nnls(columns / norms, np.ones(f.size))
+    white, flicker, _ = parts / norms
+    if white <= 0:
+        raise MeasureError("phase noise has no 1/f^2 part")
     return float(flicker / white)
 
 

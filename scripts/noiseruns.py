@@ -100,7 +100,8 @@ COIL_R        = 2.51
 # device groups, first match wins, and the rest are bench parts
 TANK_GROUPS = (
     ("vco_pair",     ("xcore.xn_", "xcore.xp_")),
-    ("vco_tail",     ("xcore.xtail", "xcore.xdiode", "xcore.xpass", "xcore.xfilt_r", "xcore.xoff", "xbias.")),
+    ("vco_tail",     ("xcore.xtail", "xcore.xdiode", "xcore.xpass", "xcore.xfilt_", "xcore.xfast_", "xcore.xbyp_",
+                      "xcore.xoff", "xbias.")),
     ("vco_bank",     ("xbank.",)),
     ("vco_loads",    ("xdiv.", "xbuf.", "xspine.")),
     ("vco_varactor", ("xcore.",)),

@@ -367,6 +367,14 @@ def test_flicker_corner_of_a_known_curve():
         noise_budget.flicker_corner(f, 1 / (2 * np.pi * f) ** 2 * (1 - 3e5 / f))
 
 
+def test_flicker_corner_beside_a_filtered_part():
+    f = noise_budget.offsets()
+    density = 1e8 * (1 + 3e5 / f + 1e11 / f**2) / (2 * np.pi * f) ** 2
+    assert noise_budget.flicker_corner(f, density) == pytest.approx(3e5, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError):
+        noise_budget.flicker_corner(f, 1e8 * (1e11 / f**2) / (2 * np.pi * f) ** 2)
+
+
 # ----------------------------------------------------------------------------
 # Integrated jitter
 # ----------------------------------------------------------------------------
