@@ -24,21 +24,23 @@ xoff      gate_f   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $
 * about 20 kHz removes it, and the resistor's own noise left over falls as
 * C sqrt(R). The capacitor is MIM because a MOS capacitor's gate leakage
 * put 2.9 mV across the resistor at tt, which fast would then step.
-xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=67u   b=9              $ 2 Mohm, tail gate leakage 1 nA gives 2 mV at 125 C
+xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=67u   b=9              $ 2 Mohm, pole near 20 kHz
 xfilt_c   gate_t   vss      cap_cmim w=45u    l=45u                            $ 3.0 pF, 4 pF with the tail gate
 
 * filter bypass
 * Closed while fast is high or en is low. fast is high through reset and
-* the amplitude wait, so the filter charges at the diode's speed. The
-* transmission gate conducts at the 0.5 to 0.7 V gate level at every
-* corner, where one NMOS alone would not.
+* the amplitude wait, so the filter charges at the diode's speed and the
+* tail drain's kick through Cgd at the start is gone before the search. A
+* deck that starts the oscillation with fast low keeps that kick for the
+* filter's 8 us. The transmission gate conducts at the 0.5 to 0.7 V gate
+* level at every corner, where one NMOS alone would not.
 xbyp_pa   byp_m    fast     vdd      vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
 xbyp_pb   byp_b    en_b     byp_m    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
 xbyp_na   byp_b    fast     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
 xbyp_nb   byp_b    en_b     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
 xbyp_p    byp      byp_b    vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
 xbyp_n    byp      byp_b    vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
-xfast_n   gate_f   byp      gate_t   vss  sg13_lv_nmos w=8u    l=0.13u ng=2    $ about 1 k at ss, -40 C
+xfast_n   gate_f   byp      gate_t   vss  sg13_lv_nmos w=8u    l=0.13u ng=2    $ wide, the filter charges in the amplitude wait
 xfast_p   gate_f   byp_b    gate_t   vdd  sg13_lv_pmos w=16u   l=0.13u ng=4    $ twice the NMOS, balances the injection
 
 * At the balanced point the tail carries 3.52 mA at tt, 18 mV above
