@@ -23,9 +23,10 @@
 * KLU breaks the noise analysis
 .option sparse
 
-* With both tank nodes held through 1 ohm, gmin stepping fails every time
-* before source stepping finds the operating point, so go there at once.
-.option gminsteps=0
+* Plain Newton is skipped because it fails with both tank nodes held
+* through 1 ohm. Gmin stepping is kept, because with the idle pump source
+* stepping alone found no operating point at fast.
+.option noopiter
 
 * ============================================================================
 * Supplies, enable, band code and bias

@@ -9,9 +9,9 @@ With the idle pump in place of the 0.3 pF estimate on vctrl, the ``noise`` bench
 Cause
 -----
 
-Not yet found. The deck skips gmin stepping because it fails with both tank nodes held through 1 ohm, while the pump's servo needed gmin stepping ahead of source stepping in ``pfdcp.sp``. The two needs probably conflict at fast.
+The deck went to source stepping at once, because gmin stepping had failed with both tank nodes held through 1 ohm. The pump's servo needs gmin stepping ahead of source stepping, as in ``pfdcp.sp``.
 
 Fix
 ---
 
-Open. The deck is unchanged since the run, and the fast figures are still to be read.
+The deck skips plain Newton only (``.option noopiter``). Its tail analysis then found the operating point at fast with the bench's parameters of the failed run (code 17, vctrl 0.517 V, tank at 0.725 V, tail at 0.294 V), and at tt and slow (by hand, ``scripts/spicerun.py``). The ``noise`` bench at fast was not run again.
