@@ -14,6 +14,6 @@ The tail analysis of ``noise_tank.sp`` at tt, with the tank held at 0.68 V and t
 Fix
 ---
 
-The tail gate is filtered by 2 Mohm of rhigh and 3.0 pF of MIM, a pole near 20 kHz. xpass sits ahead of the filter. A transmission gate bypasses the resistor while the new port fast is high, which the control logic's div_rst drives through reset, the preset wait, the amplitude wait and the align step. In the same tail analysis the mirror's input falls out of the list, and the filter resistor (0.10 nA) and the tail (0.045 nA) are left. The ``noise`` bench (``signoff sim``, one corner each) now reads -109.2 and -112.6 dBc/Hz free-running at 1 MHz and 0.395 and 0.495 ps at tt and slow, with the tail path at 18.7 and 6.1 % and the pump at 75.3 and 89.1 % of the variance. The run at fast did not finish (note 107).
+The tail gate is filtered by 2 Mohm of rhigh and 3.0 pF of MIM, a pole near 20 kHz. xpass sits ahead of the filter. A transmission gate bypasses the resistor while the new port fast is high, which the control logic's div_rst drives through reset, the preset wait, the amplitude wait and the align step. In the same tail analysis the mirror's input falls out of the list, and the filter resistor (0.10 nA) and the tail (0.045 nA) are left. The ``noise`` bench (``signoff sim``, one corner each) now reads -109.2, -112.6 and -106.5 dBc/Hz free-running at 1 MHz and 0.395, 0.495 and 0.341 ps at tt, slow and fast, with the tail path at 18.7, 6.1 and 29.8 % and the pump at 75.3, 89.1 and 63.9 % of the variance. The fast run is the one after the fix of note 107.
 
 Below the filter's pole the resistor's noise reaches the tail in full, so the free-running phase noise rises there faster than 1/f^3. The loop's bandwidth of about 2 MHz suppresses it, and the bench's 1/f^3 corner fit now also holds a 1/f^4 part.

@@ -14,4 +14,4 @@ The deck went to source stepping at once, because gmin stepping had failed with 
 Fix
 ---
 
-The deck skips plain Newton only (``.option noopiter``). Its tail analysis then found the operating point at fast with the bench's parameters of the failed run (code 17, vctrl 0.517 V, tank at 0.725 V, tail at 0.294 V), and at tt and slow (by hand, ``scripts/spicerun.py``). The ``noise`` bench at fast was not run again.
+The deck skips plain Newton only (``.option noopiter``). Its tail analysis then found the operating point at fast with the bench's parameters of the failed run (code 17, vctrl 0.517 V, tank at 0.725 V, tail at 0.294 V), and at tt and slow (by hand, ``scripts/spicerun.py``). The ``noise`` bench at fast then ran through and read 0.341 ps.
