@@ -34,7 +34,9 @@ vam_bias vdd      vdd_bias 0
 
 ven      ens      0        {vdd}
 ren      ens      en       1k
-vfast    fasts    0        0
+* fast is high, as through the amplitude wait, so the start's kick on the
+* tail gate settles through the bypass and not over the filter's 8 us.
+vfast    fasts    0        {vdd}
 rfast    fasts    fast     1k
 vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 rrst     rsts     rst      1k

@@ -28,7 +28,9 @@ vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
-vfast    fasts    0        0
+* fast is high, as through the amplitude wait, so the start's kick on the
+* tail gate settles through the bypass and not over the filter's 8 us.
+vfast    fasts    0        {vdd}
 rfast    fasts    fast     1k
 
 * counter held in reset, its clock and both CML stages running
