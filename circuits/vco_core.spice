@@ -35,13 +35,23 @@ xfilt_c   gate_t   vss      cap_cmim w=45u    l=45u                            $
 * filter's 8 us. The transmission gate conducts at the 0.5 to 0.7 V gate
 * level at every corner, where one NMOS alone would not.
 xbyp_pa   byp_m    fast     vdd      vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
-xbyp_pb   byp_b    en_b     byp_m    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
-xbyp_na   byp_b    fast     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
-xbyp_nb   byp_b    en_b     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
-xbyp_p    byp      byp_b    vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
-xbyp_n    byp      byp_b    vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
+xbyp_pb   byp_bd   en_b     byp_m    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
+xbyp_na   byp_bd   fast     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
+xbyp_nb   byp_bd   en_b     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
+xbyp_p    byp_d    byp_bd   vdd      vdd  sg13_lv_pmos w=1u    l=0.13u ng=1    $ static, size free
+xbyp_n    byp_d    byp_bd   vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static, size free
+
+* The switch gates move over about 100 ns, so the channel charge drains to
+* the diode's side while the switches turn off, and the PMOS is sized so
+* that the two gates' feedthrough cancels after both are off. With fast
+* edges and a 16 um PMOS the opening stepped gate_t by 1.2 to 1.5 mV, 1 %
+* of the tail current, and the loop drifted 22 to 53 ps over ten cycles.
+xslow_rp  byp_bd   byp_b    vss      rhigh    w=0.5u  l=56u   b=2              $ 500 k
+xslow_cp  byp_b    vss      cap_cmim w=13u    l=13u                            $ 0.25 pF
+xslow_rn  byp_d    byp      vss      rhigh    w=0.5u  l=56u   b=2              $ 500 k
+xslow_cn  byp      vss      cap_cmim w=13u    l=13u                            $ 0.25 pF
 xfast_n   gate_f   byp      gate_t   vss  sg13_lv_nmos w=8u    l=0.13u ng=2    $ wide, the filter charges in the amplitude wait
-xfast_p   gate_f   byp_b    gate_t   vdd  sg13_lv_pmos w=16u   l=0.13u ng=4    $ twice the NMOS, balances the injection
+xfast_p   gate_f   byp_b    gate_t   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3    $ 1.5 times the NMOS, so their gate feedthrough cancels
 
 * At the balanced point the tail carries 3.52 mA at tt, 18 mV above
 * saturation, and 2.58 mA at ss, -40 C with wcs passives, 7 mV above it.

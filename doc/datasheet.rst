@@ -94,8 +94,10 @@ bias         weak-inversion beta multiplier, rb in rsil,        0.26 mW
 pfd          matched inverter pairs on ref and fb, static       0.12 mW
              resettable flip-flops, NAND and two inverters of
              reset delay (261 ps at tt, 367 ps at slow)
-pump         six 62.5 uA cascoded steering cells (trim), two    0.63 mW
+pump         six 62.5 uA cascoded steering cells (trim), two    @PUMPMW@
              cascoded OTAs holding the dummy branch at vctrl,
+             two clamp loops with a 30 mV dead band that carry
+             a whole side on the dummy branch,
              up-current servo from an always-on replica,
              preset divider of about 0.9 kohm switched onto
              vctrl and czero only during preset
@@ -109,8 +111,10 @@ vmon         two StrongARM comparators (NMOS input for the      0.025 to
              its own rppd and 1 pF, tap chosen by the held
              decision for 20 mV of hysteresis, 0.5 pF on each
              comparator gate
-vco_core     100 um NMOS pair with capacitor-coupled gates on   4.80 mW
-             a replica bias, 150 um PMOS pair, x80 tail mirror,
+vco_core     100 um NMOS pair with capacitor-coupled gates on   @VCOMW@
+             a replica bias, 150 um PMOS pair, x80 tail mirror
+             with a 2 Mohm, 3 pF gate filter bypassed while
+             fast (div_rst) is high,
              two AC-coupled varactor groups on a tuning node
              behind 1.6 kohm and 0.29 pF, 0.64 pF fixed MIM
 bank         31 units of 2 x 42 fF MIM with a 12 um switch,     0
@@ -324,6 +328,25 @@ the pulse must also outlast the trailing output's rise. Loops of 187 to
 254 ps at slow cut that rise short, and the gain at a 25 ps offset then
 read up to 1.88, or the gain at 100 ps and 0.35 V at ff_wcs fell to 0.892
 against the pump_gain row's 0.9 (failure notes 111 to 113).
+
+The side that is steered away from vctrl runs into a dummy branch, which
+two cascoded OTAs hold at vctrl. With one side on for a whole pulse, the
+other side's full current (250 uA at trim code 00, up to 457 uA at fast and
+code 11) lands on the dummy, far beyond the OTAs' tails, so two clamp loops
+share the dummy with them. A PMOS output holds the dummy no lower than
+about 30 mV below vctrl and an NMOS output no higher than about 30 mV above
+it, each driven by a copy of the servo's folded-cascode amplifier whose
+pair widths of 1.5 to 1 set the band. Inside the band both outputs are off,
+so in lock the OTAs alone set the dummy. With a whole side on the dummy
+the ``pump_dummy`` deck reads 21 to 61 mV at every corner and crossing
+over 0.35 to 0.80 V (by hand on commit 5c4966e), and the clamps add 71 uA
+of idle current at tt. At the start of a long one-sided pulse the dummy
+still leaves vctrl by 0.25 to 0.44 V until the clamp's amplifier has slewed
+its output gate, 42 ns at ss_cold and 0.35 V, the one waveform read
+(``pump_dummy_pulse`` deck by hand). The decode and steering gates hold no
+node that floats when both devices of a stack are off, and the servo's
+trim device has its source on a reference copy, so the pump stays off
+without i_cp (failure notes 108 to 110).
 
 The loop takes the pump's gain near lock, the charge per cycle per unit
 offset, from the ``pfdcp`` deck, which carries the filter and the VCO's
@@ -662,78 +685,69 @@ R1                          the same, for 4kT R1 / abs(R1 + 1/(s C1))^2
 ~~~~~~~~~~~~~
 
 The figures of the ``noise`` bench at each corner are given in the
-following table, from the two-core sign-off run of commit 5af3846 (model from schematic runs with the
-bank's extracted view). A share is that source's part of the jitter
-variance.
+following table, from the sign-off run of commit 67ff12b on a clean clone
+(model from schematic runs with the bank's extracted view). A share is that
+source's part of the jitter variance.
 
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Band, vctrl (V)                  14, 0.626 10, 0.612 17, 0.498
-Kvco (MHz/V)                     95.2      99.1      95.3
-Bandwidth (MHz)                  2.35      2.22      2.56
-Kicked run frequency (GHz)       4.0026    4.0034    4.0007
-Fit residual (fs)                5.09      0.46      1.16
-ISF of outp, rms                 0.262     0.355     0.442
-ISF of outp, mean                -0.027    0.068     0.099
-ISF of the tail, rms             0.280     0.201     0.331
-ISF of the tail, mean (kicks)    0.215     0.154     0.248
-Tail mean, standard error        0.0557    0.0046    0.0134
-Pushing over the kicks' mean     1.95      1.92      1.95
-Shift of the outp mean with      -0.0641   0.0065    -0.0088
+Band, vctrl (V)                  14, 0.643 10, 0.615 17, 0.536
+Kvco (MHz/V)                     85.7      98.7      93.5
+Bandwidth (MHz)                  2.12      2.23      2.50
+Kicked run frequency (GHz)       4.0026    4.0033    4.0009
+Fit residual (fs)                0.56      0.66      0.97
+ISF of outp, rms                 0.393     0.356     0.456
+ISF of outp, mean                0.116     0.081     0.138
+ISF of the tail, rms             0.314     0.221     0.383
+ISF of the tail, mean (kicks)    0.261     0.182     0.311
+Tail mean, standard error        0.0061    0.0066    0.0112
+Pushing over the kicks' mean     1.66      1.65      1.60
+Shift of the outp mean with      0.0075    0.0072    -0.0037
 5 crossings left out
-Shift of the tail mean           0.0024    0.0018    0.0018
-Linearity of outp, 30 fC over    1.371     0.996     1.014
+Shift of the tail mean           0.0030    0.0054    0.0047
+Linearity of outp, 30 fC over    1.014     0.997     1.010
 15 fC
-Linearity and symmetry of the    0.998     0.965     1.117
+Linearity and symmetry of the    0.995     0.930     0.982
 tail, 30 fC over 15 fC
-Pump on time per cycle (%)       3.28      4.65      2.38
-VCO free-running at 1 MHz        -94.2     -97.2     -93.1
+Pump on time per cycle (%)       3.29      4.65      2.38
+VCO free-running at 1 MHz        -108.6    -112.0    -105.9
 (dBc/Hz)
-VCO 1/f^3 corner (kHz)           559       440       652
-Closed loop at 1 MHz (dBc/Hz)    -100.7    -102.0    -100.7
-Share: pump (%)                  14.7      37.9      7.8
-Share: pump bias (%)             0.00      0.08      0.00
-Share: R1 (%)                    0.38      0.84      0.22
-Share: VCO tail path (%)         84.5      60.2      91.4
-Share: VCO pairs (%)             0.43      0.79      0.50
-Share: coil loss (%)             0.03      0.16      0.05
-Share: bank, varactor network,   0.02      0.08      0.02
+Closed loop at 1 MHz (dBc/Hz)    -108.4    -106.4    -109.9
+Share: pump (%)                  73.2      90.7      59.8
+Share: pump bias (%)             0.02      0.21      0.00
+Share: R1 (%)                    1.85      2.00      1.69
+Share: VCO tail path (%)         21.0      4.5       33.7
+Share: VCO pairs (%)             3.38      2.01      4.23
+Share: coil loss (%)             0.43      0.39      0.39
+Share: bank, varactor network,   0.20      0.21      0.18
 prescaler and buffer inputs (%)
-Random jitter, 10 kHz to         0.938     0.815     0.979
+Random jitter, 10 kHz to         0.399     0.523     0.350
 62.5 MHz (ps rms)
 ================================ ========= ========= =========
 
-The window monitor's load on vctrl lowered the loop bandwidth by 1 to
-2 % (section 5.2), and in the sign-off run of section 12 the jitter read
-0.954, 0.824 and 1.003 ps at tt, slow and fast, with the pump's share at
-14.2, 37.1 and 7.5 % and the tail path's at 85.0, 60.9 and 91.8 %. The
-other figures of the table were not read again.
+The pump is now the largest source at every corner. The tail gate's filter
+(2 Mohm and 3.0 pF, section 3) keeps the mirror's input noise off the tail
+above about 20 kHz, so the free-running phase noise at 1 MHz went from
+-94.2, -97.2 and -93.1 dBc/Hz to -108.6, -112.0 and -105.9 dBc/Hz, and the
+jitter from 0.954, 0.824 and 1.003 ps to 0.399, 0.523 and 0.350 ps (the
+figures before are from the sign-off run of commit 9597ebb). In the tail
+analysis of the tank noise deck at tt the mirror's input drops out of the
+list, and the filter resistor (0.10 nA/rtHz at 1 MHz) and the tail device
+(0.045 nA/rtHz) are left of the 0.71 nA/rtHz before (failure note 105).
+Below the filter's pole the resistor's noise reaches the tail in full, so
+the free-running spectrum rises faster than 1/f^3 there, and the 1/f^3
+corner of the earlier tables no longer describes it. The loop's 2.1 to
+2.5 MHz of bandwidth suppresses that part.
 
-The VCO's tail path dominates at every corner. With the capacitor-coupled
-NMOS gates the oscillator is limited by its tail current rather than by the
-supply, so its pushing by the tail current is 1.5 to 2.5 times that of the
-DC-coupled core (1990, 1534 and 2204 kHz for 50 uA, against 1160, 608 and
-1561), and the x80 mirror carries more of the bias block's noise. The
-free-running phase noise at 1 MHz is 5.9 to 11.1 dB worse than the
-DC-coupled core's (-101.9, -108.3 and -99.0 dBc/Hz), and the jitter went
-from 0.492, 0.492 and 0.530 ps to 0.938, 0.815 and 0.979 ps. The figures
-before come from the two-core sign-off run of commit 84c6808, those after
-from the two-core sign-off run of commit 5af3846. The shorter
-reset pulse and the servo brought the pump's share from 49.2, 84.1 and
-23.0 % to 14.7, 37.9 and 7.8 %, and its on time from 4.11, 5.77 and 2.99 %
-of the cycle to 3.28, 4.65 and 2.38 %. At typical the fit of the kicked run
-is poorer than at the other corners (5.09 fs of residual, an outp linearity
-of 1.37, and a standard error of 26 % on the tail ISF's mean), because the
-new core settles for longer after its start, so the typical figure may be
-up to about 0.2 ps off either way. The worst corner is fast, at 0.979 ps against
-the limit of 1.5 ps and the stretch goal of 1.2 ps. A lower mirror ratio
-from a larger reference, or a filter on the tail, would lower the tail
-path. A 2.4 pF capacitor on the tail gate moved the jitter at typical from
-0.877 to 0.836 ps (``noise`` bench by hand at tt, on the design before the
-stiffer replica bias), so most of
-the tail path's noise sits below that pole. The phase noise by source at
-typical is shown below.
+The pump's part of the variance is about the same as before in absolute
+terms (0.248 ps squared at slow, against 0.252), and alone it would give
+0.498 ps at slow, so the jitter there stays above 0.5 ps until the pump's
+on time falls. The on time is set by the reset pulse (section 5.1), which
+could not be shortened without losing the pump gain at ff devices. The
+worst corner is slow, at 0.523 ps against the limit of 1.5 ps and the
+stretch goal of 1.2 ps. The phase noise by source at typical is shown
+below.
 
 .. image:: plots/phase_noise.png
 
@@ -742,24 +756,23 @@ typical is shown below.
 
 The tail path is estimated twice at every corner, from the tail ISF and
 from its currents into the held tank nodes, as compared in the following
-table (the two-core sign-off run of commit 5af3846). Only the first enters the jitter figure.
+table (the sign-off run of commit 67ff12b). Only the first enters the jitter figure.
 
 ==================================== ========= ========= =========
 Tail path                            tt        slow      fast
 ==================================== ========= ========= =========
-Free-running at 1 MHz, tail ISF      -94.3     -97.3     -93.1
+Free-running at 1 MHz, tail ISF      -109.4    -113.9    -106.3
 with the pushing (dBc/Hz)
-The same, tank nodes (dBc/Hz)        -124.2    -116.0    -111.7
-1/f^3 corner, tail ISF (kHz)         556       446       653
-1/f^3 corner, tank nodes (kHz)       4650      18700     39200
-Share, tail ISF (%)                  84.5      60.2      91.4
-Share, tank nodes (%)                0.5       1.8       10.3
-Jitter, tail ISF (ps rms)            0.938     0.815     0.979
-Jitter, tank nodes (ps rms)          0.370     0.519     0.303
+The same, tank nodes (dBc/Hz)        -110.2    -115.0    -109.1
+Share, tail ISF (%)                  21.0      4.5       33.7
+Share, tank nodes (%)                13.1      2.3       18.1
+Jitter, tail ISF (ps rms)            0.399     0.523     0.350
+Jitter, tank nodes (ps rms)          0.381     0.517     0.315
 ==================================== ========= ========= =========
 
 The budget uses the tail ISF. The tail path's noise matters at low offsets,
-where the 80 times mirror carries the diode's and the bias block's noise
+where the 80 times mirror carries the gate filter's resistor noise, what
+is left of the diode's and the bias block's noise below the filter's pole,
 and the tail's own flicker into the core. A slow change of the tail current
 changes the swing and the tank's common mode, which the varactors and the
 pair's capacitances turn into frequency. That is the VCO's frequency
@@ -771,12 +784,11 @@ tail current that the pair passes on at each frozen phase, with a sign that
 ``.noise`` does not give, and it reads the white density at 4.0 GHz, where
 the pole at the tail gate has removed the mirrored bias noise.
 
-Most of the tail path's phase noise is the mirrored white noise at the
-offset, which the ISF's mean takes, so its 1/f^3 corner of 0.45 to
-0.65 MHz lies far below the 5 to 40 MHz of the tank-node estimate, whose
-in-band part is all flicker. At typical the mean's standard error is 26 %
-of the mean, so the tail figure is least certain there, where it holds
-85 % of the variance.
+With the gate filter the two estimates of the tail path lie within 3 dB
+of each other at 1 MHz, where they differed by 12 to 30 dB before, because
+the mirrored white noise that only the tail ISF's mean takes is gone. The
+tail ISF's mean has a standard error of 2 to 4 % of the mean at every
+corner.
 
 Part of the tail's response is slower than the 8 cycles between kicks, and
 the drift fit takes it up, so the tail ISF's mean reads low. The bench
@@ -790,20 +802,20 @@ and the larger of the two, turned into a mean sensitivity (2 pi times the
 step over the current), replaces the tail ISF's mean wherever it is larger.
 The rest of the tail ISF is kept. The pushing is measured only at dc, so
 above the slow part's corner the budget overstates the tail path's noise.
-The figures are given in the following table (the two-core sign-off run of commit 5af3846).
+The figures are given in the following table (the sign-off run of commit 67ff12b).
 
 ==================================== ========= ========= =========
 Pushing by 50 uA into the tail       tt        slow      fast
 ==================================== ========= ========= =========
-From the kicks' mean (kHz)           1101      884       1181
-Measured, 14 to 24 ns after (kHz)    1990      1534      2204
-Measured, 24 to 44 ns after (kHz)    2147      1699      2303
+From the kicks' mean (kHz)           1328      1055      1487
+Measured, 14 to 24 ns after (kHz)    2092      1626      2300
+Measured, 24 to 44 ns after (kHz)    2208      1743      2385
 Before the step (kHz)                0         0         0
-Jitter with the pushing (ps rms)     0.938     0.815     0.979
+Jitter with the pushing (ps rms)     0.399     0.523     0.350
 ==================================== ========= ========= =========
 
-The kicks' mean holds 51 to 58 % of the pushing, and the frequency is still
-moving 24 ns after the step, by 4 to 11 % more over the next 20 ns.
+The kicks' mean holds 60 to 65 % of the pushing, and the frequency is still
+moving 24 ns after the step, by 4 to 7 % more over the next 20 ns.
 
 5.4.6 Not in the estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -833,3 +833,95 @@ measured one. The routed logic of this section meets the flow rows: 0.66 ns
 of setup slack at slow, 0.06 ns of hold slack at fast and no routing
 violation (datasheet, section 6.6). The faults phase_unsigned and
 vmon_swapped still make the logic bench fail.
+
+11. Phase noise, pump dummy branch and reset pulse
+==================================================
+
+A review of the start-up and pump changes found five points, numbered T1
+to T5. The figures are from the sign-off run of section 12 of the
+datasheet unless a run is named. The findings, their fixes and what covers
+them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - T1
+     - With the NMOS gates capacitor-coupled, the free-running phase noise
+       at 1 MHz read -94.2, -97.2 and -93.1 dBc/Hz and the jitter 0.954,
+       0.824 and 1.003 ps at tt, slow and fast. 0.71 nA/rtHz of tail
+       noise current at 1 MHz reached the tank, most of it from the x80
+       mirror's input (diode, bias output devices, pass switch), through
+       a 500 ohm gate resistor that filtered nothing below 25 MHz.
+     - serious
+     - The tail gate is filtered by 2 Mohm of rhigh and 3.0 pF of MIM
+       (pole near 20 kHz). A transmission gate bypasses the resistor while
+       the VCO's new port fast is high, which div_rst drives through the
+       preset and amplitude waits and the align step, so the filter
+       charges in 90 ns at tt and 145 ns at ss cold (``vco_fast`` deck by
+       hand), inside the 256 ns amplitude wait. The pump's real output
+       replaces the 0.3 pF estimate in the start-up and tank noise decks
+       (failure notes 105 to 107).
+     - jitter and jitter_stretch rows, every corner (met, @JITTER@);
+       ``noise`` bench @PN@ dBc/Hz free-running at 1 MHz. Start-up margin
+       at ss_cold_wcs, code 31, 0.35 V: 2.615, against 2.615 before
+       (``vco_startup`` deck by hand). Power @POWER@. The NMOS gate bias
+       network and the pushing were left as they are, since the tail path
+       is now @TAILSHARE@ of the jitter variance.
+   * - T2
+     - At ss devices, 1.14 V and -40 C the ``pfdcp`` deck found no
+       operating point at 0.80 V. With one side steered to the dummy the
+       class-A buffers could not carry a whole side, so the dummy ran
+       741 mV below vctrl (up on) or 298 mV above it (down on).
+     - serious
+     - Two clamp loops, each a copy of the servo's amplifier with a
+       built-in dead band of about 30 mV, carry a whole side (up to
+       457 uA). The decode and steering gates hold no floating stack
+       node, and the trim device is off without i_cp. The decks run
+       without the 10 Gohm path and the node guesses, and pfdcp without
+       KLU (failure notes 108 to 110).
+     - ``pump_dummy`` deck by hand: the dummy stays within 21 to 61 mV of
+       vctrl with a whole side on, at every corner and crossing.
+       ``make crossings`` (datasheet, section 9): @XING@. pump_gain,
+       static_phase_error and static_phase_error_mismatch rows (met,
+       @PUMPROWS@). The pump draws 96 uW more at tt.
+   * - T3
+     - The reset pulse is 261 ps at tt and 367 ps at slow against the
+       switches' turn-on, so the pump is on 3.3 to 4.7 % of each period
+       and carries much of the jitter.
+     - moderate
+     - Not fixed. Loops of 187 to 254 ps at slow cut the trailing
+       output's rise short: the gain at a 25 ps offset read up to 1.88,
+       or the gain at 100 ps and 0.35 V at ff_wcs fell to 0.892. The
+       switches turn on in 38 to 78 ps, so the pulse is 4.1 to 4.9 times
+       that (failure notes 111 to 113).
+     - Open, pending as pfd_reset_pulse. Dead zone: gain at least
+       @GAINMIN@ over every corner and crossing (section 9 of the
+       datasheet and the pump_gain row). The pump now holds @PUMPSHARE@
+       of the jitter variance.
+   * - T4
+     - The monitor's mismatch samples ran at tt only, and the lower
+       threshold's mean less 3 sigma was 0.358 V at 1.14 V on an earlier
+       ladder.
+     - moderate
+     - ``make vmon-samples`` runs the deck with 20 samples at slow and at
+       ss cold, each at 1.14 and 1.26 V. No threshold leaves the window,
+       so the ladder is unchanged. The model's upper offset rose from 14
+       to 19 mV to cover the slow samples.
+     - ``make vmon-samples`` on commit 35eb2da: lower 3 sigma end at
+       least 0.361 V (slow, 1.14 V), upper at most 0.784 V (ss cold,
+       1.26 V), least hysteresis 8.7 mV (datasheet, section 5.5).
+   * - T5
+     - The whole check took more than 180 minutes of one core.
+     - moderate
+     - The benches keep a run cache: a deck whose inputs (deck, folder
+       files, header, the library cells it reaches, circuits and
+       simulator) were simulated before takes the earlier result, so the
+       ``vco``, ``blocks``, ``noise`` and ``loop`` benches of a corner,
+       and a fault's copy, share their first runs.
+     - @BUDGET@
