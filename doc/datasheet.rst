@@ -1491,63 +1491,61 @@ ss_bcs       ss       1.14 V   125 C   bcs (against slow)
 ============ ======== ======== ======= ==================
 
 The results are given in the following table, from ``make crossings`` run
-once on commit 6e1b771, whose circuits are those of the sign-off run
-(schematic, with the bank's extracted view in the VCO sweeps). The figures are read as the sign-off corners' rows read them.
-Bandwidth and phase margin come from the linear loop of every band that
-reaches 4.0 GHz, built from the crossing's own VCO curves, pump gain,
-filter and vctrl node runs, as in the ``blocks`` bench.
+once on commit 67ff12b (schematic, with the bank's extracted view in the
+VCO sweeps), whose circuits are those of the sign-off run except for the
+tail filter bypass's gate drive, which is static in these runs. The
+figures are read as the sign-off corners' rows read them. Bandwidth and
+phase margin come from the linear loop of every band that reaches 4.0 GHz,
+built from the crossing's own VCO curves, pump gain, filter and vctrl node
+runs, as in the ``blocks`` bench.
 
 ================================ ========= ========= ========== ========= =========
 Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
                                            _wcs
 ================================ ========= ========= ========== ========= =========
-Coverage, low end (GHz)          3.732     3.618     3.687      3.582     3.857
-Coverage, high end (GHz)         4.339     4.244     4.263      4.145     4.443
-Least overlap (%)                85.2      84.3      109.3      113.5     97.7
-Least band width (steps)         1.85      1.84      2.09       2.17      1.98
-Least swing, all codes (V)       0.838     0.743     0.855      0.872     0.887
+Coverage, low end (GHz)          3.733     3.619     3.686      3.582     3.856
+Coverage, high end (GHz)         4.336     4.244     4.261      4.145     4.439
+Least overlap (%)                85.2      85.7      110.6      108.9     97.4
+Least band width (steps)         1.85      1.85      2.10       2.15      1.98
+Least swing, all codes (V)       0.832     0.740     0.854      0.874     0.884
 Bias i_cp (uA)                   22.5      19.9      27.5       23.4      27.7
-Static phase error at 0.35 V,    5.3,      4.8,      4.0,       2.7,      7.8,
-gain over Icp (ps, ratio)        0.951     0.944     0.901      0.901     0.939
-Static phase error at 0.80 V,    failed    failed    2.5,       1.0,      6.6,
-gain over Icp (ps, ratio)                            0.922      0.942     0.940
-Preset settling (ns), hold (mV)  206, 9.50 failed    136, 0.40  158, 0.90 141, 0.90
+Static phase error at 0.35 V,    5.7,      5.3,      3.7,       3.1,      8.1,
+gain over Icp (ps, ratio)        0.978     0.969     0.916      0.910     0.963
+Static phase error at 0.80 V,    3.9,      6.4,      2.0,       1.2,      6.4,
+gain over Icp (ps, ratio)        1.000     0.953     0.940      0.954     0.965
+Preset settling (ns), hold (mV)  205, 9.26 213, 12.75 135, 0.39  156, 0.91 139, 0.93
 R1 (kohm), C1 (pF)               20.4, 21  22.5, 23  21.0, 21   22.5, 23  18.9, 19
-Bandwidth (MHz), range           failed    failed    2.33 to    2.09 to   2.23 to
-                                                     2.69       2.47      2.29
-Phase margin (deg), least        failed    failed    54.6       56.4      56.6
-Decoupling pole over bandwidth   failed    failed    57.7       55.5      75.3
-Reference spur (dBc)             failed    failed    -93.6      -88.2     -92.0
-Lock time, model (us)            failed    failed    9.16       9.45      8.93
+Bandwidth (MHz), range           failed    2.13 to   2.32 to    2.09 to   2.03 to
+                                           2.14      2.71       2.45      2.33
+Phase margin (deg), least        failed    55.9      54.4       56.3      56.5
+Decoupling pole over bandwidth   failed    58.2      58.3       55.8      76.1
+Reference spur (dBc)             failed    -88.3     -93.5      -85.6     -90.9
+Lock time, model (us)            failed    9.50      9.13       9.47      9.01
 Prescaler q3 duty (%)            49.2      49.2      49.6       49.6      49.2
 Output buffer duty (%)           49.7      49.5      50.1       50.2      49.4
 ================================ ========= ========= ========== ========= =========
 
 Every code sustains oscillation at every crossing, with at least 0.74 V of
-swing. Before the VCO was mended, codes 29 to 31 stopped at ss_cold and
-codes from 20 on at ss_cold_wcs. No crossing's nominal static phase error
-is above 20 ps, so the 20 mismatch samples of ``make crossings-samples``
-are not required at any crossing. Before the pump's servo the static phase
-error at ss_bcs was 40.9 ps at 0.80 V and the gain at ff_hot_low 0.899 at
-0.35 V. The same command on commit 5af3846, before the window monitor and
-its confirmation, gave the same block figures, 2.11 to 2.74 MHz, a least
-margin of 56.3 deg, spurs of -89.6 to -98.2 dBc and lock times of 11.60 to
-12.01 us at the three crossings where the loop ran. The window monitor,
-its load on vctrl and the band confirmation came between the two runs.
+swing. No crossing's nominal static phase error is above 20 ps, so the 20
+mismatch samples of ``make crossings-samples`` are not required at any
+crossing. Mismatch samples run by hand on commit 5c4966e (``pfdcp`` deck, 8
+samples at ss_cold and 0.80 V and at ss_cold_wcs and 0.35 V) read a worst
+static phase error of 36.7 and 34.9 ps, under the 40 ps of the row and over
+the budget of 20 ps.
 
-At ss_cold and ss_cold_wcs three runs give no figure, and both cases stand
-in the pending list. The ``pfdcp`` deck finds no operating point at 0.80 V
-with the pump's servo, and the pump preset deck none with wcs passives.
-Three settings of the solver were tried on these operating points: node
-guesses for the servo's replica and filter nodes converged at ss_cold but
-left one mismatch sample at fast without a solution, a 10 Gohm path to
-ground at every node (the sign-off deck) solves that sample but not
-ss_cold at 0.80 V, and 100 Gohm solves the operating points but its
-transient ran for more than 400 s against about 20 s. The ``blocks`` bench
-stops at ss_cold at the VCO's settled curve at vctrl 0 V (timestep too
-small at the first step), and with wcs passives at the pump preset deck, so
-bandwidth and margin are not shown there. The preset hold at ss_cold is
-9.50 mV, close to the 10 mV of the preset_hold row.
+The pump's dummy clamps (section 5.1) removed the cause of the missing
+operating points at ss devices, 1.14 V and -40 C. The ``pfdcp`` and pump
+preset decks now converge at every crossing and vctrl without the 10 Gohm
+path to ground and the node guesses that the decks carried before, and the
+``blocks`` bench runs through at ss_cold_wcs. Two figures stay open and
+stand in the pending list. At ss_cold_wcs the preset hold reads 12.75 mV
+against the 10 mV of the preset_hold row. The preset settles in 213 ns
+there, so the 200 to 260 ns hold window still holds the end of the
+settling. At ss_cold with typical passives the ``blocks`` bench stops at
+the VCO's settled curve at vctrl 0 V, where the transient finds no time
+step at its first point (node xvco.xcore.tune), so the loop figures are
+not shown there. The same curve at ss_cold_wcs and every other crossing
+runs.
 
 10. Changes from the original design
 ====================================

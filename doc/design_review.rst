@@ -865,14 +865,17 @@ them are listed in the following table.
        preset and amplitude waits and the align step, so the filter
        charges in 90 ns at tt and 145 ns at ss cold (``vco_fast`` deck by
        hand), inside the 256 ns amplitude wait. The pump's real output
-       replaces the 0.3 pF estimate in the start-up and tank noise decks
-       (failure notes 105 to 107).
-     - jitter and jitter_stretch rows, every corner (met, @JITTER@);
-       ``noise`` bench @PN@ dBc/Hz free-running at 1 MHz. Start-up margin
+       replaces the 0.3 pF estimate in the start-up and tank noise decks.
+       The bypass's gates move over about 100 ns and its PMOS balances the
+       NMOS's feedthrough, because a fast opening stepped the tail current
+       by 1 % at release and the loop drifted 22 to 53 ps (failure notes
+       105 to 107 and 114).
+     - jitter and jitter_stretch rows, every corner (met, 0.399, 0.523 and 0.350 ps at tt, slow and fast);
+       ``noise`` bench -108.6, -112.0 and -105.9 dBc/Hz free-running at 1 MHz. Start-up margin
        at ss_cold_wcs, code 31, 0.35 V: 2.615, against 2.615 before
        (``vco_startup`` deck by hand). Power @POWER@. The NMOS gate bias
        network and the pushing were left as they are, since the tail path
-       is now @TAILSHARE@ of the jitter variance.
+       is now 21.0, 4.5 and 33.7 % of the jitter variance.
    * - T2
      - At ss devices, 1.14 V and -40 C the ``pfdcp`` deck found no
        operating point at 0.80 V. With one side steered to the dummy the
@@ -887,7 +890,7 @@ them are listed in the following table.
        KLU (failure notes 108 to 110).
      - ``pump_dummy`` deck by hand: the dummy stays within 21 to 61 mV of
        vctrl with a whole side on, at every corner and crossing.
-       ``make crossings`` (datasheet, section 9): @XING@. pump_gain,
+       ``make crossings`` (datasheet, section 9): the operating points converge at every crossing and vctrl, the blocks bench runs at ss_cold_wcs (2.13 to 2.14 MHz, 55.9 deg); open: the preset hold at ss_cold_wcs (12.75 mV against 10) and the VCO's settled curve at 0 V at ss_cold (pending: crossing_ss_cold_pump, crossing_ss_cold_loop). pump_gain,
        static_phase_error and static_phase_error_mismatch rows (met,
        @PUMPROWS@). The pump draws 96 uW more at tt.
    * - T3
@@ -901,8 +904,8 @@ them are listed in the following table.
        switches turn on in 38 to 78 ps, so the pulse is 4.1 to 4.9 times
        that (failure notes 111 to 113).
      - Open, pending as pfd_reset_pulse. Dead zone: gain at least
-       @GAINMIN@ over every corner and crossing (section 9 of the
-       datasheet and the pump_gain row). The pump now holds @PUMPSHARE@
+       0.910 (ff_wcs, 0.35 V) over every corner and crossing (section 9 of the
+       datasheet and the pump_gain row). The pump now holds 73.2, 90.7 and 59.8 %
        of the jitter variance.
    * - T4
      - The monitor's mismatch samples ran at tt only, and the lower
