@@ -94,7 +94,7 @@ bias         weak-inversion beta multiplier, rb in rsil,        0.26 mW
 pfd          matched inverter pairs on ref and fb, static       0.12 mW
              resettable flip-flops, NAND and two inverters of
              reset delay (261 ps at tt, 367 ps at slow)
-pump         six 62.5 uA cascoded steering cells (trim), two    @PUMPMW@
+pump         six 62.5 uA cascoded steering cells (trim), two    0.72 mW
              cascoded OTAs holding the dummy branch at vctrl,
              two clamp loops with a 30 mV dead band that carry
              a whole side on the dummy branch,
@@ -111,7 +111,7 @@ vmon         two StrongARM comparators (NMOS input for the      0.025 to
              its own rppd and 1 pF, tap chosen by the held
              decision for 20 mV of hysteresis, 0.5 pF on each
              comparator gate
-vco_core     100 um NMOS pair with capacitor-coupled gates on   @VCOMW@
+vco_core     100 um NMOS pair with capacitor-coupled gates on   4.81 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror
              with a 2 Mohm, 3 pF gate filter bypassed while
              fast (div_rst) is high,
@@ -1632,6 +1632,25 @@ reports).
 
 12. Runs and CPU times
 ======================
+
+The figures of the tail filter, the pump's clamps and the monitor's samples
+(sections 3, 5.1, 5.4, 5.5, 9 and 10) come from the sign-off run of that
+step: ``.ci/run`` on a clean clone of commit 7b505e2 with an empty HOME, on
+six of the machine's cores (``taskset -c 2-7``). @FINAL@ The two-core run,
+``.ci/run`` on a clean clone of commit 67ff12b pinned to cores 0 and 1,
+took 112.4 minutes of wall time and 206.9 minutes of CPU while other runs
+held the remaining cores. That commit opened the tail filter's bypass with
+fast edges, and its lock drift of 52.7 ps at fast failed the lock_drift row
+(failure note 114), while the other 45 spec items passed and the four
+faults were caught. Its command benches took, in minutes of one core at
+tt / slow / fast: ``vco`` 10.5 / 7.8 / 8.7, ``blocks`` 3.1 / 2.6 / 3.0,
+``noise`` 5.9 / 5.5 / 6.2, ``loop`` 20.6 / 19.8 / 23.5; ``pfdcp`` 31.7
+and ``vmon`` 13.0 of wall time summed over their 69 and 52 runs, and
+``flow`` 7.8. The ``loop`` bench starts first at every corner and runs the
+VCO, chain, pump and node decks that the later benches take from the run
+cache, so its figure holds them. The check is over its budget of 180
+minutes of one core, and the ``loop`` bench over 20 minutes a corner at tt
+and fast, which stand in the pending list.
 
 The figures that the thresholds as lock window changed (sections 5.5, 6, 7,
 8 and 11) come from the sign-off run of that step: ``.ci/run`` on a clean

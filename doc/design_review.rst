@@ -862,9 +862,10 @@ them are listed in the following table.
      - The tail gate is filtered by 2 Mohm of rhigh and 3.0 pF of MIM
        (pole near 20 kHz). A transmission gate bypasses the resistor while
        the VCO's new port fast is high, which div_rst drives through the
-       preset and amplitude waits and the align step, so the filter
-       charges in 90 ns at tt and 145 ns at ss cold (``vco_fast`` deck by
-       hand), inside the 256 ns amplitude wait. The pump's real output
+       preset and amplitude waits and the align step, so the tail
+       current settles to 1 % in 90 ns at tt (first switch sizes) and
+       138 ns at ss cold (final sizes, ``vco_fast`` deck by hand), inside
+       the 256 ns amplitude wait. The pump's real output
        replaces the 0.3 pF estimate in the start-up and tank noise decks.
        The bypass's gates move over about 100 ns and its PMOS balances the
        NMOS's feedthrough, because a fast opening stepped the tail current
@@ -873,7 +874,7 @@ them are listed in the following table.
      - jitter and jitter_stretch rows, every corner (met, 0.399, 0.523 and 0.350 ps at tt, slow and fast);
        ``noise`` bench -108.6, -112.0 and -105.9 dBc/Hz free-running at 1 MHz. Start-up margin
        at ss_cold_wcs, code 31, 0.35 V: 2.615, against 2.615 before
-       (``vco_startup`` deck by hand). Power @POWER@. The NMOS gate bias
+       (``vco_startup`` deck by hand). Power in lock 10.57 mW at tt against 10.43, with the VCO core unchanged at 4.81 mW and the rise in the pump's clamps (``loop`` bench). The NMOS gate bias
        network and the pushing were left as they are, since the tail path
        is now 21.0, 4.5 and 33.7 % of the jitter variance.
    * - T2
@@ -892,7 +893,7 @@ them are listed in the following table.
        vctrl with a whole side on, at every corner and crossing.
        ``make crossings`` (datasheet, section 9): the operating points converge at every crossing and vctrl, the blocks bench runs at ss_cold_wcs (2.13 to 2.14 MHz, 55.9 deg); open: the preset hold at ss_cold_wcs (12.75 mV against 10) and the VCO's settled curve at 0 V at ss_cold (pending: crossing_ss_cold_pump, crossing_ss_cold_loop). pump_gain,
        static_phase_error and static_phase_error_mismatch rows (met,
-       @PUMPROWS@). The pump draws 96 uW more at tt.
+       static phase error at most 8.1 ps nominal and 26.2 ps over 20 samples, gain at least 0.920). The pump draws 96 uW more at tt.
    * - T3
      - The reset pulse is 261 ps at tt and 367 ps at slow against the
        switches' turn-on, so the pump is on 3.3 to 4.7 % of each period
@@ -927,4 +928,4 @@ them are listed in the following table.
        simulator) were simulated before takes the earlier result, so the
        ``vco``, ``blocks``, ``noise`` and ``loop`` benches of a corner,
        and a fault's copy, share their first runs.
-     - @BUDGET@
+     - Open (pending: cpu_budget). The two-core run of commit 67ff12b took 206.9 minutes of CPU and 112.4 minutes of wall time. The cache took 16 minutes of one core off the ``blocks`` and ``noise`` benches, but the pump's clamps and the real pump in the tank noise deck added more, and the ``loop`` bench, which starts first and carries the shared decks, took 20.6 and 23.5 minutes at tt and fast.

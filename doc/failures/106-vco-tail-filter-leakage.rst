@@ -17,3 +17,5 @@ Fix
 The capacitor is 3.0 pF of MIM, which does not leak, with 2 Mohm of rhigh. xoff pulls the node ahead of the filter, and the bypass closes whenever the VCO is disabled, so the tail is still turned off through it. The pass device and the transmission gate are 8 um (NMOS) and 16 um (PMOS) wide. The drop across the resistor is now 0.61 mV at tt and below 0.1 mV at ff_hot_low, where the off transmission gate's leakage shunts the resistor. ``vco_fast.sp`` brings the tail within 1 % of its final value 90 ns after enable at tt and 145 ns after at ss, 1.14 V, -40 C (crossing ss_cold), read as a 4 ns running mean of the tail current against its mean over the last 20 ns of the 300 ns run.
 
 The remaining drop still lowered the tail current at ss, -40 C with wcs passives (crossing ss_cold_wcs) from 2.584 to 2.577 mA, and the start-up margin of ``vco_startup.sp`` at code 31 and 0.35 V from 2.615 to 2.610. xdiode is therefore 3.99 um wide, 0.25 % under a tail finger, which gives 2.584 mA and a margin of 2.615 there, and 3.525 mA at tt against 3.534 mA before the filter (same deck, code 15, 0.575 V).
+
+The PMOS of the transmission gate was later made 12 um and its gates slowed (failure note 114). With those switches the same deck brings the tail within 1 % of its final value 138 ns after enable at ss_cold, read as 2 ns means of the tail current against its mean after 250 ns.

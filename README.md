@@ -61,7 +61,7 @@ The following table gives the worst figure over the tt, slow and fast corners of
 
 The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
-Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo. At ss devices, 1.14 V and -40 C two pump decks and the `blocks` bench find no operating point or time step, which is listed as pending (datasheet, corner crossings).
+Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo, and two clamp loops carry a whole side on its dummy branch, so the pump decks converge at every corner and crossing without a path to ground. At ss devices, 1.14 V and -40 C the preset hold with wcs passives and the VCO's settled curve at 0 V with typical passives are still open (datasheet, corner crossings).
 
 Pinned to two cores, the machine kind's nominal size, `.ci/run` took 108.6 minutes of wall time and 202.5 minutes of CPU (commit 9597ebb; 119.3 and 223.7 minutes on commit cff9afc), and on six cores 49.7 minutes and 214.6 minutes of CPU. That is over the budget of 180 minutes of one core, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
@@ -89,7 +89,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 ## Still open
 
-Five items stand in `signoff/pending`, so no release is cut yet. Two runs of the logic bench fail and are counted apart as listed misses (`logic_least_overlap_gap`, `logic_end_reach_low_300`): with the specification's least band overlap at 1.14 V a band step is wider than the monitor's thresholds, whose ladder follows the supply, so at some positions of 4.0 GHz neither neighbour settles between them; and a band at the end of the bank that holds 4.0 GHz inside the upper comparator's hysteresis is refused when the settling leaves the comparator high (datasheet, logic bench). At ss devices, 1.14 V and -40 C the pump decks find no operating point at the top of the window and the `blocks` bench stops before its loop (`crossing_ss_cold_pump`, `crossing_ss_cold_loop`). The whole check costs more CPU than its budget of 180 minutes of one core (`cpu_budget`). All five are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
+Six items stand in `signoff/pending`, so no release is cut yet. Two runs of the logic bench fail and are counted apart as listed misses (`logic_least_overlap_gap`, `logic_end_reach_low_300`): with the specification's least band overlap at 1.14 V a band step is wider than the monitor's thresholds, whose ladder follows the supply, so at some positions of 4.0 GHz neither neighbour settles between them; and a band at the end of the bank that holds 4.0 GHz inside the upper comparator's hysteresis is refused when the settling leaves the comparator high (datasheet, logic bench). At ss devices, 1.14 V and -40 C the preset hold reads 12.75 mV with wcs passives and the `blocks` bench stops at the VCO's curve at 0 V with typical passives (`crossing_ss_cold_pump`, `crossing_ss_cold_loop`). The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and the `loop` bench more than 20 minutes a corner at tt and fast (`cpu_budget`). All six are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
 
 ## Layout of the project
 
