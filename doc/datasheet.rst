@@ -129,9 +129,9 @@ outbuf       AC-coupled CML stage, CML-to-CMOS with a duty      2.56 mW
              loop, four inverters into inv_16 and 20 fF
 ============ ================================================== ===========
 
-The whole PLL draws 10.43 mW in lock at typical (``loop`` bench, transistor
-run with the window monitor, spine driver excluded), 8.24 mW at slow and
-13.30 mW at fast. The window monitor draws 25.3 to 34.0 uW (``vmon`` bench,
+The whole PLL draws 10.53 mW in lock at typical (``loop`` bench, transistor
+run with the window monitor, spine driver excluded), 8.33 mW at slow and
+13.44 mW at fast, of which the pump's clamps take about 0.1 mW. The window monitor draws 25.3 to 34.0 uW (``vmon`` bench,
 1.14 and 1.26 V at every corner, with its wire estimates, ``signoff sim``
 at each corner on the taps of section 5.5). The control
 logic is not in the whole-PLL figure. The flow's power report of the routed
@@ -685,7 +685,7 @@ R1                          the same, for 4kT R1 / abs(R1 + 1/(s C1))^2
 ~~~~~~~~~~~~~
 
 The figures of the ``noise`` bench at each corner are given in the
-following table, from the sign-off run of commit 67ff12b on a clean clone
+following table, from the sign-off run of commit 7b505e2 on a clean clone
 (model from schematic runs with the bank's extracted view). A share is that
 source's part of the jitter variance.
 
@@ -696,33 +696,33 @@ Band, vctrl (V)                  14, 0.643 10, 0.615 17, 0.536
 Kvco (MHz/V)                     85.7      98.7      93.5
 Bandwidth (MHz)                  2.12      2.23      2.50
 Kicked run frequency (GHz)       4.0026    4.0033    4.0009
-Fit residual (fs)                0.56      0.66      0.97
+Fit residual (fs)                0.55      0.66      0.98
 ISF of outp, rms                 0.393     0.356     0.456
 ISF of outp, mean                0.116     0.081     0.138
 ISF of the tail, rms             0.314     0.221     0.383
 ISF of the tail, mean (kicks)    0.261     0.182     0.311
-Tail mean, standard error        0.0061    0.0066    0.0112
+Tail mean, standard error        0.0060    0.0066    0.0113
 Pushing over the kicks' mean     1.66      1.65      1.60
-Shift of the outp mean with      0.0075    0.0072    -0.0037
+Shift of the outp mean with      0.0075    0.0071    -0.0037
 5 crossings left out
-Shift of the tail mean           0.0030    0.0054    0.0047
-Linearity of outp, 30 fC over    1.014     0.997     1.010
+Shift of the tail mean           0.0031    0.0054    0.0048
+Linearity of outp, 30 fC over    1.014     0.996     1.010
 15 fC
-Linearity and symmetry of the    0.995     0.930     0.982
+Linearity and symmetry of the    0.994     0.930     0.978
 tail, 30 fC over 15 fC
 Pump on time per cycle (%)       3.29      4.65      2.38
 VCO free-running at 1 MHz        -108.6    -112.0    -105.9
 (dBc/Hz)
 Closed loop at 1 MHz (dBc/Hz)    -108.4    -106.4    -109.9
-Share: pump (%)                  73.2      90.7      59.8
+Share: pump (%)                  73.1      90.7      59.9
 Share: pump bias (%)             0.02      0.21      0.00
 Share: R1 (%)                    1.85      2.00      1.69
-Share: VCO tail path (%)         21.0      4.5       33.7
-Share: VCO pairs (%)             3.38      2.01      4.23
+Share: VCO tail path (%)         21.0      4.5       33.6
+Share: VCO pairs (%)             3.38      2.01      4.24
 Share: coil loss (%)             0.43      0.39      0.39
 Share: bank, varactor network,   0.20      0.21      0.18
 prescaler and buffer inputs (%)
-Random jitter, 10 kHz to         0.399     0.523     0.350
+Random jitter, 10 kHz to         0.399     0.523     0.349
 62.5 MHz (ps rms)
 ================================ ========= ========= =========
 
@@ -730,7 +730,7 @@ The pump is now the largest source at every corner. The tail gate's filter
 (2 Mohm and 3.0 pF, section 3) keeps the mirror's input noise off the tail
 above about 20 kHz, so the free-running phase noise at 1 MHz went from
 -94.2, -97.2 and -93.1 dBc/Hz to -108.6, -112.0 and -105.9 dBc/Hz, and the
-jitter from 0.954, 0.824 and 1.003 ps to 0.399, 0.523 and 0.350 ps (the
+jitter from 0.954, 0.824 and 1.003 ps to 0.399, 0.523 and 0.349 ps (the
 figures before are from the sign-off run of commit 9597ebb). In the tail
 analysis of the tank noise deck at tt the mirror's input drops out of the
 list, and the filter resistor (0.10 nA/rtHz at 1 MHz) and the tail device
@@ -756,7 +756,7 @@ below.
 
 The tail path is estimated twice at every corner, from the tail ISF and
 from its currents into the held tank nodes, as compared in the following
-table (the sign-off run of commit 67ff12b). Only the first enters the jitter figure.
+table (the sign-off run of commit 7b505e2). Only the first enters the jitter figure.
 
 ==================================== ========= ========= =========
 Tail path                            tt        slow      fast
@@ -764,9 +764,9 @@ Tail path                            tt        slow      fast
 Free-running at 1 MHz, tail ISF      -109.4    -113.9    -106.3
 with the pushing (dBc/Hz)
 The same, tank nodes (dBc/Hz)        -110.2    -115.0    -109.1
-Share, tail ISF (%)                  21.0      4.5       33.7
+Share, tail ISF (%)                  21.0      4.5       33.6
 Share, tank nodes (%)                13.1      2.3       18.1
-Jitter, tail ISF (ps rms)            0.399     0.523     0.350
+Jitter, tail ISF (ps rms)            0.399     0.523     0.349
 Jitter, tank nodes (ps rms)          0.381     0.517     0.315
 ==================================== ========= ========= =========
 
@@ -802,16 +802,16 @@ and the larger of the two, turned into a mean sensitivity (2 pi times the
 step over the current), replaces the tail ISF's mean wherever it is larger.
 The rest of the tail ISF is kept. The pushing is measured only at dc, so
 above the slow part's corner the budget overstates the tail path's noise.
-The figures are given in the following table (the sign-off run of commit 67ff12b).
+The figures are given in the following table (the sign-off run of commit 7b505e2).
 
 ==================================== ========= ========= =========
 Pushing by 50 uA into the tail       tt        slow      fast
 ==================================== ========= ========= =========
-From the kicks' mean (kHz)           1328      1055      1487
-Measured, 14 to 24 ns after (kHz)    2092      1626      2300
-Measured, 24 to 44 ns after (kHz)    2208      1743      2385
+From the kicks' mean (kHz)           1329      1055      1488
+Measured, 14 to 24 ns after (kHz)    2092      1625      2297
+Measured, 24 to 44 ns after (kHz)    2208      1743      2379
 Before the step (kHz)                0         0         0
-Jitter with the pushing (ps rms)     0.399     0.523     0.350
+Jitter with the pushing (ps rms)     0.399     0.523     0.349
 ==================================== ========= ========= =========
 
 The kicks' mean holds 60 to 65 % of the pushing, and the frequency is still
@@ -1391,25 +1391,25 @@ its configuration on the extracted layout alone.
 ================================== ================= ============ =========================
 Row                                Limit             Worst        Status
 ================================== ================= ============ =========================
-lock_tt, lock (settling run)       10 ps             0.303 ps     met
-lock_window (settling run)         0.35 to 0.80 V    0.499 to     met
-                                                     0.626 V
+lock_tt, lock (settling run)       10 ps             0.349 ps     met
+lock_window (settling run)         0.35 to 0.80 V    0.537 to     met
+                                                     0.643 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              6.85 %       met
-                                                     (fast)
-power (tt)                         36 mW             10.43 mW     met (stretch 24 mW met)
-cover_low, cover_high (extracted   3.90, 4.10 GHz    3.791,       met
-bank)                                                4.237 GHz
-band_overlap (extracted bank)      25 %              83.4 %       met
+model_agreement                    20 %              6.70 %       met
+                                                     (slow)
+power (tt)                         36 mW             10.53 mW     met (stretch 24 mW met)
+cover_low, cover_high (extracted   3.90, 4.10 GHz    3.789,       met
+bank)                                                4.236 GHz
+band_overlap (extracted bank)      25 %              83.7 %       met
 bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.12 to      met (model)
-                                                     2.51 MHz
-phase_margin                       50 deg            55.8 deg     met (model)
-lock_time                          15 us             9.51 us      met (model)
-jitter                             1.5 ps rms        1.003 ps     met (model, estimate;
+                                                     2.50 MHz
+phase_margin                       50 deg            56.1 deg     met (model)
+lock_time                          15 us             9.47 us      met (model)
+jitter                             1.5 ps rms        0.523 ps     met (model, estimate;
                                                                   stretch 1.2 ps met)
-reference_spur                     -42 dBc           -88.7 dBc    met
-static_phase_error                 40 ps             7.7 ps       met
-static_phase_error_mismatch        40 ps             19.98 ps     met
+reference_spur                     -42 dBc           -85.1 dBc    met
+static_phase_error                 40 ps             8.1 ps       met
+static_phase_error_mismatch        40 ps             26.39 ps     met
 logic_bench, logic_reset           0, 0              0, 0         met (2 listed misses
                                                                   apart, pending)
 flow_setup, flow_hold (routed)     0 ns              0.66, 0.06   met
@@ -1417,16 +1417,16 @@ flow_setup, flow_hold (routed)     0 ns              0.66, 0.06   met
 flow_route (routed)                0 violations      0            met
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
-pump_gain (P1)                     0.9               0.916        met
-probe_offset (P2)                  2 MHz             0.61 MHz     met
-lock_drift (P3)                    20 ps             16.1 ps      met
-preset_settle (P5)                 250 ns            186 ns       met
-decoupling_pole (P6)               50                60.4         met
-kickback_ripple (P6)               2 mV              1.57 mV      met
+pump_gain (P1)                     0.9               0.920        met
+probe_offset (P2)                  2 MHz             0.60 MHz     met
+lock_drift (P3)                    20 ps             14.7 ps      met
+preset_settle (P5)                 250 ns            185 ns       met
+decoupling_pole (P6)               50                59.5         met
+kickback_ripple (P6)               2 mV              1.65 mV      met
 band_width (extracted bank)        1.6 steps         1.83         met
-vco_swing (extracted bank)         0.5 V             0.733 V      met
-drift_window (extracted bank)      0 mV              68.1 mV      met
-preset_hold                        10 mV             3.35 mV      met
+vco_swing (extracted bank)         0.5 V             0.734 V      met
+drift_window (extracted bank)      0 mV              51.1 mV      met
+preset_hold                        10 mV             3.28 mV      met
 divide_ratio                       32 +- 0.01        31.997 to    met
                                                      32.000
 output_duty                        45 to 55 %        49.6 to      met
@@ -1458,13 +1458,13 @@ preset divider, which must fail static_phase_error; the wrapped phase
 difference taken as unsigned, which must fail the logic bench; and the
 window monitor's two outputs swapped at the logic's input, which must fail
 the logic bench. Each was caught: with the pump current halved
-bandwidth_low read 1.11 to 1.20 MHz at the three corners; with the dummy
-buffer fed from the preset divider static_phase_error read 87.2 to
-153.6 ps at all nine corner and vctrl points; with the unsigned phase
+bandwidth_low read 1.05 to 1.19 MHz at the three corners; with the dummy
+buffer and its clamps fed from the preset divider static_phase_error read
+147.2 to 224.1 ps at all nine corner and vctrl points; with the unsigned phase
 difference the logic bench reported 88 failures, and with the swapped
 monitor outputs 48 (the unequal-reach, band-edge, near-search,
 least-overlap, band-step and end-of-bank cases), each with the same two
-listed misses apart. The faults took 1014 s of the run's wall time
+listed misses apart. The faults took 1132 s of the run's wall time
 on six cores.
 
 The bank's configuration has a fault of its own, a patch to the layout
@@ -1636,7 +1636,17 @@ reports).
 The figures of the tail filter, the pump's clamps and the monitor's samples
 (sections 3, 5.1, 5.4, 5.5, 9 and 10) come from the sign-off run of that
 step: ``.ci/run`` on a clean clone of commit 7b505e2 with an empty HOME, on
-six of the machine's cores (``taskset -c 2-7``). @FINAL@ The two-core run,
+six of the machine's cores (``taskset -c 2-7``). Both configurations ended SIGNOFF PASS. The main configuration passed 46 of
+46 spec items in 2788 s and caught its four faults in 1132 s
+(pump_mirror_half: bandwidth_low 1.05 to 1.19 MHz; dummy_buffer:
+static_phase_error 147.2 to 224.1 ps; phase_unsigned and vmon_swapped: 88
+and 48 logic failures). The whole ``.ci/run`` took 68.9 minutes of wall
+time (ci time 4133 s) and 205.2 minutes of CPU, with two stopped runs still
+on the same cores for its first 30 minutes. Its command benches took, in
+minutes of one core at tt / slow / fast: ``vco`` 10.2 / 8.1 / 9.0,
+``blocks`` 4.4 / 4.1 / 4.5, ``noise`` 5.8 / 5.4 / 6.3, ``loop`` 18.8 / 18.0
+/ 19.5; ``pfdcp`` 32.4 and ``vmon`` 16.4 of wall time over their runs, and
+``flow`` 9.2. The two-core run,
 ``.ci/run`` on a clean clone of commit 67ff12b pinned to cores 0 and 1,
 took 112.4 minutes of wall time and 206.9 minutes of CPU while other runs
 held the remaining cores. That commit opened the tail filter's bypass with

@@ -871,12 +871,12 @@ them are listed in the following table.
        NMOS's feedthrough, because a fast opening stepped the tail current
        by 1 % at release and the loop drifted 22 to 53 ps (failure notes
        105 to 107 and 114).
-     - jitter and jitter_stretch rows, every corner (met, 0.399, 0.523 and 0.350 ps at tt, slow and fast);
+     - jitter and jitter_stretch rows, every corner (met, 0.399, 0.523 and 0.349 ps at tt, slow and fast);
        ``noise`` bench -108.6, -112.0 and -105.9 dBc/Hz free-running at 1 MHz. Start-up margin
        at ss_cold_wcs, code 31, 0.35 V: 2.615, against 2.615 before
-       (``vco_startup`` deck by hand). Power in lock 10.57 mW at tt against 10.43, with the VCO core unchanged at 4.81 mW and the rise in the pump's clamps (``loop`` bench). The NMOS gate bias
+       (``vco_startup`` deck by hand). Power in lock 10.53 mW at tt against 10.43, with the VCO core unchanged at 4.81 mW and the rise in the pump's clamps (``loop`` bench). Lock drift 9.9, 8.1 and 14.7 ps at tt, slow and fast (lock_drift row, met). The NMOS gate bias
        network and the pushing were left as they are, since the tail path
-       is now 21.0, 4.5 and 33.7 % of the jitter variance.
+       is now 21.0, 4.5 and 33.6 % of the jitter variance.
    * - T2
      - At ss devices, 1.14 V and -40 C the ``pfdcp`` deck found no
        operating point at 0.80 V. With one side steered to the dummy the
@@ -906,7 +906,7 @@ them are listed in the following table.
        that (failure notes 111 to 113).
      - Open, pending as pfd_reset_pulse. Dead zone: gain at least
        0.910 (ff_wcs, 0.35 V) over every corner and crossing (section 9 of the
-       datasheet and the pump_gain row). The pump now holds 73.2, 90.7 and 59.8 %
+       datasheet and the pump_gain row). The pump now holds 73.1, 90.7 and 59.9 %
        of the jitter variance.
    * - T4
      - The monitor's mismatch samples ran at tt only, and the lower
@@ -926,6 +926,8 @@ them are listed in the following table.
      - The benches keep a run cache: a deck whose inputs (deck, folder
        files, header, the library cells it reaches, circuits and
        simulator) were simulated before takes the earlier result, so the
-       ``vco``, ``blocks``, ``noise`` and ``loop`` benches of a corner,
-       and a fault's copy, share their first runs.
+       ``vco``, ``blocks``, ``noise`` and ``loop`` benches of a corner
+       share their first runs. The faults' copies did not take runs from
+       it (pump_mirror_half ran its preset sweeps again in the two-core
+       run).
      - Open (pending: cpu_budget). The two-core run of commit 67ff12b took 206.9 minutes of CPU and 112.4 minutes of wall time. The cache took 16 minutes of one core off the ``blocks`` and ``noise`` benches, but the pump's clamps and the real pump in the tank noise deck added more, and the ``loop`` bench, which starts first and carries the shared decks, took 20.6 and 23.5 minutes at tt and fast.

@@ -17,42 +17,42 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 96bf05e, which passed both configurations. Every row that the control logic and the window monitor's taps do not reach reads the same figure as the release run of commit 3b4acd1 (`signoff run --release` on both configurations). The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 7b505e2, which passed both configurations. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| Band coverage, low end | at most 3.90 GHz | 3.791 GHz (fast) | `vco` bench, extracted bank | met |
-| Band coverage, high end | at least 4.10 GHz | 4.237 GHz (slow) | `vco` bench, extracted bank | met |
-| Least band overlap | at least 25 % | 83.4 % (slow) | `vco` bench, extracted bank | met |
-| Bandwidth | 1.5 to 3.0 MHz | 2.12 (slow) to 2.51 MHz (fast) | `blocks` bench, model | met |
-| Phase margin | at least 50 deg | 55.8 deg (fast) | `blocks` bench, model | met |
-| Lock time, band search included | at most 15 us | 9.51 us (slow) | `blocks` bench, model | met |
-| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 1.003 ps (fast) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
-| Reference spur | at most -42 dBc | -88.7 dBc (tt) | `blocks` bench, schematic with Kvco | met |
-| Static phase error | at most 40 ps | 7.7 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples | at most 40 ps | 19.98 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
-| Lock, wander over the last 8 cycles | at most 10 ps | 0.303 ps (slow) | `loop` settling run, schematic | met |
-| Control voltage in lock | 0.35 to 0.80 V | 0.499 to 0.626 V | `loop` settling run, schematic | met |
+| Band coverage, low end | at most 3.90 GHz | 3.789 GHz (fast) | `vco` bench, extracted bank | met |
+| Band coverage, high end | at least 4.10 GHz | 4.236 GHz (slow) | `vco` bench, extracted bank | met |
+| Least band overlap | at least 25 % | 83.7 % (slow) | `vco` bench, extracted bank | met |
+| Bandwidth | 1.5 to 3.0 MHz | 2.12 (tt) to 2.50 MHz (fast) | `blocks` bench, model | met |
+| Phase margin | at least 50 deg | 56.1 deg (tt) | `blocks` bench, model | met |
+| Lock time, band search included | at most 15 us | 9.47 us (slow) | `blocks` bench, model | met |
+| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.523 ps (slow) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
+| Reference spur | at most -42 dBc | -85.1 dBc (fast) | `blocks` bench, schematic with Kvco | met |
+| Static phase error | at most 40 ps | 8.1 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples | at most 40 ps | 26.4 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
+| Lock, wander over the last 8 cycles | at most 10 ps | 0.349 ps (tt) | `loop` settling run, schematic | met |
+| Control voltage in lock | 0.35 to 0.80 V | 0.537 to 0.643 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 6.85 % (fast) | `loop` bench, model and schematic | met |
-| Power in lock, typical | at most 36 mW | 10.43 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
+| Model against transistors | at most 20 % | 6.70 % (slow) | `loop` bench, model and schematic | met |
+| Power in lock, typical | at most 36 mW | 10.53 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (2 listed misses apart, pending) | `logic` bench, RTL and model | met |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.66 ns (slow) | `flow` bench, routed logic | met |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.06 ns (fast) | `flow` bench, routed logic | met |
 | Routing violations | 0 | 0 | `flow` bench, routed logic | met |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
-| Pump gain near lock over static current (project) | at least 0.9 | 0.916 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
-| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.61 MHz (fast) | `loop` probe, schematic | met |
-| Drift of the unstepped transistor run (project) | at most 20 ps | 16.1 ps (fast) | `loop` transistor run, schematic | met |
-| Preset settling (project) | at most 250 ns | 186 ns (slow) | `blocks` bench, schematic | met |
-| Decoupling pole over bandwidth (project) | at least 50 | 60.4 (slow) | `blocks` bench, schematic and model | met |
-| Kickback ripple at the pump's output (project) | at most 2 mV | 1.57 mV (fast) | `loop` transistor run, schematic | met |
+| Pump gain near lock over static current (project) | at least 0.9 | 0.920 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
+| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.60 MHz (fast) | `loop` probe, schematic | met |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 14.7 ps (fast) | `loop` transistor run, schematic | met |
+| Preset settling (project) | at most 250 ns | 185 ns (slow) | `blocks` bench, schematic | met |
+| Decoupling pole over bandwidth (project) | at least 50 | 59.5 (slow) | `blocks` bench, schematic and model | met |
+| Kickback ripple at the pump's output (project) | at most 2 mV | 1.65 mV (fast) | `loop` transistor run, schematic | met |
 | Least band width (project) | at least 1.6 steps | 1.83 (slow) | `vco` bench, extracted bank | met |
-| Least VCO swing over all codes (project) | at least 0.5 V | 0.733 V (slow) | `vco` bench, extracted bank | met |
-| Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 68.1 mV (slow) | `vco` bench, extracted bank | met |
+| Least VCO swing over all codes (project) | at least 0.5 V | 0.734 V (slow) | `vco` bench, extracted bank | met |
+| Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 51.1 mV (slow) | `vco` bench, extracted bank | met |
 | Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.378 to 0.772 V (fast, slow) | `vmon` bench, schematic | met |
 | Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.363 to 0.780 V (tt) | `vmon` bench, schematic | met |
 | Monitor hysteresis, every sample (project) | at least 5 mV | 9.7 mV (tt, 1.26 V) | `vmon` bench, schematic | met |
@@ -63,7 +63,7 @@ The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `
 
 Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo, and two clamp loops carry a whole side on its dummy branch, so the pump decks converge at every corner and crossing without a path to ground. At ss devices, 1.14 V and -40 C the preset hold with wcs passives and the VCO's settled curve at 0 V with typical passives are still open (datasheet, corner crossings).
 
-Pinned to two cores, the machine kind's nominal size, `.ci/run` took 108.6 minutes of wall time and 202.5 minutes of CPU (commit 9597ebb; 119.3 and 223.7 minutes on commit cff9afc), and on six cores 49.7 minutes and 214.6 minutes of CPU. That is over the budget of 180 minutes of one core, which stands in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+Pinned to two cores, the machine kind's nominal size, `.ci/run` took 112.4 minutes of wall time and 206.9 minutes of CPU on commit 67ff12b (its lock drift failed, which the next commit mends), and on six cores the final commit took 68.9 minutes and 205.2 minutes of CPU. That is over the budget of 180 minutes of one core, and the `loop` bench took more than 20 minutes a corner at tt and fast in the two-core run, which stand in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
