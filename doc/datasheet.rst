@@ -1513,7 +1513,8 @@ Static phase error at 0.35 V,    5.7,      5.3,      3.7,       3.1,      8.1,
 gain over Icp (ps, ratio)        0.978     0.969     0.916      0.910     0.963
 Static phase error at 0.80 V,    3.9,      6.4,      2.0,       1.2,      6.4,
 gain over Icp (ps, ratio)        1.000     0.953     0.940      0.954     0.965
-Preset settling (ns), hold (mV)  205, 9.26 213, 12.75 135, 0.39  156, 0.91 139, 0.93
+Preset settling (ns)             205       213       135        156       139
+Preset hold (mV)                 9.26      12.75     0.39       0.91      0.93
 R1 (kohm), C1 (pF)               20.4, 21  22.5, 23  21.0, 21   22.5, 23  18.9, 19
 Bandwidth (MHz), range           failed    2.13 to   2.32 to    2.09 to   2.03 to
                                            2.14      2.71       2.45      2.33
