@@ -24,7 +24,7 @@ xoff      gate_f   en_b     vss      vss  sg13_lv_nmos w=1u    l=0.13u ng=1    $
 * about 20 kHz removes it, and the resistor's own noise left over falls as
 * C sqrt(R). The capacitor is MIM because a MOS capacitor's gate leakage
 * put 2.9 mV across the resistor at tt, which fast would then step.
-xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=67u   b=9              $ 2 Mohm, pole near 20 kHz
+xfilt_r   gate_f   gate_t   vss      rhigh    w=0.5u  l=67u   b=9              $ 2.2 Mohm, pole near 18 kHz
 xfilt_c   gate_t   vss      cap_cmim w=45u    l=45u                            $ 3.0 pF, 4 pF with the tail gate
 
 * filter bypass
@@ -46,9 +46,9 @@ xbyp_n    byp_d    byp_bd   vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $
 * that the two gates' feedthrough cancels after both are off. With fast
 * edges and a 16 um PMOS the opening stepped gate_t by 1.2 to 1.5 mV, 1 %
 * of the tail current, and the loop drifted 22 to 53 ps over ten cycles.
-xslow_rp  byp_bd   byp_b    vss      rhigh    w=0.5u  l=56u   b=2              $ 500 k
+xslow_rp  byp_bd   byp_b    vss      rhigh    w=0.5u  l=56u   b=2              $ 550 k
 xslow_cp  byp_b    vss      cap_cmim w=13u    l=13u                            $ 0.25 pF
-xslow_rn  byp_d    byp      vss      rhigh    w=0.5u  l=56u   b=2              $ 500 k
+xslow_rn  byp_d    byp      vss      rhigh    w=0.5u  l=56u   b=2              $ 550 k
 xslow_cn  byp      vss      cap_cmim w=13u    l=13u                            $ 0.25 pF
 xfast_n   gate_f   byp      gate_t   vss  sg13_lv_nmos w=8u    l=0.13u ng=2    $ wide, the filter charges in the amplitude wait
 xfast_p   gate_f   byp_b    gate_t   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3    $ 1.5 times the NMOS, so their gate feedthrough cancels
