@@ -4,11 +4,8 @@
 """Bench decks in run folders of their own, under signoff or by hand."""
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -142,104 +139,6 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\
                     r"no such command|Unable to open input file|^Too (few|many) parameters|IC on non-existent node")
 
 
-# ----------------------------------------------------------------------------
-# Run cache
-# ----------------------------------------------------------------------------
-# The vco, blocks, noise and loop benches share their first runs (the bank's
-# preset sweep, the primed and settled tuning curves, the chain, the pump and
-# node decks), and each corner ran them three or four times. A run is keyed
-# on everything ngspice reads from the project: the deck, every other file in
-# its folder, header.spice, the subcircuits of cells.spice that the deck
-# reaches, circuits/ and the simulator. A deck seen before is not simulated
-# again: its output files are copied in and its CPU time counts as zero. The
-# first worker to reach a key holds its lock while it simulates, and the
-# others wait for its result.
-
-CACHE = ROOT / "build" / "run_cache"
-OWN = ("header.spice", "cells.spice", "circuits", ".spiceinit")
-SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?")
-TOKEN = re.compile(r"[A-Za-z_][\w.]*")
-
-
-def code_text(text):
-    """SPICE text without its comments (whole-line *, inline ; and $)."""
-    lines = [re.split(r";|\s\$\s", line)[0] for line in text.splitlines() if not line.lstrip().startswith("*")]
-    return "\n".join(line for line in lines if line.strip()) + "\n"
-
-
-def included_text(folder, text, seen=None):
-    """The code of a deck and of the project files it includes, transitively."""
-    seen = set() if seen is None else seen
-    parts = [code_text(text)]
-    for name in re.findall(r"(?im)^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)", text):
-        path = Path(folder) / name
-        if name in ("header.spice", "cells.spice") or not path.is_file() or path.resolve() in seen:
-            continue
-        if ROOT not in path.resolve().parents:
-            continue
-        seen.add(path.resolve())
-        parts.append(included_text(path.parent, path.read_text(errors="replace"), seen))
-    return "".join(parts)
-
-
-def reached_cells(netlist, text):
-    """The library code that a deck's code can reach: every line outside a subcircuit, and each subcircuit its tokens name, transitively."""
-    cells = {match.group(1).lower(): code_text(match.group(0)) for match in SUBCKT.finditer(netlist)}
-    outside = code_text(SUBCKT.sub("", netlist))
-    reached, queue = set(), [code_text(text), outside]
-    while queue:
-        for token in TOKEN.findall(queue.pop()):
-            name = token.lower()
-            if name in cells and name not in reached:
-                reached.add(name)
-                queue.append(cells[name])
-    return outside + "".join(cells[name] for name in sorted(reached))
-
-
-def _simulator():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise SpiceError("ngspice is not on the PATH")
-    stat = Path(path).resolve().stat()
-    return f"{Path(path).resolve()} {stat.st_size} {int(stat.st_mtime)}"
-
-
-def run_key(folder, deck):
-    """The cache key of a prepared run folder and its deck."""
-    digest = hashlib.sha256()
-    text = deck.read_text()
-
-    def add(label, data):
-        data = data if isinstance(data, bytes) else data.encode()
-        digest.update(f"{label} {len(data)}\n".encode())
-        digest.update(data)
-
-    add("deck", text)
-    add("simulator", _simulator())
-    add("pdk", os.environ.get("PDK_ROOT", ""))
-    add("header", (folder / "header.spice").read_bytes())
-    for init in (folder / ".spiceinit", Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"):
-        if init.is_file():
-            add("init", init.read_bytes())
-    inputs = [path for path in sorted(folder.iterdir())
-              if path.name not in OWN and path != deck and path.is_file() and not path.is_symlink()]
-    code = included_text(folder, text) + "".join(included_text(folder, path.read_text(errors="replace"))
-                                                 for path in inputs if path.suffix in (".sp", ".spice", ".cir"))
-    add("cells", reached_cells((folder / "cells.spice").read_text(errors="replace"), code))
-    for path in sorted(Path(folder / "circuits").resolve().rglob("*")):
-        if path.is_file():
-            add(f"circuit {path.name}", path.read_bytes())
-    for path in inputs:
-        add(f"input {path.name}", path.read_bytes())
-    return digest.hexdigest()
-
-
-def _outputs(folder, before):
-    return [path for path in sorted(folder.iterdir())
-            if path.is_file() and not path.is_symlink() and path.name not in OWN
-            and before.get(path.name) != path.stat().st_mtime_ns]
-
-
 def _simulate(folder, deck, name):
     """ngspice on one deck; the log text, the exit status and the CPU seconds."""
     env = dict(os.environ)
@@ -248,7 +147,11 @@ def _simulate(folder, deck, name):
         env.setdefault("PDK", "ihp-sg13g2")
     out, err = folder / f"{name}.stdout", folder / f"{name}.stderr"
     with open(out, "w") as stdout, open(err, "w") as stderr:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=stdout, stderr=stderr)
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=stdout,
+                                       stderr=stderr)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on the PATH") from None
         _, status, usage = os.wait4(process.pid, 0)
     log = out.read_text(errors="replace") + err.read_text(errors="replace")
     out.unlink()
@@ -257,7 +160,7 @@ def _simulate(folder, deck, name):
 
 
 def run_timed(template, folder, params=None, name=None, extra=(), header=None):
-    """Run one deck, or take its cached result; return the log text and the run's CPU seconds. Any ngspice error raises.
+    """Run one deck; return the log text and the run's CPU seconds. Any ngspice error raises.
 
     The CPU time is that of this ngspice process alone, read when it is
     reaped, so runs side by side in threads are each counted once.
@@ -266,35 +169,12 @@ def run_timed(template, folder, params=None, name=None, extra=(), header=None):
     name = name or Path(template).stem
     deck = folder / f"{name}.sp"
     deck.write_text(render(template, params, extra))
-    key = run_key(folder, deck)
-    entry = CACHE / key
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "log").is_file():
-            for path in (entry / "files").iterdir():
-                shutil.copyfile(path, folder / path.name)
-            log = (entry / "log").read_text()
-            (folder / f"{name}.log").write_text(log)
-            (folder / f"{name}.cached").write_text(f"taken from run cache entry {key}\n")
-            return log, 0.0
-
-        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
-        log, status, seconds = _simulate(folder, deck, name)
-        (folder / f"{name}.log").write_text(log)
-        if status != 0 or ERRORS.search(log):
-            bad = [line for line in log.split("\n") if ERRORS.search(line)][:3]
-            raise SpiceError(f"{deck}: ngspice failed (exit {status}): {'; '.join(bad)}")
-
-        staging = CACHE / f"{key}.new"
-        shutil.rmtree(staging, ignore_errors=True)
-        (staging / "files").mkdir(parents=True)
-        for path in _outputs(folder, before):
-            if path.name not in (deck.name, f"{name}.log"):
-                shutil.copyfile(path, staging / "files" / path.name)
-        (staging / "log").write_text(log)
-        os.replace(staging, entry)
-        return log, seconds
+    log, status, seconds = _simulate(folder, deck, name)
+    (folder / f"{name}.log").write_text(log)
+    if status != 0 or ERRORS.search(log):
+        bad = [line for line in log.split("\n") if ERRORS.search(line)][:3]
+        raise SpiceError(f"{deck}: ngspice failed (exit {status}): {'; '.join(bad)}")
+    return log, seconds
 
 
 def run(template, folder, params=None, name=None, extra=()):

@@ -43,21 +43,8 @@ def test_bad_view_fails(monkeypatch, tmp_path, setting):
 
 
 # ----------------------------------------------------------------------------
-# Run cache
+# Runs
 # ----------------------------------------------------------------------------
-
-NETLIST = """* library
-.param scale=1
-.subckt top a b
-xinner a b inner
-.ends top
-.subckt inner a b
-r1 a b 1k
-.ends inner
-.subckt spare a b
-r1 a b 2k
-.ends spare
-"""
 
 # A stand-in simulator: it counts its calls, copies the deck's value line into
 # its log and writes one output file, or fails where the deck asks it to.
@@ -69,14 +56,6 @@ grep "^\\* value" "$2" > out.txt
 """
 
 
-def test_reached_cells_follow_instances():
-    text = spicerun.reached_cells(NETLIST, "xdut n1 0 top\n")
-    assert ".subckt top" in text and ".subckt inner" in text
-    assert ".subckt spare" not in text
-    assert ".param scale=1" in text
-    assert ".subckt" not in spicerun.reached_cells(NETLIST, "r1 n1 0 1k\n")
-
-
 def _fake_ngspice(monkeypatch, tmp_path):
     _clear(monkeypatch)
     monkeypatch.delenv("SEVTANK_EXTRACTED", raising=False)
@@ -86,7 +65,6 @@ def _fake_ngspice(monkeypatch, tmp_path):
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     monkeypatch.setenv("COUNT", str(tmp_path / "count"))
-    monkeypatch.setattr(spicerun, "CACHE", tmp_path / "cache")
     return lambda: len((tmp_path / "count").read_text().split())
 
 
@@ -96,32 +74,17 @@ def _deck(tmp_path, value, name="deck.sp"):
     return path
 
 
-def test_cache_takes_a_deck_seen_before(monkeypatch, tmp_path):
+def test_every_run_simulates(monkeypatch, tmp_path):
     calls = _fake_ngspice(monkeypatch, tmp_path)
-    log, seconds = spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "first")
-    assert calls() == 1 and "value = 2.5" in log
-    log, seconds = spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "second", name="other")
-    assert calls() == 1 and seconds == 0.0
-    assert spicerun.values(log)["value"] == 2.5
+    log, _ = spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "first")
+    assert calls() == 1 and spicerun.values(log)["value"] == 2.5
+    log, _ = spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "second", name="other")
+    assert calls() == 2 and spicerun.values(log)["value"] == 2.5
     assert (tmp_path / "second" / "out.txt").read_text() == "* value = 2.5\n"
     assert (tmp_path / "second" / "other.log").read_text() == log
-    assert (tmp_path / "second" / "other.cached").is_file()
 
 
-def test_cache_misses_on_any_change(monkeypatch, tmp_path):
-    calls = _fake_ngspice(monkeypatch, tmp_path)
-    spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "first")
-    spicerun.run_timed(_deck(tmp_path, 3.5), tmp_path / "second")
-    assert calls() == 2
-    spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "third", params={"x": 1})
-    assert calls() == 3
-    (tmp_path / "fourth").mkdir()
-    (tmp_path / "fourth" / "kicks.spice").write_text("* written ahead of the run\n")
-    log, _ = spicerun.run_timed(_deck(tmp_path, 2.5), tmp_path / "fourth")
-    assert calls() == 4 and "value = 2.5" in log
-
-
-def test_failed_run_raises_and_is_not_kept(monkeypatch, tmp_path):
+def test_failed_run_raises(monkeypatch, tmp_path):
     calls = _fake_ngspice(monkeypatch, tmp_path)
     bad = tmp_path / "bad.sp"
     bad.write_text("* value = 1\n* fail\n.end\n")
@@ -129,7 +92,6 @@ def test_failed_run_raises_and_is_not_kept(monkeypatch, tmp_path):
         with pytest.raises(spicerun.SpiceError):
             spicerun.run_timed(bad, tmp_path / f"run{attempt}")
         assert calls() == attempt
-    assert not list((tmp_path / "cache").glob("*/log"))
 
 
 def test_missing_simulator_fails(monkeypatch, tmp_path):
@@ -137,22 +99,6 @@ def test_missing_simulator_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(spicerun.SpiceError):
         spicerun.run_timed(_deck(tmp_path, 1), tmp_path / "run")
-
-
-def test_reached_cells_ignore_comments_outside_cells():
-    first = spicerun.reached_cells("* The cells of bench blocks\n" + NETLIST, "xdut n1 0 top\n")
-    second = spicerun.reached_cells("* The cells of bench loop\n" + NETLIST, "xdut n1 0 top\n")
-    assert first == second
-
-
-def test_reached_cells_skip_comments_and_follow_includes(monkeypatch, tmp_path):
-    assert ".subckt" not in spicerun.reached_cells(NETLIST, "* top\nr1 a 0 1k ; top\nr2 a 0 1k $ top\n")
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "wrap.spice").write_text(".subckt wrap a b\nxin a b top\n.ends wrap\n")
-    deck = ".include circuits/wrap.spice\nxdut n1 0 wrap\n"
-    monkeypatch.setattr(spicerun, "ROOT", tmp_path)
-    text = spicerun.reached_cells(NETLIST, spicerun.included_text(tmp_path, deck))
-    assert ".subckt top" in text and ".subckt inner" in text and ".subckt spare" not in text
 
 
 def test_header_by_hand_replaces_the_corner(monkeypatch, tmp_path):
