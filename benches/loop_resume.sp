@@ -35,7 +35,9 @@ end
 resume
 let pll_mw = -i(vsup)*vsup*1000
 let vdiff = v(xpll.outp) - v(xpll.outn)
-wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff
+let div2 = v(xpll.xdiv.div2p) - v(xpll.xdiv.div2n)
+let div4 = v(xpll.xdiv.div4p) - v(xpll.xdiv.div4n)
+wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff div2 div4 v(xpll.xdiv.clk) v(div_rst)
 echo "tstop = $&tstop"
 rusage time
 quit

@@ -91,15 +91,20 @@ xspine   spine    clk_out  vddl     0        sg13g2_inv_16
 cwire    clk_out  0        20f
 cspine   spine    0        100f
 
-* synchronisers of the control logic on the Johnson state
-xsync0   s0 s0n ref q0 vddl vddl 0 sg13g2_dfrbp_1
-xsync1   s1 s1n ref q1 vddl vddl 0 sg13g2_dfrbp_1
-xsync2   s2 s2n ref q2 vddl vddl 0 sg13g2_dfrbp_1
+* synchronisers of the control logic
+* q3 also drives the PFD, so its synchroniser is the kit's cell, whose
+* clock-edge kick reaches the PFD's input. q0 to q2 and the monitor's
+* outputs feed only the logic, which does not act in these runs, so each
+* carries its synchroniser's D pin (1.55 fF in the typical Liberty). The
+* five cells took a quarter of each run's CPU time.
 xsync3   s3 s3n ref q3 vddl vddl 0 sg13g2_dfrbp_1
+cd_q0    q0       0        1.55f
+cd_q1    q1       0        1.55f
+cd_q2    q2       0        1.55f
 
-* window monitor outputs into their synchronisers, over 10 fF of wire each
-xsynca   sa san ref above vddl vddl 0 sg13g2_dfrbp_1
-xsyncb   sb sbn ref below vddl vddl 0 sg13g2_dfrbp_1
+* window monitor outputs, 10 fF of wire each
+cd_above above    0        1.55f
+cd_below below    0        1.55f
 cabove   above    0        10f
 cbelow   below    0        10f
 
@@ -147,7 +152,9 @@ else
 end
 let pll_mw = -i(vsup)*vsup*1000
 let vdiff = v(xpll.outp) - v(xpll.outn)
-wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff
+let div2 = v(xpll.xdiv.div2p) - v(xpll.xdiv.div2n)
+let div4 = v(xpll.xdiv.div4p) - v(xpll.xdiv.div4n)
+wrdata loop.txt v(ref) v(q3) v(vctrl) pll_mw vdiff div2 div4 v(xpll.xdiv.clk) v(div_rst)
 echo "tstop = $&tstop"
 rusage time
 .endc

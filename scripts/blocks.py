@@ -152,37 +152,36 @@ def lock_times(folder, values, mid, reaching, vdd, ends):
 
 
 def loop_bench(folder, vdd, full=False, cycles=70):
-    mid, reaching = vcoruns.loop_vco(folder, vdd)
-    code = vcoruns.chosen_band(reaching)
-    vstart, kvco, points = reaching[code]["vctrl"], reaching[code]["kvco"], reaching[code]["points"]
-    report("band", code)
-    report("vstart_v", vstart)
+    code, points, snapshot, mid = vcoruns.kept_band(folder, vdd)
+    vstart, kvco = vcoruns.band_tuning(code, points)
     if full:
-        loopruns.full_settle(folder, code, vstart, kvco, cycles)
+        loopruns.full_settle(folder, code, vstart, kvco, cycles, snapshot)
         return
 
     # the fitted settling run beside the probes and transistor runs of the whole PLL
     _, (probe, v_hold, runs) = benchrun.side_by_side(
-        (loopruns.settle, folder, points, vstart), (loopruns.lock_runs, folder, code, vstart, kvco))
+        (loopruns.settle, folder, points, vstart), (loopruns.lock_runs, folder, code, vstart, kvco, snapshot))
     offset = loopruns.probe_offset(probe, points)
     report("probe_offset_signed_mhz", offset / 1e6)
     report("probe_offset_mhz", abs(offset) / 1e6)
     ref = loopruns.lock_figures(runs)
     t_tr, dv_tr, start, stop = loopruns.step_response(runs, ref)
 
-    # model from the same start, with this corner's block parameters, over
-    # the transistor runs' reference edges
+    # Model from the same start, with this corner's block parameters, over
+    # the transistor runs' reference edges. The divider's delays come from
+    # the whole PLL's own runs.
     found = blockruns.filter_values(folder)
     found.update(blockruns.preset_values(folder))
     gain = blockruns.pump_gain(folder, v_hold)
     caps = blockruns.node_caps(folder, code, v_hold)
     found["reset_pulse_ps"] = gain["reset_pulse_ps"]
-    vcoruns.chain(folder, code, vstart)
-    found.update({name: benchrun.figures[name] for name in ("release_delay_ns", "div_delay_ps")})
+    found["release_delay_ns"] = benchrun.figures["release_delay_tr_ns"]
+    found["div_delay_ps"] = loopruns.divider_delay(runs) * 1e12
+    report("div_delay_tr_ps", found["div_delay_ps"])
     values = model_values(found, gain, caps, vdd)
     values.update(monitor_values(blockruns.monitor(folder)))
-    voltages, table = model.band_table({band: entry["points"] for band, entry in reaching.items()}, vdd,
-                                       reference=mid, v_reference=values["v_preset"])
+    voltages, table = model.band_table({code: points}, vdd, reference=mid,
+                                       v_reference=values["v_preset"])
     run = folder / "model"
     image = model.compile_top(run, "step")
     params = model.write_params(run / "params.txt", values, voltages, table)

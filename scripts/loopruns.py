@@ -77,12 +77,13 @@ def write_reference(folder, first, cycles, step_at=None, step=0.0, delay=0.0):
 # Settling run, fitted oscillator and divider
 # ----------------------------------------------------------------------------
 
-def settle(folder, points, vstart, cycles=120):
+def settle(folder, points, vstart, cycles=80):
     """Settling from a 200 ps reference error with PFD, pump, filter and bias on transistors.
 
     At typical the offset stays within 10 ps of its final value from about
     45 cycles on, and then drifts toward the loop's static phase error with
-    about R1 C1 (0.4 us), by 0.6 ps over the last 8 of 120 cycles.
+    about R1 C1 (0.4 us), by 1.2 ps over the last 8 of 80 cycles and 0.6 ps
+    over the last 8 of 120.
     """
     run = folder / "settle"
     write_fit(run, points)
@@ -260,7 +261,10 @@ def start_point(folder, code, vstart, kvco, start, cycles=CYCLES):
     second, wave = probe(folder, code, v_hold, start, "probe2", horizon(cycles))
     report("probe2_fvco_ghz", second.frequency / 1e9)
     report("vstart_tr_v", v_hold)
-    report("release_delay_tr_ns", (second.first - LEAD) * 1e9)
+    release = measure.crossings(wave["time"], wave["v(div_rst)"], spicerun.corner_vdd() / 2, "fall")
+    if release.size != 1:
+        raise measure.MeasureError(f"the second probe's div_rst fell {release.size} times")
+    report("release_delay_tr_ns", (second.first - release[0]) * 1e9)
     return first, v_hold, second, wave
 
 
@@ -273,9 +277,8 @@ def horizon(cycles):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-def lock_runs(folder, code, vstart, kvco):
-    """Prime, probes and transistor runs of the whole PLL: the first probe, the hold level and the runs' waveforms."""
-    start = vcoruns.prime(folder, code, vstart)
+def lock_runs(folder, code, vstart, kvco, start):
+    """Probes and transistor runs of the whole PLL from a core snapshot: the first probe, the hold level and the runs' waveforms."""
     first, v_hold, second, wave = start_point(folder, code, vstart, kvco, start)
     return first, v_hold, transistor_runs(folder, code, v_hold, second, wave, start)
 
@@ -333,6 +336,21 @@ def lock_figures(runs):
     return ref
 
 
+def divider_delay(runs):
+    """Time from the VCO edge that moves the counter to the plain run's last q3 rise, traced back stage by stage."""
+    plain = runs["plain"]
+    vdd = spicerun.corner_vdd()
+    t = plain["time"]
+    q3 = measure.crossings(t, plain["v(q3)"], vdd / 2, "rise")
+    if len(q3) == 0:
+        raise measure.MeasureError("the plain run has no q3 rise")
+    stages = [measure.crossings(t, plain["v(xpll.xdiv.clk)"], vdd / 2, "rise"),
+              measure.crossings(t, plain["div4"], 0.0, "rise"),
+              measure.crossings(t, plain["div2"], 0.0, "rise"),
+              measure.crossings(t, plain["vdiff"], 0.0, "rise")]
+    return vcoruns.cause_delay(q3[-1], stages)
+
+
 def step_response(runs, ref):
     """Stepped less plain vctrl of the transistor runs, from the stepped edge over 8 cycles."""
     plain, stepped = runs["plain"], runs["stepped"]
@@ -344,10 +362,9 @@ def step_response(runs, ref):
     return t[shared], dv, start, stop
 
 
-def full_settle(folder, code, vstart, kvco, cycles):
+def full_settle(folder, code, vstart, kvco, cycles, start):
     """The settling run with every block on transistors (a make target, not a sign-off bench)."""
     vdd = spicerun.corner_vdd()
-    start = vcoruns.prime(folder, code, vstart)
     _, v_hold, second, wave = start_point(folder, code, vstart, kvco, start, cycles)
     first = second.first
     run = folder / "full_settle"

@@ -662,30 +662,24 @@ def push_run(folder, code, vctrl, snapshot):
 # ----------------------------------------------------------------------------
 
 def loop_parts(folder, code, vctrl):
-    """Pump gain, vctrl node and divider delay at the chosen band's 4.0 GHz point."""
-    gain = blockruns.pump_gain(folder, vctrl)
-    caps = blockruns.node_caps(folder, code, vctrl)
-    vcoruns.chain(folder, code, vctrl)
-    return gain, caps
+    """Pump gain and vctrl node at the kept band's 4.0 GHz point."""
+    return blockruns.pump_gain(folder, vctrl), blockruns.node_caps(folder, code, vctrl)
 
 
 def noise_bench(folder, vdd):
-    # the loop calibration's own runs, so the same band and vctrl are chosen
-    _, reaching = vcoruns.blocks_vco(folder, vdd, rails=False)
-    code = vcoruns.chosen_band(reaching)
-    vctrl, kvco = reaching[code]["vctrl"], reaching[code]["kvco"]
-    report("band", code)
-    report("vstart_v", vctrl)
+    code, points, _, _ = vcoruns.kept_band(folder, vdd, rails=False)
+    vctrl, kvco = vcoruns.band_tuning(code, points)
 
-    # The kicked transient is the longest run, so the loop's block runs go beside it.
+    # The kicked transient is the longest run, so the loop's block runs go
+    # beside it. The divider's delay of about 0.5 ns is under half a degree
+    # of phase at the loop bandwidth, so the shaping leaves it out.
     found = blockruns.filter_values(folder)
     for name, value in found.items():
         report(name, value)
     isf, (gain, caps) = benchrun.side_by_side((isf_run, folder, code, vctrl), (loop_parts, folder, code, vctrl))
     params = dict(i_cp=gain["cp_gain_ua"] * 1e-6, r1=found["r1_kohm"] * 1e3, c1=found["c1_pf"] * 1e-12,
                   c_node=(caps["c_pump_pf"] + found["c2_pf"]) * 1e-12, r_dec=caps["r_dec_ohm"],
-                  c_dec=caps["c_vco_pf"] * 1e-12, kvco=abs(kvco), n_div=N_DIV, f_ref=F_REF,
-                  t_div=benchrun.figures["div_delay_ps"] * 1e-12)
+                  c_dec=caps["c_vco_pf"] * 1e-12, kvco=abs(kvco), n_div=N_DIV, f_ref=F_REF, t_div=0.0)
     report("bw_mhz", loopmodel.crossover_hz(params) / 1e6)
 
     tank, tail = tank_runs(folder, code, vctrl, isf["points"], noise_budget.offsets())

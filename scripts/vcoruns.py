@@ -414,9 +414,45 @@ def window_ends(folder, codes, reach=2):
             for vctrl, run in zip((WINDOW[0], WINDOW[2]), runs)}
 
 
-def loop_vco(folder, vdd):
-    """Close-spaced curves of the bands near 4.0 GHz, found by a short preset-voltage sweep."""
-    return blocks_vco(folder, vdd)
+def searched_band(mid):
+    """The code nearest 4.0 GHz at the preset voltage, which the band search keeps."""
+    mid = np.asarray(mid, dtype=float)
+    if mid.shape != (32,) or not np.all(np.isfinite(mid)) or np.any(mid <= 0):
+        raise measure.MeasureError("the preset column needs 32 finite frequencies")
+    return int(np.argmin(np.abs(mid - TARGET)))
+
+
+def kept_band(folder, vdd, rails=True):
+    """The band the search keeps and its curve; the code, its (vctrl, f) points, the priming snapshot and the preset column.
+
+    One preset-voltage sweep finds the code, one priming run of that code
+    settles the core, and each voltage of the close-spaced curve is one
+    settled run of that code alone.
+    """
+    preset = round(PRESET * vdd, 3)
+    run = sweep(folder, preset, kind="preset")
+    code = searched_band(run.frequencies)
+    report("band", code)
+    report("f_band_preset_ghz", run.frequencies[code] / 1e9)
+    snapshot = prime(folder, code, preset)
+    voltages = fine_voltages(vdd) if rails else fine_voltages(vdd)[1:-1]
+    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, code, 1, None, "curve", "short", SETTLED_LEAD, snapshot)
+                                   for vctrl in voltages])
+    report("ripple_pp_mv", max(entry.ripple_pp for entry in [run, *runs]) * 1e3)
+    points = [(entry.vctrl[0], entry.frequencies[0]) for entry in runs]
+    save_bands(folder, [dict(f_preset=f) for f in run.frequencies], {code: points})
+    return code, points, snapshot, run.frequencies
+
+
+def band_tuning(code, points):
+    """vctrl at 4.0 GHz and Kvco of one band's curve, from its points inside the window."""
+    inside = [(v, f) for v, f in points if WINDOW[0] - 1e-9 <= v <= WINDOW[2] + 1e-9]
+    vctrl, slope = measure.vctrl_at(inside, TARGET), measure.kvco_at(inside, TARGET)
+    if vctrl is None or slope is None:
+        raise measure.MeasureError(f"band {code}, which the search keeps, does not reach 4.0 GHz inside the window")
+    report("vstart_v", vctrl)
+    report(f"kvco_b{code}_mhz_v", slope / 1e6)
+    return vctrl, slope
 
 
 # ----------------------------------------------------------------------------

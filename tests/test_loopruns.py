@@ -190,3 +190,36 @@ def test_lock_figures_refuse_a_run_of_other_length():
             run[name] = run[name][keep]
     with pytest.raises(MeasureError):
         loopruns.lock_figures(runs)
+
+
+# -- Divider delay ------------------------------------------------------------
+
+def _edges(rises, t, period):
+    """A square wave rising at the given times, high for half a period."""
+    wave = -np.ones_like(t)
+    for rise in rises:
+        wave[(t >= rise) & (t < rise + period / 2)] = 1.0
+    return wave
+
+
+def test_divider_delay_traces_each_stage_back(monkeypatch):
+    monkeypatch.setattr(loopruns.spicerun, "corner_vdd", lambda: 1.2)
+    t = np.arange(0, 20 * NS, 1e-12)
+    vco = np.arange(0.1, 20, 0.25) * NS
+    div2 = vco[::2] + 0.03 * NS
+    div4 = div2[::2] + 0.04 * NS
+    clk = div4 + 0.2 * NS
+    q3 = np.array([clk[3], clk[11]]) + 0.15 * NS
+    plain = {"time": t, "vdiff": _edges(vco, t, 0.25 * NS), "div2": _edges(div2, t, 0.5 * NS),
+             "div4": _edges(div4, t, 1.0 * NS), "v(xpll.xdiv.clk)": 0.6 + 0.6 * _edges(clk, t, 1.0 * NS),
+             "v(q3)": 0.6 + 0.6 * _edges(q3, t, 4.0 * NS)}
+    assert loopruns.divider_delay({"plain": plain}) == pytest.approx(0.42 * NS, abs=2e-12)
+
+
+def test_divider_delay_needs_a_q3_rise(monkeypatch):
+    monkeypatch.setattr(loopruns.spicerun, "corner_vdd", lambda: 1.2)
+    t = np.arange(0, 2 * NS, 1e-12)
+    flat = np.zeros_like(t)
+    plain = {"time": t, "vdiff": flat, "div2": flat, "div4": flat, "v(xpll.xdiv.clk)": flat, "v(q3)": flat}
+    with pytest.raises(MeasureError):
+        loopruns.divider_delay({"plain": plain})

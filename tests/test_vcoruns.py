@@ -254,3 +254,38 @@ def test_startup_takes_the_worst_code(monkeypatch, tmp_path, codes):
     assert reported["start_margin_min"] == 1.5
     assert reported["start_margin_code"] == 1
     assert reported["start_itail_min_ma"] == 1.0
+
+
+# -- Band the search keeps ----------------------------------------------------
+
+def test_searched_band_is_nearest_the_target_in_both_orders():
+    # 20 MHz steps falling from 4.16 GHz, then 4.0 GHz moved 6 MHz below code 8
+    mid = [4.16e9 - 20e6 * code for code in range(32)]
+    assert vcoruns.searched_band(mid) == 8
+    mid = [f + 6e6 for f in mid]
+    assert vcoruns.searched_band(mid) == 8
+    mid = [f + 6e6 for f in mid]
+    assert vcoruns.searched_band(mid) == 9
+    assert vcoruns.searched_band(list(reversed(mid))) == 22
+
+
+@pytest.mark.parametrize("mid", [[4.0e9] * 31, [4.0e9] * 31 + [float("nan")], [4.0e9] * 31 + [0.0]])
+def test_searched_band_refuses_a_short_or_garbled_column(mid):
+    with pytest.raises(MeasureError):
+        vcoruns.searched_band(mid)
+
+
+def test_band_tuning_reads_the_crossing_segment():
+    # 80 MHz/V up to 0.53 V, then 100 MHz/V; 4.0 GHz lies 0.04 V above 0.53 V
+    points = [(0.0, 3.9498e9), (0.35, 3.9784e9), (0.44, 3.9856e9), (0.53, 3.9960e9), (0.62, 4.0050e9),
+              (0.71, 4.0140e9), (0.80, 4.0230e9), (1.2, 4.05e9)]
+    vctrl, slope = vcoruns.band_tuning(7, points)
+    assert vctrl == pytest.approx(0.57, abs=1e-6)
+    assert slope == pytest.approx(100e6, rel=1e-6)
+
+
+def test_band_tuning_ignores_a_rail_crossing():
+    # the band reaches 4.0 GHz only between 0.80 V and the rail
+    points = [(0.0, 3.90e9), (0.35, 3.95e9), (0.80, 3.99e9), (1.2, 4.03e9)]
+    with pytest.raises(MeasureError):
+        vcoruns.band_tuning(3, points)
