@@ -36,43 +36,36 @@ module pll_core (
     int  grid_points;
     bit  band_seen [BANDS];
 
-    function automatic real field(input string text, input int index);
-        int    position, count, start;
-        string token, rest;
-        real   value;
-        count    = 0;
+    // Each line is split into words once. Scanning it again for every field
+    // took a third of a short logic bench run.
+    string words [$];
+
+    task automatic split(input string text);
+        int    position, start, length;
+        length = text.len();
+        words.delete();
         position = 0;
-        token    = "";
-        while (position < text.len()) begin
-            while (position < text.len() && (text[position] == 8'd32 || text[position] == 8'd9))
+        while (position < length) begin
+            while (position < length && (text[position] == 8'd32 || text[position] == 8'd9))
                 position++;
             start = position;
-            while (position < text.len() && text[position] != 8'd32 && text[position] != 8'd9)
+            while (position < length && text[position] != 8'd32 && text[position] != 8'd9)
                 position++;
-            if (position > start) begin
-                if (count == index) token = text.substr(start, position - 1);
-                count++;
-            end
+            if (position > start) words.push_back(text.substr(start, position - 1));
         end
-        if (token == "") $fatal(1, "pll_core: missing field %0d in '%s'", index, text);
-        if ($sscanf(token, "%f%s", value, rest) != 1)
-            $fatal(1, "pll_core: '%s' is not a number in '%s'", token, text);
+    endtask
+
+    function automatic real field(input string text, input int index);
+        string rest;
+        real   value;
+        if (index >= words.size()) $fatal(1, "pll_core: missing field %0d in '%s'", index, text);
+        if ($sscanf(words[index], "%f%s", value, rest) != 1)
+            $fatal(1, "pll_core: '%s' is not a number in '%s'", words[index], text);
         return value;
     endfunction
 
-    function automatic int fields(input string text);
-        int position, count, start;
-        count    = 0;
-        position = 0;
-        while (position < text.len()) begin
-            while (position < text.len() && (text[position] == 8'd32 || text[position] == 8'd9))
-                position++;
-            start = position;
-            while (position < text.len() && text[position] != 8'd32 && text[position] != 8'd9)
-                position++;
-            if (position > start) count++;
-        end
-        return count;
+    function automatic int fields();
+        return words.size();
     endfunction
 
     function automatic string parameter_name(input int index);
@@ -103,7 +96,7 @@ module pll_core (
     endfunction
 
     task automatic read_params(input string path);
-        int    file, status, missing, index, code;
+        int    file, status, missing, index, code, length;
         string line, name, body;
         bit [21:0] seen;
         file = $fopen(path, "r");
@@ -117,13 +110,15 @@ module pll_core (
             if (status == 0) break;
 
             // strip comment and line end
-            for (index = 0; index < line.len(); index++)
+            length = line.len();
+            for (index = 0; index < length; index++)
                 if (line[index] == 8'd35 || line[index] == 8'd10 || line[index] == 8'd13) break;
             body = "";
             if (index > 0) body = line.substr(0, index - 1);
-            if (fields(body) == 0) continue;
-            status = $sscanf(body, "%s", name);
-            if (fields(body) < 2) $fatal(1, "pll_core: no value in '%s'", body);
+            split(body);
+            if (fields() == 0) continue;
+            name = words[0];
+            if (fields() < 2) $fatal(1, "pll_core: no value in '%s'", body);
 
             if (name == "f_ref") begin
                 f_ref     = field(body, 1); seen[0] = 1;
@@ -169,7 +164,7 @@ module pll_core (
                 vmon_tau       = field(body, 1); seen[21] = 1;
             end else if (name == "vgrid") begin
                 seen[16]    = 1;
-                grid_points = fields(body) - 1;
+                grid_points = fields() - 1;
                 if (grid_points < 2 || grid_points > GRID_MAX)
                     $fatal(1, "pll_core: vgrid needs 2 to %0d points", GRID_MAX);
                 for (index = 0; index < grid_points; index++) grid[index] = field(body, index + 1);
@@ -181,9 +176,9 @@ module pll_core (
                 code = int'(field(body, 1));
                 if (code < 0 || code >= BANDS) $fatal(1, "pll_core: band code %0d", code);
                 if (grid_points == 0) $fatal(1, "pll_core: band before vgrid");
-                if (fields(body) != grid_points + 2)
+                if (fields() != grid_points + 2)
                     $fatal(1, "pll_core: band %0d has %0d values for %0d grid points",
-                           code, fields(body) - 2, grid_points);
+                           code, fields() - 2, grid_points);
                 for (index = 0; index < grid_points; index++)
                     table_hz[code][index] = field(body, index + 2);
                 band_seen[code] = 1;
@@ -351,61 +346,86 @@ module pll_core (
     // ------------------------------------------------------------------------
     // Exact step
     // ------------------------------------------------------------------------
+    // The step runs on small real arrays at fixed indices, with the present
+    // network's coefficients copied out of the three-index tables and no
+    // loops or helper calls in the inner step. Icarus loads an array word
+    // about four times faster than a real variable, and a loop turn or a
+    // call costs it more than the arithmetic. A two-node network leaves its
+    // third mode at zero with zero coefficients.
+    localparam int X = 0, E = 1, P1 = 2, P2 = 3, H = 4, SUM = 5, TUNE = 6, V = 7;
+
     real mode [3];        // state in the modal coordinates of network
     real drive [3];       // modal input of the present pump current
+    real rate [3];        // eigenvalues of network
+    real to_vctrl [3];    // modes to vctrl
+    real to_tune [3];     // modes to the tuning node
+    real next_mode [3];
+    real work [8];
     real theta;           // oscillator phase, cycles
     real t_state;         // time of the state, s
     int  network;
     real current, pumped;
     bit  running;
-
-    real next_mode [3];
     real next_theta, next_vtune;
 
-    function real phi1(input real x);
-        if (x > -1e-4 && x < 1e-4) return 1.0 + x / 2.0 + x * x / 6.0 + x * x * x / 24.0;
-        return ($exp(x) - 1.0) / x;
-    endfunction
-
-    function real phi2(input real x);
-        if (x > -1e-4 && x < 1e-4) return 0.5 + x / 6.0 + x * x / 24.0 + x * x * x / 120.0;
-        return ($exp(x) - 1.0 - x) / (x * x);
-    endfunction
+    task select_network();
+        int node;
+        node = tune_node();
+        for (int i = 0; i < 3; i++) begin
+            rate[i]     = i < nodes ? lambda[network][i] : 0.0;
+            to_vctrl[i] = i < nodes ? to_node[network][0][i] : 0.0;
+            to_tune[i]  = i < nodes ? to_node[network][node][i] : 0.0;
+        end
+    endtask
 
     function real node_voltage(input int node);
-        real sum;
-        int  i;
-        sum = 0.0;
-        for (i = 0; i < nodes; i++) sum += to_node[network][node][i] * mode[i];
-        return sum;
+        if (node == 0) return to_vctrl[0] * mode[0] + to_vctrl[1] * mode[1] + to_vctrl[2] * mode[2];
+        return to_node[network][node][0] * mode[0] + to_node[network][node][1] * mode[1]
+               + (nodes == 3 ? to_node[network][node][2] * mode[2] : 0.0);
+    endfunction
+
+    function real tune_voltage();
+        return to_tune[0] * mode[0] + to_tune[1] * mode[1] + to_tune[2] * mode[2];
     endfunction
 
     function int tune_node();
         return nodes == 3 ? 2 : 0;
     endfunction
 
+    // One mode over work[H] seconds into next_mode[k], its area added to
+    // work[SUM] and its share of the tuning node to work[TUNE]. p1 and p2
+    // are (e^x - 1) / x and (e^x - 1 - x) / x^2.
+    `define MODE_STEP(k) \
+        work[X] = rate[k] * work[H]; \
+        work[E] = $exp(work[X]); \
+        if (work[X] > -1e-4 && work[X] < 1e-4) begin \
+            work[P1] = 1.0 + work[X] / 2.0 + work[X] * work[X] / 6.0 + work[X] * work[X] * work[X] / 24.0; \
+            work[P2] = 0.5 + work[X] / 6.0 + work[X] * work[X] / 24.0 + work[X] * work[X] * work[X] / 120.0; \
+        end else begin \
+            work[P1] = (work[E] - 1.0) / work[X]; \
+            work[P2] = (work[E] - 1.0 - work[X]) / (work[X] * work[X]); \
+        end \
+        next_mode[k] = mode[k] * work[E] + drive[k] * work[H] * work[P1]; \
+        work[SUM]  = work[SUM] + to_tune[k] * (mode[k] * work[H] * work[P1] + drive[k] * work[H] * work[H] * work[P2]); \
+        work[TUNE] = work[TUNE] + to_tune[k] * next_mode[k];
+
     // state after h seconds with the tuning line held, into next_*
     task trial(input real h);
-        real x, e, p1, area, integral;
-        int  i, node;
-        node     = tune_node();
-        integral = 0.0;
-        next_vtune = 0.0;
-        for (i = 0; i < nodes; i++) begin
-            x  = lambda[network][i] * h;
-            e  = $exp(x);
-            p1 = phi1(x);
-            next_mode[i] = mode[i] * e + drive[i] * h * p1;
-            area         = mode[i] * h * p1 + drive[i] * h * h * phi2(x);
-            integral    += to_node[network][node][i] * area;
-            next_vtune  += to_node[network][node][i] * next_mode[i];
-        end
-        next_theta = theta + (running ? f_offset * h + f_slope * integral : 0.0);
+        work[H]    = h;
+        work[SUM]  = 0.0;
+        work[TUNE] = 0.0;
+        `MODE_STEP(0)
+        `MODE_STEP(1)
+        `MODE_STEP(2)
+        next_vtune = work[TUNE];
+        next_theta = theta + (running ? f_offset * work[H] + f_slope * work[SUM] : 0.0);
     endtask
+    `undef MODE_STEP
 
     task accept(input real h);
-        int i;
-        for (i = 0; i < nodes; i++) mode[i] = next_mode[i];
+        mode[0] = next_mode[0];
+        mode[1] = next_mode[1];
+        mode[2] = next_mode[2];
         theta   = next_theta;
         t_state = t_state + h;
     endtask
@@ -413,12 +433,9 @@ module pll_core (
     // an edge inside the step: the tuning node crossing a grid point, or
     // vctrl reaching a rail while the pump pushes it outward
     function bit crossed(input int seg);
-        real v;
-        int  i;
-        v = 0.0;
-        for (i = 0; i < nodes; i++) v += to_node[network][0][i] * next_mode[i];
-        if (pumped > 0.0 && v > vdd) return 1;
-        if (pumped < 0.0 && v < 0.0) return 1;
+        work[V] = to_vctrl[0] * next_mode[0] + to_vctrl[1] * next_mode[1] + to_vctrl[2] * next_mode[2];
+        if (pumped > 0.0 && work[V] > vdd) return 1;
+        if (pumped < 0.0 && work[V] < 0.0) return 1;
         return running && segment(next_vtune) != seg;
     endfunction
 
@@ -427,7 +444,7 @@ module pll_core (
         real h, low, high, middle;
         int  seg, pass;
         for (pass = 0; pass < 64 && t_state < t_end; pass++) begin
-            seg = segment(node_voltage(tune_node()));
+            seg = segment(tune_voltage());
             tuning_line(band_used, seg);
             h = t_end - t_state;
             trial(h);
@@ -453,37 +470,46 @@ module pll_core (
             accept(t_end - t_state);
         end
         vctrl = node_voltage(0);
-        vtune = node_voltage(tune_node());
+        vtune = tune_voltage();
     endtask
 
     function real frequency_now();
-        return running ? scale_used * frequency_at(band_used, node_voltage(tune_node())) : 0.0;
+        return running ? scale_used * frequency_at(band_used, tune_voltage()) : 0.0;
     endfunction
 
-    real source [3];
     real node_values [3];
 
     // The pump loses its output compliance at the rails, so its current
     // stops there and vctrl stays inside 0 to vdd.
     task set_drive();
-        real v;
-        int  i, j;
+        real v, source_0, source_1;
         v      = node_voltage(0);
         pumped = current;
         if ((current > 0.0 && v >= vdd - 1e-9) || (current < 0.0 && v <= 1e-9)) pumped = 0.0;
-        source[0] = pumped + (network ? v_preset / r_preset : 0.0);
-        source[1] = network ? v_preset / r_preset : 0.0;
-        source[2] = 0.0;
-        for (i = 0; i < nodes; i++) begin
-            drive[i] = 0.0;
-            for (j = 0; j < nodes; j++) drive[i] += input_map[network][i][j] * source[j];
+        source_0 = pumped + (network ? v_preset / r_preset : 0.0);
+        source_1 = network ? v_preset / r_preset : 0.0;
+        drive[0] = input_map[network][0][0] * source_0 + input_map[network][0][1] * source_1;
+        drive[1] = input_map[network][1][0] * source_0 + input_map[network][1][1] * source_1;
+        drive[2] = nodes == 3 ? input_map[network][2][0] * source_0 + input_map[network][2][1] * source_1 : 0.0;
+    endtask
+
+    // modal state from node voltages, in the present network
+    task set_modes();
+        mode[0] = to_mode[network][0][0] * node_values[0] + to_mode[network][0][1] * node_values[1];
+        mode[1] = to_mode[network][1][0] * node_values[0] + to_mode[network][1][1] * node_values[1];
+        mode[2] = 0.0;
+        if (nodes == 3) begin
+            mode[0] += to_mode[network][0][2] * node_values[2];
+            mode[1] += to_mode[network][1][2] * node_values[2];
+            mode[2] = to_mode[network][2][0] * node_values[0] + to_mode[network][2][1] * node_values[1]
+                      + to_mode[network][2][2] * node_values[2];
         end
     endtask
 
     // pump current, preset and oscillator enable from the inputs
     task apply_inputs();
         real scale;
-        int  i, j, new_network;
+        int  new_network;
 
         case (trim)
             2'b00:   scale = 1.0;
@@ -497,12 +523,10 @@ module pll_core (
 
         new_network = (preset === 1'b0) ? 0 : 1;
         if (new_network != network) begin
-            for (j = 0; j < 3; j++) node_values[j] = node_voltage(j);
+            for (int j = 0; j < 3; j++) node_values[j] = node_voltage(j);
             network = new_network;
-            for (i = 0; i < nodes; i++) begin
-                mode[i] = 0.0;
-                for (j = 0; j < nodes; j++) mode[i] += to_mode[network][i][j] * node_values[j];
-            end
+            select_network();
+            set_modes();
         end
         set_drive();
 
@@ -571,14 +595,11 @@ module pll_core (
 
     // The benches set the start state before time zero advances.
     task set_state(input real volts, input real phase_cycles);
-        int i, j;
-        for (i = 0; i < nodes; i++) begin
-            mode[i] = 0.0;
-            for (j = 0; j < nodes; j++) mode[i] += to_mode[network][i][j] * volts;
-        end
+        for (int j = 0; j < 3; j++) node_values[j] = volts;
+        set_modes();
         theta = phase_cycles;
         vctrl = node_voltage(0);
-        vtune = node_voltage(tune_node());
+        vtune = tune_voltage();
     endtask
 
     // divider state as if it had run up to now, with a q3 rise clocked
@@ -608,6 +629,7 @@ module pll_core (
         if (latency < 0.0) latency = 0.0;
 
         network       = 1;
+        select_network();
         for (int i = 0; i < 3; i++) mode[i] = 0.0;
         theta         = 0.0;
         t_state       = 0.0;
