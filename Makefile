@@ -8,7 +8,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER         ?= tt
 
-.PHONY: all test unit synth-logic logic flow layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples vmon-samples clean
+.PHONY: all test unit synth-logic logic logic-faults logic-scans flow layout-gds layout layout-plot area signoff characterise plots plots-signoff loop-full crossings crossings-samples vmon-samples clean
 
 all: characterise
 
@@ -25,6 +25,15 @@ synth-logic:
 
 logic:
 	$(PYTHON) tb/run_logic.py --dir build/logic
+
+logic-faults:
+	$(PYTHON) tb/run_logic.py --set faults --dir build/logic_faults
+
+# reference gaps across the alignment entry and at each search window's end,
+# extra-pulse and stall positions, outside sign-off; the table is kept in doc/
+logic-scans:
+	$(PYTHON) tb/run_logic.py --set scans --dir build/logic_scans; \
+	    status=$$?; cp build/logic_scans/table.txt doc/logic_scans.txt; exit $$status
 
 # the control logic through the kit's OpenROAD flow, slow and fast corners
 flow:

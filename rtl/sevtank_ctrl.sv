@@ -61,6 +61,23 @@ module sevtank_ctrl (
     // frequency, and the first q3 cycle without a reference edge counts.
     localparam int WATCHDOG_CYCLES  = 4;
 
+    // Reference cycles without a q3 toggle seen before the divider counts
+    // as stalled. A running q3 toggles every one or two cycles, and its
+    // first toggle after the release is seen within five. A stall in lock
+    // is then seen some 90 ns after the last q3 rise, before vctrl, which
+    // reaches a rail within a few nanoseconds, has crossed a threshold
+    // through the monitor's lag.
+    localparam int STALL_CYCLES     = 8;
+
+    // Ways out. The search, from the divider's release to the loop's, is
+    // retried from the preset when it has not ended after SEARCH_LIMIT
+    // reference cycles (a window restarts after each reference loss), and
+    // so is the run step after QUIET_WINDOWS lock windows without a q3
+    // rise. The third attempt that does not end raises search_fail.
+    localparam int SEARCH_LIMIT     = 2048;
+    localparam int QUIET_WINDOWS    = 8;
+    localparam int RETRY_LIMIT      = 2;
+
     localparam logic [4:0] BAND_START = 5'd16;
 
     typedef enum logic [2:0] {
@@ -110,13 +127,15 @@ module sevtank_ctrl (
 
     assign toggled = toggle_pipe[2] ^ toggle_pipe[1];
 
-    // reference cycles since the latest q3 toggle, saturating
+    // Reference cycles since the latest q3 toggle, saturating. The count
+    // starts again when the divider is freed, whose first q3 rise comes
+    // one reference cycle later.
     logic [6:0] quiet;
 
     always_ff @(posedge ref_clk or negedge reset_n)
-        if (!reset_n)            quiet <= '0;
-        else if (toggled)        quiet <= '0;
-        else if (quiet != 7'h7f) quiet <= quiet + 7'd1;
+        if (!reset_n)                quiet <= '0;
+        else if (toggled || div_rst) quiet <= '0;
+        else if (quiet != 7'h7f)     quiet <= quiet + 7'd1;
 
     // Johnson state to phase in eighths
     function automatic logic [2:0] johnson_phase(input logic [3:0] state);
@@ -194,31 +213,62 @@ module sevtank_ctrl (
     // ------------------------------------------------------------------------
     // Reference watchdog
     // ------------------------------------------------------------------------
-    // The reference toggle is sampled on the falling q3 edge, half a cycle
-    // away from the reference edge it follows in lock. In lock the first
-    // falling q3 edge that finds no new toggle sets the timeout, 24 ns
-    // after the falling q3 edge that took in the last one, so the lock pin
-    // falls 28 ns after the last rising reference edge.
-    logic       ref_toggle;
-    logic [2:0] watch_pipe;
+    // A Gray count of reference edges is sampled on the falling q3 edge,
+    // half a cycle away from the reference edge it follows in lock, so an
+    // extra reference edge still reads as a change. In lock the first
+    // falling q3 edge that finds no change sets the timeout, 24 ns after
+    // the falling q3 edge that took in the last one, so the lock pin falls
+    // 28 ns after the last rising reference edge.
+    //
+    // The watchdog is held clear while the divider is held or stalled,
+    // since it then has no clock and its samples go stale. The clear is
+    // taken from a register in the reference domain, so it asserts while
+    // the reference runs even with q3 frozen, and is released through two
+    // q3 stages. After the release three samples are taken before any is
+    // judged.
+    logic [1:0] ref_gray;
+    logic       stalled, watch_clear;
+    logic [1:0] watch_arm;
+    logic       watch_armed;
+    logic [1:0] gray_meta, gray_sync, gray_last;
+    logic [1:0] fill;
     logic [2:0] idle;
     logic [1:0] locked_q3;
     logic       timeout, locked;
 
-    always_ff @(posedge ref_clk or negedge reset_n)
-        if (!reset_n) ref_toggle <= 1'b0;
-        else          ref_toggle <= ~ref_toggle;
+    assign stalled = quiet >= 7'(STALL_CYCLES);
 
-    always_ff @(negedge q[3] or negedge reset_n)
-        if (!reset_n) begin
-            watch_pipe <= 3'b000;
-            locked_q3  <= 2'b00;
-            idle       <= '0;
-            timeout    <= 1'b0;
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) ref_gray <= 2'b00;
+        else          ref_gray <= {ref_gray[0], ~ref_gray[1]};
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) watch_clear <= 1'b1;
+        else          watch_clear <= div_rst || stalled;
+
+    always_ff @(negedge q[3] or posedge watch_clear)
+        if (watch_clear) watch_arm <= 2'b00;
+        else             watch_arm <= {watch_arm[0], 1'b1};
+
+    assign watch_armed = watch_arm[1];
+
+    always_ff @(negedge q[3] or negedge watch_armed)
+        if (!watch_armed) begin
+            gray_meta <= 2'b00;
+            gray_sync <= 2'b00;
+            gray_last <= 2'b00;
+            fill      <= 2'b00;
+            locked_q3 <= 2'b00;
+            idle      <= '0;
+            timeout   <= 1'b0;
         end else begin
-            watch_pipe <= {watch_pipe[1:0], ref_toggle};
-            locked_q3  <= {locked_q3[0], locked};
-            if (watch_pipe[2] != watch_pipe[1]) begin
+            gray_meta <= ref_gray;
+            gray_sync <= gray_meta;
+            gray_last <= gray_sync;
+            locked_q3 <= {locked_q3[0], locked};
+            if (fill != 2'd3) begin
+                fill <= fill + 2'd1;
+            end else if (gray_sync != gray_last) begin
                 idle    <= '0;
                 timeout <= 1'b0;
             end else if (locked_q3[1] || idle == 3'(WATCHDOG_CYCLES)) begin
@@ -255,9 +305,9 @@ module sevtank_ctrl (
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
-    logic       restart, override_en, step_en;
+    logic       restart, override_en, override_active, step_en;
     logic [4:0] band_override;
-    logic       lock_lost, search_fail, searching, crossed, ref_lost, phase_lost;
+    logic       lock_lost, search_fail, searching, crossed, ref_lost, phase_lost, retried;
     logic [7:0] freq_err;
     logic       write_ctrl, write_band_override, write_status;
 
@@ -290,7 +340,7 @@ module sevtank_ctrl (
         else case (reg_addr)
             3'd0:    reg_rdata <= {3'h0, step_en, trim, override_en, restart};
             3'd1:    reg_rdata <= {3'h0, band_override};
-            3'd2:    reg_rdata <= {1'b0, phase_lost, ref_lost, crossed, searching, search_fail, lock_lost, lock};
+            3'd2:    reg_rdata <= {retried, phase_lost, ref_lost, crossed, searching, search_fail, lock_lost, lock};
             3'd3:    reg_rdata <= {3'h0, band};
             3'd4:    reg_rdata <= freq_err;
             default: reg_rdata <= 8'h00;
@@ -369,8 +419,8 @@ module sevtank_ctrl (
     assign lock_next = step == RUN && windows == 3'(LOCK_WINDOWS) && phase_aligned
                        && movement >= -12'sd1 && movement <= 12'sd1;
 
-    // a window's length without a q3 toggle clears lock
-    assign lock_hold = lock_next && quiet < 7'(LOCK_CYCLES);
+    // a stalled divider clears lock before vctrl can reach a threshold
+    assign lock_hold = lock_next && !stalled;
 
     // Closed-loop confirmation. vctrl beyond a threshold after the wait
     // steps the band one code toward the window: down (less capacitance)
@@ -378,73 +428,108 @@ module sevtank_ctrl (
     // inside. It fails when vctrl asks to go back to the band it came
     // from, as both neighbours have then been tried and neither holds
     // 4.0 GHz between the thresholds, when it asks for a code beyond the
-    // bank, or after CONFIRM_STEPS steps.
-    logic [8:0] wait_count;
-    logic [2:0] confirm_steps;
-    logic [1:0] last_step;          // 01 down, 10 up, 00 none yet
-    logic       confirmed, settled, ask_down, ask_up, reversal, at_end;
-    logic       lock_drop, window_drop, phase_drop;
-    logic [4:0] band_down, band_up;
+    // bank, or after CONFIRM_STEPS steps. The way back to a band that held
+    // lock is no reversal, once: an upset that has passed leaves the new
+    // band beyond the other threshold, and that band is then confirmed.
+    logic [8:0]  wait_count;
+    logic [2:0]  confirm_steps;
+    logic [1:0]  last_step;          // 01 down, 10 up, 00 none yet
+    logic        confirmed, settled, ask_down, ask_up, reversal, at_end;
+    logic        lock_drop, window_drop, phase_drop;
+    logic [4:0]  band_down, band_up, target, return_band;
+    logic        return_armed, back_to_lock;
+    logic [10:0] search_cycles;
+    logic [3:0]  quiet_windows;
+    logic [1:0]  retries;
+    logic        search_over, run_quiet, retry;
 
-    assign settled     = wait_count == 9'd0;
-    assign band_down   = band - 5'd1;
-    assign band_up     = band + 5'd1;
-    assign ask_down    = high_step;
-    assign ask_up      = low_step;
-    assign reversal    = (ask_down && last_step == 2'b10) || (ask_up && last_step == 2'b01);
-    assign at_end      = (ask_down && band == 5'd0) || (ask_up && band == 5'd31);
+    assign settled      = wait_count == 9'd0;
+    assign band_down    = band - 5'd1;
+    assign band_up      = band + 5'd1;
+    assign ask_down     = high_step;
+    assign ask_up       = low_step;
+    assign target       = ask_down ? band_down : band_up;
+    assign back_to_lock = return_armed && target == return_band;
+    assign reversal     = ((ask_down && last_step == 2'b10) || (ask_up && last_step == 2'b01)) && !back_to_lock;
+    assign at_end       = (ask_down && band == 5'd0) || (ask_up && band == 5'd31);
 
     // why lock falls, one reason a cycle: the reference first, then the
-    // phase conditions, then the window
+    // phase conditions and a stalled divider, then the window
     assign lock_drop   = step == RUN && locked && (ref_lost_now || !lock_hold || beyond_drop);
     assign phase_drop  = lock_drop && !ref_lost_now && !lock_hold;
     assign window_drop = lock_drop && !ref_lost_now && lock_hold;
 
+    // ways out of a search that does not end and a run without a divider
+    assign search_over = searching && search_cycles == 11'(SEARCH_LIMIT - 1);
+    assign run_quiet   = step == RUN && quiet_windows == 4'(QUIET_WINDOWS);
+    assign retry       = search_over || run_quiet;
+
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
+            step            <= PRESET;
+            count           <= '0;
+            bias_en         <= 1'b0;
+            vco_en          <= 1'b0;
+            div_rst         <= 1'b1;
+            preset          <= 1'b1;
+            band            <= BAND_START;
+            code            <= BAND_START;
+            neighbour       <= BAND_START;
+            bit_index       <= 3'd4;
+            chosen_err      <= '0;
+            window_sum      <= '0;
+            toggle_seen     <= 1'b0;
+            freq_err        <= '0;
+            search_fail     <= 1'b0;
+            searching       <= 1'b0;
+            locked          <= 1'b0;
+            lock_lost       <= 1'b0;
+            crossed         <= 1'b0;
+            ref_lost        <= 1'b0;
+            phase_lost      <= 1'b0;
+            retried         <= 1'b0;
+            override_active <= 1'b0;
+            windows         <= '0;
+            wait_count      <= '0;
+            confirm_steps   <= '0;
+            last_step       <= 2'b00;
+            confirmed       <= 1'b0;
+            return_band     <= BAND_START;
+            return_armed    <= 1'b0;
+            search_cycles   <= '0;
+            quiet_windows   <= '0;
+            retries         <= '0;
+            for (int i = 0; i < LOCK_WINDOWS; i++) history[i] <= '0;
+        end else if (restart || (retry && retries != 2'(RETRY_LIMIT))) begin
             step          <= PRESET;
             count         <= '0;
-            bias_en       <= 1'b0;
             vco_en        <= 1'b0;
             div_rst       <= 1'b1;
             preset        <= 1'b1;
             band          <= BAND_START;
-            code          <= BAND_START;
-            neighbour     <= BAND_START;
-            bit_index     <= 3'd4;
-            chosen_err    <= '0;
             window_sum    <= '0;
             toggle_seen   <= 1'b0;
-            freq_err      <= '0;
             search_fail   <= 1'b0;
             searching     <= 1'b0;
             locked        <= 1'b0;
-            lock_lost     <= 1'b0;
-            crossed       <= 1'b0;
-            ref_lost      <= 1'b0;
-            phase_lost    <= 1'b0;
             windows       <= '0;
-            wait_count    <= '0;
-            confirm_steps <= '0;
-            last_step     <= 2'b00;
-            confirmed     <= 1'b0;
-            for (int i = 0; i < LOCK_WINDOWS; i++) history[i] <= '0;
-        end else if (restart) begin
-            step        <= PRESET;
-            count       <= '0;
-            vco_en      <= 1'b0;
-            div_rst     <= 1'b1;
-            preset      <= 1'b1;
-            band        <= BAND_START;
-            window_sum  <= '0;
-            toggle_seen <= 1'b0;
-            search_fail <= 1'b0;
-            searching   <= 1'b0;
-            locked      <= 1'b0;
-            windows     <= '0;
+            quiet_windows <= '0;
+            if (restart) begin
+                retries <= '0;
+            end else begin
+                retries <= retries + 2'd1;
+                retried <= 1'b1;
+            end
+        end else if (retry) begin
+            step          <= FAIL;
+            search_fail   <= 1'b1;
+            searching     <= 1'b0;
+            locked        <= 1'b0;
+            quiet_windows <= '0;
         end else begin
             count <= count + 9'd1;
             if (!settled) wait_count <= wait_count - 9'd1;
+            if (searching) search_cycles <= search_cycles + 11'd1;
 
             // window sums
             if (measuring) begin
@@ -458,7 +543,8 @@ module sevtank_ctrl (
                 freq_err <= saturate(sum_next);
 
             // no search window may span a reference gap
-            if (ref_lost_now && searching) count <= '0;
+            if (ref_lost_now && (step == SEARCH || step == CHECK_CHOSEN || step == CHECK_NEIGHBOUR))
+                count <= '0;
             else case (step)
                 PRESET: begin
                     bias_en <= 1'b1;
@@ -469,20 +555,23 @@ module sevtank_ctrl (
                     end
                 end
 
+                // a band override written since the last start takes effect here
                 AMPLITUDE:
                     if (count == 9'(AMPLITUDE_CYCLES - 1)) begin
-                        count <= '0;
+                        count           <= '0;
+                        override_active <= override_en;
                         if (override_en) begin
                             step <= ALIGN;
                             code <= band_override;
                             band <= band_override;
                         end else begin
-                            step      <= SEARCH;
-                            div_rst   <= 1'b0;
-                            searching <= 1'b1;
-                            code      <= BAND_START;
-                            band      <= BAND_START;
-                            bit_index <= 3'd4;
+                            step          <= SEARCH;
+                            div_rst       <= 1'b0;
+                            searching     <= 1'b1;
+                            search_cycles <= '0;
+                            code          <= BAND_START;
+                            band          <= BAND_START;
+                            bit_index     <= 3'd4;
                         end
                     end
 
@@ -554,6 +643,8 @@ module sevtank_ctrl (
                         confirm_steps <= '0;
                         last_step     <= 2'b00;
                         confirmed     <= 1'b0;
+                        return_armed  <= 1'b0;
+                        quiet_windows <= '0;
                     end
                 end
 
@@ -566,12 +657,15 @@ module sevtank_ctrl (
                             windows <= '0;
                         else if (windows != 3'(LOCK_WINDOWS))
                             windows <= windows + 3'd1;
+                        quiet_windows <= toggle_next ? 4'd0 : quiet_windows + 4'd1;
                     end
 
-                    // A reference gap leaves the phase history meaningless,
-                    // and the reference may come back at another frequency,
-                    // so the band is confirmed again and lock qualified
-                    // afresh once the reference is back.
+                    // A reference gap or a divider stall leaves vctrl at a
+                    // rail and the phase history meaningless, so the settling
+                    // wait from a rail starts again. After a gap the
+                    // reference may come back at another frequency, so the
+                    // band is confirmed again, against the band that held
+                    // lock if one did.
                     if (ref_lost_now) begin
                         locked        <= 1'b0;
                         windows       <= '0;
@@ -579,35 +673,52 @@ module sevtank_ctrl (
                         confirmed     <= 1'b0;
                         confirm_steps <= '0;
                         last_step     <= 2'b00;
+                        if (locked) begin
+                            return_band  <= band;
+                            return_armed <= 1'b1;
+                        end
                     end else if (locked) begin
-                        // Lock falls with the phase conditions, and with
-                        // vctrl beyond a threshold. Where CTRL[4] allows it
-                        // the band is then confirmed again.
+                        // Lock falls with the phase conditions, a stalled
+                        // divider and vctrl beyond a threshold. Where CTRL[4]
+                        // allows it, a fall at a threshold confirms the band
+                        // again after the settling wait, which lets a short
+                        // upset pass without a step.
                         if (!lock_hold || beyond_drop) begin
                             locked  <= 1'b0;
                             windows <= '0;
                         end
-                        if (lock_hold && beyond_drop && step_en && !override_en) begin
+                        if (stalled)
+                            wait_count <= 9'(STEP_WAIT_CYCLES);
+                        else if (lock_hold && beyond_drop && step_en && !override_active) begin
                             confirmed     <= 1'b0;
                             confirm_steps <= '0;
                             last_step     <= 2'b00;
+                            return_band   <= band;
+                            return_armed  <= 1'b1;
+                            wait_count    <= 9'(WAIT_CYCLES);
                         end
+                    end else if (stalled) begin
+                        windows    <= '0;
+                        wait_count <= 9'(STEP_WAIT_CYCLES);
                     end else if (settled && inside_held) begin
                         if (lock_next) begin
-                            locked    <= 1'b1;
-                            confirmed <= 1'b1;
+                            locked       <= 1'b1;
+                            confirmed    <= 1'b1;
+                            return_armed <= 1'b0;
+                            retries      <= '0;
                         end
-                    end else if (settled && !confirmed && !override_en && (ask_down || ask_up)) begin
+                    end else if (settled && !confirmed && !override_active && (ask_down || ask_up)) begin
                         if (reversal || at_end || confirm_steps == 3'(CONFIRM_STEPS)) begin
                             step        <= FAIL;
                             search_fail <= 1'b1;
                         end else begin
-                            band          <= ask_down ? band_down : band_up;
-                            code          <= ask_down ? band_down : band_up;
+                            band          <= target;
+                            code          <= target;
                             last_step     <= ask_down ? 2'b01 : 2'b10;
                             confirm_steps <= confirm_steps + 3'd1;
                             wait_count    <= 9'(STEP_WAIT_CYCLES);
                             windows       <= '0;
+                            if (back_to_lock) return_armed <= 1'b0;
                         end
                     end
                 end
@@ -642,6 +753,9 @@ module sevtank_ctrl (
                 ref_lost <= 1'b0;
             else if (ref_lost_now && step != PRESET)
                 ref_lost <= 1'b1;
+
+            if (write_status && reg_wdata[7])
+                retried <= 1'b0;
         end
 
 endmodule

@@ -14,6 +14,11 @@ module logic_tb;
     localparam int  FALL_PERIODS  = 4;        // lock pin fall after the last reference edge
     localparam int  LAG_PERIODS   = 8;        // lock with vctrl outside the window, beyond the lag
     localparam real PUSH_PER_V    = 0.05;     // assumed supply pushing of the oscillator, relative
+    localparam int  STOP_PERIODS  = 16;       // lock pin fall after the divider stops
+    localparam real DEAD_US       = 10.0;     // search_fail after the divider stops
+    localparam real RELOCK_US     = 15.0;     // lock back after an upset or a gap
+    localparam real GAP_US        = 1.0;      // gap of the search gap cases, unless given
+    localparam int  CHATTER_CYCLES = 8000;    // three attempts of the search and their gaps
 
     // ------------------------------------------------------------------------
     // Control logic and model
@@ -93,9 +98,14 @@ module logic_tb;
     // The period can be changed between edges to step the reference. A gap
     // holds it low before the next rising edge, or high before the next
     // falling edge with gap_high. stop_time is the last edge before the
-    // gap, return_time the first after it.
-    real period, gap_ps, stop_time, return_time;
-    bit  gap_high;
+    // gap, return_time the first after it. A gap can also be planned for
+    // the rising edge numbered gap_edge, and extra_pulse puts one 1 ns
+    // pulse into the next low half period, pulse_ps after the falling edge.
+    localparam real EXTRA_PS = 1000.0;
+
+    real period, gap_ps, stop_time, return_time, gap_plan_ps, pulse_ps;
+    bit  gap_high, extra_pulse;
+    int  ref_edges, gap_edge;
 
     initial begin
         ref_clk     = 1'b0;
@@ -103,8 +113,14 @@ module logic_tb;
         gap_high    = 1'b0;
         stop_time   = -1.0;
         return_time = -1.0;
+        ref_edges   = 0;
+        gap_edge    = -1;
+        extra_pulse = 1'b0;
         wait (model.core.started);
         period = 1.0 / model.core.f_ref;
+        if (!$value$plusargs("pulse_ps=%f", pulse_ps)) pulse_ps = 0.25 * period * 1e12;
+        if (pulse_ps < 0.0 || pulse_ps > 0.5 * period * 1e12 - EXTRA_PS)
+            $fatal(1, "logic_tb: +pulse_ps must leave the pulse inside the low half period");
         #(0.5 * period * 1e12);
         forever begin
             if (gap_ps > 0.0 && !gap_high) begin
@@ -114,6 +130,8 @@ module logic_tb;
                 return_time = $realtime;
             end
             ref_clk = 1'b1;
+            ref_edges++;
+            if (ref_edges == gap_edge) gap_ps = gap_plan_ps;
             #(0.5 * period * 1e12);
             if (gap_ps > 0.0 && gap_high) begin
                 stop_time = $realtime - 0.5 * period * 1e12;
@@ -122,7 +140,43 @@ module logic_tb;
                 return_time = $realtime;
             end
             ref_clk = 1'b0;
-            #(0.5 * period * 1e12);
+            if (extra_pulse) begin
+                extra_pulse = 1'b0;
+                #(pulse_ps);
+                ref_clk = 1'b1;
+                #(EXTRA_PS);
+                ref_clk = 1'b0;
+                #(0.5 * period * 1e12 - pulse_ps - EXTRA_PS);
+            end else begin
+                #(0.5 * period * 1e12);
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Search length
+    // ------------------------------------------------------------------------
+    // The logic's state is read just after it has taken each reference
+    // edge. The longest unbroken stretch with searching set is kept, in
+    // reference edges, and so is the edge on which the alignment step was
+    // last entered. Step 5 is the alignment step of the logic's encoding.
+    localparam int ALIGN_STEP = 5;
+
+    int search_run, search_longest, align_edge;
+    bit in_align;
+
+    initial begin
+        search_run     = 0;
+        search_longest = 0;
+        align_edge     = -1;
+        in_align       = 0;
+        forever begin
+            @(posedge ref_clk);
+            #(ref_delay + 1.0);
+            search_run = dut.searching ? search_run + 1 : 0;
+            if (search_run > search_longest) search_longest = search_run;
+            if (int'(dut.step) == ALIGN_STEP && !in_align) align_edge = ref_edges;
+            in_align = int'(dut.step) == ALIGN_STEP;
         end
     end
 
@@ -174,6 +228,13 @@ module logic_tb;
 
     always @(posedge dut.searching) searching_seen++;
 
+    // band steps of the confirmation in the run step (step 6)
+    int  band_steps;
+    real last_rise;
+
+    always @(band) if (int'(dut.step) == 6) band_steps++;
+    always @(posedge lock) last_rise = $realtime;
+
     task automatic clear_watchers();
         lock_time      = -1.0;
         drop_time      = -1.0;
@@ -182,6 +243,8 @@ module logic_tb;
         lock_rises     = 0;
         lock_falls     = 0;
         searching_seen = 0;
+        band_steps     = 0;
+        last_rise      = -1.0;
     endtask
 
     // ------------------------------------------------------------------------
@@ -302,12 +365,60 @@ module logic_tb;
         run_us(1.0);
     endtask
 
+    int          expected_band, held_band, windows_before;
+    real         start_ps;
+    logic [7:0]  data;
+    real         step_time, scale, phase, drift_end, gap_us, near_us;
+
+    // Waits for lock in the band that held it before the upset, then
+    // checks it a microsecond later. vctrl may leave the window before
+    // lock falls, and those excursions are judged by their length.
+    real relock_at;
+
+    task automatic expect_relock(input int held, input real limit_us);
+        band_steps = 0;
+        fork
+            wait (lock && band == held);
+            run_us(limit_us);
+        join_any
+        disable fork;
+        relock_at = lock && band == held ? $realtime : -1.0;
+        run_us(1.0);
+        expect_window_kept();
+        expect_true(relock_at > 0, $sformatf("no lock in band %0d within %.0f us", held, limit_us));
+        expect_true(lock && band == held && !dut.search_fail && vctrl_inside(),
+                    $sformatf("lock %0b in band %0d, search_fail %0b, vctrl %.3f V", lock, band, dut.search_fail, vctrl));
+    endtask
+
+    function automatic string relock_summary();
+        return $sformatf("lock back %.2f us after the upset began, band %0d, %0d band steps on the way",
+                         relock_at > 0 ? (last_rise - step_time) / US : -1.0, band, band_steps);
+    endfunction
+
+    // Plans a gap whose last rising edge is `offset` edges after the end
+    // of search window `window`, counting the windows from the first bit
+    int gap_window, gap_offset;
+
+    task automatic plan_gap(input int window, input int offset, input real gap_us);
+        int ended;
+        ended       = 0;
+        gap_plan_ps = gap_us * US;
+        while (gap_edge < 0) begin
+            @(posedge ref_clk);
+            #(ref_delay + 1.0);
+            if (dut.searching && !dut.div_rst) begin
+                if (ended == window - 1)
+                    gap_edge = ref_edges + int'(dut.window_cycles) - int'(dut.count) + offset;
+                else if (dut.window_end)
+                    ended++;
+            end
+        end
+        if (gap_edge <= ref_edges) $fatal(1, "logic_tb: gap edge %0d already passed", gap_edge);
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
-    int          expected_band, held_band, windows_before;
-    logic [7:0]  data;
-    real         step_time, scale, phase, drift_end, gap_us, near_us;
 
     initial begin
         vco_stop        = 1'b0;
@@ -318,6 +429,9 @@ module logic_tb;
         problems        = 0;
         window_expected = 0;
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: +case=NAME is missing");
+
+        // start of a stall after a reference edge, ps
+        if (!$value$plusargs("start_ps=%f", start_ps)) start_ps = 0.0;
         #0;
         label = $sformatf("%s%s%0d", case_name, skew_ps < 0 ? "-" : "+", skew_ps < 0 ? -skew_ps : skew_ps);
         expectation = "";
@@ -411,29 +525,196 @@ module logic_tb;
             expect_true(lock_rises == 0, "lock asserted");
             verdict(lock_summary());
 
-        // divider stops after lock
-        end else if (case_name == "div_stop_lock") begin
-            expectation = "lock cleared within two windows, lock lost set, no new lock";
-            start();
-            wait_lock();
-            expect_true(lock_time >= 0, "no lock");
-            run_us(1.0);
+        // The divider stops, or q is held high, in lock with the band step
+        // on. Lock falls on the phase path before vctrl crosses a threshold
+        // through the monitor's lag, the band is not stepped, and after
+        // eight quiet windows the sequence is retried and the search fails.
+        end else if (case_name == "div_stop_lock" || case_name == "q_high_lock") begin
+            expectation = $sformatf({"lock pin low within %0d periods, STATUS 42 (phase), band kept, ",
+                                     "retried and search_fail within %.0f us, no new lock"}, STOP_PERIODS, DEAD_US);
+            start_and_lock(1'b1);
+            held_band = band;
             step_time = $realtime;
-            div_stop  = 1'b1;
-            cycles(3 * WINDOW);
-
-            // Nothing clears lock before a window has passed without a q3
-            // toggle, and vctrl reaches a rail long before, so the window
-            // assertions up to the fall are expected.
-            window_expected = model.window_failures;
-            expect_true(lock_falls == 1 && drop_time > step_time
-                        && drop_time - step_time <= 2 * WINDOW * period * 1e12 + 1.0,
-                        "lock not cleared within two windows");
-            expect_true(dut.lock_lost, "lock lost not set");
+            if (case_name == "div_stop_lock") div_stop = 1'b1;
+            else force q = 4'b1111;
             run_us(2.0);
-            expect_true(!lock, "lock asserted again");
-            verdict($sformatf("lock cleared %.2f us after the divider stopped",
-                              drop_time > 0 ? (drop_time - step_time) / US : -1.0));
+
+            // vctrl reaches a rail within nanoseconds, so the excursions up
+            // to the fall are expected
+            expect_window_kept();
+            expect_true(lock_falls == 1 && drop_time - step_time <= STOP_PERIODS * period * 1e12,
+                        $sformatf("lock pin fell %.1f ns after the stop", (drop_time - step_time) * 1e-3));
+            read_reg(3'd2, data);
+            expect_true(data == 8'h42, $sformatf("STATUS %02h after the stop", data));
+            expect_true(band == held_band, $sformatf("band %0d after the stop", band));
+            fork
+                wait (dut.search_fail);
+                run_us(DEAD_US);
+            join_any
+            disable fork;
+            seen_what = $sformatf("search_fail %.2f us after the stop", ($realtime - step_time) / US);
+            expect_true(dut.search_fail && $realtime - step_time <= DEAD_US * US, "no search_fail");
+            read_reg(3'd2, data);
+            expect_true(data[7] && data[2], $sformatf("STATUS %02h at the end", data));
+            expect_true(lock_rises == 1, "lock asserted again");
+            verdict($sformatf("lock pin fell %.1f ns after the stop, %s",
+                              (drop_time - step_time) * 1e-3, seen_what));
+
+        // The divider stops, or q is held low, for 2 us in lock with the
+        // band step on. Lock falls on the phase path, the reference is not
+        // taken as lost, and lock returns in the band.
+        end else if (case_name == "div_stall_2us" || case_name == "q_low_2us") begin
+            expectation = $sformatf({"STATUS 42 (phase) after a 2 us stall, band kept, ",
+                                     "lock back within %.0f us of the stall's end"}, RELOCK_US);
+            start_and_lock(1'b1);
+            held_band = band;
+            @(posedge ref_clk);
+            #(start_ps);
+            step_time = $realtime;
+            if (case_name == "div_stall_2us") div_stop = 1'b1;
+            else force q = 4'b0000;
+
+            // an odd number of reference edges in the hold
+            run_us(2.0);
+            cycles(1);
+            if (case_name == "div_stall_2us") div_stop = 1'b0;
+            else release q;
+            expect_window_kept();
+            read_reg(3'd2, data);
+            expect_true(data == 8'h42, $sformatf("STATUS %02h after the stall", data));
+            write_reg(3'd2, 8'hff);
+            expect_relock(held_band, RELOCK_US);
+            verdict(relock_summary());
+
+        // Upsets with the band step on that relax within the wait after a
+        // band step: the VCO 0.6 % fast for 1 or 3 us (vctrl below the lower
+        // threshold), or a comparator pulse of 60 or 90 ns.
+        end else if (case_name == "upset_low_1us" || case_name == "upset_low_3us"
+                     || case_name == "above_pulse_60" || case_name == "below_pulse_90") begin
+            expectation = $sformatf("lock falls at the threshold (STATUS 12), lock back in the band within %.0f us, no search_fail",
+                                    RELOCK_US);
+            start_and_lock(1'b1);
+            held_band = band;
+            step_time = $realtime;
+            if (case_name.substr(0, 5) == "upset_") begin
+                f_scale = 1.006;
+                run_us(case_name == "upset_low_1us" ? 1.0 : 3.0);
+                f_scale = 1.0;
+            end else begin
+                @(posedge ref_clk);
+                #(0.25 * period * 1e12);
+                if (case_name == "above_pulse_60") begin
+                    force above = 1'b1;
+                    #60000;
+                    release above;
+                end else begin
+                    force below = 1'b1;
+                    #90000;
+                    release below;
+                end
+            end
+            expect_window_kept();
+            read_reg(3'd2, data);
+            expect_true(data == 8'h12, $sformatf("STATUS %02h after the upset", data));
+            write_reg(3'd2, 8'hff);
+            expect_relock(held_band, RELOCK_US);
+            verdict(relock_summary());
+
+        // One extra reference pulse in lock with the band step on
+        end else if (case_name == "extra_edge") begin
+            expectation = $sformatf("reference-lost bit clear, lock in the band within %.0f us", RELOCK_US);
+            start_and_lock(1'b1);
+            held_band = band;
+            step_time = $realtime;
+            @(negedge ref_clk);
+            extra_pulse = 1'b1;
+            cycles(4);
+            read_reg(3'd2, data);
+            expect_true(!data[5], $sformatf("STATUS %02h after the pulse", data));
+            seen_what = $sformatf("STATUS %02h", data);
+            write_reg(3'd2, 8'hff);
+            expect_relock(held_band, RELOCK_US);
+            read_reg(3'd2, data);
+            expect_true(!data[5], $sformatf("STATUS %02h at the end", data));
+            verdict($sformatf("%s after the pulse, %s", seen_what, relock_summary()));
+
+        // Override enable written during the search. It takes effect at
+        // the next start: the search runs on and locks, and a restart then
+        // takes the override band without a search.
+        end else if (case_name == "override_search") begin
+            expectation = "lock after the search with STATUS 01, band 20 without a search after a restart";
+            start();
+            write_reg(3'd1, 8'd20);
+            run_us(3.0);
+            expect_true(dut.searching, "search not running");
+            write_reg(3'd0, 8'h02);
+            wait_lock();
+            expect_true(lock_time >= 0, "no lock after the search");
+            cycles(2 * WINDOW);
+            read_reg(3'd2, data);
+            expect_true(data == 8'h01, $sformatf("STATUS %02h after the search", data));
+            held_band = band;
+            write_reg(3'd0, 8'h03);
+            searching_seen = 0;
+            run_us(12.0);
+            expect_true(band == 20 && searching_seen == 0, $sformatf("band %0d, search ran %0d times", band, searching_seen));
+            verdict($sformatf("lock in band %0d after the search, band %0d after the restart", held_band, band));
+
+        // A reference gap whose last rising edge is edge K after the end of
+        // search window W (K below zero: before it). Window 7 is the
+        // neighbour check, whose end enters the alignment step.
+        end else if (case_name.substr(0, 4) == "gap_w") begin
+            if ($sscanf(case_name, "gap_w%dk%d", gap_window, gap_offset) != 2 || gap_window < 1 || gap_window > 7)
+                $fatal(1, "logic_tb: no window and offset in '%s'", case_name);
+            gap_high = case_name.substr(case_name.len() - 5, case_name.len() - 1) == "_high";
+            if (!$value$plusargs("gap_us=%f", gap_us)) gap_us = GAP_US;
+            expectation = $sformatf({"after a %.1f us gap (held %s), lock in the band within %.0f us of the return, ",
+                                     "reference-lost set if the divider ran through it, search never longer than %0d cycles"},
+                                    gap_us, gap_high ? "high" : "low", RELOCK_US, dut.SEARCH_LIMIT);
+            start();
+            plan_gap(gap_window, gap_offset, gap_us);
+            wait (return_time > 0);
+            clear_watchers();
+            release_time = return_time;
+            wait_lock();
+            run_us(1.0);
+            expect_true(lock_time >= 0, "no lock after the return");
+            expect_true(lock_after_release() <= RELOCK_US, "lock late");
+            expect_true(band == 16 && !dut.search_fail, $sformatf("band %0d, search_fail %0b", band, dut.search_fail));
+            // The watchdog is held with the divider, from the second
+            // alignment edge on. While unlocked it needs four to five q3
+            // cycles without a reference edge, so a gap under 100 ns is
+            // not judged.
+            if (gap_edge - align_edge > 0)
+                expect_true(!dut.ref_lost, "reference lost set with the divider held");
+            else if (gap_us >= 0.1)
+                expect_true(dut.ref_lost, "reference lost not set");
+            expect_true(search_longest <= dut.SEARCH_LIMIT, $sformatf("search held %0d cycles", search_longest));
+            verdict($sformatf("last edge %0d cycles from the alignment entry, lock %.2f us after the return, longest search %0d cycles",
+                              gap_edge - align_edge, lock_after_release(), search_longest));
+
+        // The reference stops for 60 ns every 50 cycles from the start of
+        // the search, so no window can end
+        end else if (case_name == "ref_chatter") begin
+            expectation = $sformatf("search_fail after two retries within %0d cycles, search never longer than %0d cycles",
+                                    CHATTER_CYCLES, dut.SEARCH_LIMIT);
+            start();
+            wait (dut.searching);
+            step_time = $realtime;
+            gap_high  = 1'b0;
+            windows_before = ref_edges;
+            while (!dut.search_fail && ref_edges - windows_before < CHATTER_CYCLES) begin
+                cycles(50);
+                @(negedge ref_clk);
+                gap_ps = 60000.0;
+            end
+            expect_true(dut.search_fail, "no search_fail");
+            expect_true(search_longest <= dut.SEARCH_LIMIT, $sformatf("search held %0d cycles", search_longest));
+            expect_true(lock_rises == 0, "lock asserted");
+            read_reg(3'd2, data);
+            expect_true(data[7] && data[2], $sformatf("STATUS %02h at the end", data));
+            verdict($sformatf("search_fail %0d cycles after the search started, longest search %0d cycles",
+                              ref_edges - windows_before, search_longest));
 
         // The reference stops after lock, low or high. The lock pin must fall
         // within FALL_PERIODS periods of the last reference edge, and vctrl

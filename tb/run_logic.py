@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# run_logic.py      logic bench and reset test of sevtank_ctrl
+# run_logic.py      logic bench, fault bench and scans of sevtank_ctrl
 # ============================================================================
-"""Run from the project root: python3 tb/run_logic.py [--dir DIR]"""
+"""Run from the project root: python3 tb/run_logic.py [--set bench|faults|scans] [--dir DIR]"""
 
 import argparse
 import os
@@ -52,6 +52,17 @@ LOCK_CASES = [
     ("reset_search",  "logic_nominal.txt"),
     ("reset_lock",    "logic_nominal.txt"),
     ("trim_lock",     "logic_nominal.txt"),
+    ("q_high_lock",   "logic_nominal.txt"),
+    ("div_stall_2us", "logic_nominal.txt"),
+    ("q_low_2us",     "logic_nominal.txt"),
+    ("upset_low_1us", "logic_nominal.txt"),
+    ("upset_low_3us", "logic_nominal.txt"),
+    ("above_pulse_60", "logic_nominal.txt"),
+    ("below_pulse_90", "logic_nominal.txt"),
+    ("extra_edge",    "logic_nominal.txt"),
+    *[(f"gap_w7k{offset}", "logic_nominal.txt") for offset in (-1, 0, 1)],
+    ("gap_w7k0_high", "logic_nominal.txt"),
+    ("gap_w3k0",      "logic_nominal.txt"),
 ]
 
 # Run at zero skew only. A near miss slips through every sampled state, and
@@ -71,6 +82,8 @@ OTHER_CASES = [
     ("override_far",  "logic_nominal.txt"),
     ("override_near", "logic_near_miss.txt"),
     ("registers",     "logic_nominal.txt"),
+    ("override_search", "logic_unequal_tt_1.txt"),
+    ("ref_chatter",   "logic_nominal.txt"),
 ]
 
 # Runs known to fail, by case and skew, with the reason. A listed miss is
@@ -89,6 +102,47 @@ LISTED_MISSES = {
 
 # DUT reference against the model's, ps
 SKEWS = (300, 0, -300)
+
+# The fault bench: a short fixed list of runs, each failing by a wrong band,
+# a missing lock or a missing search_fail under one or both of the logic's
+# planted faults (phase_unsigned: edge, unequal and end_low runs;
+# vmon_swapped: unequal, end and step_at_end runs).
+FAULT_RUNS = [
+    ("edge_8_dn",      "logic_edge_8_dn.txt",      0),
+    ("edge_17_up",     "logic_edge_17_up.txt",     0),
+    ("unequal_slow_2", "logic_unequal_slow_2.txt", 300),
+    ("unequal_tt_3",   "logic_unequal_tt_3.txt",   -300),
+    ("end_low",        "logic_end_low.txt",        0),
+    ("end_high",       "logic_end_high.txt",       0),
+    ("step_at_end",    "logic_end_reach_high.txt", 0),
+]
+
+# Scans outside sign-off (make logic-scans): a reference gap whose last
+# edge lies 4 edges before to 4 after the end of the neighbour check,
+# which enters the alignment step, 1 us held low and high and 50 ns held
+# low (just beyond the watchdog's four q3 cycles); a gap at the end of
+# each earlier search window; and the position of an extra reference
+# pulse and of the start of a 2 us hold of q. (scan, case, table, skew,
+# plusargs)
+SCAN_GAP_ALIGN   = range(-4, 5)
+SCAN_GAP_WINDOWS = range(1, 7)
+SCAN_POSITIONS   = range(0, 8)
+
+
+def scan_runs():
+    runs = []
+    for skew in SKEWS:
+        for offset in SCAN_GAP_ALIGN:
+            for held in ("", "_high"):
+                runs.append(("gap_align", f"gap_w7k{offset}{held}", "logic_nominal.txt", skew, ()))
+            runs.append(("gap_align", f"gap_w7k{offset}", "logic_nominal.txt", skew, ("+gap_us=0.05",)))
+        for window in SCAN_GAP_WINDOWS:
+            for offset in (-1, 0, 1):
+                runs.append(("gap_window", f"gap_w{window}k{offset}", "logic_nominal.txt", skew, ()))
+    for position in SCAN_POSITIONS:
+        runs.append(("extra_pulse", "extra_edge", "logic_nominal.txt", 0, (f"+pulse_ps={400 * position}",)))
+        runs.append(("q_hold_start", "q_low_2us", "logic_nominal.txt", 0, (f"+start_ps={1000 * position}",)))
+    return runs
 
 TIME_LIMIT_S = 120
 PARALLEL     = 2
@@ -110,9 +164,9 @@ def compile_bench(top, folder):
     return image
 
 
-def simulate(image, folder, name, arguments):
+def simulate(image, folder, name, arguments, log_name=None):
     """Runs one simulation and returns (output, error or None)."""
-    log = folder / f"{name}.log"
+    log = folder / f"{log_name or name}.log"
     try:
         result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True,
                                 text=True, timeout=TIME_LIMIT_S, cwd=folder)
@@ -168,41 +222,31 @@ def tally(runs, listed=None):
     return lines, failures, misses, broken
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic_bench")))
-    parser.add_argument("--case", action="append", help="run only these cases")
-    args = parser.parse_args()
+def run_jobs(folder, jobs):
+    """Runs (label, image, plusargs, log name) jobs, PARALLEL at a time."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(lambda job: simulate(job[1], folder, job[0], job[2], job[3]), jobs))
 
-    folder = Path(args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            print(f"error: {tool} not found", file=sys.stderr)
-            return 1
 
-    try:
-        logic_image = compile_bench("tb/logic_tb.sv", folder)
-        reset_image = compile_bench("tb/reset_tb.sv", folder)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def case_arguments(name, table, skew, extra=()):
+    return [f"+params={CASES / table}", f"+case={name}", f"+skew_ps={skew}", *extra]
 
+
+def bench(folder, selected):
+    """Logic bench: every case with the reset test; returns the exit status."""
+    logic_image = compile_bench("tb/logic_tb.sv", folder)
+    reset_image = compile_bench("tb/reset_tb.sv", folder)
     runs = [(name, table, skew) for name, table in LOCK_CASES for skew in SKEWS]
     runs += [(name, table, 0) for name, table in OTHER_CASES]
-    runs = [run for run in runs if not args.case or run[0] in args.case]
+    runs = [run for run in runs if not selected or run[0] in selected]
     if not runs:
-        print("error: no case selected", file=sys.stderr)
-        return 1
+        raise BenchError("no case selected")
 
-    # every case and the reset test, two simulations at a time
-    jobs = [(label(name, skew), logic_image, [f"+params={CASES / table}", f"+case={name}", f"+skew_ps={skew}"])
-            for name, table, skew in runs]
-    jobs.append(("reset", reset_image, [f"+params={CASES / 'logic_nominal.txt'}"]))
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        results = list(pool.map(lambda job: simulate(job[1], folder, job[0], job[2]), jobs))
+    jobs = [(label(name, skew), logic_image, case_arguments(name, table, skew), None) for name, table, skew in runs]
+    jobs.append(("reset", reset_image, [f"+params={CASES / 'logic_nominal.txt'}"], None))
+    results = run_jobs(folder, jobs)
 
-    lines, failures, misses, broken = tally([(name, output, error) for (name, _, _), (output, error)
+    lines, failures, misses, broken = tally([(job[0], output, error) for job, (output, error)
                                              in zip(jobs[:-1], results[:-1])])
     for line in lines:
         print(line)
@@ -219,6 +263,75 @@ def main():
     for problem in broken:
         print(f"error: {problem}", file=sys.stderr)
     return 1 if broken else 0
+
+
+def faults(folder):
+    """Fault bench: the short list, no listed misses; returns the exit status."""
+    image = compile_bench("tb/logic_tb.sv", folder)
+    jobs = [(label(name, skew), image, case_arguments(name, table, skew), None) for name, table, skew in FAULT_RUNS]
+    results = run_jobs(folder, jobs)
+    lines, failures, _, broken = tally([(job[0], output, error) for job, (output, error) in zip(jobs, results)], {})
+    for line in lines:
+        print(line)
+    print(f"failures = {failures}")
+    for problem in broken:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+def scans(folder):
+    """Dense scans into folder/table.txt; returns the exit status."""
+    image = compile_bench("tb/logic_tb.sv", folder)
+    runs = scan_runs()
+    jobs = [(label(name, skew), image, case_arguments(name, table, skew, extra),
+             f"{scan}_{label(name, skew)}{'_' + extra[0].split('=')[1] if extra else ''}")
+            for scan, name, table, skew, extra in runs]
+    results = run_jobs(folder, jobs)
+
+    rows, failures, broken = [], 0, []
+    for (scan, name, _, skew, extra), job, (output, error) in zip(runs, jobs, results):
+        line = case_verdict(job[0], output)
+        if error or line is None:
+            broken.append(error or f"{job[0]}: no verdict printed")
+            verdict, detail = "FAIL", "did not run to a verdict"
+        else:
+            verdict = "FAIL" if " FAIL " in line else "PASS"
+            detail = line.split(verdict, 1)[1].strip()
+            detail = detail.split(": ", 1)[1] if verdict == "PASS" and ": " in detail else detail
+        failures += verdict == "FAIL"
+        rows.append(f"{scan:<13} {name:<15} {skew:>5} {(extra[0] if extra else '-'):<16} {verdict:<5} {detail}")
+    header = f"{'scan':<13} {'case':<15} {'skew':>5} {'position':<16} {'':<5} outcome"
+    text = "# Generated by tb/run_logic.py --set scans\n" + "\n".join([header] + rows) + "\n"
+    text += f"runs = {len(rows)}\nfailures = {failures}\n"
+    (folder / "table.txt").write_text(text)
+    print(text, end="")
+    for problem in broken:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--set", choices=("bench", "faults", "scans"), default="bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic_bench")))
+    parser.add_argument("--case", action="append", help="run only these cases of the bench")
+    args = parser.parse_args()
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"error: {tool} not found", file=sys.stderr)
+            return 1
+    try:
+        if args.set == "faults":
+            return faults(folder)
+        if args.set == "scans":
+            return scans(folder)
+        return bench(folder, args.case)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
