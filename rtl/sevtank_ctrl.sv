@@ -61,9 +61,9 @@ module sevtank_ctrl (
     // frequency, and the first q3 cycle without a reference edge counts.
     localparam int WATCHDOG_CYCLES  = 4;
 
-    // Reference cycles without a q3 toggle seen before the divider counts
-    // as stalled. A running q3 toggles every one or two cycles, and its
-    // first toggle after the release is seen within five. A stall in lock
+    // Reference cycles without a q3 rise seen before the divider counts as
+    // stalled. A running q3 rises in nearly every reference cycle, and its
+    // first rise after the release is seen within five. A stall in lock
     // is then seen some 90 ns after the last q3 rise, before vctrl, which
     // reaches a rail within a few nanoseconds, has crossed a threshold
     // through the monitor's lag.

@@ -209,6 +209,36 @@ def test_listed_misses_name_runs_of_the_bench():
     assert set(runner.LISTED_MISSES) <= labels
 
 
+def test_fault_runs_are_runs_of_the_bench():
+    runner = load_runner()
+    cases = dict(runner.LOCK_CASES) | dict(runner.OTHER_CASES)
+    assert len(runner.FAULT_RUNS) == len({(name, skew) for name, _, skew in runner.FAULT_RUNS})
+    for name, table, skew in runner.FAULT_RUNS:
+        assert cases[name] == table, name
+        assert skew in runner.SKEWS, name
+
+
+def test_fault_bench_counts_listed_names_as_failures():
+    runner = load_runner()
+    runs = [("end_low+0", "case end_low+0  FAIL  band 27\n", None),
+            ("end_high+0", "case end_high+0  PASS  band 31\n", None)]
+    _, failures, misses, broken = runner.tally(runs, {})
+    assert (failures, misses, broken) == (1, 0, [])
+
+
+def test_scans_cover_the_alignment_entry_and_every_window():
+    runner = load_runner()
+    runs = runner.scan_runs()
+    gaps = {(name, skew) for scan, name, _, skew, _ in runs if scan.startswith("gap")}
+    for skew in runner.SKEWS:
+        for offset in range(-4, 5):
+            assert (f"gap_w7k{offset}", skew) in gaps and (f"gap_w7k{offset}_high", skew) in gaps
+        for window in range(1, 7):
+            assert (f"gap_w{window}k0", skew) in gaps
+    keys = [(scan, name, skew, extra) for scan, name, _, skew, extra in runs]
+    assert len(keys) == len(set(keys))
+
+
 def test_case_tables_match_generator():
     spec = importlib.util.spec_from_file_location("logic_cases", CASES / "logic_cases.py")
     cases = importlib.util.module_from_spec(spec)
