@@ -376,7 +376,6 @@ module logic_tb;
     real relock_at;
 
     task automatic expect_relock(input int held, input real limit_us);
-        band_steps = 0;
         fork
             wait (lock && band == held);
             run_us(limit_us);
@@ -391,7 +390,7 @@ module logic_tb;
     endtask
 
     function automatic string relock_summary();
-        return $sformatf("lock back %.2f us after the upset began, band %0d, %0d band steps on the way",
+        return $sformatf("lock back %.2f us after the upset began, band %0d, %0d band steps",
                          relock_at > 0 ? (last_rise - step_time) / US : -1.0, band, band_steps);
     endfunction
 
@@ -570,7 +569,8 @@ module logic_tb;
             held_band = band;
             @(posedge ref_clk);
             #(start_ps);
-            step_time = $realtime;
+            step_time  = $realtime;
+            band_steps = 0;
             if (case_name == "div_stall_2us") div_stop = 1'b1;
             else force q = 4'b0000;
 
@@ -594,8 +594,9 @@ module logic_tb;
             expectation = $sformatf("lock falls at the threshold (STATUS 12), lock back in the band within %.0f us, no search_fail",
                                     RELOCK_US);
             start_and_lock(1'b1);
-            held_band = band;
-            step_time = $realtime;
+            held_band  = band;
+            step_time  = $realtime;
+            band_steps = 0;
             if (case_name.substr(0, 5) == "upset_") begin
                 f_scale = 1.006;
                 run_us(case_name == "upset_low_1us" ? 1.0 : 3.0);
@@ -624,8 +625,9 @@ module logic_tb;
         end else if (case_name == "extra_edge") begin
             expectation = $sformatf("reference-lost bit clear, lock in the band within %.0f us", RELOCK_US);
             start_and_lock(1'b1);
-            held_band = band;
-            step_time = $realtime;
+            held_band  = band;
+            step_time  = $realtime;
+            band_steps = 0;
             @(negedge ref_clk);
             extra_pulse = 1'b1;
             cycles(4);
