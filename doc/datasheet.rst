@@ -993,7 +993,9 @@ frequency error. The window monitor's outputs ``above`` and ``below`` settle
 after the falling reference edge and are taken through two-stage
 synchronisers as well. Each comparator state counts only once it has held
 for consecutive reference samples: four beyond a threshold clear lock,
-eight beyond a threshold step the band, and eight inside allow lock.
+eight beyond a threshold step the band, and eight inside allow lock. A
+count of reference cycles without a q3 rise, restarted while the divider is
+held, marks the divider as stalled at eight.
 
 6.1 Start-up sequence
 ---------------------
@@ -1004,7 +1006,8 @@ The steps after reset release are given in the following table.
 Step                         Cycles    Outputs and action
 ============================ ========= =======================================
 Bias and preset              64        bias_en, preset, div_rst, band 16
-VCO amplitude                32        vco_en added
+VCO amplitude                32        vco_en added; the override enable is
+                                       taken here
 Band search, 5 bits          5 x 72    divider freed; 8 cycles of settling,
                                        then a 64-cycle sum for each bit,
                                        most significant first
@@ -1031,9 +1034,9 @@ the chosen band and its neighbour and the confirmation correct. A scan of
 4.0 GHz over 241 positions from code 0.5 to 30.5 at two start phases ended
 at the nearest band every time. search_fail is raised when the divider
 stops during the search, when the kept band's error exceeds 0.6 of the step
-measured between the two checked bands inside the bank, and by the
-confirmation. With search_fail the loop is not released, or is returned to
-the preset voltage.
+measured between the two checked bands inside the bank, by the
+confirmation, and after the last retry. With search_fail the loop is not
+released, or is returned to the preset voltage.
 
 The error at the preset voltage alone cannot tell whether a band reaches
 4.0 GHz inside the window, because a band's tuning curve need not reach
@@ -1051,7 +1054,36 @@ cycles (3.39 us), covers the slowest settling after a step taken with vctrl
 at a rail, 3.19 us. A step clears the lock detector's window history. The
 confirmation runs after the first release, again after the reference
 returns from a loss, and, with CTRL[4] set, after lock falls at a
-threshold.
+threshold. When it starts from a band that held lock, that band is the way
+back: the first step back to it is not counted as a reversal, so an upset
+that has passed by the end of the step's wait returns the loop to its band.
+
+Every step has a way out within a stated number of reference cycles,
+whatever the reference and the divider do. They are given in the following
+table.
+
+============================ ==================================================
+Step                         Way out
+============================ ==================================================
+Bias and preset, amplitude,  fixed length (64, 32 and 8 cycles)
+alignment
+Search and checks            A measuring window starts again after a
+                             reference loss. The search, from the divider's
+                             release to the loop's, is retried from the preset
+                             when it has not ended after 2,048 cycles (16.4 us).
+Run                          The sequence is retried from the preset after
+                             eight lock windows (512 cycles) without a q3 rise.
+Retries                      Two. The third attempt that does not end raises
+                             search_fail, and lock clears the count.
+search_fail                  Held until a restart (CTRL[0]) or reset.
+============================ ==================================================
+
+From reset release the loop is thus released, or search_fail raised, within
+3 x (96 + 2,048) = 6,432 reference cycles (51.5 us) of running reference.
+The run step is left only by these retries, since lock is its purpose: a
+band that the loop cannot hold ends in search_fail through the confirmation,
+and with the override or with CTRL[4] clear the loop stays unlocked with the
+reason in STATUS.
 
 6.2 Lock detector
 -----------------
@@ -1059,8 +1091,8 @@ threshold.
 The window monitor's thresholds are the lock window. Lock rises only when
 every condition below holds on one reference edge:
 
-* the settling wait after release, after the last band step or after the
-  reference's return has passed,
+* the settling wait after release, after the last band step, after the
+  reference's return or after a divider stall has passed,
 * vctrl has been inside the thresholds (neither ``above`` nor ``below``)
   for eight reference samples,
 * the sampled phase is within one eighth of the aligned state (q = 0111 or
@@ -1069,32 +1101,37 @@ every condition below holds on one reference edge:
   64-cycle windows.
 
 Once set, lock is cleared for one of three reasons, each with its sticky
-bit in STATUS besides lock lost (bit 1):
+bit in STATUS besides lock lost (bit 1). When two meet, the reference comes
+first, then the phase, then the window:
 
 * the window (bit 4): a comparator has held a decision beyond its threshold
   for four samples, 52 ns after that decision in the logic bench;
 * the reference (bit 5): the watchdog of section 6.3;
-* the phase (bit 6): the phase conditions fail, or 64 reference cycles pass
-  without a q3 toggle (a stopped divider).
+* the phase (bit 6): the phase conditions fail, or the divider stalls. A
+  stopped divider or q held at 1111 clears lock 88 to 96 ns after the stop
+  (logic bench), before vctrl, which reaches a rail within nanoseconds, has
+  crossed a threshold through the monitor's lag.
 
-A band is never stepped with lock held. After lock falls at a threshold,
-the band is kept while CTRL[4] is clear and lock returns once vctrl is back
-inside; with CTRL[4] set the confirmation of section 6.1 runs again from
-the band in use, and lock returns after its wait. The thresholds are taps
-of a ladder from vdd and stay inside 0.35 to 0.80 V at every supply with
-three sigma of offset, so lock never stays high with vctrl outside the
-window for longer than the monitor's lag and a few samples: in the logic
-bench the longest such time is 13 ns, in the reference gaps before the lock
-pin falls. The same taps leave a guard band inside the window where
-lock falls although the loop is locked: above 0.738 V or below 0.396 V at
-1.2 V with the nominal taps (0.701 and 0.376 V at 1.14 V, 0.775 and 0.416 V
-at 1.26 V). With the band kept after a move to the other temperature
-extreme, vctrl lies 0.418 to 0.666 V (``vco`` bench, drift runs of the
-sign-off run of commit 9597ebb, schematic with the extracted bank), inside
-the thresholds at tt and slow; at fast it reaches 0.427 V, 7 mV above the
-lower threshold at 1.26 V (0.420 V, ``vmon`` bench at fast) and less than
-three sigma of its offset (19 mV), so on such a die lock falls after
-warming, and with CTRL[4] set the band steps once.
+A band is never stepped with lock held, nor on a stalled divider, because a
+stall starts the 424-cycle wait again. After lock falls at a threshold, the
+band is kept while CTRL[4] is clear and lock returns once vctrl is back
+inside; with CTRL[4] set the confirmation of section 6.1 runs again from the
+band in use after the 200-cycle wait, so an upset that passes within 1.6 us
+steps nothing, and lock returns after the confirmation's wait. The
+thresholds are taps of a ladder from vdd and stay inside 0.35 to 0.80 V at
+every supply with three sigma of offset, so lock never stays high with
+vctrl outside the window for longer than the monitor's lag and a few
+samples: in the logic bench the longest such time is 13 ns, in the
+reference gaps before the lock pin falls. The same taps leave a guard band
+inside the window where lock falls although the loop is locked: above
+0.738 V or below 0.396 V at 1.2 V with the nominal taps (0.701 and 0.376 V
+at 1.14 V, 0.775 and 0.416 V at 1.26 V). With the band kept after a move to
+the other temperature extreme, vctrl lies 0.418 to 0.666 V (``vco`` bench,
+drift runs of the sign-off run of commit 9597ebb, schematic with the
+extracted bank), inside the thresholds at tt and slow; at fast it reaches
+0.427 V, 7 mV above the lower threshold at 1.26 V (0.420 V, ``vmon`` bench
+at fast) and less than three sigma of its offset (19 mV), so on such a die
+lock falls after warming, and with CTRL[4] set the band steps once.
 
 The slowest slip that is still reported as lock is 977 ppm (2 eighths in
 256 cycles) on and off, and every slip under 488 ppm is reported as lock
@@ -1106,48 +1143,61 @@ four windows.
 ----------------------
 
 The lock pin is the registered lock gated by the watchdog's flag, so it
-falls without a reference edge. A flip-flop toggled by the reference is
+falls without a reference edge. A two-bit Gray count of reference edges is
 sampled on the falling edge of q3, half a cycle away from the reference edge
-in lock, through a two-stage synchroniser in the q3 domain. While the
-registered lock, taken into the q3 domain through two stages, is set, the
-first falling q3 edge that finds no new toggle raises a timeout; while
-unlocked, when q3 may run up to 10 % faster than the reference, four q3
-cycles without a toggle do. The timeout sets the flag asynchronously and
+in lock, through a two-stage synchroniser in the q3 domain. An extra
+reference edge changes the count as well, so it is not taken for a missing
+one. While the registered lock, taken into the q3 domain through two stages,
+is set, the first falling q3 edge that finds no change raises a timeout;
+while unlocked, when q3 may run up to 10 % faster than the reference, four
+q3 cycles without a change do. The timeout sets the flag asynchronously and
 clears the lock pin 24.1 to 24.4 ns after the last reference edge when the
 reference stops low and 28.1 to 28.4 ns when it stops high (logic bench),
-within four reference periods (32 ns); before, four q3 cycles were needed
-in lock as well and the pin fell 56 ns after the last edge. The flag is
-released on the reference only after the timeout has been seen low through
-two stages, so its release never meets a changing input. When the reference
-returns, the registered lock is cleared, the sticky reference-lost bit
-(STATUS[5]) is set, the confirmation is armed again and the 424-cycle wait
-starts, so lock returns only after a new qualification: 3.46 us after a
-return at the same frequency, and 10.15 to 10.36 us after a return 1 % off,
-two bands away (logic bench). A stopped divider is covered by the lock
-detector, because q3 then clocks nothing.
+within four reference periods (32 ns). The flag is released on the
+reference only after the timeout has been seen low through two stages, so
+its release never meets a changing input. When the reference returns, the
+registered lock is cleared, the sticky reference-lost bit (STATUS[5]) is
+set, the confirmation is armed again and the 424-cycle wait starts, so lock
+returns only after a new qualification: 3.46 us after a return at the same
+frequency, and 10.15 to 10.36 us after a return 1 % off, two bands away
+(logic bench).
+
+The watchdog is held clear while the divider is held (div_rst) or stalled,
+because it then has no clock and its samples go stale. The clear is a
+register in the reference domain, so it acts while the reference runs even
+with q3 frozen, and it is released through two q3 stages, after which three
+samples are taken before one is judged. A gap while the divider is held
+(bias and preset wait, amplitude wait, alignment from its second edge,
+search_fail) is therefore not reported, and needs no reaction because
+vctrl is held at the preset voltage then. While unlocked a gap shorter
+than four to five q3 cycles (about 40 ns) is not reported either.
 
 6.4 Register map
 ----------------
 
 The register map is given in the following table. Read data is registered one
 cycle after the address. Writes are taken from the third reference edge after
-rst_n rises. A band override is read at the start of the search, so a change
-takes effect at the next restart. With the override there is no
-confirmation step, and lock still requires vctrl inside the thresholds.
+rst_n rises. The band override and its enable are taken at the end of the
+amplitude wait, so a change takes effect at the next start (reset release,
+restart or retry), and the enable reads back as written before then. With
+the override there is no confirmation step, and lock still requires vctrl
+inside the thresholds.
 
 ======= ========== ================================================ ======== =====
 Address Name       Bits                                             Access   Reset
 ======= ========== ================================================ ======== =====
 0       CTRL       0 restart (self-clearing), 1 band override       RW       0
-                   enable, 3:2 pump trim (00 nominal), 4 band
-                   confirmed again after lock falls at a
-                   threshold
+                   enable (taken at the next start), 3:2 pump trim
+                   (00 nominal), 4 band confirmed again after lock
+                   falls at a threshold
 1       BAND_OVR   4:0 band used when override is enabled           RW       16
 2       STATUS     0 lock, 1 lock lost (sticky, write 1 to clear),  R, W1C   0
                    2 search_fail, 3 searching, 4 lock lost at a
                    threshold (sticky, W1C), 5 reference lost
-                   (sticky, W1C), 6 lock lost by the phase
-                   conditions or a stopped divider (sticky, W1C)
+                   while the divider ran (sticky, W1C), 6 lock
+                   lost by the phase conditions or a stalled
+                   divider (sticky, W1C), 7 sequence retried
+                   (sticky, W1C)
 3       BAND       4:0 band in use                                  R        16
 4       FREQ_ERR   last measured sum, signed eighths, saturated     R        0
 ======= ========== ================================================ ======== =====
@@ -1156,15 +1206,18 @@ Address Name       Bits                                             Access   Res
 ---------------
 
 The ``logic`` bench closes the control logic around the real-number model in
-Icarus. The cases that end in lock run three times, with the logic's
-reference 300 ps behind the model's, aligned with it and 300 ps ahead, so
-that the sampled Johnson state falls on either side of q3's rise. The near
-misses run aligned only, because their phase slips through every sampled
-state, and so do the reference drift without the band step, the supply
-ramp, the step asked at band 31 and the step landing beyond, which end
-without lock. Each case prints what it expects and what it saw. The classes of case are given in the
+Icarus. The cases whose outcome depends on lock qualification run three
+times, with the logic's reference 300 ps behind the model's, aligned with it
+and 300 ps ahead, so that the sampled Johnson state falls on either side of
+q3's rise. The near misses run aligned only, because their phase slips
+through every sampled state, and so do the reference drift without the band
+step, the supply ramp, the step asked at band 31, the step landing beyond,
+the override written during the search and the chattering reference, which
+end without lock or whose lock does not hinge on the sampled state. Each case
+prints what it expects and what it saw. The classes of case are given in the
 following table, with the lock time from reset release. The figures of
-sections 6.1 to 6.5 are from the logic bench of the sign-off run of commit
+sections 6.1 to 6.5 are from the logic bench on commit eef1aa9, whose
+lock times of the earlier cases are those of the sign-off run of commit
 9597ebb (section 12).
 
 ========================== ===================================== ==============
@@ -1191,11 +1244,36 @@ at both ends               (100 and 50 us)
 Reference stopped low for  lock pin low within 4 periods of the  back 3.46
 0.1 and 20 us, high for    last edge, reference-lost set, lock   after the
 2 us                       back after a new qualification        return
+Reference stopped for 1 us lock in band 16 within 15 us of the   back 2.10 to
+with its last edge 1       return, reference-lost set when the   7.55 after the
+before, at or after the    divider ran through the gap, search   return
+end of the neighbour check never longer than 2,048 cycles
+(held low and high), or at
+the end of bit 2
+Reference stopped for      search_fail after two retries,        none
+60 ns every 50 cycles from search never longer than 2,048        (search_fail
+the search on              cycles                                after 6,352
+                                                                 cycles)
 Reference back 1 % fast or lock in a band that holds it, or      10.15 and
 slow after 2 us            search_fail, within 23 us             10.36 after
                                                                  the return
-Divider stopped in lock    lock cleared within two windows,      cleared after
-                           lock lost and phase bits set          0.23
+Divider stopped or q held  lock pin low within 16 periods,       pin low after
+at 1111 in lock, step on   STATUS 42, band kept, retried, then   88 to 96 ns,
+                           search_fail within 10 us              search_fail
+                                                                 after 5.46 to
+                                                                 5.98 us
+Divider stopped or q held  STATUS 42, band kept, lock back in    back 5.43
+at 0000 for 2 us in lock,  the band within 15 us                 after the
+step on                                                          stall began
+VCO 0.6 % fast for 1 or    lock falls at the threshold           back 2.07 (no
+3 us, 60 ns on ``above``,  (STATUS 12), lock back in band 16,    step) and 8.75
+90 ns on ``below``, in     no search_fail                        (3 us: 17 and
+lock, step on                                                    back)
+One extra reference pulse  reference-lost bit clear, lock back   back 2.06
+in lock, step on           in the band
+Override enable written    lock after the search (STATUS 01),    12.96
+during the search          override band after a restart
+                           without a search
 Slow drift past a          lock falls within 8 periods of the    falls 52 ns
 threshold, band step off   decision, window bit set; step off:   after the
 and on                     band kept, lock back when the drift   decision
@@ -1219,14 +1297,40 @@ out of reach
 
 In the supply ramp the monitor's taps follow the supply in the model, and
 the oscillator is pushed with it by an assumed 5 % per volt, a test figure
-chosen to carry vctrl beyond the window, not a measured one. Two runs fail
-and stay in the bench as listed misses, counted apart from the failures and
-carried in the pending list: least_overlap_gap, where with the least overlap
-at 1.14 V band 18 holds 4.0 GHz at 0.710 V, above the upper threshold, and
-band 17 below the lower one, so search_fail is raised though both hold it
-inside 0.35 to 0.80 V (failure note 99); and end_reach_low at +300 ps,
-where the settling after release leaves the upper comparator high inside
-its hysteresis at the bank's end (failure note 100).
+chosen to carry vctrl beyond the window, not a measured one. In the step
+landing beyond, band 17 lands below the lower threshold, the way back to
+band 18 is taken and search_fail is raised there, as band 18 is still above
+the upper one. A gap that ends on the last two edges of a measuring window
+is seen only after that window has ended, so its sum is off by at most one
+sample's four eighths, which the checks and the confirmation correct. Two
+runs fail and stay in the bench as listed misses, counted apart from the
+failures and carried in the pending list: least_overlap_gap, where with
+the least overlap at 1.14 V band 18 holds 4.0 GHz at 0.710 V, above the
+upper threshold, and band 17 below the lower one, so search_fail is raised
+though both hold it inside 0.35 to 0.80 V (failure note 99); and
+end_reach_low at +300 ps, where the settling after release leaves the upper
+comparator high inside its hysteresis at the bank's end (failure note 100).
+
+The two planted faults of the logic are aimed at the ``logic_faults``
+bench, seven fixed runs of the cases above, and its row logic_faults
+(failures at most 0): edge_8_dn and edge_17_up aligned, unequal_slow_2 at
++300 ps, unequal_tt_3 at -300 ps, end_low, end_high and step_at_end
+aligned. On commit eef1aa9 with the phase difference taken as unsigned
+five runs fail (both edge runs, both unequal runs and end_low, each ending
+in band 27 or 28), and with the monitor's outputs swapped
+five fail (both unequal runs, end_low, end_high and step_at_end, which
+step away from 4.0 GHz or never raise search_fail).
+
+The scans of ``make logic-scans`` run outside sign-off, and their table is
+kept beside this datasheet. The reference gap's last edge is put 4 edges
+before to 4 after the end of the neighbour check, whose end enters the
+alignment step (1 us held low, 1 us held high and 50 ns held low), and 1
+edge before, at and 1 after the end of each of the six earlier search
+windows, at the three skews; an extra reference pulse is put at eight
+positions in the low half period, and a 2 us hold of q at 0000 is started
+at eight points of one cycle. On commit eef1aa9 all 151 runs pass: every
+gap locks in band 16, 2.08 to 8.70 us after the return, with the longest
+search 896 cycles, or up to 1,165 where a window starts again.
 
 6.6 Routed logic
 ----------------
@@ -1254,37 +1358,42 @@ Inputs                          driven by sg13g2_buf_2
 =============================== ==============================================
 
 The flow's own synthesis, which maps for the reference period, gives
-2,291 cells and 30,951 um2, where ``make synth-logic``, mapped without a
-clock target, gives 1,523 cells and 22,833 um2. The clock tree keeps
-clusters of 8 sinks at most, the fanout limit of the library, and takes 70
-buffers and inverters. Timing repair adds 384 buffers (the final report's
-cell types): 37 on the ports, 168 while the cells are placed, 17 for hold,
-which is repaired to 50 ps beyond zero with the derate and uncertainty, 40
-after global routing, and the rest in the placement's own repair. The
-routed figures are given in the following table (``make flow`` on the logic
-of this section, eight cores; the ``flow`` bench of the sign-off run of
-commit 9597ebb read the same).
+2,540 cells and 34,560 um2, where ``make synth-logic``, mapped without a
+clock target, gives 1,700 cells and 26,001 um2. The clock tree keeps
+clusters of 8 sinks at most, the fanout limit of the library, and takes 60
+clock buffers and 37 dummy loads. Timing repair adds 38 buffers on the
+ports, 199 for fanout while the cells are placed, 2 for setup after the
+clock tree, 19 for hold, which is repaired to 50 ps beyond zero with the
+derate and uncertainty, and 51 for setup after global routing. The routed
+figures are given in the following table (``python3 flow/run.py`` on commit
+30c7a3d, two cores, 346 s of wall time).
 
 =============================== ==============================================
 Figure                          Value
 =============================== ==============================================
-Setup slack, worse corner       0.66 ns (slow), q_sync[0] to step[1]
-Hold slack, worse corner        0.06 ns (fast), freq_err[7] to reg_rdata[7]
+Setup slack, worse corner       0.70 ns (slow), q_sync[0] to step[1]
+Hold slack, worse corner        0.05 ns (fast), ref_gray[1] to ref_gray[0]
 Routing violations              0
-Cells, fill left out            2,438
-Cell area                       33,902 um2, 44 % of the core
-Block outline                   313.2 by 313.2 um (98,082 um2), power ring
+Cells, fill left out            2,630
+Cell area                       37,511 um2, 44 % of the core
+Block outline                   329.0 by 329.0 um (108,208 um2), power ring
                                 included
 =============================== ==============================================
 
-Before the thresholds became the lock window the routed logic read 0.26
-and 0.05 ns, 2,499 cells, 32,383 um2 and a block of 94,544 um2 (commit
-9fa314e).
+Before the watchdog, the stall count and the retries of sections 6.1 to
+6.3 the routed logic read 0.66 and 0.06 ns, 2,438 cells, 33,902 um2 and a
+block of 98,082 um2 (commit 9597ebb), and before the thresholds became the
+lock window 0.26 and 0.05 ns, 2,499 cells, 32,383 um2 and a block of
+94,544 um2 (commit 9fa314e).
 
 The flow writes the q3 tree's buffer nets with escaped names that its own
 parasitics reader does not match (warning STA-1650), so the final timing
-leaves out the wire parasitics of those nets. Every q3 path keeps over 6 ns
-of setup slack, and the worst hold path is in the reference domain. The flow's LVS step is left out because it fails as installed.
+leaves out the wire parasitics of those nets. Every q3 path keeps over
+5.6 ns of setup slack, and the worst hold path is in the reference domain.
+The watchdog's clear is released through two q3 stages, and its removal
+and recovery against q3 are not timed, because the two clocks are
+asynchronous groups. The flow's LVS step is left out because it fails as
+installed.
 
 7. Real-number model
 ====================
