@@ -90,7 +90,7 @@ def vco_bench(folder, vdd):
 
 
 def blocks_bench(folder, vdd):
-    mid, reaching = vcoruns.blocks_vco(folder, vdd)
+    mid, reaching, ends = vcoruns.blocks_vco(folder, vdd)
     code = vcoruns.chosen_band(reaching)
     vstart = reaching[code]["vctrl"]
     report("band", code)
@@ -125,7 +125,7 @@ def blocks_bench(folder, vdd):
 
     blockruns.spur(folder, vstart, skew, [entry["kvco"] for entry in reaching.values()])
     values.update(monitor_values(blockruns.monitor(folder)))
-    lock_times(folder, values, mid, reaching, vdd, vcoruns.window_ends(folder, sorted(reaching)))
+    lock_times(folder, values, mid, reaching, vdd, ends)
 
 
 def lock_times(folder, values, mid, reaching, vdd, ends):

@@ -160,16 +160,18 @@ def prime(folder, code, vctrl, temp=None):
     return sweep(folder, vctrl, code, 1, temp, kind="prime", lead=PRIME_LEAD, capture=True).snapshot
 
 
-def primed_runs(folder, voltages, first, count, temp=None, kind="fine", timing="short"):
+def primed_runs(folder, voltages, first, count, temp=None, kind="fine", timing="short", spans=None):
     """Sweeps of the same codes at each voltage, in order, all from the settled start of one priming run.
 
     The priming run holds the middle code at the middle voltage. It is not
     read as a point, because its reading still carries 0.1 to 0.4 MHz of the
-    creep, which bent the local Kvco by 4 % when it was.
+    creep, which bent the local Kvco by 4 % when it was. spans gives some
+    voltages a wider (first, count) of their own.
     """
     snapshot = prime(folder, first + count // 2, voltages[len(voltages) // 2], temp)
-    return benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, temp, kind, timing, SETTLED_LEAD, snapshot)
-                                   for vctrl in voltages])
+    spans = spans or {}
+    return benchrun.side_by_side(*[(sweep, folder, vctrl, *spans.get(vctrl, (first, count)), temp, kind, timing,
+                                    SETTLED_LEAD, snapshot) for vctrl in voltages])
 
 
 def _column(folder, vctrl):
@@ -210,18 +212,36 @@ def fine_voltages(vdd):
     return [0.0] + [float(v) for v in np.round(np.arange(WINDOW[0], WINDOW[2] + 1e-9, FINE_STEP), 3)] + [vdd]
 
 
-def fine_curves(folder, codes, vdd, ripple, rails=True):
-    """f(vctrl) of the given codes at close spacing, with both rails unless left out, one run a voltage, two at a time."""
+def end_span(codes, reach=2):
+    """(first, count) of the codes within reach of the given ones, inside the bank."""
+    first = max(min(codes) - reach, 0)
+    return first, min(max(codes) + reach, 31) - first + 1
+
+
+def fine_curves(folder, codes, vdd, ripple, rails=True, ends=None):
+    """f(vctrl) of the given codes at close spacing, with both rails unless left out, one run a voltage, two at a time.
+
+    Given a dict as ends, the runs at the window's ends sweep the codes
+    within two of the given ones as well, and ends takes each code's
+    frequency there ({vctrl: {code: Hz}}) for the model's band table. The
+    model's loop is released only into a band next to 4.0 GHz, and a
+    confirmation step moves it one further, so the other codes keep the
+    preset column's scale.
+    """
     first, count = min(codes), max(codes) - min(codes) + 1
     curves = {code: [] for code in codes}
     voltages = fine_voltages(vdd)
     if not rails:
         voltages = voltages[1:-1]
-    runs = primed_runs(folder, voltages, first, count)
-    for run in runs:
+    spans = {} if ends is None else {vctrl: end_span(codes) for vctrl in (WINDOW[0], WINDOW[2])}
+    runs = primed_runs(folder, voltages, first, count, spans=spans)
+    for vctrl, run in zip(voltages, runs):
         ripple.append(run.ripple_pp)
+        start = spans.get(vctrl, (first, count))[0]
         for code in codes:
-            curves[code].append((run.vctrl[code - first], run.frequencies[code - first]))
+            curves[code].append((run.vctrl[code - start], run.frequencies[code - start]))
+        if vctrl in spans:
+            ends[vctrl] = dict(zip(range(start, start + len(run.frequencies)), run.frequencies))
     return curves
 
 
@@ -377,12 +397,8 @@ def vco_bench(folder, vdd):
     return bands, code
 
 
-def blocks_vco(folder, vdd, rails=True):
-    """Band table at the preset voltage and close-spaced curves of the bands near 4.0 GHz.
-
-    Without the rails the curves hold the control window alone, which is
-    all that Kvco and vctrl at 4.0 GHz are read from.
-    """
+def blocks_vco(folder, vdd):
+    """Band table at the preset voltage, close-spaced curves of the bands near 4.0 GHz, and the codes near them at the window's ends."""
     ripple = []
     preset = round(PRESET * vdd, 3)
     run = sweep(folder, preset, kind="preset")
@@ -393,25 +409,12 @@ def blocks_vco(folder, vdd, rails=True):
     codes = near_codes(mid)
     if not codes:
         raise measure.MeasureError("no band lies near 4.0 GHz at the preset voltage")
-    curves = fine_curves(folder, codes, vdd, ripple, rails)
+    ends = {}
+    curves = fine_curves(folder, codes, vdd, ripple, ends=ends)
     reaching = tuning_figures(curves)
     report("ripple_pp_mv", max(ripple) * 1e3)
     save_bands(folder, [dict(f_preset=f) for f in mid], curves)
-    return mid, reaching
-
-
-def window_ends(folder, codes, reach=2):
-    """The codes within reach of the given ones at both ends of the control window, for the model's band table.
-
-    The model's loop is released only into a band next to 4.0 GHz, and a
-    confirmation step moves it one further, so the other codes keep the
-    preset column's scale.
-    """
-    first = max(min(codes) - reach, 0)
-    count = min(max(codes) + reach, 31) - first + 1
-    runs = benchrun.side_by_side(*[(sweep, folder, vctrl, first, count, None, "ends") for vctrl in (WINDOW[0], WINDOW[2])])
-    return {vctrl: dict(zip(range(first, first + count), run.frequencies))
-            for vctrl, run in zip((WINDOW[0], WINDOW[2]), runs)}
+    return mid, reaching, ends
 
 
 def searched_band(mid):

@@ -176,37 +176,46 @@ def test_primed_runs_start_every_voltage_from_one_priming_run(monkeypatch, tmp_p
 
 
 def fake_end_sweeps(monkeypatch, calls):
-    def fake_sweep(folder, vctrl, first, count, temp=None, kind="sweep", *rest):
-        calls.append((vctrl, first, count, kind))
+    def fake_sweep(folder, vctrl, first, count, temp=None, kind="sweep", timing="short", lead=0.0, start=None,
+                   capture=False):
+        calls.append((vctrl, first, count, capture))
         return vcoruns.Sweep([4.0e9 + vctrl * 1e9 - code * 2e7 for code in range(first, first + count)],
-                             [vctrl] * count, 1e-3, 0.8, None)
+                             [vctrl] * count, 1e-3, 0.8, {"tank": 0.6} if capture else None)
     monkeypatch.setattr(vcoruns, "sweep", fake_sweep)
 
 
-def test_window_ends_keep_each_voltage_and_code(monkeypatch, tmp_path):
+def test_fine_curves_sweep_wider_at_the_window_ends(monkeypatch, tmp_path):
     calls = []
     fake_end_sweeps(monkeypatch, calls)
-    ends = vcoruns.window_ends(tmp_path, [14, 13])
-    assert sorted(calls) == [(0.35, 11, 6, "ends"), (0.80, 11, 6, "ends")]
+    ends, ripple = {}, []
+    curves = vcoruns.fine_curves(tmp_path, [14, 13], 1.2, ripple, ends=ends)
+    runs = sorted(call[:3] for call in calls if not call[3])
+    assert runs == [(0.0, 13, 2), (0.35, 11, 6), (0.44, 13, 2), (0.53, 13, 2), (0.62, 13, 2), (0.71, 13, 2),
+                    (0.80, 11, 6), (1.2, 13, 2)]
     assert sorted(ends) == [0.35, 0.80]
     assert list(ends[0.35]) == [11, 12, 13, 14, 15, 16]
     assert ends[0.35][13] == pytest.approx(4.0e9 + 0.35e9 - 13 * 2e7)
     assert ends[0.80][16] == pytest.approx(4.0e9 + 0.80e9 - 16 * 2e7)
+    assert curves[14][1] == (0.35, pytest.approx(4.0e9 + 0.35e9 - 14 * 2e7))
+    assert curves[13][-1] == (1.2, pytest.approx(4.0e9 + 1.2e9 - 13 * 2e7))
+    assert len(ripple) == 8
+
+
+def test_fine_curves_without_ends_sweep_the_codes_alone(monkeypatch, tmp_path):
+    calls = []
+    fake_end_sweeps(monkeypatch, calls)
+    vcoruns.fine_curves(tmp_path, [13, 14], 1.2, [])
+    assert {call[1:3] for call in calls if not call[3]} == {(13, 2)}
 
 
 @pytest.mark.parametrize("codes, first, last", [([0, 1], 0, 3), ([30, 31], 28, 31)])
-def test_window_ends_stop_at_the_ends_of_the_bank(monkeypatch, tmp_path, codes, first, last):
-    calls = []
-    fake_end_sweeps(monkeypatch, calls)
-    ends = vcoruns.window_ends(tmp_path, codes)
-    assert list(ends[0.80]) == list(range(first, last + 1))
-    assert all(call[1] == first and call[2] == last - first + 1 for call in calls)
+def test_end_span_stops_at_the_ends_of_the_bank(codes, first, last):
+    assert vcoruns.end_span(codes) == (first, last - first + 1)
 
 
-def test_window_ends_need_a_code(monkeypatch, tmp_path):
-    fake_end_sweeps(monkeypatch, [])
+def test_end_span_needs_a_code():
     with pytest.raises(ValueError):
-        vcoruns.window_ends(tmp_path, [])
+        vcoruns.end_span([])
 
 
 # -- Start-up margin ----------------------------------------------------------
