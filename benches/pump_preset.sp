@@ -64,21 +64,28 @@ xvco     vdd      0        en_vco   fast     vctrl    i_vco1   b0 b1 b2 b3 b4   
 * the VCO tuning node, so the first step is kept small. At tt, slow and
 * fast the 500 ps maximum step reads the settling time within 0.01 % and
 * the hold within 1 % of a run at 50 ps.
-tran 5p 260n 0 500p
+*
+* The logic holds preset for 64 reference cycles (512 ns) before it starts
+* the VCO, and gives half of that to the bias start-up. Here the bias runs
+* from its operating point, so the hold window opens at 256 ns, after the
+* 250 ns of the preset_settle row, and spans eight reference cycles. In the
+* chip the divider starts with preset, before the bias is up, so vctrl has
+* had at least as long when the search begins.
+tran 5p 320n 0 500p
 
-meas tran v_final  find v(vctrl) at=259n
-meas tran v_open   find v(vctrl) at=200n
-meas tran v_div    avg  v(xpump.preset_mid) from=200n to=260n
-meas tran dev_max  max  v(vctrl) from=200n to=260n
-meas tran dev_min  min  v(vctrl) from=200n to=260n
+meas tran v_final  find v(vctrl) at=319n
+meas tran v_open   find v(vctrl) at=256n
+meas tran v_div    avg  v(xpump.preset_mid) from=256n to=320n
+meas tran dev_max  max  v(vctrl) from=256n to=320n
+meas tran dev_min  min  v(vctrl) from=256n to=320n
 
 * settling: last exit from the 5 mV band about the final value
 let settle_err = abs(v(vctrl) - v_final)
 meas tran t_settle when settle_err=5m cross=last
 let settle_ns = t_settle * 1e9
 
-* A minimum reads timepoints alone, and vctrl still rises where the window
-* opens, so the value at 200 ns is taken as well.
+* A minimum reads timepoints alone, and vctrl may still rise where the
+* window opens, so the value at 256 ns is taken as well.
 let low = dev_min
 if v_open < low
   let low = v_open

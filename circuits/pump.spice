@@ -277,7 +277,7 @@ xdc_rep  rep      vss      cap_cmim     w=38u   l=38u                           
 * off vctrl.
 xrf      vctrl    vflt     vss      rhigh        w=0.5u  l=368u                  ; 1 Mohm, 50 times R1: no load on the filter
 xdc_flt  vflt     vss      cap_cmim     w=52u   l=52u                            ; 4 pF: 4 us with xrf
-xrfb_n   vctrl    preset   vflt     vss      sg13_lv_nmos w=4u    l=0.13u        ; preset bypass, about 1 kohm
+xrfb_n   vctrl    preset   vflt     vss      sg13_lv_nmos w=8u    l=0.13u        ; preset bypass, 0.5 kohm, 2 kohm at ss cold
 xrfb_p   vctrl    presetb  vflt     vdd      sg13_lv_pmos w=8u    l=0.13u        ; twin of xrfb_n
 
 * amplifier pairs
@@ -335,12 +335,17 @@ cw_rep   rep      vss      1.5f                                                 
 * The divider is switched at its top, so it draws no current in lock and
 * preset_mid rests at vss. Its pass gates reach both ends of R1, so C1
 * charges through the divider alone.
+* At ss devices, 1.14 V and -40 C a pass gate at mid-supply has its PMOS
+* off and its NMOS near threshold, 7 times the resistance at tt. Sized for
+* tt, C1 and vctrl were still 8 mV short of the divider at 260 ns, so the
+* NMOS halves are sized for that crossing. In lock they leak vctrl and
+* czero to vss, about 5 nA a um at ff and 125 C.
 xdiv_sw  div_top  presetb  vdd      vdd   sg13_lv_pmos w=100u  l=0.13u ng=20     ; about 70 ohm, part of the top leg
 xdiv_p   div_top  preset_mid  vss   rppd         w=4u    l=27.7u                 ; 1.81 kohm: 0.479 vdd, 0.9 kohm Thevenin
 xdiv_n   preset_mid  vss   vss      rppd         w=4u    l=25.7u                 ; 1.68 kohm
-xpg_n    vctrl    preset   preset_mid  vss   sg13_lv_nmos w=2u    l=0.13u        ; about 1 kohm with xpg_p, little load on vctrl
-xpg_p    vctrl    presetb  preset_mid  vdd   sg13_lv_pmos w=4u    l=0.13u        ; twin of xpg_n
-xpz_n    czero    preset   preset_mid  vss   sg13_lv_nmos w=10u   l=0.13u ng=2   ; about 200 ohm with xpz_p, for C1
-xpz_p    czero    presetb  preset_mid  vdd   sg13_lv_pmos w=20u   l=0.13u ng=4   ; twin of xpz_n
+xpg_n    vctrl    preset   preset_mid  vss   sg13_lv_nmos w=8u    l=0.13u ng=2   ; 0.65 kohm with xpg_p, 3 kohm at ss cold: vctrl and vflt
+xpg_p    vctrl    presetb  preset_mid  vdd   sg13_lv_pmos w=4u    l=0.13u        ; helps at tt and fast, off at ss cold
+xpz_n    czero    preset   preset_mid  vss   sg13_lv_nmos w=40u   l=0.13u ng=8   ; 125 ohm with xpz_p, 0.54 kohm at ss cold: C1
+xpz_p    czero    presetb  preset_mid  vdd   sg13_lv_pmos w=20u   l=0.13u ng=4   ; helps at tt and fast, off at ss cold
 
 .ends pump
