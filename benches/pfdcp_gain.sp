@@ -1,6 +1,6 @@
-* pfdcp.sp  PFD, pump and filter static phase error and pump gain
+* pfdcp_gain.sp  PFD, pump and filter pump gain near lock
 * ============================================================================
-* pfdcp.sp        static phase error and pump gain near lock
+* pfdcp_gain.sp   pump gain and static phase error near lock
 * ============================================================================
 .include circuits/vco.spice
 
@@ -66,13 +66,15 @@ xld_buf  i_buf    i_buf    0        0        sg13_lv_nmos w=2u  l=0.5u  ; 20 uA
 * ----------------------------------------------------------------------------
 * PFD, pump, filter and VCO tuning input
 * ----------------------------------------------------------------------------
-* The VCO sits behind the ammeter with the filter, so the ammeter sees every
-* charge that leaves the pump. It is held off, with its band bits low.
+* The VCO sits behind the ammeters with the filter, so they see every charge
+* that leaves the pump, the preset pass gates' leakage from C1 included. It
+* is held off, with its band bits low.
 xpfd     vdd_pfd  0        rst      ref      fb       up       upb      dn       dnb      pfd
 xpump    vdd_cp   0        up       upb      dn       dnb      0        0        0        i_cp     vctrl    czero    pump
 
 vam_lpf  vctrl    vctrl_f  0
-xlpf     vctrl_f  czero    0        lpf
+vam_cz   czero    czero_f  0
+xlpf     vctrl_f  czero_f  0        lpf
 
 ven      en_src   0        0
 ren      en_src   en_vco   1k
@@ -86,7 +88,7 @@ rb3      band_src b3       1k
 rb4      band_src b4       1k
 xvco     vdd      0        en_vco   fast     vctrl_f  i_vco    b0 b1 b2 b3 b4   outp outn  vco
 
-.ic v(vctrl_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
+.ic v(vctrl_f)={vctrl} v(czero_f)={vctrl} v(czero)={vctrl} v(vctrl)={vctrl}
 .endif
 
 * ----------------------------------------------------------------------------
@@ -120,7 +122,9 @@ vheld_s  held_s   0        dc {vctrl} ac 1
 * Plain Newton from the initial guess gives NaN at its first iteration
 * here, so it is skipped. Source stepping alone failed at some corners once
 * the pump's servo integrates, so gmin stepping runs first and source
-* stepping is kept behind it, which costs about 2 s a run.
+* stepping is kept behind it, which costs about 2 s a run. Twenty fixed
+* gmin steps take half as long, but found no operating point at ss_cold
+* and 0.35 V or at ss_cold_wcs and 0.80 V.
 .option noopiter
 
 * The default sparse solver is kept. At -40 C the internal noise node of a
@@ -180,10 +184,11 @@ tran 1p 66.02n 0 500p
 * as in the capacitance run.
 let pin      = $pin_pf * 1e-12
 let half     = v(vdd)[0] / 2
-meas tran q_early_near  integ i(vam_lpf) from=10n to=18n
-meas tran q_late_near   integ i(vam_lpf) from=26n to=34n
-meas tran q_early_far   integ i(vam_lpf) from=42n to=50n
-meas tran q_late_far    integ i(vam_lpf) from=58n to=66n
+let i_out = i(vam_lpf) + i(vam_cz)
+meas tran q_early_near  integ i_out from=10n to=18n
+meas tran q_late_near   integ i_out from=26n to=34n
+meas tran q_early_far   integ i_out from=42n to=50n
+meas tran q_late_far    integ i_out from=58n to=66n
 meas tran v_10          find v(vctrl) at=10n
 meas tran v_18          find v(vctrl) at=18n
 meas tran v_26          find v(vctrl) at=26n

@@ -42,8 +42,8 @@ def block_benches(folder):
 def pump_gain(folder, vctrl, tag=""):
     """Charge per cycle per unit offset near lock and the signed static phase error at vctrl."""
     names = ("cp_gain_ua", "cp_gain_ratio", "phase_error_signed_ps", "reset_pulse_ps")
-    log = simulate("pfdcp", folder / f"pfdcp{tag}", dict(vctrl=vctrl), kind="pfdcp")
-    found = _figures(log, "pfdcp", names)
+    log = simulate("pfdcp_gain", folder / f"pfdcp{tag}", dict(vctrl=vctrl), kind="pfdcp")
+    found = _figures(log, "pfdcp_gain", names)
     for name, value in found.items():
         report(f"{name}{tag}", value)
     return found

@@ -1,5 +1,5 @@
 # ============================================================================
-# crossing_samples.py      pfdcp mismatch samples at the corner crossings
+# crossing_samples.py      pfdcp_gain mismatch samples at the corner crossings
 # ============================================================================
 """PFD and pump deck at the crossings, nominal and with mismatch samples."""
 
@@ -70,7 +70,7 @@ def worst(results):
 
 def one(crossing, vctrl, seed, folder):
     """One pfdcp run; seed None is the nominal run."""
-    path = benchrun.deck("pfdcp")
+    path = benchrun.deck("pfdcp_gain")
     tag = f"{crossing}_vctrl{vctrl}" + (f"_seed{seed}" if seed else "")
 
     # The header is written from the crossing's name, not from the
@@ -78,7 +78,7 @@ def one(crossing, vctrl, seed, folder):
     run_folder = spicerun.prepare(folder / tag)
     header = spicerun._hand_header(crossing)
     (run_folder / "header.spice").write_text(mismatch_header(header, seed) if seed else header)
-    deck = run_folder / "pfdcp.sp"
+    deck = run_folder / "pfdcp_gain.sp"
     deck.write_text(spicerun.render(path, {"vctrl": vctrl}, benchrun.includes(path)))
     log, seconds = _ngspice(run_folder, deck)
     values = spicerun.values(log)
@@ -91,10 +91,10 @@ def one(crossing, vctrl, seed, folder):
 def _ngspice(folder, deck):
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     env.setdefault("PDK", "ihp-sg13g2")
-    with open(folder / "pfdcp.log", "w") as log:
+    with open(folder / "pfdcp_gain.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=log)
         _, status, usage = os.wait4(process.pid, 0)
-    text = (folder / "pfdcp.log").read_text(errors="replace")
+    text = (folder / "pfdcp_gain.log").read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0 or spicerun.ERRORS.search(text):
         raise CrossingError(f"{deck}: ngspice failed")
     return text, usage.ru_utime + usage.ru_stime

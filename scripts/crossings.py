@@ -21,8 +21,8 @@ from spicerun import ROOT                                # noqa: E402
 # deck, parameters, figures to tabulate
 RUNS = [
     ("bias",        {},                         ["i_cp_ua", "i_vco_ua", "startup_us", "gm_over_id_ratio"]),
-    ("pfdcp",       {"vctrl": 0.35},            ["phase_error_ps", "cp_gain_ratio"]),
-    ("pfdcp",       {"vctrl": 0.80},            ["phase_error_ps", "cp_gain_ratio"]),
+    ("pfdcp_gain",  {"vctrl": 0.35},            ["phase_error_ps", "cp_gain_ratio"]),
+    ("pfdcp_gain",  {"vctrl": 0.80},            ["phase_error_ps", "cp_gain_ratio"]),
     ("pump_preset", {},                         ["preset_hold_mv", "preset_settle_ns", "icp_ua"]),
     ("lpf_ac",      {},                         ["r1_kohm", "c1_pf", "c2_pf"]),
     ("prescaler",   {},                         ["fq3_mhz", "q3_duty_pct"]),
