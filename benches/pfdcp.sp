@@ -120,7 +120,9 @@ vheld_s  held_s   0        dc {vctrl} ac 1
 * both windows cancels. chgtol is 1e-15 here, against 1e-16 in the
 * pfdcp_gain deck, whose gain reads the charges themselves. At tt, slow
 * and fast and 0.35, 0.575 and 0.80 V this reads the phase error within
-* PHASE_CHECK of the pfdcp_gain deck, at half its transient steps.
+* 0.24 ps and the reset pulse within 0.2 % of the pfdcp_gain deck, with
+* 60 % of its transient iterations over the same cycles. The default
+* chgtol moved the phase error by 0.86 ps at tt and 0.575 V.
 .option trtol=3 chgtol=1e-15
 
 .control
