@@ -348,29 +348,80 @@ node that floats when both devices of a stack are off, and the servo's
 trim device has its source on a reference copy, so the pump stays off
 without i_cp (failure notes 108 to 110).
 
+While preset is asserted the PFD is held in reset, both pump currents run
+into the dummy branch, and a divider of rppd (0.479 vdd, 0.9 kohm) is
+switched onto both ends of R1 through pass gates, so C1 charges through the
+divider alone. In lock the divider is switched off at its top and draws no
+current. At mid-supply the pass gates have little gate drive, and at ss
+devices, 1.14 V and -40 C their PMOS halves are off and their NMOS halves
+near threshold. The NMOS halves are therefore sized at that crossing
+(40 um on czero, 8 um on vctrl and on the servo's filter bypass), where they
+are 0.54, 3.0 and 2.1 kohm. With the earlier gates, a quarter to a half as
+wide, the preset took 291 ns at ss_cold_wcs and was still rising through
+the hold window (failure note 125). In lock the wider NMOS halves leak from
+vctrl and czero to vss, about 5 nA per um of width at ff devices and
+125 C, which the ``pfdcp`` decks count with an ammeter on each filter node.
+
+The ``pump_preset`` deck starts C1 and vctrl at 0 V with the reference
+running and the feedback stopped. Settling is the last exit from a 5 mV
+band about vctrl at 319 ns, and the hold is the largest deviation of vctrl
+from the divider over 256 to 320 ns. The logic holds preset for 64
+reference cycles (512 ns) and gives half of that to the bias start-up,
+while the deck runs the bias from its operating point, so the window opens
+after the other half. The figures are given in the following table
+(schematic, the deck by hand on commit 704afac).
+
+============ ========== ========= ===========
+Corner       Settling   Hold      vctrl (V)
+             (ns)       (mV)
+============ ========== ========= ===========
+tt           121        0.021     0.5744
+slow         150        0.162     0.5450
+fast         94         0.002     0.6039
+ss_cold      141        0.170     0.5452
+ss_cold_wcs  158        0.443     0.5454
+ff_hot_low   119        0.019     0.5460
+ff_wcs       139        0.069     0.6044
+ss_bcs       101        0.024     0.5442
+============ ========== ========= ===========
+
 The loop takes the pump's gain near lock, the charge per cycle per unit
-offset, from the ``pfdcp`` deck, which carries the filter and the VCO's
-tuning input as the pump's load. The bench adds the charge held on the
-pump's own pin capacitance to the charge that reaches the filter, because
-the pin holds part of each pulse's charge at the end of a cycle while vctrl
-relaxes through R1. The figures are given in the following table
-(schematic, ``pfdcp`` runs of commit 5af3846 by ``signoff sim``, the same
-deck and seeds as the sign-off run).
+offset, from the ``pfdcp_gain`` deck, which carries the filter and the
+VCO's tuning input as the pump's load. Its reference and feedback run
+eight cycles, the feedback early and then late by 25 ps and by 100 ps.
+Ammeters on both filter nodes give the charge that leaves the pump, and the
+charge held on the pump's own pin capacitance is added, because the pin
+holds part of each pulse's charge at the end of a cycle while vctrl relaxes
+through R1. The static phase error rows run the ``pfdcp`` deck, which is
+the first four of those cycles with the charge tolerance relaxed from
+1e-16 to 1e-15, so the 60 mismatch samples no longer simulate the 100 ps
+offsets. Over the nine points of the table it reads the phase error within
+0.24 ps and the reset pulse within 0.2 % of the ``pfdcp_gain`` deck. The
+figures are given in the following table (schematic, ``pfdcp_gain`` bench
+by ``signoff sim`` on commit d476dde, the same deck and seeds as the
+sign-off run).
 
 ============ ========= ========== ========== ========== ==========
 Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static up,
                        error (ps) 25 ps      100 ps     down (uA)
 ============ ========= ========== ========== ========== ==========
-tt           0.35      +4.5       0.974      0.932      245.8, 245.4
-tt           0.575     +1.2       1.034      0.998      251.2, 251.0
-tt           0.80      +2.7       0.985      0.958      252.2, 252.2
-slow         0.35      +7.7       0.952      0.934      205.4, 204.7
-slow         0.575     +5.0       0.999      0.991      212.4, 212.2
-slow         0.80      +6.2       0.956      0.954      213.7, 213.7
-fast         0.35      +2.7       0.990      0.916      301.0, 300.6
-fast         0.575     -0.6       1.063      0.999      305.1, 304.9
-fast         0.80      +0.4       1.024      0.972      306.0, 305.9
+tt           0.35      +4.9       1.003      0.961      245.9, 245.4
+tt           0.575     +1.6       1.062      1.027      251.2, 251.1
+tt           0.80      +3.0       1.018      0.994      252.3, 252.2
+slow         0.35      +8.2       0.987      0.971      205.4, 204.7
+slow         0.575     +5.6       1.040      1.033      212.4, 212.3
+slow         0.80      +6.9       0.993      0.990      213.8, 213.8
+fast         0.35      +2.9       1.006      0.932      301.0, 300.6
+fast         0.575     -0.2       1.078      1.012      305.1, 304.9
+fast         0.80      +0.6       1.047      0.993      306.0, 305.9
 ============ ========= ========== ========== ========== ==========
+
+The wider preset pass gates add about 24 fF to the pump's pin (310 fF at
+tt and 0.575 V), which raised both gains by 1.4 % there against the pump
+of commit 3ae80bd (``pfdcp`` deck of that commit by hand). Their leakage
+from C1, which that deck did not count, moves the phase error by +0.2 to
++0.35 ps at slow and by +7.9 ps at ff_hot_low and 0.80 V, to 10.9 ps
+(``pfdcp_gain`` deck by hand).
 
 Before the servo the up cells left saturation at the window's ends while
 the PMOS reference did not. In the two-core sign-off run of commit 84c6808
@@ -380,12 +431,15 @@ at slow the static up current was 217.6 uA against 204.7 uA down at 0.35 V
 and 207.7 against 213.8 uA at 0.80 V (``pfdcp`` runs by hand at slow on the
 previous pump).
 
-Over 20 mismatch samples the worst static phase error is 19.98 ps at tt
-(0.35 V, sample 4), 32.15 ps at slow (0.35 V, sample 4) and 17.89 ps at fast
-(0.80 V, sample 13). The servo corrects the systematic difference but not
-the random mismatch between its replica and the cells, so the samples
-spread more than the nominal runs. The least gain over the samples is 0.86
-(fast, 0.35 V), and the pump_gain row judges the nominal run. The pin
+Over the 20 mismatch samples at tt the worst static phase error is
+25.65 ps (0.35 V, sample 4, ``pfdcp`` bench by ``signoff sim`` on commit
+d476dde). On the pump of commit 5af3846 it was 19.98 ps at tt, 32.15 ps
+at slow (0.35 V, sample 4) and 17.89 ps at fast (0.80 V, sample 13). The
+servo corrects the systematic difference but not the random mismatch
+between its replica and the cells, so the samples spread more than the
+nominal runs. The least gain over those samples was 0.86 (fast, 0.35 V).
+The pump_gain row judges the nominal run, and the samples no longer read
+the gain. The pin
 correction may read up to 5 % high: with series ammeters in the output
 switches a scratch run read 4 to 5 % less than the corrected bench on an
 earlier pump.

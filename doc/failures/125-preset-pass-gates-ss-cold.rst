@@ -18,4 +18,4 @@ Fix
 
 The NMOS halves are sized at that crossing: xpz 40 um, xpg 8 um and the bypass 8 um, 0.54, 3.0 and 2.1 kohm there. The preset then settles in 158 ns at ss_cold_wcs and holds within 0.44 mV. In lock the wider NMOS halves leak from czero and vctrl to vss. This is worst at ff devices and 125 C, where the pfdcp deck now counts the leakage from C1 as well.
 
-The hold window was also moved to the chip's timing, 256 to 320 ns (deck comment). With the old gates that window alone would have read a hold of 6.8 mV and a settling time of about 245 ns, both inside their rows, while vctrl was still 5 mV from its final value, so the window was not taken as the fix.
+The hold window was also moved to the chip's timing, 256 to 320 ns (deck comment). With the old gates that window alone would have read a hold of 6.8 mV and a settling time of 246 ns, both inside their rows, while vctrl was still 5 mV from its final value, so the window was not taken as the fix.
