@@ -174,7 +174,7 @@ alterparam static_run = 0
 reset
 tran 1p 66.02n 0 500p
 
-* The ammeter misses the charge that stays on the pump's own vctrl
+* The ammeters miss the charge that stays on the pump's own vctrl
 * capacitance. After an offset step, vctrl moves against czero by the mean
 * pump current times R1 over about 20 ns, and the pin holds its share of
 * that move, which reaches the filter only cycles later. The loop sees the
@@ -184,7 +184,7 @@ tran 1p 66.02n 0 500p
 * as in the capacitance run.
 let pin      = $pin_pf * 1e-12
 let half     = v(vdd)[0] / 2
-let i_out = i(vam_lpf) + i(vam_cz)
+let i_out    = i(vam_lpf) + i(vam_cz)
 meas tran q_early_near  integ i_out from=10n to=18n
 meas tran q_late_near   integ i_out from=26n to=34n
 meas tran q_early_far   integ i_out from=42n to=50n
