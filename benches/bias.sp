@@ -92,6 +92,10 @@ echo "i_vco_reg_pct = $&i_vco_reg_pct"
 echo "i_cml_reg_pct = $&i_cml_reg_pct"
 echo "i_buf_reg_pct = $&i_buf_reg_pct"
 
+* Trapezoidal steps of 2 ns ring by 2 % on the receiver currents after
+* the enable, which read as a 2.1 us start-up at tt against 0.30 us with
+* gear.
+option method=gear
 tran 1n $&tstop 0 2n
 let v90 = 0.9*vsup
 
