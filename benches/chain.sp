@@ -35,7 +35,7 @@ vam_bias vdd      vdd_bias 0
 ven      ens      0        {vdd}
 ren      ens      en       1k
 * fast is high, as through the amplitude wait, so the start's kick on the
-* tail gate settles through the bypass and not over the filter's 8 us.
+* tail gate settles through the bypass and not over the filter's 9 to 14 us.
 vfast    fasts    0        {vdd}
 rfast    fasts    fast     1k
 vrst     rsts     0        pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)

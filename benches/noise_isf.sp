@@ -28,9 +28,11 @@ vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
-* fast is high, as through the amplitude wait, so the start's kick on the
-* tail gate settles through the bypass and not over the filter's 8 us.
-vfast    fasts    0        {vdd}
+* fast is low, as in lock, so a current into the tail node kicks the tail
+* gate through Cgd as in the chip, and the pushing runs' settled starts take
+* the filter's DC drop. The kicked run's own start leaves its kick on the
+* tail gate for the filter's 9 to 14 us.
+vfast    fasts    0        0
 rfast    fasts    fast     1k
 
 * counter held in reset, its clock and both CML stages running

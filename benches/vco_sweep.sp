@@ -20,6 +20,8 @@
 .param lead   = 5n
 .param tstop  = {lead + codes*tcode}
 .param tedge  = 50p
+.param bypass = 0
+.param tfirst = 5p
 
 .csparam tcode = {tcode}
 .csparam first = {first}
@@ -34,9 +36,14 @@ vsup     vdd      0        {vdd}
 vload    vddl     0        {vdd}
 ven      ens      0        {vdd}
 ren      ens      en       1k
-* fast is high, as through the amplitude wait, so the start's kick on the
-* tail gate settles through the bypass and not over the filter's 8 us.
-vfast    fasts    0        {vdd}
+* fast is low, as in the chip from the band search on, so the tail gate
+* sits behind its filter with the filter's DC drop. A run that steps the
+* code from a plain start sets bypass = 1 and closes the bypass instead.
+* With the filter open, each code's move of the tail's drain kicks the
+* tail gate through Cgd (0.036 of the drain's move) for the filter's 9 to
+* 14 us. Over the bank at tt that put the gate 0.1 mV below to 1.4 mV above
+* its DC level, against a drop of 0.62 mV.
+vfast    fasts    0        {bypass*vdd}
 rfast    fasts    fast     1k
 
 * The counter is held in reset. Its clock and the CML stages still run, so
@@ -109,7 +116,9 @@ cq3      q3       0        10f
 * the oscillator about 30 % faster.
 .option klu
 
-.tran 5p {tstop} 0 5p
+* tfirst sets only the first time step. A settled start that fails its
+* first step is run again with another one (settled.py).
+.tran {tfirst} {tstop} 0 5p
 
 .control
 set wr_singlescale
@@ -119,11 +128,13 @@ let vdiff = v(outp) - v(outn)
 wrdata sweep.txt vdiff v(vctrl)
 meas tran isup avg i(vsup)
 let ivdd_ma = -isup*1000
+let tail_drop_mv = (v(xvco.xcore.gate_f)[0] - v(xvco.xcore.gate_t)[0])*1000
 echo "tcode = $&tcode"
 echo "first = $&first"
 echo "codes = $&codes"
 echo "lead = $&lead"
 echo "ivdd_ma = $&ivdd_ma"
+echo "tail_drop_mv = $&tail_drop_mv"
 rusage time
 .endc
 

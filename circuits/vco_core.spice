@@ -32,8 +32,8 @@ xfilt_c   gate_t   vss      cap_cmim w=45u    l=45u                            $
 * the amplitude wait, so the filter charges at the diode's speed and the
 * tail drain's kick through Cgd at the start is gone before the search. A
 * deck that starts the oscillation with fast low keeps that kick for the
-* filter's 8 us. The transmission gate conducts at the 0.5 to 0.7 V gate
-* level at every corner, where one NMOS alone would not.
+* filter's 9 to 14 us. The transmission gate conducts at the 0.5 to 0.7 V
+* gate level at every corner, where one NMOS alone would not.
 xbyp_pa   byp_m    fast     vdd      vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
 xbyp_pb   byp_bd   en_b     byp_m    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1    $ static nor, size free
 xbyp_na   byp_bd   fast     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1    $ static nor, size free
@@ -55,9 +55,14 @@ xfast_p   gate_f   byp_b    gate_t   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3    $
 
 * At the balanced point the tail carries 3.52 mA at tt, 18 mV above
 * saturation, and 2.58 mA at ss, -40 C with wcs passives, 7 mV above it.
-* x80 holds the start-up margin at code 31 and 0.35 V at 2.61 there. The
-* tail's gate leakage drops 0.2 to 0.6 mV across the filter resistor below
-* 125 C, and xdiode is 0.25 % narrower than a tail finger to make it up.
+* x80 holds the start-up margin at code 31 and 0.35 V at 2.61 there.
+* With the bypass open the filter resistor carries the tail's gate current
+* (0.08 nA at ss and -40 C to 1.3 nA at ff, 1.14 V, 125 C) less the bypass
+* PMOS's junction leakage at 125 C (0.8 to 1.0 nA). gate_t then sits below
+* gate_f by 1.16 mV at fast, 0.62 mV at tt and 0.21 mV at ss and -40 C, and
+* 1.38 mV above it at slow, which moves the tail by -1.1 to +0.9 %.
+* xdiode is 0.25 % narrower than a tail finger, which makes up the drop
+* only at ss and -40 C, where the start-up margin is least.
 xtail     source   gate_t   vss      vss  sg13_lv_nmos w=320u  l=0.5u  ng=80   $ x80 mirror
 xtail_c   source   vss      cap_cmim w=25u    l=25u                            $ 0.94 pF, shorts the tail at 2f
 

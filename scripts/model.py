@@ -30,13 +30,19 @@ def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
     """A 32-code table of frequencies on the model's grid.
 
     curves holds the measured f(vctrl) points of some codes. Every other code takes
-    the curve of the nearest measured code, scaled to its own frequency at
-    v_reference (reference[code]), or by the mean ratio between adjacent measured
-    codes where no reference is given. ends maps further control voltages (the
-    window's ends) to the frequencies of some codes there ({code: Hz}); a code
-    found there is scaled at those voltages as well, linearly in vctrl between
-    them and held beyond, so a band that reaches less far on one side of its
-    preset point than its neighbour keeps that in the table.
+    the curve of the nearest measured code, scaled by its ratio to that code in
+    the reference column at v_reference, or by the mean ratio between adjacent
+    measured codes where no reference is given. ends maps further control
+    voltages (the window's ends) to the frequencies of some codes there
+    ({code: Hz}); a code found there is scaled at those voltages as well, by its
+    ratio to the nearest measured code in the same column, linearly in vctrl
+    between them and held beyond, so a band that reaches less far on one side
+    of its preset point than its neighbour keeps that in the table.
+
+    The ratios are taken within one run, because the reference and end columns
+    are read with the tail filter bypassed while the measured curves are read in
+    the chip's state (0.7 to 2.4 MHz apart over the corners), and with other
+    starts and dwells.
     """
     voltages = grid(vdd)
     if not curves:
@@ -61,11 +67,15 @@ def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
             continue
         near = min(codes, key=lambda known: abs(known - code))
         if reference is not None:
-            points = {float(v_reference): reference[code]}
-            points.update({float(v): column[code] for v, column in (ends or {}).items() if code in column})
+            points = {float(v_reference): reference[code] / reference[near]}
+            for volts, column in (ends or {}).items():
+                if code not in column:
+                    continue
+                if near not in column:
+                    raise measure.MeasureError(f"code {code} at {volts} V has no measured code {near} to scale by")
+                points[float(volts)] = column[code] / column[near]
             at = sorted(points)
-            scale = [points[v] / float(np.interp(v, voltages, measured[near])) for v in at]
-            table.append(measured[near] * np.interp(voltages, at, scale))
+            table.append(measured[near] * np.interp(voltages, at, [points[v] for v in at]))
         elif len(codes) > 1 and ratio is not None:
             table.append(measured[near] * ratio ** (code - near))
         else:

@@ -13,8 +13,22 @@ CORE_PATH = "xcore"
 WINDOW    = 2e-9
 
 # The tuning node follows vctrl through the decoupling resistor, so the
-# operating point sets it from the run's own vctrl.
-FOLLOWERS = {"tune"}
+# operating point sets it from the run's own vctrl. The operating point
+# also sets gate_t, from gate_f less the tail filter's DC drop, because the
+# priming run's gate_t still holds its start's kick through the tail's Cgd
+# (0.6 to 0.9 mV at tt), which the filter would keep for 9 to 14 us.
+FOLLOWERS = {"tune", "gate_t"}
+
+# The bypass must be open in the snapshot, so that every deck's operating
+# point, the loop's with div_rst high included, puts the tail filter in the
+# chip's state. Its switch gates must sit on their off side of gate_f.
+BYPASS = ("byp", "byp_b", "gate_f")
+
+# ngspice's first time step trapped Newton in one settled start (ss, 1.14 V,
+# -40 C, vctrl 0 V) at 50 fs, while every other first step tried from 10 to
+# 200 fs ran. A start that fails there is run once more with this first step
+# (the deck's tfirst, of which ngspice takes a hundredth).
+RETRY_FIRST = 2e-12
 
 # The tank starts at its running common mode with a 40 mV kick across it.
 # With the decks' fixed 0.68 V the tail node's clamp at slow (common mode
@@ -103,6 +117,14 @@ def read(log, nodes=None):
     return found
 
 
+def bypass_open(snapshot):
+    """True when the snapshot's filter bypass is open: NMOS switch gate below gate_f, PMOS switch gate above."""
+    nmos, pmos, filtered = (snapshot.get(f"{CORE_PATH}.{node}") for node in BYPASS)
+    if None in (nmos, pmos, filtered):
+        raise measure.MeasureError("settled start: the snapshot holds no bypass switch gates or gate_f")
+    return nmos < filtered < pmos
+
+
 def initial(snapshot, vco):
     """.ic lines that start a deck's VCO instance vco at the snapshot's core voltages and tank common mode."""
     if not snapshot or "tank" not in snapshot:
@@ -110,7 +132,10 @@ def initial(snapshot, vco):
     for node, value in snapshot.items():
         if not _NAME.match(node) or not -0.5 <= value <= 2.0:
             raise measure.MeasureError(f"settled start: bad entry {node} = {value}")
-    core = {node: value for node, value in snapshot.items() if node != "tank"}
+    if not bypass_open(snapshot):
+        raise measure.MeasureError("settled start: the snapshot was taken with the tail filter bypassed")
+    followers = {f"{CORE_PATH}.{node}" for node in FOLLOWERS}
+    core = {node: value for node, value in snapshot.items() if node != "tank" and node not in followers}
     plus, minus = tank_nets(vco)
     middle = snapshot["tank"]
     # With the core clamped, gmin stepping fails after some seconds and the
@@ -119,3 +144,9 @@ def initial(snapshot, vco):
     return [".ic " + " ".join(f"v({vco}.{node})={value:.6g}" for node, value in core.items()),
             f".ic v({plus})={middle + TANK_KICK / 2:.6g} v({minus})={middle - TANK_KICK / 2:.6g}",
             ".option gminsteps=0"]
+
+
+def first_step_failed(message):
+    """True when ngspice's message says the run stopped on a time step below 1 ps of its start."""
+    found = re.search(r"Timestep too small; time = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?),", message)
+    return bool(found) and float(found.group(1)) < 1e-12

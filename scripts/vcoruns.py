@@ -136,8 +136,15 @@ def sweep(folder, vctrl, first=0, count=32, temp=None, kind="sweep", timing="sho
         extra += settled.initial(start, "xvco")
     if capture:
         extra += settled.capture("xvco", stop)
-    log = simulate("vco_sweep", folder / tag, dict(vctrl=vctrl, first=first, codes=count, tcode=tcode, lead=lead),
-                   tag, kind, extra)
+    # A plain start that steps the code reads with the tail filter bypassed,
+    # every other run with it open as in the chip (benches/vco_sweep.sp).
+    params = dict(vctrl=vctrl, first=first, codes=count, tcode=tcode, lead=lead, bypass=0 if start or capture else 1)
+    try:
+        log = simulate("vco_sweep", folder / tag, params, tag, kind, extra)
+    except spicerun.SpiceError as error:
+        if not (start and settled.first_step_failed(str(error))):
+            raise
+        log = simulate("vco_sweep", folder / tag, dict(params, tfirst=settled.RETRY_FIRST), tag, kind, extra)
     wave = measure.read_wrdata(folder / tag / "sweep.txt")
     windows = code_windows(count, lead, tcode, settle)
     swings = [measure.swing(wave["time"], wave["vdiff"], start_, stop_) for start_, stop_ in windows]

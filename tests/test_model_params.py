@@ -34,12 +34,26 @@ def test_measured_curve_kept_and_others_scaled_by_reference():
 
 def test_nearest_curve_is_taken_in_both_orders():
     curves = {10: line(4.10e9, 80e6), 20: line(3.90e9, 120e6)}
-    reference = [4.00e9] * 32
+    reference = [4.20e9 - 10e6 * code for code in range(32)]
     _, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575)
     slope_low = (table[12][-2] - table[12][1]) / 0.45
     slope_high = (table[18][-2] - table[18][1]) / 0.45
-    assert slope_low == pytest.approx(80e6 * 4.00 / 4.10, rel=1e-6)
-    assert slope_high == pytest.approx(120e6 * 4.00 / 3.90, rel=1e-6)
+    assert slope_low == pytest.approx(80e6 * 4.08 / 4.10, rel=1e-6)
+    assert slope_high == pytest.approx(120e6 * 4.02 / 4.00, rel=1e-6)
+
+
+def test_reference_offset_from_the_curves_does_not_move_the_scaled_codes():
+    # the reference column reads 2.4 MHz above the measured curves, as a
+    # bypassed sweep does at fast; the scaled codes keep their steps to the
+    # measured one and do not take the offset
+    curves = {15: line(4.00e9, 100e6)}
+    steps = [4.00e9 * (1 + 0.004 * (15 - code)) for code in range(32)]
+    for offset in (0.0, 2.4e6, -2.4e6):
+        reference = [f + offset for f in steps]
+        _, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575)
+        own = 4.00e9 + 100e6 * (0.55 - 0.575)
+        assert table[16][5] == pytest.approx(own * steps[16] / steps[15], abs=0.02e6)
+        assert table[14][5] - table[15][5] == pytest.approx(own * 0.004 / 1.0, rel=0.01)
 
 
 def test_ratio_of_adjacent_curves_without_reference():
@@ -131,14 +145,14 @@ def test_window_ends_cover_some_codes():
     reference = [4.00e9 * (1 + 0.005 * (15 - code)) for code in range(32)]
     low = {code: reference[code] - 30e6 for code in (14, 15, 16)}
     _, table = model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: low})
-    assert table[16][1] == pytest.approx(low[16], rel=1e-9)
+    assert table[16][1] == pytest.approx(table[15][1] * low[16] / low[15], rel=1e-9)
     assert table[20][1] / table[15][1] == pytest.approx(reference[20] / 4.00e9, rel=1e-9)
 
 
 def test_window_ends_refuse_garbled_columns():
     curves = {15: line(4.00e9, 100e6)}
     reference = [4.00e9] * 32
-    for column in ({}, {32: 4.0e9}, {16: -1.0}, {16: float("nan")}):
+    for column in ({}, {32: 4.0e9}, {16: -1.0}, {16: float("nan")}, {16: 4.0e9}):
         with pytest.raises(MeasureError):
             model.band_table(curves, VDD, reference=reference, v_reference=0.575, ends={0.35: column})
     with pytest.raises(MeasureError):

@@ -16,10 +16,10 @@ def test_internal_nodes_of_a_subcircuit():
     assert settled.internal_nodes(CASES / "core_nodes.spice") == ["mid", "tail"]
 
 
-def test_core_nodes_leave_out_the_tuning_node():
+def test_core_nodes_leave_out_the_tuning_node_and_the_filtered_gate():
     nodes = settled.core_nodes()
-    assert "xcore.gate_t" in nodes and "xcore.source" in nodes
-    assert "xcore.tune" not in nodes
+    assert "xcore.gate_f" in nodes and "xcore.source" in nodes and "xcore.byp_b" in nodes
+    assert "xcore.tune" not in nodes and "xcore.gate_t" not in nodes
     assert not any(node.split(".")[-1] in ("outp", "outn", "vctrl", "vdd", "vss") for node in nodes)
 
 
@@ -52,16 +52,47 @@ def test_read_refuses_a_missing_mean(log):
         settled.read(log, ["xcore.gate_t", "xcore.source"])
 
 
+OPEN = {"xcore.gate_f": 0.4684, "xcore.byp": 0.0, "xcore.byp_b": 1.2}
+
+
 def test_initial_lines():
-    lines = settled.initial({"xcore.gate_t": 0.4684308, "xcore.source": 0.2289094, "tank": 0.633}, "xpll.xvco")
-    assert lines[0] == ".ic v(xpll.xvco.xcore.gate_t)=0.468431 v(xpll.xvco.xcore.source)=0.228909"
+    snapshot = {**OPEN, "xcore.gate_t": 0.4678, "xcore.source": 0.2289094, "tank": 0.633}
+    lines = settled.initial(snapshot, "xpll.xvco")
+    assert lines[0] == (".ic v(xpll.xvco.xcore.gate_f)=0.4684 v(xpll.xvco.xcore.byp)=0 v(xpll.xvco.xcore.byp_b)=1.2"
+                        " v(xpll.xvco.xcore.source)=0.228909")
+    assert "gate_t" not in lines[0]
     assert lines[1] == ".ic v(xpll.outp)=0.653 v(xpll.outn)=0.613"
     assert ".option gminsteps=0" in lines
 
 
-@pytest.mark.parametrize("snapshot", [{}, {"xcore.gate_t": 0.4}, {"xcore.gate t": 0.4, "tank": 0.6},
-                                      {"xcore.gate_t": 7.0, "tank": 0.6},
-                                      {"xcore.gate_t": float("nan"), "tank": 0.6}])
+@pytest.mark.parametrize("snapshot", [{}, {"xcore.source": 0.2}, {**OPEN, "xcore.gate t": 0.4, "tank": 0.6},
+                                      {**OPEN, "xcore.source": 7.0, "tank": 0.6},
+                                      {**OPEN, "xcore.source": float("nan"), "tank": 0.6},
+                                      {"xcore.byp": 0.0, "xcore.byp_b": 1.2, "tank": 0.6}])
 def test_initial_refuses_a_bad_snapshot(snapshot):
     with pytest.raises(MeasureError):
         settled.initial(snapshot, "xvco")
+
+
+@pytest.mark.parametrize("nmos, pmos", [(1.2, 0.0), (1.2, 1.2), (0.0, 0.0), (0.6, 1.2), (0.0, 0.3)])
+def test_initial_refuses_a_bypassed_snapshot(nmos, pmos):
+    # either switch on its conducting side of gate_f means the bypass was closed
+    snapshot = {**OPEN, "xcore.byp": nmos, "xcore.byp_b": pmos, "tank": 0.6}
+    with pytest.raises(MeasureError, match="bypassed"):
+        settled.initial(snapshot, "xvco")
+
+
+def test_bypass_open_while_the_gates_slew_from_off():
+    # the loop's lead leaves the switch gates about a tenth of the way toward on
+    assert settled.bypass_open({**OPEN, "xcore.byp": 0.13, "xcore.byp_b": 1.07})
+
+
+@pytest.mark.parametrize("message, failed", [
+    ('doAnalyses: TRAN:  Timestep too small; time = 5e-14, timestep = 6.25e-24: trouble with node "x.tune"', True),
+    ('doAnalyses: TRAN:  Timestep too small; time = 3.2e-09, timestep = 1e-20: trouble with node "x.tune"', False),
+    ("ngspice failed (exit 1): Error: incomplete or empty netlist", False),
+    ("Timestep too small; time = , timestep", False),
+    ("Timestep too small; time = e-14, timestep", False),
+])
+def test_first_step_failure_is_told_from_a_later_one(message, failed):
+    assert settled.first_step_failed(message) is failed
