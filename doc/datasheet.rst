@@ -217,38 +217,42 @@ hand at tt, 15.5 s and 411 s of CPU).
 The main sign-off configuration gives the bank its layout, so every bench
 that holds the bank (``vco``, ``blocks``, ``loop`` and ``noise``) simulates
 the extracted view, and the other blocks are schematics with their estimated
-wire loads. The band figures at each corner are given in the following table,
-from the ``vco`` bench of the sign-off run (all 32 codes stepped inside one
-transient at 0.35, 0.575 and 0.80 V; trap with a 5 ps maximum step) and, for
-Kvco, the ``blocks`` bench (close-spaced curves of the bands near 4.0 GHz
-from settled starts, Kvco as the local slope at the 4.0 GHz point).
+wire loads. The band figures at each corner are given in the following
+table, from the ``vco`` bench (all 32 codes stepped inside one transient at
+0.35, 0.575 and 0.80 V, trap with a 5 ps maximum step, and the drift runs)
+and, for Kvco and vctrl at 4.0 GHz, the ``blocks`` bench (close-spaced
+curves of the bands near 4.0 GHz from settled starts). The tt column comes
+from ``signoff sim`` of both benches, the slow and fast columns from
+``scripts/blocks.py vco`` and ``scripts/vcoruns.py blocks`` by hand on the
+extracted bank, all on commit 5c73f2f. Kvco is the slope of the 90 mV
+segment of the curve that holds 4.0 GHz.
 
 ================================ ========= ========= =========
 Figure                           tt        slow      fast
 ================================ ========= ========= =========
-Coverage, low end (GHz)          3.710     3.615     3.791
-Coverage, high end (GHz)         4.285     4.237     4.304
-Least overlap of adjacent bands  109.6 %   83.4 %    132.8 %
-Least band width (steps)         2.09      1.83      2.38
-Least swing over the band table  0.897     0.733     1.033
+Coverage, low end (GHz)          3.709     3.615     3.789
+Coverage, high end (GHz)         4.283     4.236     4.299
+Least overlap of adjacent bands  109.9 %   83.7 %    125.1 %
+Least band width (steps)         2.09      1.83      2.33
+Least swing over the band table  0.896     0.734     1.033
 (V)
 Bands reaching 4.0 GHz           13, 14    9, 10     17, 18
-Kvco at 4.0 GHz (MHz/V)          93.9,     101.6,    95.3,
-                                 95.2      99.1      84.4
-vctrl at 4.0 GHz (V)             0.442,    0.415,    0.498,
-                                 0.626     0.612     0.673
-Chosen band's frequency at the   3.9954    3.9936    4.0092
+Kvco at 4.0 GHz (MHz/V)          93.2,     101.3,    94.6,
+                                 95.0      98.6      84.3
+vctrl at 4.0 GHz (V)             0.451,    0.427,    0.514,
+                                 0.634     0.625     0.688
+Chosen band's frequency at the   4.0120    3.9923    4.0078
 preset voltage (GHz)
-Band step there (MHz)            17.3      19.8      15.8
-vctrl at -40 C, low placement    0.487     0.418     none
+Band step there (MHz)            17.5      19.8      16.0
+vctrl at -40 C, low placement    0.486     0.387     none
 (V)
-vctrl at -40 C, high placement   0.662     0.599     none
+vctrl at -40 C, high placement   0.665     0.564     none
 (V)
-vctrl at 125 C, low placement    0.486     none      0.427
+vctrl at 125 C, low placement    0.493     none      0.428
 (V)
-vctrl at 125 C, high placement   0.666     none      0.605
+vctrl at 125 C, high placement   0.678     none      0.609
 (V)
-Drift margin, worst placement    134.0     68.1      76.6
+Drift margin, worst placement    122.1     37.3      77.9
 (mV)
 ================================ ========= ========= =========
 
@@ -261,14 +265,14 @@ least overlaps of 137.8, 112.7 and 151.1 %, least widths of 2.40, 2.14 and
 2.57 steps, least swings of 0.773, 0.487 and 0.933 V, and drift margins of
 49.3, 55.9 and -0.9 mV. The larger swing flattens the varactors' mean C-V,
 which narrows the bands, and the smaller drift of the chosen band at fast
-brings the drift_window row there from -0.9 to 76.6 mV. The fixed
+brings the drift_window row there above zero. The fixed
 capacitor went from 0.74 to 0.64 pF with the wider PMOS pair and the
 coupling capacitors, which keeps the range centred.
 
 The bank's extracted view shrinks its step by 12 % against the schematic
 with wire estimates, so the fixed capacitor was first re-centred from 0.79
-to 0.74 pF for the drawn bank. At 0.64 pF the high end keeps 137 MHz of
-margin at slow and the low end 109 MHz at fast.
+to 0.74 pF for the drawn bank. At 0.64 pF the high end keeps 136 MHz of
+margin at slow and the low end 111 MHz at fast.
 
 Every VCO run that reads a band's frequency also reads the code's
 differential amplitude, half the peak-to-peak of v(outp) - v(outn), in each
@@ -300,9 +304,87 @@ Both ends of the range, the preset frequency less and plus half a step, are
 held against that curve, and the margin is the least distance of the vctrl
 they need from the window's ends.
 
+At ss devices, 1.14 V and -40 C with typical passives the settled run at
+0 V stopped at ngspice's first time step (failure note 121). A settled
+start that stops within its first picosecond is run once more with a 20 fs
+first step, and the close-spaced curves and the ``blocks`` bench run
+through there.
+
 The tuning curves at typical are shown below.
 
 .. image:: plots/tuning_curves.png
+
+4.3 Tail filter state
+---------------------
+
+In the chip fast (div_rst) is high through reset and the amplitude wait
+and low from the band search on, so the tail mirror's gate (gate_t) sits
+behind its 2.2 Mohm filter in the search and in lock. The filter resistor
+then carries the net leakage of gate_t, which is the tail's gate current
+and, at 125 C, the junction leakage of the bypass PMOS in the other
+direction. Its drop moves the tail current and every band, and it arrives
+over the filter's time constant of 9 to 14 us after the bypass opens. The
+drop is given in the following table, from operating points of the
+``vco_sweep`` deck with fast low and high (code 15, 0.575 V), with the
+shift of the chosen band at the preset voltage and of vctrl at 4.0 GHz
+between the runs of section 4.2 and the same benches by hand on commit
+3ae80bd, which read every curve with the bypass closed.
+
+============ ============ ============ ============== ===============
+Corner       gate_f less  Tail current Chosen band at vctrl at
+             gate_t (mV)  (%)          preset (MHz)   4.0 GHz (mV)
+============ ============ ============ ============== ===============
+tt           +0.62        -0.54        +0.72          -6.6, -8.4
+slow         -1.38        +0.88        -0.95          +9.2, +10.0
+fast         +1.16        -1.14        +2.16          -22.9, -27.4
+ss_cold      +0.21        -0.23        not run        not run
+ss_cold_wcs  +0.24        -0.28        not run        not run
+ff_hot_low   +0.56        -0.34        not run        not run
+============ ============ ============ ============== ===============
+
+Every run that gives Kvco, vctrl at 4.0 GHz, the model's measured bands,
+the loop's fitted oscillator, the drift margin, the whole-PLL runs or the
+pushing is read in the chip's state. These runs start settled. The priming
+run and the settled runs hold fast low, and the settled start leaves gate_t
+to the operating point, which sets it from gate_f less the filter's DC
+drop, because the priming run's own gate_t still holds its start's kick
+through the tail's Cgd (0.6 to 0.7 mV at tt). A snapshot with the bypass
+closed is refused, so the whole-PLL runs, whose operating point has
+div_rst high, start with it open as well. Their 16 ns lead moves the
+switch gates an eighth of the way toward on, and the mean of gate_t stays
+within 0.12 mV of its operating point over the lead at fast.
+
+The runs that step all 32 codes from a plain start (the band table, the
+``blocks`` bench's preset column and the window ends) keep the bypass
+closed. With it open, each code step moves the tail's drain and kicks
+gate_t by 0.036 of the move for the filter's time constant, which over the
+bank at tt put gate_t from 0.1 mV below to 1.4 mV above its DC level, more
+than the drop itself. With the bypass closed those tables carry the
+offset of the table above, at most 2.2 MHz, against a least coverage
+margin of 111 MHz (low end, fast). Adjacent bands move together within
+0.1 MHz at tt, so the overlap and the width move by about 1 % of a step,
+and the tail current moves the least swing by about 1 %. The model scales
+the bands that it has no curve for by their ratio to the nearest measured
+band within the same table (section 7), so the offset does not reach its
+band table.
+
+Where the filter is open, transients move gate_t by the following amounts.
+A settled run at another code or vctrl than its snapshot takes the kick of
+its own tail drain's move, +0.10 to -0.24 mV between 0 V and vdd at tt
+(+0.06 to -0.16 mV inside the window) and -0.17 mV one code away at fast,
+which bends Kvco by under 1 %. The
+2f swing on the tail's drain (70 mV peak to peak at tt) raises the tail's
+mean gate current from 0.2829 to 0.2834 nA, 1 uV of drop. The ``noise``
+bench's kicked run starts plain with fast low and keeps its start's kick,
+0.7 mV at tt. The control logic's 8-cycle align step raises div_rst for
+64 ns, in which the switch gates reach 35, 33 and 42 % of vdd at tt, slow
+and fast, so the bypass stays open, and gate_t moves by at most 0.06 mV and
+returns within 600 ns. These figures come from copies of the
+``vco_sweep`` and ``loop_tr`` decks run by hand on commit 5c73f2f (failure
+note 120). The ``loop`` bench by hand at fast read the probe against the
+curves at -0.48 MHz, the drift of the unstepped run at 12.5 ps and the model
+against the transistors at 7.5 %, against -0.60 MHz, 14.7 ps and 6.0 % on
+commit 3ae80bd.
 
 5. Loop
 =======
@@ -1294,18 +1376,22 @@ the unchanged control logic, simulated in Icarus. It takes every parameter
 from block runs of the same corner, written to a parameter file by the
 ``blocks`` and ``loop`` benches.
 
-The oscillator and the divide-by-32 are one phase accumulator. The
-frequency of code k is linear in the tuning-node voltage between the points
-of a grid (0 V, 0.35 to 0.80 V every 50 mV, vdd) and clamped at the values
-measured at 0 V and vdd. The bands near 4.0 GHz take their close-spaced
-curves. Every other band takes the nearest measured curve, scaled to its own
-frequency at the preset voltage. The codes within two of the bands that
-reach 4.0 GHz, where the loop can be released or stepped, are swept at
-0.35 and 0.80 V as well, and their scale is linear in vctrl between the
-three points and held beyond them. A band that reaches less far on one side
-of its preset point than its neighbour therefore does so in the model too. The Johnson state q[3:0] follows the
-phase, with the divider delay t_div after each divider clock, and div_rst
-holds it at 1111, so the first q3 rise comes t_release after release.
+The oscillator and the divide-by-32 are one phase accumulator. The frequency
+of code k is linear in the tuning-node voltage between the points of a grid
+(0 V, 0.35 to 0.80 V every 50 mV, vdd) and clamped at the values measured at
+0 V and vdd. The bands near 4.0 GHz take their close-spaced curves. Every
+other band takes the nearest measured curve, scaled by its frequency ratio
+to that band in the preset-voltage sweep. Both frequencies of a ratio come
+from one sweep, so the offset between that sweep's tail filter state and the
+curves' (section 4.3) cancels. The codes within two of the bands that reach
+4.0 GHz, where the loop can be released or stepped, are swept at 0.35 and
+0.80 V as well, scaled there by their ratio to the nearest measured band in
+the same sweep, and their scale is linear in vctrl between the three points
+and held beyond them. A band that reaches less far on one side of its preset
+point than its neighbour therefore does so in the model too. The Johnson
+state q[3:0] follows the phase, with the divider delay t_div after each
+divider clock, and div_rst holds it at 1111, so the first q3 rise comes
+t_release after release.
 
 The PFD is three-state with a reset pulse of width t_reset, held in reset by
 preset. The pump sources i_up and sinks i_dn, the currents measured near

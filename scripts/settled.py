@@ -16,7 +16,7 @@ WINDOW    = 2e-9
 # operating point sets it from the run's own vctrl. The operating point
 # also sets gate_t, from gate_f less the tail filter's DC drop, because the
 # priming run's gate_t still holds its start's kick through the tail's Cgd
-# (0.6 to 0.9 mV at tt), which the filter would keep for 9 to 14 us.
+# (0.6 to 0.7 mV at tt), which the filter would keep for 9 to 14 us.
 FOLLOWERS = {"tune", "gate_t"}
 
 # The bypass must be open in the snapshot, so that every deck's operating
