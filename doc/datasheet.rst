@@ -308,7 +308,9 @@ At ss devices, 1.14 V and -40 C with typical passives the settled run at
 0 V stopped at ngspice's first time step (failure note 121). A settled
 start that stops within its first picosecond is run once more with a 20 fs
 first step, and the close-spaced curves and the ``blocks`` bench run
-through there.
+through there. The close-spaced curves of the four other crossings ran
+without a retry (``scripts/vcoruns.py blocks`` by hand on commit
+5c73f2f).
 
 The tuning curves at typical are shown below.
 
