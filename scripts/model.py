@@ -41,7 +41,7 @@ def band_table(curves, vdd, reference=None, v_reference=None, ends=None):
 
     The ratios are taken within one run, because the reference and end columns
     are read with the tail filter bypassed while the measured curves are read in
-    the chip's state (0.7 to 2.4 MHz apart over the corners), and with other
+    the chip's state (0.7 to 2.2 MHz apart over the corners), and with other
     starts and dwells.
     """
     voltages = grid(vdd)

@@ -136,8 +136,8 @@ def sweep(folder, vctrl, first=0, count=32, temp=None, kind="sweep", timing="sho
         extra += settled.initial(start, "xvco")
     if capture:
         extra += settled.capture("xvco", stop)
-    # A plain start that steps the code reads with the tail filter bypassed,
-    # every other run with it open as in the chip (benches/vco_sweep.sp).
+    # A plain run reads with the tail filter bypassed, a priming or settled
+    # run with it open as in the chip (benches/vco_sweep.sp).
     params = dict(vctrl=vctrl, first=first, codes=count, tcode=tcode, lead=lead, bypass=0 if start or capture else 1)
     try:
         log = simulate("vco_sweep", folder / tag, params, tag, kind, extra)
