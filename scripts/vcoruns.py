@@ -190,19 +190,24 @@ def _column(folder, vctrl):
 
 
 def band_table(folder, ripple, swings=None):
-    """Band records (f_low_v, f_mid, f_high_v) of the 32 codes."""
-    columns = {}
-    runs = benchrun.side_by_side(*[(_column, folder, vctrl) for vctrl in WINDOW])
+    """Band records (f_low_v, f_mid, f_high_v) of the 32 codes, from one run at each end of the window.
+
+    f_mid is the mean of the two ends, so the band step that overlap and
+    width are counted in is the mean of the steps at the window's ends. At
+    tt on commit 3210595 it lay within 1.3 % of the step read in a third
+    run at 0.575 V, and the least swing was at 0.35 V, code 31.
+    """
+    ends = (WINDOW[0], WINDOW[2])
+    runs = benchrun.side_by_side(*[(_column, folder, vctrl) for vctrl in ends])
     failed = [str(run) for run in runs if isinstance(run, measure.MeasureError)]
     if failed:
         raise measure.MeasureError("; ".join(failed))
-    for vctrl, run in zip(WINDOW, runs):
-        columns[vctrl] = run.frequencies
+    for run in runs:
         ripple.append(run.ripple_pp)
         if swings is not None:
             swings.append(run.swing_min)
-    keys = measure.BAND_KEYS
-    return [dict(zip(keys, (columns[vctrl][code] for vctrl in WINDOW))) for code in range(32)]
+    low, high = (run.frequencies for run in runs)
+    return [dict(f_low_v=low[code], f_mid=(low[code] + high[code]) / 2, f_high_v=high[code]) for code in range(32)]
 
 
 def near_codes(mid, bands=None):
@@ -394,7 +399,7 @@ def vco_bench(folder, vdd):
     codes = near_codes(None, bands)
     if not codes:
         raise measure.MeasureError("no band reaches 4.0 GHz inside the control window")
-    curves = {code: [(v, bands[code][key]) for v, key in zip(WINDOW, measure.BAND_KEYS)] for code in codes}
+    curves = {code: [(WINDOW[0], bands[code]["f_low_v"]), (WINDOW[2], bands[code]["f_high_v"])] for code in codes}
     reaching = {code: measure.vctrl_at(points, TARGET) for code, points in curves.items()}
     code = min((c for c in reaching if reaching[c] is not None), key=lambda c: abs(reaching[c] - WINDOW[1]))
     report("band", code)

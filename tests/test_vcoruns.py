@@ -298,3 +298,30 @@ def test_band_tuning_ignores_a_rail_crossing():
     points = [(0.0, 3.90e9), (0.35, 3.95e9), (0.80, 3.99e9), (1.2, 4.03e9)]
     with pytest.raises(MeasureError):
         vcoruns.band_tuning(3, points)
+
+
+# -- Band table ---------------------------------------------------------------
+
+def test_band_table_reads_both_ends_and_their_mean(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_column(folder, vctrl):
+        seen.append(vctrl)
+        return vcoruns.Sweep([4.2e9 + 1e8 * vctrl - 2e7 * code for code in range(32)], [vctrl] * 32,
+                             1e-3 * vctrl, 0.9 - vctrl / 10, None)
+
+    monkeypatch.setattr(vcoruns, "_column", fake_column)
+    ripple, swings = [], []
+    bands = vcoruns.band_table(tmp_path, ripple, swings)
+    assert sorted(seen) == [0.35, 0.80]
+    assert bands[3]["f_low_v"] == pytest.approx(4.2e9 + 0.35e8 - 6e7)
+    assert bands[3]["f_high_v"] == pytest.approx(4.2e9 + 0.80e8 - 6e7)
+    assert bands[3]["f_mid"] == pytest.approx(4.2e9 + 0.575e8 - 6e7)
+    assert sorted(swings) == pytest.approx([0.82, 0.865])
+    assert measure.width_min_steps(bands) == pytest.approx(0.45e8 / 2e7)
+
+
+def test_band_table_names_every_dead_column(monkeypatch, tmp_path):
+    monkeypatch.setattr(vcoruns, "_column", lambda folder, vctrl: MeasureError(f"code 31 at {vctrl:.3f} V"))
+    with pytest.raises(MeasureError, match="0.350.*0.800|0.800.*0.350"):
+        vcoruns.band_table(tmp_path, [])
