@@ -3,7 +3,6 @@
 * spur.sp         vctrl ripple at zero net charge
 * ============================================================================
 .include circuits/vco.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vctrl  = 0.575
 .param tskew  = -3.67p
@@ -51,8 +50,10 @@ xlpf     vctrl    czero    0        lpf
 * The window monitor decides on the falling reference edge, and its kick
 * lands on vctrl at the reference rate.
 xvmon    vdd      0        vdd      ref      vctrl    above    below    vmon
-xsynca   sa       san      ref      above    vdd      vdd      0        sg13g2_dfrbp_1
-xsyncb   sb       sbn      ref      below    vdd      vdd      0        sg13g2_dfrbp_1
+* Its outputs carry their synchronisers' D pins (1.55 fF in the typical
+* Liberty), which the monitor's kick does not pass through.
+cd_above above    0        1.55f
+cd_below below    0        1.55f
 cabove   above    0        10f
 cbelow   below    0        10f
 

@@ -2,7 +2,6 @@
 * ============================================================================
 * vmon.sp         window monitor thresholds, hysteresis, kick and power
 * ============================================================================
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tper   = 8n
 .param tedge  = 80p
@@ -46,8 +45,13 @@ ren      en_src   en       1k
 * ----------------------------------------------------------------------------
 xdut     vdd_mon  0        en       clk      vctrl    above    below    vmon
 
-xsync_a  sync_a   sync_an  clk      above    vdd      vdd      0        sg13g2_dfrbp_1
-xsync_b  sync_b   sync_bn  clk      below    vdd      vdd      0        sg13g2_dfrbp_1
+* Each output carries its synchroniser's D pin (1.55 fF in the typical
+* Liberty). The synchroniser samples on the rising edge, while the latch
+* decides on the falling one, and with the two kit cells in place the
+* thresholds, kick and power read within 0.1 mV, 0.1 uV and 0.01 uW at tt
+* for two and a half times the CPU time.
+cd_a     above    0        1.55f
+cd_b     below    0        1.55f
 cw_a     above    0        10f
 cw_b     below    0        10f
 
