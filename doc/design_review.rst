@@ -931,3 +931,152 @@ them are listed in the following table.
        it (pump_mirror_half ran its preset sweeps again in the two-core
        run).
      - Open (pending: cpu_budget). The two-core run of commit 67ff12b took 206.9 minutes of CPU and 112.4 minutes of wall time. The cache took 16 minutes of one core off the ``blocks`` and ``noise`` benches, but the pump's clamps and the real pump in the tank noise deck added more, and the ``loop`` bench, which starts first and carries the shared decks, took 20.6 and 23.5 minutes at tt and fast.
+
+12. Review repairs: run cache, control logic, VCO state and crossings
+=====================================================================
+
+A review of the check and of the landed design found the points below,
+numbered as in that review (R1, F1 to F4, B1, P3) with two points of the
+crossings (X1, X2). Three more were found while mending them (N1 to N3).
+Figures name their runs, and the sign-off run is the one of section 12 of
+the datasheet. The findings, their fixes and what covers them are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - R1
+     - The benches kept a run cache that handed one bench's results to
+       another, keyed the kit's models by path only, outlived each
+       sign-off run and booked a hit as no CPU, so a bench could pass with
+       nothing simulated and the CPU figures showed run order, not cost.
+     - serious
+     - The cache and its tests are removed, and every run simulates
+       (failure note 130).
+     - Clean-clone sign-off run with each bench's CPU a corner (datasheet,
+       section 12). Closed.
+   * - P3
+     - Without the cache the whole check was about 210 to 215 minutes of
+       one core, because ``blocks``, ``noise`` and ``loop`` each measured
+       the VCO curves, pump, node and chain again, and the bandwidth fault
+       reruns ``blocks`` at every corner.
+     - serious
+     - ``loop`` and ``noise`` measure only the band that the search keeps
+       (one preset sweep, one priming run, one settled run of that code a
+       voltage); ``loop`` takes the divider's delays from its own
+       transistor runs and settles over 80 cycles; ``blocks`` reads the
+       window's ends from its curves' runs; the logic faults run a fault
+       bench of seven cases; the dense gap scans moved to ``make
+       logic-scans``; the PFD and pump deck is split so that the mismatch
+       samples run four cycles; the band table runs the window's two ends;
+       synchronisers that only load a block are their D pins.
+     - Sign-off run (datasheet, section 12). Status there and in the
+       pending list (cpu_budget).
+   * - F1
+     - A reference gap whose last edge fell in a 16 ns window at the
+       alignment step's entry left the logic there for ever (preset and
+       div_rst high, no lock, no search_fail).
+     - serious
+     - The watchdog is held clear while the divider is held or stalled,
+       alignment always takes 8 cycles, and a search or run step that
+       does not reach release is retried, with search_fail after the
+       third attempt: 6432 reference cycles at most from reset to release
+       or search_fail (failure notes 115 and 119).
+     - Logic bench cases gap_w7k-1, gap_w7k0, gap_w7k1, gap_w7k0_high,
+       gap_w3k0 at three skews and ref_chatter; ``make logic-scans`` (151
+       runs, no failure, datasheet section 6.5). Closed.
+   * - F2
+     - With CTRL[4], an upset of 64 ns to 5 us beyond a threshold that
+       relaxed within the wait after a band step ended in search_fail,
+       though the locked band still held 4.0 GHz.
+     - serious
+     - After lock falls at a threshold the band is checked again only
+       after the 200-cycle wait, and the first step back to the band that
+       held lock is no reversal (failure note 116).
+     - Logic bench cases upset_low_1us, upset_low_3us, above_pulse_60,
+       below_pulse_90, div_stall_2us at three skews. Closed.
+   * - F3
+     - At 1.14 V and 25 % overlap a band holding 4.0 GHz at 0.698 or
+       0.380 V is refused, because the ladder's thresholds narrow the lock
+       window and the confirmation reads a comparator latched during the
+       settling.
+     - serious
+     - Thresholds from a supply-independent reference and a confirmation
+       read after settling, which come with the reference.
+     - Open. Listed misses logic_least_overlap_gap and
+       logic_end_reach_low_300 stay in the pending list.
+   * - F4
+     - A stopped divider ended with the window bit and stepped the band,
+       one extra reference edge set the reference-lost bit, and the
+       override written during the search left STATUS 00.
+     - moderate
+     - A divider without a q3 rise for 8 cycles clears lock on the phase
+       path and keeps the band, the watchdog samples a two-bit Gray count
+       of reference edges, and the override enable is taken at the end of
+       the amplitude wait (failure notes 117 and 118).
+     - Logic bench cases div_stop_lock, q_high_lock, q_low_2us,
+       extra_edge, override_search. Closed. The q-low case did not fail
+       before the fix either.
+   * - B1
+     - The VCO decks read the tail with its gate filter bypassed, while in
+       the chip the filter is in circuit from the search on: 0.7 to 2.4
+       MHz over the corners, and the comments on the filter's drop and on
+       the align step were wrong.
+     - moderate
+     - Priming and settled runs hold fast low and take the filter node
+       from their own operating point; the stepped tables keep the bypass
+       closed and show the offset against their margins; the model scales
+       unmeasured codes by ratios within one run; comments corrected
+       (failure note 120).
+     - ``vco``, ``blocks`` and ``loop`` benches and the drift_window row
+       (datasheet, section 4.3). Closed.
+   * - X1
+     - At ss devices, 1.14 V, -40 C with wcs passives the preset read a
+       hold of 12.75 mV. The preset was still settling: its pass gates'
+       NMOS halves sat near threshold, and the true settling was 291 ns.
+     - moderate
+     - The NMOS halves are sized at that crossing, and the deck's hold
+       window follows the logic's preset timing (failure note 125).
+     - preset_settle and preset_hold rows; ``make crossings`` (datasheet,
+       section 9). Closed.
+   * - X2
+     - At ss devices, 1.14 V, -40 C with typical passives the blocks bench
+       stopped at the VCO's settled curve at 0 V, at ngspice's first time
+       step.
+     - moderate
+     - A settled start that stops in its first picosecond is run once
+       more with a 20 fs first step; any other failure still fails
+       (failure note 121).
+     - ``make crossings`` (datasheet, section 9). Closed.
+   * - N1
+     - The PFD and pump deck did not count the charge that leaves C1
+       through the pump, which the wider preset gates now leak.
+     - minor
+     - Both decks carry an ammeter on C1.
+     - static_phase_error rows. Closed.
+   * - N2
+     - The bias deck read a start-up from the enable of 2.1 us at tt,
+       beyond the preset wait, from trapezoidal ringing of 2 % on the
+       receiver currents.
+     - minor
+     - The deck runs gear there: 0.30, 0.32 and 0.25 us at tt, slow and
+       fast (failure note 131).
+     - ``bias`` deck in the ``blocks`` bench. Closed.
+   * - N3
+     - Five synchroniser flip-flops that only load the Johnson bits and
+       the monitor's outputs took a quarter of each whole-PLL run's CPU
+       and three fifths of each monitor run's.
+     - minor
+     - Those loads are their D pins (1.55 fF, typical Liberty). The q3
+       synchroniser, whose clock edge reaches the PFD's input, stays a kit
+       cell.
+     - ``signoff sim`` of ``loop`` at tt with and without the five cells
+       (commit df7a86f and its parent's tree): lock drift 9.2 against 9.9
+       ps, model error 2.96 against 2.97 %, power within 0.01 mW;
+       ``vmon`` deck at tt: thresholds within 0.1 mV. Closed.
