@@ -1742,13 +1742,14 @@ ss_bcs       ss       1.14 V   125 C   bcs (against slow)
 ============ ======== ======== ======= ==================
 
 The results are given in the following table, from ``make crossings`` run
-once on commit 67ff12b (schematic, with the bank's extracted view in the
-VCO sweeps), whose circuits are those of the sign-off run except for the
-tail filter bypass's gate drive, which is static in these runs. The
-figures are read as the sign-off corners' rows read them. Bandwidth and
-phase margin come from the linear loop of every band that reaches 4.0 GHz,
-built from the crossing's own VCO curves, pump gain, filter and vctrl node
-runs, as in the ``blocks`` bench.
+once on commit b6036d2 with three jobs on six cores (schematic, with the
+bank's extracted view in the VCO sweeps). The monitor and spur decks of the
+next commit, which give the monitor's outputs their synchronisers' D pins,
+were in the tree for the spur runs that started after it. The figures are
+read as the sign-off corners' rows read them. Bandwidth and phase margin
+come from the linear loop of every band that reaches 4.0 GHz, built from the
+crossing's own VCO curves, pump gain, filter and vctrl node runs, as in the
+``blocks`` bench.
 
 ================================ ========= ========= ========== ========= =========
 Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
@@ -1756,48 +1757,45 @@ Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
 ================================ ========= ========= ========== ========= =========
 Coverage, low end (GHz)          3.733     3.619     3.686      3.582     3.856
 Coverage, high end (GHz)         4.336     4.244     4.261      4.145     4.439
-Least overlap (%)                85.2      85.7      110.6      108.9     97.4
-Least band width (steps)         1.85      1.85      2.10       2.15      1.98
+Least overlap (%)                85.7      87.0      111.3      108.7     98.5
+Least band width (steps)         1.86      1.88      2.12       2.15      2.00
 Least swing, all codes (V)       0.832     0.740     0.854      0.874     0.884
 Bias i_cp (uA)                   22.5      19.9      27.5       23.4      27.7
-Static phase error at 0.35 V,    5.7,      5.3,      3.7,       3.1,      8.1,
-gain over Icp (ps, ratio)        0.978     0.969     0.916      0.910     0.963
-Static phase error at 0.80 V,    3.9,      6.4,      2.0,       1.2,      6.4,
-gain over Icp (ps, ratio)        1.000     0.953     0.940      0.954     0.965
-Preset settling (ns)             205       213       135        156       139
-Preset hold (mV)                 9.26      12.75     0.39       0.91      0.93
+Static phase error at 0.35 V,    5.6,      5.1,      9.4,       2.9,      8.2,
+gain over Icp (ps, ratio)        0.990     0.982     0.928      0.922     0.976
+Static phase error at 0.80 V,    3.8,      6.2,      10.9,      1.2,      6.6,
+gain over Icp (ps, ratio)        1.014     0.969     0.954      0.968     0.979
+Preset settling (ns)             141       158       119        139       101
+Preset hold (mV)                 0.17      0.44      0.02       0.07      0.02
 R1 (kohm), C1 (pF)               20.4, 21  22.5, 23  21.0, 21   22.5, 23  18.9, 19
-Bandwidth (MHz), range           failed    2.13 to   2.32 to    2.09 to   2.03 to
-                                           2.14      2.71       2.45      2.33
-Phase margin (deg), least        failed    55.9      54.4       56.3      56.5
-Decoupling pole over bandwidth   failed    58.2      58.3       55.8      76.1
-Reference spur (dBc)             failed    -88.3     -93.5      -85.6     -90.9
-Lock time, model (us)            failed    9.50      9.13       9.47      9.01
+Bandwidth (MHz), range           2.27 to   2.18 to   2.38 to    2.02 to   2.05 to
+                                 2.27      2.29      2.76       2.49      2.36
+Phase margin (deg), least        57.6      54.6      53.9       56.0      56.3
+Decoupling pole over bandwidth   74.1      54.0      56.9       57.1      75.4
+Reference spur (dBc)             -91.6     -88.2     -75.2      -89.2     -91.6
+Lock time, model (us)            9.28      9.58      9.16       9.30      9.02
 Prescaler q3 duty (%)            49.2      49.2      49.6       49.6      49.2
 Output buffer duty (%)           49.7      49.5      50.1       50.2      49.4
 ================================ ========= ========= ========== ========= =========
 
 Every code sustains oscillation at every crossing, with at least 0.74 V of
-swing. No crossing's nominal static phase error is above 20 ps, so the 20
-mismatch samples of ``make crossings-samples`` are not required at any
-crossing. Mismatch samples run by hand on commit 5c4966e (``pfdcp`` deck, 8
-samples at ss_cold and 0.80 V and at ss_cold_wcs and 0.35 V) read a worst
-static phase error of 36.7 and 34.9 ps, under the 40 ps of the row and over
-the budget of 20 ps.
+swing, and every run gave its figures. No crossing's nominal static phase
+error is above 20 ps, so the 20 mismatch samples of ``make
+crossings-samples`` are not required at any crossing. Mismatch samples run
+by hand on commit 5c4966e (``pfdcp`` deck, 8 samples at ss_cold and 0.80 V
+and at ss_cold_wcs and 0.35 V) read a worst static phase error of 36.7 and
+34.9 ps, under the 40 ps of the row and over the budget of 20 ps.
 
-The pump's dummy clamps (section 5.1) removed the cause of the missing
-operating points at ss devices, 1.14 V and -40 C. The ``pfdcp`` and pump
-preset decks now converge at every crossing and vctrl without the 10 Gohm
-path to ground and the node guesses that the decks carried before, and the
-``blocks`` bench runs through at ss_cold_wcs. Two figures stay open and
-stand in the pending list. At ss_cold_wcs the preset hold reads 12.75 mV
-against the 10 mV of the preset_hold row. The preset settles in 213 ns
-there, so the 200 to 260 ns hold window still holds the end of the
-settling. At ss_cold with typical passives the ``blocks`` bench stops at
-the VCO's settled curve at vctrl 0 V, where the transient finds no time
-step at its first point (node xvco.xcore.tune), so the loop figures are
-not shown there. The same curve at ss_cold_wcs and every other crossing
-runs.
+The preset's pass gates are sized at ss devices, 1.14 V and -40 C, where
+their NMOS halves sat near threshold and the preset was still settling in
+the old hold window (section 5.1), so the hold at ss_cold_wcs is 0.44 mV
+against 12.75 mV on commit 67ff12b. The wider gates leak from C1 in lock,
+which raises the static phase error at ff_hot_low to 9.4 and 10.9 ps from
+3.7 and 2.0 ps and the reference spur there to -75.2 dBc from -93.5 dBc,
+both far inside their rows. The ``blocks`` bench now runs through at
+ss_cold with typical passives: the VCO's settled curve at vctrl 0 V, which
+stopped at ngspice's first time step, is run once more with a 20 fs first
+step (section 4.3).
 
 10. Changes from the original design
 ====================================
