@@ -1761,18 +1761,18 @@ Least overlap (%)                85.7      87.0      111.3      108.7     98.5
 Least band width (steps)         1.86      1.88      2.12       2.15      2.00
 Least swing, all codes (V)       0.832     0.740     0.854      0.874     0.884
 Bias i_cp (uA)                   22.5      19.9      27.5       23.4      27.7
-Static phase error at 0.35 V,    5.6,      5.1,      9.4,       2.9,      8.2,
+Static phase error at 0.35 V,    5.6,      5.1,      9.35,      2.9,      8.2,
 gain over Icp (ps, ratio)        0.990     0.982     0.928      0.922     0.976
 Static phase error at 0.80 V,    3.8,      6.2,      10.9,      1.2,      6.6,
 gain over Icp (ps, ratio)        1.014     0.969     0.954      0.968     0.979
-Preset settling (ns)             141       158       119        139       101
+Preset settling (ns)             141       158.5     119        139       101
 Preset hold (mV)                 0.17      0.44      0.02       0.07      0.02
 R1 (kohm), C1 (pF)               20.4, 21  22.5, 23  21.0, 21   22.5, 23  18.9, 19
-Bandwidth (MHz), range           2.27 to   2.18 to   2.38 to    2.02 to   2.05 to
-                                 2.27      2.29      2.76       2.49      2.36
+Bandwidth (MHz), range           2.27      2.18 to   2.38 to    2.02 to   2.05 to
+                                           2.29      2.76       2.49      2.36
 Phase margin (deg), least        57.6      54.6      53.9       56.0      56.3
 Decoupling pole over bandwidth   74.1      54.0      56.9       57.1      75.4
-Reference spur (dBc)             -91.6     -88.2     -75.2      -89.2     -91.6
+Reference spur (dBc)             -91.57    -88.17    -75.16     -89.19    -91.55
 Lock time, model (us)            9.28      9.58      9.16       9.30      9.02
 Prescaler q3 duty (%)            49.2      49.2      49.6       49.6      49.2
 Output buffer duty (%)           49.7      49.5      50.1       50.2      49.4
@@ -1790,7 +1790,7 @@ The preset's pass gates are sized at ss devices, 1.14 V and -40 C, where
 their NMOS halves sat near threshold and the preset was still settling in
 the old hold window (section 5.1), so the hold at ss_cold_wcs is 0.44 mV
 against 12.75 mV on commit 67ff12b. The wider gates leak from C1 in lock,
-which raises the static phase error at ff_hot_low to 9.4 and 10.9 ps from
+which raises the static phase error at ff_hot_low to 9.35 and 10.9 ps from
 3.7 and 2.0 ps and the reference spur there to -75.2 dBc from -93.5 dBc,
 both far inside their rows. The ``blocks`` bench now runs through at
 ss_cold with typical passives: the VCO's settled curve at vctrl 0 V, which
