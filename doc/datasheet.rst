@@ -142,10 +142,13 @@ where the band and the registers hold and only the counters, the
 synchronisers and the clock trees switch, so the logic adds between the
 clock group's figure and the whole report's to the PLL's power. Before the VCO's start-up was mended and
 the pump's servo added the PLL drew 8.92, 6.90 and 11.41 mW. The control
-logic synthesises to 1523 sg13g2_stdcell cells and 22,833 um2 at the
-typical corner (``make synth-logic``), before placement, against 1453 cells
-and 21,592 um2 before the thresholds became the lock window (section 6.2),
-and 1190 cells and 17,873 um2 before the confirmation and the watchdog.
+logic synthesises to 1700 sg13g2_stdcell cells and 26,001 um2 at the
+typical corner (``make synth-logic`` on commit fce7d82), before placement,
+against 1523 cells and 22,833 um2 before every step got its way out
+(section 6.1), 1453 cells and 21,592 um2 before the thresholds became the
+lock window (section 6.2), and 1190 cells and 17,873 um2 before the
+confirmation and the watchdog. The power report above is of the routed
+logic before the ways out.
 
 4. Frequency plan
 =================
@@ -219,7 +222,7 @@ that holds the bank (``vco``, ``blocks``, ``loop`` and ``noise``) simulates
 the extracted view, and the other blocks are schematics with their estimated
 wire loads. The band figures at each corner are given in the following
 table, from the ``vco`` bench (all 32 codes stepped inside one transient at
-0.35, 0.575 and 0.80 V, trap with a 5 ps maximum step, and the drift runs)
+0.35 and at 0.80 V, trap with a 5 ps maximum step, and the drift runs)
 and, for Kvco and vctrl at 4.0 GHz, the ``blocks`` bench (close-spaced
 curves of the bands near 4.0 GHz from settled starts). The tt column comes
 from ``signoff sim`` of both benches, the slow and fast columns from

@@ -976,8 +976,10 @@ the following table.
        logic-scans``; the PFD and pump deck is split so that the mismatch
        samples run four cycles; the band table runs the window's two ends;
        synchronisers that only load a block are their D pins.
-     - Sign-off run (datasheet, section 12). Status there and in the
-       pending list (cpu_budget).
+     - Open (pending: cpu_budget). The two-core clean-clone run of
+       commit fce7d82 took 204.1 minutes of CPU and 113.6 minutes of wall
+       time, with no bench above 20 minutes a corner (``loop`` 18.2 at tt
+       and fast); datasheet, section 12.
    * - F1
      - A reference gap whose last edge fell in a 16 ns window at the
        alignment step's entry left the logic there for ever (preset and
