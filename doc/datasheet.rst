@@ -1645,42 +1645,44 @@ its configuration on the extracted layout alone.
 ================================== ================= ============ =========================
 Row                                Limit             Worst        Status
 ================================== ================= ============ =========================
-lock_tt, lock (settling run)       10 ps             0.349 ps     met
-lock_window (settling run)         0.35 to 0.80 V    0.537 to     met
-                                                     0.643 V
+lock_tt, lock (settling run)       10 ps             0.679 ps     met
+                                                     (fast)
+lock_window (settling run)         0.35 to 0.80 V    0.516 to     met
+                                                     0.632 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              6.70 %       met
+model_agreement                    20 %              8.33 %       met
                                                      (slow)
-power (tt)                         36 mW             10.53 mW     met (stretch 24 mW met)
+power (tt)                         36 mW             10.51 mW     met (stretch 24 mW met)
 cover_low, cover_high (extracted   3.90, 4.10 GHz    3.789,       met
 bank)                                                4.236 GHz
-band_overlap (extracted bank)      25 %              83.7 %       met
-bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.12 to      met (model)
-                                                     2.50 MHz
-phase_margin                       50 deg            56.1 deg     met (model)
-lock_time                          15 us             9.47 us      met (model)
-jitter                             1.5 ps rms        0.523 ps     met (model, estimate;
+band_overlap (extracted bank)      25 %              84.7 %       met
+bandwidth_low, bandwidth_high      1.5 to 3.0 MHz    2.25 to      met (model)
+                                                     2.53 MHz
+phase_margin                       50 deg            55.2 deg     met (model)
+lock_time                          15 us             9.45 us      met (model)
+jitter                             1.5 ps rms        0.515 ps     met (model, estimate;
                                                                   stretch 1.2 ps met)
-reference_spur                     -42 dBc           -85.1 dBc    met
-static_phase_error                 40 ps             8.1 ps       met
-static_phase_error_mismatch        40 ps             26.39 ps     met
+reference_spur                     -42 dBc           -88.2 dBc    met
+static_phase_error                 40 ps             8.06 ps      met
+static_phase_error_mismatch        40 ps             25.65 ps     met
 logic_bench, logic_reset           0, 0              0, 0         met (2 listed misses
                                                                   apart, pending)
-flow_setup, flow_hold (routed)     0 ns              0.66, 0.06   met
+logic_faults (fault bench)         0                 0            met
+flow_setup, flow_hold (routed)     0 ns              0.70, 0.05   met
                                                      ns
 flow_route (routed)                0 violations      0            met
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
-pump_gain (P1)                     0.9               0.920        met
-probe_offset (P2)                  2 MHz             0.60 MHz     met
-lock_drift (P3)                    20 ps             14.7 ps      met
-preset_settle (P5)                 250 ns            185 ns       met
-decoupling_pole (P6)               50                59.5         met
-kickback_ripple (P6)               2 mV              1.65 mV      met
-band_width (extracted bank)        1.6 steps         1.83         met
+pump_gain (P1)                     0.9               0.932        met
+probe_offset (P2)                  2 MHz             0.47 MHz     met
+lock_drift (P3)                    20 ps             12.95 ps     met
+preset_settle (P5)                 250 ns            150 ns       met
+decoupling_pole (P6)               50                56.6         met
+kickback_ripple (P6)               2 mV              1.55 mV      met
+band_width (extracted bank)        1.6 steps         1.85         met
 vco_swing (extracted bank)         0.5 V             0.734 V      met
-drift_window (extracted bank)      0 mV              51.1 mV      met
-preset_hold                        10 mV             3.28 mV      met
+drift_window (extracted bank)      0 mV              37.6 mV      met
+preset_hold                        10 mV             0.16 mV      met
 divide_ratio                       32 +- 0.01        31.997 to    met
                                                      32.000
 output_duty                        45 to 55 %        49.6 to      met
@@ -1688,38 +1690,34 @@ output_duty                        45 to 55 %        49.6 to      met
 output_swing                       90 %              100 %        met
 vmon_high (1.14, 1.26 V)           0.80 V            0.772 V      met
 vmon_low (1.14, 1.26 V)            0.35 V            0.378 V      met
-vmon_high_mismatch, mean + 3       0.80 V            0.780 V      met
+vmon_high_mismatch, mean + 3       0.80 V            0.781 V      met
 sigma of 20 samples
 vmon_low_mismatch, mean - 3        0.35 V            0.363 V      met
 sigma of 20 samples
-vmon_hysteresis, every corner      5 mV              10.8 mV      met
+vmon_hysteresis, every corner      5 mV              10.85 mV     met
 and supply
-vmon_hysteresis_mismatch, every    5 mV              9.7 mV       met
+vmon_hysteresis_mismatch, every    5 mV              10.26 mV     met
 sample
-vmon_kick                          1 mV              0.32 mV      met
-vmon_power                         50 uW             34.0 uW      met
+vmon_kick                          1 mV              0.33 mV      met
+vmon_power                         50 uW             33.9 uW      met
 ================================== ================= ============ =========================
 
-Every row comes from the sign-off run named in section 12. The rows that
-the control logic and the monitor's taps do not reach read the same figure
-as in the release run of section 12.
+Every row comes from the sign-off run named in section 12.
 
 The four faults of the sign-off configuration were run by the same sign-off
 run, each on a patched copy: the pump's down-side reference with twice its
 fingers, which the servo follows and which halves the pump current near
 lock, and must fail bandwidth_low; the dummy-branch buffer fed from the
 preset divider, which must fail static_phase_error; the wrapped phase
-difference taken as unsigned, which must fail the logic bench; and the
-window monitor's two outputs swapped at the logic's input, which must fail
-the logic bench. Each was caught: with the pump current halved
-bandwidth_low read 1.05 to 1.19 MHz at the three corners; with the dummy
-buffer and its clamps fed from the preset divider static_phase_error read
-147.2 to 224.1 ps at all nine corner and vctrl points; with the unsigned phase
-difference the logic bench reported 88 failures, and with the swapped
-monitor outputs 48 (the unequal-reach, band-edge, near-search,
-least-overlap, band-step and end-of-bank cases), each with the same two
-listed misses apart. The faults took 1132 s of the run's wall time
-on six cores.
+difference taken as unsigned, and the window monitor's two outputs swapped
+at the logic's input, which must each fail the logic's fault bench
+(logic_faults, seven fixed runs of the logic bench's cases, section 6.5).
+Each was caught: with the pump current halved bandwidth_low read 1.21 to
+1.24 MHz at the three corners; with the dummy buffer and its clamps fed
+from the preset divider static_phase_error read 143.5 to 216.0 ps at all
+nine corner and vctrl points; the unsigned phase difference and the swapped
+monitor outputs each failed 5 of the 7 runs. The faults took 1465 s of the
+run's wall time on two cores.
 
 The bank's configuration has a fault of its own, a patch to the layout
 script that leaves one unit of bit 4 with its switch and pull-down gates
@@ -1885,6 +1883,74 @@ reports).
 
 12. Runs and CPU times
 ======================
+
+The figures of sections 4.2 to 4.3, 5, 8 and 9 that name no other run come
+from the sign-off run of this step: ``.ci/run`` on a clean clone of commit
+fce7d82 with an empty HOME, pinned to two of the machine's cores
+(``taskset -c 0,1`` in place, on cores 6 and 7), while ``make crossings``
+held six other cores for its first 25 minutes. No bench keeps or takes a
+cached run, so every CPU figure is a cold run's. Both configurations ended
+SIGNOFF PASS. The main configuration passed 47 of 47 spec items in 5296 s
+and caught its four faults in 1465 s. The whole ``.ci/run`` took 113.6
+minutes of wall time (ci time 6817 s) and 204.1 minutes of CPU (202.1 user
+and 2.0 system, bash ``times`` of its children), which is over the budget
+of 180 minutes of one core and the 110 minutes of wall time on two cores,
+so the budget stays in the pending list. Every command bench stays under
+20 minutes of one core a corner. The CPU time of each bench is given in the
+following table, in minutes of one core (``cpu_bench_s`` for the command
+benches, the sum of the runs' wall times for the deck benches, whose runs
+took one core each, and the sum of the flow's steps).
+
+============================ ============ ============ ============
+Bench                        tt           slow         fast
+============================ ============ ============ ============
+``loop``                     18.2         17.1         18.2
+``noise``                    11.5         10.3         13.6
+``blocks``                   7.2          6.6          7.5
+``vco``                      8.3          6.1          6.4
+``pfdcp`` (69 runs)          17.3 over all runs
+``pfdcp_gain`` (9 runs)      5.8 over all runs
+``vmon`` (52 runs)           9.3 over all runs
+``logic``, ``logic_faults``  1.3 and 0.03 of wall time, two runs at a time
+``flow``                     12.2 (677 s of wall time on two cores)
+pump_mirror_half fault       8.3          7.5          8.5
+(``blocks`` again)
+============================ ============ ============ ============
+
+The same benches run alone on a quiet machine at tt read less: ``loop``
+15.3, ``noise`` 9.9 and ``blocks`` 7.4 minutes (``signoff sim`` on commit
+3210595), and 24 % less for the whole-PLL runs, so the two-core run's
+CPU figures carry 10 to 25 % of sharing. The structure of the check was
+changed for this run, and no row, corner, sample count, fault or
+transistor block was given up.
+
+* The ``loop`` and ``noise`` benches find the band that the search keeps
+  from one preset sweep and measure that code alone, from one priming run
+  and one settled run of the code at each voltage of its curve, in place
+  of the close-spaced curves of every band near 4.0 GHz. The ``loop``
+  bench starts its whole-PLL runs from the same priming run, takes the
+  divider's delays from its own transistor runs in place of the chain run,
+  and runs its settling run for 80 cycles (wander 0.53 to 0.68 ps over the
+  last 8, against 0.35 ps at 120 cycles). The ``noise`` bench leaves the
+  divider's 0.5 ns out of its loop shaping.
+* The ``blocks`` bench reads the codes near 4.0 GHz at the window's ends
+  from the wider settled runs of its close-spaced curves, in place of two
+  plain-start sweeps.
+* The ``vco`` bench's band table runs the window's two ends, and the band
+  step is the mean of their steps (within 1.3 % of the step at 0.575 V at
+  tt).
+* The PFD and pump deck is split, so the 60 mismatch samples run four
+  cycles (section 5.1), and the logic's faults run a fault bench of seven
+  cases (section 6.5).
+* The synchronisers that only load the Johnson bits and the monitor's
+  outputs are their D pins in the whole-PLL runs, the monitor's deck and
+  the spur deck. They took a quarter of each whole-PLL run and three fifths
+  of each monitor run.
+
+The earlier runs are described below, with the figures of the sections that
+name them. Their CPU figures were read with a run cache in place, which
+booked a cached run as no CPU.
+
 
 The figures of the tail filter, the pump's clamps and the monitor's samples
 (sections 3, 5.1, 5.4, 5.5, 9 and 10) come from the sign-off run of that
