@@ -1884,11 +1884,10 @@ reports).
 12. Runs and CPU times
 ======================
 
-The figures of sections 4.2 to 4.3, 5, 8 and 9 that name no other run come
-from the sign-off run of this step: ``.ci/run`` on a clean clone of commit
-fce7d82 with an empty HOME, pinned to two of the machine's cores
-(``taskset -c 0,1`` in place, on cores 6 and 7), while ``make crossings``
-held six other cores for its first 25 minutes. No bench keeps or takes a
+The figures of section 8 come from the sign-off run of this step:
+``.ci/run`` on a clean clone of commit fce7d82 with an empty HOME, pinned
+to two of the machine's cores (``taskset -c 6,7``), while ``make
+crossings`` held the six other cores for its first 25 minutes. No bench keeps or takes a
 cached run, so every CPU figure is a cold run's. Both configurations ended
 SIGNOFF PASS. The main configuration passed 47 of 47 spec items in 5296 s
 and caught its four faults in 1465 s. The whole ``.ci/run`` took 113.6
