@@ -259,6 +259,12 @@ Drift margin, worst placement    122.1     37.3      77.9
 (mV)
 ================================ ========= ========= =========
 
+Since commit b6036d2 the band table runs at the window's two ends only,
+and the band step that overlap and width count in is the mean of the steps
+there, which lay within 1.3 % of the step read at 0.575 V at tt. With it
+the sign-off run of section 12 reads a least overlap of 84.7 % and a least
+width of 1.85 steps, both at slow (section 8).
+
 A corner at one temperature extreme is held only against the other, so
 "none" marks the extreme it sits at. Before the VCO was mended for start-up
 at ss and -40 C (section 9), the same bench in the two-core sign-off run of
