@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 7b505e2, which passed both configurations. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit fce7d82, pinned to two cores, which passed both configurations. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
@@ -25,45 +25,48 @@ The following table gives the worst figure over the tt, slow and fast corners of
 |---|---|---|---|---|
 | Band coverage, low end | at most 3.90 GHz | 3.789 GHz (fast) | `vco` bench, extracted bank | met |
 | Band coverage, high end | at least 4.10 GHz | 4.236 GHz (slow) | `vco` bench, extracted bank | met |
-| Least band overlap | at least 25 % | 83.7 % (slow) | `vco` bench, extracted bank | met |
-| Bandwidth | 1.5 to 3.0 MHz | 2.12 (tt) to 2.50 MHz (fast) | `blocks` bench, model | met |
-| Phase margin | at least 50 deg | 56.1 deg (tt) | `blocks` bench, model | met |
-| Lock time, band search included | at most 15 us | 9.47 us (slow) | `blocks` bench, model | met |
-| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.523 ps (slow) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
-| Reference spur | at most -42 dBc | -85.1 dBc (fast) | `blocks` bench, schematic with Kvco | met |
-| Static phase error | at most 40 ps | 8.1 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples | at most 40 ps | 26.4 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
-| Lock, wander over the last 8 cycles | at most 10 ps | 0.349 ps (tt) | `loop` settling run, schematic | met |
-| Control voltage in lock | 0.35 to 0.80 V | 0.537 to 0.643 V | `loop` settling run, schematic | met |
+| Least band overlap | at least 25 % | 84.7 % (slow) | `vco` bench, extracted bank | met |
+| Bandwidth | 1.5 to 3.0 MHz | 2.25 (slow) to 2.53 MHz (fast) | `blocks` bench, model | met |
+| Phase margin | at least 50 deg | 55.2 deg (slow) | `blocks` bench, model | met |
+| Lock time, band search included | at most 15 us | 9.45 us (slow) | `blocks` bench, model | met |
+| Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.515 ps (slow) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
+| Reference spur | at most -42 dBc | -88.2 dBc (tt) | `blocks` bench, schematic with Kvco | met |
+| Static phase error | at most 40 ps | 8.06 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples | at most 40 ps | 25.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
+| Lock, wander over the last 8 cycles | at most 10 ps | 0.679 ps (fast) | `loop` settling run, schematic | met |
+| Control voltage in lock | 0.35 to 0.80 V | 0.516 to 0.632 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 6.70 % (slow) | `loop` bench, model and schematic | met |
-| Power in lock, typical | at most 36 mW | 10.53 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
+| Model against transistors | at most 20 % | 8.33 % (slow) | `loop` bench, model and schematic | met |
+| Power in lock, typical | at most 36 mW | 10.51 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (2 listed misses apart, pending) | `logic` bench, RTL and model | met |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.66 ns (slow) | `flow` bench, routed logic | met |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.06 ns (fast) | `flow` bench, routed logic | met |
+| Logic fault bench failures (project) | 0 | 0 | `logic_faults` bench, RTL and model | met |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.70 ns (slow) | `flow` bench, routed logic | met |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.05 ns (fast) | `flow` bench, routed logic | met |
 | Routing violations | 0 | 0 | `flow` bench, routed logic | met |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
-| Pump gain near lock over static current (project) | at least 0.9 | 0.920 (fast, 0.35 V) | `pfdcp` bench, schematic | met |
-| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.60 MHz (fast) | `loop` probe, schematic | met |
-| Drift of the unstepped transistor run (project) | at most 20 ps | 14.7 ps (fast) | `loop` transistor run, schematic | met |
-| Preset settling (project) | at most 250 ns | 185 ns (slow) | `blocks` bench, schematic | met |
-| Decoupling pole over bandwidth (project) | at least 50 | 59.5 (slow) | `blocks` bench, schematic and model | met |
-| Kickback ripple at the pump's output (project) | at most 2 mV | 1.65 mV (fast) | `loop` transistor run, schematic | met |
-| Least band width (project) | at least 1.6 steps | 1.83 (slow) | `vco` bench, extracted bank | met |
+| Pump gain near lock over static current (project) | at least 0.9 | 0.932 (fast, 0.35 V) | `pfdcp_gain` bench, schematic | met |
+| Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.47 MHz (fast) | `loop` probe, schematic | met |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 12.95 ps (fast) | `loop` transistor run, schematic | met |
+| Preset settling (project) | at most 250 ns | 150 ns (slow) | `blocks` bench, schematic | met |
+| Decoupling pole over bandwidth (project) | at least 50 | 56.6 (slow) | `blocks` bench, schematic and model | met |
+| Kickback ripple at the pump's output (project) | at most 2 mV | 1.55 mV (fast) | `loop` transistor run, schematic | met |
+| Least band width (project) | at least 1.6 steps | 1.85 (slow) | `vco` bench, extracted bank | met |
 | Least VCO swing over all codes (project) | at least 0.5 V | 0.734 V (slow) | `vco` bench, extracted bank | met |
-| Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 51.1 mV (slow) | `vco` bench, extracted bank | met |
+| Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 37.6 mV (slow) | `vco` bench, extracted bank | met |
 | Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.378 to 0.772 V (fast, slow) | `vmon` bench, schematic | met |
-| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.363 to 0.780 V (tt) | `vmon` bench, schematic | met |
-| Monitor hysteresis, every sample (project) | at least 5 mV | 9.7 mV (tt, 1.26 V) | `vmon` bench, schematic | met |
-| Monitor kick on vctrl (project) | at most 1 mV | 0.32 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
-| Monitor power (project) | at most 50 uW | 34.0 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.363 to 0.781 V (tt) | `vmon` bench, schematic | met |
+| Monitor hysteresis, every sample (project) | at least 5 mV | 10.3 mV (tt, 1.14 V) | `vmon` bench, schematic | met |
+| Monitor kick on vctrl (project) | at most 1 mV | 0.33 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor power (project) | at most 50 uW | 33.9 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
 
 The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
-Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The pump's up cells are held to its down cells at vctrl by a replica servo, and two clamp loops carry a whole side on its dummy branch, so the pump decks converge at every corner and crossing without a path to ground. At ss devices, 1.14 V and -40 C the preset hold with wcs passives and the VCO's settled curve at 0 V with typical passives are still open (datasheet, corner crossings).
+Every VCO run that reads a band's frequency also reads the code's swing and fails a code whose oscillation has stopped. Every code sustains oscillation at every corner and at every crossing of process, supply, temperature and passives, with a least start-up margin (negative conductance over tank loss) of 2.17 at slow. The curves that feed the model, the loop and the drift margin are read with the VCO's tail filter in circuit, as in the chip from the search on, and the stepped band tables carry the bypassed filter's offset of at most 2.2 MHz against their margins. The pump's up cells are held to its down cells at vctrl by a replica servo, and two clamp loops carry a whole side on its dummy branch, so the pump decks converge at every corner and crossing without a path to ground. Every block's shortest bench and the `blocks` bench run through at every crossing (datasheet, corner crossings).
 
-Pinned to two cores, the machine kind's nominal size, `.ci/run` took 112.4 minutes of wall time and 206.9 minutes of CPU on commit 67ff12b (its lock drift failed, which the next commit mends), and on six cores the final commit took 68.9 minutes and 205.2 minutes of CPU. That is over the budget of 180 minutes of one core, and the `loop` bench took more than 20 minutes a corner at tt and fast in the two-core run, which stand in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+The control logic leaves every step within a stated bound whatever the reference does (at most 6432 reference cycles from reset to release or search_fail), keeps the band that held lock through short upsets, and reports the cause of a loss of lock in its own status bit (datasheet, control logic).
+
+No bench takes another bench's results or an earlier run's. Pinned to two cores, the machine kind's nominal size, `.ci/run` took 113.6 minutes of wall time and 204.1 minutes of CPU on commit fce7d82, with no command bench above 20 minutes of one core a corner. That is over the budget of 180 minutes of one core and the 110 minutes of wall time, which stand in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
@@ -83,13 +86,13 @@ The tests, the known-answer tests of the measurement code, the synthesis of the 
 make test
 ```
 
-Other targets: `make logic` (logic bench and reset test alone), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off), `make vmon-samples` (the window monitor's deck with 20 mismatch samples at slow and at ss devices, -40 C and typical passives, each at 1.14 and 1.26 V, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+Other targets: `make logic` (logic bench and reset test alone), `make logic-faults` (the short case list that the logic's planted faults fail), `make logic-scans` (the gap-instant scans across the alignment entry and every search window's end, recorded in `doc/logic_scans.txt`), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off), `make vmon-samples` (the window monitor's deck with 20 mismatch samples at slow and at ss devices, -40 C and typical passives, each at 1.14 and 1.26 V, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `noise` bench combines the VCO's impulse sensitivity, measured with charge kicks in a noiseless transient, with `.noise` densities at bias points of the cycle and the pump's and R1's noise, and shapes them by the linear loop. No noiseless run's jitter is read as random jitter.
 
 ## Still open
 
-Six items stand in `signoff/pending`, so no release is cut yet. Two runs of the logic bench fail and are counted apart as listed misses (`logic_least_overlap_gap`, `logic_end_reach_low_300`): with the specification's least band overlap at 1.14 V a band step is wider than the monitor's thresholds, whose ladder follows the supply, so at some positions of 4.0 GHz neither neighbour settles between them; and a band at the end of the bank that holds 4.0 GHz inside the upper comparator's hysteresis is refused when the settling leaves the comparator high (datasheet, logic bench). At ss devices, 1.14 V and -40 C the preset hold reads 12.75 mV with wcs passives and the `blocks` bench stops at the VCO's curve at 0 V with typical passives (`crossing_ss_cold_pump`, `crossing_ss_cold_loop`). The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and the `loop` bench more than 20 minutes a corner at tt and fast (`cpu_budget`). All six are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
+Five items stand in `signoff/pending`, so no release is cut yet. Two runs of the logic bench fail and are counted apart as listed misses (`logic_least_overlap_gap`, `logic_end_reach_low_300`): with the specification's least band overlap at 1.14 V a band step is wider than the monitor's thresholds, whose ladder follows the supply, so at some positions of 4.0 GHz neither neighbour settles between them; and a band at the end of the bank that holds 4.0 GHz inside the upper comparator's hysteresis is refused when the settling leaves the comparator high (datasheet, logic bench). Both wait for thresholds from a reference that does not follow the supply. The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and more than 110 minutes of wall time on two cores (`cpu_budget`). The drawn VCO core, whose limits are copied from the lock, is not built yet (`vco_core_layout`). All five are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
 
 ## Layout of the project
 
