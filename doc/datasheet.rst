@@ -1953,8 +1953,8 @@ transistor block was given up.
   of each monitor run.
 
 The earlier runs are described below, with the figures of the sections that
-name them. Their CPU figures were read with a run cache in place, which
-booked a cached run as no CPU.
+name them. The CPU figures of the runs of commits 67ff12b and 7b505e2 were
+read with a run cache in place, which booked a cached run as no CPU.
 
 
 The figures of the tail filter, the pump's clamps and the monitor's samples
