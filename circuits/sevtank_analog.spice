@@ -21,7 +21,7 @@ xvmon  vdd vss en_bias ref vctrl above below                    vmon
 * amplitude wait, and low in the search and in lock. It closes the tail
 * filter's bypass, so the tail settles at the diode's speed while the loop
 * does not yet count edges. The 8-cycle align step raises div_rst again,
-* but the bypass's slow switch gates reach only 32 to 42 % of vdd in its
+* but the bypass's slow switch gates reach only 33 to 42 % of vdd in its
 * 64 ns, so the bypass stays open and gate_t moves by 0.06 mV at most.
 xvco   vdd vss en_vco div_rst vctrl i_vco b0 b1 b2 b3 b4 outp outn  vco
 

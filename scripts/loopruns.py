@@ -82,8 +82,8 @@ def settle(folder, points, vstart, cycles=80):
 
     At typical the offset stays within 10 ps of its final value from about
     45 cycles on, and then drifts toward the loop's static phase error with
-    about R1 C1 (0.4 us), by 1.2 ps over the last 8 of 80 cycles and 0.6 ps
-    over the last 8 of 120.
+    about R1 C1 (0.4 us), by 0.5 to 0.7 ps over the last 8 of 80 cycles at
+    the three corners.
     """
     run = folder / "settle"
     write_fit(run, points)

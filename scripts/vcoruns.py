@@ -461,13 +461,9 @@ def kept_band(folder, vdd, rails=True):
 
 def band_tuning(code, points):
     """vctrl at 4.0 GHz and Kvco of one band's curve, from its points inside the window."""
-    inside = [(v, f) for v, f in points if WINDOW[0] - 1e-9 <= v <= WINDOW[2] + 1e-9]
-    vctrl, slope = measure.vctrl_at(inside, TARGET), measure.kvco_at(inside, TARGET)
-    if vctrl is None or slope is None:
-        raise measure.MeasureError(f"band {code}, which the search keeps, does not reach 4.0 GHz inside the window")
-    report("vstart_v", vctrl)
-    report(f"kvco_b{code}_mhz_v", slope / 1e6)
-    return vctrl, slope
+    entry = tuning_figures({code: points})[code]
+    report("vstart_v", entry["vctrl"])
+    return entry["vctrl"], entry["kvco"]
 
 
 # ----------------------------------------------------------------------------

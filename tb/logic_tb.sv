@@ -394,6 +394,16 @@ module logic_tb;
                          relock_at > 0 ? (last_rise - step_time) / US : -1.0, band, band_steps);
     endfunction
 
+    // cause of the drop, then lock back in the band that held it
+    task automatic expect_cause_and_relock(input logic [7:0] status, input string after);
+        expect_window_kept();
+        read_reg(3'd2, data);
+        expect_true(data == status, $sformatf("STATUS %02h after the %s", data, after));
+        write_reg(3'd2, 8'hff);
+        expect_relock(held_band, RELOCK_US);
+        verdict(relock_summary());
+    endtask
+
     // Plans a gap whose last rising edge is `offset` edges after the end
     // of search window `window`, counting the windows from the first bit
     int gap_window, gap_offset;
@@ -579,12 +589,7 @@ module logic_tb;
             cycles(1);
             if (case_name == "div_stall_2us") div_stop = 1'b0;
             else release q;
-            expect_window_kept();
-            read_reg(3'd2, data);
-            expect_true(data == 8'h42, $sformatf("STATUS %02h after the stall", data));
-            write_reg(3'd2, 8'hff);
-            expect_relock(held_band, RELOCK_US);
-            verdict(relock_summary());
+            expect_cause_and_relock(8'h42, "stall");
 
         // Upsets with the band step on that relax within the wait after a
         // band step: the VCO 0.6 % fast for 1 or 3 us (vctrl below the lower
@@ -614,12 +619,7 @@ module logic_tb;
                     release below;
                 end
             end
-            expect_window_kept();
-            read_reg(3'd2, data);
-            expect_true(data == 8'h12, $sformatf("STATUS %02h after the upset", data));
-            write_reg(3'd2, 8'hff);
-            expect_relock(held_band, RELOCK_US);
-            verdict(relock_summary());
+            expect_cause_and_relock(8'h12, "upset");
 
         // One extra reference pulse in lock with the band step on
         end else if (case_name == "extra_edge") begin

@@ -228,6 +228,17 @@ def run_jobs(folder, jobs):
         return list(pool.map(lambda job: simulate(job[1], folder, job[0], job[2], job[3]), jobs))
 
 
+def finish(lines, figures, broken):
+    """Prints the case lines, the figures and the problems; the exit status."""
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    for problem in broken:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
 def case_arguments(name, table, skew, extra=()):
     return [f"+params={CASES / table}", f"+case={name}", f"+skew_ps={skew}", *extra]
 
@@ -248,21 +259,14 @@ def bench(folder, selected):
 
     lines, failures, misses, broken = tally([(job[0], output, error) for job, (output, error)
                                              in zip(jobs[:-1], results[:-1])])
-    for line in lines:
-        print(line)
-
+    figures = dict(listed_misses=misses, failures=failures)
     reset_output, reset_error = results[-1]
     counts = re.findall(r"^unknown_outputs = (\d+)$", reset_output, re.MULTILINE)
     if reset_error or len(counts) != 1:
         broken.append(reset_error or "reset: no count printed")
-
-    print(f"listed_misses = {misses}")
-    print(f"failures = {failures}")
-    if len(counts) == 1 and not reset_error:
-        print(f"unknown_outputs = {counts[0]}")
-    for problem in broken:
-        print(f"error: {problem}", file=sys.stderr)
-    return 1 if broken else 0
+    else:
+        figures["unknown_outputs"] = counts[0]
+    return finish(lines, figures, broken)
 
 
 def faults(folder):
@@ -271,12 +275,7 @@ def faults(folder):
     jobs = [(label(name, skew), image, case_arguments(name, table, skew), None) for name, table, skew in FAULT_RUNS]
     results = run_jobs(folder, jobs)
     lines, failures, _, broken = tally([(job[0], output, error) for job, (output, error) in zip(jobs, results)], {})
-    for line in lines:
-        print(line)
-    print(f"failures = {failures}")
-    for problem in broken:
-        print(f"error: {problem}", file=sys.stderr)
-    return 1 if broken else 0
+    return finish(lines, dict(failures=failures), broken)
 
 
 def scans(folder):
