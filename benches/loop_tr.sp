@@ -83,7 +83,7 @@ xhold_p  hold_in  hold_p   vctrl    vddl     sg13_lv_pmos w=8u  l=0.13u
 * PLL
 * ============================================================================
 
-xpll     vdd 0 ref en en div_rst preset trim0 trim1 b0 b1 b2 b3 b4
+xpll     vdd 0 ref en en en div_rst preset trim0 trim1 b0 b1 b2 b3 b4
 +        clk_out vctrl q0 q1 q2 q3 above below sevtank_analog
 
 * spine driver and its wire

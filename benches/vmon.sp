@@ -7,11 +7,11 @@
 .param tedge  = 80p
 .param tfirst = 2n
 
-* ladder taps as shares of vdd
-.param share_hh = 0.615
-.param share_hl = 0.59833
-.param share_lh = 0.34667
-.param share_ll = 0.33
+* design thresholds, the centres of the sweeps and the kick runs
+.param th_hh = 0.785
+.param th_hl = 0.775
+.param th_lh = 0.375
+.param th_ll = 0.365
 
 * The deck holds two circuits. With kick_run = 0 vctrl is swept through
 * 1 kohm for the thresholds and the power. With kick_run = 1 vctrl sits on
@@ -43,7 +43,8 @@ ren      en_src   en       1k
 * ----------------------------------------------------------------------------
 * Monitor and its loads
 * ----------------------------------------------------------------------------
-xdut     vdd_mon  0        en       clk      vctrl    above    below    vmon
+xbg      vdd      0        en       iref     bandgap
+xdut     vdd_mon  0        en       clk      vctrl    iref     above    below    vmon
 
 * Each output carries its synchroniser's D pin (1.55 fF in the typical
 * Liberty). The synchroniser samples on the rising edge, while the latch
@@ -73,19 +74,19 @@ cw_b     below    0        10f
 * 0 V for the time the filter takes to reach the next window.
 .param tau_h       = 200n
 .param tau_l       = 200n
-.param fine_step   = 2.5m
+.param fine_step   = 1m
 .param coarse_step = 10m
-.param fine_half   = 12m
+.param fine_half   = 10m
 .param marg        = 40m
 .param fine        = {fine_step/tper}
 .param coarse      = {coarse_step/tper}
 .param t_fine      = {2*fine_half/fine}
 .param t_coarse    = {(marg - fine_half)/coarse}
 
-.param v_hh = {share_hh*vdd}
-.param v_hl = {share_hl*vdd}
-.param v_lh = {share_lh*vdd}
-.param v_ll = {share_ll*vdd}
+.param v_hh = {th_hh}
+.param v_hl = {th_hl}
+.param v_lh = {th_lh}
+.param v_ll = {th_ll}
 
 * upper windows: up through v_hh, then down through v_hl
 .param t_1  = {tfirst + tper}

@@ -2,7 +2,7 @@
 * sevtank_analog.spice      analog top level of sevtank
 * ============================================================================
 
-.subckt sevtank_analog vdd vss ref en_bias en_vco div_rst preset trim0 trim1
+.subckt sevtank_analog vdd vss ref en_bias en_vco mon_en div_rst preset trim0 trim1
 + b0 b1 b2 b3 b4 clk_out vctrl q0 q1 q2 q3 above below
 
 * bias
@@ -13,8 +13,9 @@ xpfd   vdd vss preset ref q3 up upb dn dnb                      pfd
 xpump  vdd vss up upb dn dnb trim0 trim1 preset i_cp vctrl czero  pump
 xlpf   vctrl czero vss                                          lpf
 
-* window monitor
-xvmon  vdd vss en_bias ref vctrl above below                    vmon
+* window monitor and its reference
+xbg    vdd vss en_bias iref                                     bandgap
+xvmon  vdd vss mon_en ref vctrl iref above below                vmon
 
 * oscillator
 * div_rst is high from reset through the preset wait and the 32-cycle

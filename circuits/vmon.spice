@@ -6,11 +6,12 @@
 * Upper comparator, NMOS input
 * ----------------------------------------------------------------------------
 * StrongARM latch that evaluates while ck is high, then a NOR latch that
-* holds its decision while it precharges. q is high while inp is above inn.
-.subckt vmon_cmp_n vdd vss ck inp inn q qb
+* holds its decision while it precharges. q is high while inp is above inn,
+* and enb high clears it.
+.subckt vmon_cmp_n vdd vss ck inp inn q qb enb
 xtail    tail     ck       vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; a few uA a decision, 4 ns to settle
-xin_p    dp       inp      tail     vss  sg13_lv_nmos w=4u    l=1u     ; 2.0 mV sigma a device, gain over the latch's offset
-xin_n    dn       inn      tail     vss  sg13_lv_nmos w=4u    l=1u     ; twin of xin_p
+xin_p    dp       inp      tail     vss  sg13_lv_nmos w=2u    l=0.5u   ; 4 mV sigma a device, small so that its kick leaves the preamplifier within a cycle
+xin_n    dn       inn      tail     vss  sg13_lv_nmos w=2u    l=0.5u   ; twin of xin_p
 xln_p    outn     outp     dp       vss  sg13_lv_nmos w=1u    l=0.5u   ; latch, 5.5 mV sigma before the pair's gain
 xln_n    outp     outn     dn       vss  sg13_lv_nmos w=1u    l=0.5u   ; twin of xln_p
 xlp_p    outn     outp     vdd      vdd  sg13_lv_pmos w=1u    l=0.5u   ; latch, 3.1 mV sigma
@@ -42,8 +43,10 @@ xsa_p    sa_mid   set      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked
 xsb_p    qb       q        sa_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
 xra_n    q        rst      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
 xrb_n    q        qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
-xra_p    ra_mid   rst      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsa_p
-xrb_p    q        qb       ra_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; twin of xsb_p
+xrc_n    q        enb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; clear
+xra_p    ra_mid   rst      vdd      vdd  sg13_lv_pmos w=0.9u  l=0.13u  ; stacked three high
+xrc_p    rc_mid   enb      ra_mid   vdd  sg13_lv_pmos w=0.9u  l=0.13u  ; stacked three high
+xrb_p    q        qb       rc_mid   vdd  sg13_lv_pmos w=0.9u  l=0.13u  ; stacked three high
 
 * wire loads
 cw_outp  outp     vss      1f                                          ; wire estimate, 6 um
@@ -58,11 +61,12 @@ cw_qb    qb       vss      2f                                          ; wire es
 * Lower comparator, PMOS input
 * ----------------------------------------------------------------------------
 * Mirror of vmon_cmp_n. It evaluates while ckb is low, is reset low while
-* ckb is high and holds in a NAND latch. q is high while inp is below inn.
-.subckt vmon_cmp_p vdd vss ckb inp inn q qb
+* ckb is high and holds in a NAND latch. q is high while inp is below inn,
+* and en low clears it.
+.subckt vmon_cmp_p vdd vss ckb inp inn q qb en
 xtail    tail     ckb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u  ; as xtail of vmon_cmp_n, hole mobility
-xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; 1.1 mV sigma a device, gain over the latch's offset
-xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=4u    l=1u     ; twin of xin_p
+xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=2u    l=0.5u   ; 2.2 mV sigma a device, small as in vmon_cmp_n
+xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=2u    l=0.5u   ; twin of xin_p
 xlp_p    outn     outp     dp       vdd  sg13_lv_pmos w=1u    l=0.5u   ; latch, 3.1 mV sigma
 xlp_n    outp     outn     dn       vdd  sg13_lv_pmos w=1u    l=0.5u   ; twin of xlp_p
 xln_p    outn     outp     vss      vss  sg13_lv_nmos w=1u    l=0.5u   ; latch, 5.5 mV sigma
@@ -89,8 +93,10 @@ xsa_n    sa_mid   setb     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 xsb_n    q        qb       sa_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 xra_p    qb       rstb     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsa_p
 xrb_p    qb       q        vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsb_p
-xra_n    ra_mid   rstb     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
-xrb_n    qb       q        ra_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
+xrc_p    qb       en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; clear
+xra_n    ra_mid   rstb     vss      vss  sg13_lv_nmos w=0.45u l=0.13u  ; stacked three high
+xrc_n    rc_mid   en       ra_mid   vss  sg13_lv_nmos w=0.45u l=0.13u  ; stacked three high
+xrb_n    qb       q        rc_mid   vss  sg13_lv_nmos w=0.45u l=0.13u  ; stacked three high
 
 * wire loads
 cw_outp  outp     vss      1f                                          ; wire estimate, 6 um
@@ -102,6 +108,31 @@ cw_qb    qb       vss      2f                                          ; wire es
 .ends vmon_cmp_p
 
 * ----------------------------------------------------------------------------
+* Preamplifiers
+* ----------------------------------------------------------------------------
+* A resistor-loaded pair ahead of each latch. With the upper comparator's
+* inputs near 0.78 V at 1.14 V the latch alone had 9.5 mV of sigma, since its
+* input pair integrated for too short a time before the latch took over.
+* outp is the drain on the inn side, so it rises with inp.
+.subckt vmon_pre_n vdd vss en inp inn outp outn
+xin_p    outn     inp      tail     vss  sg13_lv_nmos w=16u   l=2u     ; 0.7 mV sigma a device, weak inversion
+xin_n    outp     inn      tail     vss  sg13_lv_nmos w=16u   l=2u     ; twin of xin_p
+xld_p    vdd      outn     vss      rppd     w=0.5u   l=388.6u   ; 200 kohm, gain of about 6 into the latch
+xld_n    vdd      outp     vss      rppd     w=0.5u   l=388.6u   ; twin of xld_p
+xtail    tail     foot     vss      rppd     w=0.5u   l=258.4u   ; 133 kohm, 3 uA from a 0.4 V source
+xfoot    foot     en       vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; off with the monitor
+.ends vmon_pre_n
+
+.subckt vmon_pre_p vdd vss enb inp inn outp outn
+xin_p    outn     inp      tail     vdd  sg13_lv_pmos w=16u   l=2u     ; 0.4 mV sigma a device, weak inversion
+xin_n    outp     inn      tail     vdd  sg13_lv_pmos w=16u   l=2u     ; twin of xin_p
+xld_p    outn     vss      vss      rppd     w=0.5u   l=388.6u   ; 200 kohm, gain of about 6 into the latch
+xld_n    outp     vss      vss      rppd     w=0.5u   l=388.6u   ; twin of xld_p
+xtail    head     tail     vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, 3 uA across 0.3 V at 1.14 V
+xhead    head     enb      vdd      vdd  sg13_lv_pmos w=4u    l=0.13u  ; off with the monitor
+.ends vmon_pre_p
+
+* ----------------------------------------------------------------------------
 * Transmission gate
 * ----------------------------------------------------------------------------
 .subckt vmon_tg vdd vss a b on onb
@@ -109,7 +140,7 @@ xsw_n    a        on       b        vss  sg13_lv_nmos w=1u    l=0.13u  ; ties th
 xsw_p    a        onb      b        vdd  sg13_lv_pmos w=1u    l=0.13u  ; passes the upper taps near 0.75 V
 .ends vmon_tg
 
-.subckt vmon vdd vss en clk vctrl above below
+.subckt vmon vdd vss en clk vctrl iref above below
 
 * ----------------------------------------------------------------------------
 * Clock and enable
@@ -127,31 +158,27 @@ xckp_p   ck_p     ck_n     vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; drives 
 xckp_n   ck_p     ck_n     vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; drives four reset gates and a tail
 
 * ----------------------------------------------------------------------------
-* Threshold ladder, 480 kohm
+* Threshold ladder, 313 kohm from the reference
 * ----------------------------------------------------------------------------
-* 2.5 uA at 1.2 V. Taps from the top: 0.615, 0.5983, 0.3467 and 0.330 of
-* vdd, the two 8 kohm pieces giving 20 mV of hysteresis at 1.2 V. The
-* thresholds are the lock window, so each sits as far out as the supply
-* and three sigma of the comparator's mismatch allow: the rising upper
-* threshold stays 18 mV under 0.80 V at 1.26 V, the falling lower one
-* 11 mV over 0.35 V at 1.14 V. The enable switch sits at the bottom, so its
-* few hundred ohms shift the taps by less than 1 mV.
-xr_top   vdd      top_mid  vss      rppd     w=1u     l=357.1u   ; 92.4 kohm, half of the top piece
-xr_top2  top_mid  tap_hh   vss      rppd     w=1u     l=357.1u   ; 92.4 kohm
-xr_hys_h tap_hh   tap_hl   vss      rppd     w=1u     l=30.5u    ; 8 kohm, upper hysteresis step
-xr_mid   tap_hl   mid      vss      rppd     w=1u     l=233.3u   ; 60.4 kohm, half of the middle piece
-xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=233.3u   ; 60.4 kohm
-xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=30.5u    ; 8 kohm, lower hysteresis step
-xr_bot   tap_ll   bot      vss      rppd     w=1u     l=306.1u   ; 79.2 kohm, half of the bottom piece
-xr_bot2  bot      ladder_en vss     rppd     w=1u     l=306.1u   ; 79.2 kohm
-xen_lad  ladder_en en      vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; ladder switch, well under 1 kohm
+* The reference sources 2.5 uA into iref, so each tap is a bandgap voltage
+* times a ratio of rppd pieces of the reference's own width, independent of
+* the supply and the sheet spread. Taps from the top: 0.7825, 0.7725, 0.380
+* and 0.370 V. The upper comparator decides about 2.5 mV above its taps and
+* the lower one about 5 mV below, so the thresholds sit at 0.785, 0.775,
+* 0.375 and 0.365 V, centred in the 40 mV at each end of the window.
+xr_hys_h iref     tap_hl   vss      rppd     w=1u     l=15.55u   ; 4 kohm, upper hysteresis step
+xr_mid   tap_hl   mid      vss      rppd     w=1u     l=305.2u   ; 78.5 kohm, half of the middle piece
+xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=305.2u   ; 78.5 kohm
+xr_hys_l tap_lh   tap_ll   vss      rppd     w=1u     l=15.55u   ; 4 kohm, lower hysteresis step
+xr_bot   tap_ll   bot      vss      rppd     w=1u     l=287.7u   ; 74 kohm, half of the bottom piece
+xr_bot2  bot      vss      vss      rppd     w=1u     l=287.7u   ; 74 kohm
 
 * ----------------------------------------------------------------------------
 * Tap filters
 * ----------------------------------------------------------------------------
 * Every tap has its own filter, always connected, so a tap is settled when
 * the hysteresis selects it and a kick on one tap stays off the others.
-xf_hh    tap_hh   fil_hh   vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, with the ladder near the input's 200 kohm
+xf_hh    iref     fil_hh   vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, with the ladder near the input's 200 kohm
 xc_hh    fil_hh   vss      cap_cmim          w=25.8u  l=25.8u    ; 1 pF
 xf_hl    tap_hl   fil_hl   vss      rppd     w=0.5u   l=194.3u   ; as xf_hh
 xc_hl    fil_hl   vss      cap_cmim          w=25.8u  l=25.8u    ; as xc_hh
@@ -201,8 +228,10 @@ xc_refl  ref_l    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
-xcmp_h   vdd vss  ck_n     vin_h    ref_h    q_h      q_hb     vmon_cmp_n
-xcmp_l   vdd vss  ck_p     vin_l    ref_l    q_l      q_lb     vmon_cmp_p
+xpre_h   vdd vss  en       vin_h    ref_h    pre_hp   pre_hn   vmon_pre_n
+xpre_l   vdd vss  enb      vin_l    ref_l    pre_lp   pre_ln   vmon_pre_p
+xcmp_h   vdd vss  ck_n     pre_hp   pre_hn   q_h      q_hb     enb      vmon_cmp_n
+xcmp_l   vdd vss  ck_p     pre_lp   pre_ln   q_l      q_lb     en       vmon_cmp_p
 
 * ----------------------------------------------------------------------------
 * Outputs, low while en is low
