@@ -50,7 +50,7 @@ xlpf     vctrl    czero    0        lpf
 * The window monitor decides on the falling reference edge, and its kick
 * lands on vctrl at the reference rate.
 xbg      vdd      0        vdd      iref     bandgap
-xvmon    vdd      0        vdd      ref      vctrl    iref     above    below    vmon
+xvmon    vdd      0        vdd      vdd      ref      vctrl    iref     above    below    vmon
 * Its outputs carry their synchronisers' D pins (1.55 fF in the typical
 * Liberty), which the monitor's kick does not pass through.
 cd_above above    0        1.55f

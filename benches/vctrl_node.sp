@@ -58,7 +58,7 @@ xpump    vdd      0        sw_lo    sw_hi    sw_lo    sw_hi    0        0       
 vclk     clk_src  0        {vdd}
 rclk     clk_src  clk      50
 xbg      vdd      0        en       iref     bandgap
-xvmon    vdd      0        en       clk      vpump_n  iref     above    below    vmon
+xvmon    vdd      0        en       en       clk      vpump_n  iref     above    below    vmon
 cabove   above    0        10f
 cbelow   below    0        10f
 

@@ -20,6 +20,11 @@
 .param kick_run = 0
 .param vkick    = 0.6
 
+* With clear_run = 1 each comparator is latched beyond its outer threshold,
+* vctrl is moved into its hysteresis, en is pulsed low for three cycles and
+* the output read again, which must then read inside.
+.param clear_run = 0
+
 * ----------------------------------------------------------------------------
 * Supplies, clock and enable
 * ----------------------------------------------------------------------------
@@ -39,12 +44,15 @@ cw_clk   clk      0        50f
 
 ven      en_src   0        {vdd}
 ren      en_src   en       1k
+.if (clear_run == 0)
+rmon     en_src   mon_en   1k
+.endif
 
 * ----------------------------------------------------------------------------
 * Monitor and its loads
 * ----------------------------------------------------------------------------
 xbg      vdd      0        en       iref     bandgap
-xdut     vdd_mon  0        en       clk      vctrl    iref     above    below    vmon
+xdut     vdd_mon  0        en       mon_en   clk      vctrl    iref     above    below    vmon
 
 * Each output carries its synchroniser's D pin (1.55 fF in the typical
 * Liberty). The synchroniser samples on the rising edge, while the latch
@@ -59,7 +67,9 @@ cw_b     below    0        10f
 * The run starts between the windows, so neither output is asserted. A
 * latch left midway at the operating point would leave both tap switches
 * half on.
+.if (clear_run == 0)
 .ic v(xdut.q_h)=0 v(xdut.q_hb)={vdd} v(xdut.q_l)=0 v(xdut.q_lb)={vdd}
+.endif
 
 * ----------------------------------------------------------------------------
 * Sweeps through the four thresholds
@@ -126,10 +136,11 @@ cw_b     below    0        10f
 .csparam t_kick      = {t_kick}
 .csparam t_kick_from = {t_kick_from}
 .csparam kick_run    = {kick_run}
+.csparam clear_run   = {clear_run}
 .csparam v_hh        = {v_hh}
 .csparam v_ll        = {v_ll}
 
-.if (kick_run == 0)
+.if (kick_run + clear_run == 0)
 vramp    ramp_src 0        dc {v_hh - marg} ac 1 pwl(0 {v_hh-marg} {t_1} {v_hh-marg}
 +  {t_1+t_step}  {v_hh-marg+tau_h*coarse}     {t_1a} {v_hh-fine_half+tau_h*coarse}
 +  {t_1a+t_step} {v_hh-fine_half+tau_h*fine}  {t_1b} {v_hh+fine_half+tau_h*fine}
@@ -157,9 +168,52 @@ xlpf     vctrl    czero    0        lpf
 .ic v(vctrl)={vkick} v(czero)={vkick}
 .endif
 
+* ----------------------------------------------------------------------------
+* Clear of the hold latches
+* ----------------------------------------------------------------------------
+* One comparator at a time starts latched beyond its outer threshold with
+* vctrl inside its hysteresis, 30 % of the way from the inner threshold, so
+* the hysteresis holds the decision. mon_en is low for 60 cycles, so that
+* the outer tap settles on the gate, and the output is read before the clear
+* and five cycles after it.
+.param clear_side = 1
+.param v_clear    = {clear_side == 1 ? v_hl + 0.3*(v_hh - v_hl) : v_lh - 0.3*(v_lh - v_ll)}
+.param q_high0    = {clear_side == 1 ? vdd : 0}
+.param q_low0     = {clear_side == 1 ? 0 : vdd}
+.param t_clear    = {tfirst + 10*tper}
+.param t_enable   = {t_clear + 60*tper}
+.param t_read     = {t_enable + 5*tper}
+.csparam t_clear  = {t_clear}
+.csparam t_read   = {t_read}
+.if (clear_run == 1)
+vclear   clear_src 0       {v_clear}
+rclear   clear_src vctrl   1k
+vmon     mon_src  0        pwl(0 {vdd} {t_clear} {vdd} {t_clear+tedge} 0 {t_enable} 0 {t_enable+tedge} {vdd})
+rmon     mon_src  mon_en   1k
+.ic v(vctrl)={v_clear} v(xdut.fil_inh)={v_clear} v(xdut.fil_inl)={v_clear}
+.ic v(xdut.q_h)={q_high0} v(xdut.q_hb)={vdd-q_high0} v(xdut.q_l)={q_low0} v(xdut.q_lb)={vdd-q_low0}
+.endif
+
 
 
 .control
+if clear_run = 1
+  * upper comparator, then lower
+  tran 20p $&t_read 0 200p
+  let half = v(vdd)[0] / 2
+  meas tran above_held  find v(above) at=$&t_clear
+  meas tran above_fresh find v(above) at=$&t_read
+  set above_held  = "$&above_held"
+  set above_fresh = "$&above_fresh"
+  alterparam clear_side = 2
+  reset
+  tran 20p $&t_read 0 200p
+  meas tran below_held  find v(below) at=$&t_clear
+  meas tran below_fresh find v(below) at=$&t_read
+  let half = v(vdd)[0] / 2
+  let clear_ok = ($above_held gt half) & ($above_fresh lt half) & (below_held gt half) & (below_fresh lt half)
+  echo "clear_ok = $&clear_ok"
+else
 if kick_run = 1
   * kick at the rising upper and the falling lower tap, where each
   * comparator is near balance
@@ -263,6 +317,7 @@ else
   echo "power_uw = $power"
   echo "tau_high_ns = $tau_h_ns"
   echo "tau_low_ns = $tau_l_ns"
+end
 end
 .endc
 

@@ -15,7 +15,7 @@ xlpf   vctrl czero vss                                          lpf
 
 * window monitor and its reference
 xbg    vdd vss en_bias iref                                     bandgap
-xvmon  vdd vss mon_en ref vctrl iref above below                vmon
+xvmon  vdd vss en_bias mon_en ref vctrl iref above below        vmon
 
 * oscillator
 * div_rst is high from reset through the preset wait and the 32-cycle

@@ -6,9 +6,9 @@
 * Upper comparator, NMOS input
 * ----------------------------------------------------------------------------
 * StrongARM latch that evaluates while ck is high, then a NOR latch that
-* holds its decision while it precharges. q is high while inp is above inn,
-* and enb high clears it.
-.subckt vmon_cmp_n vdd vss ck inp inn q qb enb
+* holds its decision while it precharges. q is high while inp is above inn.
+* en low (enb high) clears it and keeps set from it.
+.subckt vmon_cmp_n vdd vss ck inp inn q qb enb en
 xtail    tail     ck       vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; a few uA a decision, 4 ns to settle
 xin_p    dp       inp      tail     vss  sg13_lv_nmos w=2u    l=0.5u   ; 4 mV sigma a device, small so that its kick leaves the preamplifier within a cycle
 xin_n    dn       inn      tail     vss  sg13_lv_nmos w=2u    l=0.5u   ; twin of xin_p
@@ -37,9 +37,11 @@ xeq_s    dp       set      dn       vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 xeq_r    dp       rst      dn       vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 
 * hold latch, NOR
-xsa_n    qb       set      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
+xsa_n    qb       set      sa_low   vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xsc_n    sa_low   en       vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
 xsb_n    qb       q        vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 xsa_p    sa_mid   set      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xsc_p    sa_mid   en       vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; clear
 xsb_p    qb       q        sa_mid   vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
 xra_n    q        rst      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsa_n
 xrb_n    q        qb       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; twin of xsb_n
@@ -61,9 +63,9 @@ cw_qb    qb       vss      2f                                          ; wire es
 * Lower comparator, PMOS input
 * ----------------------------------------------------------------------------
 * Mirror of vmon_cmp_n. It evaluates while ckb is low, is reset low while
-* ckb is high and holds in a NAND latch. q is high while inp is below inn,
-* and en low clears it.
-.subckt vmon_cmp_p vdd vss ckb inp inn q qb en
+* ckb is high and holds in a NAND latch. q is high while inp is below inn.
+* en low (enb high) clears it and keeps setb from it.
+.subckt vmon_cmp_p vdd vss ckb inp inn q qb en enb
 xtail    tail     ckb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u  ; as xtail of vmon_cmp_n, hole mobility
 xin_p    dp       inp      tail     vdd  sg13_lv_pmos w=2u    l=0.5u   ; 2.2 mV sigma a device, small as in vmon_cmp_n
 xin_n    dn       inn      tail     vdd  sg13_lv_pmos w=2u    l=0.5u   ; twin of xin_p
@@ -87,9 +89,11 @@ xeq_s    dp       setb     dn       vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
 xeq_r    dp       rstb     dn       vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
 
 * hold latch, NAND
-xsa_p    q        setb     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum, drives two switches and a gate
+xsa_p    sa_high  setb     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xsc_p    q        enb      sa_high  vdd  sg13_lv_pmos w=0.6u  l=0.13u  ; stacked, twice the minimum
 xsb_p    q        qb       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
 xsa_n    sa_mid   setb     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xsc_n    sa_mid   enb      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; clear
 xsb_n    q        qb       sa_mid   vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 xra_p    qb       rstb     vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsa_p
 xrb_p    qb       q        vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xsb_p
@@ -114,22 +118,22 @@ cw_qb    qb       vss      2f                                          ; wire es
 * inputs near 0.78 V at 1.14 V the latch alone had 9.5 mV of sigma, since its
 * input pair integrated for too short a time before the latch took over.
 * outp is the drain on the inn side, so it rises with inp.
-.subckt vmon_pre_n vdd vss en inp inn outp outn
-xin_p    outn     inp      tail     vss  sg13_lv_nmos w=16u   l=2u     ; 0.7 mV sigma a device, weak inversion
+.subckt vmon_pre_n vdd vss on inp inn outp outn
+xin_p    outn     inp      tail     vss  sg13_lv_nmos w=16u   l=2u     ; 0.5 mV sigma a device, weak inversion
 xin_n    outp     inn      tail     vss  sg13_lv_nmos w=16u   l=2u     ; twin of xin_p
 xld_p    vdd      outn     vss      rppd     w=0.5u   l=388.6u   ; 200 kohm, gain of about 6 into the latch
 xld_n    vdd      outp     vss      rppd     w=0.5u   l=388.6u   ; twin of xld_p
 xtail    tail     foot     vss      rppd     w=0.5u   l=258.4u   ; 133 kohm, 3 uA from a 0.4 V source
-xfoot    foot     en       vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; off with the monitor
+xfoot    foot     on       vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; off with the monitor
 .ends vmon_pre_n
 
-.subckt vmon_pre_p vdd vss enb inp inn outp outn
-xin_p    outn     inp      tail     vdd  sg13_lv_pmos w=16u   l=2u     ; 0.4 mV sigma a device, weak inversion
+.subckt vmon_pre_p vdd vss on inp inn outp outn
+xin_p    outn     inp      tail     vdd  sg13_lv_pmos w=16u   l=2u     ; 0.45 mV sigma a device, weak inversion
 xin_n    outp     inn      tail     vdd  sg13_lv_pmos w=16u   l=2u     ; twin of xin_p
-xld_p    outn     vss      vss      rppd     w=0.5u   l=388.6u   ; 200 kohm, gain of about 6 into the latch
-xld_n    outp     vss      vss      rppd     w=0.5u   l=388.6u   ; twin of xld_p
-xtail    head     tail     vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, 3 uA across 0.3 V at 1.14 V
-xhead    head     enb      vdd      vdd  sg13_lv_pmos w=4u    l=0.13u  ; off with the monitor
+xld_p    outn     foot     vss      rppd     w=0.5u   l=388.6u   ; 200 kohm, gain of about 6 into the latch
+xld_n    outp     foot     vss      rppd     w=0.5u   l=388.6u   ; twin of xld_p
+xtail    vdd      tail     vss      rppd     w=0.5u   l=194.3u   ; 100 kohm, 3 uA across 0.3 V at 1.14 V
+xfoot    foot     on       vss      vss  sg13_lv_nmos w=2u    l=0.13u  ; off with the monitor, shared so its drop is common mode
 .ends vmon_pre_p
 
 * ----------------------------------------------------------------------------
@@ -140,7 +144,7 @@ xsw_n    a        on       b        vss  sg13_lv_nmos w=1u    l=0.13u  ; ties th
 xsw_p    a        onb      b        vdd  sg13_lv_pmos w=1u    l=0.13u  ; passes the upper taps near 0.75 V
 .ends vmon_tg
 
-.subckt vmon vdd vss en clk vctrl iref above below
+.subckt vmon vdd vss en mon_en clk vctrl iref above below
 
 * ----------------------------------------------------------------------------
 * Clock and enable
@@ -148,8 +152,15 @@ xsw_p    a        onb      b        vdd  sg13_lv_pmos w=1u    l=0.13u  ; passes 
 * ck_n is high and ck_p low while clk is low and en is high, so both
 * comparators decide at the falling edge of clk, half a cycle away from the
 * pump pulses. With en low both stay in precharge and draw no current.
+* mon_en low clears the hold latches and holds the outputs low while the
+* comparators go on deciding. Stopped with the clock, the first decision
+* after a restart lacked the previous decisions' kick on the preamplifier
+* outputs and read 5 mV off the running comparator, which the hysteresis
+* then held.
 xenb_p   enb      en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
 xenb_n   enb      en       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
+xmonb_p  monb     mon_en   vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xmonb_n  monb     mon_en   vss      vss  sg13_lv_nmos w=0.3u  l=0.13u  ; minimum
 xckn_pa  ckn_mid  clk      vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; stacked, drives four precharge gates and a tail
 xckn_pb  ck_n     enb      ckn_mid  vdd  sg13_lv_pmos w=1u    l=0.13u  ; stacked, drives four precharge gates and a tail
 xckn_na  ck_n     clk      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; nor pull-down
@@ -229,23 +240,23 @@ xc_refl  ref_l    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
 * Comparators
 * ----------------------------------------------------------------------------
 xpre_h   vdd vss  en       vin_h    ref_h    pre_hp   pre_hn   vmon_pre_n
-xpre_l   vdd vss  enb      vin_l    ref_l    pre_lp   pre_ln   vmon_pre_p
-xcmp_h   vdd vss  ck_n     pre_hp   pre_hn   q_h      q_hb     enb      vmon_cmp_n
-xcmp_l   vdd vss  ck_p     pre_lp   pre_ln   q_l      q_lb     en       vmon_cmp_p
+xpre_l   vdd vss  en       vin_l    ref_l    pre_lp   pre_ln   vmon_pre_p
+xcmp_h   vdd vss  ck_n     pre_hp   pre_hn   q_h      q_hb     monb     mon_en   vmon_cmp_n
+xcmp_l   vdd vss  ck_p     pre_lp   pre_ln   q_l      q_lb     mon_en   monb     vmon_cmp_p
 
 * ----------------------------------------------------------------------------
-* Outputs, low while en is low
+* Outputs, low while mon_en is low
 * ----------------------------------------------------------------------------
 xah_pa   above_b  q_h      vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
-xah_pb   above_b  en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
+xah_pb   above_b  mon_en   vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; minimum
 xah_na   above_b  q_h      ah_mid   vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
-xah_nb   ah_mid   en       vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
+xah_nb   ah_mid   mon_en   vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked, twice the minimum
 xao_p    above    above_b  vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; flip-flop input and 10 fF of wire
 xao_n    above    above_b  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; flip-flop input and 10 fF of wire
 xbl_pa   below_b  q_l      vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xah_pa
-xbl_pb   below_b  en       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xah_pb
+xbl_pb   below_b  mon_en   vdd      vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; twin of xah_pb
 xbl_na   below_b  q_l      bl_mid   vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of xah_na
-xbl_nb   bl_mid   en       vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of xah_nb
+xbl_nb   bl_mid   mon_en   vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  ; twin of xah_nb
 xbo_p    below    below_b  vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; twin of xao_p
 xbo_n    below    below_b  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; twin of xao_n
 
@@ -253,6 +264,7 @@ xbo_n    below    below_b  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; twin of
 cw_ckn   ck_n     vss      3f                                          ; wire estimate, 20 um to the upper comparator
 cw_ckp   ck_p     vss      3f                                          ; wire estimate, 20 um to the lower comparator
 cw_enb   enb      vss      1f                                          ; wire estimate, 6 um
+cw_monb  monb     vss      1f                                          ; wire estimate, 6 um
 cw_ahb   above_b  vss      1f                                          ; wire estimate, 6 um
 cw_blb   below_b  vss      1f                                          ; wire estimate, 6 um
 .ends vmon
