@@ -11,7 +11,7 @@ module pll_lock_tb;
     logic       ref_clk, rst_n;
     logic [3:0] q;
     logic [7:0] reg_rdata;
-    logic       bias_en, vco_en, div_rst, preset, lock, above, below;
+    logic       bias_en, mon_en, vco_en, div_rst, preset, lock, above, below;
     logic [4:0] band;
     logic [1:0] trim;
     real        vctrl;
@@ -32,12 +32,14 @@ module pll_lock_tb;
         .preset    (preset),
         .band      (band),
         .trim      (trim),
-        .lock      (lock)
+        .lock      (lock),
+        .mon_en    (mon_en)
     );
 
     pll_model model (
         .ref_clk  (ref_clk),
         .bias_en  (bias_en),
+        .mon_en   (mon_en),
         .vco_en   (vco_en),
         .div_rst  (div_rst),
         .preset   (preset),

@@ -7,6 +7,7 @@
 module pll_model (
     input  logic       ref_clk,
     input  logic       bias_en,
+    input  logic       mon_en,
     input  logic       vco_en,
     input  logic       div_rst,
     input  logic       preset,
@@ -62,19 +63,29 @@ module pll_model (
     // vctrl reaches the comparators through a first-order lag. The lag is
     // stepped at every falling reference edge with the mean of vctrl at both
     // ends of the period, and the outputs hold until the next falling edge.
-    // The thresholds are taps of a ladder from vdd: supply_scale, the supply
-    // over the table's vdd, moves them with it.
-    real vmon_in, vctrl_last, t_last, monitor_step, supply_scale;
+    // The lag runs whatever mon_en does, since the input filters are
+    // passive. With mon_en low both outputs are low and both hold latches
+    // sit in the inside state, so the first decision after mon_en rises
+    // takes the outer thresholds.
+    //
+    // The thresholds come from a supply-independent reference that starts
+    // with bias_en. It is taken as a step at the enable, seen through the
+    // taps' own filters, which have the input's lag, so every threshold
+    // rises as 1 - exp(-t / vmon_tau) from the enable and is absolute once up.
+    real vmon_in, vctrl_last, t_last, monitor_step, reference_level, t_bias;
 
     initial begin
-        above        = 1'b0;
-        below        = 1'b0;
-        supply_scale = 1.0;
+        above           = 1'b0;
+        below           = 1'b0;
+        reference_level = 0.0;
+        t_bias          = 0.0;
         wait (core.started);
         vmon_in    = vctrl;
         vctrl_last = vctrl;
         t_last     = 0.0;
     end
+
+    always @(posedge bias_en) t_bias = $realtime * 1e-12;
 
     always @(negedge ref_clk) if (core.started) begin
         core.probe();
@@ -82,14 +93,15 @@ module pll_model (
         vmon_in      = vmon_in + (0.5 * (vctrl + vctrl_last) - vmon_in) * monitor_step;
         vctrl_last   = vctrl;
         t_last       = $realtime * 1e-12;
-        if (bias_en !== 1'b1) begin
+        reference_level = bias_en === 1'b1 ? 1.0 - $exp(-($realtime * 1e-12 - t_bias) / core.vmon_tau) : 0.0;
+        if (bias_en !== 1'b1 || mon_en !== 1'b1) begin
             above = 1'b0;
             below = 1'b0;
         end else begin
-            if (!above && vmon_in > supply_scale * core.vmon_high) above = 1'b1;
-            else if (above && vmon_in < supply_scale * core.vmon_high_fall) above = 1'b0;
-            if (!below && vmon_in < supply_scale * core.vmon_low) below = 1'b1;
-            else if (below && vmon_in > supply_scale * core.vmon_low_rise) below = 1'b0;
+            if (!above && vmon_in > reference_level * core.vmon_high) above = 1'b1;
+            else if (above && vmon_in < reference_level * core.vmon_high_fall) above = 1'b0;
+            if (!below && vmon_in < reference_level * core.vmon_low) below = 1'b1;
+            else if (below && vmon_in > reference_level * core.vmon_low_rise) below = 1'b0;
         end
     end
 

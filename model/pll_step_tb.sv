@@ -16,6 +16,7 @@ module pll_step_tb;
     pll_model model (
         .ref_clk  (ref_clk),
         .bias_en  (1'b1),
+        .mon_en   (1'b1),
         .vco_en   (1'b1),
         .div_rst  (1'b0),
         .preset   (1'b0),

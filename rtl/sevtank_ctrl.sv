@@ -15,6 +15,7 @@ module sevtank_ctrl (
     input  logic       reg_we,
     output logic [7:0] reg_rdata,
     output logic       bias_en,
+    output logic       mon_en,
     output logic       vco_en,
     output logic       div_rst,
     output logic       preset,
@@ -40,7 +41,8 @@ module sevtank_ctrl (
     // The waits cover the slowest settling of the model to 10 ps after the
     // release (1.56 us) and after a band step taken with vctrl at a rail
     // (3.19 us), both at the slow corner. A reference gap leaves vctrl at a
-    // rail as well, so its return takes the longer wait.
+    // rail as well, so its return takes the longer wait. The window monitor
+    // is off during every wait and reads vctrl afresh at its end.
     localparam int WAIT_CYCLES      = 200;
     localparam int STEP_WAIT_CYCLES = 424;
 
@@ -53,6 +55,12 @@ module sevtank_ctrl (
     // taken with the input at the threshold) does neither.
     localparam int DROP_SAMPLES     = 4;
     localparam int STEP_SAMPLES     = 8;
+
+    // Cycles of mon_en before the comparator states count. The first
+    // decision comes at the falling edge after the enable and takes two
+    // synchroniser stages, and two more cycles let the comparators start
+    // from idle.
+    localparam int READ_CYCLES      = 4;
 
     // q3 cycles without a reference edge before the reference counts as
     // lost while unlocked. During the search q3 may run up to 10 % faster
@@ -174,7 +182,14 @@ module sevtank_ctrl (
     // The thresholds are the lock window: lock is held only while vctrl is
     // between them. Each comparator state counts only once it has held for
     // a number of consecutive samples.
+    //
+    // mon_en is low during every settling wait and rises when the wait has
+    // passed, so the comparators' hysteresis starts from a settled vctrl:
+    // an overshoot during the wait latches nothing. The states count from
+    // READ_CYCLES after the enable, and the monitor stays enabled in lock.
     logic [1:0] above_pipe, below_pipe;
+    logic [2:0] monitor_age;
+    logic       monitor_read;
     logic       vctrl_high, vctrl_low, in_window;
     logic [3:0] high_run, low_run, inside_run;
     logic       high_drop, low_drop, beyond_drop, high_step, low_step, inside_held;
@@ -187,18 +202,22 @@ module sevtank_ctrl (
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            above_pipe <= 2'b00;
-            below_pipe <= 2'b00;
-            high_run   <= '0;
-            low_run    <= '0;
-            inside_run <= '0;
+            above_pipe  <= 2'b00;
+            below_pipe  <= 2'b00;
+            monitor_age <= '0;
+            high_run    <= '0;
+            low_run     <= '0;
+            inside_run  <= '0;
         end else begin
-            above_pipe <= {above_pipe[0], above};
-            below_pipe <= {below_pipe[0], below};
-            high_run   <= run_count(vctrl_high, high_run);
-            low_run    <= run_count(vctrl_low, low_run);
-            inside_run <= run_count(in_window, inside_run);
+            above_pipe  <= {above_pipe[0], above};
+            below_pipe  <= {below_pipe[0], below};
+            monitor_age <= !mon_en ? 3'd0 : monitor_read ? monitor_age : monitor_age + 3'd1;
+            high_run    <= run_count(monitor_read && vctrl_high, high_run);
+            low_run     <= run_count(monitor_read && vctrl_low, low_run);
+            inside_run  <= run_count(monitor_read && in_window, inside_run);
         end
+
+    assign monitor_read = monitor_age == 3'(READ_CYCLES);
 
     assign vctrl_high  = above_pipe[1];
     assign vctrl_low   = below_pipe[1];
@@ -422,15 +441,16 @@ module sevtank_ctrl (
     // a stalled divider clears lock before vctrl can reach a threshold
     assign lock_hold = lock_next && !stalled;
 
-    // Closed-loop confirmation. vctrl beyond a threshold after the wait
-    // steps the band one code toward the window: down (less capacitance)
-    // for a high vctrl, up for a low one. The band steps on until vctrl is
-    // inside. It fails when vctrl asks to go back to the band it came
-    // from, as both neighbours have then been tried and neither holds
-    // 4.0 GHz between the thresholds, when it asks for a code beyond the
-    // bank, or after CONFIRM_STEPS steps. The way back to a band that held
-    // lock is no reversal, once: an upset that has passed leaves the new
-    // band beyond the other threshold, and that band is then confirmed.
+    // Closed-loop confirmation. vctrl beyond a threshold in the monitor's
+    // read after the wait steps the band one code toward the window: down
+    // (less capacitance) for a high vctrl, up for a low one. The band steps
+    // on until vctrl is inside. It fails when vctrl asks to go back to the
+    // band it came from, as both neighbours have then been tried and
+    // neither holds 4.0 GHz between the thresholds, when it asks for a code
+    // beyond the bank, or after CONFIRM_STEPS steps. The way back to a band
+    // that held lock is no reversal, once: an upset that has passed leaves
+    // the new band beyond the other threshold, and that band is then
+    // confirmed.
     logic [8:0]  wait_count;
     logic [2:0]  confirm_steps;
     logic [1:0]  last_step;          // 01 down, 10 up, 00 none yet
@@ -452,6 +472,13 @@ module sevtank_ctrl (
     assign back_to_lock = return_armed && target == return_band;
     assign reversal     = ((ask_down && last_step == 2'b10) || (ask_up && last_step == 2'b01)) && !back_to_lock;
     assign at_end       = (ask_down && band == 5'd0) || (ask_up && band == 5'd31);
+
+    // Window monitor enable, from the cycle after a wait has passed. A wait
+    // that starts takes it low a cycle late, which is harmless because
+    // nothing acts on the comparators before the wait has passed.
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) mon_en <= 1'b0;
+        else          mon_en <= step == RUN && settled;
 
     // why lock falls, one reason a cycle: the reference first, then the
     // phase conditions and a stalled divider, then the window

@@ -28,7 +28,7 @@ module logic_tb;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata, reg_rdata;
     logic       reg_we;
-    logic       bias_en, vco_en, div_rst, preset, lock, above, below;
+    logic       bias_en, mon_en, vco_en, div_rst, preset, lock, above, below;
     logic       ref_dut;
     logic [3:0] q_dut;
     logic [4:0] band;
@@ -52,12 +52,14 @@ module logic_tb;
         .preset    (preset),
         .band      (band),
         .trim      (trim),
-        .lock      (lock)
+        .lock      (lock),
+        .mon_en    (mon_en)
     );
 
     pll_model model (
         .ref_clk  (ref_clk),
         .bias_en  (bias_en),
+        .mon_en   (mon_en),
         .vco_en   (vco_en),
         .div_rst  (div_rst),
         .preset   (preset),
@@ -286,12 +288,12 @@ module logic_tb;
     function automatic bit holds_reference(input int code);
         real target;
         target = model.core.n_div / period / f_scale;
-        return model.core.frequency_at(code, model.supply_scale * model.core.vmon_low) <= target
-               && model.core.frequency_at(code, model.supply_scale * model.core.vmon_high) >= target;
+        return model.core.frequency_at(code, model.core.vmon_low) <= target
+               && model.core.frequency_at(code, model.core.vmon_high) >= target;
     endfunction
 
     function automatic bit vctrl_inside();
-        return vctrl > model.supply_scale * model.core.vmon_low && vctrl < model.supply_scale * model.core.vmon_high;
+        return vctrl > model.core.vmon_low && vctrl < model.core.vmon_high;
     endfunction
 
     // Lock asserted with vctrl outside the window no longer than the
@@ -468,7 +470,8 @@ module logic_tb;
         // the band kept by the search cannot hold 4.0 GHz inside the thresholds
         end else if (case_name.substr(0, 7) == "unequal_" || case_name.substr(0, 9) == "band_edge_"
                      || case_name.substr(0, 10) == "near_search" || case_name == "overlap"
-                     || case_name == "least_overlap" || case_name.substr(0, 8) == "end_reach") begin
+                     || case_name == "least_overlap" || case_name.substr(0, 8) == "end_reach"
+                     || case_name.substr(0, 4) == "scan_") begin
             expectation = $sformatf("lock within %.1f us in a band holding 4.0 GHz inside %.3f to %.3f V",
                                     BUDGET_US, model.core.vmon_low, model.core.vmon_high);
             start();
@@ -480,10 +483,27 @@ module logic_tb;
             expect_true(vctrl_inside(), "vctrl outside the thresholds");
             expect_true(lock_falls == 0, "lock dropped");
             expect_true(!dut.search_fail, "search_fail raised");
-            verdict(lock_summary());
+            verdict($sformatf("%s, %0d band steps", lock_summary(), band_steps));
 
-        // Both neighbours hold 4.0 GHz inside the control window, band 18
-        // above the upper threshold and band 17 below the lower one.
+        // Band 18 is kept by the search and holds 4.0 GHz inside the
+        // thresholds near one of them, with the least overlap at 1.14 V.
+        // Its settling from the preset voltage overshoots, and the band
+        // must be kept without a step.
+        end else if (case_name.substr(0, 9) == "least_hold") begin
+            expectation = $sformatf("lock within %.1f us in band 18 without a band step", BUDGET_US);
+            start();
+            wait_lock();
+            run_us(3.0);
+            expect_true(lock_time >= 0, "no lock");
+            expect_true(lock_after_release() <= BUDGET_US, "lock after the budget");
+            expect_true(band == 18 && band_steps == 0, $sformatf("band %0d after %0d steps", band, band_steps));
+            expect_true(vctrl_inside(), "vctrl outside the thresholds");
+            expect_true(lock_falls == 0, "lock dropped");
+            expect_true(!dut.search_fail, "search_fail raised");
+            verdict($sformatf("%s, %0d band steps", lock_summary(), band_steps));
+
+        // Both neighbours hold 4.0 GHz inside the control window with the
+        // least overlap at 1.14 V, band 18 at 0.710 V and band 17 at 0.374 V.
         end else if (case_name == "least_overlap_gap") begin
             expectation = $sformatf("lock within %.1f us in band 17 or 18 with vctrl inside 0.35 to 0.80 V", BUDGET_US);
             start();
@@ -823,7 +843,7 @@ module logic_tb;
             expect_true(!dut.lock_lost, "lock lost set");
             verdict($sformatf("%s, reference stepped 0.1 %%", lock_summary()));
 
-        // Bands drift slowly after lock until 4.0 GHz needs 0.775 V in band
+        // Bands drift slowly after lock until 4.0 GHz needs 0.795 V in band
         // 16, beyond the upper threshold and inside the window. Lock falls
         // once the comparator has held its decision, and STATUS says why.
         // Without the band step the band is kept and lock returns when the
@@ -838,12 +858,12 @@ module logic_tb;
             read_reg(3'd2, data);
             expect_true(data == 8'h01, $sformatf("STATUS %02h before the drift", data));
             decision_time = -1.0;
-            scale = model.core.frequency_at(16, model.core.v_preset) / model.core.frequency_at(16, 0.775);
+            scale = model.core.frequency_at(16, model.core.v_preset) / model.core.frequency_at(16, 0.795);
             for (int k = 1; k <= 200; k++) begin
                 f_scale = 1.0 + (scale - 1.0) * k / 200.0;
                 run_us(0.1);
             end
-            run_us(4.0);
+            run_us(6.0);
             expect_true(first_drop > 0 && decision_time > 0 && first_drop - decision_time <= 8 * period * 1e12,
                         $sformatf("lock fell %.1f ns after the decision", (first_drop - decision_time) * 1e-3));
             expect_true(band == expected_band, $sformatf("band %0d, not %0d", band, expected_band));
@@ -892,23 +912,23 @@ module logic_tb;
                               held_band, band, lock_falls, lock, window_summary()));
 
         // The supply ramps from 1.26 to 1.14 V at 50 mV in 10 us after lock.
-        // The monitor's taps follow it, and the oscillator is pushed with it
-        // (an assumed 5 % per volt), so vctrl rises toward the falling upper
-        // threshold and beyond the window.
+        // The monitor's thresholds hold still, and the oscillator is pushed
+        // with the supply (an assumed 5 % per volt, a test figure), which
+        // carries vctrl 0.3 V up and beyond the window.
         end else if (case_name == "supply_ramp") begin
             expectation = "lock falls, window bit set, lock never held outside the window";
-            model.supply_scale = 1.26 / model.core.vdd;
             f_scale = 1.0 + PUSH_PER_V * (1.26 - model.core.vdd);
             start_and_lock(1'b0);
+            seen_what = $sformatf("vctrl %.3f V at 1.26 V", vctrl);
             for (int k = 1; k <= 240; k++) begin
-                model.supply_scale = (1.26 - 0.0005 * k) / model.core.vdd;
                 f_scale = 1.0 + PUSH_PER_V * (1.26 - 0.0005 * k - model.core.vdd);
                 run_us(0.1);
             end
             run_us(4.0);
             expect_window_fall("after the ramp");
             expect_true(!lock, "lock at 1.14 V with vctrl beyond the threshold");
-            verdict($sformatf("band %0d, %0d lock drops, vctrl %.3f V at 1.14 V, %s", band, lock_falls, vctrl, window_summary()));
+            verdict($sformatf("band %0d, %0d lock drops, %s, vctrl %.3f V at 1.14 V, %s",
+                              band, lock_falls, seen_what, vctrl, window_summary()));
 
         // Band step enabled in band 31 as 4.0 GHz drifts below its reach:
         // there is no band below, lock falls and search_fail is raised.

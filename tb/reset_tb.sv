@@ -16,7 +16,7 @@ module reset_tb;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata, reg_rdata;
     logic       reg_we;
-    logic       bias_en, vco_en, div_rst, preset, lock;
+    logic       bias_en, mon_en, vco_en, div_rst, preset, lock;
     logic [4:0] band;
     logic [1:0] trim;
     real        vctrl;
@@ -41,12 +41,14 @@ module reset_tb;
         .preset    (preset),
         .band      (band),
         .trim      (trim),
-        .lock      (lock)
+        .lock      (lock),
+        .mon_en    (mon_en)
     );
 
     pll_model model (
         .ref_clk  (ref_clk),
         .bias_en  (bias_en),
+        .mon_en   (mon_en),
         .vco_en   (vco_en),
         .div_rst  (div_rst),
         .preset   (preset),
@@ -79,9 +81,9 @@ module reset_tb;
     // ------------------------------------------------------------------------
     int  unknown, checked;
     bit  counting;
-    logic [23:0] outputs;
+    logic [24:0] outputs;
 
-    assign outputs = {reg_rdata, bias_en, vco_en, div_rst, preset, band, trim, lock};
+    assign outputs = {reg_rdata, bias_en, mon_en, vco_en, div_rst, preset, band, trim, lock};
 
     always @(negedge ref_clk)
         if (counting) begin

@@ -30,6 +30,11 @@ LOCK_CASES = [
     *[(f"unequal_{corner}_{seed}", f"logic_unequal_{corner}_{seed}.txt")
       for corner in ("tt", "slow", "fast") for seed in (1, 2, 3)],
     ("least_overlap",  "logic_least_overlap.txt"),
+    ("least_overlap_gap", "logic_least_overlap_gap.txt"),
+    ("least_hold_380", "logic_least_hold_380.txt"),
+    ("least_hold_700", "logic_least_hold_700.txt"),
+    ("least_hold_370", "logic_least_hold_370.txt"),
+    ("least_hold_780", "logic_least_hold_780.txt"),
     ("end_reach_high", "logic_end_reach_high.txt"),
     ("end_reach_low",  "logic_end_reach_low.txt"),
     ("band_edge_low",  "logic_band_edge_low.txt"),
@@ -65,9 +70,10 @@ LOCK_CASES = [
     ("gap_w3k0",      "logic_nominal.txt"),
 ]
 
-# Run at zero skew only. A near miss slips through every sampled state, and
-# the window cases below end without lock, so no lock qualification depends
-# on the sampled state's side of q3's rise.
+# Run at zero skew only. A near miss slips through every sampled state, the
+# window cases below end without lock, so no lock qualification depends on
+# the sampled state's side of q3's rise, and the position scan at 1.14 and
+# 1.26 V takes its skews from the least-overlap cases above.
 OTHER_CASES = [
     ("ref_drift",         "logic_nominal.txt"),
     ("supply_ramp",       "logic_nominal.txt"),
@@ -76,7 +82,7 @@ OTHER_CASES = [
     *[(f"near_{end}_{short}", f"logic_near_{end}_{short}.txt") for end in ("high", "low") for short in (100, 250)],
     ("end_high",      "logic_end_high.txt"),
     ("end_low",       "logic_end_low.txt"),
-    ("least_overlap_gap", "logic_least_overlap_gap.txt"),
+    *[(f"scan_{supply}_{index}", f"logic_scan_{supply}_{index}.txt") for supply in (114, 126) for index in range(8)],
     ("vco_stopped",   "logic_nominal.txt"),
     ("div_stopped",   "logic_nominal.txt"),
     ("override_far",  "logic_nominal.txt"),
@@ -89,16 +95,7 @@ OTHER_CASES = [
 # Runs known to fail, by case and skew, with the reason. A listed miss is
 # printed and counted apart and does not count as a failure; signoff/pending
 # carries each one too.
-LISTED_MISSES = {
-    "least_overlap_gap+0": (
-        "the thresholds are taps of a ladder from vdd and must stay inside 0.35 to 0.80 V at 1.26 V as well, "
-        "so at 1.14 V they leave 0.376 to 0.701 V, narrower than the 0.35 V band step of the least overlap; "
-        "neither neighbour settles between them and search_fail is raised"),
-    "end_reach_low+300": (
-        "band 0 holds 4.0 GHz at 0.722 V, inside the upper comparator's hysteresis (0.718 to 0.738 V at 1.2 V); "
-        "at this skew the settling after release overshoots the rising threshold and does not ring back under "
-        "the falling one, so the comparator stays high, and at the bank's end there is no band to step to"),
-}
+LISTED_MISSES = {}
 
 # DUT reference against the model's, ps
 SKEWS = (300, 0, -300)

@@ -245,3 +245,53 @@ def test_case_tables_match_generator():
     spec.loader.exec_module(cases)
     for name, (position, comment) in cases.CASES.items():
         assert (CASES / f"logic_{name}.txt").read_text() == cases.table(position, comment), name
+
+
+# ----------------------------------------------------------------------------
+# Window monitor: enable, absolute thresholds, reference start
+# ----------------------------------------------------------------------------
+MONITOR_STATES = {
+    "off": (0, 0), "start": (1, 0), "up": (0, 0), "inside": (0, 0),
+    "high": (1, 0), "disabled": (0, 0), "high_again": (1, 0), "high_hysteresis": (1, 0), "high_fresh": (0, 0),
+    "low": (0, 1), "low_hysteresis": (0, 1), "low_fresh": (0, 0),
+}
+
+
+@pytest.fixture(scope="module")
+def monitor_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("monitor")
+    image = folder / "monitor.vvp"
+    sources = [str(ROOT / name) for name in MODEL + ["tests/cases/monitor_tb.sv"]]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
+    return image
+
+
+def run_monitor(image, folder, text):
+    params = folder / "params.txt"
+    params.write_text(text)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], capture_output=True, text=True, cwd=folder)
+    states = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 7 and fields[1] == "above":
+            states[fields[0]] = (int(fields[2]), int(fields[4]))
+    return result, states
+
+
+@pytest.mark.parametrize("vdd", ["1.14", "1.26"])
+def test_monitor_thresholds_stay_put_over_the_supply(monitor_image, tmp_path, vdd):
+    result, states = run_monitor(monitor_image, tmp_path, params_text(vdd=vdd))
+    assert result.returncode == 0, result.stdout
+    assert states == MONITOR_STATES
+
+
+def test_monitor_reads_afresh_after_the_enable(monitor_image, tmp_path):
+    _, states = run_monitor(monitor_image, tmp_path, params_text())
+    assert states["high_hysteresis"] == (1, 0) and states["high_fresh"] == (0, 0)
+    assert states["low_hysteresis"] == (0, 1) and states["low_fresh"] == (0, 0)
+
+
+def test_monitor_swapped_thresholds_fail(monitor_image, tmp_path):
+    result, states = run_monitor(monitor_image, tmp_path, params_text(vmon_high="0.365", vmon_low="0.785"))
+    assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
+    assert not states
