@@ -370,7 +370,7 @@ module logic_tb;
     int          expected_band, held_band, windows_before;
     real         start_ps;
     logic [7:0]  data;
-    real         step_time, scale, phase, drift_end, gap_us, near_us;
+    real         step_time, scale, phase, drift_end, gap_us, near_us, shift;
 
     // Waits for lock in the band that held it before the upset, then
     // checks it a microsecond later. vctrl may leave the window before
@@ -450,6 +450,14 @@ module logic_tb;
 
         // oscillator start phase in reference cycles, 0 unless given
         if ($value$plusargs("phase=%f", phase)) model.core.set_state(0.0, model.core.n_div * phase);
+
+        // 4.0 GHz moved by a share of band 18's step at the preset voltage,
+        // for the dense position scans
+        if ($value$plusargs("shift=%f", shift)) begin
+            if (shift < -1.0 || shift > 1.0) $fatal(1, "logic_tb: +shift must lie in -1 to 1 band steps");
+            f_scale = (model.core.frequency_at(19, model.core.v_preset)
+                       / model.core.frequency_at(18, model.core.v_preset)) ** (-shift);
+        end
         #1;
 
         // 4.0 GHz next to a decision boundary of the search
@@ -946,21 +954,25 @@ module logic_tb;
                                                                     lock, band, dut.search_fail));
             verdict($sformatf("band %0d, search_fail %0b, %s", band, dut.search_fail, window_summary()));
 
-        // Least overlap at slow: a band step from band 18 lands below the
-        // lower threshold of band 17.
+        // Least overlap at slow: 4.0 GHz drifts in lock until band 18 needs
+        // 0.795 V, beyond the upper threshold. The step to band 17 lands
+        // near 0.44 V, inside, since the thresholds lie further apart than
+        // one band step.
         end else if (case_name == "step_lands_beyond") begin
-            expectation = "lock never held outside the window, then lock inside the thresholds or search_fail";
+            expectation = "lock never held outside the window, band stepped to 17, lock inside the thresholds";
             start_and_lock(1'b1);
             expect_true(band == 18, $sformatf("lock in band %0d, not 18", band));
+            scale = model.core.frequency_at(18, vctrl) / model.core.frequency_at(18, 0.795);
             for (int k = 1; k <= 50; k++) begin
-                f_scale = 1.0 - 0.001 * k / 50.0;
+                f_scale = 1.0 + (scale - 1.0) * k / 50.0;
                 run_us(0.1);
             end
             run_us(12.0);
             expect_window_kept();
-            expect_true((lock && vctrl_inside()) || (!lock && dut.search_fail),
-                        $sformatf("lock %0b, search_fail %0b, vctrl %.3f V", lock, dut.search_fail, vctrl));
-            verdict($sformatf("band %0d, lock %0b, search_fail %0b, %s", band, lock, dut.search_fail, window_summary()));
+            expect_true(lock && band == 17 && vctrl_inside(),
+                        $sformatf("lock %0b in band %0d, search_fail %0b, vctrl %.3f V", lock, band, dut.search_fail, vctrl));
+            verdict($sformatf("band %0d, lock %0b, search_fail %0b, vctrl %.3f V, %s",
+                              band, lock, dut.search_fail, vctrl, window_summary()));
 
         // A single 6 ns pulse on the upper comparator's output in lock, band
         // step enabled

@@ -118,12 +118,18 @@ FAULT_RUNS = [
 # edge lies 4 edges before to 4 after the end of the neighbour check,
 # which enters the alignment step, 1 us held low and high and 50 ns held
 # low (just beyond the watchdog's four q3 cycles); a gap at the end of
-# each earlier search window; and the position of an extra reference
-# pulse and of the start of a 2 us hold of q. (scan, case, table, skew,
-# plusargs)
+# each earlier search window; the position of an extra reference pulse
+# and of the start of a 2 us hold of q; and the position of 4.0 GHz over
+# one band step. (scan, case, table, skew, plusargs)
 SCAN_GAP_ALIGN   = range(-4, 5)
 SCAN_GAP_WINDOWS = range(1, 7)
 SCAN_POSITIONS   = range(0, 8)
+
+# 4.0 GHz at 32 positions over one band step about band 18's preset point,
+# with the thresholds at their 3 sigma limits, at 1.14 and 1.26 V: the
+# bench's first scan table moved by a share of a step (its own position is
+# 17.5625).
+SCAN_SHIFTS = [(index + 0.5) / 32 - 0.0625 for index in range(32)]
 
 
 def scan_runs():
@@ -139,6 +145,10 @@ def scan_runs():
     for position in SCAN_POSITIONS:
         runs.append(("extra_pulse", "extra_edge", "logic_nominal.txt", 0, (f"+pulse_ps={400 * position}",)))
         runs.append(("q_hold_start", "q_low_2us", "logic_nominal.txt", 0, (f"+start_ps={1000 * position}",)))
+    for supply in (114, 126):
+        for shift in SCAN_SHIFTS:
+            runs.append((f"position_{supply}", f"scan_{supply}_0", f"logic_scan_{supply}_0.txt", 0,
+                         (f"+shift={shift:.5f}",)))
     return runs
 
 TIME_LIMIT_S = 120

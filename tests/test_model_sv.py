@@ -239,6 +239,18 @@ def test_scans_cover_the_alignment_entry_and_every_window():
     assert len(keys) == len(set(keys))
 
 
+def test_position_scan_covers_one_step_evenly_at_both_supplies():
+    runner = load_runner()
+    for supply in (114, 126):
+        shifts = [float(extra[0].split("=")[1]) for scan, name, table, _, extra in runner.scan_runs()
+                  if scan == f"position_{supply}"]
+        assert len(shifts) == 32
+        positions = [17.5625 + shift for shift in shifts]
+        assert positions[0] == pytest.approx(17.5 + 1 / 64, abs=1e-5)
+        assert positions[-1] == pytest.approx(18.5 - 1 / 64, abs=1e-5)
+        assert np.allclose(np.diff(positions), 1 / 32, atol=2e-5)
+
+
 def test_case_tables_match_generator():
     spec = importlib.util.spec_from_file_location("logic_cases", CASES / "logic_cases.py")
     cases = importlib.util.module_from_spec(spec)
