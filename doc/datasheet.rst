@@ -61,6 +61,9 @@ pins in the next table.
 Pin          Direction Description
 ============ ========= =====================================================
 en_bias      in        bias enable
+mon_en       in        window monitor enable; low: both comparators idle,
+                       above and below low, both hold latches in the
+                       inside state
 en_vco       in        VCO and output buffer enable
 div_rst      in        holds tspc_div8 at 1111
 preset       in        PFD in reset, pump currents to the dummy branch,
@@ -1136,13 +1139,16 @@ the Johnson state q[3:0] is sampled through its own two-stage synchroniser,
 which is safe because one bit changes at a time. The sampled state gives the
 feedback phase in eighths of a reference cycle, and the wrapped difference of
 consecutive samples (-4 to +3) summed over M cycles is 8 M times the relative
-frequency error. The window monitor's outputs ``above`` and ``below`` settle
-after the falling reference edge and are taken through two-stage
-synchronisers as well. Each comparator state counts only once it has held
-for consecutive reference samples: four beyond a threshold clear lock,
-eight beyond a threshold step the band, and eight inside allow lock. A
-count of reference cycles without a q3 rise, restarted while the divider is
-held, marks the divider as stalled at eight.
+frequency error. The logic enables the window monitor with ``mon_en``,
+which is low during every settling wait and high once the wait has passed
+and in lock. The monitor's outputs ``above`` and ``below`` settle after the
+falling reference edge and are taken through two-stage synchronisers as
+well. They count from the fifth cycle after ``mon_en`` rises, and each
+comparator state counts only once it has held for consecutive reference
+samples: four beyond a threshold clear lock, eight beyond a threshold step
+the band, and eight inside allow lock. A count of reference cycles without
+a q3 rise, restarted while the divider is held, marks the divider as
+stalled at eight.
 
 6.1 Start-up sequence
 ---------------------
@@ -1163,12 +1169,18 @@ Band and neighbour check     2 x 264   the chosen band and its neighbour
                                        smaller error is kept
 Alignment                    8         divider held at 1111, then preset and
                                        div_rst released on one reference edge
-Settling wait                200       loop closed, window monitor ignored
+Settling wait                200       loop closed, window monitor off
+                                       (``mon_en`` low)
+Monitor read                 13        ``mon_en`` high, states counted from
+                                       the fifth cycle, eight equal samples
+                                       decide
 Confirmation                 0 to 4    with vctrl above the upper threshold
-                             x 424     the band is stepped one code down,
+                             x 437     the band is stepped one code down,
                                        below the lower threshold one code up,
-                                       and the loop settles again
-Run                          -         lock detector active
+                                       and the loop settles (424 cycles,
+                                       monitor off) and is read again
+Run                          -         lock detector active, ``mon_en`` high
+                                       outside the waits
 ============================ ========= =======================================
 
 The preset wait is 64 cycles (0.51 us) because the bias must start before the
@@ -1198,7 +1210,25 @@ well: the end band is kept when vctrl settles inside. The wait after
 release, 200 cycles (1.6 us), covers the model's slowest settling to 10 ps
 after release, 1.56 us at the slow corner. The wait after a band step, 424
 cycles (3.39 us), covers the slowest settling after a step taken with vctrl
-at a rail, 3.19 us. A step clears the lock detector's window history. The
+at a rail, 3.19 us.
+
+The monitor is off during each wait, so the overshoot of the settling
+latches neither comparator. When the wait has passed ``mon_en`` rises, and
+the first decision compares vctrl with the outer thresholds (upper rising,
+lower falling), after which the hysteresis acts. A band that holds 4.0 GHz
+inside the outer thresholds is therefore kept even where vctrl settles
+inside a comparator's hysteresis, and the outer thresholds are the lock
+window from then on. The monitor's input lag (vmon_tau, about 0.3 us) runs
+through the wait, since the input filters are passive. In the
+least-overlap cases at 1.14 V, where the loop moves vctrl farthest from the
+preset voltage, the monitor's input lies within 4.1 mV of its final value
+at the read (least_hold_370 at +300 ps, logic bench cases of commit e570f5c
+read by hand), less than the least hysteresis of 5 mV. A read taken before
+the settling has ended errs to the side of the overshoot, and a step from
+there lands inside, because the outer thresholds lie at least 0.39 V apart
+and a band step of the least overlap moves vctrl by 0.34 to 0.36 V. The
+read adds 13 cycles to each confirmation. A step clears the lock
+detector's window history. The
 confirmation runs after the first release, again after the reference
 returns from a loss, and, with CTRL[4] set, after lock falls at a
 threshold. When it starts from a band that held lock, that band is the way
@@ -1263,22 +1293,28 @@ A band is never stepped with lock held, nor on a stalled divider, because a
 stall starts the 424-cycle wait again. After lock falls at a threshold, the
 band is kept while CTRL[4] is clear and lock returns once vctrl is back
 inside; with CTRL[4] set the confirmation of section 6.1 runs again from the
-band in use after the 200-cycle wait, so an upset that passes within 1.6 us
-steps nothing, and lock returns after the confirmation's wait. The
-thresholds are taps of a ladder from vdd and stay inside 0.35 to 0.80 V at
-every supply with three sigma of offset, so lock never stays high with
-vctrl outside the window for longer than the monitor's lag and a few
-samples: in the logic bench the longest such time is 13 ns, in the
-reference gaps before the lock pin falls. The same taps leave a guard band
-inside the window where lock falls although the loop is locked: above
-0.738 V or below 0.396 V at 1.2 V with the nominal taps (0.701 and 0.376 V
-at 1.14 V, 0.775 and 0.416 V at 1.26 V). With the band kept after a move to
-the other temperature extreme, vctrl lies 0.418 to 0.666 V (``vco`` bench,
-drift runs of the sign-off run of commit 9597ebb, schematic with the
-extracted bank), inside the thresholds at tt and slow; at fast it reaches
-0.427 V, 7 mV above the lower threshold at 1.26 V (0.420 V, ``vmon`` bench
-at fast) and less than three sigma of its offset (19 mV), so on such a die
-lock falls after warming, and with CTRL[4] set the band steps once.
+band in use after the 200-cycle wait, with the monitor off and read afresh
+at the wait's end, so an upset that passes within 1.6 us steps nothing,
+and lock returns after the confirmation's wait. While CTRL[4] is clear the
+monitor stays enabled after the fall, and lock returns once vctrl is back
+inside the inner thresholds (upper falling, lower rising).
+
+The thresholds come from a supply-independent reference, so they are the
+same at every supply: the design targets are 0.785 and 0.775 V for the
+upper comparator (vctrl rising and falling) and 0.365 and 0.375 V for the
+lower one (falling and rising), and with three sigma of mismatch the rows
+hold the lower falling threshold at 0.35 V or above and the upper rising
+one at 0.80 V or below. Lock therefore never stays high with vctrl outside
+the window for longer than the monitor's lag and a few samples: in the
+logic bench the longest such time is 32 ns, in the reference drift of 1 %
+in 10 us, where vctrl moves at 50 mV/us past the upper threshold. The
+thresholds leave a guard band inside the window where lock falls although
+the loop is locked: above 0.785 V or below 0.365 V with the targets, and at
+worst above 0.77 V or below 0.38 V with every threshold at its 3 sigma row
+limit. With the band kept after a move to the other temperature extreme,
+vctrl lies 0.418 to 0.666 V (``vco`` bench, drift runs of the sign-off run
+of commit 9597ebb, schematic with the extracted bank), inside those limits
+at every corner, so lock holds after warming or cooling without a step.
 
 The slowest slip that is still reported as lock is 977 ppm (2 eighths in
 256 cycles) on and off, and every slip under 488 ppm is reported as lock
@@ -1305,8 +1341,8 @@ reference only after the timeout has been seen low through two stages, so
 its release never meets a changing input. When the reference returns, the
 registered lock is cleared, the sticky reference-lost bit (STATUS[5]) is
 set, the confirmation is armed again and the 424-cycle wait starts, so lock
-returns only after a new qualification: 3.46 us after a return at the same
-frequency, and 10.15 to 10.36 us after a return 1 % off, two bands away
+returns only after a new qualification: 3.56 us after a return at the same
+frequency, and 10.46 to 10.67 us after a return 1 % off, two bands away
 (logic bench).
 
 The watchdog is held clear while the divider is held (div_rst) or stalled,
@@ -1359,13 +1395,19 @@ and 300 ps ahead, so that the sampled Johnson state falls on either side of
 q3's rise. The near misses run aligned only, because their phase slips
 through every sampled state, and so do the reference drift without the band
 step, the supply ramp, the step asked at band 31, the step landing beyond,
-the override written during the search and the chattering reference, which
-end without lock or whose lock does not hinge on the sampled state. Each case
-prints what it expects and what it saw. The classes of case are given in the
-following table, with the lock time from reset release. The figures of
-sections 6.1 to 6.5 are from the logic bench on commit eef1aa9, whose
-lock times of the earlier cases are those of the sign-off run of commit
-9597ebb (section 12).
+the override written during the search, the chattering reference and the
+position scan, which end without lock or whose lock does not hinge on the
+sampled state. Every table takes the monitor's target thresholds (0.785,
+0.775, 0.365 and 0.375 V) at its own supply, except the position scan,
+which takes every threshold at its inward 3 sigma row limit (upper rising
+0.77, upper falling 0.76, lower rising 0.39 and lower falling 0.38 V). Each
+case prints what it expects and what it saw. The classes of case are given
+in the following table, with the lock time from reset release. The figures
+of sections 6.1 to 6.5 are from the logic bench on commit e570f5c, 225 runs,
+every one passed and none listed as a miss, with no unknown output in the
+reset test. The bench took 1.2 minutes of wall time and 2.3 minutes of CPU
+on a machine shared with other runs (1.5 minutes of CPU for 195 runs on
+commit daacfdb on the same machine).
 
 ========================== ===================================== ==============
 Case                       Expectation                           Lock (us)
@@ -1373,22 +1415,34 @@ Case                       Expectation                           Lock (us)
 4.0 GHz 0.05 step either   the band next to 4.0 GHz, no drop     10.01 (7.89
 side of the boundaries of                                        once)
 bits 4 to 0 (14 tables)
-Unequal reach either side  lock in a band that holds 4.0 GHz     12.96
+Unequal reach either side  lock in a band that holds 4.0 GHz     13.17
 of the preset point (3     inside the thresholds, one
 seeds at tt, slow and fast confirmation step
 figures)
-4.0 GHz at a band's edge,  as above                              10.01 to 12.96
+4.0 GHz at a band's edge,  as above                              10.01 to 13.17
 in an overlap, a near miss
 of the search
-Least overlap at slow      as above, band 18 at 0.693 V after    12.96
+Least overlap at slow      as above, band 18 at 0.693 V after    13.17
 (least_overlap)            band 17 below the lower threshold
-4.0 GHz in the end band's  as above, band 31 at 0.473 V and      7.89 (band 0
-reach (end_reach_high and  band 0 at 0.722 V                     at +300 ps:
-end_reach_low)                                                   listed miss)
+Least overlap at slow,     band 18 at 0.710 V, no search_fail    10.01
+band 17 at 0.374 V
+(least_overlap_gap)
+25 % overlap, band 18 kept band 18 without a band step           10.01
+at 0.370, 0.380 and 0.700
+V at 1.14 V and at 0.780 V
+at 1.26 V (least_hold)
+4.0 GHz at 8 positions     lock in a band that holds 4.0 GHz     10.01
+over one band step, 25 %   inside the thresholds
+overlap, 3 sigma
+thresholds, 1.14 and
+1.26 V (scan)
+4.0 GHz in the end band's  as above, band 31 at 0.473 V and      7.89
+reach (end_reach_high and  band 0 at 0.722 V
+end_reach_low)
 Near miss with the         vctrl at a rail, lock never           none
 override, 100 and 250 ppm  asserted over one whole slip
 at both ends               (100 and 50 us)
-Reference stopped low for  lock pin low within 4 periods of the  back 3.46
+Reference stopped low for  lock pin low within 4 periods of the  back 3.56
 0.1 and 20 us, high for    last edge, reference-lost set, lock   after the
 2 us                       back after a new qualification        return
 Reference stopped for 1 us lock in band 16 within 15 us of the   back 2.10 to
@@ -1401,35 +1455,36 @@ Reference stopped for      search_fail after two retries,        none
 60 ns every 50 cycles from search never longer than 2,048        (search_fail
 the search on              cycles                                after 6,352
                                                                  cycles)
-Reference back 1 % fast or lock in a band that holds it, or      10.15 and
-slow after 2 us            search_fail, within 23 us             10.36 after
+Reference back 1 % fast or lock in a band that holds it, or      10.46 and
+slow after 2 us            search_fail, within 23 us             10.67 after
                                                                  the return
 Divider stopped or q held  lock pin low within 16 periods,       pin low after
 at 1111 in lock, step on   STATUS 42, band kept, retried, then   88 to 96 ns,
                            search_fail within 10 us              search_fail
                                                                  after 5.46 to
                                                                  5.98 us
-Divider stopped or q held  STATUS 42, band kept, lock back in    back 5.43
-at 0000 for 2 us in lock,  the band within 15 us                 after the
+Divider stopped or q held  STATUS 42, band kept, lock back in    back 5.52 to
+at 0000 for 2 us in lock,  the band within 15 us                 5.54 after the
 step on                                                          stall began
-VCO 0.6 % fast for 1 or    lock falls at the threshold           back 2.07 (no
-3 us, 60 ns on ``above``,  (STATUS 12), lock back in band 16,    step) and 8.75
-90 ns on ``below``, in     no search_fail                        (3 us: 17 and
-lock, step on                                                    back)
+VCO 0.6 % fast for 1 or    lock falls at the threshold           back 2.07 to
+3 us, 60 ns on ``above``,  (STATUS 12), lock back in band 16,    2.09 (no step)
+90 ns on ``below``, in     no search_fail                        and 9.10 (3
+lock, step on                                                    us: 17 and
+                                                                 back)
 One extra reference pulse  reference-lost bit clear, lock back   back 2.06
 in lock, step on           in the band
-Override enable written    lock after the search (STATUS 01),    12.96
+Override enable written    lock after the search (STATUS 01),    13.17
 during the search          override band after a restart
                            without a search
 Slow drift past a          lock falls within 8 periods of the    falls 52 ns
-threshold, band step off   decision, window bit set; step off:   after the
-and on                     band kept, lock back when the drift   decision
-                           returns; step on: band 15, lock again
+threshold (to 0.795 V in   decision, window bit set; step off:   after the
+band 16), band step off    band kept, lock back when the drift   decision
+and on                     returns; step on: band 15, lock again
 Reference drift of 1 % in  lock never held outside the window;   step on: band
 10 us, step off and on;    lock low at the end with the step     14 at the end
 supply ramp 1.26 to        off and in the ramp, search_fail at
-1.14 V; step asked at      band 31, lock or search_fail after
-band 31; step landing      the step that lands beyond
+1.14 V; step asked at      band 31; band 17 after the step in
+band 31; step landing      lock, inside the thresholds
 beyond (least overlap)
 6 ns pulse on ``above`` in band 16 and lock held, STATUS 01      held
 lock, step on
@@ -1442,31 +1497,42 @@ VCO or divider, override
 out of reach
 ========================== ===================================== ==============
 
-In the supply ramp the monitor's taps follow the supply in the model, and
-the oscillator is pushed with it by an assumed 5 % per volt, a test figure
-chosen to carry vctrl beyond the window, not a measured one. In the step
-landing beyond, band 17 lands below the lower threshold, the way back to
-band 18 is taken and search_fail is raised there, as band 18 is still above
-the upper one. A gap that ends on the last two edges of a measuring window
-is seen only after that window has ended, so its sum is off by at most one
-sample's four eighths, which the checks and the confirmation correct. Two
-runs fail and stay in the bench as listed misses, counted apart from the
-failures and carried in the pending list: least_overlap_gap, where with
-the least overlap at 1.14 V band 18 holds 4.0 GHz at 0.710 V, above the
-upper threshold, and band 17 below the lower one, so search_fail is raised
-though both hold it inside 0.35 to 0.80 V (failure note 99); and
-end_reach_low at +300 ps, where the settling after release leaves the upper
-comparator high inside its hysteresis at the bank's end (failure note 100).
+The least_hold cases put 4.0 GHz where band 18, the band the search keeps,
+holds it near a threshold, with neighbours that overlap by 25.1 % of a step
+(failure note 134). At 0.370 V vctrl settles inside the lower comparator's
+hysteresis after an undershoot, and at 0.780 V at 1.26 V inside the upper
+one's. With the monitor enabled through the wait, as before ``mon_en``, the
+first of them steps to band 19 at every skew (failure note 132). The
+position scan moves 4.0 GHz over one band step about band 18's preset
+point, so the kept band's vctrl covers the preset voltage's own range at
+each supply: 0.405 to 0.697 V at 1.14 V and 0.459 to 0.763 V at 1.26 V,
+inside the 3 sigma thresholds, without a step, and locking 10.01 us after
+reset release at both supplies. At 1.26 V the top of that range lies between
+the upper comparator's 3 sigma thresholds (0.76 and 0.77 V), where the
+fresh read keeps the band.
+
+In the supply ramp the monitor's thresholds hold still, and the oscillator
+is pushed with the supply by an assumed 5 % per volt, a test figure chosen
+to carry vctrl beyond the window, not a measured one: band 17 locks at
+0.676 V at 1.26 V, and vctrl leaves the window as the supply falls. In the
+step landing beyond, 4.0 GHz drifts in lock until band 18 needs 0.795 V,
+lock falls at the upper threshold, and the step lands in band 17 at
+0.470 V, inside, since the thresholds lie farther apart than one band step
+(failure note 135). A gap that ends on the last two edges of a measuring
+window is seen only after that window has ended, so its sum is off by at
+most one sample's four eighths, which the checks and the confirmation
+correct. least_overlap_gap and end_reach_low, listed misses until commit
+daacfdb (failure notes 99 and 100), now pass at every skew.
 
 The two planted faults of the logic are aimed at the ``logic_faults``
 bench, seven fixed runs of the cases above, and its row logic_faults
 (failures at most 0): edge_8_dn and edge_17_up aligned, unequal_slow_2 at
 +300 ps, unequal_tt_3 at -300 ps, end_low, end_high and step_at_end
-aligned. On commit eef1aa9 with the phase difference taken as unsigned
-five runs fail (both edge runs, both unequal runs and end_low, each ending
-in band 27 or 28), and with the monitor's outputs swapped
-five fail (both unequal runs, end_low, end_high and step_at_end, which
-step away from 4.0 GHz or never raise search_fail).
+aligned. On commit e570f5c the bench passes all seven runs. With the phase
+difference taken as unsigned five runs fail (both edge runs, both unequal
+runs and end_low, each ending in band 28), and with the monitor's outputs
+swapped five fail (both unequal runs, end_low, end_high and step_at_end,
+which step away from 4.0 GHz or never raise search_fail).
 
 The scans of ``make logic-scans`` run outside sign-off, and their table is
 kept beside this datasheet. The reference gap's last edge is put 4 edges
@@ -1474,10 +1540,19 @@ before to 4 after the end of the neighbour check, whose end enters the
 alignment step (1 us held low, 1 us held high and 50 ns held low), and 1
 edge before, at and 1 after the end of each of the six earlier search
 windows, at the three skews; an extra reference pulse is put at eight
-positions in the low half period, and a 2 us hold of q at 0000 is started
-at eight points of one cycle. On commit eef1aa9 all 151 runs pass: every
-gap locks in band 16, 2.08 to 8.70 us after the return, with the longest
-search 896 cycles, or up to 1,165 where a window starts again.
+positions in the low half period, a 2 us hold of q at 0000 is started at
+eight points of one cycle, and 4.0 GHz is put at 32 positions over one band
+step about band 18's preset point at 1.14 and 1.26 V, with the thresholds
+at their 3 sigma limits, by moving the first table of the bench's position
+scan. On commit e570f5c all 215 runs pass (1.1 minutes of CPU). Every gap
+locks in band 16, 2.08 to 8.70 us after the return, with the longest search
+905 cycles, or up to 1,165 where a window starts again. Over the 32
+positions at 1.14 V the loop locks without a step in band 18 at 0.400 to
+0.704 V and in band 19 at 0.732 V at the last position, and at the first
+position in band 18 at 0.718 V after a step from band 17, 13.17 us after
+reset release; at 1.26 V it locks without a step in band 18 at 0.443 to
+0.769 V and in band 17 at 0.431 V at the first position, 10.01 us after
+reset release.
 
 6.6 Routed logic
 ----------------
@@ -1593,9 +1668,22 @@ monitor's deck at their corner and supply and move the upper thresholds
 down by 19 mV and the lower ones up by 21 mV, the largest inward moves to
 the 3 sigma end of the mismatch samples (``make vmon-samples`` at slow and
 ss cold at both supply ends, section 5.5), so the model's inside region is
-the narrowest one the monitor gives. The thresholds are multiplied by a supply
-ratio, 1 unless a logic-bench case ramps the supply, since they are taps of a
-ladder from vdd.
+the narrowest one the monitor gives.
+
+The thresholds are absolute, the same at every supply, once the reference
+is up. The reference is taken to start as a step at the rise of
+``bias_en`` and to reach the comparators through the taps' own filters,
+with the input's lag, so every threshold rises as 1 - exp(-t / vmon_tau)
+from the enable, and is within 0.1 % of its value after seven time
+constants (2.6 us at most), long before the logic first enables the
+monitor, 9.5 us after reset release.
+The model's ``mon_en`` acts as the monitor's enable does: while it is low
+both outputs are low and both hold latches sit in the inside state, and the
+first decision after it rises takes the outer thresholds (vmon_high rising,
+vmon_low falling). The input lag runs whatever ``mon_en`` does, because the
+input filters are passive. The model's known-answer tests hold vctrl at
+fixed voltages at 1.14 and 1.26 V and read the enable, the hysteresis and
+the fresh read at each threshold, and the reference's start.
 
 Assertions count an adjacent band pair overlapping by less than 25 % of its
 step, and vctrl leaving 0.35 to 0.80 V while lock is asserted; the model
