@@ -1580,30 +1580,35 @@ Inputs                          driven by sg13g2_buf_2
 =============================== ==============================================
 
 The flow's own synthesis, which maps for the reference period, gives
-2,540 cells and 34,560 um2, where ``make synth-logic``, mapped without a
-clock target, gives 1,700 cells and 26,001 um2. The clock tree keeps
-clusters of 8 sinks at most, the fanout limit of the library, and takes 60
-clock buffers and 37 dummy loads. Timing repair adds 38 buffers on the
-ports, 199 for fanout while the cells are placed, 2 for setup after the
-clock tree, 19 for hold, which is repaired to 50 ps beyond zero with the
-derate and uncertainty, and 51 for setup after global routing. The routed
-figures are given in the following table (``python3 flow/run.py`` on commit
-30c7a3d, two cores, 346 s of wall time).
+2,642 cells and 35,563 um2, where ``make synth-logic``, mapped without a
+clock target, gives 1,723 cells and 26,443 um2 (commit e64dcd0). The clock
+tree keeps clusters of 8 sinks at most, the fanout limit of the library,
+and takes 55 clock buffers and 28 dummy loads. Timing repair adds 39
+buffers on the ports, 225 for fanout while the cells are placed, 9 for
+setup after the clock tree, 21 for hold, which is repaired to 50 ps beyond
+zero with the derate and uncertainty, and 62 for setup after global
+routing. The routed figures are given in the following table (``python3
+flow/run.py`` on the RTL of commit bc97cfd, with ``mon_en``, one core, 577 s
+of wall time).
 
 =============================== ==============================================
 Figure                          Value
 =============================== ==============================================
-Setup slack, worse corner       0.70 ns (slow), q_sync[0] to step[1]
-Hold slack, worse corner        0.05 ns (fast), ref_gray[1] to ref_gray[0]
+Setup slack, worse corner       0.47 ns (slow), q_sync[2] to step[1]
+Hold slack, worse corner        0.07 ns (fast), timeout_pipe[1] to
+                                ref_missing, and fill[0] to itself in the q3
+                                domain
 Routing violations              0
-Cells, fill left out            2,630
-Cell area                       37,511 um2, 44 % of the core
-Block outline                   329.0 by 329.0 um (108,208 um2), power ring
+Cells, fill left out            2,781
+Cell area                       39,010 um2, 44 % of the core
+Block outline                   333.2 by 333.2 um (111,012 um2), power ring
                                 included
 =============================== ==============================================
 
-Before the watchdog, the stall count and the retries of sections 6.1 to
-6.3 the routed logic read 0.66 and 0.06 ns, 2,438 cells, 33,902 um2 and a
+Before the monitor enable and its read the routed logic read 0.70 and
+0.05 ns, 2,630 cells, 37,511 um2 and a block of 108,208 um2 (commit
+30c7a3d, two cores). Before the watchdog, the stall count and the retries
+of sections 6.1 to 6.3 it read 0.66 and 0.06 ns, 2,438 cells, 33,902 um2 and a
 block of 98,082 um2 (commit 9597ebb), and before the thresholds became the
 lock window 0.26 and 0.05 ns, 2,499 cells, 32,383 um2 and a block of
 94,544 um2 (commit 9fa314e).
@@ -1611,7 +1616,7 @@ lock window 0.26 and 0.05 ns, 2,499 cells, 32,383 um2 and a block of
 The flow writes the q3 tree's buffer nets with escaped names that its own
 parasitics reader does not match (warning STA-1650), so the final timing
 leaves out the wire parasitics of those nets. Every q3 path keeps over
-5.6 ns of setup slack, and the worst hold path is in the reference domain.
+5.8 ns of setup slack.
 The watchdog's clear is released through two q3 stages, and its removal
 and recovery against q3 are not timed, because the two clocks are
 asynchronous groups. The flow's LVS step is left out because it fails as
