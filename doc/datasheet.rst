@@ -1405,9 +1405,10 @@ case prints what it expects and what it saw. The classes of case are given
 in the following table, with the lock time from reset release. The figures
 of sections 6.1 to 6.5 are from the logic bench on commit e570f5c, 225 runs,
 every one passed and none listed as a miss, with no unknown output in the
-reset test. The bench took 1.2 minutes of wall time and 2.3 minutes of CPU
-on a machine shared with other runs (1.5 minutes of CPU for 195 runs on
-commit daacfdb on the same machine).
+reset test. Its runs take 1.8 minutes of CPU one at a time, against 1.6
+minutes for the 195 runs of commit daacfdb on the same machine, and the
+bench itself, two runs at a time on a machine shared with other work, read
+2.1 to 2.3 minutes of CPU and 1.1 to 1.2 minutes of wall time.
 
 ========================== ===================================== ==============
 Case                       Expectation                           Lock (us)
