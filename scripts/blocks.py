@@ -32,15 +32,12 @@ PHASES = [k / 64 for k in range(8)]
 QUARTERS = range(4)
 
 # The model's comparators take the monitor's nominal thresholds at this
-# corner, moved inward by their 3 sigma offset with mismatch, which narrows
-# the inside region as far as it can go. Mismatch samples run only in
-# sign-off and in make vmon-samples, so the offsets are carried here: the
-# largest inward move from nominal to the samples' 3 sigma end, 18.6 mV
-# (upper, slow, 1.14 V) and 19.2 mV (lower, slow, 1.26 V) in make
-# vmon-samples on commit 35eb2da, and 7.0 mV sigma at tt in the sign-off run
-# of 659db06.
-VMON_OFFSET_HIGH = 19e-3
-VMON_OFFSET_LOW  = 21e-3
+# corner, moved inward by a stated allowance for mismatch, which narrows the
+# inside region as far as the samples may. The monitor's own bench holds the
+# samples to it: its rows vmon_allowance_high and vmon_allowance_low allow a
+# sigma of at most a third of each allowance.
+VMON_OFFSET_HIGH = 9e-3
+VMON_OFFSET_LOW  = 9e-3
 
 
 # ----------------------------------------------------------------------------

@@ -21,11 +21,13 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
 }
 
-# Slow and ss cold at the high supply end, for the monitor's mismatch samples
-# (vmon_samples.py). They stay out of CROSSINGS, which crossings.py runs whole.
+# Slow and ss cold at the high supply end and fast at the low one, for the
+# monitor's mismatch samples (vmon_samples.py). They stay out of CROSSINGS,
+# which crossings.py runs whole.
 CORNERS.update({
     "slow_1v26":    dict(process="ss", vdd=1.26, temp=125, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
     "ss_cold_1v26": dict(process="ss", vdd=1.26, temp=-40, res="typ", cap="typ", hbt="typ", dio="ss"),
+    "fast_1v14":    dict(process="ff", vdd=1.14, temp=-40, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
 })
 
 # Crossings that the supply and temperature ranges allow, run outside sign-off

@@ -1,7 +1,7 @@
 # ============================================================================
-# vmon_samples.py      window monitor mismatch samples at slow and ss cold
+# vmon_samples.py      window monitor mismatch samples beyond typical
 # ============================================================================
-"""Window monitor deck, nominal and with mismatch samples, at slow and ss cold."""
+"""Window monitor deck, nominal and with mismatch samples, at slow, fast and ss cold."""
 
 import argparse
 from concurrent.futures import ThreadPoolExecutor
@@ -17,9 +17,13 @@ import spicerun                                          # noqa: E402
 from spicerun import ROOT                                # noqa: E402
 
 # corner name, as in spicerun.CORNERS, for each supply end
-POINTS = ["slow", "slow_1v26", "ss_cold", "ss_cold_1v26"]
+POINTS = ["slow", "slow_1v26", "fast_1v14", "fast", "ss_cold", "ss_cold_1v26"]
 SEEDS = range(1, 21)
 WINDOW = (0.35, 0.80)
+
+# The inner thresholds bound the inside region, which must cover this span
+# with their 3 sigma ends.
+INSIDE = (0.39, 0.76)
 
 # figure, label, side of the window it guards
 THRESHOLDS = [
@@ -56,6 +60,15 @@ def leaves(nominal, stats, window=WINDOW):
     return any(not low <= value <= high for value in (nominal, stats["high"], stats["low"]))
 
 
+def narrows(name, stats, inside=INSIDE):
+    """True when an inner threshold's 3 sigma end reaches into the span the inside region must cover."""
+    if name == "th_low_rise_v":
+        return stats["high"] > inside[0]
+    if name == "th_high_fall_v":
+        return stats["low"] < inside[1]
+    return False
+
+
 def row(nominal, samples, name):
     """One threshold's row: the nominal figure and the statistics of every sample's figure."""
     if name not in nominal:
@@ -64,7 +77,8 @@ def row(nominal, samples, name):
     if missing:
         raise SampleError(f"{name} missing in {len(missing)} of {len(samples)} samples")
     stats = statistics([figures[name] for figures in samples])
-    return dict(nominal=nominal[name], **stats, leaves=leaves(nominal[name], stats))
+    return dict(nominal=nominal[name], **stats, leaves=leaves(nominal[name], stats),
+                narrows=narrows(name, stats))
 
 
 def worst(rows):
@@ -119,12 +133,13 @@ def table(rows, failed_points):
             values = rows[(point, name)]
             lines.append(f"{point:<13} {vdd:<5} {label:<14} {values['nominal']:>8.4f} {values['mean']:>8.4f} "
                          f"{values['sigma'] * 1e3:>8.2f} {values['high']:>8.4f} {values['low']:>8.4f}  "
-                         + ("LEAVES" if values["leaves"] else "inside"))
+                         + ("LEAVES" if values["leaves"] else "inside")
+                         + (", NARROWS" if values["narrows"] else ""))
     return lines
 
 
 def main():
-    parser = argparse.ArgumentParser(description="window monitor mismatch samples at slow and ss cold")
+    parser = argparse.ArgumentParser(description="window monitor mismatch samples at slow, fast and ss cold")
     parser.add_argument("--dir", default=str(ROOT / "build" / "vmon_samples"))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
@@ -183,6 +198,8 @@ def main():
         print(f"largest upper mean+3s = {upper:.4f} V ({upper_point}, {upper_name})")
     outside = sum(values["leaves"] for values in rows.values())
     print(f"thresholds leaving {WINDOW[0]:.2f} to {WINDOW[1]:.2f} V: {outside}")
+    narrow = sum(values["narrows"] for values in rows.values())
+    print(f"inner thresholds reaching into {INSIDE[0]:.2f} to {INSIDE[1]:.2f} V: {narrow}")
     print(f"cpu_vmon_s = {cpu:.1f}")
     print(f"runs or points without a figure: {failed}")
     return 1 if failed else 0

@@ -18,7 +18,7 @@ R_NODE = 1 / (1 / 20.6e3 + 1 / 200e3 + 1 / 300e3)
 TAU_NODE = R_NODE * 0.215e-12
 PP_PER_AMP = 2 * R_NODE * math.tanh(8e-9 / (4 * TAU_NODE))
 
-BASE = dict(fake_th_high=0.733, fake_th_high_fall=0.715, fake_th_low=0.399, fake_th_low_rise=0.413,
+BASE = dict(fake_th_high=0.788, fake_th_high_fall=0.770, fake_th_low=0.361, fake_th_low_rise=0.379,
             fake_kick_high=60e-9, fake_kick_low=30e-9, fake_rload=48e3, fake_r_high=200e3, fake_r_low=300e3)
 
 
@@ -32,11 +32,11 @@ def _run(monkeypatch, tmp_path, **changes):
 
 def test_thresholds_hysteresis_and_power(monkeypatch, tmp_path):
     figures = _run(monkeypatch, tmp_path)
-    assert figures["th_high_v"] == pytest.approx(0.733, abs=1.5e-3)
-    assert figures["th_high_fall_v"] == pytest.approx(0.715, abs=1.5e-3)
-    assert figures["th_low_v"] == pytest.approx(0.399, abs=1.5e-3)
-    assert figures["th_low_rise_v"] == pytest.approx(0.413, abs=1.5e-3)
-    assert figures["hyst_mv"] == pytest.approx(14, abs=2.5)
+    assert figures["th_high_v"] == pytest.approx(0.788, abs=1e-3)
+    assert figures["th_high_fall_v"] == pytest.approx(0.770, abs=1e-3)
+    assert figures["th_low_v"] == pytest.approx(0.361, abs=1e-3)
+    assert figures["th_low_rise_v"] == pytest.approx(0.379, abs=1e-3)
+    assert figures["hyst_mv"] == pytest.approx(18, abs=1.5)
     assert figures["power_uw"] == pytest.approx(1.2 ** 2 / 48e3 * 1e6, rel=0.03)
     assert figures["tau_high_ns"] == pytest.approx(200, rel=0.01)
     assert figures["tau_low_ns"] == pytest.approx(300, rel=0.01)
@@ -50,14 +50,16 @@ def test_kick_alone(monkeypatch, tmp_path):
 
 
 def test_least_hysteresis_and_largest_kick_the_other_way(monkeypatch, tmp_path):
-    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.720, fake_th_low_rise=0.419)
-    assert figures["hyst_mv"] == pytest.approx(13, abs=2.5)
+    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.775, fake_th_low_rise=0.383)
+    assert figures["hyst_mv"] == pytest.approx(13, abs=1.5)
+    figures = _run(monkeypatch, tmp_path, fake_th_high_fall=0.780, fake_th_low_rise=0.374)
+    assert figures["hyst_mv"] == pytest.approx(8, abs=1.5)
     figures = _run(monkeypatch, tmp_path, kick_run=1, fake_kick_high=30e-9, fake_kick_low=60e-9)
     assert figures["kick_mv"] == pytest.approx(60e-9 * PP_PER_AMP * 1e3, rel=0.2)
 
 
-@pytest.mark.parametrize("changes", [dict(fake_th_high=0.80, fake_th_high_fall=0.79),
-                                     dict(fake_th_low=0.45, fake_th_low_rise=0.46)])
+@pytest.mark.parametrize("changes", [dict(fake_th_high=0.84, fake_th_high_fall=0.83),
+                                     dict(fake_th_low=0.30, fake_th_low_rise=0.31)])
 def test_threshold_outside_its_window_fails(monkeypatch, tmp_path, changes):
     with pytest.raises(spicerun.SpiceError):
         _run(monkeypatch, tmp_path, **changes)
@@ -69,3 +71,17 @@ def test_swapped_output_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(f"{__name__}.FAKE", fake)
     with pytest.raises(spicerun.SpiceError):
         _run(monkeypatch, tmp_path)
+
+
+def test_clear_reads_the_outer_threshold(monkeypatch, tmp_path):
+    figures = _run(monkeypatch, tmp_path, clear_run=1)
+    assert figures["clear_ok"] == 1
+    assert "th_high_v" not in figures and "kick_mv" not in figures
+
+
+def test_monitor_that_keeps_its_state_fails_the_clear(monkeypatch, tmp_path):
+    fake = tmp_path / "no_clear.spice"
+    fake.write_text(FAKE.read_text().replace("v(mon) > v(vdd)/2 ? v(master) : 0", "v(master)"))
+    monkeypatch.setattr(f"{__name__}.FAKE", fake)
+    figures = _run(monkeypatch, tmp_path, clear_run=1)
+    assert figures["clear_ok"] == 0

@@ -137,4 +137,19 @@ def test_high_supply_corners_are_by_hand_only():
         corner = spicerun.CORNERS[name]
         assert (corner["process"], corner["vdd"], corner["temp"], corner["res"]) == ("ss", 1.26, temp, res)
         assert name not in spicerun.CROSSINGS
-    assert [spicerun.CORNERS[name]["vdd"] for name in vmon_samples.POINTS] == [1.14, 1.26, 1.14, 1.26]
+    corner = spicerun.CORNERS["fast_1v14"]
+    assert (corner["process"], corner["vdd"], corner["temp"], corner["res"]) == ("ff", 1.14, -40, "bcs")
+    assert "fast_1v14" not in spicerun.CROSSINGS
+    assert [spicerun.CORNERS[name]["vdd"] for name in vmon_samples.POINTS] == [1.14, 1.26] * 3
+
+
+@pytest.mark.parametrize("name, stats, narrow", [
+    ("th_low_rise_v",  dict(high=0.3905, low=0.360), True),
+    ("th_low_rise_v",  dict(high=0.3895, low=0.360), False),
+    ("th_high_fall_v", dict(high=0.790, low=0.7595), True),
+    ("th_high_fall_v", dict(high=0.790, low=0.7605), False),
+    ("th_high_v",      dict(high=0.790, low=0.700), False),
+    ("th_low_v",       dict(high=0.395, low=0.360), False),
+])
+def test_narrows_takes_each_inner_threshold_by_its_own_end(name, stats, narrow):
+    assert vmon_samples.narrows(name, stats) is narrow
