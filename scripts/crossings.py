@@ -27,6 +27,9 @@ RUNS = [
     ("lpf_ac",      {},                         ["r1_kohm", "c1_pf", "c2_pf"]),
     ("prescaler",   {},                         ["fq3_mhz", "q3_duty_pct"]),
     ("outbuf",      {},                         ["out_duty_pct", "out_freq_ghz"]),
+    ("vmon",        {},                         ["th_high_v", "th_high_fall_v", "th_low_v", "th_low_rise_v",
+                                                 "hyst_mv"]),
+    ("vmon",        {"clear_run": 1},           ["clear_ok"]),
 ]
 
 
