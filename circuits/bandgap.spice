@@ -1,0 +1,108 @@
+* ============================================================================
+* bandgap.spice   current-mode bandgap, PMOS current output
+* ============================================================================
+
+.subckt bandgap vdd vss en iref
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+xen_n    enb      en       vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; minimum inverter, static load only
+xen_p    enb      en       vdd      vdd  sg13_lv_pmos w=1u    l=0.13u  ; minimum inverter, static load only
+
+* en low parks pg at vdd and nb at vss, so no branch carries current
+xoff_p   pg       en       vdd      vdd  sg13_lv_pmos w=1u    l=1u     ; long, for pA of leakage at 125 C
+xoff_n   nb       enb      vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; holds the tail gate at vss
+
+* ----------------------------------------------------------------------------
+* Mirror, 2.5 uA units
+* ----------------------------------------------------------------------------
+* Every device is the same unit, so the output is exactly one core unit.
+* The unit is sized for mismatch within 0.34 V at -40 C: gm/Id of 10 and
+* 0.13 mV of Vth sigma give 0.13 % of current sigma, 1.0 mV at iref.
+xm_a1    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, Vdsat 0.19 V
+xm_a2    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_b1    nb_core  pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_b2    nb_core  pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_out   iref     pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, 2.5 uA into the ladder
+xm_tail  nb       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, amplifier bias
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+* The pnpMPA is used, not the npn13G2. The kit gives every npn13G2 instance
+* a 10 % sigma on its area whatever its Nx, 2.6 mV of VBE at 27 C, which
+* through the delta-VBE gain puts over 5 mV of sigma on iref even with 64
+* devices. 1 to 24 is a 5 by 5 array with qa in the middle.
+xqa      vss      vss      na       pnpMPA                              ; 1.8 uA, 0.86 V at -40 C
+xqb01    vss      vss      eb       pnpMPA                              ; 24 units: Vt ln 24, 82 mV at 27 C
+xqb02    vss      vss      eb       pnpMPA
+xqb03    vss      vss      eb       pnpMPA
+xqb04    vss      vss      eb       pnpMPA
+xqb05    vss      vss      eb       pnpMPA
+xqb06    vss      vss      eb       pnpMPA
+xqb07    vss      vss      eb       pnpMPA
+xqb08    vss      vss      eb       pnpMPA
+xqb09    vss      vss      eb       pnpMPA
+xqb10    vss      vss      eb       pnpMPA
+xqb11    vss      vss      eb       pnpMPA
+xqb12    vss      vss      eb       pnpMPA
+xqb13    vss      vss      eb       pnpMPA
+xqb14    vss      vss      eb       pnpMPA
+xqb15    vss      vss      eb       pnpMPA
+xqb16    vss      vss      eb       pnpMPA
+xqb17    vss      vss      eb       pnpMPA
+xqb18    vss      vss      eb       pnpMPA
+xqb19    vss      vss      eb       pnpMPA
+xqb20    vss      vss      eb       pnpMPA
+xqb21    vss      vss      eb       pnpMPA
+xqb22    vss      vss      eb       pnpMPA
+xqb23    vss      vss      eb       pnpMPA
+xqb24    vss      vss      eb       pnpMPA
+
+* rppd of the ladder's width, so iref times the ladder is a resistor ratio.
+* R1 and R2 set 0.785 V at 27 C and equal ends at -40 and 125 C at tt.
+xr1      nb_core  eb       vss      rppd     w=1u     l=169.1u     ; 44 kohm, delta-VBE over R1
+xr2a     na       ta       vss      rppd     w=1u     l=186.3u     ; VBE over R2, 242 kohm, top fifth
+xr2a_bot ta       vss      vss      rppd     w=1u     l=745.2u     ; lower four fifths
+xr2b     nb_core  tb       vss      rppd     w=1u     l=186.3u     ; twin of xr2a
+xr2b_bot tb       vss      vss      rppd     w=1u     l=745.2u     ; twin of xr2a_bot
+
+* ----------------------------------------------------------------------------
+* Amplifier, NMOS input
+* ----------------------------------------------------------------------------
+* pg rises with nb_core over na. The inputs take the R2 taps at 0.8 of
+* na and nb_core: at 1.14 V and -40 C the 0.85 V of the nodes themselves
+* left the input pair 0.14 V from source to drain, its gain fell to 4 at
+* ss and iref fell by 12 mV. The taps raise the pair's offset at iref by
+* 1.25, to 4.6 times, so the pair is 640 um2 a device (0.22 mV sigma).
+xin_b    amp_d    tb       tail     vss  sg13_lv_nmos w=16u   l=40u    ; moderate inversion at 1 uA
+xin_a    pg       ta       tail     vss  sg13_lv_nmos w=16u   l=40u    ; twin of xin_b
+xld_d    amp_d    amp_d    vdd      vdd  sg13_lv_pmos w=10.1u l=12.5u  ; unit's density less 5 %, so amp_d sits at pg
+xld_o    pg       amp_d    vdd      vdd  sg13_lv_pmos w=10.1u l=12.5u  ; twin of xld_d
+xtail    tail     nb       vss      vss  sg13_lv_nmos w=16u   l=2u     ; 2 uA, Vdsat 0.1 V under 0.49 V inputs at 125 C
+xbias    nb       nb       vss      vss  sg13_lv_nmos w=20u   l=2u     ; 2.5 uA from xm_tail
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* det is high only while na sits near vss. Below the BJTs' turn-on both
+* branches are alike and the amplifier has no input, so xkick pulls pg
+* down until na passes the sense device's threshold, which lies under the
+* settled na (0.56 V at 125 C) at every corner. The kick is a PMOS whose
+* gate is then at vdd, 0.5 V above pg: an NMOS kick with its gate at vss
+* leaked 13 nA off pg at ff and 125 C, which the amplifier read as 1 mV.
+xpull    det      enb      vdd      vdd  sg13_lv_pmos w=0.5u  l=10u    ; about 1 uA pull-up
+xsense   det      na       vss      vss  sg13_lv_nmos w=2u    l=1u     ; outsinks xpull once na passes 0.4 V
+xhold    det      enb      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; det low while disabled
+xki_p    kickb    det      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; minimum inverter
+xki_n    kickb    det      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; minimum inverter
+xkick    vss      kickb    pg       vdd  sg13_lv_pmos w=2u    l=0.5u   ; pulls pg to about 0.5 V, mirrors well on
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+cw_pg    pg       vss      10f                                         ; wire estimate, 60 um over the mirror
+cw_iref  iref     vss      15f                                         ; wire estimate, 100 um to the monitor
+
+.ends bandgap
