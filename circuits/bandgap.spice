@@ -62,11 +62,14 @@ xqb24    vss      vss      eb       pnpMPA
 
 * rppd of the ladder's width, so iref times the ladder is a resistor ratio.
 * R1 and R2 set 0.785 V at 27 C and equal ends at -40 and 125 C at tt.
-xr1      nb_core  eb       vss      rppd     w=1u     l=169.1u     ; 44 kohm, delta-VBE over R1
-xr2a     na       ta       vss      rppd     w=1u     l=186.3u     ; VBE over R2, 242 kohm, top fifth
-xr2a_bot ta       vss      vss      rppd     w=1u     l=745.2u     ; lower four fifths
-xr2b     nb_core  tb       vss      rppd     w=1u     l=186.3u     ; twin of xr2a
-xr2b_bot tb       vss      vss      rppd     w=1u     l=745.2u     ; twin of xr2a_bot
+* The nb_core side of R2 is 1.5 % short. With both BJTs off the amplifier
+* then still sees nb_core under na and raises the current: with equal R2
+* a slow supply ramp left the core at na = 0.28 V, BJTs off, at tt.
+xr1      nb_core  eb       vss      rppd     w=1u     l=169.2u     ; 44 kohm, delta-VBE over R1
+xr2a     na       ta       vss      rppd     w=1u     l=190.6u     ; VBE over R2, 248 kohm, top fifth
+xr2a_bot ta       vss      vss      rppd     w=1u     l=762.6u     ; lower four fifths
+xr2b     nb_core  tb       vss      rppd     w=1u     l=187.8u     ; xr2a less 1.5 %
+xr2b_bot tb       vss      vss      rppd     w=1u     l=751.2u     ; xr2a_bot less 1.5 %, same tap
 
 * ----------------------------------------------------------------------------
 * Amplifier, NMOS input

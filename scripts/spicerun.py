@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias", "pfd", "pump", "lpf", "vco_core", "bank", "coil",
-          "cml_div2", "cml2cmos", "tspc_div8", "outbuf", "vmon"]
+          "cml_div2", "cml2cmos", "tspc_div8", "outbuf", "vmon", "bandgap"]
 
 # By-hand corners, as in the locked limits file
 CORNERS = {
