@@ -128,12 +128,16 @@ if start_run = 1
   let from_en = tstop_en - 0.5u
   meas tran fin_e avg v(iref_e) from=$&from_en to=$&tstop_en
   meas tran fin_f avg v(iref_f) from=$&from_en to=$&tstop_en
+  * a core already settled at the ramp's end reads 0
   let err_e = abs(v(iref_e) - fin_e)
   let err_f = abs(v(iref_f) - fin_f)
   meas tran ok_e when err_e=4m cross=last
   meas tran ok_f when err_f=4m cross=last
   let start_en_us   = (ok_e - ten - tedge/2) * 1e6
   let start_fast_us = (ok_f - tfast) * 1e6
+  if start_fast_us lt 0
+    let start_fast_us = 0
+  end
   set start_en_us   = "$&start_en_us"
   set start_fast_us = "$&start_fast_us"
   set fin_e = "$&fin_e"
@@ -146,15 +150,9 @@ if start_run = 1
   let err_s = abs(v(iref_s) - fin_s)
   meas tran ok_s when err_s=4m cross=last
   let start_slow_us = (ok_s - tslow) * 1e6
-
-  * A core already settled before the ramp's end reads 0
   if start_slow_us lt 0
     let start_slow_us = 0
   end
-  if start_fast_us lt 0
-    let start_fast_us = 0
-  end
-  set start_fast_us = "$&start_fast_us"
 
   * A run that never starts has no final value near the operating point,
   * so it prints no start-up figure and fails its row.

@@ -33,9 +33,10 @@ xm_tail  nb       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, a
 * The pnpMPA is used, not the npn13G2. The kit gives every npn13G2 instance
 * a 10 % sigma on its area whatever its Nx, 2.6 mV of VBE at 27 C, which
 * through the delta-VBE gain puts over 5 mV of sigma on iref even with 64
-* devices. 1 to 24 is a 5 by 5 array with qa in the middle.
+* devices. 1 to 80 is a 9 by 9 array with qa in the middle, the ratio
+* lowering the amplifier's offset gain to 2.7.
 xqa      vss      vss      na       pnpMPA                              ; 1.8 uA, 0.86 V at -40 C
-xqb01    vss      vss      eb       pnpMPA                              ; 24 units: Vt ln 24, 82 mV at 27 C
+xqb01    vss      vss      eb       pnpMPA                              ; 80 units: Vt ln 80, 113 mV at 27 C
 xqb02    vss      vss      eb       pnpMPA
 xqb03    vss      vss      eb       pnpMPA
 xqb04    vss      vss      eb       pnpMPA
@@ -59,17 +60,74 @@ xqb21    vss      vss      eb       pnpMPA
 xqb22    vss      vss      eb       pnpMPA
 xqb23    vss      vss      eb       pnpMPA
 xqb24    vss      vss      eb       pnpMPA
+xqb25    vss      vss      eb       pnpMPA
+xqb26    vss      vss      eb       pnpMPA
+xqb27    vss      vss      eb       pnpMPA
+xqb28    vss      vss      eb       pnpMPA
+xqb29    vss      vss      eb       pnpMPA
+xqb30    vss      vss      eb       pnpMPA
+xqb31    vss      vss      eb       pnpMPA
+xqb32    vss      vss      eb       pnpMPA
+xqb33    vss      vss      eb       pnpMPA
+xqb34    vss      vss      eb       pnpMPA
+xqb35    vss      vss      eb       pnpMPA
+xqb36    vss      vss      eb       pnpMPA
+xqb37    vss      vss      eb       pnpMPA
+xqb38    vss      vss      eb       pnpMPA
+xqb39    vss      vss      eb       pnpMPA
+xqb40    vss      vss      eb       pnpMPA
+xqb41    vss      vss      eb       pnpMPA
+xqb42    vss      vss      eb       pnpMPA
+xqb43    vss      vss      eb       pnpMPA
+xqb44    vss      vss      eb       pnpMPA
+xqb45    vss      vss      eb       pnpMPA
+xqb46    vss      vss      eb       pnpMPA
+xqb47    vss      vss      eb       pnpMPA
+xqb48    vss      vss      eb       pnpMPA
+xqb49    vss      vss      eb       pnpMPA
+xqb50    vss      vss      eb       pnpMPA
+xqb51    vss      vss      eb       pnpMPA
+xqb52    vss      vss      eb       pnpMPA
+xqb53    vss      vss      eb       pnpMPA
+xqb54    vss      vss      eb       pnpMPA
+xqb55    vss      vss      eb       pnpMPA
+xqb56    vss      vss      eb       pnpMPA
+xqb57    vss      vss      eb       pnpMPA
+xqb58    vss      vss      eb       pnpMPA
+xqb59    vss      vss      eb       pnpMPA
+xqb60    vss      vss      eb       pnpMPA
+xqb61    vss      vss      eb       pnpMPA
+xqb62    vss      vss      eb       pnpMPA
+xqb63    vss      vss      eb       pnpMPA
+xqb64    vss      vss      eb       pnpMPA
+xqb65    vss      vss      eb       pnpMPA
+xqb66    vss      vss      eb       pnpMPA
+xqb67    vss      vss      eb       pnpMPA
+xqb68    vss      vss      eb       pnpMPA
+xqb69    vss      vss      eb       pnpMPA
+xqb70    vss      vss      eb       pnpMPA
+xqb71    vss      vss      eb       pnpMPA
+xqb72    vss      vss      eb       pnpMPA
+xqb73    vss      vss      eb       pnpMPA
+xqb74    vss      vss      eb       pnpMPA
+xqb75    vss      vss      eb       pnpMPA
+xqb76    vss      vss      eb       pnpMPA
+xqb77    vss      vss      eb       pnpMPA
+xqb78    vss      vss      eb       pnpMPA
+xqb79    vss      vss      eb       pnpMPA
+xqb80    vss      vss      eb       pnpMPA
 
 * rppd of the ladder's width, so iref times the ladder is a resistor ratio.
 * R1 and R2 set 0.785 V at 27 C and equal ends at -40 and 125 C at tt.
-* The nb_core side of R2 is 1.5 % short. With both BJTs off the amplifier
+* The nb_core side of R2 is 3 % short. With both BJTs off the amplifier
 * then still sees nb_core under na and raises the current: with equal R2
-* a slow supply ramp left the core at na = 0.28 V, BJTs off, at tt.
-xr1      nb_core  eb       vss      rppd     w=1u     l=169.2u     ; 44 kohm, delta-VBE over R1
-xr2a     na       ta       vss      rppd     w=1u     l=190.6u     ; VBE over R2, 248 kohm, top fifth
-xr2a_bot ta       vss      vss      rppd     w=1u     l=762.6u     ; lower four fifths
-xr2b     nb_core  tb       vss      rppd     w=1u     l=187.8u     ; xr2a less 1.5 %
-xr2b_bot tb       vss      vss      rppd     w=1u     l=751.2u     ; xr2a_bot less 1.5 %, same tap
+* a slow supply ramp left the core at na = 0.28 V, BJTs off, at tt, and
+* with 1.5 % the core crept to its point over 12 us at slow.
+xr1      nb_core  eb       vss      rppd     w=1u     l=234.4u     ; 61 kohm, delta-VBE over R1
+xr2a     na       ta       vss      rppd     w=1u     l=193.9u     ; VBE over R2, 252 kohm, top fifth
+xr2a_bot ta       vss      vss      rppd     w=1u     l=775.6u     ; lower four fifths
+xr2b     nb_core  tb       vss      rppd     w=1u     l=188.1u     ; xr2a less 3 %
+xr2b_bot tb       vss      vss      rppd     w=1u     l=752.4u     ; xr2a_bot less 3 %, same tap
 
 * ----------------------------------------------------------------------------
 * Amplifier, NMOS input
@@ -79,12 +137,18 @@ xr2b_bot tb       vss      vss      rppd     w=1u     l=751.2u     ; xr2a_bot le
 * left the input pair 0.14 V from source to drain, its gain fell to 4 at
 * ss and iref fell by 12 mV. The taps raise the pair's offset at iref by
 * 1.25, to 4.6 times, so the pair is 640 um2 a device (0.22 mV sigma).
-xin_b    amp_d    tb       tail     vss  sg13_lv_nmos w=16u   l=40u    ; moderate inversion at 1 uA
-xin_a    pg       ta       tail     vss  sg13_lv_nmos w=16u   l=40u    ; twin of xin_b
+xin_b    amp_d    tb       tail     vss  sg13_lv_nmos w=32u   l=10u    ; moderate inversion at 1 uA
+xin_a    pg       ta       tail     vss  sg13_lv_nmos w=32u   l=10u    ; twin of xin_b
 xld_d    amp_d    amp_d    vdd      vdd  sg13_lv_pmos w=10.1u l=12.5u  ; unit's density less 5 %, so amp_d sits at pg
 xld_o    pg       amp_d    vdd      vdd  sg13_lv_pmos w=10.1u l=12.5u  ; twin of xld_d
 xtail    tail     nb       vss      vss  sg13_lv_nmos w=16u   l=2u     ; 2 uA, Vdsat 0.1 V under 0.49 V inputs at 125 C
 xbias    nb       nb       vss      vss  sg13_lv_nmos w=20u   l=2u     ; 2.5 uA from xm_tail
+
+* An 8 pF capacitor on pg to vdd. Without it the loop overshot by 25 % after
+* the kick, to 0.97 V on the ladder at tt and 1.13 V at fast, and rang for
+* 2.7 us. More amplifier current, or capacitance on the core's nodes, rang
+* longer or did not settle.
+xc_pg    pg       vdd      cap_cmim          w=73u    l=73u      ; 8 pF, dominant pole
 
 * ----------------------------------------------------------------------------
 * Start-up
