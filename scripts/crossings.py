@@ -27,6 +27,8 @@ RUNS = [
     ("lpf_ac",      {},                         ["r1_kohm", "c1_pf", "c2_pf"]),
     ("prescaler",   {},                         ["fq3_mhz", "q3_duty_pct"]),
     ("outbuf",      {},                         ["out_duty_pct", "out_freq_ghz"]),
+    ("bandgap",     {"start_run": 1},           ["vref_mv", "line_mv", "start_en_us", "start_slow_us",
+                                                 "start_fast_us"]),
 ]
 
 

@@ -1,0 +1,74 @@
+# ============================================================================
+# test_bandgap_deck.py      reference deck on a behavioural reference
+# ============================================================================
+
+import math
+
+import pytest
+
+import spicerun
+
+FAKE = spicerun.ROOT / "tests" / "cases" / "bandgap_fake.spice"
+DECK = spicerun.ROOT / "benches" / "bandgap.sp"
+INCLUDES = (".include header.spice", ".include cells.spice")
+
+# the ladder, 8 x 151 um of rppd at w = 1 um, read once from its own run
+LADDER_OHM = 314e3
+
+BASE = dict(fake_vref=0.785, fake_line="10m", fake_tau="1u", fake_trip=0.9, fake_rsup="100k", fake_dead=0)
+
+
+def _run(monkeypatch, tmp_path, **changes):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SEVTANK_EXTRACTED", f"bandgap={FAKE}")
+    log = spicerun.run(DECK, tmp_path / "run", {**BASE, **changes}, extra=INCLUDES)
+    return spicerun.values(log)
+
+
+def test_output_line_and_power(monkeypatch, tmp_path):
+    figures = _run(monkeypatch, tmp_path)
+    assert figures["vref_mv"] == pytest.approx(785.0, abs=0.1)
+    assert figures["line_mv"] == pytest.approx(1.2, abs=0.01)
+    supply = 1.2 ** 2 / 100e3 + 1.2 * 0.785 / LADDER_OHM
+    assert figures["power_uw"] == pytest.approx(supply * 1e6, rel=0.03)
+    assert "start_en_us" not in figures
+
+
+def test_line_is_a_magnitude(monkeypatch, tmp_path):
+    figures = _run(monkeypatch, tmp_path, fake_line="-20m")
+    assert figures["line_mv"] == pytest.approx(2.4, abs=0.01)
+    assert figures["vref_mv"] == pytest.approx(785.0, abs=0.1)
+
+
+def test_start_up_times(monkeypatch, tmp_path):
+    # 4 mV of 785 mV after a first-order start: tau ln(785 / 4)
+    settle = 1.0 * math.log(785 / 4)
+    figures = _run(monkeypatch, tmp_path, start_run=1, fake_trip=0.99)
+    # en passes 0.99 of vdd 39 ps after the middle of its edge
+    assert figures["start_en_us"] == pytest.approx(settle, abs=0.03)
+    # the ramps pass 0.99 of vdd 0.1 ns and 1 us before their ends
+    assert figures["start_fast_us"] == pytest.approx(settle, abs=0.03)
+    assert figures["start_slow_us"] == pytest.approx(settle - 1, abs=0.05)
+
+
+def test_start_up_scales_with_the_time_constant(monkeypatch, tmp_path):
+    settle = 0.5 * math.log(785 / 4)
+    figures = _run(monkeypatch, tmp_path, start_run=1, fake_tau="0.5u")
+    assert figures["start_en_us"] == pytest.approx(settle, abs=0.03)
+    assert figures["start_fast_us"] == pytest.approx(settle, abs=0.03)
+    # settled 7.4 us before the slow ramp's end, which reads 0
+    assert figures["start_slow_us"] == 0
+
+
+def test_a_reference_that_never_starts_fails(monkeypatch, tmp_path):
+    with pytest.raises(spicerun.SpiceError):
+        _run(monkeypatch, tmp_path, start_run=1, fake_dead=1)
+
+
+def test_a_missing_reference_fails(monkeypatch, tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no bandgap here\n")
+    monkeypatch.setattr(f"{__name__}.FAKE", empty)
+    with pytest.raises(spicerun.SpiceError):
+        _run(monkeypatch, tmp_path)
