@@ -111,6 +111,10 @@ vmon         two StrongARM comparators (NMOS input for the      0.025 to
              its own rppd and 1 pF, tap chosen by the held
              decision for 20 mV of hysteresis, 0.5 pF on each
              comparator gate
+bandgap      current-mode bandgap on 1 and 80 pnpMPA, NMOS-     0.021 to
+             input amplifier on taps at 0.8 of R2, PMOS kick,   0.024 mW
+             8 pF on the mirror gates, one 2.5 uA PMOS unit
+             into the monitor's 314 kohm rppd ladder (5.6)
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.81 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror
              with a 2 Mohm, 3 pF gate filter bypassed while
@@ -1125,6 +1129,102 @@ in its path, and the two switches of a pair differ from sample to sample.
 At 3 MHz the monitor adds 0.10 to 0.16 pF to the pump side of vctrl
 (``vctrl_node`` deck in the ``blocks`` bench, the sign-off run against the
 two-core run of commit 5af3846).
+
+5.6 Reference
+-------------
+
+The reference ``bandgap`` feeds the window monitor's threshold ladder with
+a current whose product with the ladder is flat in temperature and supply.
+It is a current-mode core of two branches of 5 uA from one PMOS mirror. One
+branch holds a single pnpMPA with R2 to vss, the other R1 in series with 80
+pnpMPA units beside its own R2, and an NMOS-input amplifier holds the two
+emitter nodes equal. Each branch then carries VEB/R2 plus Vt ln 80/R1, and
+one mirror unit of 2.5 uA is the output into the monitor's ladder of
+314 kohm. Every resistor is rppd 1 um wide, as the ladder is, so the output
+voltage is a ratio of rppd lengths times a sum of VEB and delta-VBE and the
+sheet spread cancels. The output current itself moves from 2.24 uA at slow
+to 2.84 uA at fast. R1 and R2 set 0.785 V at 27 C with equal ends at -40
+and 125 C at tt.
+
+At -40 C the single emitter stands at 0.86 V, which leaves 0.28 V across
+its mirror devices at 1.14 V and 0.35 V across the output device. With its
+inputs on the emitter nodes the amplifier's pair ran out of drain-source
+voltage there (failure note 141), so it takes taps at 0.8 of each node on
+R2. An 8 pF capacitor on the mirror gates sets the loop's crossover at
+330 kHz with 61 degrees of margin at tt, 200 kHz and 70 degrees at slow and
+490 kHz and 52 degrees at fast (loop broken at the core's mirror gates, AC
+by hand on commit 78a05ed). A PMOS kick pulls the mirror gates down while
+the single emitter is below about 0.4 V, and is then held off with its gate
+at vdd (failure note 142). Below the BJTs' turn-on both branches are plain
+resistors and the loop has no direction, so the delta-VBE side's R2 is 3 %
+short and the amplifier raises the current from every such state (failure
+note 143). With en low the mirror gates sit at vdd and the amplifier's tail
+at vss, so no branch and no ladder carries current.
+
+The npn13G2 was given up for the pnpMPA because the kit's mismatch library
+gives every npn13G2 instance a 10 % area sigma, about 2.6 mV of VBE, which
+would need several hundred devices for the output's sigma budget (failure
+note 140). The kit's pnpMPA has no mismatch model, so the samples below hold
+the MOS and resistor terms only, and its model states a temperature range
+(-40 to 125 C) but no VBE range. The emitters stand at 0.452 to 0.857 V over
+the corners (0.606 and 0.452 V at slow, 0.857 and 0.765 V at fast), while
+the npn13G2's stated range, 0.65 to 0.96 V, is not used.
+
+The figures of the ``bandgap`` bench, ``signoff sim`` at each corner on
+commit 78a05ed, are given in the following table (schematic, the ladder as
+eight rppd pieces of 151 um). Start-up is read to within 4 mV of the final
+output, from the middle of the en edge or from the end of a supply ramp,
+with en tied to the supply through 1 kohm in the ramps.
+
+================================ ============= ============= =============
+Figure, 1.14 / 1.26 V            tt            slow          fast
+================================ ============= ============= =============
+Output (mV)                      785.01 /      782.91 /      786.74 /
+                                 785.38        783.94        786.03
+Line, 1.14 to 1.26 V (mV)        0.38          1.03          0.71
+Sigma, 20 samples (mV)           2.77 / 2.78   2.56 / 2.58   2.94 / 2.94
+Start-up from en (us)            2.43 / 2.40   2.90 / 2.56   2.15 / 2.35
+Start-up, 10 ns ramp (us)        2.41 / 2.49   2.65 / 2.71   2.20 / 2.37
+Start-up, 100 us ramp (us)       0 / 0         0 / 0         0 / 0
+Power, output included (uW)      21.4 / 24.2   18.8 / 21.2   24.4 / 27.5
+Branch current (uA)              5.05          4.50          5.66
+================================ ============= ============= =============
+
+The output lies within 2.1 mV of 0.785 V at every corner and supply, and
+the line within 1.03 mV. The sigma over 20 samples and the start-ups from
+en and from the fast ramp miss their targets of 2.5 mV and 2 us and are
+open items. The sigma's terms, each read alone over 40 samples at tt by
+hand (the same core with the other devices' mismatch off), are given in the
+following table.
+
+============================================ =============
+Devices with mismatch                        Sigma (mV)
+============================================ =============
+Amplifier input pair, 32 by 10 um            1.28
+Output mirror unit                           0.91
+R2, upper fifths (taps)                      0.82
+R2, lower four fifths                        0.73
+Core mirror units                            0.69
+Amplifier load                               0.49
+Monitor's ladder                             0.40
+R1                                           0.35
+Amplifier tail and its bias                  0.25
+All                                          2.52
+============================================ =============
+
+The amplifier's offset and the taps reach the output through the
+delta-VBE gain, 2.7 with 80 units and 1.25 times more through the taps.
+Twice the core current on parallel resistor strings read 2.18 mV over the
+same samples but had a second operating state at fast and 1.14 V (failure
+note 145), and a 64 by 10 um pair read 2.32 mV with start-ups of 3.0 to
+3.3 us. The start-up is set by the loop's crossover (failure note 144).
+
+At ss devices, -40 C and typical passives the bench by hand reads 784.4 mV
+at 1.14 V, a line of 0.59 mV, start-ups of 3.28 us from en and 3.21 us from
+the fast ramp, and 0 from the slow ramp, and with wcs passives 782.5 mV and
+3.28 and 3.22 us. The ``signoff sim`` runs took 43.7, 39.9 and 44.9 s of CPU
+at tt, slow and fast, each with its 40 mismatch samples. By hand a
+start-up run takes 11 to 13 s of CPU and an operating-point run 0.6 s.
 
 6. Control logic
 ================
