@@ -85,8 +85,10 @@ echo "power_uw = $&power_uw"
 * emitter voltages of the core, against the pnpMPA's -40 to 125 C range
 let veb_a_v   = v(xdut.na)
 let veb_b_v   = v(xdut.eb)
-let i_a_ua    = (@n.xdut.xm_a1.nsg13_lv_pmos[ids] + @n.xdut.xm_a2.nsg13_lv_pmos[ids]) * 1e6
-let i_b_ua    = (@n.xdut.xm_b1.nsg13_lv_pmos[ids] + @n.xdut.xm_b2.nsg13_lv_pmos[ids]) * 1e6
+let i_a_ua    = (@n.xdut.xm_a1.nsg13_lv_pmos[ids] + @n.xdut.xm_a2.nsg13_lv_pmos[ids]
++              + @n.xdut.xm_a3.nsg13_lv_pmos[ids] + @n.xdut.xm_a4.nsg13_lv_pmos[ids]) * 1e6
+let i_b_ua    = (@n.xdut.xm_b1.nsg13_lv_pmos[ids] + @n.xdut.xm_b2.nsg13_lv_pmos[ids]
++              + @n.xdut.xm_b3.nsg13_lv_pmos[ids] + @n.xdut.xm_b4.nsg13_lv_pmos[ids]) * 1e6
 let i_out_ua  = @n.xdut.xm_out.nsg13_lv_pmos[ids] * 1e6
 let i_amp_ua  = @n.xdut.xm_tail.nsg13_lv_pmos[ids] * 1e6
 let i_tail_ua = @n.xdut.xtail.nsg13_lv_nmos[ids] * 1e6

@@ -18,24 +18,34 @@ xoff_n   nb       enb      vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; holds t
 * Mirror, 2.5 uA units
 * ----------------------------------------------------------------------------
 * Every device is the same unit, so the output is exactly one core unit.
-* The unit is sized for mismatch within 0.34 V at -40 C: gm/Id of 10 and
-* 0.13 mV of Vth sigma give 0.13 % of current sigma, 1.0 mV at iref.
-xm_a1    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, Vdsat 0.19 V
+* The unit fits 0.28 V across it at 1.14 V and -40 C with a Vdsat of
+* 0.19 V. Its 0.13 mV of Vth sigma gives 0.9 mV of sigma at iref in the
+* output unit and 0.6 mV in the eight core units together.
+xm_a1    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
 xm_a2    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_a3    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_a4    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
 xm_b1    nb_core  pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
 xm_b2    nb_core  pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_b3    nb_core  pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
+xm_b4    nb_core  pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
 xm_out   iref     pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, 2.5 uA into the ladder
-xm_tail  nb       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, amplifier bias
+
+* The amplifier's bias unit has 39 kohm in its source. Without it the
+* tail, a copy of the core current, grew without limit with pg low, and a
+* second operating state held every branch far over its current.
+xm_tail  nb       pg       tdeg     vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit, about 1.3 uA
+xr_tdeg  vdd      tdeg     vss      rppd     w=1u     l=150u       ; 39 kohm
 
 * ----------------------------------------------------------------------------
-* Core
+* Core, 10 uA a branch
 * ----------------------------------------------------------------------------
 * The pnpMPA is used, not the npn13G2. The kit gives every npn13G2 instance
 * a 10 % sigma on its area whatever its Nx, 2.6 mV of VBE at 27 C, which
 * through the delta-VBE gain puts over 5 mV of sigma on iref even with 64
 * devices. 1 to 80 is a 9 by 9 array with qa in the middle, the ratio
 * lowering the amplifier's offset gain to 2.7.
-xqa      vss      vss      na       pnpMPA                              ; 1.8 uA, 0.86 V at -40 C
+xqa      vss      vss      na       pnpMPA                              ; about 4 uA
 xqb01    vss      vss      eb       pnpMPA                              ; 80 units: Vt ln 80, 113 mV at 27 C
 xqb02    vss      vss      eb       pnpMPA
 xqb03    vss      vss      eb       pnpMPA
@@ -119,15 +129,32 @@ xqb80    vss      vss      eb       pnpMPA
 
 * rppd of the ladder's width, so iref times the ladder is a resistor ratio.
 * R1 and R2 set 0.785 V at 27 C and equal ends at -40 and 125 C at tt.
+* Each is four strings of twice the length in parallel, which holds the R2
+* taps' share of the sigma at iref to 0.4 mV against 0.9 mV in one string.
 * The nb_core side of R2 is 3 % short. With both BJTs off the amplifier
 * then still sees nb_core under na and raises the current: with equal R2
 * a slow supply ramp left the core at na = 0.28 V, BJTs off, at tt, and
 * with 1.5 % the core crept to its point over 12 us at slow.
-xr1      nb_core  eb       vss      rppd     w=1u     l=234.4u     ; 61 kohm, delta-VBE over R1
-xr2a     na       ta       vss      rppd     w=1u     l=193.9u     ; VBE over R2, 252 kohm, top fifth
-xr2a_bot ta       vss      vss      rppd     w=1u     l=775.6u     ; lower four fifths
-xr2b     nb_core  tb       vss      rppd     w=1u     l=188.1u     ; xr2a less 3 %
-xr2b_bot tb       vss      vss      rppd     w=1u     l=752.4u     ; xr2a_bot less 3 %, same tap
+xr1_1    nb_core  eb       vss      rppd     w=1u     l=487.7u     ; 127 kohm a string, 32 kohm in all, delta-VBE over R1
+xr2a_1   na       ta       vss      rppd     w=1u     l=387.7u     ; 504 kohm a string, 126 kohm in all, top fifth
+xr2ab_1  ta       vss      vss      rppd     w=1u     l=1550.8u     ; lower four fifths
+xr2b_1   nb_core  tb       vss      rppd     w=1u     l=376.1u     ; xr2a less 3 %
+xr2bb_1  tb       vss      vss      rppd     w=1u     l=1504.3u     ; xr2a_bot less 3 %, same tap
+xr1_2    nb_core  eb       vss      rppd     w=1u     l=487.7u
+xr2a_2   na       ta       vss      rppd     w=1u     l=387.7u
+xr2ab_2  ta       vss      vss      rppd     w=1u     l=1550.8u
+xr2b_2   nb_core  tb       vss      rppd     w=1u     l=376.1u
+xr2bb_2  tb       vss      vss      rppd     w=1u     l=1504.3u
+xr1_3    nb_core  eb       vss      rppd     w=1u     l=487.7u
+xr2a_3   na       ta       vss      rppd     w=1u     l=387.7u
+xr2ab_3  ta       vss      vss      rppd     w=1u     l=1550.8u
+xr2b_3   nb_core  tb       vss      rppd     w=1u     l=376.1u
+xr2bb_3  tb       vss      vss      rppd     w=1u     l=1504.3u
+xr1_4    nb_core  eb       vss      rppd     w=1u     l=487.7u
+xr2a_4   na       ta       vss      rppd     w=1u     l=387.7u
+xr2ab_4  ta       vss      vss      rppd     w=1u     l=1550.8u
+xr2b_4   nb_core  tb       vss      rppd     w=1u     l=376.1u
+xr2bb_4  tb       vss      vss      rppd     w=1u     l=1504.3u
 
 * ----------------------------------------------------------------------------
 * Amplifier, NMOS input
@@ -136,19 +163,13 @@ xr2b_bot tb       vss      vss      rppd     w=1u     l=752.4u     ; xr2a_bot le
 * na and nb_core: at 1.14 V and -40 C the 0.85 V of the nodes themselves
 * left the input pair 0.14 V from source to drain, its gain fell to 4 at
 * ss and iref fell by 12 mV. The taps raise the pair's offset at iref by
-* 1.25, to 4.6 times, so the pair is 640 um2 a device (0.22 mV sigma).
-xin_b    amp_d    tb       tail     vss  sg13_lv_nmos w=32u   l=10u    ; moderate inversion at 1 uA
-xin_a    pg       ta       tail     vss  sg13_lv_nmos w=32u   l=10u    ; twin of xin_b
-xld_d    amp_d    amp_d    vdd      vdd  sg13_lv_pmos w=10.1u l=12.5u  ; unit's density less 5 %, so amp_d sits at pg
-xld_o    pg       amp_d    vdd      vdd  sg13_lv_pmos w=10.1u l=12.5u  ; twin of xld_d
-xtail    tail     nb       vss      vss  sg13_lv_nmos w=16u   l=2u     ; 2 uA, Vdsat 0.1 V under 0.49 V inputs at 125 C
-xbias    nb       nb       vss      vss  sg13_lv_nmos w=20u   l=2u     ; 2.5 uA from xm_tail
-
-* An 8 pF capacitor on pg to vdd. Without it the loop overshot by 25 % after
-* the kick, to 0.97 V on the ladder at tt and 1.13 V at fast, and rang for
-* 2.7 us. More amplifier current, or capacitance on the core's nodes, rang
-* longer or did not settle.
-xc_pg    pg       vdd      cap_cmim          w=73u    l=73u      ; 8 pF, dominant pole
+* 1.25, to 3.4 times.
+xin_b    amp_d    tb       tail     vss  sg13_lv_nmos w=48u   l=10u    ; weak inversion, 1.0 mV sigma at iref
+xin_a    pg       ta       tail     vss  sg13_lv_nmos w=48u   l=10u    ; twin of xin_b
+xld_d    amp_d    amp_d    vdd      vdd  sg13_lv_pmos w=9.7u  l=6u     ; short, mirror pole clear of the crossover
+xld_o    pg       amp_d    vdd      vdd  sg13_lv_pmos w=9.7u  l=6u     ; twin of xld_d, 0.8 mV sigma at iref
+xtail    tail     nb       vss      vss  sg13_lv_nmos w=32u   l=2u     ; 3.5 uA, Vdsat 0.1 V under 0.49 V inputs at 125 C
+xbias    nb       nb       vss      vss  sg13_lv_nmos w=20u   l=2u     ; 1.3 uA from xm_tail
 
 * ----------------------------------------------------------------------------
 * Start-up

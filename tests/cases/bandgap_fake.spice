@@ -32,8 +32,12 @@ rta      ta       vss      1k
 rtb      tb       vss      1k
 xm_a1    na       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
 xm_a2    na       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
+xm_a3    na       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
+xm_a4    na       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
 xm_b1    eb       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
 xm_b2    eb       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
+xm_b3    eb       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
+xm_b4    eb       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
 xm_out   ta       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
 xm_tail  tb       vdd      vdd      vdd  sg13_lv_pmos w=1u    l=1u
 xtail    ta       vss      vss      vss  sg13_lv_nmos w=1u    l=1u
