@@ -187,6 +187,15 @@ xki_p    kickb    det      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; minimum
 xki_n    kickb    det      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; minimum inverter
 xkick    vss      kickb    pg       vdd  sg13_lv_pmos w=2u    l=0.5u   ; pulls pg to about 0.5 V, mirrors well on
 
+* The PMOS kick fades as pg nears its threshold, about 0.6 V at ss and
+* -40 C, where the mirror needs 0.56 V, and the start-up there took 2.3 us.
+* A small stacked NMOS takes pg the rest of the way. Its gate is a full
+* logic level, and at ff and 125 C its leakage moves iref by 0.8 mV.
+xkn_p    kick     kickb    vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; minimum inverter
+xkn_n    kick     kickb    vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; minimum inverter
+xkick_n  pg       kick     kick_mid vss  sg13_lv_nmos w=0.5u  l=1u     ; weak, so pg overshoots little at fast
+xkick_m  kick_mid kick     vss      vss  sg13_lv_nmos w=0.5u  l=1u     ; stacked twin, for leakage
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
