@@ -111,9 +111,9 @@ vmon         two StrongARM comparators (NMOS input for the      0.025 to
              its own rppd and 1 pF, tap chosen by the held
              decision for 20 mV of hysteresis, 0.5 pF on each
              comparator gate
-bandgap      current-mode bandgap on 1 and 80 pnpMPA, NMOS-     0.021 to
-             input amplifier on taps at 0.8 of R2, PMOS kick,   0.024 mW
-             8 pF on the mirror gates, one 2.5 uA PMOS unit
+bandgap      current-mode bandgap on 1 and 80 pnpMPA, 10 uA     0.033 to
+             branches, NMOS-input amplifier on taps at 0.8 of   0.037 mW
+             R2, PMOS and NMOS kicks, one 2.5 uA PMOS unit
              into the monitor's 314 kohm rppd ladder (5.6)
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.81 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror
@@ -1135,43 +1135,48 @@ two-core run of commit 5af3846).
 
 The reference ``bandgap`` feeds the window monitor's threshold ladder with
 a current whose product with the ladder is flat in temperature and supply.
-It is a current-mode core of two branches of 5 uA from one PMOS mirror. One
-branch holds a single pnpMPA with R2 to vss, the other R1 in series with 80
-pnpMPA units beside its own R2, and an NMOS-input amplifier holds the two
-emitter nodes equal. Each branch then carries VEB/R2 plus Vt ln 80/R1, and
-one mirror unit of 2.5 uA is the output into the monitor's ladder of
-314 kohm. Every resistor is rppd 1 um wide, as the ladder is, so the output
-voltage is a ratio of rppd lengths times a sum of VEB and delta-VBE and the
-sheet spread cancels. The output current itself moves from 2.24 uA at slow
-to 2.84 uA at fast. R1 and R2 set 0.785 V at 27 C with equal ends at -40
-and 125 C at tt.
+It is a current-mode core of two branches of 10 uA from one PMOS mirror.
+One branch holds a single pnpMPA with R2 to vss, the other R1 in series
+with 80 pnpMPA units beside its own R2, and an NMOS-input amplifier holds
+the two emitter nodes equal. Each branch then carries VEB/R2 plus
+Vt ln 80/R1, and one mirror unit of 2.5 uA, a quarter of a branch, is the
+output into the monitor's ladder of 314 kohm. Every resistor is rppd 1 um
+wide, as the ladder is, so the output voltage is a ratio of rppd lengths
+times a sum of VEB and delta-VBE and the sheet spread cancels. The output
+current itself moves from 2.24 uA at slow to 2.84 uA at fast. R1 and R2
+set 0.785 V at 27 C with equal ends at -40 and 125 C at tt, and each is four
+strings in parallel.
 
-At -40 C the single emitter stands at 0.86 V, which leaves 0.28 V across
-its mirror devices at 1.14 V and 0.35 V across the output device. With its
-inputs on the emitter nodes the amplifier's pair ran out of drain-source
-voltage there (failure note 141), so it takes taps at 0.8 of each node on
-R2. An 8 pF capacitor on the mirror gates sets the loop's crossover at
-330 kHz with 61 degrees of margin at tt, 200 kHz and 70 degrees at slow and
-490 kHz and 52 degrees at fast (loop broken at the core's mirror gates, AC
-by hand on commit 78a05ed). A PMOS kick pulls the mirror gates down while
-the single emitter is below about 0.4 V, and is then held off with its gate
-at vdd (failure note 142). Below the BJTs' turn-on both branches are plain
-resistors and the loop has no direction, so the delta-VBE side's R2 is 3 %
-short and the amplifier raises the current from every such state (failure
-note 143). With en low the mirror gates sit at vdd and the amplifier's tail
-at vss, so no branch and no ladder carries current.
+At -40 C the single emitter stands at 0.87 V, which leaves 0.27 V across
+its mirror devices at 1.14 V (Vdsat 0.19 V) and 0.35 V across the output
+device. With its inputs on the emitter nodes the amplifier's pair ran out
+of drain-source voltage there (failure note 141), so it takes taps at 0.8
+of each node on R2. The amplifier's load is short, so its mirror pole lies
+clear of the loop's crossover, which is 515 kHz with 59 degrees of margin
+at tt, 333 kHz and 67 degrees at slow, 748 kHz and 50 degrees at fast and
+697 kHz and 51 degrees at ss cold (loop broken at the core's mirror gates,
+AC by hand). A PMOS kick pulls the mirror gates down while the single
+emitter is below about 0.4 V and is then held off with its gate at vdd
+(failure note 142), and a small stacked NMOS kick takes the gates the rest
+of the way at ss and -40 C. Below the BJTs' turn-on both branches are
+plain resistors and the loop has no direction, so the delta-VBE side's R2
+is 3 % short and the amplifier raises the current from every such state
+(failure note 143). The amplifier's bias unit has 39 kohm in its source,
+which removes a second operating state with the mirror gates near 0.3 V
+(failure note 145). With en low the mirror gates sit at vdd and the
+amplifier's tail at vss, so no branch and no ladder carries current.
 
 The npn13G2 was given up for the pnpMPA because the kit's mismatch library
 gives every npn13G2 instance a 10 % area sigma, about 2.6 mV of VBE, which
 would need several hundred devices for the output's sigma budget (failure
 note 140). The kit's pnpMPA has no mismatch model, so the samples below hold
 the MOS and resistor terms only, and its model states a temperature range
-(-40 to 125 C) but no VBE range. The emitters stand at 0.452 to 0.857 V over
-the corners (0.606 and 0.452 V at slow, 0.857 and 0.765 V at fast), while
-the npn13G2's stated range, 0.65 to 0.96 V, is not used.
+(-40 to 125 C) but no VBE range. The emitters stand at 0.475 to 0.870 V
+over the corners (0.630 and 0.475 V at slow, 0.870 and 0.779 V at fast),
+and the npn13G2's stated range, 0.65 to 0.96 V, does not apply.
 
 The figures of the ``bandgap`` bench, ``signoff sim`` at each corner on
-commit 78a05ed, are given in the following table (schematic, the ladder as
+commit ef9ccf1, are given in the following table (schematic, the ladder as
 eight rppd pieces of 151 um). Start-up is read to within 4 mV of the final
 output, from the middle of the en edge or from the end of a supply ramp,
 with en tied to the supply through 1 kohm in the ramps.
@@ -1179,52 +1184,50 @@ with en tied to the supply through 1 kohm in the ramps.
 ================================ ============= ============= =============
 Figure, 1.14 / 1.26 V            tt            slow          fast
 ================================ ============= ============= =============
-Output (mV)                      785.01 /      782.91 /      786.74 /
-                                 785.38        783.94        786.03
-Line, 1.14 to 1.26 V (mV)        0.38          1.03          0.71
-Sigma, 20 samples (mV)           2.77 / 2.78   2.56 / 2.58   2.94 / 2.94
-Start-up from en (us)            2.43 / 2.40   2.90 / 2.56   2.15 / 2.35
-Start-up, 10 ns ramp (us)        2.41 / 2.49   2.65 / 2.71   2.20 / 2.37
+Output (mV)                      784.80 /      782.16 /      787.32 /
+                                 785.26        783.39        786.50
+Line, 1.14 to 1.26 V (mV)        0.46          1.23          0.81
+Sigma, 20 samples (mV)           1.48 / 1.49   1.47 / 1.48   1.51 / 1.50
+Start-up from en (us)            1.51 / 1.46   1.33 / 1.79   1.71 / 1.62
+Start-up, 10 ns ramp (us)        1.51 / 1.45   1.35 / 1.76   1.72 / 1.60
 Start-up, 100 us ramp (us)       0 / 0         0 / 0         0 / 0
-Power, output included (uW)      21.4 / 24.2   18.8 / 21.2   24.4 / 27.5
-Branch current (uA)              5.05          4.50          5.66
+Power, output included (uW)      33.1 / 37.1   29.4 / 32.9   37.6 / 42.1
+Branch current (uA)              10.1          9.0           11.3
 ================================ ============= ============= =============
 
-The output lies within 2.1 mV of 0.785 V at every corner and supply, and
-the line within 1.03 mV. The sigma over 20 samples and the start-ups from
-en and from the fast ramp miss their targets of 2.5 mV and 2 us and are
-open items. The sigma's terms, each read alone over 40 samples at tt by
-hand (the same core with the other devices' mismatch off), are given in the
-following table.
+The output lies within 2.9 mV of 0.785 V at every corner and supply, the
+line within 1.23 mV, the sigma within 1.51 mV and every start-up within
+1.79 us. The sigma's terms, each read alone over 40 samples at tt and
+1.2 V by hand (the same core with the other devices' mismatch off), are
+given in the following table.
 
 ============================================ =============
 Devices with mismatch                        Sigma (mV)
 ============================================ =============
-Amplifier input pair, 32 by 10 um            1.28
+Amplifier input pair, 48 by 10 um            1.02
 Output mirror unit                           0.91
-R2, upper fifths (taps)                      0.82
-R2, lower four fifths                        0.73
-Core mirror units                            0.69
-Amplifier load                               0.49
-Monitor's ladder                             0.40
-R1                                           0.35
-Amplifier tail and its bias                  0.25
-All                                          2.52
+Amplifier load, 9.7 by 6 um                  0.76
+Core mirror units                            0.60
+Monitor's ladder                             0.42
+R2, lower four fifths                        0.27
+R2, upper fifths (taps)                      0.25
+Amplifier tail and its bias                  0.16
+R1                                           0.12
+All                                          1.73
 ============================================ =============
 
-The amplifier's offset and the taps reach the output through the
-delta-VBE gain, 2.7 with 80 units and 1.25 times more through the taps.
-Twice the core current on parallel resistor strings read 2.18 mV over the
-same samples but had a second operating state at fast and 1.14 V (failure
-note 145), and a 64 by 10 um pair read 2.32 mV with start-ups of 3.0 to
-3.3 us. The start-up is set by the loop's crossover (failure note 144).
+The amplifier's offset reaches the output through the delta-VBE gain, 2.7
+with 80 units, and 1.25 times more through the taps. With a 32 by 10 um
+pair, 5 uA branches on single resistor strings and a long amplifier load
+the sigma was 2.58 to 2.94 mV and the start-up from en 2.15 to 2.90 us
+(``signoff sim`` on commit 78a05ed, failure note 144).
 
-At ss devices, -40 C and typical passives the bench by hand reads 784.4 mV
-at 1.14 V, a line of 0.59 mV, start-ups of 3.28 us from en and 3.21 us from
-the fast ramp, and 0 from the slow ramp, and with wcs passives 782.5 mV and
-3.28 and 3.22 us. The ``signoff sim`` runs took 43.7, 39.9 and 44.9 s of CPU
-at tt, slow and fast, each with its 40 mismatch samples. By hand a
-start-up run takes 11 to 13 s of CPU and an operating-point run 0.6 s.
+At ss devices, -40 C and typical passives the bench by hand reads 785.3 mV
+at 1.14 V, a line of 0.71 mV, start-ups of 1.85 us from en and from the
+fast ramp, and 0 from the slow ramp. With wcs passives it reads 783.4 mV
+and 1.96 us. The ``signoff sim`` runs took 48.2, 53.4 and 62.3 s of CPU at
+tt, slow and fast, each with its 40 mismatch samples. By hand a start-up
+run takes 16 to 17 s of CPU and an operating-point run 0.6 s.
 
 6. Control logic
 ================

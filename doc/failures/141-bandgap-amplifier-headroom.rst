@@ -22,6 +22,6 @@ Fix
 ---
 
 The amplifier takes taps at 0.8 of each node on the R2 resistors, which
-gives the pair 0.13 V more, and its inputs are 16 by 40 um to hold the
+gives the pair 0.13 V more, and its inputs are wide to hold the
 offset, now 1.25 times more at the output. The bench by hand at the same
-crossing on commit 78a05ed reads 784.4 mV at 1.14 V and a line of 0.59 mV.
+crossing on commit ef9ccf1 reads 785.3 mV at 1.14 V and a line of 0.71 mV.

@@ -20,5 +20,7 @@ Fix
 
 The kick is a PMOS from pg to vss whose gate is driven to vdd by an
 inverter once the core runs, so its gate stands 0.5 V above its source.
-The core's nodes then stand 0.4 to 0.5 mV apart at every corner, the
-amplifier's own systematic offset, which the R1 and R2 values take in.
+The taps then stand 0.5 to 0.8 mV apart at every corner, the amplifier's
+own systematic offset, which the R1 and R2 values take in. The NMOS kick
+added later for ss and -40 C is two small devices in series whose gate is
+driven to vss, and it moves the output by 0.8 mV at ff and 125 C.
