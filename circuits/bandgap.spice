@@ -18,7 +18,7 @@ xoff_n   nb       enb      vss      vss  sg13_lv_nmos w=1u    l=0.13u  ; holds t
 * Mirror, 2.5 uA units
 * ----------------------------------------------------------------------------
 * Every device is the same unit, so the output is exactly one core unit.
-* The unit fits 0.28 V across it at 1.14 V and -40 C with a Vdsat of
+* The unit fits 0.27 V across it at 1.14 V and -40 C with a Vdsat of
 * 0.19 V. Its 0.13 mV of Vth sigma gives 0.9 mV of sigma at iref in the
 * output unit and 0.6 mV in the eight core units together.
 xm_a1    na       pg       vdd      vdd  sg13_lv_pmos w=24u   l=12.5u  ; unit
@@ -130,7 +130,8 @@ xqb80    vss      vss      eb       pnpMPA
 * rppd of the ladder's width, so iref times the ladder is a resistor ratio.
 * R1 and R2 set 0.785 V at 27 C and equal ends at -40 and 125 C at tt.
 * Each is four strings of twice the length in parallel, which holds the R2
-* taps' share of the sigma at iref to 0.4 mV against 0.9 mV in one string.
+* taps' share of the sigma at iref to 0.4 mV, against 0.9 mV with two
+* strings of half the length.
 * The nb_core side of R2 is 3 % short. With both BJTs off the amplifier
 * then still sees nb_core under na and raises the current: with equal R2
 * a slow supply ramp left the core at na = 0.28 V, BJTs off, at tt, and
@@ -168,7 +169,7 @@ xin_b    amp_d    tb       tail     vss  sg13_lv_nmos w=48u   l=10u    ; weak in
 xin_a    pg       ta       tail     vss  sg13_lv_nmos w=48u   l=10u    ; twin of xin_b
 xld_d    amp_d    amp_d    vdd      vdd  sg13_lv_pmos w=9.7u  l=6u     ; short, mirror pole clear of the crossover
 xld_o    pg       amp_d    vdd      vdd  sg13_lv_pmos w=9.7u  l=6u     ; twin of xld_d, 0.8 mV sigma at iref
-xtail    tail     nb       vss      vss  sg13_lv_nmos w=32u   l=2u     ; 3.5 uA, Vdsat 0.1 V under 0.49 V inputs at 125 C
+xtail    tail     nb       vss      vss  sg13_lv_nmos w=32u   l=2u     ; 3.5 uA, wide for the 0.5 V inputs at 125 C
 xbias    nb       nb       vss      vss  sg13_lv_nmos w=20u   l=2u     ; 1.3 uA from xm_tail
 
 * ----------------------------------------------------------------------------
@@ -177,11 +178,11 @@ xbias    nb       nb       vss      vss  sg13_lv_nmos w=20u   l=2u     ; 1.3 uA 
 * det is high only while na sits near vss. Below the BJTs' turn-on both
 * branches are alike and the amplifier has no input, so xkick pulls pg
 * down until na passes the sense device's threshold, which lies under the
-* settled na (0.56 V at 125 C) at every corner. The kick is a PMOS whose
+* settled na (0.63 V at slow) at every corner. The kick is a PMOS whose
 * gate is then at vdd, 0.5 V above pg: an NMOS kick with its gate at vss
 * leaked 13 nA off pg at ff and 125 C, which the amplifier read as 1 mV.
 xpull    det      enb      vdd      vdd  sg13_lv_pmos w=0.5u  l=10u    ; about 1 uA pull-up
-xsense   det      na       vss      vss  sg13_lv_nmos w=2u    l=1u     ; outsinks xpull once na passes 0.4 V
+xsense   det      na       vss      vss  sg13_lv_nmos w=2u    l=1u     ; outsinks xpull once na passes about 0.4 V
 xhold    det      enb      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; det low while disabled
 xki_p    kickb    det      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u  ; minimum inverter
 xki_n    kickb    det      vss      vss  sg13_lv_nmos w=0.5u  l=0.13u  ; minimum inverter

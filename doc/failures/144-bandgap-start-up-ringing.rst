@@ -17,7 +17,7 @@ Cause
 The loop crossed over at 490 kHz with 47 degrees of margin at tt and 38 at
 fast, against the pole of the amplifier's mirror, set by its 10 by 12.5 um
 load devices, and the poles of the R2 taps, which carry the input pair's
-gates. Shorter loads and smaller inputs each raised the margin by 13 to 14
+gates. Shorter loads and smaller inputs each raised the margin by 12 to 14
 degrees (loop gain by hand). More amplifier current oscillated, weaker kicks approached
 from below over 3.5 to 9.6 us, and capacitance on the core's nodes rang
 longer. At ss and -40 C the PMOS kick also faded above the 0.56 V that the
