@@ -114,6 +114,10 @@ vmon         two StrongARM comparators (NMOS input for the      0.025 to
              its own rppd and 1 pF, tap chosen by the held
              decision for 20 mV of hysteresis, 0.5 pF on each
              comparator gate
+bandgap      current-mode bandgap on 1 and 80 pnpMPA, 10 uA     0.033 to
+             branches, NMOS-input amplifier on taps at 0.8 of   0.037 mW
+             R2, PMOS and NMOS kicks, one 2.5 uA PMOS unit
+             into the monitor's 314 kohm rppd ladder (5.6)
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.81 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror
              with a 2 Mohm, 3 pF gate filter bypassed while
@@ -1128,6 +1132,105 @@ in its path, and the two switches of a pair differ from sample to sample.
 At 3 MHz the monitor adds 0.10 to 0.16 pF to the pump side of vctrl
 (``vctrl_node`` deck in the ``blocks`` bench, the sign-off run against the
 two-core run of commit 5af3846).
+
+5.6 Reference
+-------------
+
+The reference ``bandgap`` feeds the window monitor's threshold ladder with
+a current whose product with the ladder is flat in temperature and supply.
+It is a current-mode core of two branches of 10 uA from one PMOS mirror.
+One branch holds a single pnpMPA with R2 to vss, the other R1 in series
+with 80 pnpMPA units beside its own R2, and an NMOS-input amplifier holds
+the two emitter nodes equal. Each branch then carries VEB/R2 plus
+Vt ln 80/R1, and one mirror unit of 2.5 uA, a quarter of a branch, is the
+output into the monitor's ladder of 314 kohm. Every resistor is rppd 1 um
+wide, as the ladder is, so the output voltage is a ratio of rppd lengths
+times a sum of VEB and delta-VBE and the sheet spread cancels. The output
+current itself moves from 2.24 uA at slow to 2.84 uA at fast. R1 and R2
+set 0.785 V at 27 C with equal ends at -40 and 125 C at tt, and each is four
+strings in parallel.
+
+At -40 C the single emitter stands at 0.87 V, which leaves 0.27 V across
+its mirror devices at 1.14 V (Vdsat 0.19 V) and 0.35 V across the output
+device. With its inputs on the emitter nodes the amplifier's pair ran out
+of drain-source voltage there (failure note 141), so it takes taps at 0.8
+of each node on R2. The amplifier's load is short, so its mirror pole lies
+clear of the loop's crossover, which is 515 kHz with 59 degrees of margin
+at tt, 333 kHz and 67 degrees at slow, 748 kHz and 50 degrees at fast and
+697 kHz and 51 degrees at ss cold (loop broken at the core's mirror gates,
+AC by hand). A PMOS kick pulls the mirror gates down while the single
+emitter is below about 0.4 V and is then held off with its gate at vdd
+(failure note 142), and a small stacked NMOS kick takes the gates the rest
+of the way at ss and -40 C. Below the BJTs' turn-on both branches are
+plain resistors and the loop has no direction, so the delta-VBE side's R2
+is 3 % short and the amplifier raises the current from every such state
+(failure note 143). The amplifier's bias unit has 39 kohm in its source,
+which removes a second operating state with the mirror gates near 0.3 V
+(failure note 145). With en low the mirror gates sit at vdd and the
+amplifier's tail at vss, so no branch and no ladder carries current.
+
+The npn13G2 was given up for the pnpMPA because the kit's mismatch library
+gives every npn13G2 instance a 10 % area sigma, about 2.6 mV of VBE, which
+would need several hundred devices for the output's sigma budget (failure
+note 140). The kit's pnpMPA has no mismatch model, so the samples below hold
+the MOS and resistor terms only, and its model states a temperature range
+(-40 to 125 C) but no VBE range. The emitters stand at 0.475 to 0.870 V
+over the corners (0.630 and 0.475 V at slow, 0.870 and 0.779 V at fast),
+and the npn13G2's stated range, 0.65 to 0.96 V, does not apply.
+
+The figures of the ``bandgap`` bench, ``signoff sim`` at each corner on
+commit ef9ccf1, are given in the following table (schematic, the ladder as
+eight rppd pieces of 151 um). Start-up is read to within 4 mV of the final
+output, from the middle of the en edge or from the end of a supply ramp,
+with en tied to the supply through 1 kohm in the ramps.
+
+================================ ============= ============= =============
+Figure, 1.14 / 1.26 V            tt            slow          fast
+================================ ============= ============= =============
+Output (mV)                      784.80 /      782.16 /      787.32 /
+                                 785.26        783.39        786.50
+Line, 1.14 to 1.26 V (mV)        0.46          1.23          0.81
+Sigma, 20 samples (mV)           1.48 / 1.49   1.47 / 1.48   1.51 / 1.50
+Start-up from en (us)            1.51 / 1.46   1.33 / 1.79   1.71 / 1.62
+Start-up, 10 ns ramp (us)        1.51 / 1.45   1.35 / 1.76   1.72 / 1.60
+Start-up, 100 us ramp (us)       0 / 0         0 / 0         0 / 0
+Power, output included (uW)      33.1 / 37.1   29.4 / 32.9   37.6 / 42.1
+Branch current (uA)              10.1          9.0           11.3
+================================ ============= ============= =============
+
+The output lies within 2.9 mV of 0.785 V at every corner and supply, the
+line within 1.23 mV, the sigma within 1.51 mV and every start-up within
+1.79 us. The sigma's terms, each read alone over 40 samples at tt and
+1.2 V by hand (the same core with the other devices' mismatch off), are
+given in the following table.
+
+============================================ =============
+Devices with mismatch                        Sigma (mV)
+============================================ =============
+Amplifier input pair, 48 by 10 um            1.02
+Output mirror unit                           0.91
+Amplifier load, 9.7 by 6 um                  0.76
+Core mirror units                            0.60
+Monitor's ladder                             0.42
+R2, lower four fifths                        0.27
+R2, upper fifths (taps)                      0.25
+Amplifier tail and its bias                  0.16
+R1                                           0.12
+All                                          1.73
+============================================ =============
+
+The amplifier's offset reaches the output through the delta-VBE gain, 2.7
+with 80 units, and 1.25 times more through the taps. With a 32 by 10 um
+pair, 5 uA branches on single resistor strings and a long amplifier load
+the sigma was 2.58 to 2.94 mV and the start-up from en 2.15 to 2.90 us
+(``signoff sim`` on commit 78a05ed, failure note 144).
+
+At ss devices, -40 C and typical passives the bench by hand reads 785.3 mV
+at 1.14 V, a line of 0.71 mV, start-ups of 1.85 us from en and from the
+fast ramp, and 0 from the slow ramp. With wcs passives it reads 783.4 mV
+and 1.96 us. The ``signoff sim`` runs took 48.2, 53.4 and 62.3 s of CPU at
+tt, slow and fast, each with its 40 mismatch samples. By hand a start-up
+run takes 16 to 17 s of CPU and an operating-point run 0.6 s.
 
 6. Control logic
 ================
