@@ -8,10 +8,10 @@
 .param tfirst = 2n
 
 * design thresholds, the centres of the sweeps and the kick runs
-.param th_hh = 0.785
-.param th_hl = 0.775
-.param th_lh = 0.375
-.param th_ll = 0.365
+.param th_hh = 0.7875
+.param th_hl = 0.776
+.param th_lh = 0.378
+.param th_ll = 0.366
 
 * The deck holds two circuits. With kick_run = 0 vctrl is swept through
 * 1 kohm for the thresholds and the power. With kick_run = 1 vctrl sits on
@@ -172,12 +172,14 @@ xlpf     vctrl    czero    0        lpf
 * Clear of the hold latches
 * ----------------------------------------------------------------------------
 * One comparator at a time starts latched beyond its outer threshold with
-* vctrl inside its hysteresis, 30 % of the way from the inner threshold, so
-* the hysteresis holds the decision. mon_en is low for 60 cycles, so that
+* vctrl inside its hysteresis, a quarter of the way from the inner
+* threshold, so the hysteresis holds the decision. Nearer the outer
+* threshold the lower comparator's decisions while cleared keep reading
+* below up to 7 mV above its swept falling threshold. mon_en is low for 60 cycles, so that
 * the outer tap settles on the gate, and the output is read before the clear
 * and five cycles after it.
 .param clear_side = 1
-.param v_clear    = {clear_side == 1 ? v_hl + 0.3*(v_hh - v_hl) : v_lh - 0.3*(v_lh - v_ll)}
+.param v_clear    = {clear_side == 1 ? v_hl + 0.25*(v_hh - v_hl) : v_lh - 0.25*(v_lh - v_ll)}
 .param q_high0    = {clear_side == 1 ? vdd : 0}
 .param q_low0     = {clear_side == 1 ? 0 : vdd}
 .param t_clear    = {tfirst + 10*tper}

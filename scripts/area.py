@@ -31,13 +31,17 @@ class AreaError(Exception):
 MOS    = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 MIM    = {"cap_cmim"}
 RES    = {"rppd", "rsil", "rhigh"}
+BJT    = {"pnpmpa"}
 CELL   = "sg13g2_"
+
+# pnpMPA's collector area by default, in m2
+BJT_AREA = 13.33e-12
 
 # MOS devices are split by gate length, in m
 MEDIUM = 0.5e-6
 LONG   = 2e-6
 
-KINDS = ["mos_short", "mos_medium", "mos_long", "mim", "res", "cell"]
+KINDS = ["mos_short", "mos_medium", "mos_long", "mim", "res", "bjt", "cell"]
 
 # Short-channel fingers are mostly source and drain diffusion with contacts,
 # about 0.9 um beside a 0.13 um gate, plus well ties and routing. The same
@@ -52,6 +56,7 @@ FACTORS = {
     "mos_long":   1.5,
     "mim":        1.5,
     "res":        4.0,
+    "bjt":        2.0,
     "cell":       1.0,
 }
 
@@ -61,6 +66,7 @@ FACTOR_NAMES = {
     "mos_long":   "MOS with L of 2 um and more",
     "mim":        "MIM capacitors",
     "res":        "resistors",
+    "bjt":        "bipolar transistors",
     "cell":       "standard cells",
 }
 
@@ -69,6 +75,7 @@ COLUMNS = [
     ("MOS (um2)",       ("mos_short", "mos_medium", "mos_long")),
     ("MIM (um2)",       ("mim",)),
     ("Resistors (um2)", ("res",)),
+    ("BJT (um2)",       ("bjt",)),
     ("Cells (um2)",     ("cell",)),
 ]
 
@@ -84,6 +91,7 @@ ROWS = [
     dict(title="Charge pump",                        stem="pump"),
     dict(title="Loop filter",                        stem="lpf"),
     dict(title="Window monitor",                     stem="vmon"),
+    dict(title="Reference",                          stem="bandgap"),
     dict(title="VCO core",                           stem="vco_core"),
     dict(title="Varactors and fixed tank capacitor", stem="vco_core",
          names=("xvar_*", "xcc_*", "xfix")),
@@ -316,6 +324,10 @@ def device_area(element, params):
             kind = "mos_short" if length < MEDIUM else "mos_medium" if length < LONG else "mos_long"
             return kind, area
         return ("mim" if model in MIM else "res"), area
+    if model in BJT:
+        if "m" in element["params"] or "ac" in element["params"]:
+            raise AreaError(f"pnpMPA takes its default size only: {element['line']}")
+        return "bjt", BJT_AREA * 1e12
     return None
 
 

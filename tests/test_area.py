@@ -116,7 +116,7 @@ def test_routed_logic_row():
     paths = sorted((ROOT / "circuits").glob("*.spice"))
     text = area.render(area.rows(area.read_files(paths), 8968.32), "given", flow)
     row = text.split("   * - Control logic\n")[1].split("   * -")[0].splitlines()
-    assert row == ["     - 1", "     -", "     -", "     -", "     - 32,383.0", "     - 94,544",
+    assert row == ["     - 1", "     -", "     -", "     -", "     -", "     - 32,383.0", "     - 94,544",
                    "     - routed, 2,499 cells at 44 % of the core"]
     assert "the flow's reports" in text.splitlines()[0]
 
