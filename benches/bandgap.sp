@@ -4,10 +4,13 @@
 * ============================================================================
 
 * With start_run = 0 the deck runs the operating point alone, which the
-* mismatch samples judge. With start_run = 1 it adds the three start-ups.
+* mismatch samples judge. start_run = 1 adds the start-ups from en and from
+* the fast supply ramp, start_run = 2 the one from the slow ramp.
 .param start_run = 0
 .param ten       = 1u
 .param tedge     = 80p
+.param tper      = 8n
+.param vctrl_dc  = 0.575
 .param tslow     = 100u
 .param tfast     = 10n
 .param tstop_en  = 12u
@@ -22,24 +25,42 @@
 .csparam tstop_en   = {tstop_en}
 .csparam tstop_slow = {tstop_slow}
 
+* Every reference drives its own window monitor, whose ladder is the load
+* and whose top tap is iref. A monitor is clocked at 125 MHz through 1 kohm
+* with 80 ps edges, vctrl sits at 0.575 V through 1 kohm and each output
+* carries its synchroniser's D pin and 10 fF of wire. The monitors have
+* supplies of their own, so the power is the reference's alone. A clock is
+* a unit pulse times its supply, so it follows the line runs' supply steps
+* and the supply ramps.
+vck1     ck1      0        pulse(1 0 {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+
 * ----------------------------------------------------------------------------
 * Operating point: supply up, en high through 1 kohm
 * ----------------------------------------------------------------------------
 vsup     vdd      0        {vdd}
 vam      vdd      vdd_bg   0
+vam_mon  vdd      vdd_mon  0
 ven      en_src   0        {vdd}
 ren      en_src   en       1k
 xdut     vdd_bg   0        en       iref     bandgap
 
-* the monitor's ladder, 314 kohm of rppd w = 1 um in eight pieces
-xl1      iref     l1       0        rppd     w=1u     l=151u
-xl2      l1       l2       0        rppd     w=1u     l=151u
-xl3      l2       l3       0        rppd     w=1u     l=151u
-xl4      l3       l4       0        rppd     w=1u     l=151u
-xl5      l4       l5       0        rppd     w=1u     l=151u
-xl6      l5       l6       0        rppd     w=1u     l=151u
-xl7      l6       l7       0        rppd     w=1u     l=151u
-xl8      l7       0        0        rppd     w=1u     l=151u
+* In the start-up runs this monitor stays in precharge, as only its ladder
+* is read there and its clock would cost most of the run's time.
+.if (start_run == 0)
+bclk     clk_src  0        v = v(vdd)*v(ck1)
+.else
+bclk     clk_src  0        v = v(vdd)
+.endif
+rclk     clk_src  clk      1k
+cw_clk   clk      0        50f
+vctl     vctrl_src 0       {vctrl_dc}
+rctl     vctrl_src vctrl   1k
+ren_mon  en_src   en_mon   1k
+xmon     vdd_mon  0        en_mon   clk      vctrl    iref     above    below    vmon
+cd_a     above    0        1.55f
+cw_a     above    0        10f
+cd_b     below    0        1.55f
+cw_b     below    0        10f
 
 .if (start_run == 1)
 
@@ -50,23 +71,58 @@ vsup_e   vdd_e    0        {vdd}
 ven_e    ens_e    0        pwl(0 0 {ten} 0 {ten+tedge} {vdd})
 ren_e    ens_e    en_e     1k
 xen      vdd_e    0        en_e     iref_e   bandgap
-xle1     iref_e   le1      0        rppd     w=1u     l=604u
-xle2     le1      0        0        rppd     w=1u     l=604u
+bclk_e   clke_src 0        v = v(vdd_e)*v(ck1)
+rclk_e   clke_src clk_e    1k
+cw_clk_e clk_e    0        50f
+rctl_e   vctrl_src vctrl_e 1k
+ren_me   vdd_e    en_me    1k
+xmon_e   vdd_e    0        en_me    clk_e    vctrl_e  iref_e   above_e  below_e  vmon
+cd_ae    above_e  0        1.55f
+cw_ae    above_e  0        10f
+cd_be    below_e  0        1.55f
+cw_be    below_e  0        10f
 
 * ----------------------------------------------------------------------------
-* Start-up from 0 V, slow and fast supply ramps, en tied to the supply
+* Start-up from 0 V, fast supply ramp, en tied to the supply
+* ----------------------------------------------------------------------------
+* vctrl scales with the ramped supply, as it would from the loop filter,
+* so no input of the monitor stands above its supply.
+vsup_f   vdd_f    0        pwl(0 0 {tfast} {vdd})
+ren_f    vdd_f    en_f     1k
+xfast    vdd_f    0        en_f     iref_f   bandgap
+bclk_f   clkf_src 0        v = v(vdd_f)*v(ck1)
+rclk_f   clkf_src clk_f    1k
+cw_clk_f clk_f    0        50f
+bctl_f   ctlf_src 0        v = {vctrl_dc}*v(vdd_f)/{vdd}
+rctl_f   ctlf_src vctrl_f  1k
+ren_mf   vdd_f    en_mf    1k
+xmon_f   vdd_f    0        en_mf    clk_f    vctrl_f  iref_f   above_f  below_f  vmon
+cd_af    above_f  0        1.55f
+cw_af    above_f  0        10f
+cd_bf    below_f  0        1.55f
+cw_bf    below_f  0        10f
+
+.endif
+
+.if (start_run == 2)
+
+* ----------------------------------------------------------------------------
+* Start-up from 0 V, slow supply ramp, en tied to the supply
 * ----------------------------------------------------------------------------
 vsup_s   vdd_s    0        pwl(0 0 {tslow} {vdd})
 ren_s    vdd_s    en_s     1k
 xslow    vdd_s    0        en_s     iref_s   bandgap
-xls1     iref_s   ls1      0        rppd     w=1u     l=604u
-xls2     ls1      0        0        rppd     w=1u     l=604u
-
-vsup_f   vdd_f    0        pwl(0 0 {tfast} {vdd})
-ren_f    vdd_f    en_f     1k
-xfast    vdd_f    0        en_f     iref_f   bandgap
-xlf1     iref_f   lf1      0        rppd     w=1u     l=604u
-xlf2     lf1      0        0        rppd     w=1u     l=604u
+bclk_s   clks_src 0        v = v(vdd_s)*v(ck1)
+rclk_s   clks_src clk_s    1k
+cw_clk_s clk_s    0        50f
+bctl_s   ctls_src 0        v = {vctrl_dc}*v(vdd_s)/{vdd}
+rctl_s   ctls_src vctrl_s  1k
+ren_ms   vdd_s    en_ms    1k
+xmon_s   vdd_s    0        en_ms    clk_s    vctrl_s  iref_s   above_s  below_s  vmon
+cd_as    above_s  0        1.55f
+cw_as    above_s  0        10f
+cd_bs    below_s  0        1.55f
+cw_bs    below_s  0        10f
 
 .endif
 
@@ -76,7 +132,7 @@ xlf2     lf1      0        0        rppd     w=1u     l=604u
 .control
 op
 let vref_mv  = v(iref) * 1e3
-let power_uw = -i(vsup) * $&vsup * 1e6
+let power_uw = i(vam) * $&vsup * 1e6
 let vref     = v(iref)
 set vref     = "$&vref"
 echo "vref_mv = $&vref_mv"
@@ -118,19 +174,23 @@ op
 let line_mv = abs(v(iref) - $v_low) * 1e3
 echo "line_mv = $&line_mv"
 
-if start_run = 1
+if start_run gt 0
   * Trapezoidal steps ring on the mirror gates after the kick, as on the
   * bias block's receivers, so the start-ups run on gear.
   option method=gear
   alter vsup dc = $&vsup
   alter ven dc = $&vsup
+end
 
-  * en and fast ramp, 5 ns steps
+* A start-up is the time after which iref stays within 4 mV of its mean
+* over the run's last 0.5 us. A run that never starts has no such mean
+* near the operating point, so it prints no figure and fails its row. A
+* core already settled by a ramp's end reads 0.
+if start_run = 1
   tran 1n $&tstop_en 0 5n
   let from_en = tstop_en - 0.5u
   meas tran fin_e avg v(iref_e) from=$&from_en to=$&tstop_en
   meas tran fin_f avg v(iref_f) from=$&from_en to=$&tstop_en
-  * a core already settled at the ramp's end reads 0
   let err_e = abs(v(iref_e) - fin_e)
   let err_f = abs(v(iref_f) - fin_f)
   meas tran ok_e when err_e=4m cross=last
@@ -140,12 +200,19 @@ if start_run = 1
   if start_fast_us lt 0
     let start_fast_us = 0
   end
-  set start_en_us   = "$&start_en_us"
-  set start_fast_us = "$&start_fast_us"
-  set fin_e = "$&fin_e"
-  set fin_f = "$&fin_f"
+  if abs(fin_e - $vref) lt 4m
+    echo "start_en_us = $&start_en_us"
+  else
+    echo "Error: no start-up from en, iref ends at $&fin_e V"
+  end
+  if abs(fin_f - $vref) lt 4m
+    echo "start_fast_us = $&start_fast_us"
+  else
+    echo "Error: no start-up from the fast ramp, iref ends at $&fin_f V"
+  end
+end
 
-  * slow ramp, 20 ns steps
+if start_run = 2
   tran 5n $&tstop_slow 0 20n
   let from_slow = tstop_slow - 0.5u
   meas tran fin_s avg v(iref_s) from=$&from_slow to=$&tstop_slow
@@ -155,23 +222,7 @@ if start_run = 1
   if start_slow_us lt 0
     let start_slow_us = 0
   end
-
-  * A run that never starts has no final value near the operating point,
-  * so it prints no start-up figure and fails its row.
-  let started_e = abs($fin_e - $vref) lt 4m
-  let started_f = abs($fin_f - $vref) lt 4m
-  let started_s = abs(fin_s - $vref) lt 4m
-  if started_e
-    echo "start_en_us = $start_en_us"
-  else
-    echo "Error: no start-up from en, iref ends at $fin_e V"
-  end
-  if started_f
-    echo "start_fast_us = $start_fast_us"
-  else
-    echo "Error: no start-up from the fast ramp, iref ends at $fin_f V"
-  end
-  if started_s
+  if abs(fin_s - $vref) lt 4m
     echo "start_slow_us = $&start_slow_us"
   else
     echo "Error: no start-up from the slow ramp, iref ends at $&fin_s V"

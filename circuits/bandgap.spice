@@ -136,26 +136,26 @@ xqb80    vss      vss      eb       pnpMPA
 * then still sees nb_core under na and raises the current: with equal R2
 * a slow supply ramp left the core at na = 0.28 V, BJTs off, at tt, and
 * with 1.5 % the core crept to its point over 12 us at slow.
-xr1_1    nb_core  eb       vss      rppd     w=1u     l=487.7u     ; 127 kohm a string, 32 kohm in all, delta-VBE over R1
-xr2a_1   na       ta       vss      rppd     w=1u     l=387.7u     ; 504 kohm a string, 126 kohm in all, top fifth
-xr2ab_1  ta       vss      vss      rppd     w=1u     l=1550.8u     ; lower four fifths
-xr2b_1   nb_core  tb       vss      rppd     w=1u     l=376.1u     ; xr2a less 3 %
-xr2bb_1  tb       vss      vss      rppd     w=1u     l=1504.3u     ; xr2a_bot less 3 %, same tap
-xr1_2    nb_core  eb       vss      rppd     w=1u     l=487.7u
-xr2a_2   na       ta       vss      rppd     w=1u     l=387.7u
-xr2ab_2  ta       vss      vss      rppd     w=1u     l=1550.8u
-xr2b_2   nb_core  tb       vss      rppd     w=1u     l=376.1u
-xr2bb_2  tb       vss      vss      rppd     w=1u     l=1504.3u
-xr1_3    nb_core  eb       vss      rppd     w=1u     l=487.7u
-xr2a_3   na       ta       vss      rppd     w=1u     l=387.7u
-xr2ab_3  ta       vss      vss      rppd     w=1u     l=1550.8u
-xr2b_3   nb_core  tb       vss      rppd     w=1u     l=376.1u
-xr2bb_3  tb       vss      vss      rppd     w=1u     l=1504.3u
-xr1_4    nb_core  eb       vss      rppd     w=1u     l=487.7u
-xr2a_4   na       ta       vss      rppd     w=1u     l=387.7u
-xr2ab_4  ta       vss      vss      rppd     w=1u     l=1550.8u
-xr2b_4   nb_core  tb       vss      rppd     w=1u     l=376.1u
-xr2bb_4  tb       vss      vss      rppd     w=1u     l=1504.3u
+xr1_1    nb_core  eb       vss      rppd     w=1u     l=491.0u     ; 128 kohm a string, 32 kohm in all, delta-VBE over R1
+xr2a_1   na       ta       vss      rppd     w=1u     l=390.3u     ; 507 kohm a string, 127 kohm in all, top fifth
+xr2ab_1  ta       vss      vss      rppd     w=1u     l=1561.4u    ; lower four fifths
+xr2b_1   nb_core  tb       vss      rppd     w=1u     l=378.7u     ; xr2a less 3 %
+xr2bb_1  tb       vss      vss      rppd     w=1u     l=1514.6u    ; xr2a_bot less 3 %, same tap
+xr1_2    nb_core  eb       vss      rppd     w=1u     l=491.0u
+xr2a_2   na       ta       vss      rppd     w=1u     l=390.3u
+xr2ab_2  ta       vss      vss      rppd     w=1u     l=1561.4u
+xr2b_2   nb_core  tb       vss      rppd     w=1u     l=378.7u
+xr2bb_2  tb       vss      vss      rppd     w=1u     l=1514.6u
+xr1_3    nb_core  eb       vss      rppd     w=1u     l=491.0u
+xr2a_3   na       ta       vss      rppd     w=1u     l=390.3u
+xr2ab_3  ta       vss      vss      rppd     w=1u     l=1561.4u
+xr2b_3   nb_core  tb       vss      rppd     w=1u     l=378.7u
+xr2bb_3  tb       vss      vss      rppd     w=1u     l=1514.6u
+xr1_4    nb_core  eb       vss      rppd     w=1u     l=491.0u
+xr2a_4   na       ta       vss      rppd     w=1u     l=390.3u
+xr2ab_4  ta       vss      vss      rppd     w=1u     l=1561.4u
+xr2b_4   nb_core  tb       vss      rppd     w=1u     l=378.7u
+xr2bb_4  tb       vss      vss      rppd     w=1u     l=1514.6u
 
 * ----------------------------------------------------------------------------
 * Amplifier, NMOS input

@@ -9,11 +9,12 @@ import pytest
 import spicerun
 
 FAKE = spicerun.ROOT / "tests" / "cases" / "bandgap_fake.spice"
+LADDER = spicerun.ROOT / "tests" / "cases" / "vmon_ladder_fake.spice"
 DECK = spicerun.ROOT / "benches" / "bandgap.sp"
 INCLUDES = (".include header.spice", ".include cells.spice")
 
-# the ladder, 8 x 151 um of rppd at w = 1 um, read once from its own run
-LADDER_OHM = 314e3
+# the monitor's ladder, 1218 um of rppd at w = 1 um
+LADDER_OHM = 317e3
 
 BASE = dict(fake_vref=0.785, fake_line="10m", fake_tau="1u", fake_trip=0.9, fake_rsup="100k", fake_dead=0)
 
@@ -21,7 +22,7 @@ BASE = dict(fake_vref=0.785, fake_line="10m", fake_tau="1u", fake_trip=0.9, fake
 def _run(monkeypatch, tmp_path, **changes):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("SEVTANK_EXTRACTED", f"bandgap={FAKE}")
+    monkeypatch.setenv("SEVTANK_EXTRACTED", f"bandgap={FAKE},vmon={LADDER}")
     log = spicerun.run(DECK, tmp_path / "run", {**BASE, **changes}, extra=INCLUDES)
     return spicerun.values(log)
 
