@@ -29,6 +29,9 @@ RUNS = [
     ("outbuf",      {},                         ["out_duty_pct", "out_freq_ghz"]),
     ("bandgap",     {"start_run": 1},           ["vref_mv", "line_mv", "start_en_us", "start_slow_us",
                                                  "start_fast_us"]),
+    ("vmon",        {},                         ["th_high_v", "th_high_fall_v", "th_low_v", "th_low_rise_v",
+                                                 "hyst_mv"]),
+    ("vmon",        {"clear_run": 1},           ["clear_ok"]),
 ]
 
 
