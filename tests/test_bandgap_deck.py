@@ -44,27 +44,32 @@ def test_line_is_a_magnitude(monkeypatch, tmp_path):
 
 def test_start_up_times(monkeypatch, tmp_path):
     # 4 mV of 785 mV after a first-order start: tau ln(785 / 4)
-    settle = 1.0 * math.log(785 / 4)
-    figures = _run(monkeypatch, tmp_path, start_run=1, fake_trip=0.99)
-    # en passes 0.99 of vdd 39 ps after the middle of its edge
+    settle = 0.4 * math.log(785 / 4)
+    figures = _run(monkeypatch, tmp_path, start_run=1, fake_trip=0.99, fake_tau="0.4u")
+    # en passes 0.99 of vdd 39 ps after the middle of its edge, the fast ramp 0.1 ns before its end
     assert figures["start_en_us"] == pytest.approx(settle, abs=0.03)
-    # the ramps pass 0.99 of vdd 0.1 ns and 1 us before their ends
     assert figures["start_fast_us"] == pytest.approx(settle, abs=0.03)
+    assert "start_slow_us" not in figures and "vref_mv" not in figures
+    # the slow ramp passes 0.99 of vdd 1 us before its end
+    figures = _run(monkeypatch, tmp_path, start_run=2, fake_trip=0.99, fake_tau="0.4u")
     assert figures["start_slow_us"] == pytest.approx(settle - 1, abs=0.05)
+    assert "start_en_us" not in figures
 
 
 def test_start_up_scales_with_the_time_constant(monkeypatch, tmp_path):
-    settle = 0.5 * math.log(785 / 4)
-    figures = _run(monkeypatch, tmp_path, start_run=1, fake_tau="0.5u")
+    settle = 0.2 * math.log(785 / 4)
+    figures = _run(monkeypatch, tmp_path, start_run=1, fake_trip=0.99, fake_tau="0.2u")
     assert figures["start_en_us"] == pytest.approx(settle, abs=0.03)
     assert figures["start_fast_us"] == pytest.approx(settle, abs=0.03)
-    # settled 7.4 us before the slow ramp's end, which reads 0
+    # settled 9 us before the slow ramp's end, which reads 0
+    figures = _run(monkeypatch, tmp_path, start_run=2, fake_tau="0.2u")
     assert figures["start_slow_us"] == 0
 
 
-def test_a_reference_that_never_starts_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("run", [1, 2])
+def test_a_reference_that_never_starts_fails(monkeypatch, tmp_path, run):
     with pytest.raises(spicerun.SpiceError):
-        _run(monkeypatch, tmp_path, start_run=1, fake_dead=1)
+        _run(monkeypatch, tmp_path, start_run=run, fake_dead=1)
 
 
 def test_a_missing_reference_fails(monkeypatch, tmp_path):

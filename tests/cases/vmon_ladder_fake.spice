@@ -4,7 +4,7 @@
 
 * The ladder of the monitor, 313 kohm of rppd w = 1 um from iref, with the
 * outputs held low. The comparators and their clock are left out.
-.subckt vmon vdd vss en clk vctrl iref above below
+.subckt vmon vdd vss en mon_en clk vctrl iref above below
 xr_hys_h iref     tap_hl   vss      rppd     w=1u     l=15.55u
 xr_mid   tap_hl   mid      vss      rppd     w=1u     l=305.2u
 xr_mid2  mid      tap_lh   vss      rppd     w=1u     l=305.2u
@@ -16,4 +16,5 @@ rbelow   below    vss      1k
 rclk     clk      vss      1meg
 rvctrl   vctrl    vss      1meg
 ren      en       vss      1meg
+rmon     mon_en   vss      1meg
 .ends vmon
