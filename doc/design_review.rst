@@ -1082,3 +1082,99 @@ the following table.
        (commit df7a86f and its parent's tree): lock drift 9.2 against 9.9
        ps, model error 2.96 against 2.97 %, power within 0.01 mW;
        ``vmon`` deck at tt: thresholds within 0.1 mV. Closed.
+
+13. Monitor reference
+=====================
+
+The window monitor's thresholds moved from a ladder on vdd to a ladder fed
+by a bandgap reference, and the band confirmation moved to a fresh read of
+the comparators. The change was reviewed as the plan was, and the points
+below were found in the review and while building it. The findings, their
+fixes and what covers them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - M1
+     - The thresholds were taps of a ladder on vdd, so at 1.14 V they
+       read 0.376 to 0.701 V and the lock window was 0.10 V narrower than
+       the control window. With the specification's least overlap a band
+       step moves vctrl by about 0.36 V, and two logic runs failed
+       (least_overlap_gap, end_reach_low at +300 ps).
+     - serious
+     - A current-mode bandgap on pnpMPA (``bandgap``) sources 2.5 uA into
+       the monitor's rppd ladder, so each tap is a ratio of rppd lengths
+       times a sum of VEB and delta-VBE. The thresholds sit at about
+       0.786, 0.775, 0.366 and 0.377 V at every supply.
+     - ``bandgap`` and ``vmon`` benches, rows vmon_high_fall,
+       vmon_low_rise and their mismatch rows; logic cases
+       least_overlap_gap and end_reach_low at every skew. Closed.
+   * - M2
+     - The confirmation decided on the state the comparators held at the
+       end of the wait, so an overshoot that latched a comparator could
+       refuse a band holding 4.0 GHz inside its hysteresis.
+     - serious
+     - The logic holds ``mon_en`` low through every settling wait, which
+       clears the hold latches, and decides on the reads that follow
+       (failure note 132).
+     - Logic cases least_hold_370, least_hold_380, least_hold_700,
+       least_hold_780 and the scans at 1.14 and 1.26 V; ``vmon`` row
+       vmon_clear. Closed.
+   * - M3
+     - The comparators had a sigma of 4 to 6 mV, and 9.5 mV for the upper
+       one at the new common mode, against about 3 mV that the 40 mV at
+       each window end allows beside the hysteresis and the reference's
+       spread.
+     - serious
+     - A resistor-loaded preamplifier ahead of each latch (failure notes
+       146 and 147).
+     - Rows vmon_allowance_high and vmon_allowance_low (sigma at most
+       3 mV). Closed.
+   * - M4
+     - With the comparators stopped while ``mon_en`` was low, the first
+       decision after it rose read about 5 mV off the running comparator,
+       and the clear left the set input active, so a fresh read could
+       still refuse a band.
+     - moderate
+     - The comparators run with the bias enable, and ``mon_en`` only
+       clears the hold latches and gates their set inputs (failure notes
+       148 and 149).
+     - Row vmon_clear at every corner and supply. Closed, with the lower
+       comparator's fresh read up to 7 mV above its swept falling
+       threshold, inside the model's 9 mV allowance.
+   * - M5
+     - The npn13G2 in the kit's mismatch library has a 10 % area sigma,
+       about 2.6 mV of VBE a device, too much for the reference's budget.
+     - moderate
+     - The core uses pnpMPA (failure note 140). The kit has no mismatch
+       model for pnpMPA, so the samples hold the MOS and resistor terms
+       only.
+     - ``bandgap`` row bandgap_mismatch. Open in part: the BJT term is not
+       simulated.
+   * - M6
+     - The preset is 0.479 vdd, so the band the search picks centres on
+       0.546 V at 1.14 V and 0.604 V at 1.26 V, not on the window's
+       middle.
+     - minor
+     - Kept. A preset from the reference would need a buffer that settles
+       C1 from 0 V within 0.25 us. The scans place 4.0 GHz at eight points
+       of one band step at each supply end with every threshold at its
+       inward row limit, and the confirmation lands every band inside.
+     - Logic cases scan_114_* and scan_126_*; ``make logic-scans``.
+       Closed.
+   * - M7
+     - The bias block's beta multiplier could take its current from the
+       reference.
+     - minor
+     - Kept on its own multiplier. A current from the reference into
+       rppd would hold Icp R to a ratio of rppd values, tighter than the
+       multiplier's T Rf/Rb with its 1.09:1 spread of two sheet
+       resistances, but every block's current would move and need its
+       corners again, while the bandwidth rows hold with margin today.
+     - Existing ``blocks`` rows bandwidth_low and bandwidth_high. Closed.
