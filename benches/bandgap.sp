@@ -187,14 +187,13 @@ if start_run = 0
   echo "line_mv = $&line_mv"
 end
 
-* Trapezoidal steps ring on the mirror gates after the kick, as on the
-* bias block's receivers, so the start-ups run on gear. A start-up is the
+* The start-ups run on trap. On gear the monitor's enable inverter stopped
+* the run at 1.26 V with a timestep too small. A start-up is the
 * time after which iref stays within 4 mV of its mean over the run's last
 * 0.5 us. A run that never starts ends far from 0.785 V, so a mean more
 * than 25 mV off prints no figure and fails its row. A core already
 * settled by a ramp's end reads 0.
 if start_run = 1
-  option method=gear
   tran 1n $&tstop_en 0 5n
   let from_en = tstop_en - 0.5u
   meas tran fin_e avg v(iref_e) from=$&from_en to=$&tstop_en
@@ -221,7 +220,6 @@ if start_run = 1
 end
 
 if start_run = 2
-  option method=gear
   tran 5n $&tstop_slow 0 20n
   let from_slow = tstop_slow - 0.5u
   meas tran fin_s avg v(iref_s) from=$&from_slow to=$&tstop_slow
