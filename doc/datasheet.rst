@@ -60,10 +60,10 @@ pins in the next table.
 ============ ========= =====================================================
 Pin          Direction Description
 ============ ========= =====================================================
-en_bias      in        bias enable
-mon_en       in        window monitor enable; low: both comparators idle,
-                       above and below low, both hold latches in the
-                       inside state
+en_bias      in        bias, reference and window monitor enable
+mon_en       in        window monitor read enable; low: above and below
+                       low and both hold latches in the inside state,
+                       while the comparators go on deciding
 en_vco       in        VCO and output buffer enable
 div_rst      in        holds tspc_div8 at 1111
 preset       in        PFD in reset, pump currents to the dummy branch,
@@ -106,18 +106,20 @@ pump         six 62.5 uA cascoded steering cells (trim), two    0.72 mW
              vctrl and czero only during preset
 lpf          R1 20.6 kohm rppd to czero, C1 21 pF and C2        0
              0.2 pF cap_cmim
-vmon         two StrongARM comparators (NMOS input for the      0.025 to
-             upper threshold, PMOS for the lower) deciding at   0.032 mW
-             the falling reference edge, hold latches, rppd
-             ladder of 480 kohm with taps at 0.615, 0.598,
-             0.347 and 0.330 of vdd, each tap and vctrl behind
-             its own rppd and 1 pF, tap chosen by the held
-             decision for 20 mV of hysteresis, 0.5 pF on each
-             comparator gate
+vmon         two StrongARM comparators (NMOS input for the      0.024 to
+             upper threshold, PMOS for the lower) deciding at   0.030 mW
+             the falling reference edge, each behind a
+             resistor-loaded preamplifier, hold latches that
+             mon_en clears, rppd ladder of 313 kohm fed by the
+             reference with taps at 0.785, 0.775, 0.380 and
+             0.370 V, each tap and vctrl behind its own rppd
+             and 1 pF, tap chosen by the held decision for
+             11 mV of hysteresis, 0.5 pF on each comparator
+             gate
 bandgap      current-mode bandgap on 1 and 80 pnpMPA, 10 uA     0.033 to
              branches, NMOS-input amplifier on taps at 0.8 of   0.037 mW
              R2, PMOS and NMOS kicks, one 2.5 uA PMOS unit
-             into the monitor's 314 kohm rppd ladder (5.6)
+             into the monitor's 313 kohm rppd ladder (5.6)
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.81 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror
              with a 2 Mohm, 3 pF gate filter bypassed while
@@ -1043,95 +1045,86 @@ recovery at slow (section 5.4.6).
 ------------------
 
 The window monitor ``vmon`` tells the control logic whether vctrl lies
-above or below two thresholds inside the control window. The thresholds are
-the lock window (section 6.2), so each sits as far out as the supply spread
-and three sigma of the comparator's offset allow. Two StrongARM
-comparators decide at the falling reference edge, half a cycle away from
-the pump's pulses, and hold latches keep each decision until the next one.
-The upper comparator has an NMOS input pair and the lower a PMOS pair, for
-the input common mode near each end of the window at 1.14 V. The
-thresholds come from an rppd ladder from vdd with taps at 0.615, 0.598,
-0.347 and 0.330 of vdd, and each comparator takes the upper or lower tap of
-its pair by its held decision, which gives about 20 mV of hysteresis at the
-ladder. Every tap and vctrl reach the comparators through their own rppd
-and 1 pF (200 kohm on the vctrl side), so the input pairs can be sized for
-offset while their kick stays off vctrl, and a 0.5 pF capacitor on every
-comparator gate holds the gate's dip at the decision to a matched
-capacitive divider.
+above or below two thresholds inside the control window. The thresholds
+are the lock window (section 6.2). Two StrongARM comparators decide at the
+falling reference edge, half a cycle away from the pump's pulses, and hold
+latches keep each decision until the next one. The upper comparator has an
+NMOS input and the lower a PMOS input, for the common mode near each end of
+the window at 1.14 V, and each has a resistor-loaded preamplifier ahead of
+its latch (16 by 2 um pair, 3 uA, 200 kohm loads, a gain of about 6).
 
-The window is absolute while the ladder moves with the supply, so the
-thresholds are read at 1.14 and 1.26 V at every corner, and their offset
-over 20 mismatch samples at each corner. The figures of the ``vmon`` bench with the
-leaf's wire estimates, ``signoff sim`` at each corner, are given in the
-following table (schematic). A threshold is
-read from the comparator's own filtered input over the cycle before its
-output flips, with vctrl swept at 2.5 mV a cycle within 12 mV of each tap.
+The thresholds come from an rppd ladder of 313 kohm that the reference
+(section 5.6) feeds with 2.5 uA, so each tap is a ratio of rppd lengths
+times a bandgap voltage and does not follow the supply. The taps stand at
+0.785, 0.775, 0.380 and 0.370 V, and each comparator takes the upper or
+lower tap of its pair by its held decision, which gives about 11 mV of
+hysteresis. Every tap and vctrl reach the comparators through their own
+rppd and 1 pF (200 kohm on the vctrl side), so the kick stays off vctrl.
+
+The thresholds are placed by a budget of the 40 mV between each end of the
+control window and the span that the inside region must cover (0.39 to
+0.76 V, where the band nearest 4.0 GHz at the preset holds it with the
+specification's least overlap). Each end holds the hysteresis, 3 sigma on
+either threshold and the corners' spread. With the corner figures below
+and the tt samples' sigma, the upper rising threshold plus 3 sigma reaches
+0.7955 V at most (fast, 1.14 V) and the upper falling one less 3 sigma
+0.7676 V at least (slow, 1.14 V), 4.5 and 7.6 mV inside the budget. The
+lower falling threshold less 3 sigma is 0.3604 V at least and the lower
+rising one plus 3 sigma 0.3831 V at most, 10.4 and 6.9 mV inside.
+
+The sigma of 2.0 mV at the upper end holds the reference's 1.5 mV and the
+comparator's own 0.5 to 0.9 mV, and at the lower end 1.4 mV. The control
+logic's ``mon_en`` clears both hold latches and holds the outputs low while
+the comparators keep deciding, so the first read after ``mon_en`` rises
+compares the settled vctrl with the outer thresholds (section 6.1). The
+comparators and preamplifiers run with the bias enable, because a
+comparator stopped while cleared read its first decision 5 mV off a
+running one (failure note 148). Held near its falling threshold, the lower
+comparator keeps reading below while cleared for vctrl up to 7 mV above
+that threshold, which lies inside its hysteresis and inside the model's
+9 mV allowance (section 7).
+
+The figures of the ``vmon`` bench at each corner, ``signoff sim`` on commit
+172fab4, are given in the following table (schematic). A threshold is read
+from the comparator's own filtered input over the cycle before its output
+flips, with vctrl swept at 1 mV a cycle within 10 mV of each design
+threshold. The clear run latches one comparator beyond its outer threshold,
+moves vctrl a quarter of its hysteresis inside the inner threshold, holds
+``mon_en`` low for 60 cycles and reads the output again.
 
 ================================ ============= ============= =============
 Figure, 1.14 / 1.26 V            tt            slow          fast
 ================================ ============= ============= =============
-Upper threshold, vctrl rising    0.699 / 0.772 0.699 / 0.772 0.698 / 0.771
-(V)
-Upper threshold, vctrl falling   0.684 / 0.756 0.684 / 0.756 0.684 / 0.756
-(V)
-Lower threshold, vctrl falling   0.378 / 0.420 0.380 / 0.420 0.378 / 0.420
-(V)
-Lower threshold, vctrl rising    0.390 / 0.432 0.391 / 0.432 0.391 / 0.433
-(V)
-Hysteresis, least (mV)           12.2 / 11.9   10.8 / 12.5   12.9 / 13.0
-Kick on vctrl behind 10 Mohm,    0.13 / 0.19   0.09 / 0.12   0.23 / 0.32
-peak to peak (mV)
-Power (uW)                       25.3 / 32.3   25.3 / 32.1   26.5 / 34.0
+Upper threshold, vctrl rising    0.7870 /      0.7849 /      0.7896 /
+(V)                              0.7879        0.7860        0.7887
+Upper threshold, vctrl falling   0.7764 /      0.7735 /      0.7784 /
+(V)                              0.7763        0.7744        0.7773
+Lower threshold, vctrl falling   0.3659 /      0.3653 /      0.3668 /
+(V)                              0.3654        0.3646        0.3652
+Lower threshold, vctrl rising    0.3777 /      0.3760 /      0.3789 /
+(V)                              0.3781        0.3762        0.3783
+Hysteresis, least (mV)           10.6 / 11.6   10.7 / 11.6   11.2 / 11.4
+Kick on vctrl behind 10 Mohm,    0.028 /       0.021 /       0.039 /
+peak to peak (mV)                0.036         0.027         0.048
+Clear read inside                yes / yes     yes / yes     yes / yes
+Power (uW)                       23.8 / 30.0   23.5 / 29.2   25.4 / 31.9
 ================================ ============= ============= =============
 
-Over the 20 samples at tt the upper threshold has a sigma of 5.1 and
-4.2 mV at 1.14 and 1.26 V, and the lower one 5.0 and 6.3 mV. The upper
-threshold's mean plus 3 sigma is 0.780 V at 1.26 V, 20 mV inside the
-window, and the lower threshold's mean less 3 sigma is 0.363 V at 1.14 V,
-13 mV inside. The least hysteresis of any sample is 9.7 mV. The same 20
-samples at slow and fast, which ``signoff sim`` runs at the corner it is
-given, read a mean plus 3 sigma of 0.782 and 0.782 V, a mean less 3 sigma
-of 0.361 and 0.361 V and a least hysteresis of 8.7 and 9.3 mV. The upper
-taps moved from 0.608 and 0.591 of vdd to 0.615 and 0.598 when the
-thresholds became the lock window (failure note 99); with the old taps the
-sign-off run read an upper mean plus 3 sigma of 0.772 V. The inside region,
-from the lower rising to the upper falling threshold, is 0.29 V wide at
-1.14 V, more than the largest band step of vctrl in the bank as drawn
-(0.25 V at slow), so a confirmation step lands inside when adjacent bands
-overlap as drawn (the band step is the 0.45 V window over the least band
-width of 1.83 steps, ``vco`` bench). The specification allows bands that
-overlap by only 25 %, whose step moves vctrl by about 0.35 V; at 1.14 V
-there are positions of 4.0 GHz where neither neighbour then settles between
-the thresholds (section 6.5).
-The same 20 samples run at slow and at ss cold (ss devices, -40 C,
-typical passives), each at both supply ends, by ``make vmon-samples``
-outside the sign-off. Its figures on commit 35eb2da, whose monitor is the
-sign-off run's, are given in the following table (V, 3 sigma ends of the
-samples).
+The thresholds move by at most 1.1 mV between 1.14 and 1.26 V. Over the
+20 mismatch samples at tt (``signoff sim`` of the ``vmon`` bench with 20
+samples, on the tree of commit edfd1cd with the same monitor and
+reference) the upper falling threshold has a sigma of 1.98 and 1.81 mV at
+1.14 and 1.26 V and the lower rising one 1.41 and 1.39 mV. The upper
+falling threshold less 3 sigma is 0.7703 V and the lower rising one plus
+3 sigma 0.3826 V, so the inside region covers 0.383 to 0.770 V with 3 sigma.
+The rising upper threshold plus 3 sigma is 0.7931 V and the falling lower
+one less 3 sigma 0.3625 V, and the least hysteresis of any sample is
+10.4 mV. The same samples at slow, fast and ss cold run by ``make
+vmon-samples`` outside the sign-off (section 9).
 
-============================ =============== =============== =============== ===============
-Threshold                    slow, 1.14 V    slow, 1.26 V    ss cold, 1.14 V ss cold, 1.26 V
-============================ =============== =============== =============== ===============
-Upper, rising, mean + 3 sig  0.711           0.782           0.708           0.784
-Upper, falling, mean - 3 sig 0.667           0.740           0.671           0.739
-Lower, falling, mean - 3 sig 0.361           0.399           0.367           0.408
-Lower, rising, mean + 3 sig  0.405           0.452           0.399           0.442
-Least hysteresis (mV)        10.6            8.7             12.6            11.9
-============================ =============== =============== =============== ===============
-
-No threshold leaves the window. The lower threshold is closest at slow
-and 1.14 V (0.361 V, 11 mV inside) and the upper one at ss cold and 1.26 V
-(0.784 V, 16 mV inside), so the ladder is unchanged. The 84 runs took
-24.6 minutes of one core.
-
-Before a capacitor sat on each comparator gate, single samples had
-hysteresis from -11 to +19 mV (``signoff sim`` of the ``vmon`` bench with
-20 samples at tt on that design),
-because each gate's dip at the decision recovered through the tap switch
-in its path, and the two switches of a pair differ from sample to sample.
-At 3 MHz the monitor adds 0.10 to 0.16 pF to the pump side of vctrl
-(``vctrl_node`` deck in the ``blocks`` bench, the sign-off run against the
-two-core run of commit 5af3846).
+Before the preamplifiers the latch alone read a sigma of 9.5 mV at the
+upper end (failure note 146), and a capacitor across the preamplifier's
+outputs gave 54 mV of hysteresis (failure note 147).
 
 5.6 Reference
 -------------
@@ -1769,15 +1762,15 @@ measured settling time.
 The window monitor is two comparators sampled on the falling reference
 edge. Each sees vctrl through a first-order lag of vmon_tau, the slower of
 the two input time constants that the monitor's deck reads from an AC run
-at the corner (307, 378 and 247 ns at tt, slow and fast by hand; 200 kohm
-into the filter's 1 pF and the gate's 0.5 pF), and has two thresholds, so that ``above`` rises
+at the corner (327, 398 and 265 ns at tt, slow and fast, section 5.5;
+200 kohm into the filter's 1 pF and the gate's 0.5 pF), and has two thresholds, so that ``above`` rises
 at vmon_high and falls at vmon_high_fall, and ``below`` rises at vmon_low
 and falls at vmon_low_rise. The ``blocks`` and ``loop`` benches run the
-monitor's deck at their corner and supply and move the upper thresholds
-down by 19 mV and the lower ones up by 21 mV, the largest inward moves to
-the 3 sigma end of the mismatch samples (``make vmon-samples`` at slow and
-ss cold at both supply ends, section 5.5), so the model's inside region is
-the narrowest one the monitor gives.
+monitor's deck at their corner and supply and move every threshold inward
+by a stated allowance of 9 mV, which the ``vmon`` bench holds the mismatch
+samples to (rows vmon_allowance_high and vmon_allowance_low, a sigma of at
+most 3 mV), so the model's inside region is the narrowest one the monitor
+gives.
 
 The thresholds are absolute, the same at every supply, once the reference
 is up. The reference is taken to start as a step at the rise of
