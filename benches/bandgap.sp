@@ -13,7 +13,7 @@
 .param vctrl_dc  = 0.575
 .param tslow     = 100u
 .param tfast     = 10n
-.param tclock    = {tslow - 1u}
+.param tclock    = {tslow + 0.5u}
 .param tstop_en  = 10u
 .param tstop_slow = {tslow + 4u}
 
@@ -116,9 +116,10 @@ cw_bf    below_f  0        10f
 * ----------------------------------------------------------------------------
 * Start-up from 0 V, slow supply ramp, en tied to the supply
 * ----------------------------------------------------------------------------
-* The monitor's clock starts 1 us before the ramp's end (vck1) and is held
-* high, in precharge, before. Clocked over the whole ramp the run took tens of
-* minutes of CPU, while the kick only matters once the reference settles.
+* The monitor's clock starts 0.5 us after the ramp's end (vck1) and is held
+* high, in precharge, before. Clocked over the whole ramp the run took tens
+* of minutes of CPU, and started 1 us before the end it stopped at 1.14 V
+* with a timestep too small in the reference's enable inverter.
 vsup_s   vdd_s    0        pwl(0 0 {tslow} {vdd})
 ren_s    vdd_s    en_s     1k
 xslow    vdd_s    0        en_s     iref_s   bandgap
