@@ -1994,6 +1994,29 @@ ss_cold with typical passives: the VCO's settled curve at vctrl 0 V, which
 stopped at ngspice's first time step, is run once more with a 20 fs first
 step (section 4.3).
 
+The window monitor's 20 mismatch samples run at slow, fast and ss cold, each
+at both supply ends, by ``make vmon-samples`` on commit 172fab4 (126 runs,
+48.5 minutes of one core, three at a time). Their 3 sigma ends are given in
+the following table (V).
+
+============================ ======= ======= ======= ======= ======= =======
+Threshold                    slow    slow    fast    fast    ss cold ss cold
+                             1.14 V  1.26 V  1.14 V  1.26 V  1.14 V  1.26 V
+============================ ======= ======= ======= ======= ======= =======
+Upper rising, mean + 3 sig   0.7910  0.7921  0.7957  0.7947  0.7937  0.7931
+Upper falling, mean - 3 sig  0.7674  0.7688  0.7731  0.7720  0.7710  0.7701
+Lower falling, mean - 3 sig  0.3615  0.3614  0.3634  0.3625  0.3643  0.3632
+Lower rising, mean + 3 sig   0.3810  0.3810  0.3837  0.3833  0.3838  0.3826
+Largest sigma (mV)           2.09    1.99    2.01    1.98    1.87    1.89
+Least hysteresis (mV)        10.48   10.67   10.21   10.49   10.77   11.38
+============================ ======= ======= ======= ======= ======= =======
+
+No threshold leaves 0.35 to 0.80 V, and no inner threshold reaches into
+0.39 to 0.76 V. The closest are the upper rising threshold at fast and
+1.14 V (0.7957 V, 4.3 mV inside) and the lower rising one at ss cold and
+1.14 V (0.3838 V, 6.2 mV inside the 0.39 V that the inside region must
+reach). Every sigma is within the model's allowance of 3 mV.
+
 10. Changes from the original design
 ====================================
 

@@ -1,6 +1,6 @@
 # sevtank
 
-sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop, confirms the band with a window monitor on the control voltage and reports lock, which it holds only while the control voltage lies between the monitor's thresholds. A watchdog clocked by the feedback clears lock within four reference periods when the reference stops.
+sevtank is a 4.0 GHz integer-N charge-pump PLL for the core clock of a many-core processor, built as hard IP on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. It multiplies a 125 MHz reference by 32. An LC VCO with MOS varactors is tuned coarsely by a 5-bit switched capacitor bank and finely by the control voltage, which stays between 0.35 and 0.80 V. Adjacent bands overlap, so no frequency between 3.90 and 4.10 GHz is left out at any corner. A control block clocked by the reference presets the filter, finds the band by a binary search on the divider's sampled phase, releases the loop, confirms the band with a window monitor on the control voltage, whose thresholds come from a bandgap reference and do not follow the supply, and reports lock, which it holds only while the control voltage lies between the monitor's thresholds. A watchdog clocked by the feedback clears lock within four reference periods when the reference stops.
 
 Every analog block is a hand-written SPICE subcircuit on transistors, kit resistors and MIM capacitors. The control logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes its loops in Icarus.
 
@@ -86,13 +86,13 @@ The tests, the known-answer tests of the measurement code, the synthesis of the 
 make test
 ```
 
-Other targets: `make logic` (logic bench and reset test alone), `make logic-faults` (the short case list that the logic's planted faults fail), `make logic-scans` (the gap-instant scans across the alignment entry and every search window's end, recorded in `doc/logic_scans.txt`), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off), `make vmon-samples` (the window monitor's deck with 20 mismatch samples at slow and at ss devices, -40 C and typical passives, each at 1.14 and 1.26 V, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+Other targets: `make logic` (logic bench and reset test alone), `make logic-faults` (the short case list that the logic's planted faults fail), `make logic-scans` (the gap-instant scans across the alignment entry and every search window's end, recorded in `doc/logic_scans.txt`), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off), `make vmon-samples` (the window monitor's deck with 20 mismatch samples at slow, at fast and at ss devices, -40 C and typical passives, each at 1.14 and 1.26 V, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `noise` bench combines the VCO's impulse sensitivity, measured with charge kicks in a noiseless transient, with `.noise` densities at bias points of the cycle and the pump's and R1's noise, and shapes them by the linear loop. No noiseless run's jitter is read as random jitter.
 
 ## Still open
 
-Five items stand in `signoff/pending`, so no release is cut yet. Two runs of the logic bench fail and are counted apart as listed misses (`logic_least_overlap_gap`, `logic_end_reach_low_300`): with the specification's least band overlap at 1.14 V a band step is wider than the monitor's thresholds, whose ladder follows the supply, so at some positions of 4.0 GHz neither neighbour settles between them; and a band at the end of the bank that holds 4.0 GHz inside the upper comparator's hysteresis is refused when the settling leaves the comparator high (datasheet, logic bench). Both wait for thresholds from a reference that does not follow the supply. The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and more than 110 minutes of wall time on two cores (`cpu_budget`). The drawn VCO core, whose limits are copied from the lock, is not built yet (`vco_core_layout`). All five are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them.
+Three items stand in `signoff/pending`, so no release is cut yet. The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and more than 110 minutes of wall time on two cores (`cpu_budget`). The drawn VCO core, whose limits are copied from the lock, is not built yet (`vco_core_layout`). All three are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them. The reference's samples hold the MOS and resistor mismatch only, because the kit has no mismatch model for its pnpMPA devices.
 
 ## Layout of the project
 
