@@ -117,7 +117,7 @@ vmon         two StrongARM comparators (NMOS input for the      0.025 to
 bandgap      current-mode bandgap on 1 and 80 pnpMPA, 10 uA     0.033 to
              branches, NMOS-input amplifier on taps at 0.8 of   0.037 mW
              R2, PMOS and NMOS kicks, one 2.5 uA PMOS unit
-             into the monitor's 314 kohm rppd ladder (5.6)
+             into the monitor's 313 kohm rppd ladder (5.6)
 vco_core     100 um NMOS pair with capacitor-coupled gates on   4.81 mW
              a replica bias, 150 um PMOS pair, x80 tail mirror
              with a 2 Mohm, 3 pF gate filter bypassed while
@@ -1143,12 +1143,12 @@ One branch holds a single pnpMPA with R2 to vss, the other R1 in series
 with 80 pnpMPA units beside its own R2, and an NMOS-input amplifier holds
 the two emitter nodes equal. Each branch then carries VEB/R2 plus
 Vt ln 80/R1, and one mirror unit of 2.5 uA, a quarter of a branch, is the
-output into the monitor's ladder of 314 kohm. Every resistor is rppd 1 um
-wide, as the ladder is, so the output voltage is a ratio of rppd lengths
-times a sum of VEB and delta-VBE and the sheet spread cancels. The output
-current itself moves from 2.24 uA at slow to 2.84 uA at fast. R1 and R2
-set 0.785 V at 27 C with equal ends at -40 and 125 C at tt, and each is four
-strings in parallel.
+output into the monitor's ladder of 313 kohm, whose top tap is iref. Every
+resistor is rppd 1 um wide, as the ladder is, so the output voltage is a
+ratio of rppd lengths times a sum of VEB and delta-VBE and the sheet spread
+cancels. The output current itself moves from 2.24 uA at slow to 2.84 uA
+at fast. R1 and R2 set 0.785 V at 27 C with equal ends at -40 and 125 C at
+tt on the monitor's ladder, and each is four strings in parallel.
 
 At -40 C the single emitter stands at 0.87 V, which leaves 0.27 V across
 its mirror devices at 1.14 V (Vdsat 0.19 V) and 0.35 V across the output
@@ -1179,29 +1179,43 @@ over the corners (0.630 and 0.475 V at slow, 0.870 and 0.779 V at fast),
 and the npn13G2's stated range, 0.65 to 0.96 V, does not apply.
 
 The figures of the ``bandgap`` bench, ``signoff sim`` at each corner on
-commit ef9ccf1, are given in the following table (schematic, the ladder as
-eight rppd pieces of 151 um). Start-up is read to within 4 mV of the final
-output, from the middle of the en edge or from the end of a supply ramp,
-with en tied to the supply through 1 kohm in the ramps.
+commit 7e6691f, are given in the following table (schematic). Each
+reference drives its own window monitor, clocked at 125 MHz through
+1 kohm with 80 ps edges, with en and mon_en high and vctrl at 0.575 V,
+each through 1 kohm, and each output loaded with 1.55 and 10 fF. Start-up
+is read to within 4 mV of the output's mean over the run's last 0.5 us,
+from the middle of the en edge or from the end of a supply ramp, with en
+tied to the supply through 1 kohm in the ramps. In the slow ramp the
+monitor is clocked from 0.5 us after the ramp's end. At fast that run
+stopped at both supplies with a timestep too small in the reference's
+pnpMPA, 1.3 us after the ramp's end, so it gave no figure (none).
 
 ================================ ============= ============= =============
 Figure, 1.14 / 1.26 V            tt            slow          fast
 ================================ ============= ============= =============
-Output (mV)                      784.80 /      782.16 /      787.32 /
-                                 785.26        783.39        786.50
-Line, 1.14 to 1.26 V (mV)        0.46          1.23          0.81
-Sigma, 20 samples (mV)           1.48 / 1.49   1.47 / 1.48   1.51 / 1.50
-Start-up from en (us)            1.51 / 1.46   1.33 / 1.79   1.71 / 1.62
-Start-up, 10 ns ramp (us)        1.51 / 1.45   1.35 / 1.76   1.72 / 1.60
-Start-up, 100 us ramp (us)       0 / 0         0 / 0         0 / 0
-Power, output included (uW)      33.1 / 37.1   29.4 / 32.9   37.6 / 42.1
-Branch current (uA)              10.1          9.0           11.3
+Output (mV)                      784.85 /      782.35 /      787.32 /
+                                 785.31        783.59        786.52
+Line, 1.14 to 1.26 V (mV)        0.46          1.25          0.80
+Sigma, 20 samples (mV)           1.58 / 1.58   1.56 / 1.57   1.60 / 1.60
+Start-up from en (us)            6.14 / 5.96   7.28 / 7.15   4.92 / 4.66
+Start-up, 10 ns ramp (us)        6.11 / 5.90   7.36 / 7.20   4.84 / 4.58
+Start-up, 100 us ramp (us)       0 / 0         0 / 0         none / none
+Power, output included (uW)      32.9 / 36.9   29.2 / 32.7   37.3 / 41.9
+Branch current (uA)              10.0          8.9           11.2
 ================================ ============= ============= =============
 
-The output lies within 2.9 mV of 0.785 V at every corner and supply, the
-line within 1.23 mV, the sigma within 1.51 mV and every start-up within
-1.79 us. The sigma's terms, each read alone over 40 samples at tt and
-1.2 V by hand (the same core with the other devices' mismatch off), are
+The output lies between 782.35 and 787.32 mV at every corner and supply,
+the line within 1.25 mV and the sigma within 1.60 mV, and the power is 29.2 to
+41.9 uW. The start-ups from en and from the fast ramp take 4.66 to
+7.36 us against a target of 2 us and are open items. The reference's own nodes settle within
+about 1.5 us, and the rest is the monitor's ladder and tap filters, which
+follow the reference's 2.5 uA current with a time constant of about 1.5 us.
+Into a bare rppd ladder of 314 kohm the same reference started in 1.33 to
+1.79 us over the corners and supplies (``signoff sim`` on commit ef9ccf1).
+Meeting 2 us with the monitor needs a charge boost of iref that ends within
+a few mV of its point, or less capacitance on the monitor's taps. The
+sigma's terms, each read alone over 40 samples at tt and 1.2 V by hand on
+the bare ladder (the same core with the other devices' mismatch off), are
 given in the following table.
 
 ============================================ =============
@@ -1211,7 +1225,7 @@ Amplifier input pair, 48 by 10 um            1.02
 Output mirror unit                           0.91
 Amplifier load, 9.7 by 6 um                  0.76
 Core mirror units                            0.60
-Monitor's ladder                             0.42
+Bare ladder                                  0.42
 R2, lower four fifths                        0.27
 R2, upper fifths (taps)                      0.25
 Amplifier tail and its bias                  0.16
@@ -1225,12 +1239,15 @@ pair, 5 uA branches on single resistor strings and a long amplifier load
 the sigma was 2.58 to 2.94 mV and the start-up from en 2.15 to 2.90 us
 (``signoff sim`` on commit 78a05ed, failure note 144).
 
-At ss devices, -40 C and typical passives the bench by hand reads 785.3 mV
-at 1.14 V, a line of 0.71 mV, start-ups of 1.85 us from en and from the
-fast ramp, and 0 from the slow ramp. With wcs passives it reads 783.4 mV
-and 1.96 us. The ``signoff sim`` runs took 48.2, 53.4 and 62.3 s of CPU at
-tt, slow and fast, each with its 40 mismatch samples. By hand a start-up
-run takes 16 to 17 s of CPU and an operating-point run 0.6 s.
+At ss devices, -40 C and typical passives the bench by hand reads
+785.3 mV at 1.14 V and a line of 0.71 mV, and with wcs passives 783.4 mV
+and 0.65 mV. The start-ups were not run there with the monitor. Into the
+bare ladder they read 1.85 us from en and from the fast ramp (1.96 us with
+wcs passives) and 0 from the slow ramp. The ``signoff sim`` runs took
+873, 862 and 818 s of CPU at tt, slow and fast, each with its 40
+mismatch samples. A start-up run with its two clocked monitors takes
+about 400 s of CPU, the slow ramp's run about 60 s and an operating-point
+run 1 s.
 
 6. Control logic
 ================

@@ -33,3 +33,8 @@ a small stacked NMOS kick takes the gates the rest of the way at ss and
 -40 C. The loop crosses over at 515 kHz with 59 degrees at tt and 748 kHz
 with 50 degrees at fast, and the start-ups take 1.33 to 1.79 us over the
 corners and 1.85 us at ss cold.
+
+These start-ups were read into a bare rppd ladder of 314 kohm. With the
+window monitor as the load, its ladder and tap filters take about 1.5 us
+to follow the reference's current, and the output settles within 4 mV in
+about 6 us (section 5.6).
