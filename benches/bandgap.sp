@@ -13,7 +13,6 @@
 .param vctrl_dc  = 0.575
 .param tslow     = 100u
 .param tfast     = 10n
-.param tclock    = {tslow + 0.5u}
 .param tstop_en  = 10u
 .param tstop_slow = {tslow + 4u}
 
@@ -28,15 +27,16 @@
 
 * Every reference drives its own window monitor, whose ladder is the load
 * and whose top tap is iref. A monitor is clocked at 125 MHz through 1 kohm
-* with 80 ps edges, en and mon_en are high through 1 kohm, vctrl sits at
+* with 80 ps edges in the operating-point runs and held in precharge in the
+* start-up runs, en and mon_en are high through 1 kohm, vctrl sits at
 * 0.575 V through 1 kohm, and each output carries its synchroniser's D pin
 * and 10 fF of wire. The monitors have supplies of their own, so the power
 * is the reference's alone. A clock is a unit pulse times its supply, so it
 * follows the line runs' supply steps and the supply ramps.
-.if (start_run == 2)
-vck1     ck1      0        pulse(1 0 {tclock} {tedge} {tedge} {tper/2-tedge} {tper})
-.else
+.if (start_run == 0)
 vck1     ck1      0        pulse(1 0 {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+.else
+vck1     ck1      0        1
 .endif
 
 .if (start_run == 0)
@@ -116,10 +116,11 @@ cw_bf    below_f  0        10f
 * ----------------------------------------------------------------------------
 * Start-up from 0 V, slow supply ramp, en tied to the supply
 * ----------------------------------------------------------------------------
-* The monitor's clock starts 0.5 us after the ramp's end (vck1) and is held
-* high, in precharge, before. Clocked over the whole ramp the run took tens
-* of minutes of CPU, and started 1 us before the end it stopped at 1.14 V
-* with a timestep too small in the reference's enable inverter.
+* The monitor's clock is held high, in precharge, through the start-up
+* runs. The taps settle through the ladder and their filters alone, and the
+* start-ups at tt read within 0.04 us of runs with the monitor clocked
+* (6.11 against 6.14 us from en at 1.14 V) for a twentieth of the CPU.
+* Clocked over the whole slow ramp the run took tens of minutes of CPU.
 vsup_s   vdd_s    0        pwl(0 0 {tslow} {vdd})
 ren_s    vdd_s    en_s     1k
 xslow    vdd_s    0        en_s     iref_s   bandgap
