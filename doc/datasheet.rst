@@ -2011,6 +2011,31 @@ ss_cold with typical passives: the VCO's settled curve at vctrl 0 V, which
 stopped at ngspice's first time step, is run once more with a 20 fs first
 step (section 4.3).
 
+The window monitor and the reference were run at the crossings after the
+rest, with the ``crossings.py`` entries of both blocks alone, on commit
+7611bfb. Their figures are given in the following table.
+
+================================ ========= ========= ========== ========= =========
+Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
+                                           _wcs
+================================ ========= ========= ========== ========= =========
+Reference output (mV)            785.3     783.4     787.4      783.1     784.0
+Reference line (mV)              0.71      0.65      0.88       0.64      1.46
+Reference start-up from en (us)  5.86      6.83      6.34       6.51      5.41
+Reference start-up, fast ramp    5.83      6.81      6.34       6.49      5.37
+(us)
+Upper threshold, rising (V)      0.7879    0.7860    0.7891     0.7858    0.7869
+Upper threshold, falling (V)     0.7762    0.7742    0.7803     0.7743    0.7755
+Lower threshold, falling (V)     0.3670    0.3664    0.3637     0.3636    0.3654
+Lower threshold, rising (V)      0.3797    0.3783    0.3758     0.3760    0.3768
+Hysteresis, least (mV)           11.6      11.8      8.9        11.5      11.3
+Clear read inside                yes       yes       yes        yes       yes
+================================ ========= ========= ========== ========= =========
+
+Every run gave its figures. The start-ups miss the aim of 2 us as at the
+sign-off corners (section 5.6), and the slow ramp leaves the output within
+4 mV at its end at every crossing.
+
 The window monitor's 20 mismatch samples run at slow, fast and ss cold, each
 at both supply ends, by ``make vmon-samples`` on commit 172fab4 (126 runs,
 48.5 minutes of one core, three at a time). Their 3 sigma ends are given in
