@@ -1173,15 +1173,17 @@ and the npn13G2's stated range, 0.65 to 0.96 V, does not apply.
 
 The figures of the ``bandgap`` bench, ``signoff sim`` at each corner on
 commit 7e6691f, are given in the following table (schematic). Each
-reference drives its own window monitor, clocked at 125 MHz through
-1 kohm with 80 ps edges, with en and mon_en high and vctrl at 0.575 V,
-each through 1 kohm, and each output loaded with 1.55 and 10 fF. Start-up
-is read to within 4 mV of the output's mean over the run's last 0.5 us,
-from the middle of the en edge or from the end of a supply ramp, with en
-tied to the supply through 1 kohm in the ramps. In the slow ramp the
-monitor is clocked from 0.5 us after the ramp's end. At fast that run
-stopped at both supplies with a timestep too small in the reference's
-pnpMPA, 1.3 us after the ramp's end, so it gave no figure (none).
+reference drives its own window monitor, with en and mon_en high and vctrl
+at 0.575 V, each through 1 kohm, and each output loaded with 1.55 and
+10 fF. The monitor is clocked at 125 MHz through 1 kohm with 80 ps edges
+in the operating-point runs. Start-up is read to within 4 mV of the
+output's mean over the run's last 0.5 us, from the middle of the en edge or
+from the end of a supply ramp, with en tied to the supply through 1 kohm in
+the ramps. In these runs the monitor was clocked from the start, or from
+0.5 us after the end of the slow ramp, which stopped at fast at both
+supplies with a timestep too small in the reference's pnpMPA 1.3 us after
+the ramp's end (none). The bench now holds the monitor's clock in its
+start-up runs (section 12 gives the sign-off run's figures).
 
 ================================ ============= ============= =============
 Figure, 1.14 / 1.26 V            tt            slow          fast
@@ -1232,15 +1234,20 @@ pair, 5 uA branches on single resistor strings and a long amplifier load
 the sigma was 2.58 to 2.94 mV and the start-up from en 2.15 to 2.90 us
 (``signoff sim`` on commit 78a05ed, failure note 144).
 
-At ss devices, -40 C and typical passives the bench by hand reads
-785.3 mV at 1.14 V and a line of 0.71 mV, and with wcs passives 783.4 mV
-and 0.65 mV. The start-ups were not run there with the monitor. Into the
-bare ladder they read 1.85 us from en and from the fast ramp (1.96 us with
-wcs passives) and 0 from the slow ramp. The ``signoff sim`` runs took
-873, 862 and 818 s of CPU at tt, slow and fast, each with its 40
-mismatch samples. A start-up run with its two clocked monitors takes
-about 400 s of CPU, the slow ramp's run about 60 s and an operating-point
-run 1 s.
+The start-up runs hold the monitor's clock high, in precharge, because the
+taps settle through the ladder and their filters alone. At tt they read
+6.11 and 5.94 us from en at 1.14 and 1.26 V against 6.14 and 5.96 us with
+the monitor clocked, and each corner's bench then takes about 45 s of CPU
+against 818 to 873 s (``signoff sim`` at tt, slow and fast on the tree of
+commit 7611bfb). The slow ramp then gives its figure at fast too. The
+crossings are in section 9.
+
+The control logic first reads the monitor 9.5 us after reset release. At
+slow the start-up run's output at 10 us is 780.9 mV against 782.4 mV at the
+operating point, so at the first read the thresholds may stand up to
+1.5 mV low at the upper end and 0.7 mV low at the lower end. The first
+narrows the inside region, and the second leaves the lower falling
+threshold's 3 sigma end at 0.361 V at least, inside the window.
 
 6. Control logic
 ================
