@@ -1828,9 +1828,11 @@ each band that reaches it. The bandwidth is the open-loop unity-gain
 frequency.
 
 The model's parameters for the chosen band at each corner are given in the
-following table, from the ``blocks`` bench of the sign-off run (schematic
-block runs with the bank's extracted view). The monitor's thresholds are the
-deck's at the corner's supply, moved inward by 14 and 21 mV.
+following table, from the ``blocks`` bench of the sign-off run of commit
+fce7d82 (schematic block runs with the bank's extracted view). The
+monitor's rows are from the ``blocks`` bench of the sign-off run of commit
+7611bfb, the deck's thresholds at the corner's supply moved inward by the
+9 mV allowance.
 
 ======================================= ========= ========= =========
 Parameter                               tt        slow      fast
@@ -1847,10 +1849,10 @@ r_dec (kohm), c_dec (pF)                1.58,     1.76,     1.43,
 t_div: divider delay (ps)               508       674       391
 t_release: release to first q3 (ns)     7.59      8.24      7.50
 v_preset (V)                            0.574     0.544     0.604
-vmon_high, vmon_high_fall (V)           0.721,    0.685,    0.757,
-                                        0.706     0.670     0.742
-vmon_low, vmon_low_rise (V)             0.420,    0.401,    0.441,
-                                        0.434     0.412     0.454
+vmon_high, vmon_high_fall (V)           0.7789,   0.7759,   0.7797,
+                                        0.7673    0.7645    0.7683
+vmon_low, vmon_low_rise (V)             0.3752,   0.3743,   0.3742,
+                                        0.3869    0.3850    0.3873
 ======================================= ========= ========= =========
 
 8. Results against the specification
@@ -1870,9 +1872,9 @@ lock_tt, lock (settling run)       10 ps             0.679 ps     met
 lock_window (settling run)         0.35 to 0.80 V    0.516 to     met
                                                      0.632 V
 lock_count, lock_sign              0, +1             0, +1        met
-model_agreement                    20 %              8.33 %       met
+model_agreement                    20 %              8.36 %       met
                                                      (slow)
-power (tt)                         36 mW             10.51 mW     met (stretch 24 mW met)
+power (tt)                         36 mW             10.54 mW     met (stretch 24 mW met)
 cover_low, cover_high (extracted   3.90, 4.10 GHz    3.789,       met
 bank)                                                4.236 GHz
 band_overlap (extracted bank)      25 %              84.7 %       met
@@ -1882,20 +1884,19 @@ phase_margin                       50 deg            55.2 deg     met (model)
 lock_time                          15 us             9.45 us      met (model)
 jitter                             1.5 ps rms        0.515 ps     met (model, estimate;
                                                                   stretch 1.2 ps met)
-reference_spur                     -42 dBc           -88.2 dBc    met
+reference_spur                     -42 dBc           -88.5 dBc    met
 static_phase_error                 40 ps             8.06 ps      met
 static_phase_error_mismatch        40 ps             25.65 ps     met
-logic_bench, logic_reset           0, 0              0, 0         met (2 listed misses
-                                                                  apart, pending)
+logic_bench, logic_reset           0, 0              0, 0         met (no listed miss)
 logic_faults (fault bench)         0                 0            met
-flow_setup, flow_hold (routed)     0 ns              0.70, 0.05   met
+flow_setup, flow_hold (routed)     0 ns              0.47, 0.07   met
                                                      ns
 flow_route (routed)                0 violations      0            met
 bank_step (bank alone, extracted)  50 %              1.01 %       met
 bank_area (bank alone)             10000 um2         8968 um2     met (stretch)
 pump_gain (P1)                     0.9               0.932        met
 probe_offset (P2)                  2 MHz             0.47 MHz     met
-lock_drift (P3)                    20 ps             12.95 ps     met
+lock_drift (P3)                    20 ps             12.81 ps     met
 preset_settle (P5)                 250 ns            150 ns       met
 decoupling_pole (P6)               50                56.6         met
 kickback_ripple (P6)               2 mV              1.55 mV      met
@@ -1908,18 +1909,33 @@ divide_ratio                       32 +- 0.01        31.997 to    met
 output_duty                        45 to 55 %        49.6 to      met
                                                      50.4 %
 output_swing                       90 %              100 %        met
-vmon_high (1.14, 1.26 V)           0.80 V            0.772 V      met
-vmon_low (1.14, 1.26 V)            0.35 V            0.378 V      met
-vmon_high_mismatch, mean + 3       0.80 V            0.781 V      met
+vmon_high (1.14, 1.26 V)           0.80 V            0.790 V      met
+vmon_low (1.14, 1.26 V)            0.35 V            0.365 V      met
+vmon_high_mismatch, mean + 3       0.80 V            0.793 V      met
 sigma of 20 samples
-vmon_low_mismatch, mean - 3        0.35 V            0.363 V      met
+vmon_low_mismatch, mean - 3        0.35 V            0.362 V      met
 sigma of 20 samples
-vmon_hysteresis, every corner      5 mV              10.85 mV     met
+vmon_high_fall, vmon_low_rise      0.76, 0.39 V      0.773,       met
+                                                     0.379 V
+vmon_high_fall_mismatch,           0.76, 0.39 V      0.770,       met
+vmon_low_rise_mismatch                               0.383 V
+vmon_allowance_high, _low (sigma)  3 mV              1.98,        met
+                                                     1.41 mV
+vmon_hysteresis, every corner      5 mV              10.60 mV     met
 and supply
-vmon_hysteresis_mismatch, every    5 mV              10.26 mV     met
+vmon_hysteresis_mismatch, every    5 mV              10.40 mV     met
 sample
-vmon_kick                          1 mV              0.33 mV      met
-vmon_power                         50 uW             33.9 uW      met
+vmon_clear                         read inside       inside       met
+vmon_kick                          1 mV              0.048 mV     met
+vmon_power                         50 uW             31.9 uW      met
+bandgap_low, bandgap_high          775 to 795 mV     782.4 to     met
+                                                     787.3 mV
+bandgap_line                       2 mV              1.25 mV      met
+bandgap_mismatch (sigma)           2.5 mV            1.58 mV      met (MOS and resistors)
+bandgap_start_en, _fast            2 us              7.25,        missed (pending)
+                                                     7.32 us
+bandgap_start_slow                 2 us              0 us         met
+bandgap_power                      150 uW            41.9 uW      met
 ================================== ================= ============ =========================
 
 Every row comes from the sign-off run named in section 12.
@@ -1936,8 +1952,8 @@ Each was caught: with the pump current halved bandwidth_low read 1.21 to
 1.24 MHz at the three corners; with the dummy buffer and its clamps fed
 from the preset divider static_phase_error read 143.5 to 216.0 ps at all
 nine corner and vctrl points; the unsigned phase difference and the swapped
-monitor outputs each failed 5 of the 7 runs. The faults took 1465 s of the
-run's wall time on two cores.
+monitor outputs each failed 5 of the 7 runs. The faults took 1228 s of the
+run's wall time on four cores.
 
 The bank's configuration has a fault of its own, a patch to the layout
 script that leaves one unit of bit 4 with its switch and pull-down gates
@@ -2141,11 +2157,14 @@ a layout factor for each kind of device, and the coil from an assumed
 footprint. The estimates leave out the wiring between blocks, and the same
 factors give 7,882 um2 for the bank against the 8,968 um2 drawn, so they run
 about 12 % low. The control logic takes 22,833 um2 of standard cells in
-the synthesis of ``make synth-logic`` at the typical corner, and 33,902 um2
-of 2,438 cells once routed, with the clock tree and the hold buffers of
-section 6.6, in a block of 98,082 um2. The area table is given below
-(``make area``, generated from the circuits, the bank's GDS and the flow's
-reports).
+the synthesis of ``make synth-logic`` at the typical corner, and 39,010 um2
+of 2,781 cells once routed in the sign-off run of commit 7611bfb, with the
+clock tree and the hold buffers of section 6.6, in a block of 111,012 um2.
+The reference is the largest new item at 78,435 um2 estimated, most of it
+the rppd of its four parallel resistor strings, 1 um wide for the ratio to
+the monitor's ladder, which is also why its sigma is low. The area table
+is given below (``scripts/area.py`` with that run's flow reports, generated
+from the circuits, the bank's GDS and the flow's reports).
 
 .. include:: area_table.rst
 
@@ -2153,7 +2172,44 @@ reports).
 ======================
 
 The figures of section 8 come from the sign-off run of this step:
-``.ci/run`` on a clean clone of commit fce7d82 with an empty HOME, pinned
+``.ci/run`` on a clean clone of commit 7611bfb with an empty HOME, pinned
+to four of the machine's cores (``taskset -c 4-7``). The bank's
+configuration ended SIGNOFF PASS. The main configuration ended SIGNOFF
+OPEN, with 60 of 62 spec items met in 4158 s and the two items that fail,
+the reference's start-ups from en and from the fast ramp, on the pending
+list, and it caught its four faults in 1228 s. The whole ``.ci/run`` took
+91.5 minutes of wall time and 223.0 minutes of CPU (221.1 user and 1.9
+system, ``/usr/bin/time`` around it). That is over the budget of 180
+minutes of one core, and since a two-core run needs at least 111.5 minutes
+for that CPU, over the 110 minutes of wall time on two cores as well; the
+two-core run was not repeated for this step. The CPU time of each bench is
+given in the following table, in minutes of one core (``cpu_bench_s`` for
+the command benches). The deck benches' figures are the sums of their runs'
+wall times, with about two runs sharing each core, so they read high.
+
+================================ ========== ========== ==========
+Bench                            tt         slow       fast
+================================ ========== ========== ==========
+``loop``                         19.8       18.9       21.1
+``noise``                        10.5       9.4        11.0
+``blocks``                       8.1        7.6        7.8
+``vco``                          9.4        7.4        7.4
+pump_mirror_half fault           7.9        7.3        7.5
+================================ ========== ========== ==========
+
+Over all corners the deck benches' runs took, as wall time summed,
+``pfdcp`` 27.7 minutes (69 runs), ``pfdcp_gain`` 8.0 (9 runs), ``vmon``
+35.7 (58 runs) and ``bandgap`` 4.3 (58 runs). The ``logic`` bench took 1.7
+and the ``flow`` 10.7 minutes of wall time. The ``loop`` bench at fast is
+over the 20 minutes of one core a corner, which the pending list states.
+The whole-PLL runs now carry the reference and the monitor's
+preamplifiers, the monitor's deck has its clear run and 1 mV sweep steps,
+and the logic bench has its new cases.
+
+The earlier runs are described below, with the figures of the sections
+that name them.
+
+The sign-off run of the review repairs was ``.ci/run`` on a clean clone of commit fce7d82 with an empty HOME, pinned
 to two of the machine's cores (``taskset -c 6,7``), while ``make
 crossings`` held the six other cores for its first 25 minutes. No bench keeps or takes a
 cached run, so every CPU figure is a cold run's. Both configurations ended

@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit fce7d82, pinned to two cores, which passed both configurations. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 7611bfb, pinned to four cores, which passed the bank's configuration and left the main one OPEN with only its listed items failing.ci/run` on a clean clone of commit fce7d82, pinned to two cores, which passed both configurations. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
@@ -30,35 +30,45 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Phase margin | at least 50 deg | 55.2 deg (slow) | `blocks` bench, model | met |
 | Lock time, band search included | at most 15 us | 9.45 us (slow) | `blocks` bench, model | met |
 | Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.515 ps (slow) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
-| Reference spur | at most -42 dBc | -88.2 dBc (tt) | `blocks` bench, schematic with Kvco | met |
+| Reference spur | at most -42 dBc | -88.5 dBc (tt) | `blocks` bench, schematic with Kvco | met |
 | Static phase error | at most 40 ps | 8.06 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples | at most 40 ps | 25.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
 | Lock, wander over the last 8 cycles | at most 10 ps | 0.679 ps (fast) | `loop` settling run, schematic | met |
 | Control voltage in lock | 0.35 to 0.80 V | 0.516 to 0.632 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
-| Model against transistors | at most 20 % | 8.33 % (slow) | `loop` bench, model and schematic | met |
-| Power in lock, typical | at most 36 mW | 10.51 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (2 listed misses apart, pending) | `logic` bench, RTL and model | met |
+| Model against transistors | at most 20 % | 8.36 % (slow) | `loop` bench, model and schematic | met |
+| Power in lock, typical | at most 36 mW | 10.54 mW | `loop` transistor run, schematic | met (stretch 24 mW met) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (no listed miss) | `logic` bench, RTL and model | met |
 | Logic fault bench failures (project) | 0 | 0 | `logic_faults` bench, RTL and model | met |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.70 ns (slow) | `flow` bench, routed logic | met |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.05 ns (fast) | `flow` bench, routed logic | met |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.47 ns (slow) | `flow` bench, routed logic | met |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.07 ns (fast) | `flow` bench, routed logic | met |
 | Routing violations | 0 | 0 | `flow` bench, routed logic | met |
 | Bank code-step error (bank alone) | at most 50 % | 1.01 % (fast) | `bank_ac` bench, extracted layout | met |
 | Bank area (bank alone) | at most 10000 um2 | 8968 um2 | signoff, drawn layout | met (stretch) |
 | Pump gain near lock over static current (project) | at least 0.9 | 0.932 (fast, 0.35 V) | `pfdcp_gain` bench, schematic | met |
 | Whole PLL against the VCO sweep (project) | at most 2 MHz | 0.47 MHz (fast) | `loop` probe, schematic | met |
-| Drift of the unstepped transistor run (project) | at most 20 ps | 12.95 ps (fast) | `loop` transistor run, schematic | met |
+| Drift of the unstepped transistor run (project) | at most 20 ps | 12.81 ps (fast) | `loop` transistor run, schematic | met |
 | Preset settling (project) | at most 250 ns | 150 ns (slow) | `blocks` bench, schematic | met |
 | Decoupling pole over bandwidth (project) | at least 50 | 56.6 (slow) | `blocks` bench, schematic and model | met |
 | Kickback ripple at the pump's output (project) | at most 2 mV | 1.55 mV (fast) | `loop` transistor run, schematic | met |
 | Least band width (project) | at least 1.6 steps | 1.85 (slow) | `vco` bench, extracted bank | met |
 | Least VCO swing over all codes (project) | at least 0.5 V | 0.734 V (slow) | `vco` bench, extracted bank | met |
 | Drift margin at the worst placement of 4.0 GHz (project) | at least 0 mV | 37.6 mV (slow) | `vco` bench, extracted bank | met |
-| Window monitor thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.378 to 0.772 V (fast, slow) | `vmon` bench, schematic | met |
-| Thresholds with 3 sigma offset, 20 samples (project) | 0.35 to 0.80 V | 0.363 to 0.781 V (tt) | `vmon` bench, schematic | met |
-| Monitor hysteresis, every sample (project) | at least 5 mV | 10.3 mV (tt, 1.14 V) | `vmon` bench, schematic | met |
-| Monitor kick on vctrl (project) | at most 1 mV | 0.33 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
-| Monitor power (project) | at most 50 uW | 33.9 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Window monitor outer thresholds at 1.14 and 1.26 V (project) | 0.35 to 0.80 V | 0.365 to 0.790 V (slow, fast) | `vmon` bench, schematic | met |
+| Outer thresholds with 3 sigma, 20 samples (project) | 0.35 to 0.80 V | 0.362 to 0.793 V (tt) | `vmon` bench, schematic | met |
+| Inner thresholds, the inside region (project) | at most 0.39 V, at least 0.76 V | 0.379 V (fast), 0.773 V (slow) | `vmon` bench, schematic | met |
+| Inner thresholds with 3 sigma, 20 samples (project) | at most 0.39 V, at least 0.76 V | 0.383 V, 0.770 V (tt) | `vmon` bench, schematic | met |
+| Monitor sigma against the model's 9 mV allowance (project) | at most 3 mV | 1.98 mV (tt, upper) | `vmon` bench, schematic | met |
+| Monitor hysteresis, every sample (project) | at least 5 mV | 10.4 mV (tt, 1.14 V) | `vmon` bench, schematic | met |
+| Monitor clear, fresh read inside (project) | read inside | inside at every corner and supply | `vmon` bench, schematic | met |
+| Monitor kick on vctrl (project) | at most 1 mV | 0.048 mV (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Monitor power (project) | at most 50 uW | 31.9 uW (fast, 1.26 V) | `vmon` bench, schematic | met |
+| Reference output into the ladder (project) | 775 to 795 mV | 782.4 to 787.3 mV | `bandgap` bench, schematic | met |
+| Reference line, 1.14 to 1.26 V (project) | at most 2 mV | 1.25 mV (slow) | `bandgap` bench, schematic | met |
+| Reference sigma, 20 samples (project) | at most 2.5 mV | 1.58 mV (tt) | `bandgap` bench, schematic (MOS and resistors) | met |
+| Reference start-up from en and after a fast ramp (project) | at most 2 us | 7.25 and 7.32 us (slow) | `bandgap` bench, schematic, monitor as load | missed, pending |
+| Reference start-up after a slow ramp (project) | at most 2 us | 0 us | `bandgap` bench, schematic | met |
+| Reference power (project) | at most 150 uW | 41.9 uW (fast, 1.26 V) | `bandgap` bench, schematic | met |
 
 The bank's DRC reports no errors and its LVS matches (signoff's own checks, in `signoff/bank.toml`). Random jitter is an estimate from simulated sensitivities and device noise, as the Use section says. The pump and the VCO's tail path are its largest sources.
 
@@ -66,7 +76,7 @@ Every VCO run that reads a band's frequency also reads the code's swing and fail
 
 The control logic leaves every step within a stated bound whatever the reference does (at most 6432 reference cycles from reset to release or search_fail), keeps the band that held lock through short upsets, and reports the cause of a loss of lock in its own status bit (datasheet, control logic).
 
-No bench takes another bench's results or an earlier run's. Pinned to two cores, the machine kind's nominal size, `.ci/run` took 113.6 minutes of wall time and 204.1 minutes of CPU on commit fce7d82, with no command bench above 20 minutes of one core a corner. That is over the budget of 180 minutes of one core and the 110 minutes of wall time, which stand in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
+No bench takes another bench's results or an earlier run's. On four cores `.ci/run` took 91.5 minutes of wall time and 223.0 minutes of CPU on commit 7611bfb. That is over the budget of 180 minutes of one core and, at that CPU, over the 110 minutes of wall time on two cores, the machine kind's nominal size; the `loop` bench at fast took 21.1 minutes of one core, over the 20 minutes a corner. Both stand in the pending list. The datasheet's section on runs and CPU times gives each bench's CPU time a corner.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which every sign-off run prints.
 
@@ -92,7 +102,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 ## Still open
 
-Three items stand in `signoff/pending`, so no release is cut yet. The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and more than 110 minutes of wall time on two cores (`cpu_budget`). The drawn VCO core, whose limits are copied from the lock, is not built yet (`vco_core_layout`). All three are the project's own items, outside the sign-off's checks, so `signoff run --release` passes both configurations without them and does not list them. The reference's samples hold the MOS and resistor mismatch only, because the kit has no mismatch model for its pnpMPA devices.
+Five items stand in `signoff/pending`, so no release is cut yet. The reference starts in 4.5 to 7.3 us into the monitor's ladder, against an aim of 2 us, because the ladder and its tap filters follow its 2.5 uA with a time constant of about 1.5 us (`bandgap_start_en`, `bandgap_start_fast`); the monitor is first read 9.5 us after the enable. The PFD's reset pulse could not be halved without losing the pump gain at ff devices, so the pump stays the largest jitter source and the jitter at slow stays just above 0.5 ps (`pfd_reset_pulse`). The whole check costs more CPU than its budget of 180 minutes of one core, and more than 110 minutes of wall time on two cores (`cpu_budget`). The drawn VCO core, whose limits are copied from the lock, is not built yet (`vco_core_layout`). The last three are the project's own items, outside the sign-off's checks. The reference's samples hold the MOS and resistor mismatch only, because the kit has no mismatch model for its pnpMPA devices.
 
 ## Layout of the project
 
