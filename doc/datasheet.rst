@@ -2035,8 +2035,9 @@ stopped at ngspice's first time step, is run once more with a 20 fs first
 step (section 4.3).
 
 The window monitor and the reference were run at the crossings after the
-rest, with the ``crossings.py`` entries of both blocks alone, on commit
-7611bfb. Their figures are given in the following table.
+rest, by ``scripts/crossings.py --decks vmon bandgap`` (the two blocks'
+entries alone) on the tree of commit 1aff251, whose circuits and decks are
+those of 7611bfb. Their figures are given in the following table.
 
 ================================ ========= ========= ========== ========= =========
 Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs

@@ -88,15 +88,20 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--bank", default="build/layout/bank_reduced.spice",
                         help="the bank's extracted view (make layout)")
+    parser.add_argument("--decks", nargs="+", help="only these decks, without the VCO sweeps and the blocks bench")
     args = parser.parse_args()
     spicerun.crossing_bank(args.bank, "crossings.py")
     folder = Path(args.dir)
-    work = [(corner, deck, params, names) for corner in spicerun.CROSSINGS for deck, params, names in RUNS]
+    runs = [run for run in RUNS if not args.decks or run[0] in args.decks]
+    if args.decks and {run[0] for run in runs} != set(args.decks):
+        sys.exit(f"no crossing run for {sorted(set(args.decks) - {run[0] for run in runs})}")
+    work = [(corner, deck, params, names) for corner in spicerun.CROSSINGS for deck, params, names in runs]
+    corners = [] if args.decks else list(spicerun.CROSSINGS)
 
     # one process a run, since the corner travels in the environment
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = [pool.submit(loop, corner, folder) for corner in spicerun.CROSSINGS]
-        results += [pool.submit(bands, corner, folder) for corner in spicerun.CROSSINGS]
+        results = [pool.submit(loop, corner, folder) for corner in corners]
+        results += [pool.submit(bands, corner, folder) for corner in corners]
         results += [pool.submit(one, corner, deck, params, names, folder) for corner, deck, params, names in work]
     failed = 0
     for future in results:

@@ -96,7 +96,7 @@ The tests, the known-answer tests of the measurement code, the synthesis of the 
 make test
 ```
 
-Other targets: `make logic` (logic bench and reset test alone), `make logic-faults` (the short case list that the logic's planted faults fail), `make logic-scans` (the gap-instant scans across the alignment entry and every search window's end, recorded in `doc/logic_scans.txt`), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off), `make vmon-samples` (the window monitor's deck with 20 mismatch samples at slow, at fast and at ss devices, -40 C and typical passives, each at 1.14 and 1.26 V, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
+Other targets: `make logic` (logic bench and reset test alone), `make logic-faults` (the short case list that the logic's planted faults fail), `make logic-scans` (the gap-instant scans across the alignment entry and every search window's end, recorded in `doc/logic_scans.txt`), `make synth-logic`, `make flow` (the control logic through the kit's OpenROAD flow, with its slack and routing figures), `make layout` (the bank's GDS, its extraction and the reduced netlist that the benches simulate, in `build/layout/`), `make layout-plot`, `make area` (the datasheet's area table, with the routed logic), `make crossings` (each block's shortest bench at the corner crossings on the extracted bank, outside sign-off; `scripts/crossings.py --decks NAME...` runs some blocks' entries alone), `make vmon-samples` (the window monitor's deck with 20 mismatch samples at slow, at fast and at ss devices, -40 C and typical passives, each at 1.14 and 1.26 V, outside sign-off) and `make loop-full` (the settling run with every block on transistors, hours of one core).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `noise` bench combines the VCO's impulse sensitivity, measured with charge kicks in a noiseless transient, with `.noise` densities at bias points of the cycle and the pump's and R1's noise, and shapes them by the linear loop. No noiseless run's jitter is read as random jitter.
 
