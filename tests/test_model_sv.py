@@ -24,13 +24,17 @@ def load_runner():
     return module
 
 
-@pytest.fixture(scope="module")
-def step_image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("step")
-    image = folder / "step.vvp"
-    sources = [str(ROOT / name) for name in MODEL + ["model/pll_step_tb.sv"]]
+def compile_model(tmp_path_factory, name, testbench):
+    """The model's sources and one testbench, compiled by Icarus."""
+    image = tmp_path_factory.mktemp(name) / f"{name}.vvp"
+    sources = [str(ROOT / path) for path in MODEL + [testbench]]
     subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
     return image
+
+
+@pytest.fixture(scope="module")
+def step_image(tmp_path_factory):
+    return compile_model(tmp_path_factory, "step", "model/pll_step_tb.sv")
 
 
 def params_text(**changes):
@@ -271,11 +275,7 @@ MONITOR_STATES = {
 
 @pytest.fixture(scope="module")
 def monitor_image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("monitor")
-    image = folder / "monitor.vvp"
-    sources = [str(ROOT / name) for name in MODEL + ["tests/cases/monitor_tb.sv"]]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
-    return image
+    return compile_model(tmp_path_factory, "monitor", "tests/cases/monitor_tb.sv")
 
 
 def run_monitor(image, folder, text):
