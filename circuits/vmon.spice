@@ -225,12 +225,11 @@ xoff_l   vdd vss  fil_inl  vin_l    vss      vdd      vmon_tg
 * ----------------------------------------------------------------------------
 * Gate capacitors
 * ----------------------------------------------------------------------------
-* Each comparator input gets 0.5 pF after its switches. When the tail turns
-* on, the source node falls by 0.3 to 0.4 V and pulls both gates down
-* through Cgs. On the gate alone that dip recovered through the selecting
-* switch within the decision, so the mismatch of xsel_hh against xsel_hl
-* gave each sample its own offset in each state, and hysteresis from -11 to
-* +19 mV. With the capacitors the dip is set by matched capacitive dividers.
+* Each preamplifier input gets 0.5 pF after its switches. They were placed
+* when the latch's inputs sat here, whose tail pulled both gates down at
+* each decision and, through the mismatch of the selecting switches, gave
+* hysteresis from -11 to +19 mV. Behind the preamplifiers that dip is gone;
+* the capacitors stay because every threshold figure was read with them.
 xc_vinh  vin_h    vss      cap_cmim          w=18.2u  l=18.2u    ; 0.5 pF
 xc_refh  ref_h    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
 xc_vinl  vin_l    vss      cap_cmim          w=18.2u  l=18.2u    ; as xc_vinh
