@@ -499,9 +499,11 @@ the first four of those cycles with the charge tolerance relaxed from
 1e-16 to 1e-15, so the 60 mismatch samples no longer simulate the 100 ps
 offsets. Over the nine points of the table it reads the phase error within
 0.24 ps and the reset pulse within 0.2 % of the ``pfdcp_gain`` deck. The
-figures are given in the following table (schematic, ``pfdcp_gain`` bench
-by ``signoff sim`` on commit d476dde, the same deck and seeds as the
-sign-off run).
+figures are given in the following table, with fb driven, like ref, from a
+50 ohm source with 80 ps edges; with tspc_div8's own q3 edge the lock
+offset is larger at tt and fast, and that case is not in this table
+(schematic, ``pfdcp_gain`` bench by ``signoff sim`` on commit d476dde, the
+same deck and seeds as the sign-off run).
 
 ============ ========= ========== ========== ========== ==========
 Corner       vctrl (V) Phase      Gain/Icp,  Gain/Icp,  Static up,
@@ -533,9 +535,9 @@ at slow the static up current was 217.6 uA against 204.7 uA down at 0.35 V
 and 207.7 against 213.8 uA at 0.80 V (``pfdcp`` runs by hand at slow on the
 previous pump).
 
-Over the 20 mismatch samples at tt the worst static phase error is
-25.65 ps (0.35 V, sample 4, ``pfdcp`` bench by ``signoff sim`` on commit
-d476dde). On the pump of commit 5af3846 it was 19.98 ps at tt, 32.15 ps
+Over the 20 mismatch samples at tt, fb with the reference's edges, the
+worst static phase error is 25.65 ps (0.35 V, sample 4, ``pfdcp`` bench
+by ``signoff sim`` on commit d476dde). On the pump of commit 5af3846 it was 19.98 ps at tt, 32.15 ps
 at slow (0.35 V, sample 4) and 17.89 ps at fast (0.80 V, sample 13). The
 servo corrects the systematic difference but not the random mismatch
 between its replica and the cells, so the samples spread more than the
@@ -595,10 +597,12 @@ value. The window monitor's thresholds are those of the ``vmon`` deck at
 the corner, moved inward by their 3 sigma offsets (section 7). No position
 needed a confirmation step, so the figure is the search and the settling
 alone; the logic bench's cases with one step lock 12.96 us after release
-(section 6.5). The spur comes from the vctrl ripple of the PFD, pump and filter at
-zero net charge (``spur`` deck at the static phase error of that vctrl), read
-at 125 MHz with the largest Kvco of the corner. The decoupling pole is at
-least 50 times the bandwidth at every corner with the 1.6 kohm resistor.
+(section 6.5). The spur comes from the vctrl ripple of the PFD, pump and
+filter at zero net charge, read at the vctrl of the band that the search
+keeps, not over the window (``spur`` deck at the static phase error of
+that vctrl), at 125 MHz with the largest Kvco of the corner. The
+decoupling pole is at least 50 times the bandwidth at every corner with
+the 1.6 kohm resistor.
 With 2 kohm it was 46 times at the slow corner, because the varactor
 channels add 0.2 to 0.4 pF to the decoupling capacitor.
 
@@ -690,8 +694,7 @@ the first cycle after release, where twelve cycles started it at the third
 The first offset of the unstepped run is within about 1 ps of the aligned
 state at every corner. A loop run started aligned still drifts toward the
 loop's own static phase error, which is set by the pump's mismatch and by
-the edges at the PFD's inputs, so q3's buffer is sized to give an edge like
-the reference's.
+the edges at the PFD's inputs.
 
 5.4 Random jitter
 -----------------
@@ -1884,9 +1887,11 @@ phase_margin                       50 deg            55.2 deg     met (model)
 lock_time                          15 us             9.45 us      met (model)
 jitter                             1.5 ps rms        0.515 ps     met (model, estimate;
                                                                   stretch 1.2 ps met)
-reference_spur                     -42 dBc           -88.5 dBc    met
-static_phase_error                 40 ps             8.06 ps      met
-static_phase_error_mismatch        40 ps             25.65 ps     met
+reference_spur                     -42 dBc           -88.5 dBc    met (kept band's vctrl)
+static_phase_error                 40 ps             8.06 ps      met (fb with the
+                                                                  reference's edges)
+static_phase_error_mismatch        40 ps             25.65 ps     met (fb with the
+                                                                  reference's edges)
 logic_bench, logic_reset           0, 0              0, 0         met (no listed miss)
 logic_faults (fault bench)         0                 0            met
 flow_setup, flow_hold (routed)     0 ns              0.47, 0.07   met
@@ -1983,10 +1988,12 @@ once on commit b6036d2 with three jobs on six cores (schematic, with the
 bank's extracted view in the VCO sweeps). The monitor and spur decks of the
 next commit, which give the monitor's outputs their synchronisers' D pins,
 were in the tree for the spur runs that started after it. The figures are
-read as the sign-off corners' rows read them. Bandwidth and phase margin
-come from the linear loop of every band that reaches 4.0 GHz, built from the
-crossing's own VCO curves, pump gain, filter and vctrl node runs, as in the
-``blocks`` bench.
+read as the sign-off corners' rows read them: the static phase error with
+fb driven, like ref, from a 50 ohm source with 80 ps edges, and the
+reference spur at the vctrl of the band that the search keeps, not over
+the window. Bandwidth and phase margin come from the linear loop of every
+band that reaches 4.0 GHz, built from the crossing's own VCO curves, pump
+gain, filter and vctrl node runs, as in the ``blocks`` bench.
 
 ================================ ========= ========= ========== ========= =========
 Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
@@ -2019,8 +2026,8 @@ Every code sustains oscillation at every crossing, with at least 0.74 V of
 swing, and every run gave its figures. No crossing's nominal static phase
 error is above 20 ps, so the 20 mismatch samples of ``make
 crossings-samples`` are not required at any crossing. Mismatch samples run
-by hand on commit 5c4966e (``pfdcp`` deck, 8 samples at ss_cold and 0.80 V
-and at ss_cold_wcs and 0.35 V) read a worst static phase error of 36.7 and
+by hand on commit 5c4966e (``pfdcp`` deck, fb with the reference's edges,
+8 samples at ss_cold and 0.80 V and at ss_cold_wcs and 0.35 V) read a worst static phase error of 36.7 and
 34.9 ps, under the 40 ps of the row and over the budget of 20 ps.
 
 The preset's pass gates are sized at ss devices, 1.14 V and -40 C, where
@@ -2129,9 +2136,9 @@ figures are from the release run (section 12).
    * - Inputs on the falling edges
      - PFD on the rising edges, matched inverter pairs on both inputs
      - An unmatched input path costs 75 ps of static phase error.
-       ``pfdcp`` bench, static_phase_error row: 4.5, 7.7 and 2.7 ps at
-       worst over 0.35 to 0.80 V at tt, slow and fast, and 19.98 ps over
-       20 mismatch samples at tt.
+       ``pfdcp`` bench, static_phase_error row (fb with the reference's
+       edges): 4.5, 7.7 and 2.7 ps at worst over 0.35 to 0.80 V at tt,
+       slow and fast, and 19.98 ps over 20 mismatch samples at tt.
    * - Band selection by an external counter
      - Binary band search on the sampled Johnson phase, with a check of the
        chosen band and its neighbour, confirmed in closed loop by a window

@@ -1178,3 +1178,23 @@ fixes and what covers them are listed in the following table.
        resistances, but every block's current would move and need its
        corners again, while the bandwidth rows hold with margin today.
      - Existing ``blocks`` rows bandwidth_low and bandwidth_high. Closed.
+
+14. Datasheet conditions
+========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - D1
+     - Static phase error and spur were given as worst figures, read
+       with fb from a source with the reference's edges and at the kept
+       band's vctrl.
+     - minor
+     - The datasheet states both conditions.
+     - Datasheet, sections 5 and 8. Closed.

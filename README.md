@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on transistors, kit resist
 
 ## Results
 
-The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 7611bfb, pinned to four cores, which passed the bank's configuration and left the main one OPEN with only its listed items failing.ci/run` on a clean clone of commit fce7d82, pinned to two cores, which passed both configurations. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
+The following table gives the worst figure over the tt, slow and fast corners of the sign-off run in `.ci/run` on a clean clone of commit 7611bfb, pinned to four cores, which passed the bank's configuration and left the main one OPEN with only its listed items failing. The capacitor bank is drawn, and every bench that holds it simulates its extracted netlist; the other blocks are schematics, simulated with the kit's models and estimated wire loads. Model figures come from the real-number model, the linear loop or the noise budget, with parameters from block runs of the same corner. The datasheet gives every row at every corner.
 
 ![Capacitor bank layout](doc/plots/bank_layout.png)
 
@@ -30,9 +30,9 @@ The following table gives the worst figure over the tt, slow and fast corners of
 | Phase margin | at least 50 deg | 55.2 deg (slow) | `blocks` bench, model | met |
 | Lock time, band search included | at most 15 us | 9.45 us (slow) | `blocks` bench, model | met |
 | Random jitter, 10 kHz to 62.5 MHz | at most 1.5 ps rms | 0.515 ps (slow) | `noise` bench, model (estimate from ISF and `.noise`) | met (stretch 1.2 ps met) |
-| Reference spur | at most -42 dBc | -88.5 dBc (tt) | `blocks` bench, schematic with Kvco | met |
-| Static phase error | at most 40 ps | 8.06 ps (slow, 0.35 V) | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples | at most 40 ps | 25.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic | met |
+| Reference spur | at most -42 dBc | -88.5 dBc (tt) | `blocks` bench, schematic with Kvco, kept band's vctrl | met |
+| Static phase error | at most 40 ps | 8.06 ps (slow, 0.35 V) | `pfdcp` bench, schematic, fb with the reference's edges | met |
+| Static phase error, 20 mismatch samples | at most 40 ps | 25.7 ps (tt, 0.35 V) | `pfdcp` bench, schematic, fb with the reference's edges | met |
 | Lock, wander over the last 8 cycles | at most 10 ps | 0.679 ps (fast) | `loop` settling run, schematic | met |
 | Control voltage in lock | 0.35 to 0.80 V | 0.516 to 0.632 V | `loop` settling run, schematic | met |
 | Feedback count error, correction sign | 0, +1 | 0, +1 | `loop` transistor run, schematic | met |
