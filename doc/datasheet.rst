@@ -1988,12 +1988,11 @@ once on commit b6036d2 with three jobs on six cores (schematic, with the
 bank's extracted view in the VCO sweeps). The monitor and spur decks of the
 next commit, which give the monitor's outputs their synchronisers' D pins,
 were in the tree for the spur runs that started after it. The figures are
-read as the sign-off corners' rows read them: the static phase error with
-fb driven, like ref, from a 50 ohm source with 80 ps edges, and the
-reference spur at the vctrl of the band that the search keeps, not over
-the window. Bandwidth and phase margin come from the linear loop of every
-band that reaches 4.0 GHz, built from the crossing's own VCO curves, pump
-gain, filter and vctrl node runs, as in the ``blocks`` bench.
+read as the sign-off corners' rows read them, under the conditions of
+sections 5.1 and 5.2 (fb with the reference's edges, the spur at the kept
+band's vctrl). Bandwidth and phase margin come from the linear loop of
+every band that reaches 4.0 GHz, built from the crossing's own VCO curves,
+pump gain, filter and vctrl node runs, as in the ``blocks`` bench.
 
 ================================ ========= ========= ========== ========= =========
 Figure                           ss_cold   ss_cold   ff_hot_low ff_wcs    ss_bcs
